@@ -1,0 +1,174 @@
+Combiner pre-emphasis and swing
+
+.include /tmp/raistep_dev/header_tt.spice
+.include circuits/combiner.sp
+.include circuits/txpad.sp
+.param vdd=1.2
+
+.param code=0
+.param ui=500p
+.param edge=40p
+.param period={16*ui}
+.param tfirst=0.3n
+
+* supplies and bias reference
+vsup vdd 0 {vdd}
+vsupdrv vdrv 0 {vdd}
+iref vdd ibias dc 100u
+
+* latch stand-ins
+* Each input is driven by a kit inverter, so it sees a few hundred ohms like a resync latch output.
+* The sources therefore carry inverted data. The post stream runs one UI behind the main one.
+vsrcdm dmsrc 0 pulse({vdd} 0 {tfirst} {edge} {edge} {8*ui-edge} {period})
+vsrcdmb dmbsrc 0 pulse(0 {vdd} {tfirst} {edge} {edge} {8*ui-edge} {period})
+vsrcdp dpsrc 0 pulse({vdd} 0 {tfirst+ui} {edge} {edge} {8*ui-edge} {period})
+vsrcdpb dpbsrc 0 pulse(0 {vdd} {tfirst+ui} {edge} {edge} {8*ui-edge} {period})
+xmdmp dm dmsrc vdrv vdrv sg13_lv_pmos w=4u l=0.13u ng=2
+xmdmn dm dmsrc 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xmdmbp dmb dmbsrc vdrv vdrv sg13_lv_pmos w=4u l=0.13u ng=2
+xmdmbn dmb dmbsrc 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xmdpp dp dpsrc vdrv vdrv sg13_lv_pmos w=4u l=0.13u ng=2
+xmdpn dp dpsrc 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xmdpbp dpb dpbsrc vdrv vdrv sg13_lv_pmos w=4u l=0.13u ng=2
+xmdpbn dpb dpbsrc 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+
+* thermometer code
+vpost0 post0 0 {vdd*(code>0)}
+vpost1 post1 0 {vdd*(code>1)}
+vpost2 post2 0 {vdd*(code>2)}
+vpost3 post3 0 {vdd*(code>3)}
+vpost4 post4 0 {vdd*(code>4)}
+vpost5 post5 0 {vdd*(code>5)}
+vpost6 post6 0 {vdd*(code>6)}
+vpost7 post7 0 {vdd*(code>7)}
+vpost8 post8 0 {vdd*(code>8)}
+vpost9 post9 0 {vdd*(code>9)}
+vpost10 post10 0 {vdd*(code>10)}
+vpost11 post11 0 {vdd*(code>11)}
+
+xdut dm dmb dp dpb post0 post1 post2 post3 post4 post5 post6 post7 post8 post9 post10 post11
++ ibias outp outn vdd 0 combiner
+
+* near-end pads and far-end termination
+xpadp outp vdd 0 txpad
+xpadn outn vdd 0 txpad
+xrfarp outp farcm 0 rppd w=12u l=2.04u b=0
+xrfarn outn farcm 0 rppd w=12u l=2.04u b=0
+xcfar farcm 0 cap_cmim w=40u l=40u
+
+.control
+let pe = vector(13)
+let ratio = vector(13)
+let code = 0
+set ids = ".nsg13_lv_nmos[ids]"
+
+* run codes 0 to 12
+while code <= 12
+  alterparam code = $&code
+  reset
+  * save after reset, which clears the list
+  save v(outp) v(outn) @n.xdut.xmtail0$ids @n.xdut.xmtail31$ids
+  if code eq 0
+    foreach slice 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
+      save @n.xdut.xmtail$slice$ids
+    end
+  end
+  tran 20p 8.4n
+  let vd = v(outp) - v(outn)
+
+  * take bit centres from the code 0 crossings
+  * Later codes sample at the same instants, because post weight moves their crossings early.
+  if code eq 0
+    let tcr = -1e30
+    let tcf = -1e30
+    meas tran tcr when vd=0 rise=1 > /dev/null
+    meas tran tcf when vd=0 fall=1 > /dev/null
+    let late = 500e-12
+    let bad = (tcr lt 300e-12) + (tcr gt 300e-12 + late) + (tcf lt 4.3e-9) + (tcf gt 4.3e-9 + late)
+    if bad gt 0
+      echo "error: no output crossing within one UI of the data edges at code 0"
+      quit 1
+    end
+    set tcr0 = "$&tcr"
+    set tcf0 = "$&tcf"
+  end
+
+  * sample the first and the eighth bit of each run
+  let v1r = -1e30
+  let v8r = -1e30
+  let v1f = -1e30
+  let v8f = -1e30
+  let tsample = $tcr0 + 250e-12
+  meas tran v1r find vd at=$&tsample > /dev/null
+  let tsample = $tcr0 + 3750e-12
+  meas tran v8r find vd at=$&tsample > /dev/null
+  let tsample = $tcf0 + 250e-12
+  meas tran v1f find vd at=$&tsample > /dev/null
+  let tsample = $tcf0 + 3750e-12
+  meas tran v8f find vd at=$&tsample > /dev/null
+  let bad = (v1r lt -1e29) + (v8r lt -1e29) + (v1f lt -1e29) + (v8f lt -1e29)
+  if bad gt 0
+    echo "error: a bit level measure failed at code $&code"
+    quit 1
+  end
+  let bad = (v1r le 0) + (v8r le 0) + (v1f ge 0) + (v8f ge 0)
+  if bad gt 0
+    echo "error: a bit level has the wrong sign at code $&code"
+    quit 1
+  end
+  let const.pe[code] = 10*log10(v1r/v8r) + 10*log10(v1f/v8f)
+
+  * average the unit currents over one pattern period
+  let imain = -1e30
+  let ipost = -1e30
+  let iunit = @n.xdut.xmtail31.nsg13_lv_nmos[ids]
+  meas tran imain avg iunit from=300e-12 to=8.3e-9 > /dev/null
+  let iunit = @n.xdut.xmtail0.nsg13_lv_nmos[ids]
+  meas tran ipost avg iunit from=300e-12 to=8.3e-9 > /dev/null
+  let bad = (imain lt 1e-6) + (ipost lt 1e-6)
+  if bad gt 0
+    echo "error: a tail current measure failed at code $&code"
+    quit 1
+  end
+  let const.ratio[code] = 100*abs(ipost/imain - 1)
+
+  * sum the output stage tails and take the swing at code 0
+  if code eq 0
+    let itotal = 0*time
+    foreach slice 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+      let itotal = itotal + @n.xdut.xmtail$slice$ids
+    end
+    let itail = -1e30
+    meas tran itail avg itotal from=300e-12 to=8.3e-9 > /dev/null
+    if itail lt 1e-3
+      echo "error: the output stage current measure failed"
+      quit 1
+    end
+    set itail0 = "$&itail"
+    let swing = 1000*(v8r - v8f)
+    set swing0 = "$&swing"
+  end
+
+  let pecode = const.pe[code]
+  let ratiocode = const.ratio[code]
+  echo "code $&code: pre-emphasis $&pecode dB, levels $&v1r $&v8r $&v1f $&v8f V, unit mismatch $&ratiocode %"
+  let code = code + 1
+end
+
+* report
+let steps = pe[1,12] - pe[0,11]
+let pe_max_db = pe[12]
+let pe_step_max_db = vecmax(steps)
+let pe_step_min_db = vecmin(steps)
+let unit_ratio_pct = vecmax(ratio[1,12])
+let itail_ma = 1000*$itail0
+let swing_mvppd = $swing0
+echo "pe_max_db = $&pe_max_db"
+echo "pe_step_max_db = $&pe_step_max_db"
+echo "pe_step_min_db = $&pe_step_min_db"
+echo "swing_mvppd = $&swing_mvppd"
+echo "unit_ratio_pct = $&unit_ratio_pct"
+echo "itail_ma = $&itail_ma"
+.endc
+
+.end

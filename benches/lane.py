@@ -1,0 +1,335 @@
+#!/usr/bin/env python3
+# Raistep lane bench
+
+import argparse
+import os
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from raistep import budget_eye, measure, prbs  # noqa: E402
+from raistep.plot_eye import plot_eye  # noqa: E402
+
+LEVELS = ["ser8", "delay_array", "txout", "tx_lane"]
+
+
+@dataclass
+class Timing:
+    """Bench clock and data timing; every offset of the deck is stated here once."""
+
+    bit_rate: float = 2.0e9
+    start: float = 2.0e-9  # first rising edge of ck250 at its source
+    ck500_delay: float = 0.0  # rising edges after the ck250 rising edge
+    ck1g_delay: float = 0.0
+    ck2g_delay: float = 0.0
+    fast_edge: float = 40e-12  # 20-80 % at 2 GHz and 1 GHz
+    slow_edge: float = 80e-12  # 20-80 % at 500 and 250 MHz
+    data_edge: float = 80e-12
+    # The logic launches each byte on the falling edge of clk250, so a byte may
+    # change anywhere in the low half of ck250.  Even bytes change at the early
+    # end of that window and odd bytes at the late end, to hold both limits.
+    launch_early: float = 0.2e-9
+    launch_late: float = 1.6e-9
+    source_ohms: float = 50.0
+
+    @property
+    def ui(self):
+        return 1.0 / self.bit_rate
+
+    def period(self, ratio):
+        """Clock period for a clock at bit_rate / ratio."""
+        return ratio * self.ui
+
+
+TIMING = Timing(ck500_delay=0.0, ck1g_delay=0.0, ck2g_delay=0.0)
+
+
+def full_rise(edge_20_80):
+    """0-100 % time of a linear ramp with the given 20-80 % time."""
+    return edge_20_80 / 0.6
+
+
+def clock_source(name, node, period, delay, edge):
+    rise = full_rise(edge)
+    width = period / 2 - rise
+    return (f"v{name} {node}_src 0 pulse(0 {{vdd}} {delay:.6e} {rise:.6e} {rise:.6e} "
+            f"{width:.6e} {period:.6e})\n"
+            f"r{name} {node}_src {node} {TIMING.source_ohms}\n")
+
+
+def data_sources(words, timing, vdd):
+    """PWL source a bit line, each byte stable while ck250 is high before and after its load edge."""
+    rise = full_rise(timing.data_edge)
+    byte_period = timing.period(8)
+    lines = []
+    for bit in range(8):
+        levels = [(int(word) >> bit) & 1 for word in words]
+        points = [(0.0, levels[0])]
+        for index, level in enumerate(levels):
+            load = timing.start + index * byte_period
+            launch = timing.launch_early if index % 2 == 0 else timing.launch_late
+            change = load - byte_period / 2 + launch
+            if index == 0:
+                continue
+            previous = levels[index - 1]
+            if level != previous:
+                points.append((change, previous))
+                points.append((change + rise, level))
+        pwl = " ".join(f"{time:.6e} {level * vdd:.4f}" for time, level in points)
+        lines.append(f"vd{bit} d{bit}_src 0 pwl({pwl})\n")
+        lines.append(f"rd{bit} d{bit}_src d{bit} {timing.source_ohms}\n")
+    return "".join(lines)
+
+
+def post_lines(code):
+    """Thermometer post[11:0] tied to the rails."""
+    return " ".join("vdd" if index < code else "0" for index in range(12))
+
+
+def write_deck(run_dir, header, netlist, levels, channel_file, words, code, stop, timing, vdd):
+    clocks = "".join([
+        clock_source("ck250", "ck250", timing.period(8), timing.start, timing.slow_edge),
+        clock_source("ck500", "ck500", timing.period(4), timing.start + timing.ck500_delay,
+                     timing.slow_edge),
+        clock_source("ck1g", "ck1g", timing.period(2), timing.start + timing.ck1g_delay,
+                     timing.fast_edge),
+        clock_source("ck2g", "ck2g", timing.period(1), timing.start + timing.ck2g_delay,
+                     timing.fast_edge),
+    ])
+    levels = "".join(f".include {level}\n" for level in levels)
+    data_pins = " ".join(f"d{bit}" for bit in range(8))
+    deck = f"""* Raistep lane
+.include {header}
+.include {netlist}
+{levels}.include {channel_file}
+
+* supplies
+vdd vdd 0 {{vdd}}
+vfar vfar_source 0 {{vdd}}
+rfar vfar_source vfar 1
+xfardecap vfar 0 cap_cmim w=36u l=36u
+vaux vaux 0 {{vdd}}
+ibias vaux ibias dc 100u
+
+* clocks and data
+{clocks}{data_sources(words, timing, vdd)}
+* lane
+xlane {data_pins} ck250 ck500 ck1g ck2g {post_lines(code)} ibias txp txn vdd 0 tx_lane
+
+* channel and far end
+xchannel txp txn farp farn channel
+xfarpadp farp vfar 0 txpad
+xfarpadn farn vfar 0 txpad
+xtermp farp farcm 0 rppd w=10u l=1.8u b=0
+xtermn farn farcm 0 rppd w=10u l=1.8u b=0
+xdecap farcm 0 cap_cmim w=36u l=36u
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+option method=gear
+save v(txp) v(txn) v(farp) v(farn) v(ck250) i(vdd)
+tran 2p {stop:.6e} 0 5p
+if $?sim_error
+  quit 1
+end
+linearize
+wrdata {run_dir / 'lane.txt'} v(txp) v(txn) v(farp) v(farn) v(ck250) i(vdd)
+quit 0
+.endc
+.end
+"""
+    path = run_dir / "lane.sp"
+    path.write_text(deck)
+    return path
+
+
+def behavioural_lane(run_dir, sent, code, latency_ui, timing):
+    """Stand-in tx_lane: ideal tap currents into the loads, for checking the bench on a known latency."""
+    ui = timing.ui
+    rise = full_rise(timing.fast_edge)
+    unit = 250e-6
+    first = timing.start + latency_ui * ui
+    points_p, points_n = [], []
+    previous_p = previous_n = None
+    for index, bit in enumerate(sent):
+        post = sent[index - 1] if index > 0 else 1 - bit
+        main_units = 32 - code
+        current_p = unit * (main_units * (1 - bit) + code * post)
+        current_n = unit * (main_units * bit + code * (1 - post))
+        edge = first + index * ui
+        if previous_p is None:
+            points_p.append((0.0, current_p))
+            points_n.append((0.0, current_n))
+        elif current_p != previous_p or current_n != previous_n:
+            points_p += [(edge, previous_p), (edge + rise, current_p)]
+            points_n += [(edge, previous_n), (edge + rise, current_n)]
+        previous_p, previous_n = current_p, current_n
+    pwl_p = " ".join(f"{time:.6e} {value:.6e}" for time, value in points_p)
+    pwl_n = " ".join(f"{time:.6e} {value:.6e}" for time, value in points_n)
+    pins = " ".join(f"d{bit}" for bit in range(8))
+    posts = " ".join(f"post{index}" for index in range(12))
+    loads = "".join(f"cload_{pin} {pin} vss 10f\n" for pin in pins.split() + ["ck250", "ck500", "ck1g", "ck2g"])
+    text = f"""* Ideal stand-in for tx_lane
+.subckt tx_lane {pins} ck250 ck500 ck1g ck2g {posts} ibias txp txn vdd vss
+rloadp vdd txp 50
+rloadn vdd txn 50
+rbias ibias vss 5k
+{loads}itailp txp vss pwl({pwl_p})
+itailn txn vss pwl({pwl_n})
+xpadp txp vdd vss txpad
+xpadn txn vdd vss txpad
+.ends tx_lane
+"""
+    path = run_dir / "tx_lane_ideal.sp"
+    path.write_text(text)
+    return path
+
+
+def write_spiceinit(run_dir):
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1\n"]
+    lines += [f"osdi {osdi / name}\n" for name in
+              ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    (run_dir / ".spiceinit").write_text("".join(lines))
+
+
+def run_ngspice(deck, run_dir, log_name):
+    log = run_dir / log_name
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    failed = [line for line in text.splitlines()
+              if line.startswith("Error") or "Simulation interrupted" in line or "doAnalyses" in line]
+    if result.returncode != 0 or failed:
+        reason = failed[0] if failed else f"exit {result.returncode}"
+        raise RuntimeError(f"ngspice failed on {deck}: {reason}; see {log}")
+    return text
+
+
+def rising_edges(t, v, threshold):
+    above = v >= threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (threshold - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def measure_lane(run_dir, sent, words, flight, timing, vdd, plot=None):
+    """Bits, eye, latency and energy from the lane's waveforms."""
+    ui = timing.ui
+    wave = measure.read_wrdata(run_dir / "lane.txt",
+                               ["v(txp)", "v(txn)", "v(farp)", "v(farn)", "v(ck250)", "i(vdd)"])
+    t = wave["time"]
+    near = wave["v(txp)"] - wave["v(txn)"]
+    far = wave["v(farp)"] - wave["v(farn)"]
+    t_end = t[-1] - ui
+    latency_bound = measure.LATENCY_LIMIT_UI * ui
+
+    # Compare the far-end bits
+    far_start = timing.start + latency_bound + flight
+    first_eye = measure.eye(t, far, ui, far_start, t_end)
+    t_first = far_start + first_eye.phase
+    count = int(np.floor((t_end - t_first) / ui)) + 1
+    received = measure.slice_bits(t, far, t_first, ui, count)
+    bits, errors = measure.compare(received, sent)
+
+    # Measure the far-end eye over the compared bits
+    eye_start = far_start + 32 * ui
+    far_eye = measure.eye(t, far, ui, eye_start, t_end, sent=sent)
+
+    # Measure latency at the near-end pads
+    near_start = timing.start + latency_bound
+    near_eye = measure.eye(t, near, ui, near_start, t_end)
+    t_sample0 = near_start + near_eye.phase
+    near_count = int(np.floor((t_end - t_sample0) / ui)) + 1
+    near_bits = measure.slice_bits(t, near, t_sample0, ui, near_count)
+    shift, near_errors = measure.align(near_bits, sent)
+    if near_errors:
+        raise ValueError(f"{near_errors} near-end bits differ from the sent stream")
+    load_edges = rising_edges(t, wave["v(ck250)"], vdd / 2)
+    load_edges = load_edges[load_edges > timing.start - ui]
+    usable = min(load_edges.size, words.size)
+    latency = measure.latency_ui(t, near, load_edges[:usable], words[:usable], ui, t_sample0, shift)
+
+    # Average the supply energy in steady operation
+    energy = measure.energy_pj_per_bit(t, -wave["i(vdd)"], vdd, timing.bit_rate, near_start, t_end)
+
+    if plot:
+        centre = eye_start + far_eye.phase - ui
+        plot_eye(t, far, ui, centre, t_end - ui, plot, f"Far-end eye, {bits} bits")
+    return {
+        "bits": bits,
+        "errors": errors,
+        "eye_height_mv": far_eye.height * 1e3,
+        "eye_width_ui": far_eye.width_ui,
+        "dj_ui": far_eye.dj_ui,
+        "latency_ui": latency,
+        "energy_pj_per_bit": energy,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Raistep lane bench")
+    parser.add_argument("--code", type=int, help="post code instead of the budget's choice")
+    parser.add_argument("--ideal", type=float, metavar="LATENCY_UI",
+                        help="replace tx_lane by ideal tap currents with this latency, to check the bench")
+    parser.add_argument("--plot", help="write the far-end eye to this PNG")
+    args = parser.parse_args()
+
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "lane")).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    timing = TIMING
+    ui = timing.ui
+    print(f"lane at {corner}, {vdd} V, run folder {run_dir}", flush=True)
+
+    # Write the channel
+    channel_file = run_dir / "channel.sp"
+    subprocess.run([sys.executable, "-m", "raistep.channel", "--loss-db", "14",
+                    "--name", "channel", "--out", str(channel_file)],
+                   cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+    write_spiceinit(run_dir)
+
+    # Size the run from the channel's flight time
+    flight = budget_eye.flight_ps(channel_file) * 1e-12
+    bits = budget_eye.run_bits(flight * 1e12)
+    bits = 8 * ((bits + 7) // 8)
+    print(f"channel flight {flight * 1e9:.2f} ns, run of {bits} bits", flush=True)
+
+    # Choose the post code
+    code = args.code if args.code is not None else budget_eye.best_code()
+    print(f"post code {code}", flush=True)
+
+    # Run the lane
+    sent = prbs.prbs7(bits)
+    words = prbs.to_words(sent)
+    stop = timing.start + bits * ui + 2 * ui
+    if args.ideal is None:
+        levels = [ROOT / "circuits" / (level + ".sp") for level in LEVELS]
+        print("running the transistor lane", flush=True)
+    else:
+        levels = [behavioural_lane(run_dir, sent, code, args.ideal, timing)]
+        print(f"running an ideal stand-in for tx_lane with {args.ideal} UI latency", flush=True)
+    deck = write_deck(run_dir, header, netlist, levels, channel_file, words, code, stop, timing, vdd)
+    run_ngspice(deck, run_dir, "lane.log")
+
+    # Measure and print the figures
+    figures = measure_lane(run_dir, sent, words, flight, timing, vdd, args.plot)
+    figures["post_code"] = code
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan of the Raistep lane was read against the specification before any circuit was drawn, and a second reading of the plan added three cases (S1 to S3). Each finding below is phrased with its failing case, the change made to the plan, and the test or run that now covers it. A finding whose part is not built yet says so in the last column, and its case stands in ``signoff/pending`` until that part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 28 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - A trainer that looks only for zero errors finds every code from about 5 to 12 clean on the 14 dB line, so the middle of that run (6 to 9) leaves as little as 39 mV at the slow corner against the 40 mV row.
+     - The model's receiver slices each bit at +20 mV and -20 mV and counts a bit as an error unless both agree, so a clean code keeps at least 40 mV and the trainer centres on margin.
+     - Not built yet: logic bench case "training on the 14 dB channel" and the lane at every corner with the trained code.
+   * - R2
+     - high
+     - A 30 dB "too lossy" line still leaves a 3 to 13 mV noiseless eye at code 12, so the trainer would report a code instead of a failure.
+     - The lossy line is the same RLGC line at 40 dB, and the margin slicers close anything under 40 mV.
+     - ``raistep.budget_eye`` exits non-zero if the 40 dB line leaves the noiseless eye open at any code from 0 to 12, and its test checks this. The logic bench case "40 dB channel" is not built yet.
+   * - R3
+     - medium
+     - With one switch pair a tap, code 12 puts 5 mA and 3 mA through the two pairs, their tail nodes sit 35 to 75 mV apart, and the unequal units push the 11 to 12 step to 2.00 to 2.02 dB.
+     - The output stage is 32 identical slices, each with a cascoded 250 uA tail and a unit pair for each tap, so every active pair carries one unit at every code.
+     - The combiner bench prints the post to main unit current ratio beside the pre-emphasis figures at every corner.
+   * - R4
+     - medium
+     - The lane's latency (about 7 UI) is shorter than one 8 UI word, so the first crossing after a load edge belongs to the previous word, and half of the word boundaries have no transition.
+     - The whole UI comes from aligning the bits sliced at the near-end pads with the sent words, and the fraction from a load edge whose word starts with a transition. No such crossing within 0 to 12 UI is a failure.
+     - Tests of ``raistep.measure.latency_ui`` on a known shifted pattern and on a word with no transition; the lane bench's latency figure.
+   * - R5
+     - medium
+     - The model's eye with Gaussian noise is 2 to 4 sigma smaller than the noiseless ngspice eye, so the 20 % agreement rows fail even with a perfect model.
+     - The agreement figures use the model with noise and jitter off.
+     - Not built yet: model test and the agreement rows.
+   * - R6
+     - low
+     - Untagged back-channel replies let a late count for code k be taken as the answer for code k+1.
+     - Requests carry the code and a sequence bit, and a reply that does not match is dropped.
+     - Not built yet: logic bench case "late reply".
+   * - R7
+     - medium
+     - The logic bench has no corner of its own, so it has no source for other corners' model parameters.
+     - The logic bench characterises at the typical corner in its own run, and each corner trains in the lane bench at that corner.
+     - Not built yet: logic bench and the training step of the lane bench.
+   * - R8
+     - medium
+     - A 1.3 to 2.5 m line has a flight of 19 to 34 UI, so a fixed 200-bit run can compare as few as 126 bits.
+     - The run length is start-up, latency, flight, 32 discarded and 127 compared bits, with the flight measured on the channel subcircuit.
+     - ``raistep.budget_eye.run_bits`` and its test; the lane bench sizes each run from it, and the prbs_bits row.
+   * - R9
+     - low
+     - A 5-bit code accepts 13 to 31, which gives steps of 2.5 to 6 dB, a zero level at 16 and an inverted output above it.
+     - The combiner takes a 12-line thermometer code, and the logic clamps codes at 12.
+     - The combiner has twelve post lines only. The logic case "manual code above 12" is not built yet.
+   * - R10
+     - medium
+     - With txout only an included level, the wiring between the resync latches and the combiner and the resync clock net would never be extracted, and 10 fF on one latch output gives about 10 ps of skew.
+     - txout becomes one listed leaf once it is drawn, and the skew row runs on its extraction.
+     - Not built yet: txout layout, the skew row and the layout fault.
+   * - R11
+     - medium
+     - A self-synchronising PRBS7 checker reads an all-zero stream as error-free, so a dead forward path would pass.
+     - An all-zero checker state is loss of lock, and every bit then counts as an error.
+     - Not built yet: logic bench case "dead forward path".
+   * - S1
+     - medium
+     - The first mux rank passes d[3:0] while ck250 is high and latches d[7:4] when it falls, so the byte must be stable for the whole high half. A logic designer who takes the rising edge as an ordinary capture edge may let d change 1.8 ns after it, and the line then carries a mixed byte.
+     - The logic launches d[7:0] on the falling edge of clk250, and d must be stable while ck250 is high. The lane bench moves each byte at the early and the late end of the low half of ck250 in turn, so both limits of the window are simulated in every run.
+     - The lane bench (its data timing). The flow constraint on d is not built yet, because the logic is not.
+   * - S2
+     - medium
+     - The step from code 11 to 12 has 0.06 dB of margin to the 2 dB limit, and one slice 3.2 % strong breaks it. The preemphasis rows run nominal devices only.
+     - The combiner bench runs with fixed-seed mismatch samples in a row of the project's own configuration, and the unit current sigma is budgeted at about 0.6 %.
+     - See the combiner bench and ``signoff/pending``.
+   * - S3
+     - medium
+     - The swing row reads the combiner bench, which simulates the schematic combiner even after txout is drawn and extracted, so a layout loss of a few percent would go unseen.
+     - Once txout is drawn, the swing is measured on its extracted netlist at code 0, with clocked long runs at its inputs and the same pads and load.
+     - Not built yet: txout layout. Until then the swing row is met on the schematic only.

@@ -1,0 +1,69 @@
+# Lane bench on an ideal driver
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+
+# Ideal tap currents: 32 x 250 uA from 1.2 V at 2 Gb/s
+IDEAL_ENERGY_PJ = 32 * 250e-6 * 1.2 / 2e9 * 1e12
+
+
+def run_bench(folder, *arguments):
+    header = folder / "header.spice"
+    header.write_text(
+        f".lib {PDK_MODELS / 'cornerMOSlv.lib'} mos_tt\n"
+        f".lib {PDK_MODELS / 'cornerRES.lib'} res_typ\n"
+        f".lib {PDK_MODELS / 'cornerCAP.lib'} cap_typ\n"
+        f".lib {PDK_MODELS / 'cornerDIO.lib'} dio_tt\n"
+        ".temp 27\n.param vdd=1.2\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text((ROOT / "circuits" / "txpad.sp").read_text())
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header),
+                       SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD="1.2", SIGNOFF_CORNER="tt",
+                       OPENBLAS_NUM_THREADS="1")
+    print(f"running the lane bench with {' '.join(arguments)}", flush=True)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "lane.py"), *arguments],
+                            cwd=ROOT, env=environment, capture_output=True, text=True)
+    figures = {name: float(value) for name, value in
+               re.findall(r"^(\w+) = ([-+0-9.eE]+)$", result.stdout, re.MULTILINE)}
+    return result, figures
+
+
+def test_known_latency_and_open_eye(tmp_path):
+    result, figures = run_bench(tmp_path, "--ideal", "7.3", "--code", "10")
+    assert result.returncode == 0, result.stdout + result.stderr
+    print(figures)
+
+    # The crossing lags the current step by half its ramp, and the load edge by half the clock's.
+    expected = 7.3 + (40e-12 / 0.6 - 80e-12 / 0.6) / 2 / 500e-12
+    assert figures["latency_ui"] == pytest.approx(expected, abs=0.03)
+    assert figures["errors"] == 0
+    assert figures["bits"] >= 127
+    assert 80 < figures["eye_height_mv"] < 120
+    assert 0.8 < figures["eye_width_ui"] < 1.0
+    assert figures["dj_ui"] == pytest.approx(1 - figures["eye_width_ui"], abs=1e-6)
+    assert figures["energy_pj_per_bit"] == pytest.approx(IDEAL_ENERGY_PJ, rel=0.02)
+
+
+def test_shorter_latency_and_no_preemphasis(tmp_path):
+    result, figures = run_bench(tmp_path, "--ideal", "4.6", "--code", "0")
+    assert result.returncode == 0, result.stdout + result.stderr
+    print(figures)
+    expected = 4.6 + (40e-12 / 0.6 - 80e-12 / 0.6) / 2 / 500e-12
+    assert figures["latency_ui"] == pytest.approx(expected, abs=0.03)
+
+    # Code 0 leaves the 14 dB line's eye far smaller than code 10 does
+    assert figures["eye_height_mv"] < 40
+
+
+def test_latency_beyond_limit_fails(tmp_path):
+    result, figures = run_bench(tmp_path, "--ideal", "12.8", "--code", "10")
+    assert result.returncode != 0
+    assert "latency_ui" not in figures
