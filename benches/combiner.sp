@@ -56,6 +56,11 @@ xrfarp outp farcm 0 rppd w=12u l=2.04u b=0
 xrfarn outn farcm 0 rppd w=12u l=2.04u b=0
 xcfar farcm 0 cap_cmim w=40u l=40u
 
+* operating point start
+* Without a start near the bias point, the ideal reference current drives ibias far out on the first
+* Newton step and the operating point falls back to gmin stepping, which can take minutes.
+.nodeset v(ibias)=0.75 v(outp)={vdd-0.2} v(outn)={vdd-0.2}
+
 .control
 let pe = vector(13)
 let ratio = vector(13)

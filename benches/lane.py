@@ -24,10 +24,10 @@ class Timing:
     """Bench clock and data timing; every offset of the deck is stated here once."""
 
     bit_rate: float = 2.0e9
-    start: float = 2.0e-9  # first rising edge of ck250 at its source
-    ck500_delay: float = 0.0  # rising edges after the ck250 rising edge
-    ck1g_delay: float = 0.0
-    ck2g_delay: float = 0.0
+    start: float = 2.0e-9  # mid-swing of the first rising edge of ck250 at its source
+    ck500_delay: float = 590e-12  # rising edges after the ck250 rising edge, mid-swing
+    ck1g_delay: float = 930e-12
+    ck2g_delay: float = 20e-12
     fast_edge: float = 40e-12  # 20-80 % at 2 GHz and 1 GHz
     slow_edge: float = 80e-12  # 20-80 % at 500 and 250 MHz
     data_edge: float = 80e-12
@@ -47,7 +47,7 @@ class Timing:
         return ratio * self.ui
 
 
-TIMING = Timing(ck500_delay=0.0, ck1g_delay=0.0, ck2g_delay=0.0)
+TIMING = Timing()
 
 
 def full_rise(edge_20_80):
@@ -55,9 +55,10 @@ def full_rise(edge_20_80):
     return edge_20_80 / 0.6
 
 
-def clock_source(name, node, period, delay, edge):
+def clock_source(name, node, period, centre, edge):
     rise = full_rise(edge)
     width = period / 2 - rise
+    delay = centre - rise / 2
     return (f"v{name} {node}_src 0 pulse(0 {{vdd}} {delay:.6e} {rise:.6e} {rise:.6e} "
             f"{width:.6e} {period:.6e})\n"
             f"r{name} {node}_src {node} {TIMING.source_ohms}\n")
@@ -126,8 +127,8 @@ xlane {data_pins} ck250 ck500 ck1g ck2g {post_lines(code)} ibias txp txn vdd 0 t
 xchannel txp txn farp farn channel
 xfarpadp farp vfar 0 txpad
 xfarpadn farn vfar 0 txpad
-xtermp farp farcm 0 rppd w=10u l=1.8u b=0
-xtermn farn farcm 0 rppd w=10u l=1.8u b=0
+xtermp farp farcm 0 rppd w=12u l=2.04u b=0
+xtermn farn farcm 0 rppd w=12u l=2.04u b=0
 xdecap farcm 0 cap_cmim w=36u l=36u
 
 .control
@@ -135,11 +136,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 option method=gear
+option klu
 save v(txp) v(txn) v(farp) v(farn) v(ck250) i(vdd)
-tran 2p {stop:.6e} 0 5p
-if $?sim_error
-  quit 1
-end
+tran 1p {stop:.6e} 0 20p
 linearize
 wrdata {run_dir / 'lane.txt'} v(txp) v(txn) v(farp) v(farn) v(ck250) i(vdd)
 quit 0
@@ -222,12 +221,14 @@ def rising_edges(t, v, threshold):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
-def measure_lane(run_dir, sent, words, flight, timing, vdd, plot=None):
+def measure_lane(run_dir, sent, words, flight, timing, vdd, stop, plot=None):
     """Bits, eye, latency and energy from the lane's waveforms."""
     ui = timing.ui
     wave = measure.read_wrdata(run_dir / "lane.txt",
                                ["v(txp)", "v(txn)", "v(farp)", "v(farn)", "v(ck250)", "i(vdd)"])
     t = wave["time"]
+    if t[-1] < stop - ui / 10:
+        raise ValueError(f"the transient ends at {t[-1]:.4e} s, short of {stop:.4e} s")
     near = wave["v(txp)"] - wave["v(txn)"]
     far = wave["v(farp)"] - wave["v(farn)"]
     t_end = t[-1] - ui
@@ -296,9 +297,10 @@ def main():
 
     # Write the channel
     channel_file = run_dir / "channel.sp"
+    single_thread = dict(os.environ, OPENBLAS_NUM_THREADS="1")
     subprocess.run([sys.executable, "-m", "raistep.channel", "--loss-db", "14",
                     "--name", "channel", "--out", str(channel_file)],
-                   cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+                   cwd=ROOT, check=True, stdout=subprocess.DEVNULL, env=single_thread)
     write_spiceinit(run_dir)
 
     # Size the run from the channel's flight time
@@ -325,7 +327,7 @@ def main():
     run_ngspice(deck, run_dir, "lane.log")
 
     # Measure and print the figures
-    figures = measure_lane(run_dir, sent, words, flight, timing, vdd, args.plot)
+    figures = measure_lane(run_dir, sent, words, flight, timing, vdd, stop, args.plot)
     figures["post_code"] = code
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

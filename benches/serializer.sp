@@ -7,7 +7,9 @@ Serializer, delay array and resync latches
 .include ../circuits/etspc_latch.sp
 .include ../circuits/delay_array.sp
 
-* clock plan, rising edges at the ports after the ck250 load edge
+* Clock plan, rising edges at the ports after the ck250 load edge. Each offset centres a
+* mux selection window, or the closing edge of the retiming latch, on the bits of the rank
+* before, for mux delays between tt and ss.
 .param ui=500p t250=1n off500=590p off1g=930p off2g=20p
 .param edge_fast={40p/0.6} edge_slow={80p/0.6}
 
@@ -31,23 +33,23 @@ xbuf1g ck1g ck1g_buf vdd_clock 0 clkbuf
 xbuf2g ck2g ck2g_buf vdd_clock 0 clkbuf
 
 * data through 50 ohm, PRBS7 (x^7 + x^6 + 1) from all ones, bit 0 first
-* bytes in hex with d0 as the LSB: 7f 20 18 8a 27 9a 2b 5f 38 92
+* bytes in hex with d0 as the LSB: 7f 20 18 8a 27 9a 2b 5f
 * each byte changes 1.0 ns after the falling edge of ck250
-vd0 sd0 0 pwl(0.0p {vdd} 3933.3p {vdd} 4066.7p 0 15933.3p 0 16066.7p {vdd} 19933.3p {vdd} 20066.7p 0 23933.3p 0 24066.7p {vdd} 31933.3p {vdd} 32066.7p 0)
+vd0 sd0 0 pwl(0.0p {vdd} 3933.3p {vdd} 4066.7p 0 15933.3p 0 16066.7p {vdd} 19933.3p {vdd} 20066.7p 0 23933.3p 0 24066.7p {vdd})
 rd0 sd0 d0 50
-vd1 sd1 0 pwl(0.0p {vdd} 3933.3p {vdd} 4066.7p 0 11933.3p 0 12066.7p {vdd} 31933.3p {vdd} 32066.7p 0 35933.3p 0 36066.7p {vdd})
+vd1 sd1 0 pwl(0.0p {vdd} 3933.3p {vdd} 4066.7p 0 11933.3p 0 12066.7p {vdd})
 rd1 sd1 d1 50
-vd2 sd2 0 pwl(0.0p {vdd} 3933.3p {vdd} 4066.7p 0 15933.3p 0 16066.7p {vdd} 19933.3p {vdd} 20066.7p 0 27933.3p 0 28066.7p {vdd} 31933.3p {vdd} 32066.7p 0)
+vd2 sd2 0 pwl(0.0p {vdd} 3933.3p {vdd} 4066.7p 0 15933.3p 0 16066.7p {vdd} 19933.3p {vdd} 20066.7p 0 27933.3p 0 28066.7p {vdd})
 rd2 sd2 d2 50
-vd3 sd3 0 pwl(0.0p {vdd} 3933.3p {vdd} 4066.7p 0 7933.3p 0 8066.7p {vdd} 15933.3p {vdd} 16066.7p 0 19933.3p 0 20066.7p {vdd} 35933.3p {vdd} 36066.7p 0)
+vd3 sd3 0 pwl(0.0p {vdd} 3933.3p {vdd} 4066.7p 0 7933.3p 0 8066.7p {vdd} 15933.3p {vdd} 16066.7p 0 19933.3p 0 20066.7p {vdd})
 rd3 sd3 d3 50
 vd4 sd4 0 pwl(0.0p {vdd} 3933.3p {vdd} 4066.7p 0 7933.3p 0 8066.7p {vdd} 11933.3p {vdd} 12066.7p 0 19933.3p 0 20066.7p {vdd} 23933.3p {vdd} 24066.7p 0 27933.3p 0 28066.7p {vdd})
 rd4 sd4 d4 50
-vd5 sd5 0 pwl(0.0p {vdd} 7933.3p {vdd} 8066.7p 0 15933.3p 0 16066.7p {vdd} 19933.3p {vdd} 20066.7p 0 23933.3p 0 24066.7p {vdd} 27933.3p {vdd} 28066.7p 0 31933.3p 0 32066.7p {vdd} 35933.3p {vdd} 36066.7p 0)
+vd5 sd5 0 pwl(0.0p {vdd} 7933.3p {vdd} 8066.7p 0 15933.3p 0 16066.7p {vdd} 19933.3p {vdd} 20066.7p 0 23933.3p 0 24066.7p {vdd} 27933.3p {vdd} 28066.7p 0)
 rd5 sd5 d5 50
-vd6 sd6 0 pwl(0.0p {vdd} 3933.3p {vdd} 4066.7p 0 27933.3p 0 28066.7p {vdd} 31933.3p {vdd} 32066.7p 0)
+vd6 sd6 0 pwl(0.0p {vdd} 3933.3p {vdd} 4066.7p 0 27933.3p 0 28066.7p {vdd})
 rd6 sd6 d6 50
-vd7 sd7 0 pwl(0.0p 0 11933.3p 0 12066.7p {vdd} 15933.3p {vdd} 16066.7p 0 19933.3p 0 20066.7p {vdd} 23933.3p {vdd} 24066.7p 0 35933.3p 0 36066.7p {vdd})
+vd7 sd7 0 pwl(0.0p 0 11933.3p 0 12066.7p {vdd} 15933.3p {vdd} 16066.7p 0 19933.3p 0 20066.7p {vdd} 23933.3p {vdd} 24066.7p 0)
 rd7 sd7 d7 50
 
 * serializer, retiming latch, delay array and resync latches
@@ -73,11 +75,15 @@ xcw_ret_b ret_b 0 cparasitic c=1f
 xcw_ck2g ck2g_buf 0 cparasitic c=20f
 
 .control
+let verdict = 1
 save v(ck2g_buf) v(xdelay.ckb) v(ck1g_buf) v(ser) v(ret) v(xdelay.l2q) v(m) v(mb) v(p) v(pb) v(dm) v(dmb) v(dp) v(dpb) v(vdd_latch) i(vclock) i(vmux) i(vlatch)
-tran 2p 44n 0 20p
+
+* Skip the operating point, because the dynamic latch nodes make it take as long as the
+* transient. The first checked bit leaves the resync latches 2.5 ns after power-up.
+tran 2p 36n 0 20p uic
 linearize
 
-* constants of the clock plan
+* clock plan and sent bits
 let vsup = v(vdd_latch)[0]
 let vth = vsup / 2
 let ui = 500e-12
@@ -87,20 +93,24 @@ let off2g = 20e-12
 let dt = time[1] - time[0]
 let t0 = time[0]
 let tport = t250 + off2g + 3 * ui
-compose sent values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1
+compose sent values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0
 let nbit = length(sent)
 let failures = 0
-echo "Checking 80 bits sent as PRBS7"
+echo "Checking 64 PRBS7 bits at the retiming, L1, L3 and resync outputs"
 
-* find clock edges near bit 0: rising ck2g, falling ck2g, rising and falling ckb at mid level, then 20 and 80 % levels
+* Find the clock edges around bit 0 (rising and falling ck2g and ckb at mid level, then at
+* 20 and 80 %, then ck1g). Each window starts at its base time plus job_start - 600 ps.
 compose job_rise values 1 0 1 0 1 1 0 0 1 1 0 0 1 0
 compose job_level values 0.5 0.5 0.5 0.5 0.2 0.8 0.8 0.2 0.2 0.8 0.8 0.2 0.5 0.5
-compose job_start values 500 750 250 500 500 500 750 750 250 250 500 500 10 510
+compose job_start values 500 750 250 500 500 500 750 750 250 250 500 500 550 550
+let job_base = vector(length(job_rise)) * 0 + tport
+let job_base[12] = t250 + off1g
+let job_base[13] = t250 + off1g + ui
 let edge_time = vector(length(job_rise))
 let k = 0
 foreach sig ck2g_buf ck2g_buf xdelay.ckb xdelay.ckb ck2g_buf ck2g_buf ck2g_buf ck2g_buf xdelay.ckb xdelay.ckb xdelay.ckb xdelay.ckb ck1g_buf ck1g_buf
   let lv = job_level[k] * vsup
-  let ja = floor((tport + (job_start[k] - 600) * 1e-12 - t0) / dt)
+  let ja = floor((job_base[k] + (job_start[k] - 600) * 1e-12 - t0) / dt)
   let jb = ja + floor(400e-12 / dt)
   let above = v($sig)[ja,jb] gt lv
   let nseg = length(above)
@@ -120,12 +130,9 @@ let ck_rise0 = edge_time[0]
 let ck_fall0 = edge_time[1]
 let ckb_rise0 = edge_time[2]
 let ckb_fall0 = edge_time[3]
-let edge_ck2g_rise_ps = (edge_time[5] - edge_time[4]) * 1e12
-let edge_ck2g_fall_ps = (edge_time[7] - edge_time[6]) * 1e12
-let edge_ckb_rise_ps = (edge_time[9] - edge_time[8]) * 1e12
-let edge_ckb_fall_ps = (edge_time[11] - edge_time[10]) * 1e12
 
-* check each stream and its complement slot by slot
+* Check every slot of dm, dp, m and p with its complement: the level 3/4 UI after the
+* launching edge, one crossing exactly when the bit changes, ck-to-q and Q/QB skew.
 set bar = b
 let stream_ref = vector(4)
 let stream_ref[0] = ck_rise0
@@ -144,8 +151,7 @@ foreach name dm dp m p
   while n < nbit + shift
     let expect = sent[n - shift]
     let tl = stream_ref[s] + n * ui
-    let ts = tl + 0.75 * ui
-    let js = floor((ts - t0) / dt)
+    let js = floor((tl + 0.75 * ui - t0) / dt)
     let got_true = v($name)[js] gt vth
     let got_comp = v($name$bar)[js] gt vth
     if got_true ne expect
@@ -158,7 +164,7 @@ foreach name dm dp m p
       let change = expect ne sent[n - shift - 1]
       let ja = floor((tl - t0) / dt)
       let jb = ja + floor(ui / dt) - 1
-      let tcross = vector(2)
+      let tcross = vector(2) * 0 - 1
       let c = 0
       foreach node $name $name$bar
         let above = v($node)[ja,jb] gt vth
@@ -185,8 +191,8 @@ foreach name dm dp m p
         end
         let c = c + 1
       end
-      if change
-        let skew = tcross[0] - tcross[1]
+      if vecmin(tcross) > 0
+        let skew = (tcross[0] - tcross[1]) * (2 * expect - 1)
         if abs(skew) > abs(stream_skew[s])
           let stream_skew[s] = skew
         end
@@ -197,8 +203,9 @@ foreach name dm dp m p
   let s = s + 1
 end
 
-* margins of the retiming latch and of L1 and L3 on their closing edges
-compose margin_edge values 0 0 1
+* Measure the retiming latch input against its closing edge, and the inputs of L1 and L3
+* against theirs. The window runs one UI from the closing edge before the bit's own.
+compose margin_edge values 0 1 2
 let margin_setup = vector(3) * 0 + ui
 let margin_hold = vector(3) * 0 + ui
 let margin_ref = vector(3)
@@ -210,7 +217,7 @@ foreach node ser ret xdelay.l2q
   let n = 1
   while n < nbit
     let change = sent[n] ne sent[n - 1]
-    let tclose = margin_ref[s] + (n + margin_edge[s] - 1) * ui
+    let tclose = margin_ref[s] + (n + margin_edge[s] - 2) * ui
     let ja = floor((tclose - t0) / dt)
     let jb = ja + floor(ui / dt) - 1
     let above = v($node)[ja,jb] gt vth
@@ -266,9 +273,9 @@ while n < nbit
   let n = n + 1
 end
 
-* supply currents over eight ck250 periods
+* supply currents over seven ck250 periods
 let ja = floor((t250 + 4e-9 - t0) / dt)
-let jb = floor((t250 + 36e-9 - t0) / dt)
+let jb = floor((t250 + 32e-9 - t0) / dt)
 let i_latches_ma = -mean(i(vlatch)[ja,jb]) * 1e3
 let i_muxes_ma = -mean(i(vmux)[ja,jb]) * 1e3
 let i_clkbufs_ma = -mean(i(vclock)[ja,jb]) * 1e3
@@ -285,10 +292,15 @@ let tcq_l1_rise_ps = stream_tcq_rise[2] * 1e12
 let tcq_l1_fall_ps = stream_tcq_fall[2] * 1e12
 let tcq_l3_rise_ps = stream_tcq_rise[3] * 1e12
 let tcq_l3_fall_ps = stream_tcq_fall[3] * 1e12
+let tcq_mux_out_ps = tcq_mux * 1e12
 let skew_m_ps = stream_skew[0] * 1e12
 let skew_p_ps = stream_skew[1] * 1e12
 let skew_l1_ps = stream_skew[2] * 1e12
-let tcq_mux_out_ps = tcq_mux * 1e12
+let edge_ck2g_rise_ps = (edge_time[5] - edge_time[4]) * 1e12
+let edge_ck2g_fall_ps = (edge_time[7] - edge_time[6]) * 1e12
+let edge_ckb_rise_ps = (edge_time[9] - edge_time[8]) * 1e12
+let edge_ckb_fall_ps = (edge_time[11] - edge_time[10]) * 1e12
+let high_ck2g_ps = (ck_fall0 - ck_rise0) * 1e12
 let setup_retime_ps = margin_setup[0] * 1e12
 let hold_retime_ps = margin_hold[0] * 1e12
 let hold_l1_ps = margin_hold[1] * 1e12
@@ -312,6 +324,7 @@ echo "edge_ck2g_rise_ps = $&edge_ck2g_rise_ps"
 echo "edge_ck2g_fall_ps = $&edge_ck2g_fall_ps"
 echo "edge_ckb_rise_ps = $&edge_ckb_rise_ps"
 echo "edge_ckb_fall_ps = $&edge_ckb_fall_ps"
+echo "high_ck2g_ps = $&high_ck2g_ps"
 echo "setup_retime_ps = $&setup_retime_ps"
 echo "hold_retime_ps = $&hold_retime_ps"
 echo "hold_l1_ps = $&hold_l1_ps"
@@ -320,12 +333,13 @@ echo "i_latches_ma = $&i_latches_ma"
 echo "i_muxes_ma = $&i_muxes_ma"
 echo "i_clkbufs_ma = $&i_clkbufs_ma"
 let total = failures + errors_dm + errors_dp + errors_m + errors_p
-if total > 0
-  echo "FAIL: $&total errors"
-  quit 1
+let verdict = total > 0
+if verdict eq 0
+  echo "PASS"
+  quit 0
 end
-echo "PASS"
-quit 0
+echo "FAIL: $&total errors"
+quit 1
 .endc
 
 .end

@@ -1,24 +1,36 @@
 * E-TSPC latch
 
 .subckt etspc_latch d ck q qb vdd vss
-* input stage, x follows not d while ck is high
-xmp1 x d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1      $ precharges x while ck is low, with a whole half period to do it
-xmn1 x d n1 vss sg13_lv_nmos w=4u l=0.13u ng=2       $ pulls x down quickly so the rising q path keeps up with the falling one
-xmn2 n1 ck vss vss sg13_lv_nmos w=4u l=0.13u ng=2    $ same width as xmn1 in the stack
+* Build qb from its own core on the inverted input rather than from an inverter after q,
+* so q and qb switch on the same clock edge and the half-period path to the resync latches
+* carries no extra gate delay.
+xmp1 db d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       $ small to keep the d load down, db has most of a half period to settle
+xmn1 db d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1     $ half the PMOS width
 
-* output stage, q follows not x while ck is high
-xmp2 q x vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2      $ rise ck-to-q equal to fall with 17 fF on q, within 6 ps over tt, ss, sf and fs
-xmn3 q x n2 vss sg13_lv_nmos w=2.5u l=0.13u ng=1     $ kept narrower than the input stack so q falls no sooner than it rises
-xmn4 n2 ck vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1  $ same width as xmn3 in the stack
+* input stages, x follows not d and xb follows d while ck is high
+xmp2 x d vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1        $ precharges x before the opening edge at ss
+xmn2 x d n1 vss sg13_lv_nmos w=4u l=0.13u ng=2         $ pulls x down fast so the rising q path keeps up with the falling one
+xmn3 n1 ck vss vss sg13_lv_nmos w=4u l=0.13u ng=2      $ same width as xmn2 in the stack
+xmp3 xb db vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1      $ same as xmp2
+xmn4 xb db n2 vss sg13_lv_nmos w=4u l=0.13u ng=2       $ same as xmn2
+xmn5 n2 ck vss vss sg13_lv_nmos w=4u l=0.13u ng=2      $ same as xmn3
 
-* complement output
-xmp3 qb q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1     $ drives the mb and pb wires to the resync latches
-xmn5 qb q vss vss sg13_lv_nmos w=1u l=0.13u ng=1     $ half the PMOS width for equal edges
+* output stages, q follows not x and qb follows not xb while ck is high
+xmp4 q x vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2        $ with xmn6 and xmn7, equal rise and fall ck-to-q into 17 fF
+xmn6 q x n3 vss sg13_lv_nmos w=2.1u l=0.13u ng=1       $ narrower than the input stack so q falls no sooner than it rises
+xmn7 n3 ck vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1    $ same width as xmn6 in the stack
+xmp5 qb xb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2      $ same as xmp4
+xmn8 qb xb n4 vss sg13_lv_nmos w=2.1u l=0.13u ng=1     $ same as xmn6
+xmn9 n4 ck vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1    $ same as xmn7
 
 * wire loads
+xcw_db db vss cparasitic c=1f
 xcw_x x vss cparasitic c=1f
+xcw_xb xb vss cparasitic c=1f
 xcw_n1 n1 vss cparasitic c=0.5f
 xcw_n2 n2 vss cparasitic c=0.5f
+xcw_n3 n3 vss cparasitic c=0.5f
+xcw_n4 n4 vss cparasitic c=0.5f
 xcw_q q vss cparasitic c=2f
-xcw_qb qb vss cparasitic c=1f
+xcw_qb qb vss cparasitic c=2f
 .ends

@@ -41,8 +41,8 @@ def test_known_latency_and_open_eye(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     print(figures)
 
-    # The crossing lags the current step by half its ramp, and the load edge by half the clock's.
-    expected = 7.3 + (40e-12 / 0.6 - 80e-12 / 0.6) / 2 / 500e-12
+    # The crossing lags the current step by half its ramp.
+    expected = 7.3 + 40e-12 / 0.6 / 2 / 500e-12
     assert figures["latency_ui"] == pytest.approx(expected, abs=0.03)
     assert figures["errors"] == 0
     assert figures["bits"] >= 127
@@ -56,7 +56,7 @@ def test_shorter_latency_and_no_preemphasis(tmp_path):
     result, figures = run_bench(tmp_path, "--ideal", "4.6", "--code", "0")
     assert result.returncode == 0, result.stdout + result.stderr
     print(figures)
-    expected = 4.6 + (40e-12 / 0.6 - 80e-12 / 0.6) / 2 / 500e-12
+    expected = 4.6 + 40e-12 / 0.6 / 2 / 500e-12
     assert figures["latency_ui"] == pytest.approx(expected, abs=0.03)
 
     # Code 0 leaves the 14 dB line's eye far smaller than code 10 does
