@@ -35,7 +35,7 @@ lane: setup
 
 budget: setup
 	$(PYTHON) -m raistep.budget_eye
-	$(PYTHON) -m raistep.budget_latency
+	$(PYTHON) benches/lane.py --budget
 
 plots: setup
 	$(PYTHON) -m raistep.plot_channel

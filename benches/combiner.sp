@@ -1,6 +1,12 @@
 Combiner pre-emphasis and swing
 
-.include /tmp/raistep_dev/header_tt.spice
+* models and cells for a standalone run at tt
+* The kit libraries are named here rather than through a corner header, because a header's .temp
+* would survive and pin every corner of a sign-off run to 27 C.
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
 .include circuits/combiner.sp
 .include circuits/txpad.sp
 .param vdd=1.2
@@ -10,6 +16,8 @@ Combiner pre-emphasis and swing
 .param edge=40p
 .param period={16*ui}
 .param tfirst=0.3n
+.csparam tstart={tfirst}
+.csparam unit={ui}
 
 * supplies and bias reference
 vsup vdd 0 {vdd}
@@ -68,7 +76,7 @@ let code = 0
 set ids = ".nsg13_lv_nmos[ids]"
 
 * run codes 0 to 12
-while code <= 12
+while code le 12
   alterparam code = $&code
   reset
   * save after reset, which clears the list
@@ -88,8 +96,8 @@ while code <= 12
     let tcf = -1e30
     meas tran tcr when vd=0 rise=1 > /dev/null
     meas tran tcf when vd=0 fall=1 > /dev/null
-    let late = 500e-12
-    let bad = (tcr lt 300e-12) + (tcr gt 300e-12 + late) + (tcf lt 4.3e-9) + (tcf gt 4.3e-9 + late)
+    let tfall = tstart + 8*unit
+    let bad = (tcr lt tstart) + (tcr gt tstart + unit) + (tcf lt tfall) + (tcf gt tfall + unit)
     if bad gt 0
       echo "error: no output crossing within one UI of the data edges at code 0"
       quit 1
@@ -103,13 +111,13 @@ while code <= 12
   let v8r = -1e30
   let v1f = -1e30
   let v8f = -1e30
-  let tsample = $tcr0 + 250e-12
+  let tsample = $tcr0 + 0.5*unit
   meas tran v1r find vd at=$&tsample > /dev/null
-  let tsample = $tcr0 + 3750e-12
+  let tsample = $tcr0 + 7.5*unit
   meas tran v8r find vd at=$&tsample > /dev/null
-  let tsample = $tcf0 + 250e-12
+  let tsample = $tcf0 + 0.5*unit
   meas tran v1f find vd at=$&tsample > /dev/null
-  let tsample = $tcf0 + 3750e-12
+  let tsample = $tcf0 + 7.5*unit
   meas tran v8f find vd at=$&tsample > /dev/null
   let bad = (v1r lt -1e29) + (v8r lt -1e29) + (v1f lt -1e29) + (v8f lt -1e29)
   if bad gt 0
@@ -126,11 +134,12 @@ while code <= 12
   * average the unit currents over one pattern period
   let imain = -1e30
   let ipost = -1e30
-  let iunit = @n.xdut.xmtail31.nsg13_lv_nmos[ids]
-  meas tran imain avg iunit from=300e-12 to=8.3e-9 > /dev/null
-  let iunit = @n.xdut.xmtail0.nsg13_lv_nmos[ids]
-  meas tran ipost avg iunit from=300e-12 to=8.3e-9 > /dev/null
-  let bad = (imain lt 1e-6) + (ipost lt 1e-6)
+  let tend = tstart + 16*unit
+  let iunit = @n.xdut.xmtail31$ids
+  meas tran imain avg iunit from=$&tstart to=$&tend > /dev/null
+  let iunit = @n.xdut.xmtail0$ids
+  meas tran ipost avg iunit from=$&tstart to=$&tend > /dev/null
+  let bad = (imain le 0) + (ipost le 0)
   if bad gt 0
     echo "error: a tail current measure failed at code $&code"
     quit 1
@@ -144,8 +153,8 @@ while code <= 12
       let itotal = itotal + @n.xdut.xmtail$slice$ids
     end
     let itail = -1e30
-    meas tran itail avg itotal from=300e-12 to=8.3e-9 > /dev/null
-    if itail lt 1e-3
+    meas tran itail avg itotal from=$&tstart to=$&tend > /dev/null
+    if itail le 0
       echo "error: the output stage current measure failed"
       quit 1
     end

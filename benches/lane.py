@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from raistep import budget_eye, measure, prbs  # noqa: E402
+from raistep import budget_eye, budget_latency, measure, prbs  # noqa: E402
 from raistep.plot_eye import plot_eye  # noqa: E402
 
 LEVELS = ["ser8", "delay_array", "txout", "tx_lane"]
@@ -137,6 +137,9 @@ set wr_vecnames
 option numdgt=7
 option method=gear
 option klu
+* Tie every node to ground through 1 Tohm, because the dynamic nodes of the
+* TSPC latches float at DC and the operating point can fail without it.
+option rshunt=1e12
 save v(txp) v(txn) v(farp) v(farn) v(ck250) i(vdd)
 tran 1p {stop:.6e} 0 20p
 linearize
@@ -206,8 +209,10 @@ def run_ngspice(deck, run_dir, log_name):
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir,
                                 stdout=handle, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
+    # A transient operating point leaves the channel's T lines out of step with the lane.
     failed = [line for line in text.splitlines()
-              if line.startswith("Error") or "Simulation interrupted" in line or "doAnalyses" in line]
+              if line.startswith("Error") or "Simulation interrupted" in line or "doAnalyses" in line
+              or "Transient op started" in line]
     if result.returncode != 0 or failed:
         reason = failed[0] if failed else f"exit {result.returncode}"
         raise RuntimeError(f"ngspice failed on {deck}: {reason}; see {log}")
@@ -283,7 +288,21 @@ def main():
     parser.add_argument("--ideal", type=float, metavar="LATENCY_UI",
                         help="replace tx_lane by ideal tap currents with this latency, to check the bench")
     parser.add_argument("--plot", help="write the far-end eye to this PNG")
+    parser.add_argument("--budget", action="store_true",
+                        help="print the latency budget of this deck's clock phases and stop")
     args = parser.parse_args()
+
+    # Estimate latency from the deck's phases
+    timing = TIMING
+    steps = budget_latency.latency_steps(timing.ck500_delay * 1e12, timing.ck1g_delay * 1e12,
+                                         timing.ck2g_delay * 1e12)
+    if args.budget:
+        for step, time, note in steps:
+            print(f"  {step:40s} {time / 1e3:6.3f} ns  {note}")
+    print(f"latency budget {steps[-1][1] / 1e3:.3f} ns, {steps[-1][1] * 1e-12 / timing.ui:.2f} UI "
+          f"at the plan's block delays", flush=True)
+    if args.budget:
+        return
 
     run_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "lane")).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -291,7 +310,6 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    timing = TIMING
     ui = timing.ui
     print(f"lane at {corner}, {vdd} V, run folder {run_dir}", flush=True)
 

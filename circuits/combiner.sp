@@ -44,8 +44,8 @@ xcw_outn outn vss cparasitic c=40f  $ output bus along 32 slices
 xmtail0 tail0 vbn vss vss sg13_lv_nmos w=60u l=0.5u ng=5  $ 250 uA in weak inversion, Vdsat 0.2 V at slow
 xmcasm0 srcm0 selm0 tail0 vss sg13_lv_nmos w=30u l=0.13u ng=5  $ Vdsat 0.18 V at slow
 xmcasp0 srcp0 selp0 tail0 vss sg13_lv_nmos w=30u l=0.13u ng=5  $ Vdsat 0.18 V at slow
-xmmp0 outn mainp srcm0 vss sg13_lv_nmos w=10u l=0.13u ng=2  $ wider lowers the source, narrower speeds the predriver
-xmmn0 outp mainn srcm0 vss sg13_lv_nmos w=10u l=0.13u ng=2  $ wider lowers the source, narrower speeds the predriver
+xmmp0 outn mainp srcm0 vss sg13_lv_nmos w=10u l=0.13u ng=2  $ holds the pair source near 0.47 V at slow, small for the predriver
+xmmn0 outp mainn srcm0 vss sg13_lv_nmos w=10u l=0.13u ng=2  $ holds the pair source near 0.47 V at slow, small for the predriver
 xmpp0 outp postp srcp0 vss sg13_lv_nmos w=10u l=0.13u ng=2  $ crossed drains give the post tap its negative weight
 xmpn0 outn postn srcp0 vss sg13_lv_nmos w=10u l=0.13u ng=2  $ crossed drains give the post tap its negative weight
 xmselbp0 selb0 post0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1  $ static select, minimum

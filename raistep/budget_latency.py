@@ -50,9 +50,16 @@ def latency_steps(ck500_ps, ck1g_ps, ck2g_ps, mux_ps=MUX_PS, latch_ps=LATCH_PS,
         width = period / 2 * ui_ps
 
     # retime on ck2g, then L1 and the resync latch half a period apart
-    edge = _next_edge(arrival, load + ck2g_ps, CK2G_UI * ui_ps)
-    steps.append(("ck2g rise, retime latch", edge, f"samples the previous bit at {100 * (edge - arrival) / width:.0f} %"))
-    ready = edge + latch_ps
+    # The retiming latch is open while ck2g is high, so a bit that arrives in
+    # that half passes at once and is held from the falling edge.
+    period = CK2G_UI * ui_ps
+    edge = _next_edge(arrival, load + ck2g_ps, period)
+    if edge - arrival > period / 2:
+        edge -= period
+        steps.append(("ck2g high, retime latch open", edge, f"bit arrives {arrival - edge:.0f} ps into the high half"))
+    else:
+        steps.append(("ck2g rise, retime latch", edge, f"samples the previous bit at {100 * (edge - arrival) / width:.0f} %"))
+    ready = max(edge, arrival) + latch_ps
     for name in ("L1", "resync latch"):
         edge += CK2G_UI * ui_ps / 2
         ready = max(edge, ready) + latch_ps

@@ -44,3 +44,18 @@ def test_bad_input_fails():
 def test_script_prints_total(capsys):
     assert main([]) == 0
     assert "latency 2.870 ns, 5.74 UI" in capsys.readouterr().out
+
+
+def test_bit_arriving_while_retiming_latch_is_open():
+    # The ck1g mux output reaches 1127 ps, 22 ps after ck2g rose at 1105 ps,
+    # so it passes the open latch at once: L1 at 1355 + 92, resync at 1605 + 92, pads 50 ps later.
+    steps = latency_steps(590, 930, 20, mux_ps=112, latch_ps=92, combiner_ps=50,
+                                         clock_buffer_ps=85)
+    assert steps[-1][1] == pytest.approx(1747.0)
+    assert any("open" in step[0] for step in steps)
+
+    # 30 ps less mux delay lands the bit before the rise, with the same result at the pads
+    earlier = latency_steps(590, 930, 20, mux_ps=82, latch_ps=92, combiner_ps=50,
+                                           clock_buffer_ps=85)
+    assert earlier[-1][1] == pytest.approx(1747.0)
+    assert not any("open" in step[0] for step in earlier)

@@ -1,0 +1,306 @@
+# Combiner bench on an ideal stand-in
+
+import math
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "combiner.sp"
+OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+
+VDD = 1.2
+UNIT_CURRENT = 250e-6
+SLICES = 32
+POST_SLICES = 12
+LOAD_OHMS = 50
+WORKERS = 2
+
+# Ideal figures for 32 equal units
+IDEAL_PE_DB = [20 * math.log10(1 / (1 - code / 16)) for code in range(13)]
+IDEAL_SWING_MVPPD = 2 * SLICES * UNIT_CURRENT * (LOAD_OHMS / 2) * 1000
+IDEAL_ITAIL_MA = SLICES * UNIT_CURRENT * 1000
+
+# The pads and far-end termination settle with 25 ohm x 0.2 pF, about 5 ps, so the first bit is flat
+# long before its mid-bit sample, and the equal-unit run lands within 1e-3 dB of the ideal. 0.02 dB
+# stays well inside the 0.06 dB that a post unit 1.6 % strong adds at code 12.
+PE_TOLERANCE_DB = 0.02
+SWING_TOLERANCE = 0.01
+ITAIL_TOLERANCE = 0.005
+RATIO_TOLERANCE_PCT = 0.005
+
+FIGURES = ["pe_max_db", "pe_step_max_db", "pe_step_min_db", "swing_mvppd", "unit_ratio_pct", "itail_ma"]
+
+
+def standin(units=None, post_weight=1.0, crossed=True, swapped=False, dead=False, renamed=(), offset_current=0.0):
+    """Return an ideal combiner subcircuit.
+
+    Each slice drives a voltage-controlled current source per output from one rail-to-rail input,
+    units[slice] x 250 uA at full input, and post_weight scales the post pair of slices 0 to 11.
+    The slice current returns to vss through a diode-connected kit NMOS named xmtail<slice>, so the
+    deck reads @n.xdut.xmtail<slice>.nsg13_lv_nmos[ids] as it does on the transistor combiner and
+    its copy differs from benches/combiner.sp only in its two .include lines. A slice listed in
+    renamed carries its sense device as xmsense<slice> instead. offset_current is drawn from outn
+    outside the slices.
+    """
+    units = [1.0] * SLICES if units is None else units
+    outp, outn = ("outn", "outp") if swapped else ("outp", "outn")
+    post_into_outp, post_into_outn = ("dp", "dpb") if crossed else ("dpb", "dp")
+    posts = " ".join(f"post{index}" for index in range(POST_SLICES))
+    lines = [
+        "* Ideal combiner",
+        f".subckt combiner dm dmb dp dpb {posts} ibias outp outn vdd vss",
+        "rbias ibias vss 7.5k",
+        f"rloadp vdd outp {LOAD_OHMS}",
+        f"rloadn vdd outn {LOAD_OHMS}",
+        f"ioffset outn vss {offset_current}",
+        ".model closehigh sw vt=0.6 vh=0.1 ron=1m roff=1e12",
+        ".model closelow sw vt=-0.6 vh=0.1 ron=1m roff=1e12",
+    ]
+
+    for slice_index in range(SLICES):
+        gain = 0.0 if dead else units[slice_index] * UNIT_CURRENT / VDD
+        tail = f"tail{slice_index}"
+        sense = "xmsense" if slice_index in renamed else "xmtail"
+        lines.append(f"{sense}{slice_index} {tail} {tail} vss vss sg13_lv_nmos w=10u l=0.13u ng=2")
+        if slice_index >= POST_SLICES:
+            lines.append(f"gmainp{slice_index} {outp} {tail} dmb vss {gain}")
+            lines.append(f"gmainn{slice_index} {outn} {tail} dm vss {gain}")
+            continue
+
+        # gate the main and post controls with the post select
+        # A switch to vss holds each idle control at 0 V. A resistor there would load the deck's
+        # inverters, and the few millivolts it costs them shift the unit currents by about 0.5 %.
+        select = f"post{slice_index}"
+        controls = [("mainp", "dmb", False), ("mainn", "dm", False),
+                    ("postp", post_into_outp, True), ("postn", post_into_outn, True)]
+        for name, source, on_post in controls:
+            control = f"c{name}{slice_index}"
+            if on_post:
+                through, idle = f"{select} vss closehigh", f"vss {select} closelow"
+            else:
+                through, idle = f"vss {select} closelow", f"{select} vss closehigh"
+            lines.append(f"s{name}{slice_index} {source} {control} {through}")
+            lines.append(f"s{name}idle{slice_index} {control} vss {idle}")
+        lines.append(f"gmainp{slice_index} {outp} {tail} cmainp{slice_index} vss {gain}")
+        lines.append(f"gmainn{slice_index} {outn} {tail} cmainn{slice_index} vss {gain}")
+        lines.append(f"gpostp{slice_index} {outp} {tail} cpostp{slice_index} vss {gain * post_weight}")
+        lines.append(f"gpostn{slice_index} {outn} {tail} cpostn{slice_index} vss {gain * post_weight}")
+
+    lines.append(".ends combiner")
+    return "\n".join(lines) + "\n"
+
+
+def graded_units(steps_db):
+    """Slice currents, in units, for which code k raises pre-emphasis by steps_db[k - 1].
+
+    With T units in all and P_k of them on the post tap, pre-emphasis is 20 log10(T / (T - 2 P_k)),
+    and slices 12 to 31 stay at one unit.
+    """
+    levels_db = np.concatenate([[0.0], np.cumsum(steps_db)])
+    settled = 10 ** (-levels_db / 20)
+    total = 2 * (SLICES - POST_SLICES) / (1 + settled[-1])
+    post = total / 2 * (1 - settled)
+    return list(np.diff(post)) + [1.0] * (SLICES - POST_SLICES)
+
+
+def build(folder, **options):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "standin.sp").write_text(standin(**options))
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\n"
+        + "".join(f"osdi {OSDI / name}.osdi\n" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
+
+    # swap the combiner for the stand-in
+    # The kit .lib lines stay, because txpad, the far-end rppd and the sense devices need them.
+    deck = DECK.read_text()
+    replacements = {"circuits/combiner.sp": "standin.sp", "circuits/txpad.sp": str(ROOT / "circuits" / "txpad.sp")}
+    for old, new in replacements.items():
+        pattern = rf"^\.include\s+{re.escape(old)}\s*$"
+        assert len(re.findall(pattern, deck, re.MULTILINE | re.IGNORECASE)) == 1, f"no single .include of {old}"
+        deck = re.sub(pattern, f".include {new}", deck, flags=re.MULTILINE | re.IGNORECASE)
+    (folder / "combiner.sp").write_text(deck)
+
+
+class Run:
+    def __init__(self, name, result):
+        self.name = name
+        self.returncode = result.returncode
+        self.output = result.stdout + result.stderr
+        self.figures = {key: float(value) for key, value in
+                        re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", result.stdout, re.MULTILINE)}
+        self.pe_db = {int(code): float(value) for code, value in
+                      re.findall(r"^code (\d+): pre-emphasis ([-+0-9.eE]+) dB", result.stdout, re.MULTILINE)}
+        self.errors = re.findall(r"^error: .*$", result.stdout, re.MULTILINE)
+
+
+def simulate(tmp_path, report, cases):
+    """Run one bench copy for each case, two at a time, and return the runs by name."""
+    for name, options in cases.items():
+        build(tmp_path / name, **options)
+
+    def run_case(name):
+        report(f"{name}: running ngspice")
+        result = subprocess.run(["ngspice", "-b", "combiner.sp"], cwd=tmp_path / name,
+                                capture_output=True, text=True)
+        (tmp_path / name / "combiner.log").write_text(result.stdout + result.stderr)
+        run = Run(name, result)
+        shown = ", ".join(f"{key} {run.figures[key]:.4g}" for key in FIGURES if key in run.figures)
+        report(f"{name}: exit {run.returncode}; {shown or 'no figures'}; {' '.join(run.errors)}")
+        return run
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return dict(zip(cases, pool.map(run_case, cases)))
+
+
+def assert_complete(run):
+    assert run.returncode == 0, run.output[-3000:]
+    assert not run.errors, run.errors
+    missing = [key for key in FIGURES if key not in run.figures]
+    assert not missing, f"{run.name}: figures missing {missing}"
+    assert sorted(run.pe_db) == list(range(13)), f"{run.name}: codes {sorted(run.pe_db)}"
+
+
+def assert_stopped(run):
+    assert run.returncode != 0, f"{run.name}: the deck finished with {run.figures}"
+    assert not set(FIGURES) & set(run.figures), f"{run.name}: figures printed {run.figures}"
+    assert run.errors, run.output[-3000:]
+
+
+@pytest.fixture
+def report(capsys):
+    def say(message):
+        with capsys.disabled():
+            print(f"\n    {message}", flush=True)
+    return say
+
+
+def test_equal_units_give_ideal_figures(tmp_path, report):
+    run = simulate(tmp_path, report, {"ideal": {}})["ideal"]
+    assert_complete(run)
+
+    # compare every code with 20 log10(1 / (1 - k/16))
+    for code, expected in enumerate(IDEAL_PE_DB):
+        assert run.pe_db[code] == pytest.approx(expected, abs=PE_TOLERANCE_DB), f"code {code}"
+    figures = run.figures
+    assert figures["pe_max_db"] == pytest.approx(IDEAL_PE_DB[12], abs=PE_TOLERANCE_DB)
+    assert figures["pe_step_max_db"] == pytest.approx(IDEAL_PE_DB[12] - IDEAL_PE_DB[11], abs=PE_TOLERANCE_DB)
+    assert figures["pe_step_min_db"] == pytest.approx(IDEAL_PE_DB[1], abs=PE_TOLERANCE_DB)
+    assert figures["swing_mvppd"] == pytest.approx(IDEAL_SWING_MVPPD, rel=SWING_TOLERANCE)
+    assert figures["itail_ma"] == pytest.approx(IDEAL_ITAIL_MA, rel=ITAIL_TOLERANCE)
+    assert figures["unit_ratio_pct"] == pytest.approx(0, abs=RATIO_TOLERANCE_PCT)
+
+
+def test_offset_output_averages_both_edges(tmp_path, report):
+    offset_current = 1e-3
+    run = simulate(tmp_path, report, {"offset": {"offset_current": offset_current}})["offset"]
+    assert_complete(run)
+
+    # shift vd by 25 mV, so the rising run grows and the falling run shrinks
+    offset = offset_current * LOAD_OHMS / 2
+    first = IDEAL_SWING_MVPPD / 2 / 1000
+    for code in range(13):
+        settled = first * (1 - code / 16)
+        expected = (10 * math.log10((first + offset) / (settled + offset))
+                    + 10 * math.log10((first - offset) / (settled - offset)))
+        assert run.pe_db[code] == pytest.approx(expected, abs=PE_TOLERANCE_DB), f"code {code}"
+    assert run.figures["swing_mvppd"] == pytest.approx(IDEAL_SWING_MVPPD, rel=SWING_TOLERANCE)
+
+
+def test_largest_and_smallest_step_in_both_orders(tmp_path, report):
+    # place a 1.6 dB and a 0.4 dB step at codes 3 and 11, then swap them
+    flat = [0.8] * 12
+    strong_low = list(flat)
+    strong_low[2], strong_low[10] = 1.6, 0.4
+    strong_high = list(flat)
+    strong_high[2], strong_high[10] = 0.4, 1.6
+    cases = {"strong_code3": strong_low, "strong_code11": strong_high}
+    runs = simulate(tmp_path, report, {name: {"units": graded_units(steps)} for name, steps in cases.items()})
+
+    for name, steps in cases.items():
+        run = runs[name]
+        assert_complete(run)
+        levels_db = np.concatenate([[0.0], np.cumsum(steps)])
+        for code, expected in enumerate(levels_db):
+            assert run.pe_db[code] == pytest.approx(expected, abs=PE_TOLERANCE_DB), f"{name} code {code}"
+        assert run.figures["pe_max_db"] == pytest.approx(levels_db[-1], abs=PE_TOLERANCE_DB)
+        assert run.figures["pe_step_max_db"] == pytest.approx(1.6, abs=PE_TOLERANCE_DB)
+        assert run.figures["pe_step_min_db"] == pytest.approx(0.4, abs=PE_TOLERANCE_DB)
+
+        # slice 0 is the post reference, so its grading shows as a unit mismatch
+        expected_ratio = 100 * abs(graded_units(steps)[0] - 1)
+        assert run.figures["unit_ratio_pct"] == pytest.approx(expected_ratio, rel=0.01)
+
+
+def test_unit_ratio_with_either_unit_strong(tmp_path, report):
+    # the deck compares slice 0 on the post tap with slice 31 on the main tap
+    post_strong = [1.01] + [1.0] * (SLICES - 1)
+    main_strong = [1.0] * (SLICES - 1) + [1.01]
+    runs = simulate(tmp_path, report, {"post_strong": {"units": post_strong},
+                                       "main_strong": {"units": main_strong}})
+
+    assert_complete(runs["post_strong"])
+    assert_complete(runs["main_strong"])
+    assert runs["post_strong"].figures["unit_ratio_pct"] == pytest.approx(1.0, abs=RATIO_TOLERANCE_PCT)
+    assert runs["main_strong"].figures["unit_ratio_pct"] == pytest.approx(100 * (1 - 1 / 1.01),
+                                                                          abs=RATIO_TOLERANCE_PCT)
+
+
+def test_half_units_halve_swing_and_keep_emphasis(tmp_path, report):
+    run = simulate(tmp_path, report, {"half_units": {"units": [0.5] * SLICES}})["half_units"]
+    assert_complete(run)
+    assert run.figures["swing_mvppd"] == pytest.approx(IDEAL_SWING_MVPPD / 2, rel=SWING_TOLERANCE)
+    assert run.figures["itail_ma"] == pytest.approx(IDEAL_ITAIL_MA / 2, rel=ITAIL_TOLERANCE)
+    assert run.figures["pe_max_db"] == pytest.approx(IDEAL_PE_DB[12], abs=PE_TOLERANCE_DB)
+
+
+def test_post_pair_not_crossed_reverses_emphasis(tmp_path, report):
+    run = simulate(tmp_path, report, {"uncrossed": {"crossed": False}})["uncrossed"]
+    assert_complete(run)
+
+    # the post tap now adds to the main tap one bit late, so the first bit is the small one
+    assert run.figures["pe_max_db"] == pytest.approx(-IDEAL_PE_DB[12], abs=PE_TOLERANCE_DB)
+    assert run.figures["pe_step_max_db"] == pytest.approx(-IDEAL_PE_DB[1], abs=PE_TOLERANCE_DB)
+    assert run.figures["pe_step_min_db"] == pytest.approx(IDEAL_PE_DB[11] - IDEAL_PE_DB[12], abs=PE_TOLERANCE_DB)
+
+
+def test_doubled_post_weight_stops_deck(tmp_path, report):
+    # At code 11 the post tap outweighs the main tap and the settled level changes sign.
+    run = simulate(tmp_path, report, {"post_doubled": {"post_weight": 2.0}})["post_doubled"]
+    assert_stopped(run)
+    assert any("wrong sign" in error for error in run.errors), run.errors
+
+
+def test_swapped_outputs_stop_deck(tmp_path, report):
+    run = simulate(tmp_path, report, {"swapped": {"swapped": True}})["swapped"]
+    assert_stopped(run)
+    assert any("crossing" in error for error in run.errors), run.errors
+
+
+def test_dead_output_stops_deck(tmp_path, report):
+    run = simulate(tmp_path, report, {"dead": {"dead": True}})["dead"]
+    assert_stopped(run)
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "the deck goes on when a tail current vector is missing: ngspice rejects the let and keeps "
+    "the old iunit, so without xmtail0 the post unit is read from slice 31 and unit_ratio_pct "
+    "prints 0 with exit 0"))
+def test_missing_post_tail_stops_deck(tmp_path, report):
+    # post units 5 % strong, with slice 0 sensed under another name
+    units = [1.05] * POST_SLICES + [1.0] * (SLICES - POST_SLICES)
+    run = simulate(tmp_path, report, {"post_tail_missing": {"units": units, "renamed": (0,)}})["post_tail_missing"]
+    assert_stopped(run)
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "the deck goes on when a tail current vector is missing: ngspice rejects that slice's term of "
+    "the sum, so without xmtail17 itail_ma prints 31 units (7.75 mA) with exit 0"))
+def test_missing_slice_tail_stops_deck(tmp_path, report):
+    run = simulate(tmp_path, report, {"slice_tail_missing": {"renamed": (17,)}})["slice_tail_missing"]
+    assert_stopped(run)
