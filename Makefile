@@ -37,8 +37,12 @@ budget: setup
 	$(PYTHON) -m raistep.budget_eye
 	$(PYTHON) benches/lane.py --budget
 
+# Channel loss, and the far-end eye of the last `make lane` run
+LANE_RUN := build/signoff/raistep.sim.lane/spec/lane/tt
 plots: setup
 	$(PYTHON) -m raistep.plot_channel
+	@test -f $(LANE_RUN)/far_end_eye.png || { echo "run make lane first"; exit 1; }
+	cp $(LANE_RUN)/far_end_eye.png doc/far_end_eye.png
 
 clean:
 	rm -rf build

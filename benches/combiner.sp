@@ -135,9 +135,19 @@ while code le 12
   let imain = -1e30
   let ipost = -1e30
   let tend = tstart + 16*unit
+  * A vector that does not exist leaves the old one in place, so clear it and check its length.
+  unlet iunit
+  let found = 0
   let iunit = @n.xdut.xmtail31$ids
+  let found = length(iunit)
   meas tran imain avg iunit from=$&tstart to=$&tend > /dev/null
+  unlet iunit
   let iunit = @n.xdut.xmtail0$ids
+  let found = found * length(iunit)
+  if found eq 0
+    echo "error: a tail current vector is missing at code $&code"
+    quit 1
+  end
   meas tran ipost avg iunit from=$&tstart to=$&tend > /dev/null
   let bad = (imain le 0) + (ipost le 0)
   if bad gt 0
@@ -150,7 +160,15 @@ while code le 12
   if code eq 0
     let itotal = 0*time
     foreach slice 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-      let itotal = itotal + @n.xdut.xmtail$slice$ids
+      unlet islice
+      let found = 0
+      let islice = @n.xdut.xmtail$slice$ids
+      let found = length(islice)
+      if found eq 0
+        echo "error: the tail current of slice $slice is missing"
+        quit 1
+      end
+      let itotal = itotal + islice
     end
     let itail = -1e30
     meas tran itail avg itotal from=$&tstart to=$&tend > /dev/null

@@ -21,7 +21,7 @@ LEVELS = ["ser8", "delay_array", "txout", "tx_lane"]
 
 @dataclass
 class Timing:
-    """Bench clock and data timing; every offset of the deck is stated here once."""
+    """Bench clock and data timing. Every offset of the deck is stated here once."""
 
     bit_rate: float = 2.0e9
     start: float = 2.0e-9  # mid-swing of the first rising edge of ck250 at its source
@@ -270,7 +270,8 @@ def measure_lane(run_dir, sent, words, flight, timing, vdd, stop, plot=None):
 
     if plot:
         centre = eye_start + far_eye.phase - ui
-        plot_eye(t, far, ui, centre, t_end - ui, plot, f"Far-end eye, {bits} bits")
+        plot_eye(t, far, ui, centre, t_end - ui, plot,
+                 f"Far-end eye, {os.environ.get('SIGNOFF_CORNER', 'tt')}, {bits} bits (schematic)")
     return {
         "bits": bits,
         "errors": errors,
@@ -287,7 +288,7 @@ def main():
     parser.add_argument("--code", type=int, help="post code instead of the budget's choice")
     parser.add_argument("--ideal", type=float, metavar="LATENCY_UI",
                         help="replace tx_lane by ideal tap currents with this latency, to check the bench")
-    parser.add_argument("--plot", help="write the far-end eye to this PNG")
+    parser.add_argument("--plot", help="write the far-end eye to this PNG (default: far_end_eye.png in the run folder)")
     parser.add_argument("--budget", action="store_true",
                         help="print the latency budget of this deck's clock phases and stop")
     args = parser.parse_args()
@@ -345,7 +346,8 @@ def main():
     run_ngspice(deck, run_dir, "lane.log")
 
     # Measure and print the figures
-    figures = measure_lane(run_dir, sent, words, flight, timing, vdd, stop, args.plot)
+    plot = args.plot or run_dir / "far_end_eye.png"
+    figures = measure_lane(run_dir, sent, words, flight, timing, vdd, stop, plot)
     figures["post_code"] = code
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -1,11 +1,11 @@
 Serializer, delay array and resync latches
 
-.include /tmp/raistep_dev/header_tt.spice
-.include ../circuits/clkbuf.sp
-.include ../circuits/tspc_mux2.sp
-.include ../circuits/ser8.sp
-.include ../circuits/etspc_latch.sp
-.include ../circuits/delay_array.sp
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.include circuits/clkbuf.sp
+.include circuits/tspc_mux2.sp
+.include circuits/ser8.sp
+.include circuits/etspc_latch.sp
+.include circuits/delay_array.sp
 
 * Clock plan, rising edges at the ports after the ck250 load edge. Each offset centres a
 * mux selection window, or the closing edge of the retiming latch, on the bits of the rank

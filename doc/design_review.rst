@@ -75,8 +75,8 @@ The plan of the Raistep lane was read against the specification before any circu
    * - S2
      - medium
      - The step from code 11 to 12 has 0.06 dB of margin to the 2 dB limit, and one slice 3.2 % strong breaks it. The preemphasis rows run nominal devices only.
-     - The combiner bench runs with fixed-seed mismatch samples in a row of the project's own configuration, and the unit current sigma is budgeted at about 0.6 %.
-     - See the combiner bench and ``signoff/pending``.
+     - The combiner bench also runs ten fixed-seed mismatch samples at the typical corner, and the worst step must stay within 2 dB.
+     - Row ``preemphasis_step_mismatch`` of ``signoff/raistep.toml`` (worst of ten samples 1.953 dB at tt on the schematic, from ``signoff sim signoff/raistep.toml combiner --corner tt --samples 10``).
    * - S3
      - medium
      - The swing row reads the combiner bench, which simulates the schematic combiner even after txout is drawn and extracted, so a layout loss of a few percent would go unseen.

@@ -287,10 +287,6 @@ def test_dead_output_stops_deck(tmp_path, report):
     assert_stopped(run)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "the deck goes on when a tail current vector is missing: ngspice rejects the let and keeps "
-    "the old iunit, so without xmtail0 the post unit is read from slice 31 and unit_ratio_pct "
-    "prints 0 with exit 0"))
 def test_missing_post_tail_stops_deck(tmp_path, report):
     # post units 5 % strong, with slice 0 sensed under another name
     units = [1.05] * POST_SLICES + [1.0] * (SLICES - POST_SLICES)
@@ -298,9 +294,6 @@ def test_missing_post_tail_stops_deck(tmp_path, report):
     assert_stopped(run)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "the deck goes on when a tail current vector is missing: ngspice rejects that slice's term of "
-    "the sum, so without xmtail17 itail_ma prints 31 units (7.75 mA) with exit 0"))
 def test_missing_slice_tail_stops_deck(tmp_path, report):
     run = simulate(tmp_path, report, {"slice_tail_missing": {"renamed": (17,)}})["slice_tail_missing"]
     assert_stopped(run)
