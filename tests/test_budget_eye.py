@@ -8,14 +8,6 @@ from raistep import budget_eye, channel
 SAMPLES = budget_eye.SAMPLES_PER_UI
 
 
-@pytest.fixture
-def report(capsys):
-    def say(message):
-        with capsys.disabled():
-            print(f"\n    {message}", flush=True)
-    return say
-
-
 # a one-UI rectangle of 1 V with a post-cursor of b leaves 2 (1 - |b|), whatever the sign of b
 @pytest.mark.parametrize("post_cursor", [0.3, -0.3, 0.1])
 def test_eye_of_known_pulse(post_cursor):

@@ -11,14 +11,6 @@ from raistep import channel
 UNIT_INTERVAL = 500e-12
 
 
-@pytest.fixture
-def report(capsys):
-    def say(message):
-        with capsys.disabled():
-            print(f"\n    {message}", flush=True)
-    return say
-
-
 @pytest.fixture(scope="module")
 def lane_subckt(tmp_path_factory):
     path = tmp_path_factory.mktemp("channel") / "channel_14db.sp"

@@ -172,14 +172,6 @@ def assert_stopped(run):
     assert run.errors, run.output[-3000:]
 
 
-@pytest.fixture
-def report(capsys):
-    def say(message):
-        with capsys.disabled():
-            print(f"\n    {message}", flush=True)
-    return say
-
-
 def test_equal_units_give_ideal_figures(tmp_path, report):
     run = simulate(tmp_path, report, {"ideal": {}})["ideal"]
     assert_complete(run)

@@ -17,18 +17,25 @@ Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS (1.14 V to 1.2
 
 ## Results
 
-Every figure below comes from the transistor schematic (kit devices with junction areas and estimated wire loads, no layout yet) simulated in ngspice 45 by the lane bench, with the post code 10 chosen by the eye budget. Each lane run compares 152 PRBS7 bits at the far end after 32 discarded bits, so it shows error-free operation over those bits only and proves no error rate.
+Every figure below comes from the transistor schematic (kit devices with junction areas and estimated wire loads, no layout yet) simulated in ngspice 45, in the `signoff run signoff/raistep.toml` of `.ci/run` on a clean clone of this revision. The lane uses post code 10, which the eye budget picks at nominal driver levels. Each lane run compares 152 or 153 PRBS7 bits at the far end after 32 discarded bits, so it shows error-free operation over those bits only and gives no error rate.
 
-| Figure | Limit | tt | slow | fast | sf | fs | Run |
-|---|---|---|---|---|---|---|---|
-| PRBS7 errors (bits compared) | 0 (at least 127) | 0 (152) | | | | | lane bench, schematic |
-| Far-end eye height (mV) | at least 40 at slow, extracted | 99.5 | | | | | lane bench, schematic |
-| Far-end eye width (UI) | at least 0.5 at slow, extracted | 0.884 | | | | | lane bench, schematic |
-| Deterministic jitter (UI) | at most 0.15 at slow (stretch) | 0.116 | | | | | lane bench, schematic |
-| Latency (UI) | at most 12 at slow | 3.50 | | | | | lane bench, schematic |
-| Energy (pJ/bit) | at most 27 at tt | 8.57 | | | | | lane bench, schematic |
+| Figure | Limit | tt | slow | fast | sf | fs |
+|---|---|---|---|---|---|---|
+| PRBS7 errors, lane (bits compared) | 0 (at least 127) | 0 (152) | 0 (152) | 0 (153) | 0 (152) | 0 (152) |
+| Far-end eye height, lane (mV) | at least 40 at slow, extracted | 99.5 | 106.8 | 91.2 | 98.3 | 99.3 |
+| Far-end eye width, lane (UI) | at least 0.5 at slow, extracted | 0.884 | 0.890 | 0.885 | 0.887 | 0.885 |
+| Deterministic jitter, lane (UI) | at most 0.15 at slow (stretch) | 0.116 | 0.110 | 0.115 | 0.113 | 0.115 |
+| Latency, lane (UI) | at most 12 at slow | 3.50 | 3.63 | 3.43 | 3.55 | 3.53 |
+| Energy, lane (pJ/bit) | at most 27 at tt | 8.57 | 7.81 | 9.37 | 7.98 | 7.99 |
+| Pre-emphasis at code 12, combiner bench (dB) | at least 10 | 12.19 | 12.17 | 12.17 | 12.15 | 12.16 |
+| Largest step between codes, combiner bench (dB) | at most 2 | 1.924 | 1.925 | 1.925 | 1.927 | 1.925 |
+| Smallest step between codes, combiner bench (dB) | at least 0 | 0.541 | 0.544 | 0.541 | 0.546 | 0.541 |
+| Near-end swing at code 0, combiner bench (mVppd) | at least 350 at slow, extracted | 405 | 442 | 370 | 407 | 403 |
+| Post to main unit current, combiner bench (%) | within 0.5 | 0.055 | 0.089 | 0.036 | 0.085 | 0.048 |
 
-The tt column was made by `signoff sim signoff/raistep.toml lane --corner tt`. Rows that the specification sets on the extracted layout (eye, swing, skew) are met on the schematic only until txout is drawn. Every row that is not met yet, and every part of the specification that is not built yet, is listed with its reason in `signoff/pending`, which CI prints.
+With ten fixed-seed mismatch samples at tt, the largest step between codes ranges from 1.904 dB to 1.953 dB (combiner bench, same run). The serializer bench (`signoff sim signoff/raistep.toml serializer --corner tt`, not part of `signoff run`) gives a Q/QB crossing skew of 4.4 ps at the resync outputs at tt against 11.2 ps at the outputs of the first delay-array latch, without mismatch.
+
+Rows that the specification sets on the extracted layout (eye, swing, skew) are met on the schematic only, because txout is not drawn yet, and the lane runs the budget's code rather than a trained one. Every row that is not met yet, and every part of the specification that is not built yet, is listed with its reason in `signoff/pending`, which CI prints.
 
 ## Setting up and running
 
@@ -66,3 +73,5 @@ The channel is the project's own coupled RLGC model of an FR4-like stripline pai
 ![Channel loss](doc/channel_loss.png)
 
 ![Far-end eye at typical](doc/far_end_eye.png)
+
+The eye plot is written by the lane bench into its run folder (here the tt lane run of the clean-clone CI run above, 152 bits, schematic), and `make plots` copies it from the last `make lane` run.
