@@ -65,7 +65,7 @@ def clock_source(name, node, period, centre, edge):
 
 
 def data_sources(words, timing, vdd):
-    """PWL source a bit line, each byte stable while ck250 is high before and after its load edge."""
+    """One PWL source a bit line, each byte stable while ck250 is high after its load edge."""
     rise = full_rise(timing.data_edge)
     byte_period = timing.period(8)
     lines = []
@@ -226,7 +226,7 @@ def rising_edges(t, v, threshold):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
-def measure_lane(run_dir, sent, words, flight, timing, vdd, stop, plot=None):
+def measure_lane(run_dir, sent, words, flight, timing, vdd, stop, plot=None, source="schematic"):
     """Bits, eye, latency and energy from the lane's waveforms."""
     ui = timing.ui
     wave = measure.read_wrdata(run_dir / "lane.txt",
@@ -271,7 +271,7 @@ def measure_lane(run_dir, sent, words, flight, timing, vdd, stop, plot=None):
     if plot:
         centre = eye_start + far_eye.phase - ui
         plot_eye(t, far, ui, centre, t_end - ui, plot,
-                 f"Far-end eye, {os.environ.get('SIGNOFF_CORNER', 'tt')}, {bits} bits (schematic)")
+                 f"Far-end eye, {os.environ.get('SIGNOFF_CORNER', 'tt')}, {bits} bits ({source})")
     return {
         "bits": bits,
         "errors": errors,
@@ -347,7 +347,8 @@ def main():
 
     # Measure and print the figures
     plot = args.plot or run_dir / "far_end_eye.png"
-    figures = measure_lane(run_dir, sent, words, flight, timing, vdd, stop, plot)
+    source = "schematic" if args.ideal is None else "ideal stand-in"
+    figures = measure_lane(run_dir, sent, words, flight, timing, vdd, stop, plot, source)
     figures["post_code"] = code
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
