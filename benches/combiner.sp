@@ -140,12 +140,17 @@ while code le 12
   let found = 0
   let iunit = @n.xdut.xmtail31$ids
   let found = length(iunit)
+  if found eq 0
+    echo "error: the main tail current vector is missing at code $&code"
+    quit 1
+  end
   meas tran imain avg iunit from=$&tstart to=$&tend > /dev/null
   unlet iunit
+  let found = 0
   let iunit = @n.xdut.xmtail0$ids
-  let found = found * length(iunit)
+  let found = length(iunit)
   if found eq 0
-    echo "error: a tail current vector is missing at code $&code"
+    echo "error: the post tail current vector is missing at code $&code"
     quit 1
   end
   meas tran ipost avg iunit from=$&tstart to=$&tend > /dev/null

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from raistep import budget_eye, budget_latency, measure, prbs  # noqa: E402
 from raistep.plot_eye import plot_eye  # noqa: E402
+from raistep.spice import write_spiceinit  # noqa: E402
 
 LEVELS = ["ser8", "delay_array", "txout", "tx_lane"]
 
@@ -193,14 +194,6 @@ xpadn txn vdd vss txpad
     path = run_dir / "tx_lane_ideal.sp"
     path.write_text(text)
     return path
-
-
-def write_spiceinit(run_dir):
-    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1\n"]
-    lines += [f"osdi {osdi / name}\n" for name in
-              ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    (run_dir / ".spiceinit").write_text("".join(lines))
 
 
 def run_ngspice(deck, run_dir, log_name):

@@ -1,7 +1,6 @@
 # Combiner bench on an ideal stand-in
 
 import math
-import os
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -10,9 +9,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from raistep.spice import write_spiceinit
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "combiner.sp"
-OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
 
 VDD = 1.2
 UNIT_CURRENT = 250e-6
@@ -112,9 +112,7 @@ def graded_units(steps_db):
 def build(folder, **options):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "standin.sp").write_text(standin(**options))
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\n"
-        + "".join(f"osdi {OSDI / name}.osdi\n" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
+    write_spiceinit(folder)
 
     # swap the combiner for the stand-in
     # The kit .lib lines stay, because txpad, the far-end rppd and the sense devices need them.
@@ -284,6 +282,7 @@ def test_missing_post_tail_stops_deck(tmp_path, report):
     units = [1.05] * POST_SLICES + [1.0] * (SLICES - POST_SLICES)
     run = simulate(tmp_path, report, {"post_tail_missing": {"units": units, "renamed": (0,)}})["post_tail_missing"]
     assert_stopped(run)
+    assert any("post tail current vector is missing" in error for error in run.errors), run.errors
 
 
 def test_missing_slice_tail_stops_deck(tmp_path, report):

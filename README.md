@@ -68,7 +68,7 @@ make test
 
 ## Channel
 
-The channel is the project's own coupled RLGC model of an FR4-like stripline pair (εr 4.0, tan δ 0.02, skin-effect conductor loss), 2.09 m long for 14.0 dB of Sdd21 loss at 1 GHz between 100 Ω differential ports, with a flight time of 14.27 ns. The analytic line is realised for ngspice as a rational fit of each mode's propagation with its delay taken out, followed by a lossless T line. Its tests check the loss at 1 GHz from an ngspice .ac run against 14.0 ± 0.3 dB and its pulse response against an FFT of the analytic Sdd21. The same line at 40 dB closes the noiseless eye at every code, which the eye budget checks. No compliance with any standard is claimed.
+The channel is the project's own coupled RLGC model of an FR4-like stripline pair (εr 4.0, tan δ 0.02, skin-effect conductor loss), 2.09 m long for 14.0 dB of Sdd21 loss at 1 GHz between 100 Ω differential ports, with a flight time of 14.27 ns (the analytic model in `raistep.channel`, and the 50 % point of the written subcircuit's step response in ngspice for the flight). The analytic line is realised for ngspice as a rational fit of each mode's propagation with its delay taken out, followed by a lossless T line. Its tests check the loss at 1 GHz from an ngspice .ac run against 14.0 ± 0.3 dB and its pulse response against an FFT of the analytic Sdd21. The same line at 40 dB closes the noiseless eye at every code, which the eye budget checks. No compliance with any standard is claimed.
 
 ![Channel loss](doc/channel_loss.png)
 
