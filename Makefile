@@ -4,19 +4,22 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff lane budget plots clean
+.PHONY: setup tools test pytest signoff lane budget plots clean
 
 # Install the Python packages the scripts import
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# Unit tests, then sign-off of every configuration
-test: setup pytest signoff
+# Model and logic testbench from source
+tools: model logic
+
+# Model and unit tests, then sign-off of every configuration
+test: setup tools model-test pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: | build
+signoff: model logic | build
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
@@ -30,8 +33,8 @@ signoff: | build
 	exit $$status
 
 # Lane at one corner, not a sign-off
-lane: setup
-	signoff sim signoff/raistep.toml lane --corner $(CORNER)
+lane: setup model logic
+	signoff sim signoff/raistep.toml lane --corner $(CORNER) --samples 0
 
 budget: setup
 	$(PYTHON) -m raistep.budget_eye
@@ -43,6 +46,49 @@ plots: setup
 	$(PYTHON) -m raistep.plot_channel
 	@test -f $(LANE_RUN)/far_end_eye.png || { echo "run make lane first"; exit 1; }
 	cp $(LANE_RUN)/far_end_eye.png doc/far_end_eye.png
+
+# Serializer margin scan and crossed corners, outside CI
+.PHONY: margins crossed
+margins: setup
+	$(PYTHON) benches/margins.py
+
+crossed: setup
+	$(PYTHON) benches/crossed.py
+
+# C++ driver and channel model
+MODEL_CXXFLAGS := -O2 -std=c++17 -Wall -Wextra -Wpedantic -fPIC -Imodel/include
+MODEL_LIBS := -lfftw3 -lm
+MODEL_OBJECTS := $(patsubst model/src/%.cpp,build/model/obj/%.o,$(wildcard model/src/*.cpp))
+
+.PHONY: model model-test
+model: build/model/libraistep_model.a build/model/raistep_model build/model/test_model
+
+build/model/obj/%.o: model/src/%.cpp model/include/raistep_model.hpp
+	@mkdir -p $(@D)
+	$(CXX) $(MODEL_CXXFLAGS) -c $< -o $@
+
+build/model/libraistep_model.a: $(MODEL_OBJECTS)
+	$(AR) rcs $@ $^
+
+build/model/raistep_model: model/tool/raistep_model.cpp build/model/libraistep_model.a
+	$(CXX) $(MODEL_CXXFLAGS) $< build/model/libraistep_model.a $(MODEL_LIBS) -o $@
+
+build/model/test_model: model/test/test_model.cpp build/model/libraistep_model.a
+	$(CXX) $(MODEL_CXXFLAGS) $< build/model/libraistep_model.a $(MODEL_LIBS) -o $@
+
+model-test: model
+	build/model/test_model tests/cases
+
+# Logic testbench, closed on the model through DPI
+LOGIC_SOURCES := $(wildcard rtl/*.sv)
+
+.PHONY: logic
+logic: build/logic/logic_tb
+
+build/logic/logic_tb: benches/logic_tb.sv $(LOGIC_SOURCES) build/model/libraistep_model.a
+	@mkdir -p $(@D)
+	verilator --binary --timing -j 2 --top-module logic_tb -Mdir build/logic/obj -o $(CURDIR)/$@ \
+	  benches/logic_tb.sv $(LOGIC_SOURCES) $(CURDIR)/build/model/libraistep_model.a -LDFLAGS "$(MODEL_LIBS)"
 
 clean:
 	rm -rf build

@@ -1,15 +1,9 @@
 Combiner pre-emphasis and swing
 
-* models and cells for a standalone run at tt
-* The kit libraries are named here rather than through a corner header, because a header's .temp
-* would survive and pin every corner of a sign-off run to 27 C.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
+* cells
+* The models, temperature and vdd come from a corner header placed ahead of this deck.
 .include circuits/combiner.sp
 .include circuits/txpad.sp
-.param vdd=1.2
 
 .param code=0
 .param ui=500p
@@ -73,17 +67,17 @@ xcfar farcm 0 cap_cmim w=40u l=40u
 let pe = vector(13)
 let ratio = vector(13)
 let code = 0
-set ids = ".nsg13_lv_nmos[ids]"
+set tail = ".xmtail.nsg13_lv_nmos[ids]"
 
 * run codes 0 to 12
 while code le 12
   alterparam code = $&code
   reset
   * save after reset, which clears the list
-  save v(outp) v(outn) @n.xdut.xmtail0$ids @n.xdut.xmtail31$ids
+  save v(outp) v(outn) @n.xdut.xslice0$tail @n.xdut.xslice31$tail
   if code eq 0
     foreach slice 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-      save @n.xdut.xmtail$slice$ids
+      save @n.xdut.xslice$slice$tail
     end
   end
   tran 20p 8.4n
@@ -138,7 +132,7 @@ while code le 12
   * A vector that does not exist leaves the old one in place, so clear it and check its length.
   unlet iunit
   let found = 0
-  let iunit = @n.xdut.xmtail31$ids
+  let iunit = @n.xdut.xslice31$tail
   let found = length(iunit)
   if found eq 0
     echo "error: the main tail current vector is missing at code $&code"
@@ -147,7 +141,7 @@ while code le 12
   meas tran imain avg iunit from=$&tstart to=$&tend > /dev/null
   unlet iunit
   let found = 0
-  let iunit = @n.xdut.xmtail0$ids
+  let iunit = @n.xdut.xslice0$tail
   let found = length(iunit)
   if found eq 0
     echo "error: the post tail current vector is missing at code $&code"
@@ -167,7 +161,7 @@ while code le 12
     foreach slice 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
       unlet islice
       let found = 0
-      let islice = @n.xdut.xmtail$slice$ids
+      let islice = @n.xdut.xslice$slice$tail
       let found = length(islice)
       if found eq 0
         echo "error: the tail current of slice $slice is missing"

@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -13,11 +14,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from raistep import budget_eye, budget_latency, measure, prbs  # noqa: E402
+from raistep import budget_eye, budget_latency, characterise, measure, prbs, training  # noqa: E402
 from raistep.plot_eye import plot_eye  # noqa: E402
 from raistep.spice import write_spiceinit  # noqa: E402
 
 LEVELS = ["ser8", "delay_array", "txout", "tx_lane"]
+MODEL_TOOL = ROOT / "build" / "model" / "raistep_model"
+LOGIC_BENCH = ROOT / "build" / "logic" / "logic_tb"
+LANE_LOSS_DB = 14.0
 
 
 @dataclass
@@ -276,9 +280,63 @@ def measure_lane(run_dir, sent, words, flight, timing, vdd, stop, plot=None, sou
     }
 
 
+def run_tool(command, run_dir, log_name):
+    """Run a built tool in the run folder, keep its output in a log, and return the output."""
+    command = [str(part) for part in command]
+    if not Path(command[0]).is_file():
+        raise RuntimeError(f"{command[0]} is not built (run make build)")
+    result = subprocess.run(command, cwd=run_dir, capture_output=True, text=True)
+    (run_dir / log_name).write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"{Path(command[0]).name} exited {result.returncode}; see {run_dir / log_name}")
+    return result.stdout
+
+
+def printed_figures(text, names):
+    """Pick `name = number` lines out of a tool's output; every name must be there once."""
+    figures = {}
+    for name in names:
+        values = re.findall(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
+        if len(values) != 1:
+            raise RuntimeError(f"expected one line '{name} = ...', found {len(values)}")
+        figures[name] = float(values[0])
+    return figures
+
+
+def train(params, run_dir, corner):
+    """Train the post code with the logic in Verilator, closed around the model at this corner."""
+    text = run_tool([LOGIC_BENCH, f"+params={params}", "+mode=train", f"+loss_db={LANE_LOSS_DB:g}"],
+                    run_dir, "training.log")
+    result = training.parse(text)
+    training.write_trace(result, run_dir / "training_trace.txt")
+    training.plot(result, run_dir / "training_trace.png",
+                  f"Training on the model at {corner}, {LANE_LOSS_DB:g} dB line")
+    for code, errors in sorted(result.errors.items()):
+        print(f"  code {code:2d}: {errors} errors", flush=True)
+    return result
+
+
+def model_eye(params, code, sent, skip, run_dir):
+    """Far-end eye of the model on the sent bits, noise and jitter off."""
+    bits_file = run_dir / "sent_bits.txt"
+    bits_file.write_text("".join(str(int(bit)) for bit in sent) + "\n")
+    text = run_tool([MODEL_TOOL, "eye", "--params", params, "--loss-db", f"{LANE_LOSS_DB:g}",
+                     "--code", code, "--bits", bits_file, "--skip", skip, "--wave", run_dir / "model_far_end.txt"],
+                    run_dir, "model.log")
+    return printed_figures(text, ["eye_height_mv", "eye_width_ui", "dj_ui"])
+
+
+def error_pct(model, transistors):
+    if transistors <= 0:
+        raise ValueError(f"the transistor figure is {transistors:g}, so no relative error can be taken")
+    return abs(model - transistors) / transistors * 100
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Raistep lane bench")
-    parser.add_argument("--code", type=int, help="post code instead of the budget's choice")
+    parser = argparse.ArgumentParser(description="Raistep lane and model bench")
+    parser.add_argument("--model-only", action="store_true",
+                        help="characterise, train and print the model's eye, without the transistor lane")
+    parser.add_argument("--code", type=int, help="post code instead of training")
     parser.add_argument("--ideal", type=float, metavar="LATENCY_UI",
                         help="replace tx_lane by ideal tap currents with this latency, to check the bench")
     parser.add_argument("--plot", help="write the far-end eye to this PNG (default: far_end_eye.png in the run folder)")
@@ -321,13 +379,36 @@ def main():
     bits = 8 * ((bits + 7) // 8)
     print(f"channel flight {flight * 1e9:.2f} ns, run of {bits} bits", flush=True)
 
-    # Choose the post code
-    code = args.code if args.code is not None else budget_eye.best_code()
-    print(f"post code {code}", flush=True)
-
-    # Run the lane
     sent = prbs.prbs7(bits)
     words = prbs.to_words(sent)
+
+    # Characterise the blocks at this corner
+    params = None
+    if args.ideal is None:
+        print("characterising the driver blocks", flush=True)
+        params = characterise.characterise(run_dir / "characterise", header, netlist, vdd, corner)
+        print(f"model parameters in {params}", flush=True)
+
+    # Train the post code on the model
+    code = args.code
+    if code is None:
+        if params is None:
+            parser.error("the ideal stand-in needs --code")
+        print("training with the logic on the model", flush=True)
+        result = train(params, run_dir, corner)
+        code = result.code
+        print(f"training {result.status}, code {code}", flush=True)
+    print(f"post code {code}", flush=True)
+
+    # Report the model's eye at that code
+    if args.model_only:
+        figures = model_eye(params, code, sent, 32, run_dir)
+        print(f"trained_code = {code}")
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return
+
+    # Run the lane
     stop = timing.start + bits * ui + 2 * ui
     if args.ideal is None:
         levels = [ROOT / "circuits" / (level + ".sp") for level in LEVELS]
@@ -343,6 +424,17 @@ def main():
     source = "schematic" if args.ideal is None else "ideal stand-in"
     figures = measure_lane(run_dir, sent, words, flight, timing, vdd, stop, plot, source)
     figures["post_code"] = code
+
+    # Run the model on the same bits and compare
+    if params is not None:
+        # The lane's eye window starts 32 bits after the latency bound and the flight, so the
+        # model skips the bits that the lane's window leaves out.
+        skip = int(np.ceil(measure.LATENCY_LIMIT_UI + 32 - figures["latency_ui"]))
+        model = model_eye(params, code, sent, skip, run_dir)
+        figures["model_eye_height_mv"] = model["eye_height_mv"]
+        figures["model_eye_width_ui"] = model["eye_width_ui"]
+        figures["model_height_error_pct"] = error_pct(model["eye_height_mv"], figures["eye_height_mv"])
+        figures["model_width_error_pct"] = error_pct(model["eye_width_ui"], figures["eye_width_ui"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,10 +1,12 @@
 Serializer, delay array and resync latches
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+* cells
+* The models, temperature and vdd come from a corner header placed ahead of this deck.
 .include circuits/clkbuf.sp
 .include circuits/tspc_mux2.sp
 .include circuits/ser8.sp
 .include circuits/etspc_latch.sp
+.include circuits/etspc_resync.sp
 .include circuits/delay_array.sp
 
 * Clock plan, rising edges at the ports after the ck250 load edge. Each offset centres a
@@ -12,6 +14,10 @@ Serializer, delay array and resync latches
 * before, for mux delays between tt and ss.
 .param ui=500p t250=1n off500=590p off1g=930p off2g=20p
 .param edge_fast={40p/0.6} edge_slow={80p/0.6}
+.csparam t250={t250}
+.csparam off500={off500}
+.csparam off1g={off1g}
+.csparam off2g={off2g}
 
 * supplies
 vclock vdd_clock 0 {vdd}
@@ -34,32 +40,35 @@ xbuf2g ck2g ck2g_buf vdd_clock 0 clkbuf
 
 * data through 50 ohm, PRBS7 (x^7 + x^6 + 1) from all ones, bit 0 first
 * bytes in hex with d0 as the LSB: 7f 20 18 8a 27 9a 2b 5f
-* each byte changes 1.0 ns after the falling edge of ck250
-vd0 sd0 0 pwl(0.0p {vdd} 3933.3p {vdd} 4066.7p 0 15933.3p 0 16066.7p {vdd} 19933.3p {vdd} 20066.7p 0 23933.3p 0 24066.7p {vdd})
+* tdata is the byte change time after the falling edge of ck250
+.param tdata=1.0n
+.param tchange={t250-4*ui+tdata}
+.csparam tdata={tdata}
+vd0 sd0 0 pwl(0 {vdd} {tchange+8*ui-edge_slow/2} {vdd} {tchange+8*ui+edge_slow/2} 0 {tchange+32*ui-edge_slow/2} 0 {tchange+32*ui+edge_slow/2} {vdd} {tchange+40*ui-edge_slow/2} {vdd} {tchange+40*ui+edge_slow/2} 0 {tchange+48*ui-edge_slow/2} 0 {tchange+48*ui+edge_slow/2} {vdd})
 rd0 sd0 d0 50
-vd1 sd1 0 pwl(0.0p {vdd} 3933.3p {vdd} 4066.7p 0 11933.3p 0 12066.7p {vdd})
+vd1 sd1 0 pwl(0 {vdd} {tchange+8*ui-edge_slow/2} {vdd} {tchange+8*ui+edge_slow/2} 0 {tchange+24*ui-edge_slow/2} 0 {tchange+24*ui+edge_slow/2} {vdd})
 rd1 sd1 d1 50
-vd2 sd2 0 pwl(0.0p {vdd} 3933.3p {vdd} 4066.7p 0 15933.3p 0 16066.7p {vdd} 19933.3p {vdd} 20066.7p 0 27933.3p 0 28066.7p {vdd})
+vd2 sd2 0 pwl(0 {vdd} {tchange+8*ui-edge_slow/2} {vdd} {tchange+8*ui+edge_slow/2} 0 {tchange+32*ui-edge_slow/2} 0 {tchange+32*ui+edge_slow/2} {vdd} {tchange+40*ui-edge_slow/2} {vdd} {tchange+40*ui+edge_slow/2} 0 {tchange+56*ui-edge_slow/2} 0 {tchange+56*ui+edge_slow/2} {vdd})
 rd2 sd2 d2 50
-vd3 sd3 0 pwl(0.0p {vdd} 3933.3p {vdd} 4066.7p 0 7933.3p 0 8066.7p {vdd} 15933.3p {vdd} 16066.7p 0 19933.3p 0 20066.7p {vdd})
+vd3 sd3 0 pwl(0 {vdd} {tchange+8*ui-edge_slow/2} {vdd} {tchange+8*ui+edge_slow/2} 0 {tchange+16*ui-edge_slow/2} 0 {tchange+16*ui+edge_slow/2} {vdd} {tchange+32*ui-edge_slow/2} {vdd} {tchange+32*ui+edge_slow/2} 0 {tchange+40*ui-edge_slow/2} 0 {tchange+40*ui+edge_slow/2} {vdd})
 rd3 sd3 d3 50
-vd4 sd4 0 pwl(0.0p {vdd} 3933.3p {vdd} 4066.7p 0 7933.3p 0 8066.7p {vdd} 11933.3p {vdd} 12066.7p 0 19933.3p 0 20066.7p {vdd} 23933.3p {vdd} 24066.7p 0 27933.3p 0 28066.7p {vdd})
+vd4 sd4 0 pwl(0 {vdd} {tchange+8*ui-edge_slow/2} {vdd} {tchange+8*ui+edge_slow/2} 0 {tchange+16*ui-edge_slow/2} 0 {tchange+16*ui+edge_slow/2} {vdd} {tchange+24*ui-edge_slow/2} {vdd} {tchange+24*ui+edge_slow/2} 0 {tchange+40*ui-edge_slow/2} 0 {tchange+40*ui+edge_slow/2} {vdd} {tchange+48*ui-edge_slow/2} {vdd} {tchange+48*ui+edge_slow/2} 0 {tchange+56*ui-edge_slow/2} 0 {tchange+56*ui+edge_slow/2} {vdd})
 rd4 sd4 d4 50
-vd5 sd5 0 pwl(0.0p {vdd} 7933.3p {vdd} 8066.7p 0 15933.3p 0 16066.7p {vdd} 19933.3p {vdd} 20066.7p 0 23933.3p 0 24066.7p {vdd} 27933.3p {vdd} 28066.7p 0)
+vd5 sd5 0 pwl(0 {vdd} {tchange+16*ui-edge_slow/2} {vdd} {tchange+16*ui+edge_slow/2} 0 {tchange+32*ui-edge_slow/2} 0 {tchange+32*ui+edge_slow/2} {vdd} {tchange+40*ui-edge_slow/2} {vdd} {tchange+40*ui+edge_slow/2} 0 {tchange+48*ui-edge_slow/2} 0 {tchange+48*ui+edge_slow/2} {vdd} {tchange+56*ui-edge_slow/2} {vdd} {tchange+56*ui+edge_slow/2} 0)
 rd5 sd5 d5 50
-vd6 sd6 0 pwl(0.0p {vdd} 3933.3p {vdd} 4066.7p 0 27933.3p 0 28066.7p {vdd})
+vd6 sd6 0 pwl(0 {vdd} {tchange+8*ui-edge_slow/2} {vdd} {tchange+8*ui+edge_slow/2} 0 {tchange+56*ui-edge_slow/2} 0 {tchange+56*ui+edge_slow/2} {vdd})
 rd6 sd6 d6 50
-vd7 sd7 0 pwl(0.0p 0 11933.3p 0 12066.7p {vdd} 15933.3p {vdd} 16066.7p 0 19933.3p 0 20066.7p {vdd} 23933.3p {vdd} 24066.7p 0)
+vd7 sd7 0 pwl(0 0 {tchange+24*ui-edge_slow/2} 0 {tchange+24*ui+edge_slow/2} {vdd} {tchange+32*ui-edge_slow/2} {vdd} {tchange+32*ui+edge_slow/2} 0 {tchange+40*ui-edge_slow/2} 0 {tchange+40*ui+edge_slow/2} {vdd} {tchange+48*ui-edge_slow/2} {vdd} {tchange+48*ui+edge_slow/2} 0)
 rd7 sd7 d7 50
 
 * serializer, retiming latch, delay array and resync latches
 xser d0 d1 d2 d3 d4 d5 d6 d7 ck250_buf ck500_buf ck1g_buf ser vdd_mux 0 ser8
 xretime ser ck2g_buf ret ret_b vdd_latch 0 etspc_latch
 xdelay ret ck2g_buf m mb p pb vdd_latch 0 delay_array
-xsync_m m ck2g_buf dm dm_spare vdd_latch 0 etspc_latch
-xsync_mb mb ck2g_buf dmb dmb_spare vdd_latch 0 etspc_latch
-xsync_p p ck2g_buf dp dp_spare vdd_latch 0 etspc_latch
-xsync_pb pb ck2g_buf dpb dpb_spare vdd_latch 0 etspc_latch
+xsync_m m ck2g_buf dm dm_spare vdd_latch 0 etspc_resync
+xsync_mb mb ck2g_buf dmb dmb_spare vdd_latch 0 etspc_resync
+xsync_p p ck2g_buf dp dp_spare vdd_latch 0 etspc_resync
+xsync_pb pb ck2g_buf dpb dpb_spare vdd_latch 0 etspc_resync
 
 * combiner inputs and lane wiring
 xcin_dm dm 0 cparasitic c=15f
@@ -75,7 +84,6 @@ xcw_ret_b ret_b 0 cparasitic c=1f
 xcw_ck2g ck2g_buf 0 cparasitic c=20f
 
 .control
-let verdict = 1
 save v(ck2g_buf) v(xdelay.ckb) v(ck1g_buf) v(ser) v(ret) v(xdelay.l2q) v(m) v(mb) v(p) v(pb) v(dm) v(dmb) v(dp) v(dpb) v(vdd_latch) i(vclock) i(vmux) i(vlatch)
 
 * Skip the operating point, because the dynamic latch nodes make it take as long as the
@@ -87,9 +95,6 @@ linearize
 let vsup = v(vdd_latch)[0]
 let vth = vsup / 2
 let ui = 500e-12
-let t250 = 1e-9
-let off1g = 930e-12
-let off2g = 20e-12
 let dt = time[1] - time[0]
 let t0 = time[0]
 let tport = t250 + off2g + 3 * ui
@@ -97,6 +102,11 @@ compose sent values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 
 let nbit = length(sent)
 let failures = 0
 echo "Checking 64 PRBS7 bits at the retiming, L1, L3 and resync outputs"
+let plan_off500 = off500 * 1e12
+let plan_off1g = off1g * 1e12
+let plan_off2g = off2g * 1e12
+let plan_data = tdata * 1e12
+echo "Clock plan: off500 $&plan_off500 ps, off1g $&plan_off1g ps, off2g $&plan_off2g ps, data $&plan_data ps after ck250 falls"
 
 * Find the clock edges around bit 0 (rising and falling ck2g and ckb at mid level, then at
 * 20 and 80 %, then ck1g). Each window starts at its base time plus job_start - 600 ps.
@@ -332,14 +342,19 @@ echo "hold_l3_ps = $&hold_l3_ps"
 echo "i_latches_ma = $&i_latches_ma"
 echo "i_muxes_ma = $&i_muxes_ma"
 echo "i_clkbufs_ma = $&i_clkbufs_ma"
-let total = failures + errors_dm + errors_dp + errors_m + errors_p
-let verdict = total > 0
-if verdict eq 0
+let setup_min_ps = setup_retime_ps
+let hold_min_ps = vecmin(margin_hold) * 1e12
+echo "setup_min_ps = $&setup_min_ps"
+echo "hold_min_ps = $&hold_min_ps"
+
+* count every stream error and every failed check, and let the rows judge them
+let errors = failures + errors_dm + errors_dp + errors_m + errors_p
+echo "errors = $&errors"
+if errors eq 0
   echo "PASS"
-  quit 0
+else
+  echo "FAIL: $&errors errors"
 end
-echo "FAIL: $&total errors"
-quit 1
 .endc
 
 .end

@@ -16,12 +16,12 @@ The plan of the Raistep lane was read against the specification before any circu
      - high
      - A trainer that looks only for zero errors finds every code from about 5 to 12 clean on the 14 dB line, so the middle of that run (6 to 9) leaves as little as 39 mV at the slow corner against the 40 mV row.
      - The model's receiver slices each bit at +20 mV and -20 mV and counts a bit as an error unless both agree, so a clean code keeps at least 40 mV and the trainer centres on margin.
-     - Not built yet: logic bench case "training on the 14 dB channel" and the lane at every corner with the trained code.
+     - Logic bench case 1 (``benches/logic_tb.sv``) checks that the trained code is the centre of the longest clean run of a noiseless model sweep. The model and lane benches train with the logic at every corner, and the lane runs the transistors at that code (rows ``prbs_every_corner``, ``eye_height``, ``model_eye_trained``).
    * - R2
      - high
      - A 30 dB "too lossy" line still leaves a 3 to 13 mV noiseless eye at code 12, so the trainer would report a code instead of a failure.
      - The lossy line is the same RLGC line at 40 dB, and the margin slicers close anything under 40 mV.
-     - ``raistep.budget_eye`` exits non-zero if the 40 dB line leaves the noiseless eye open at any code from 0 to 12, and its test checks this. The logic bench case "40 dB channel" is not built yet.
+     - ``raistep.budget_eye`` exits non-zero if the 40 dB line leaves the noiseless eye open at any code from 0 to 12, and its test checks this. Logic bench case 2 opens the model on the 40 dB line and expects fail with code 0.
    * - R3
      - medium
      - With one switch pair a tap, code 12 puts 5 mA and 3 mA through the two pairs, their tail nodes sit 35 to 75 mV apart, and the unequal units push the 11 to 12 step to 2.00 to 2.02 dB.
@@ -36,17 +36,17 @@ The plan of the Raistep lane was read against the specification before any circu
      - medium
      - The model's eye with Gaussian noise is 2 to 4 sigma smaller than the noiseless ngspice eye, so the 20 % agreement rows fail even with a perfect model.
      - The agreement figures use the model with noise and jitter off.
-     - Not built yet: model test and the agreement rows.
+     - ``tests/test_model.py`` checks that the noiseless eye does not depend on the seed and that noise makes it smaller. The lane bench runs the model with noise and jitter off on the lane's bits (rows ``model_eye_height`` and ``model_eye_width`` at every corner).
    * - R6
      - low
      - Untagged back-channel replies let a late count for code k be taken as the answer for code k+1.
      - Requests carry the code and a sequence bit, and a reply that does not match is dropped.
-     - Not built yet: logic bench case "late reply".
+     - Logic bench case 4 delays one reply past the time-out and checks that it is dropped and that training still gives the right code.
    * - R7
      - medium
      - The logic bench has no corner of its own, so it has no source for other corners' model parameters.
      - The logic bench characterises at the typical corner in its own run, and each corner trains in the lane bench at that corner.
-     - Not built yet: logic bench and the training step of the lane bench.
+     - ``benches/logic.py`` characterises the driver at tt in its own run before the logic bench, and ``benches/lane.py`` characterises and trains at its own corner for the model and lane benches. No bench reads another's results.
    * - R8
      - medium
      - A 1.3 to 2.5 m line has a flight of 19 to 34 UI, so a fixed 200-bit run can compare as few as 126 bits.
@@ -56,22 +56,22 @@ The plan of the Raistep lane was read against the specification before any circu
      - low
      - A 5-bit code accepts 13 to 31, which gives steps of 2.5 to 6 dB, a zero level at 16 and an inverted output above it.
      - The combiner takes a 12-line thermometer code, and the logic clamps codes at 12.
-     - The combiner has twelve post lines only. The logic case "manual code above 12" is not built yet.
+     - The combiner has twelve post lines only. Logic bench case 7 writes 15 and 31 and checks that 12 reads back and post[11:0] is all ones.
    * - R10
      - medium
      - With txout only an included level, the wiring between the resync latches and the combiner and the resync clock net would never be extracted, and 10 fF on one latch output gives about 10 ps of skew.
      - txout becomes one listed leaf once it is drawn, and the skew row runs on its extraction.
-     - Not built yet: txout layout, the skew row and the layout fault.
+     - The resync bench (``benches/resync.sp``) holds the skew row with ten mismatch samples at every corner, on the schematic txout. The txout layout, its extraction and the layout fault are not built yet.
    * - R11
      - medium
      - A self-synchronising PRBS7 checker reads an all-zero stream as error-free, so a dead forward path would pass.
      - An all-zero checker state is loss of lock, and every bit then counts as an error.
-     - Not built yet: logic bench case "dead forward path".
+     - Logic bench case 5 holds the received stream at zero with both slicers agreeing and expects fail, and ``tests/test_logic.py`` counts 1016 errors over a window of a stuck-at-zero line.
    * - S1
      - medium
      - The first mux rank passes d[3:0] while ck250 is high and latches d[7:4] when it falls, so the byte must be stable for the whole high half. A logic designer who takes the rising edge as an ordinary capture edge may let d change 1.8 ns after it, and the line then carries a mixed byte.
      - The logic launches d[7:0] on the falling edge of clk250, and d must be stable while ck250 is high. The lane bench moves each byte at the early and the late end of the low half of ck250 in turn, so both limits of the window are simulated in every run.
-     - The lane bench (its data timing). The flow constraint on d is not built yet, because the logic is not.
+     - ``rtl/ser16to8.sv`` launches d[7:0] on the falling edge of clk250, and the lane bench drives both limits of the window. The flow constraint on d is not built yet.
    * - S2
      - medium
      - The step from code 11 to 12 has 0.06 dB of margin to the 2 dB limit, and one slice 3.2 % strong breaks it. The preemphasis rows run nominal devices only.

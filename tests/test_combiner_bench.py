@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from raistep.corners import write_header
 from raistep.spice import write_spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,11 +43,10 @@ def standin(units=None, post_weight=1.0, crossed=True, swapped=False, dead=False
 
     Each slice drives a voltage-controlled current source per output from one rail-to-rail input,
     units[slice] x 250 uA at full input, and post_weight scales the post pair of slices 0 to 11.
-    The slice current returns to vss through a diode-connected kit NMOS named xmtail<slice>, so the
-    deck reads @n.xdut.xmtail<slice>.nsg13_lv_nmos[ids] as it does on the transistor combiner and
-    its copy differs from benches/combiner.sp only in its two .include lines. A slice listed in
-    renamed carries its sense device as xmsense<slice> instead. offset_current is drawn from outn
-    outside the slices.
+    The slice current returns to vss through a diode-connected kit NMOS xmtail placed in slice
+    instance xslice<slice>, so the deck reads @n.xdut.xslice<slice>.xmtail.nsg13_lv_nmos[ids] as it
+    does on the transistor combiner. A slice listed in renamed carries its sense device as xmsense
+    instead. offset_current is drawn from outn outside the slices.
     """
     units = [1.0] * SLICES if units is None else units
     outp, outn = ("outn", "outp") if swapped else ("outp", "outn")
@@ -54,6 +54,12 @@ def standin(units=None, post_weight=1.0, crossed=True, swapped=False, dead=False
     posts = " ".join(f"post{index}" for index in range(POST_SLICES))
     lines = [
         "* Ideal combiner",
+        ".subckt standin_sense tail vss",
+        "xmtail tail tail vss vss sg13_lv_nmos w=10u l=0.13u ng=2",
+        ".ends standin_sense",
+        ".subckt standin_sense_renamed tail vss",
+        "xmsense tail tail vss vss sg13_lv_nmos w=10u l=0.13u ng=2",
+        ".ends standin_sense_renamed",
         f".subckt combiner dm dmb dp dpb {posts} ibias outp outn vdd vss",
         "rbias ibias vss 7.5k",
         f"rloadp vdd outp {LOAD_OHMS}",
@@ -66,8 +72,8 @@ def standin(units=None, post_weight=1.0, crossed=True, swapped=False, dead=False
     for slice_index in range(SLICES):
         gain = 0.0 if dead else units[slice_index] * UNIT_CURRENT / VDD
         tail = f"tail{slice_index}"
-        sense = "xmsense" if slice_index in renamed else "xmtail"
-        lines.append(f"{sense}{slice_index} {tail} {tail} vss vss sg13_lv_nmos w=10u l=0.13u ng=2")
+        sense = "standin_sense_renamed" if slice_index in renamed else "standin_sense"
+        lines.append(f"xslice{slice_index} {tail} vss {sense}")
         if slice_index >= POST_SLICES:
             lines.append(f"gmainp{slice_index} {outp} {tail} dmb vss {gain}")
             lines.append(f"gmainn{slice_index} {outn} {tail} dm vss {gain}")
@@ -114,9 +120,13 @@ def build(folder, **options):
     (folder / "standin.sp").write_text(standin(**options))
     write_spiceinit(folder)
 
+    # place a typical corner header under the title
+    # txpad, the far-end rppd and the sense devices need the kit models.
+    write_header(folder / "header.spice")
+    title, deck = DECK.read_text().split("\n", 1)
+    deck = f"{title}\n.include header.spice\n{deck}"
+
     # swap the combiner for the stand-in
-    # The kit .lib lines stay, because txpad, the far-end rppd and the sense devices need them.
-    deck = DECK.read_text()
     replacements = {"circuits/combiner.sp": "standin.sp", "circuits/txpad.sp": str(ROOT / "circuits" / "txpad.sp")}
     for old, new in replacements.items():
         pattern = rf"^\.include\s+{re.escape(old)}\s*$"

@@ -8,21 +8,16 @@ from pathlib import Path
 
 import pytest
 
+from raistep.corners import write_header
+
 ROOT = Path(__file__).resolve().parent.parent
-PDK_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 
 # Ideal tap currents: 32 x 250 uA from 1.2 V at 2 Gb/s
 IDEAL_ENERGY_PJ = 32 * 250e-6 * 1.2 / 2e9 * 1e12
 
 
 def run_bench(folder, *arguments):
-    header = folder / "header.spice"
-    header.write_text(
-        f".lib {PDK_MODELS / 'cornerMOSlv.lib'} mos_tt\n"
-        f".lib {PDK_MODELS / 'cornerRES.lib'} res_typ\n"
-        f".lib {PDK_MODELS / 'cornerCAP.lib'} cap_typ\n"
-        f".lib {PDK_MODELS / 'cornerDIO.lib'} dio_tt\n"
-        ".temp 27\n.param vdd=1.2\n")
+    header = write_header(folder / "header.spice", process="tt", temp=27, vdd=1.2)
     netlist = folder / "cells.spice"
     netlist.write_text((ROOT / "circuits" / "txpad.sp").read_text())
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header),

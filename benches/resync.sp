@@ -1,0 +1,78 @@
+Resync latch Q/QB skew
+
+.include circuits/clkbuf.sp
+.include circuits/etspc_latch.sp
+.include circuits/etspc_resync.sp
+.include circuits/combiner.sp
+.include circuits/txpad.sp
+.include circuits/delay_array.sp
+.include circuits/txout.sp
+
+.param ui=500p tck=1n edge_fast={40p/0.6}
+
+* supplies and bias reference
+vdd vdd 0 {vdd}
+vaux vaux 0 {vdd}
+ibias vaux ibias dc 100u
+
+* 2 GHz clock through 50 ohm, first rising edge at tck
+vck2g s2g 0 pulse(0 {vdd} {tck-edge_fast/2} {edge_fast} {edge_fast} {ui/2-edge_fast} {ui})
+r2g s2g ck2g 50
+xbuf2g ck2g ck2g_buf vdd 0 clkbuf
+
+* data through 50 ohm
+* Three zeros, then 55 bits of PRBS7 (x^7 + x^6 + 1) from state 0x1c, then three zeros.
+* Bit n changes 80 ps after clock edge n, where the serializer's output changes in the lane.
+vdata sdata 0 pwl(0.0p 0 3046.7p 0 3113.3p {vdd} 3546.7p {vdd} 3613.3p 0 4546.7p 0 4613.3p {vdd}
++ 5046.7p {vdd} 5113.3p 0 6046.7p 0 6113.3p {vdd} 7046.7p {vdd} 7113.3p 0 7546.7p 0 7613.3p {vdd}
++ 8546.7p {vdd} 8613.3p 0 9046.7p 0 9113.3p {vdd} 9546.7p {vdd} 9613.3p 0 10046.7p 0 10113.3p {vdd}
++ 11046.7p {vdd} 11113.3p 0 11546.7p 0 11613.3p {vdd} 13546.7p {vdd} 13613.3p 0 14046.7p 0
++ 14113.3p {vdd} 15046.7p {vdd} 15113.3p 0 16546.7p 0 16613.3p {vdd} 17546.7p {vdd} 17613.3p 0
++ 18046.7p 0 18113.3p {vdd} 18546.7p {vdd} 18613.3p 0 19546.7p 0 19613.3p {vdd} 20046.7p {vdd}
++ 20113.3p 0 20546.7p 0 20613.3p {vdd} 22046.7p {vdd} 22113.3p 0 22546.7p 0 22613.3p {vdd}
++ 24046.7p {vdd} 24113.3p 0 25046.7p 0 25113.3p {vdd} 26046.7p {vdd} 26113.3p 0 27046.7p 0
++ 27113.3p {vdd} 27546.7p {vdd} 27613.3p 0 28046.7p 0 28113.3p {vdd} 28546.7p {vdd} 28613.3p 0
++ 29046.7p 0 29113.3p {vdd} 29546.7p {vdd} 29613.3p 0)
+rdata sdata data 50
+
+* retiming latch and delay array as in the lane
+xretime data ck2g_buf retimed retimed_b vdd 0 etspc_latch
+xdelay retimed ck2g_buf m mb p pb vdd 0 delay_array
+
+* resync latches and combiner at the lane's post code 10
+xdut m mb p pb ck2g_buf vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0
++ ibias txp txn vdd 0 txout
+
+* lane wires
+xcw_ck2g ck2g_buf 0 cparasitic c=10f
+xcw_retimed retimed 0 cparasitic c=3f
+xcw_retimed_b retimed_b 0 cparasitic c=1f
+xcw_txp txp 0 cparasitic c=20f
+xcw_txn txn 0 cparasitic c=20f
+
+* near-end pads and 100 ohm termination
+xpadp txp vdd 0 txpad
+xpadn txn vdd 0 txpad
+xtermp txp farcm 0 rppd w=12u l=2.04u b=0
+xtermn txn farcm 0 rppd w=12u l=2.04u b=0
+xcfar farcm 0 cap_cmim w=40u l=40u
+
+.nodeset v(ibias)=0.75 v(txp)={vdd-0.2} v(txn)={vdd-0.2}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+option method=gear
+option klu
+* Tie every node to ground through 1 Tohm, because the dynamic nodes of the
+* E-TSPC latches float at DC and the operating point can fail without it.
+option rshunt=1e12
+save v(vdd) v(xdut.dm) v(xdut.dmb) v(xdut.dp) v(xdut.dpb) v(m) v(mb) v(p) v(pb)
+tran 1p 33n 0 10p
+linearize
+wrdata resync.txt v(vdd) v(xdut.dm) v(xdut.dmb) v(xdut.dp) v(xdut.dpb) v(m) v(mb) v(p) v(pb)
+quit 0
+.endc
+
+.end

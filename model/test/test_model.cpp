@@ -1,0 +1,418 @@
+// Model tests
+
+#include "raistep_model.hpp"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace {
+
+using raistep::DriverParameters;
+using raistep::Model;
+
+std::string cases;
+int passed = 0;
+int failed = 0;
+
+void check(bool condition, const std::string& message) {
+    if (!condition) {
+        throw std::runtime_error(message);
+    }
+}
+
+void run(const char* name, const std::function<void()>& test) {
+    std::printf("  %-44s ", name);
+    std::fflush(stdout);
+    try {
+        test();
+        ++passed;
+        std::printf("ok\n");
+    } catch (const std::exception& error) {
+        ++failed;
+        std::printf("FAILED: %s\n", error.what());
+    }
+    std::fflush(stdout);
+}
+
+DriverParameters nominal() {
+    return raistep::read_parameters(cases + "/model_nominal.params");
+}
+
+std::vector<int> runs_of(int first, int length, int count) {
+    std::vector<int> bits;
+    for (int run = 0; run < count; ++run) {
+        bits.insert(bits.end(), length, (first + run) % 2);
+    }
+    return bits;
+}
+
+// near-end conductance in parallel with the line resistance and far termination, divided down
+double dc_transimpedance(const DriverParameters& parameters, double length) {
+    const double line = 2 * 7.8 * length;
+    const double far = 2 * parameters.termination;
+    const double near = 2 * parameters.load;
+    return near * (line + far) / (near + line + far) * far / (line + far);
+}
+
+void test_prbs7() {
+    const auto bits = raistep::prbs7(16);
+    const std::vector<int> expected = {0, 0, 0, 0, 0, 0, 1, 0, 0, 0, 0, 0, 1, 1, 0, 0};
+    check(bits == expected, "first 16 bits differ from x^7 + x^6 + 1 from state 0x7F");
+    const auto period = raistep::prbs7(254);
+    for (int index = 0; index < 127; ++index) {
+        check(period[index] == period[index + 127], "sequence does not repeat after 127 bits");
+    }
+}
+
+void test_line() {
+    const auto line = raistep::line_for_loss(14.0);
+    check(std::abs(line.length - 2.0885) < 1e-3, "14 dB line is " + std::to_string(line.length) + " m, not 2.09 m");
+    check(std::abs(line.loss_db() - 14.0) < 1e-6, "loss of the found line is not 14 dB");
+    check(std::abs(line.delay() - 14.03e-9) < 0.05e-9, "flight is " + std::to_string(line.delay() * 1e12) + " ps");
+    bool refused = false;
+    try {
+        raistep::line_for_loss(0.4);
+    } catch (const std::exception&) {
+        refused = true;
+    }
+    check(refused, "a loss below 0.5 dB was accepted");
+}
+
+// Code 0 settles at R I_m on the shortest line that line_for_loss gives. On a 1 cm line, whose
+// skin-effect tail is small enough, the first bit after a transition at code 12 gives R (I_m + I_p)
+// and a long run R (I_m - I_p).
+void test_driver_levels() {
+    DriverParameters parameters = nominal();
+    parameters.near_pad = parameters.far_pad = 1e-18;
+    const double unit_interval = parameters.unit_interval;
+    const auto bits = runs_of(0, 40, 6);
+
+    Model short_line(parameters, 0.5);
+    double resistance = dc_transimpedance(parameters, short_line.line().length);
+    check(std::abs(short_line.response().settled() / resistance - 1) < 1e-3, "settled edge response is not R");
+    const double level = short_line.waveform(bits, 0).at(79 * unit_interval + short_line.sample_offset(0));
+    check(std::abs(level / (resistance * parameters.main_current[0]) - 1) < 2e-3,
+          "settled one at code 0 is " + std::to_string(level * 1e3) + " mV");
+
+    raistep::StriplinePair line;
+    line.length = 0.01;
+    Model model(parameters, line);
+    resistance = dc_transimpedance(parameters, line.length);
+    for (int code : {0, 12}) {
+        const double offset = model.sample_offset(code);
+        const auto wave = model.waveform(bits, code);
+        const double main = parameters.main_current[code];
+        const double post = parameters.post_current[code];
+        const double first = wave.at(40 * unit_interval + offset);
+        const double settled = wave.at(79 * unit_interval + offset);
+        const double low = wave.at(119 * unit_interval + offset);
+        const std::string at = " at code " + std::to_string(code) + " is ";
+        check(std::abs(settled / (resistance * (main - post)) - 1) < 0.02,
+              "settled one" + at + std::to_string(settled * 1e3) + " mV");
+        check(std::abs(low / (-resistance * (main - post)) - 1) < 0.02,
+              "settled zero" + at + std::to_string(low * 1e3) + " mV");
+        check(std::abs(first / (resistance * (main + post)) - 1) < 0.02,
+              "first one" + at + std::to_string(first * 1e3) + " mV, not " +
+                  std::to_string(resistance * (main + post) * 1e3));
+    }
+}
+
+// A negated post tap adds ISI instead of cancelling it.
+void test_post_sign() {
+    const auto bits = raistep::prbs7(400);
+    const double right = Model(nominal(), 14).eye(bits, 10, 32).eye.height;
+    const auto negated = raistep::read_parameters(cases + "/model_post_negated.params");
+    const double swapped = Model(negated, 14).eye(bits, 10, 32).eye.height;
+    check(right > 0.08, "nominal eye at code 10 is only " + std::to_string(right * 1e3) + " mV");
+    check(swapped < 0.8 * right, "negated post leaves " + std::to_string(swapped * 1e3) + " mV against " +
+                                     std::to_string(right * 1e3) + " mV");
+}
+
+// The channel's pulse for a linear 40 ps (20-80 %) edge against the closed form of its spectrum
+void test_pulse_peak() {
+    Model model(nominal(), 14);
+    const double unit_interval = model.parameters().unit_interval;
+    double peak = 0;
+    double peak_time = 0;
+    for (double time = 0; time < model.response().window(); time += model.response().interval()) {
+        const double pulse = model.response()(time) - model.response()(time - unit_interval);
+        if (pulse > peak) {
+            peak = pulse;
+            peak_time = time;
+        }
+    }
+    check(std::abs(peak - 20.904) < 0.02, "pulse peak is " + std::to_string(peak) + " V/A, not 20.904");
+    check(std::abs(peak_time - 14351.6e-12) < 5e-12, "pulse peak at " + std::to_string(peak_time * 1e12) + " ps");
+    check(std::abs(model.response().settled() - 42.996) < 0.01, "settled response is not 43.0 V/A");
+}
+
+double first_rise(const raistep::Waveform& wave) {
+    for (std::size_t index = 0; index + 1 < wave.values.size(); ++index) {
+        if (wave.values[index] < 0 && wave.values[index + 1] >= 0) {
+            return wave.interval * (index - wave.values[index] / (wave.values[index + 1] - wave.values[index]));
+        }
+    }
+    throw std::runtime_error("no rising crossing");
+}
+
+// Half of each stream's skew moves its edges in the direction of its own Q.
+void test_skew() {
+    const auto runs = runs_of(0, 40, 4);
+    const double plain_rise = first_rise(Model(nominal(), 14).waveform(runs, 0));
+    DriverParameters rising = nominal();
+    rising.skew_main_rise = 40e-12;
+    const double moved = first_rise(Model(rising, 14).waveform(runs, 0)) - plain_rise;
+    check(std::abs(moved - 20e-12) < 0.5e-12, "a 40 ps rising main skew moved the rise by " +
+                                                  std::to_string(moved * 1e12) + " ps, not 20 ps");
+
+    // opposite main skews widen the crossings of a line without ISI by the whole skew
+    const auto bits = raistep::prbs7(400);
+    raistep::StriplinePair line;
+    line.length = 0.01;
+    const double clean_dj = Model(nominal(), line).eye(bits, 0, 32).eye.dj_ui;
+    DriverParameters main = nominal();
+    main.skew_main_rise = 20e-12;
+    main.skew_main_fall = -20e-12;
+    const double main_dj = Model(main, line).eye(bits, 0, 32).eye.dj_ui;
+    check(std::abs(main_dj - clean_dj - 0.04) < 0.002, "opposite main skews of 20 ps moved dj from " +
+                                                           std::to_string(clean_dj) + " to " + std::to_string(main_dj));
+
+    // on the 14 dB line, post skew adds to the spread at code 10
+    const double plain = Model(nominal(), 14).eye(bits, 10, 32).eye.dj_ui;
+    DriverParameters post = nominal();
+    post.skew_post_rise = 30e-12;
+    post.skew_post_fall = -30e-12;
+    const double post_dj = Model(post, 14).eye(bits, 10, 32).eye.dj_ui;
+    check(post_dj > plain + 0.005, "opposite post skews of 30 ps left dj at " + std::to_string(post_dj));
+}
+
+void test_noise() {
+    Model model(nominal(), 14);
+    const auto bits = raistep::prbs7(300);
+    const auto quiet = model.eye(bits, 10, 32, 0, 0, 1).eye;
+    const auto again = model.eye(bits, 10, 32, 0, 0, 7).eye;
+    check(quiet.height == again.height && quiet.width_ui == again.width_ui, "noiseless eye depends on the seed");
+    const auto noisy = model.eye(bits, 10, 32, 3e-3, 0, 1).eye;
+    const auto other = model.eye(bits, 10, 32, 3e-3, 0, 2).eye;
+    check(noisy.height < quiet.height - 1e-3, "3 mV of noise did not shrink the eye");
+    check(noisy.height != other.height, "two noise seeds gave the same eye");
+    const auto jittered = model.eye(bits, 10, 32, 0, 20e-12, 1).eye;
+    check(jittered.width_ui < quiet.width_ui - 0.05, "20 ps of jitter did not narrow the eye");
+}
+
+// A sine at the bit rate with alternating bits, then trapezoids with crossings moved by +-d
+void test_eye_measure() {
+    const double unit_interval = 500e-12;
+    const double pi = 3.14159265358979323846;
+    raistep::Waveform sine;
+    sine.interval = unit_interval / 64;
+    std::vector<int> labels;
+    for (int index = 0; index < 64 * 40; ++index) {
+        sine.values.push_back(0.1 * std::sin(pi * index / 64.0));
+    }
+    for (int unit = 0; unit < 40; ++unit) {
+        labels.push_back(unit % 2 == 0 ? 1 : 0);
+    }
+    auto eye = raistep::measure_eye(sine, unit_interval, 0, 38 * unit_interval, labels);
+    check(std::abs(eye.height - 0.2) < 1e-6, "sine eye height is " + std::to_string(eye.height));
+    check(std::abs(eye.phase - unit_interval / 2) < 1e-15, "sine eye is not sampled mid-bit");
+    check(eye.width_ui > 0.999, "sine eye width is " + std::to_string(eye.width_ui));
+
+    // every other crossing 25 ps late, 100 ps ramps, 0.1 V levels
+    const double late = 25e-12;
+    const double ramp = 100e-12;
+    const auto bits = raistep::prbs7(120);
+    struct Transition {
+        double centre;
+        double from;
+        double to;
+    };
+    std::vector<Transition> transitions;
+    for (std::size_t unit = 1; unit < bits.size(); ++unit) {
+        if (bits[unit] != bits[unit - 1]) {
+            const double shift = transitions.size() % 2 ? late : 0;
+            transitions.push_back({unit * unit_interval + shift, bits[unit] ? -0.1 : 0.1, bits[unit] ? 0.1 : -0.1});
+        }
+    }
+    raistep::Waveform nrz;
+    nrz.interval = unit_interval / 256;
+    for (std::size_t index = 0; index < 256 * bits.size(); ++index) {
+        const double time = static_cast<double>(index) * nrz.interval;
+        double value = bits[0] ? 0.1 : -0.1;
+        for (const auto& transition : transitions) {
+            if (time >= transition.centre + ramp / 2) {
+                value = transition.to;
+            } else {
+                if (time > transition.centre - ramp / 2) {
+                    value = transition.from + (transition.to - transition.from) * ((time - transition.centre) / ramp + 0.5);
+                }
+                break;
+            }
+        }
+        nrz.values.push_back(value);
+    }
+    const std::vector<int> sent(bits.begin() + 4, bits.end());
+    eye = raistep::measure_eye(nrz, unit_interval, 4 * unit_interval, 114 * unit_interval, sent);
+    check(std::abs(eye.dj_ui - late / unit_interval) < 1e-3, "dj is " + std::to_string(eye.dj_ui) + " UI, not 0.05");
+    check(std::abs(eye.width_ui - 0.95) < 1e-3, "width is " + std::to_string(eye.width_ui) + " UI, not 0.95");
+    check(std::abs(eye.height - 0.2) < 1e-9, "height is " + std::to_string(eye.height) + " V, not 0.2");
+}
+
+void expect_refusal(const std::string& file, const std::string& words) {
+    try {
+        raistep::read_parameters(cases + "/" + file);
+    } catch (const std::exception& error) {
+        const std::string message = error.what();
+        check(message.find(words) != std::string::npos, file + " gave '" + message + "' without '" + words + "'");
+        return;
+    }
+    throw std::runtime_error(file + " was accepted");
+}
+
+void test_reader() {
+    const auto parameters = nominal();
+    check(parameters.corner == "tt" && parameters.main_current.size() == 13, "nominal file read wrongly");
+    check(std::abs(parameters.main_current[12] - 2.5e-3) < 1e-12, "main_ma is not read in mA");
+    check(std::abs(parameters.near_pad - 200e-15) < 1e-20, "near_pad_ff is not read in fF");
+    check(std::abs(parameters.step_at(33.3333e-12) - 0.5) < 0.01, "step does not cross half way at 33 ps");
+    expect_refusal("model_no_such_file.params", "cannot open");
+    expect_refusal("model_missing_key.params", "missing key 'far_pad_ff'");
+    expect_refusal("model_unknown_key.params", "unknown key 'near_pad_pf'");
+    expect_refusal("model_repeated_key.params", "key 'load_ohms' repeats");
+    expect_refusal("model_wrong_count.params", "key 'main_ma' needs 13 values");
+    expect_refusal("model_garbled.params", "key 'termination_ohms' has a value that is not a finite number");
+    expect_refusal("model_step_count.params", "key 'step' has 300 values");
+}
+
+// Received bits follow the sent PRBS7 after a fixed lag and match model_clean.
+void test_dpi() {
+    const std::string path = cases + "/model_nominal.params";
+    const int handle = model_open(path.c_str(), 14.0, 0, 0, 1);
+    check(handle >= 0, "model_open failed");
+    check(model_set_code(handle, 10) == 0, "model_set_code refused code 10");
+    check(model_set_code(handle, 13) == -1 && model_set_code(handle + 99, 1) == -1, "a bad code or handle was accepted");
+    check(model_send_byte(handle + 99, 0) == -1, "a bad handle was accepted");
+
+    const auto sent = raistep::prbs7(8 * 300);
+    std::vector<int> high;
+    std::vector<int> low;
+    for (int byte = 0; byte < 300; ++byte) {
+        int value = 0;
+        for (int bit = 0; bit < 8; ++bit) {
+            value |= sent[8 * byte + bit] << bit;
+        }
+        const int slicers = model_send_byte(handle, value);
+        check(slicers >= 0, "model_send_byte failed");
+        for (int bit = 0; bit < 8; ++bit) {
+            high.push_back((slicers >> bit) & 1);
+            low.push_back((slicers >> (8 + bit)) & 1);
+        }
+    }
+    Model model(nominal(), 14);
+    const int lag = model.lag_bits();
+    check(lag == 29, "lag is " + std::to_string(lag) + " bits, not 29");
+    for (int index = 0; index < lag; ++index) {
+        check(high[index] == 0 && low[index] == 0, "idle bits before the line fills are not zeros");
+    }
+    for (std::size_t index = lag; index < sent.size(); ++index) {
+        check(high[index] == sent[index - lag] && low[index] == sent[index - lag],
+              "received bit " + std::to_string(index) + " differs from the sent one");
+    }
+    check(model_clean(handle, 10, 400) == 1, "code 10 is not clean");
+    check(model_clean(handle, 0, 400) == 0, "code 0 is clean");
+    // Code 3 leaves about 48 mV on the nominal line, and only a sweep that starts from a
+    // settled line rather than a running PRBS7 finds it unclean.
+    check(model_clean(handle, 3, 1016) == 1, "code 3 is not clean");
+    check(model_clean(handle, 14, 400) == -1, "model_clean accepted code 14");
+
+    // throughput over 10^5 bytes
+    const auto start = std::chrono::steady_clock::now();
+    for (int byte = 0; byte < 100000; ++byte) {
+        model_send_byte(handle, byte & 0xFF);
+    }
+    const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    std::printf("(%.2f us a byte) ", seconds * 1e6 / 100000);
+    model_close(handle);
+    check(model_send_byte(handle, 0) == -1, "a closed handle still answers");
+    check(model_open((cases + "/model_garbled.params").c_str(), 14, 0, 0, 1) == -1, "a garbled file opened");
+}
+
+// Code changes between bytes against a waveform built bit by bit with the same codes and jitter
+void test_dpi_code_changes(double jitter_ps) {
+    const std::string path = cases + "/model_nominal.params";
+    const int handle = model_open(path.c_str(), 14.0, 0, jitter_ps, 1);
+    check(handle >= 0, "model_open failed");
+    const std::vector<int> schedule = {10, 0, 12, 4};
+    const int bytes_per_code = 60;
+    const auto sent = raistep::prbs7(8 * bytes_per_code * schedule.size());
+    std::vector<int> received;
+    for (std::size_t byte = 0; byte < sent.size() / 8; ++byte) {
+        if (byte % bytes_per_code == 0) {
+            check(model_set_code(handle, schedule[byte / bytes_per_code]) == 0, "model_set_code failed");
+        }
+        int value = 0;
+        for (int bit = 0; bit < 8; ++bit) {
+            value |= sent[8 * byte + bit] << bit;
+        }
+        const int slicers = model_send_byte(handle, value);
+        check(slicers >= 0, "model_send_byte failed");
+        for (int bit = 0; bit < 8; ++bit) {
+            received.push_back(((slicers >> bit) & 1) + ((slicers >> (8 + bit)) & 1));
+        }
+    }
+    model_close(handle);
+
+    Model model(nominal(), 14);
+    const double unit_interval = model.parameters().unit_interval;
+    raistep::Driver driver(model.parameters(), jitter_ps * 1e-12, 1);
+    driver.settle(0, 0);
+    const double initial = model.response().settled() * driver.current();
+    std::vector<raistep::Edge> edges;
+    for (std::size_t bit = 0; bit < sent.size(); ++bit) {
+        driver.send(sent[bit], schedule[bit / (8 * bytes_per_code)], edges);
+    }
+    const auto wave = raistep::superpose(model.response(), initial, edges, unit_interval / 64, sent.size() * 64);
+    const int lag = model.lag_bits();
+    int mismatches = 0;
+    int errors = 0;
+    for (std::size_t bit = lag; bit < sent.size(); ++bit) {
+        const int code = schedule[bit / (8 * bytes_per_code)];
+        const double value = wave.at(static_cast<double>(bit - lag) * unit_interval + model.sample_offset(code));
+        const int expected = (value > raistep::slicer_threshold) + (value > -raistep::slicer_threshold);
+        mismatches += expected != received[bit];
+        errors += !raistep::slicer_agrees(value, sent[bit - lag]);
+    }
+    check(mismatches == 0, std::to_string(mismatches) + " received bits differ from the waveform");
+    check(errors > 0, "code 0 gave no slicer errors, so the comparison proves little");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: test_model CASES_FOLDER\n");
+        return 2;
+    }
+    cases = argv[1];
+    std::printf("model tests\n");
+    run("PRBS7 sequence", test_prbs7);
+    run("line for 14 dB", test_line);
+    run("parameter reader and refusals", test_reader);
+    run("eye measure on known waveforms", test_eye_measure);
+    run("driver levels on a short line", test_driver_levels);
+    run("pulse at 14 dB against its closed form", test_pulse_peak);
+    run("negated post tap changes the eye", test_post_sign);
+    run("post skew becomes jitter", test_skew);
+    run("noise and jitter seeds", test_noise);
+    run("DPI link against PRBS7", test_dpi);
+    run("DPI code changes against the waveform", [] { test_dpi_code_changes(0); });
+    run("DPI code changes with 5 ps of jitter", [] { test_dpi_code_changes(5); });
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}

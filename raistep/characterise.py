@@ -1,0 +1,702 @@
+# Driver characterisation
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from raistep import measure, skew
+from raistep.spice import write_spiceinit
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = [ROOT / "circuits" / "delay_array.sp", ROOT / "circuits" / "txout.sp"]
+
+CODES = 13
+UI = 500e-12
+CLOCK_EDGE = 40e-12        # 20-80 %
+DATA_EDGE = 40e-12
+CLOCK_START = 1.0e-9       # mid-swing of the first rising clock edge at its source
+DATA_DELAY = 80e-12        # data changes this long after each rising clock edge, as the serializer's do
+SOURCE_OHMS = 50.0
+RPPD = "rppd w=12u l=2.04u b=0"
+RPPD_TEST_CURRENT = 4e-3
+LANE_WIRE_FF = 20.0
+OUTPUT_BUS_FF = 40.0
+LATCH_INPUT_FF = 10.0      # a resync latch input, on delay-array outputs that txout does not load
+PAD_TEST_HZ = 100e6
+LEVEL_CASES = ((1, 1), (1, 0), (0, 0), (0, 1))   # (dm, dp), one input changing at a time
+
+# Step run patterns
+# The main stream steps with the post stream held still, because the post predriver edge
+# couples into the output even at code 0. The post stream toggles once in the lead to
+# measure that coupling, then both streams run the same mixed pattern, post one bit late.
+LEAD = 9
+STEP_RUN = 5
+MIXED = [1, 0] * 12 + [1, 1, 0, 0] * 3 + [1, 1, 1, 0, 0, 0]
+MAIN_PATTERN = [0] * LEAD + [1] * STEP_RUN + [0] * STEP_RUN + MIXED + [0] * 3
+POST_PATTERN = [0] * 2 + [1] * 2 + [0] * (LEAD + 2 * STEP_RUN - 3) + MIXED + [0] * 2
+SETTLED_START = CLOCK_START + 3 * UI   # the latches hold power-up states until then
+STEP_EDGES = 2
+MIN_TRANSITIONS = 16
+TIME_STEP = 1e-12
+MAX_STEP = 10e-12
+STEP_LENGTH = 800e-12
+STEP_SETTLED = 0.005       # of the swing, before the edge and at the end of the step
+STEP_START = 0.01          # the time origin is where the edge first leaves 1 % of its swing
+# The combiner's output overshoots by about 2.5 % at tt, so a step may rise above its
+# final level and fall back by this much before it counts as non-monotone.
+STEP_OVERSHOOT = 0.04
+
+# Parameter file layout: key, value count (None for the step length), numeric
+PARAMETERS = [
+    ("corner", 1, False),
+    ("vdd_v", 1, True),
+    ("temp_c", 1, True),
+    ("unit_interval_ps", 1, True),
+    ("load_ohms", 1, True),
+    ("termination_ohms", 1, True),
+    ("near_pad_ff", 1, True),
+    ("far_pad_ff", 1, True),
+    ("main_ma", CODES, True),
+    ("post_ma", CODES, True),
+    ("step_ps", None, True),
+    ("step", None, True),
+    ("skew_main_rise_ps", 1, True),
+    ("skew_main_fall_ps", 1, True),
+    ("skew_post_rise_ps", 1, True),
+    ("skew_post_fall_ps", 1, True),
+]
+
+
+# Parameter file
+
+def write_parameters(path, parameters):
+    """Write the driver parameter file, after the same checks that read_parameters makes."""
+    _check_parameters(parameters, str(path))
+    lines = [f"# Raistep driver parameters, written by raistep.characterise at {parameters['corner']}"]
+    for key, count, numeric in PARAMETERS:
+        value = parameters[key]
+        if not numeric:
+            text = str(value)
+        elif count == 1:
+            text = f"{float(value):.6g}"
+        else:
+            text = " ".join(f"{float(item):.6g}" for item in value)
+        lines.append(f"{key} = {text}")
+    path = Path(path)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def read_parameters(path):
+    """Read a driver parameter file. Every key is required once and nothing else may appear."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ValueError(f"cannot read parameter file {path}: {error}") from error
+    layout = {key: (count, numeric) for key, count, numeric in PARAMETERS}
+
+    values, where = {}, {}
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("#"):
+            continue
+        key, equals, rest = stripped.partition("=")
+        key = key.strip()
+        if not equals or not key:
+            raise ValueError(f"{path}:{number}: no 'name = value' in {stripped!r}")
+        if key not in layout:
+            raise ValueError(f"{path}:{number}: unknown key {key!r}")
+        if key in values:
+            raise ValueError(f"{path}:{number}: key {key!r} repeats line {where[key]}")
+        fields = rest.split()
+        count, numeric = layout[key]
+        if not fields:
+            raise ValueError(f"{path}:{number}: key {key!r} has no value")
+        if count is not None and len(fields) != count:
+            raise ValueError(f"{path}:{number}: key {key!r} has {len(fields)} values, {count} expected")
+        if numeric:
+            try:
+                numbers = [float(field) for field in fields]
+            except ValueError:
+                raise ValueError(f"{path}:{number}: key {key!r} has a non-numeric value") from None
+            if not all(math.isfinite(item) for item in numbers):
+                raise ValueError(f"{path}:{number}: key {key!r} has a value that is not finite")
+            values[key] = numbers[0] if count == 1 else np.array(numbers)
+        else:
+            values[key] = fields[0]
+        where[key] = number
+
+    _check_parameters(values, str(path), where)
+    return values
+
+
+def _check_parameters(values, name, where=None):
+    where = where or {}
+    for key, count, numeric in PARAMETERS:
+        if key not in values:
+            raise ValueError(f"{name}: key {key!r} is missing")
+    unknown = set(values) - {key for key, _, _ in PARAMETERS}
+    if unknown:
+        raise ValueError(f"{name}: unknown key {sorted(unknown)[0]!r}")
+
+    def fail(key, message):
+        line = f":{where[key]}" if key in where else ""
+        raise ValueError(f"{name}{line}: key {key!r} {message}")
+
+    for key, count, numeric in PARAMETERS:
+        if not numeric:
+            if not str(values[key]) or any(char.isspace() for char in str(values[key])):
+                fail(key, "must be one word")
+            continue
+        array = np.atleast_1d(np.asarray(values[key], dtype=float))
+        if count is not None and array.size != count:
+            fail(key, f"has {array.size} values, {count} expected")
+        if not np.all(np.isfinite(array)):
+            fail(key, "has a value that is not finite")
+
+    step_ps = np.asarray(values["step_ps"], dtype=float)
+    step = np.asarray(values["step"], dtype=float)
+    if step.size != step_ps.size:
+        fail("step", f"has {step.size} values where step_ps has {step_ps.size}")
+    if step_ps.size < 2 or step_ps[0] != 0:
+        fail("step_ps", "must start at 0 with at least two values")
+    spacing = np.diff(step_ps)
+    if np.any(spacing <= 0) or np.ptp(spacing) > 1e-6 * spacing[0] + 1e-9 or spacing[0] > 2:
+        fail("step_ps", "must be uniform, increasing and at most 2 ps apart")
+    if step_ps[-1] < 300:
+        fail("step_ps", f"spans {step_ps[-1]:g} ps, at least 300 ps needed")
+    if abs(step[0]) > 1e-6 or abs(step[-1] - 1) > STEP_SETTLED:
+        fail("step", "must start at 0 and end at 1")
+    if np.any(np.asarray(values["main_ma"]) <= 0):
+        fail("main_ma", "must be positive at every code")
+    if np.asarray(values["post_ma"])[0] != 0:
+        fail("post_ma", "must be 0 at code 0")
+    for key in ("vdd_v", "unit_interval_ps", "load_ohms", "termination_ohms", "near_pad_ff", "far_pad_ff"):
+        if float(values[key]) <= 0:
+            fail(key, "must be positive")
+
+
+# Level arithmetic
+
+def dc_load_ohms(load_ohms, termination_ohms):
+    """Differential DC load: the two near-end loads in series, in parallel with the two far-end legs."""
+    return (2 * load_ohms) * (2 * termination_ohms) / (2 * load_ohms + 2 * termination_ohms)
+
+
+def tap_currents(v11, v10, v00, v01, r_dc):
+    """Return main and post tap amplitudes (A) from the settled differential levels at each code.
+
+    vXY is the near-end differential voltage with dm = X and dp = Y. A settled run
+    of ones (dm = dp = 1) gives r_dc (Im - Ip) and the first one after a zero
+    (dm = 1, dp = 0) gives r_dc (Im + Ip). The opposite inputs are averaged in.
+    """
+    v11, v10, v00, v01 = (np.atleast_1d(np.asarray(item, dtype=float)) for item in (v11, v10, v00, v01))
+    if not (v11.shape == v10.shape == v00.shape == v01.shape) or v11.ndim != 1:
+        raise ValueError("the four level arrays must be 1-D and of equal length")
+    if not all(np.all(np.isfinite(item)) for item in (v11, v10, v00, v01)):
+        raise ValueError("a level is not finite")
+    if not np.isfinite(r_dc) or r_dc <= 0:
+        raise ValueError(f"the DC load must be positive, got {r_dc!r}")
+
+    # Check the signs before they are averaged away
+    for label, levels, positive in (("dm=1 dp=1", v11, True), ("dm=1 dp=0", v10, True),
+                                    ("dm=0 dp=0", v00, False), ("dm=0 dp=1", v01, False)):
+        wrong = np.nonzero(levels <= 0 if positive else levels >= 0)[0]
+        if wrong.size:
+            raise ValueError(f"the level at {label} has the wrong sign at code {wrong[0]} ({levels[wrong[0]]:.4g} V)")
+
+    settled = (v11 - v00) / 2
+    first = (v10 - v01) / 2
+    main = (first + settled) / (2 * r_dc)
+    post = (first - settled) / (2 * r_dc)
+
+    # A post tap wired with the main tap's sign comes out negative. It is kept, so that the model
+    # shows what such a driver does to the eye, and only reported here.
+    negative = np.nonzero(post < -1e-3 * main)[0]
+    if negative.size:
+        code = negative[0]
+        print(f"warning: the post tap amplitude is negative at code {code} ({post[code] * 1e3:.4g} mA), "
+              "so the first one after a zero is lower than a settled one", flush=True)
+    return main, post
+
+
+# Step and skew
+
+def normalised_step(t, v, crossing, ui, run_bits, time_step, length):
+    """Cut one edge out of a differential waveform and normalise it from 0 to 1.
+
+    The edge crosses 0 V at `crossing` after a run that settled and before one of
+    run_bits bits. The levels are the means over the last half UI before the
+    edge and the last half UI of the run after it. The time origin is where the
+    edge first leaves STEP_START of its swing, and the result is scaled so that
+    it starts at 0 there.
+    """
+    before = _mean(t, v, crossing - ui, crossing - ui / 2)
+    after = _mean(t, v, crossing + (run_bits - 1.5) * ui, crossing + (run_bits - 1) * ui)
+    if abs(after - before) < 1e-3:
+        raise ValueError(f"the edge near {crossing:.6e} s moves only {abs(after - before) * 1e3:.3g} mV")
+    normal = (v - before) / (after - before)
+
+    # Check both runs settled
+    ahead = (t >= crossing - 2 * ui) & (t <= crossing - ui / 2)
+    behind = (t >= crossing + length - 200e-12) & (t <= crossing + (run_bits - 1) * ui)
+    if not np.any(ahead) or not np.any(behind):
+        raise ValueError(f"the waveform does not cover the runs around {crossing:.6e} s")
+    if np.max(np.abs(normal[ahead])) > STEP_SETTLED:
+        raise ValueError(f"the level before the edge at {crossing:.6e} s has not settled")
+    if np.max(np.abs(normal[behind] - 1)) > STEP_SETTLED:
+        raise ValueError(f"the edge at {crossing:.6e} s has not settled within {(length - 200e-12) * 1e12:.0f} ps")
+
+    # Find the origin
+    low = np.nonzero((t < crossing) & (normal <= STEP_START))[0]
+    if low.size == 0:
+        raise ValueError(f"the edge at {crossing:.6e} s never sits below {STEP_START:.0%} of its swing")
+    j = low[-1]
+    origin = t[j] + (STEP_START - normal[j]) * (t[j + 1] - t[j]) / (normal[j + 1] - normal[j])
+
+    grid = np.arange(0, length + time_step / 2, time_step)
+    return grid, (np.interp(origin + grid, t, normal) - STEP_START) / (1 - STEP_START)
+
+
+def check_step(step):
+    """Reject a step that overshoots or falls back by more than STEP_OVERSHOOT, or ends away from 1."""
+    step = np.asarray(step, dtype=float)
+    drop = np.maximum.accumulate(step) - step
+    if np.max(drop) > STEP_OVERSHOOT:
+        index = int(np.argmax(drop))
+        raise ValueError(f"the step is not monotone: it falls back by {np.max(drop):.3g} of its swing at sample {index}")
+    if np.max(step) > 1 + STEP_OVERSHOOT:
+        raise ValueError(f"the step overshoots to {np.max(step):.4f}")
+    if abs(step[-1] - 1) > STEP_SETTLED:
+        raise ValueError(f"the step ends at {step[-1]:.4f}, not 1")
+
+
+def rise_time(grid, step, low=0.2, high=0.8):
+    """Time between the first crossings of low and high."""
+    return _first_crossing(grid, step, high) - _first_crossing(grid, step, low)
+
+
+def _first_crossing(grid, step, level):
+    above = np.nonzero(step >= level)[0]
+    if above.size == 0 or above[0] == 0:
+        raise ValueError(f"the step does not cross {level:g} after its start")
+    j = above[0] - 1
+    return grid[j] + (level - step[j]) * (grid[j + 1] - grid[j]) / (step[j + 1] - step[j])
+
+
+def _mean(t, v, start, stop):
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"no samples between {start:.6e} and {stop:.6e} s")
+    return float(np.mean(v[inside]))
+
+
+# Decks
+
+def _full_rise(edge_20_80):
+    return edge_20_80 / 0.6
+
+
+def _rail_sources(names, levels):
+    return "".join(f"v{name} {name} 0 {{vdd*{level}}}\n" for name, level in zip(names, levels))
+
+
+def _drivers():
+    lines = []
+    for name in ("dm", "dmb", "dp", "dpb"):
+        lines.append(f"xm{name}p {name} {name}src vdrv vdrv sg13_lv_pmos w=4u l=0.13u ng=2\n")
+        lines.append(f"xm{name}n {name} {name}src 0 0 sg13_lv_nmos w=2u l=0.13u ng=1\n")
+    return "".join(lines)
+
+
+def _load(near_p, near_n):
+    return (f"xpadp {near_p} vdd 0 txpad\n"
+            f"xpadn {near_n} vdd 0 txpad\n"
+            f"xtermp {near_p} farcm 0 {RPPD}\n"
+            f"xtermn {near_n} farcm 0 {RPPD}\n"
+            "xcfar farcm 0 cap_cmim w=40u l=40u\n")
+
+
+def passive_deck(run_dir, header, netlist):
+    deck = f"""* Raistep rppd and pad capacitance
+.include {header}
+.include {netlist}
+
+* rppd at a known current
+irtest 0 rtest dc {RPPD_TEST_CURRENT}
+xrtest rtest 0 0 {RPPD}
+
+* pads at the output common mode
+vnear near 0 dc {{vdd-0.2}} ac 1
+xpadnear near vnearsupply 0 txpad
+xwire near 0 cparasitic c={LANE_WIRE_FF}f
+xbus near 0 cparasitic c={OUTPUT_BUS_FF}f
+vfar far 0 dc {{vdd-0.2}} ac 1
+xpadfar far vfarsupply 0 txpad
+vnearsupply vnearsupply 0 {{vdd}}
+vfarsupply vfarsupply 0 {{vdd}}
+
+.control
+option numdgt=8
+op
+let rppd_ohms = v(rtest) / {RPPD_TEST_CURRENT}
+echo "rppd_ohms $&rppd_ohms"
+ac lin 1 {PAD_TEST_HZ} {PAD_TEST_HZ}
+let near_ff = abs(imag(i(vnear))) / (2 * pi * {PAD_TEST_HZ}) * 1e15
+let far_ff = abs(imag(i(vfar))) / (2 * pi * {PAD_TEST_HZ}) * 1e15
+echo "near_ff $&near_ff"
+echo "far_ff $&far_ff"
+quit 0
+.endc
+.end
+"""
+    path = run_dir / "passive.sp"
+    path.write_text(deck)
+    return path
+
+
+def level_deck(run_dir, header, netlist):
+    """One DC sweep of a control voltage s from 0 to 51: code s // 4 and input case s % 4."""
+    posts = " ".join(f"post{index}" for index in range(12))
+    cases = len(LEVEL_CASES)
+    thermometer = "".join(f"bpost{index} post{index} 0 v = v(sweep) > {cases * (index + 1) - 0.5} ? {{vdd}} : 0\n"
+                          for index in range(12))
+    case = f"(v(sweep) - {cases} * floor(v(sweep) / {cases} + 0.1))"
+    inputs = []
+    for position, name in ((0, "dm"), (1, "dp")):
+        ones = [index for index, levels in enumerate(LEVEL_CASES) if levels[position]]
+        condition = " || ".join(f"abs({case} - {index}) < 0.1" for index in ones)
+        # The inverters between source and input invert the data.
+        inputs.append(f"b{name}src {name}src 0 v = ({condition}) ? 0 : {{vdd}}\n")
+        inputs.append(f"b{name}bsrc {name}bsrc 0 v = ({condition}) ? {{vdd}} : 0\n")
+    deck = f"""* Raistep combiner levels
+.include {header}
+.include {netlist}
+
+* supplies and bias reference
+vsup vdd 0 {{vdd}}
+vsupdrv vdrv 0 {{vdd}}
+iref vdd ibias dc 100u
+
+* static inputs through kit inverters, code and inputs from one swept control
+* One DC sweep starts each point from the last solution. An alterparam and reset loop
+* would solve every point from scratch, and those fall back to gmin stepping at about
+* 2 s a point.
+vsweep sweep 0 0
+{"".join(inputs)}{_drivers()}{thermometer}
+xdut dm dmb dp dpb {posts} ibias outp outn vdd 0 combiner
+
+* near-end pads and far-end termination
+{_load("outp", "outn")}
+.nodeset v(ibias)=0.75 v(outp)={{vdd-0.2}} v(outn)={{vdd-0.2}}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+dc vsweep 0 {CODES * cases - 1} 1
+wrdata {run_dir / 'levels.txt'} v(outp) v(outn) v(dm) v(dp) v(post0) v(post11)
+quit 0
+.endc
+.end
+"""
+    path = run_dir / "levels.sp"
+    path.write_text(deck)
+    return path
+
+
+def clock_source(name, node, vdd):
+    rise = _full_rise(CLOCK_EDGE)
+    return (f"v{name} {node}_src 0 pulse(0 {vdd} {CLOCK_START - rise / 2:.6e} {rise:.6e} {rise:.6e} "
+            f"{UI / 2 - rise:.6e} {UI:.6e})\n"
+            f"r{name} {node}_src {node} {SOURCE_OHMS}\n")
+
+
+def data_source(name, node, bits, vdd):
+    """PWL data through the source resistance, bit n changing DATA_DELAY after rising clock edge n."""
+    rise = _full_rise(DATA_EDGE)
+    points = [(0.0, bits[0])]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            centre = CLOCK_START + index * UI + DATA_DELAY
+            points += [(centre - rise / 2, bits[index - 1]), (centre + rise / 2, bits[index])]
+    pwl = " ".join(f"{time:.6e} {level * vdd:.4f}" for time, level in points)
+    return f"v{name} {node}_src 0 pwl({pwl})\nr{name} {node}_src {node} {SOURCE_OHMS}\n"
+
+
+def stop_time(bits):
+    return CLOCK_START + (len(bits) + 3) * UI
+
+
+def step_deck(run_dir, header, netlist, vdd, main_bits, post_bits, max_step=MAX_STEP):
+    posts = " ".join(["0"] * 12)
+    levels = "".join(f".include {level}\n" for level in LEVELS)
+    vectors = "v(txp) v(txn) v(xdut.dm) v(xdut.dmb) v(xdut.dp) v(xdut.dpb)"
+    unused = "".join(f"xcw_{node} {node} 0 cparasitic c={LATCH_INPUT_FF}f\n"
+                     for node in ("main_p", "main_pb", "post_m", "post_mb"))
+    deck = f"""* Raistep driver step and resync skew
+.include {header}
+.include {netlist}
+{levels}
+* supplies and bias reference
+vdd vdd 0 {{vdd}}
+vaux vaux 0 {{vdd}}
+ibias vaux ibias dc 100u
+
+* clock and data
+{clock_source("ck", "ck", vdd)}{data_source("main", "data_main", main_bits, vdd)}{data_source("post", "data_post", post_bits, vdd)}xbuf ck ck_buf vdd 0 clkbuf
+xbufpost ck ck_post vdd 0 clkbuf
+
+* main stream, retiming latch and delay array as in the lane
+xretime data_main ck_buf retimed retimed_b vdd 0 etspc_latch
+xmain retimed ck_buf m mb main_p main_pb vdd 0 delay_array
+
+* post stream from its own latches and pattern
+xretimepost data_post ck_post retimed_post retimed_post_b vdd 0 etspc_latch
+xpost retimed_post ck_post post_m post_mb p pb vdd 0 delay_array
+
+* output stage at code 0
+xdut m mb p pb ck_buf {posts} ibias txp txn vdd 0 txout
+
+* wires, unused latch outputs, pads and 100 ohm termination
+xcw_ck ck_buf 0 cparasitic c=10f
+xcw_ck_post ck_post 0 cparasitic c=10f
+xcw_retimed retimed 0 cparasitic c=3f
+xcw_retimed_b retimed_b 0 cparasitic c=1f
+xcw_retimed_post retimed_post 0 cparasitic c=3f
+xcw_retimed_post_b retimed_post_b 0 cparasitic c=1f
+{unused}xcw_txp txp 0 cparasitic c={LANE_WIRE_FF}f
+xcw_txn txn 0 cparasitic c={LANE_WIRE_FF}f
+{_load("txp", "txn")}
+.nodeset v(ibias)=0.75 v(txp)={{vdd-0.2}} v(txn)={{vdd-0.2}}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+option method=gear
+option klu
+* Tie every node to ground through 1 Tohm, because the dynamic nodes of the
+* E-TSPC latches float at DC and the operating point can fail without it.
+option rshunt=1e12
+save {vectors}
+tran {TIME_STEP:.3e} {stop_time(main_bits):.6e} 0 {max_step:.3e}
+linearize
+wrdata {run_dir / 'step.txt'} {vectors}
+quit 0
+.endc
+.end
+"""
+    path = run_dir / "step.sp"
+    path.write_text(deck)
+    return path
+
+
+# Runs
+
+def run_ngspice(deck, run_dir):
+    """Run one deck in batch mode and return its log. Any error line fails the run."""
+    log = run_dir / (deck.stem + ".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    failed = [line for line in text.splitlines()
+              if "error" in line.lower() or "simulation interrupted" in line.lower()
+              or "doanalyses" in line.lower() or "aborted" in line.lower()]
+    if result.returncode != 0 or failed:
+        reason = failed[0].strip() if failed else f"exit {result.returncode}"
+        raise RuntimeError(f"ngspice failed on {deck}: {reason}; see {log}")
+    return text
+
+
+def echoed(text, name):
+    """Return the number that a deck echoed as 'name value', which must appear exactly once."""
+    found = [line.split() for line in text.splitlines() if line.split()[:1] == [name]]
+    if len(found) != 1 or len(found[0]) != 2:
+        raise ValueError(f"expected one line '{name} value' in the ngspice log, found {len(found)}")
+    try:
+        value = float(found[0][1])
+    except ValueError:
+        raise ValueError(f"'{name}' is not followed by a number: {' '.join(found[0])}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"'{name}' is not finite")
+    return value
+
+
+def read_levels(run_dir):
+    """Return the differential level over codes 0 to 12 for each (dm, dp) input case."""
+    wave = measure.read_wrdata(run_dir / "levels.txt", ["v(outp)", "v(outn)", "v(dm)", "v(dp)", "v(post0)", "v(post11)"])
+    cases = len(LEVEL_CASES)
+    sweep = wave["time"]
+    if sweep.size != CODES * cases or np.any(np.abs(sweep - np.arange(sweep.size)) > 1e-6):
+        raise ValueError(f"levels.txt holds {sweep.size} sweep points, not 0 to {CODES * cases - 1}")
+    vdd = max(np.max(wave["v(dm)"]), np.max(wave["v(dp)"]))
+
+    # Check that the inputs and code were applied
+    codes = np.arange(sweep.size) // cases
+    for index, (dm, dp) in enumerate(LEVEL_CASES):
+        rows = np.arange(index, sweep.size, cases)
+        if np.any((wave["v(dm)"][rows] > vdd / 2) != bool(dm)) or np.any((wave["v(dp)"][rows] > vdd / 2) != bool(dp)):
+            raise ValueError(f"the combiner inputs do not read dm={dm} dp={dp} at every code")
+    if np.any((wave["v(post0)"] > vdd / 2) != (codes > 0)) or np.any((wave["v(post11)"] > vdd / 2) != (codes > 11)):
+        raise ValueError("post[0] and post[11] do not follow the code")
+
+    vdiff = wave["v(outp)"] - wave["v(outn)"]
+    return {case: vdiff[index::cases] for index, case in enumerate(LEVEL_CASES)}
+
+
+def post_feedthrough(t, vdiff, post_crossings, ui):
+    """Largest excursion of the output from its level before each post edge, over one UI."""
+    largest = 0.0
+    for crossing in post_crossings:
+        level = _mean(t, vdiff, crossing - ui / 2, crossing - ui / 4)
+        inside = (t >= crossing - ui / 4) & (t <= crossing + ui)
+        largest = max(largest, float(np.max(np.abs(vdiff[inside] - level))))
+    return largest
+
+
+def measure_step(run_dir, main_bits, post_bits, vdd):
+    """Return the step, the four skew figures and the post feedthrough from the transient."""
+    names = ["v(txp)", "v(txn)", "v(xdut.dm)", "v(xdut.dmb)", "v(xdut.dp)", "v(xdut.dpb)"]
+    wave = measure.read_wrdata(run_dir / "step.txt", names)
+    t = wave["time"]
+    stop = stop_time(main_bits)
+    if t[-1] < stop - UI / 10:
+        raise ValueError(f"the transient ends at {t[-1]:.4e} s, short of {stop:.4e} s")
+    vdiff = wave["v(txp)"] - wave["v(txn)"]
+    threshold = vdd / 2
+
+    # Cut the step edges
+    times, rising = skew.crossings(t, vdiff, 0.0)
+    times, rising = times[times > SETTLED_START], rising[times > SETTLED_START]
+    if times.size < STEP_EDGES:
+        raise ValueError(f"{times.size} differential crossings, at least {STEP_EDGES} needed")
+    spacing = np.diff(times[:STEP_EDGES]) / UI
+    if not rising[0] or np.any(rising[1:STEP_EDGES] == rising[:STEP_EDGES - 1]) or np.any(np.abs(spacing - STEP_RUN) > 0.5):
+        raise ValueError(f"the first differential crossings are {spacing} UI apart, not runs of {STEP_RUN}")
+    steps = [normalised_step(t, vdiff, crossing, UI, STEP_RUN, TIME_STEP, STEP_LENGTH)[1]
+             for crossing in times[:STEP_EDGES]]
+    grid = np.arange(steps[0].size) * TIME_STEP
+    step = np.mean(steps, axis=0)
+    step[0] = 0.0
+    check_step(step)
+
+    # Measure the post feedthrough in the lead
+    post_times, _ = skew.crossings(t, wave["v(xdut.dp)"], threshold)
+    post_times = post_times[(post_times > SETTLED_START) & (post_times < times[0] - 2 * UI)]
+    if post_times.size != 2:
+        raise ValueError(f"{post_times.size} post crossings in the lead, 2 expected")
+    feedthrough = post_feedthrough(t, vdiff, post_times, UI)
+
+    # Measure the resync skew
+    window = (SETTLED_START, t[-1] - UI / 4)
+    figures = {}
+    for stream, bits, q, qb in (("main", main_bits, "v(xdut.dm)", "v(xdut.dmb)"),
+                                ("post", post_bits, "v(xdut.dp)", "v(xdut.dpb)")):
+        # The source holds its last level after the pattern
+        held = np.concatenate([bits, np.full(8, bits[-1])])
+        result = skew.pair_skew(t, wave[q], wave[qb], threshold, UI, held, *window)
+        for direction, flag in (("rise", True), ("fall", False)):
+            count = int(np.count_nonzero(result.rising == flag))
+            if count < MIN_TRANSITIONS:
+                raise ValueError(f"{count} {direction} transitions on the {stream} stream, "
+                                 f"at least {MIN_TRANSITIONS} needed")
+            figures[f"skew_{stream}_{direction}_ps"] = skew.mean_skew(result, flag) * 1e12
+            figures[f"transitions_{stream}_{direction}"] = count
+    figures["post_feedthrough_mv"] = feedthrough * 1e3
+    return grid, step, figures
+
+
+def characterise(run_dir, header, netlist, vdd, corner, temp=None, out=None, report=print):
+    """Measure the driver parameters at one corner and write the parameter file.
+
+    The header sets the corner. Without temp, $SIGNOFF_TEMP gives the temperature
+    that the file records.
+    """
+    if temp is None:
+        if "SIGNOFF_TEMP" not in os.environ:
+            raise ValueError("no temperature given and SIGNOFF_TEMP is not set")
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    out = Path(out) if out else run_dir / f"driver_{corner}.params"
+    write_spiceinit(run_dir)
+    began = time.monotonic()
+
+    def progress(message):
+        report(f"characterise {corner}: {message} ({time.monotonic() - began:.0f} s)")
+
+    # Measure the rppd and the pads
+    progress("rppd and pads")
+    text = run_ngspice(passive_deck(run_dir, header, netlist), run_dir)
+    rppd_ohms = echoed(text, "rppd_ohms")
+    near_ff = echoed(text, "near_ff")
+    far_ff = echoed(text, "far_ff")
+
+    # Measure the levels
+    progress(f"combiner levels at codes 0 to {CODES - 1}")
+    run_ngspice(level_deck(run_dir, header, netlist), run_dir)
+    levels = read_levels(run_dir)
+    r_dc = dc_load_ohms(rppd_ohms, rppd_ohms)
+    main, post = tap_currents(levels[1, 1], levels[1, 0], levels[0, 0], levels[0, 1], r_dc)
+    if abs(post[0]) > 1e-3 * main[0]:
+        raise ValueError(f"the post tap carries {post[0] * 1e3:.4g} mA at code 0")
+    post[0] = 0.0
+
+    # Run the step and skew transient
+    progress("step and resync skew transient")
+    main_bits = np.array(MAIN_PATTERN, dtype=np.uint8)
+    post_bits = np.array(POST_PATTERN, dtype=np.uint8)
+    run_ngspice(step_deck(run_dir, header, netlist, vdd, main_bits, post_bits), run_dir)
+    grid, step, figures = measure_step(run_dir, main_bits, post_bits, vdd)
+
+    parameters = {
+        "corner": corner,
+        "vdd_v": vdd,
+        "temp_c": temp,
+        "unit_interval_ps": UI * 1e12,
+        "load_ohms": rppd_ohms,
+        "termination_ohms": rppd_ohms,
+        "near_pad_ff": near_ff,
+        "far_pad_ff": far_ff,
+        "main_ma": main * 1e3,
+        "post_ma": post * 1e3,
+        "step_ps": np.round(grid * 1e12, 6),
+        "step": step,
+        **{key: value for key, value in figures.items() if key.startswith("skew_")},
+    }
+    write_parameters(out, parameters)
+    progress(f"20-80 % step {rise_time(grid, step) * 1e12:.1f} ps, "
+             + ", ".join(f"{key} {value:.4g}" for key, value in figures.items())
+             + f", written to {out}")
+    return out
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Measure the driver parameters of the C++ model at one corner")
+    parser.add_argument("--out", required=True, help="parameter file to write")
+    args = parser.parse_args()
+    try:
+        run_dir = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ["SIGNOFF_CORNER"]
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as error:
+        sys.exit(f"characterise: {error.args[0]} is not set")
+    characterise(run_dir / "characterise", header, netlist, vdd, corner, temp, args.out,
+                 report=lambda message: print(message, flush=True))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,224 @@
+# Driver characterisation tests
+
+import os
+import time
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from raistep import characterise as chz
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+CELLS = ["clkbuf", "etspc_latch", "etspc_resync", "combiner", "txpad"]
+
+# 32 units of 250 uA give differential amplitudes of 0.125 mA a unit
+UNIT_MA = 0.125
+IDEAL_MAIN_MA = np.array([(32 - code) * UNIT_MA for code in range(13)])
+IDEAL_POST_MA = np.array([code * UNIT_MA for code in range(13)])
+
+
+def nominal_parameters():
+    grid = np.arange(0, 401, 2.0)
+    return {
+        "corner": "tt",
+        "vdd_v": 1.2,
+        "temp_c": 27,
+        "unit_interval_ps": 500,
+        "load_ohms": 50.0,
+        "termination_ohms": 50.0,
+        "near_pad_ff": 260.0,
+        "far_pad_ff": 200.0,
+        "main_ma": IDEAL_MAIN_MA,
+        "post_ma": IDEAL_POST_MA,
+        "step_ps": grid,
+        "step": 1 - np.exp(-grid / 30.0),
+        "skew_main_rise_ps": 1.5,
+        "skew_main_fall_ps": -2.25,
+        "skew_post_rise_ps": 0.75,
+        "skew_post_fall_ps": -3.0,
+    }
+
+
+def written(tmp_path, parameters=None):
+    parameters = nominal_parameters() if parameters is None else parameters
+    parameters["step"] = parameters["step"] / parameters["step"][-1]
+    return chz.write_parameters(tmp_path / "driver.params", parameters)
+
+
+def edited(tmp_path, old, new):
+    path = written(tmp_path)
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+# Parameter file
+
+def test_round_trip(tmp_path, report):
+    report("write and read back a parameter file")
+    path = written(tmp_path)
+    lines = path.read_text().splitlines()
+    assert lines[0] == "# Raistep driver parameters, written by raistep.characterise at tt"
+    values = chz.read_parameters(path)
+    assert values["corner"] == "tt"
+    assert values["termination_ohms"] == 50.0
+    assert np.allclose(values["main_ma"], IDEAL_MAIN_MA)
+    assert np.allclose(values["post_ma"], IDEAL_POST_MA)
+    assert values["skew_main_fall_ps"] == -2.25
+    assert values["step_ps"].size == values["step"].size == 201
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("termination_ohms = 50", "termination_ohms = 5O", "termination_ohms"),
+    ("far_pad_ff = 200\n", "", "far_pad_ff"),
+    ("near_pad_ff = 260\n", "near_pad_ff = 260\nbond_ff = 3\n", "unknown key 'bond_ff'"),
+    ("load_ohms = 50\n", "load_ohms = 50\nload_ohms = 50\n", "repeats"),
+    ("main_ma = 4 ", "main_ma = ", "main_ma"),
+    ("step_ps = 0 2 ", "step_ps = 0 ", "step"),
+    ("post_ma = 0 0.125", "post_ma = 0.125 0.125", "post_ma"),
+    ("skew_post_rise_ps = 0.75", "skew_post_rise_ps", "skew_post_rise_ps"),
+    ("vdd_v = 1.2", "vdd_v = nan", "vdd_v"),
+])
+def test_reader_refuses(tmp_path, report, old, new, message):
+    report(f"the reader refuses {new.strip()[:30]!r}")
+    path = edited(tmp_path, old, new)
+    with pytest.raises(ValueError, match=message):
+        chz.read_parameters(path)
+
+
+def test_reader_names_the_line(tmp_path, report):
+    report("a bad value is reported with its line")
+    path = edited(tmp_path, "load_ohms = 50", "load_ohms = fifty")
+    with pytest.raises(ValueError, match=r"driver\.params:6: key 'load_ohms'"):
+        chz.read_parameters(path)
+
+
+def test_writer_refuses_a_bad_step(tmp_path, report):
+    report("the writer refuses a step that does not end at 1 or is spaced wider than 2 ps")
+    parameters = nominal_parameters()
+    parameters["step"] = parameters["step"] * 0.9
+    with pytest.raises(ValueError, match="step"):
+        chz.write_parameters(tmp_path / "bad.params", parameters)
+    parameters = nominal_parameters()
+    parameters["step_ps"] = np.arange(0, 401, 4.0)
+    parameters["step"] = 1 - np.exp(-parameters["step_ps"] / 30.0)
+    with pytest.raises(ValueError, match="step_ps"):
+        chz.write_parameters(tmp_path / "bad.params", parameters)
+
+
+# Level arithmetic
+
+def ideal_levels(r_dc, main, post, offset=0.0):
+    return r_dc * (main - post) + offset, r_dc * (main + post) + offset, -r_dc * (main - post) + offset, \
+        -r_dc * (main + post) + offset
+
+
+def test_dc_load():
+    assert chz.dc_load_ohms(50, 50) == pytest.approx(50)
+    assert chz.dc_load_ohms(60, 40) == pytest.approx(48)
+    assert chz.dc_load_ohms(40, 60) == pytest.approx(48)
+
+
+def test_levels_give_tap_currents(report):
+    report("known levels give the tap amplitudes, with an offset averaged out")
+    r_dc = 50.0
+    main, post = IDEAL_MAIN_MA * 1e-3, IDEAL_POST_MA * 1e-3
+    found_main, found_post = chz.tap_currents(*ideal_levels(r_dc, main, post, offset=3e-3), r_dc)
+    assert np.allclose(found_main, main, rtol=1e-9)
+    assert np.allclose(found_post, post, atol=1e-12)
+
+    # Unequal taps in both orders
+    a, b = 3.2e-3, 0.9e-3
+    found = chz.tap_currents(*ideal_levels(r_dc, np.array([a]), np.array([b])), r_dc)
+    assert (found[0][0], found[1][0]) == pytest.approx((a, b))
+    found = chz.tap_currents(*ideal_levels(r_dc, np.array([b + a]), np.array([a])), r_dc)
+    assert (found[0][0], found[1][0]) == pytest.approx((a + b, a))
+
+
+def test_swapped_levels_fail(report):
+    report("a post tap of the wrong sign or an inverted output fails")
+    r_dc = 50.0
+    main, post = IDEAL_MAIN_MA * 1e-3, IDEAL_POST_MA * 1e-3
+    v11, v10, v00, v01 = ideal_levels(r_dc, main, post)
+    # A post tap of the wrong sign is kept, negative, for the model to show
+    found_main, found_post = chz.tap_currents(v10, v11, v01, v00, r_dc)
+    assert np.allclose(found_main, main, rtol=1e-9)
+    assert np.allclose(found_post, -post, atol=1e-12)
+    with pytest.raises(ValueError, match="wrong sign"):
+        chz.tap_currents(v00, v01, v11, v10, r_dc)
+    with pytest.raises(ValueError):
+        chz.tap_currents(v11, v10[:-1], v00, v01, r_dc)
+
+
+# Step helpers
+
+def test_step_checks(report):
+    report("rise time of a known ramp, and steps that overshoot or fall back")
+    grid = np.arange(0, 401) * 1e-12
+    ramp = np.clip(grid / 100e-12, 0, 1)
+    assert chz.rise_time(grid, ramp) == pytest.approx(60e-12, abs=1e-15)
+    chz.check_step(ramp)
+    with pytest.raises(ValueError, match="not monotone"):
+        chz.check_step(np.where(grid > 150e-12, ramp - 0.1, ramp) / 1.0)
+    with pytest.raises(ValueError, match="ends at"):
+        chz.check_step(ramp * 0.97)
+
+
+def test_normalised_step_of_a_known_edge(report):
+    report("an exponential edge cut from a waveform starts at 0 and ends at 1")
+    t = np.arange(0, 6e-9, 1e-12)
+    crossing_start = 2e-9
+    tau = 30e-12
+    v = np.where(t < crossing_start, -0.2, 0.2 - 0.4 * np.exp(-(t - crossing_start) / tau))
+    crossing = crossing_start + tau * np.log(2)
+    grid, step = chz.normalised_step(t, v, crossing, 500e-12, 5, 1e-12, 800e-12)
+    assert step[0] == pytest.approx(0, abs=1e-3)
+    assert step[-1] == pytest.approx(1, abs=1e-3)
+    expected = tau * np.log(0.8 / 0.2)
+    assert chz.rise_time(grid, step) == pytest.approx(expected, rel=0.03)
+
+
+# One characterisation with the kit
+
+@pytest.fixture(scope="module")
+def typical(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("characterise")
+    header = folder / "header.spice"
+    header.write_text(
+        f".lib {PDK_MODELS / 'cornerMOSlv.lib'} mos_tt\n"
+        f".lib {PDK_MODELS / 'cornerRES.lib'} res_typ\n"
+        f".lib {PDK_MODELS / 'cornerCAP.lib'} cap_typ\n"
+        f".lib {PDK_MODELS / 'cornerDIO.lib'} dio_tt\n"
+        ".temp 27\n.param vdd=1.2\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS))
+    print("\n    characterising the driver at tt with the kit, about two and a half minutes", flush=True)
+    began = time.monotonic()
+    path = chz.characterise(folder / "run", header, netlist, 1.2, "tt", 27,
+                            report=lambda message: print(f"    {message}", flush=True))
+    print(f"    characterised in {time.monotonic() - began:.0f} s", flush=True)
+    return chz.read_parameters(path)
+
+
+def test_typical_levels(typical, report):
+    report(f"main {np.round(typical['main_ma'], 3)} mA, post {np.round(typical['post_ma'], 3)} mA")
+    assert np.allclose(typical["main_ma"], IDEAL_MAIN_MA, rtol=0.1)
+    assert typical["post_ma"][0] == 0
+    assert np.allclose(typical["post_ma"][1:], IDEAL_POST_MA[1:], rtol=0.1)
+    assert typical["load_ohms"] == pytest.approx(50, rel=0.1)
+    assert typical["near_pad_ff"] == pytest.approx(260, rel=0.1)
+    assert typical["far_pad_ff"] == pytest.approx(200, rel=0.1)
+
+
+def test_typical_step_and_skew(typical, report):
+    grid = typical["step_ps"] * 1e-12
+    rise = chz.rise_time(grid, typical["step"])
+    report(f"20-80 % step {rise * 1e12:.1f} ps, skews "
+           + ", ".join(f"{key} {typical[key]:.2f}" for key in typical if key.startswith("skew_")))
+    assert 15e-12 < rise < 80e-12
+    assert grid[-1] >= 300e-12
+    for key in ("skew_main_rise_ps", "skew_main_fall_ps", "skew_post_rise_ps", "skew_post_fall_ps"):
+        assert abs(typical[key]) < 20

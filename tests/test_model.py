@@ -1,0 +1,171 @@
+# C++ model command-line tool
+
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from raistep import budget_eye, channel
+from raistep.prbs import prbs7
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+NOMINAL = CASES / "model_nominal.params"
+TOOL = ROOT / "build" / "model" / "raistep_model"
+
+
+@pytest.fixture(scope="module")
+def tool():
+    result = subprocess.run(["make", "model"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, f"make model failed:\n{result.stdout}{result.stderr}"
+    return TOOL
+
+
+def run(tool, *arguments, check=True):
+    result = subprocess.run([str(tool), *map(str, arguments)], capture_output=True, text=True, timeout=300)
+    if check:
+        assert result.returncode == 0, f"raistep_model {' '.join(map(str, arguments))} failed:\n{result.stderr}"
+    return result
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
+
+
+def bits_file(folder, count=250):
+    path = folder / "bits.txt"
+    path.write_text("".join(map(str, prbs7(count))) + "\n")
+    return path
+
+
+def peak_time(values, interval):
+    index = int(np.argmax(values))
+    before, top, after = values[index - 1:index + 2]
+    return (index + 0.5 * (before - after) / (before - 2 * top + after)) * interval
+
+
+def test_pulse_matches_budget(tool, tmp_path, report):
+    report("far-end pulse at 14 dB against the budget's FFT of the same line and edge")
+    out = tmp_path / "pulse.txt"
+    printed = figures(run(tool, "pulse", "--params", NOMINAL, "--loss-db", 14, "--out", out).stdout)
+    table = np.loadtxt(out)
+    reference = budget_eye.pulse_response(channel.line_for_loss(14.0))
+    interval = budget_eye.UNIT_INTERVAL / budget_eye.SAMPLES_PER_UI
+    assert np.allclose(np.diff(table[:, 0]), interval, rtol=1e-4)
+
+    count = min(len(table), len(reference))
+    peak = reference.max()
+    rms = np.sqrt(np.mean((table[:count, 1] - reference[:count]) ** 2)) / peak
+    shift = peak_time(table[:, 1], interval) - peak_time(reference, interval)
+    report(f"peak {table[:, 1].max():.3f} V/A against {peak:.3f} V/A, rms error {rms * 100:.3f} % of peak, "
+           f"peak time {shift * 1e12:+.2f} ps")
+    assert rms < 0.01
+    assert abs(shift) < 5e-12
+    assert abs(printed["pulse_peak_v_per_a"] / peak - 1) < 0.01
+    assert abs(printed["length_m"] - 2.0885) < 1e-3
+
+
+def test_eye_matches_budget(tool, tmp_path, report):
+    report("eye at code 10 on 250 PRBS7 bits against the budget's eye")
+    wave = tmp_path / "wave.txt"
+    result = run(tool, "eye", "--params", NOMINAL, "--loss-db", 14, "--code", 10, "--bits", bits_file(tmp_path),
+                 "--wave", wave)
+    eye = figures(result.stdout)
+    pulse = budget_eye.pulse_response(channel.line_for_loss(14.0))
+    height, width = budget_eye.measure_eye(pulse, *budget_eye.tap_currents(10))
+    report(f"model {eye['eye_height_mv']:.2f} mV {eye['eye_width_ui']:.4f} UI, budget {height * 1e3:.2f} mV {width:.4f} UI")
+    assert abs(eye["eye_height_mv"] / (height * 1e3) - 1) < 0.03
+    assert abs(eye["eye_width_ui"] - width) < 0.02
+    assert abs(eye["dj_ui"] + eye["eye_width_ui"] - 1) < 1e-3
+    assert eye["slicer_errors"] == 0
+
+    table = np.loadtxt(wave)
+    assert table.shape == (250 * 64, 2)
+    assert abs(table[1, 0] - table[0, 0] - 500e-12 / 64) < 1e-16
+
+
+def test_negated_post_moves_eye(tool, tmp_path, report):
+    report("code 10 with post_ma negated against nominal")
+    bits = bits_file(tmp_path, 400)
+    common = ["--loss-db", 14, "--code", 10, "--bits", bits]
+    nominal = figures(run(tool, "eye", "--params", NOMINAL, *common).stdout)["eye_height_mv"]
+    negated = figures(run(tool, "eye", "--params", CASES / "model_post_negated.params", *common).stdout)["eye_height_mv"]
+    report(f"nominal {nominal:.2f} mV, negated post {negated:.2f} mV")
+    assert negated < 0.8 * nominal
+
+
+def test_noise_and_seeds(tool, tmp_path, report):
+    report("eye with noise and jitter off for two seeds, then with 3 mV of noise")
+    common = ["eye", "--params", NOMINAL, "--loss-db", 14, "--code", 10, "--bits", bits_file(tmp_path, 300)]
+    quiet = [figures(run(tool, *common, "--seed", seed).stdout) for seed in (1, 2)]
+    noisy = [figures(run(tool, *common, "--seed", seed, "--noise-mv", 3).stdout) for seed in (1, 2)]
+    report(f"quiet {quiet[0]['eye_height_mv']:.3f} mV, noisy {noisy[0]['eye_height_mv']:.3f} and "
+           f"{noisy[1]['eye_height_mv']:.3f} mV")
+    assert quiet[0] == quiet[1]
+    assert noisy[0]["eye_height_mv"] != noisy[1]["eye_height_mv"]
+    assert max(row["eye_height_mv"] for row in noisy) < quiet[0]["eye_height_mv"] - 1
+
+
+def test_sweep_centre(tool, report):
+    report("sweep of codes 0 to 12 on 1016 PRBS7 bits at 14 dB")
+    text = run(tool, "sweep", "--params", NOMINAL, "--loss-db", 14).stdout
+    rows = re.findall(r"^code = (\d+) eye_height_mv = (\S+) eye_width_ui = (\S+) errors = (\d+) bits = (\d+)$",
+                      text, re.MULTILINE)
+    assert [int(row[0]) for row in rows] == list(range(13))
+    clean = [int(row[0]) for row in rows if int(row[3]) == 0]
+    report(f"error-free codes {clean}")
+    # every error-free code leaves both slicers 20 mV of margin
+    for row in rows:
+        assert (int(row[3]) == 0) == (float(row[1]) > 40.0) or abs(float(row[1]) - 40.0) < 1
+    assert clean == list(range(clean[0], clean[-1] + 1))
+    assert figures(text)["clean_centre"] == (clean[0] + clean[-1]) // 2
+
+
+def test_sweep_closed_channel(tool, report):
+    report("sweep at 40 dB, where no code is error-free")
+    text = run(tool, "sweep", "--params", NOMINAL, "--loss-db", 40, "--bits", 400).stdout
+    assert figures(text)["clean_centre"] == -1
+
+
+@pytest.mark.parametrize("case, words", [
+    ("model_no_such_file.params", "cannot open"),
+    ("model_missing_key.params", "missing key 'far_pad_ff'"),
+    ("model_unknown_key.params", "unknown key 'near_pad_pf'"),
+    ("model_repeated_key.params", "key 'load_ohms' repeats"),
+    ("model_wrong_count.params", "key 'main_ma' needs 13 values"),
+    ("model_garbled.params", "key 'termination_ohms' has a value that is not a finite number"),
+    ("model_step_count.params", "key 'step' has 300 values"),
+])
+def test_bad_parameter_file(tool, tmp_path, report, case, words):
+    report(f"{case} must be refused")
+    result = run(tool, "eye", "--params", CASES / case, "--loss-db", 14, "--code", 10, "--bits", bits_file(tmp_path),
+                 check=False)
+    assert result.returncode != 0
+    assert words in result.stderr
+    assert "eye_height_mv" not in result.stdout
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (["--bits", CASES / "model_bad_bits.txt"], "character 17 is '2'"),
+    (["--bits", CASES / "model_no_such_bits.txt"], "cannot open the bits file"),
+    (["--bits", CASES / "model_nominal.params", "--code", 13], "from 0 to 12"),
+    (["--bits", CASES / "model_bad_bits.txt", "--speed", 2], "unknown option '--speed'"),
+])
+def test_bad_eye_options(tool, report, arguments, words):
+    report(f"eye with {' '.join(map(str, arguments))} must fail")
+    options = {"--params": NOMINAL, "--loss-db": 14, "--code": 10}
+    for index in range(0, len(arguments), 2):
+        options[arguments[index]] = arguments[index + 1]
+    flat = [item for pair in options.items() for item in pair]
+    result = run(tool, "eye", *flat, check=False)
+    assert result.returncode != 0
+    assert words in result.stderr
+
+
+def test_loss_out_of_range(tool, report):
+    report("a loss of 0.2 dB must fail")
+    result = run(tool, "pulse", "--params", NOMINAL, "--loss-db", 0.2, check=False)
+    assert result.returncode != 0
+    assert "loss must be" in result.stderr

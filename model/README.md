@@ -1,0 +1,106 @@
+# Raistep driver and channel model
+
+The model gives the far-end differential voltage of the lane for a stream of bits at one pre-emphasis code. It superposes one far-end edge response for every change of a tap current, so skew and random jitter only move edges in time and never need a new FFT. The driver figures come from a parameter file written at one corner, and the channel is the coupled RLGC stripline of `raistep.channel`, solved in the frequency domain with the pads and terminations.
+
+## Driver
+
+During bit n at code c, with s[n] = 2 b[n] - 1, the differential drive current i_d = (i_p - i_n) / 2 is
+
+```
+i_d = I_m(c) s[n] - I_p(c) s[n-1]
+```
+
+so a settled run gives R_dc (I_m - I_p) at the near end and the first bit after a transition gives R_dc (I_m + I_p). At boundary n each stream steps from its old level to its new one:
+
+```
+main:  dI = I_m(c[n]) s[n]   - I_m(c[n-1]) s[n-1]     at  t = n T + skew_main(dir) / 2
+post:  dI = -I_p(c[n]) s[n-1] + I_p(c[n-1]) s[n-2]    at  t = n T + skew_post(dir) / 2
+```
+
+The direction is that of the stream's own Q (rise when its bit goes from 0 to 1), so a post edge whose Q rises takes half the rising skew although its current falls. A change of code alone gets no skew. With random jitter on, each edge time also gets its own Gaussian draw of sigma rj. Every step has the shape g(t) of the parameter file, starting at the edge time.
+
+## Channel
+
+The far-end voltage per ampere of i_d is
+
+```
+Z_T = exp(-gamma l) / (Y_near (A + B Y_far) + C + D Y_far)
+Y_near = 1 / (2 load) + j w C_near / 2
+Y_far  = 1 / (2 termination) + j w C_far / 2
+```
+
+where A to D form the chain matrix of (v_d, i_d) through the line, each scaled by exp(gamma l) so that long lines do not overflow. The differential (odd) mode of the symmetric pair gives
+
+```
+z = Rdc sqrt(1 + 2 j f / f_skin) + j w (L - M)        y = j w (eps(f) / eps_ref) (C + Cm)
+gamma = sqrt(z y)                                      Z = sqrt(z / y)
+A = D = cosh(gamma l)      B = 2 Z sinh(gamma l)       C = sinh(gamma l) / (2 Z)
+```
+
+with the Djordjevic-Sarkar permittivity eps(f) fixed by er 4.0 and tan d 0.02 at 1 GHz. The line length is the one that gives the requested Sdd21 loss at 1 GHz between 100 ohm differential ports (2.0885 m for 14 dB).
+
+The edge response e(t) is computed once per parameter set and loss by FFTW on a grid of T/512, as the running sum of the filtered increments of g. It is kept from the flight plus 60 UI up to the flight plus 400 UI, until it stays within 0.1 % of its settled value, and is taken as settled after that. The FFT record is twice the longest window, so the tail that wraps around is negligible. The far-end waveform is then
+
+```
+v(t) = v_0 + sum over edges of dI e(t - t_edge)
+```
+
+with v_0 the settled level of the first bit.
+
+## Receiver and eye
+
+The cursor is the peak of the far-end pulse of one UI of main current, and the eye window of bit n is the UI centred on n T + cursor. Within it the eye is measured as in `raistep.measure.eye`: 64 phases, the height at each phase is the lowest one minus the highest zero (labelled from the sent bits), the best phase is the middle of the longest run of phases at the top height, and the width is one UI minus the peak-to-peak spread of the folded 0 V crossings. Two slicers at +20 mV and -20 mV sample each bit at the best phase of its code. A bit is an error unless both agree with the sent bit. Gaussian noise of sigma noise_mv is added to every sample when it is asked for, but not to the waveform whose crossings set the width. With noise and jitter both at 0 the model is deterministic.
+
+## Parameter file
+
+Each line is `name = value [value ...]`. Blank lines and text after `#` are ignored. Every key is required exactly once, and the reader refuses an unknown, repeated or missing key, a wrong count of values and a non-numeric value with the file, line and key.
+
+| Key | Values | Meaning |
+|---|---|---|
+| corner | 1 word | corner name |
+| vdd_v, temp_c | 1 each | supply (V) and temperature (°C) |
+| unit_interval_ps | 1 | T |
+| load_ohms, termination_ohms | 1 each | each near-end load and each far-end leg |
+| near_pad_ff, far_pad_ff | 1 each | each near-end and far-end pad with its wires |
+| main_ma, post_ma | 13 each | I_m and I_p at codes 0 to 12 (post_ma 0 at code 0, any sign) |
+| step_ps | N | uniform axis from 0, at most 2 ps apart, at least 300 ps long |
+| step | N | g, from 0 to 1 |
+| skew_main_rise_ps, skew_main_fall_ps, skew_post_rise_ps, skew_post_fall_ps | 1 each | t(Q) - t(QB) at vdd/2 |
+
+## Command-line tool
+
+`build/model/raistep_model` prints each figure on a line of its own as `name = number`, and exits non-zero with a message on stderr on any error.
+
+| Command | Prints |
+|---|---|
+| `eye --params FILE --loss-db DB --code K --bits FILE [--skip N] [--noise-mv X] [--rj-ps Y] [--seed S] [--wave OUT]` | eye_height_mv, eye_width_ui, dj_ui, bits_measured, slicer_errors |
+| `sweep --params FILE --loss-db DB [--bits N]` | for each code a line `code = K eye_height_mv = H eye_width_ui = W errors = E bits = B`, then clean_centre |
+| `pulse --params FILE --loss-db DB [--out FILE]` | length_m, flight_ps, pulse_peak_v_per_a, pulse_peak_ps, settled_v_per_a |
+
+The bits file holds 0 and 1 characters, and white space is ignored. The waveform starts from a settled run of the first bit, and the eye is measured over bits N onwards (32 by default) whose UI lies wholly within the time the bits are sent. `--wave` writes time_s and far-end volts, 64 points a UI. `sweep` runs N bits of PRBS7 (1016 by default) with noise and jitter off, and clean_centre is (first + last) / 2, rounded down, of the longest run of error-free codes (the lowest on a tie), or -1 when no code is error-free. `--out` of `pulse` writes time_s and volts per ampere for one UI of unit current.
+
+## DPI functions
+
+The library `build/model/libraistep_model.a` holds these with C linkage. Link it with `-lfftw3 -lm`.
+
+| Function | Returns |
+|---|---|
+| `int model_open(string params, real loss_db, real noise_mv, real rj_ps, int seed)` | a handle, or -1 with a message on stderr |
+| `int model_set_code(int handle, int code)` | 0, or -1 for a bad handle or a code outside 0 to 12 |
+| `int model_send_byte(int handle, int byte_value)` | hi \| (lo << 8), bit i for received bit i, or -1 |
+| `int model_clean(int handle, int code, int bits)` | 1 if the noiseless slicers agree with all of the first `bits` bits of PRBS7, else 0, or -1 |
+| `void model_close(int handle)` | |
+
+Bit 0 of a byte goes first on the line. The received bits lag the sent ones by a whole number of bits, printed on stderr when the handle opens (29 bits on the 14 dB line). The link starts from a settled run of zeros at code 0, so the bits received before the line fills read as zeros. A new code takes effect from the next byte, and the sampling phase follows it.
+
+## Building and testing
+
+`make model` builds the library, the tool and the test program with `-O2 -std=c++17` (FFTW 3 from the Debian package libfftw3-dev). `make model-test` runs the C++ tests, and `tests/test_model.py` checks the tool against the Python eye budget.
+
+| Run (14 dB, nominal test parameters) | Time |
+|---|---|
+| `eye` on 250 bits | 0.2 s to 0.3 s |
+| `sweep` on 1016 bits | 1.3 s to 2.0 s |
+| `model_send_byte` | 4 us to 8 us a byte |
+
+The times were taken on a shared machine, and most of each command's time goes to the FFT and the transimpedance at 2^19 points.
