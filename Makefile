@@ -40,12 +40,13 @@ budget: setup
 	$(PYTHON) -m raistep.budget_eye
 	$(PYTHON) benches/lane.py --budget
 
-# Channel loss, and the far-end eye of the last `make lane` run
-LANE_RUN := build/signoff/raistep.sim.lane/spec/lane/tt
+# Channel loss, and the far-end eye and training trace of the last `make lane` run at CORNER
+LANE_RUN = build/signoff/raistep.sim.lane/spec/lane/$(CORNER)
 plots: setup
 	$(PYTHON) -m raistep.plot_channel
-	@test -f $(LANE_RUN)/far_end_eye.png || { echo "run make lane first"; exit 1; }
+	@test -f $(LANE_RUN)/far_end_eye.png || { echo "run make lane CORNER=$(CORNER) first"; exit 1; }
 	cp $(LANE_RUN)/far_end_eye.png doc/far_end_eye.png
+	cp $(LANE_RUN)/training_trace.png doc/training_trace.png
 
 # Serializer margin scan and crossed corners, outside CI
 .PHONY: margins crossed

@@ -4,6 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from raistep.measure import _waveform
+
 
 @dataclass(frozen=True)
 class Transitions:
@@ -124,17 +126,3 @@ def _align(bits, sent):
     if errors.min() > 0:
         raise ValueError(f"the sliced bits match no stretch of the sent stream ({errors.min()} errors at best)")
     return int(np.argmin(errors))
-
-
-def _waveform(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or v.ndim != 1 or t.size != v.size:
-        raise ValueError(f"time and value must be 1-D arrays of equal length, got shapes {t.shape} and {v.shape}")
-    if t.size < 2:
-        raise ValueError("waveform needs at least two points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("waveform holds nan or inf")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("time axis does not increase")
-    return t, v

@@ -1,6 +1,5 @@
 # Driver characterisation tests
 
-import os
 import time
 from pathlib import Path
 
@@ -8,9 +7,9 @@ import numpy as np
 import pytest
 
 from raistep import characterise as chz
+from raistep import corners
 
 ROOT = Path(__file__).resolve().parent.parent
-PDK_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 CELLS = ["clkbuf", "etspc_latch", "etspc_resync", "combiner", "txpad"]
 
 # 32 units of 250 uA give differential amplitudes of 0.125 mA a unit
@@ -186,13 +185,7 @@ def test_normalised_step_of_a_known_edge(report):
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory):
     folder = tmp_path_factory.mktemp("characterise")
-    header = folder / "header.spice"
-    header.write_text(
-        f".lib {PDK_MODELS / 'cornerMOSlv.lib'} mos_tt\n"
-        f".lib {PDK_MODELS / 'cornerRES.lib'} res_typ\n"
-        f".lib {PDK_MODELS / 'cornerCAP.lib'} cap_typ\n"
-        f".lib {PDK_MODELS / 'cornerDIO.lib'} dio_tt\n"
-        ".temp 27\n.param vdd=1.2\n")
+    header = corners.write_header(folder / "header.spice", process="tt", temp=27, vdd=1.2)
     netlist = folder / "cells.spice"
     netlist.write_text("".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS))
     print("\n    characterising the driver at tt with the kit, about two and a half minutes", flush=True)

@@ -1,70 +1,75 @@
 # Raistep
 
-Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS (1.14 V to 1.26 V, -40 °C to 125 °C). It drives a long board stripline pair through a CML driver with one tap of post-cursor pre-emphasis. The data path runs at full rate. An 8:1 tree of TSPC multiplexers serialises each byte, an E-TSPC retiming latch and delay array make the main and one-UI-late streams as Q and QB, and four E-TSPC latches beside the combiner resynchronise all four streams on one edge of the 2 GHz clock. Because every stream is retimed on that one edge just before the output stage, the Q/QB skew of the single-phase latches does not reach the combiner, so pre-emphasis does not turn latch skew into jitter.
+Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS (1.14 V to 1.26 V, -40 °C to 125 °C). It drives a long board stripline pair through a CML driver with one tap of post-cursor pre-emphasis, and it trains that tap itself. The data path runs at full rate. Synthesised logic sends PRBS7 bytes at 250 MHz, an 8:1 tree of TSPC multiplexers serialises each byte, an E-TSPC retiming latch and delay array make the main and one-UI-late streams as Q and QB, and four E-TSPC latches beside the combiner resynchronise all four streams on one edge of the 2 GHz clock. Because every stream is retimed on that one edge just before the output stage, the Q/QB skew of the single-phase latches does not reach the combiner, so pre-emphasis does not turn latch skew into jitter. A C++ model of the driver and channel, characterised from the transistors at each corner, closes the training loop around the logic in Verilator.
 
 ## Block diagram
 
 ```
- d[7:0] ──► ser8 ──► retime ──► delay_array ──► txout ─────────────────────────────► txpad x2 ──► txp, txn
- (250 MHz)  7 x tspc_mux2  etspc_latch  L1..L4 (m, mb, p, pb)  4 x etspc_latch resync          200 fF each
-            ck250 ck500 ck1g   ck2g          ck2g, ckb              on one ck2g edge
-                                                                    └─► combiner: 2 CML predrivers,
- ck250, ck500, ck1g, ck2g ──► clkbuf x4                                 32 slices x 250 uA, post[11:0]
- ibias (100 uA) ─────────────────────────────────────────────────────────► bias mirror
-
- bench: PRBS7 bytes (50 ohm, 80 ps edges) ─► tx_lane ─► 14 dB coupled RLGC channel ─► far txpad x2 ─► 2 x 50 ohm rppd
+ logic (rtl/, SystemVerilog)                         transistors (circuits/, SPICE)
+ prbs_gen ─16b@125M─► ser16to8 ─d[7:0]@250M─► ser8 ──► retime ──► delay_array ──► txout ──────────────► txpad x2 ──► txp, txn
+ regs (APB)                                   7 x tspc_mux2  etspc_latch  L1..L4   4 x etspc_resync    200 fF each
+ trainer ─post[11:0]────────────────────────────────────────────────────────────►  on one ck2g edge
+   ▲                                          ck250 ck500 ck1g   ck2g    ck2g, ckb  └─► combiner: 2 CML predrivers,
+   │ back channel (code, sequence bit, count)                                           32 slices x 250 uA
+ prbs_chk ◄── two slicers (+20 mV, -20 mV) ◄── far end (model/, C++, through DPI) ◄── 14 dB coupled RLGC channel
+ ck250, ck500, ck1g, ck2g ──► clkbuf x4;  ibias (100 uA) ──► bias mirror
 ```
 
 ## Results
 
-Every figure below comes from the transistor schematic (kit devices with junction areas and estimated wire loads, no layout yet) simulated in ngspice 45, in the `signoff run signoff/raistep.toml` of `.ci/run` on a clean clone of this revision. The lane uses post code 10, which the eye budget picks at nominal driver levels. Each lane run compares 152 or 153 PRBS7 bits at the far end after 32 discarded bits, so it shows error-free operation over those bits only and gives no error rate.
+The lane figures below come from the transistor schematic (kit devices with junction areas and estimated wire loads, no layout yet) simulated in ngspice 45 by `signoff sim signoff/raistep.toml lane --corner C --samples 0` at each corner, and the same benches are run by `signoff run signoff/raistep.toml` in `.ci/run`. At each corner the lane bench characterises the driver blocks, trains the post code with the logic in Verilator on the C++ model, runs the transistor lane at that code, and runs the model on the same bits with noise and jitter off. Each lane run compares 152 PRBS7 bits at the far end after 32 discarded bits, so it shows error-free operation over those bits only and gives no error rate.
 
 | Figure | Limit | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|
-| PRBS7 errors, lane (bits compared) | 0 (at least 127) | 0 (152) | 0 (152) | 0 (153) | 0 (152) | 0 (152) |
-| Far-end eye height, lane (mV) | at least 40 at slow, extracted | 99.5 | 106.8 | 91.2 | 98.3 | 99.3 |
-| Far-end eye width, lane (UI) | at least 0.5 at slow, extracted | 0.884 | 0.890 | 0.885 | 0.887 | 0.885 |
-| Deterministic jitter, lane (UI) | at most 0.15 at slow (stretch) | 0.116 | 0.110 | 0.115 | 0.113 | 0.115 |
-| Latency, lane (UI) | at most 12 at slow | 3.50 | 3.63 | 3.43 | 3.55 | 3.53 |
-| Energy, lane (pJ/bit) | at most 27 at tt | 8.57 | 7.81 | 9.37 | 7.98 | 7.99 |
-| Pre-emphasis at code 12, combiner bench (dB) | at least 10 | 12.19 | 12.17 | 12.17 | 12.15 | 12.16 |
-| Largest step between codes, combiner bench (dB) | at most 2 | 1.924 | 1.925 | 1.925 | 1.927 | 1.925 |
-| Smallest step between codes, combiner bench (dB) | at least 0 | 0.541 | 0.544 | 0.541 | 0.546 | 0.541 |
-| Near-end swing at code 0, combiner bench (mVppd) | at least 350 at slow, extracted | 405 | 442 | 370 | 407 | 403 |
-| Post to main unit current, combiner bench (%) | within 0.5 | 0.055 | 0.089 | 0.036 | 0.085 | 0.048 |
+| Trained post code (model, Verilator) | | 7 | 7 | 7 | 7 | 7 |
+| PRBS7 errors, lane (bits compared) | 0 (at least 127) | 0 (152) | 0 (152) | 0 (152) | 0 (152) | 0 (152) |
+| Far-end eye height, lane (mV) | at least 40 at slow, extracted | 83.0 | 87.5 | 76.4 | 80.8 | 82.4 |
+| Far-end eye width, lane (UI) | at least 0.5 at slow, extracted | 0.832 | 0.823 | 0.837 | 0.826 | 0.831 |
+| Deterministic jitter, lane (UI) | at most 0.15 at slow (stretch) | 0.168 | 0.177 | 0.163 | 0.174 | 0.169 |
+| Latency, lane (UI) | at most 12 at slow | 3.50 | 3.63 | 3.42 | 3.55 | 3.53 |
+| Energy, lane (pJ/bit) | at most 27 at tt | 8.57 | 7.81 | 9.38 | 7.99 | 7.99 |
+| Far-end eye height, model on the lane's bits (mV) | | 79.8 | 84.3 | 73.3 | 78.1 | 78.7 |
+| Model against lane, eye height (%) | within 20 | 3.9 | 3.7 | 4.1 | 3.4 | 4.5 |
+| Model against lane, eye width (%) | within 20 | 1.8 | 1.6 | 2.0 | 2.8 | 2.8 |
+RESULTS_BLOCKS
+The trained code is the middle of the longest run of codes whose window of 1016 bits is error-free at both slicers (codes 3 to 12 at every corner), so it centres on margin rather than on the largest eye. Code 10 gives a larger eye (107 mV at slow) and less jitter (0.110 UI), and the stretch jitter row is not met at code 7. Rows that the specification sets on the extracted layout (eye, swing, skew) are met on the schematic only, because txout is not drawn yet. Every row that is not met yet, and every part of the specification that is not built yet, is listed with its reason in `signoff/pending`, which CI prints.
 
-With ten fixed-seed mismatch samples at tt, the largest step between codes ranges from 1.904 dB to 1.953 dB (combiner bench, same run). The serializer bench (`signoff sim signoff/raistep.toml serializer --corner tt`, not part of `signoff run`) gives a Q/QB crossing skew of 4.4 ps at the resync outputs at tt against 11.2 ps at the outputs of the first delay-array latch, without mismatch.
+![Far-end eye at the slow corner](doc/far_end_eye.png)
 
-Rows that the specification sets on the extracted layout (eye, swing, skew) are met on the schematic only, because txout is not drawn yet, and the lane runs the budget's code rather than a trained one. Every row that is not met yet, and every part of the specification that is not built yet, is listed with its reason in `signoff/pending`, which CI prints.
+![Training trace at the slow corner](doc/training_trace.png)
+
+The eye and the training trace are written by the lane bench into its run folder (here the slow lane run above, schematic, with training on the model), and `make plots CORNER=slow` copies them from the last `make lane CORNER=slow` run.
 
 ## Setting up and running
 
-You need the tools of this machine kind on the PATH: ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the tools of this machine kind on the PATH: ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Verilator, Icarus Verilog, g++ with FFTW (libfftw3-dev), Python 3.11, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Run the lane at typical (it installs the Python packages first):
+Run the lane at typical (it installs the Python packages and builds the model and the logic testbench first):
 
 ```
 make lane
 ```
 
-Pass the tests (unit tests, then `signoff run` on every configuration in `signoff/`, then the pending list):
+Pass the tests (model tests, unit tests, then `signoff run` on every configuration in `signoff/`, then the pending list):
 
 ```
 make test
 ```
 
-`.ci/run` installs the system packages and calls `make test`. `make budget` prints the eye and run-length budget and the latency budget of the lane's clock phases, and `make plots` writes the channel loss plot.
+`.ci/run` installs the system packages and calls `make test`. `make budget` prints the eye and run-length budget and the latency budget of the lane's clock phases, and `make plots` writes the channel loss plot. `make margins` scans the serializer's clock phases at the slow and fast corners (doc/margins.md), and `make crossed` runs the benches at the crossed corners (doc/crossed_corners.md). Neither is part of CI.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| circuits/ | One subcircuit a file. Leaf cells: clkbuf, tspc_mux2, etspc_latch, combiner, txpad. Levels: ser8, delay_array, txout, tx_lane. |
-| benches/ | lane.py (the lane bench), combiner.sp (pre-emphasis and swing), serializer.sp (serializer, delay array and resync latches). |
-| raistep/ | Python measurement, channel model, eye and latency budgets, plots. |
-| tests/ | pytest tests of the measurements, the channel, the budgets and the lane bench. |
-| signoff/ | raistep.toml (cells and benches), the locked limits and the pending list. |
-| doc/ | Design review table, design failures, plots. |
+| circuits/ | One subcircuit a file. Leaf cells: clkbuf, tspc_mux2, etspc_latch, etspc_resync, combiner (one slice subcircuit placed 32 times), txpad. Levels: ser8, delay_array, txout, tx_lane. |
+| rtl/ | The logic: prbs_gen, ser16to8, prbs_chk, regs, trainer, post_decoder, rst_sync and the top raistep_logic. Ports and registers are in doc/logic.md. |
+| model/ | The C++ driver and channel model, its command-line tool, its DPI functions and its tests (model/README.md). |
+| benches/ | lane.py (the lane and model benches), combiner.sp, serializer.sp, resync.sp, logic_tb.sv and logic.py (the logic testbench on the model), logic_reset_tb.sv and logic_reset.py (the reset test in Icarus), margins.py and crossed.py. |
+| raistep/ | Python measurement, channel model, characterisation, eye and latency budgets, corner headers, plots. |
+| tests/ | pytest tests, test cases (tests/cases/) and the planted faults (tests/faults/). |
+| signoff/ | raistep.toml (cells, benches, project rows and faults), the locked limits and the pending list. |
+| doc/ | Design review table, logic, margins, crossed corners, design failures, plots. |
 
 ## Channel
 
@@ -72,6 +77,3 @@ The channel is the project's own coupled RLGC model of an FR4-like stripline pai
 
 ![Channel loss](doc/channel_loss.png)
 
-![Far-end eye at typical](doc/far_end_eye.png)
-
-The eye plot is written by the lane bench into its run folder (here the tt lane run of the clean-clone CI run above, 152 bits, schematic), and `make plots` copies it from the last `make lane` run.
