@@ -1,0 +1,166 @@
+# Crossed-corner judging tests
+
+import importlib.util
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+spec = importlib.util.spec_from_file_location("crossed", ROOT / "benches" / "crossed.py")
+crossed = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(crossed)
+
+LANE_LOG = """lane at ss_passives_bcs, 1.14 V, run folder /tmp/lane
+training done, code 7
+post code 7
+running the transistor lane
+bits = 152
+errors = 0
+eye_height_mv = 89.4312
+eye_width_ui = 0.832129
+dj_ui = 0.167871
+latency_ui = 3.61508
+energy_pj_per_bit = 7.7369
+post_code = 7
+model_eye_height_mv = 85.379
+model_eye_width_ui = 0.8171
+model_height_error_pct = 4.53111
+model_width_error_pct = 1.80606
+"""
+
+
+def lane_rows():
+    return [row for row in crossed.bench_rows() if row["bench"] == "lane"]
+
+
+def run(*logs, code=0, mismatch=0):
+    samples = [{"label": f"sample_{index + 1}", "figures": crossed.read_figures(log)} for index, log in enumerate(logs)]
+    return {"samples": samples, "exit": code, "mismatch": mismatch, "seconds": 1.0, "command": "test"}
+
+
+def test_lane_rows_read_from_the_limits(report):
+    rows = {row["figure"]: row for row in lane_rows()}
+    report(f"lane rows: {', '.join(rows)}")
+    assert set(rows) == {"errors", "bits", "eye_height_mv", "eye_width_ui", "latency_ui", "energy_pj_per_bit",
+                         "model_height_error_pct", "model_width_error_pct", "dj_ui"}
+    assert [row["figure"] for row in lane_rows()].count("errors") == 1
+    assert rows["errors"]["name"] == "prbs_every_corner"
+    assert rows["dj_ui"]["stretch"] and rows["dj_ui"]["max"] == 0.15
+    assert not any(row["stretch"] for figure, row in rows.items() if figure != "dj_ui")
+    assert rows["bits"]["min"] == 127 and rows["energy_pj_per_bit"]["max"] == 27
+
+
+def test_mismatch_rows_only_for_sampled_benches():
+    names = {row["name"] for row in crossed.bench_rows()}
+    assert "skew" in names
+    assert "preemphasis_step_mismatch" not in names
+    assert "skew" not in {row["name"] for row in crossed.bench_rows(sampled=())}
+
+
+def test_lane_known_answer_holds_with_stretch_missed():
+    rows = lane_rows()
+    results = {("ss_passives_bcs", "lane"): run(LANE_LOG)}
+    verdicts = {row["figure"]: (value, held) for row, value, held in crossed.judge_run(results[("ss_passives_bcs", "lane")], rows)}
+    assert verdicts["eye_height_mv"] == (89.4312, True)
+    assert verdicts["latency_ui"] == (3.61508, True)
+    assert verdicts["dj_ui"] == (0.167871, False)
+    failed, broken = crossed.failures(results, rows)
+    assert failed == [] and broken == []
+
+
+def test_missing_lane_figure_fails():
+    rows = lane_rows()
+    log = re.sub(r"^eye_width_ui = .*\n", "", LANE_LOG, flags=re.MULTILINE)
+    failed, broken = crossed.failures({("ss_cold", "lane"): run(log)}, rows)
+    assert [(name, row["figure"], value) for name, _, row, value in failed] == [("ss_cold", "eye_width_ui", None)]
+    assert broken == []
+
+
+def test_gating_row_missed_fails():
+    rows = lane_rows()
+    log = LANE_LOG.replace("eye_height_mv = 89.4312", "eye_height_mv = 39.9")
+    failed, _ = crossed.failures({("ff_hot", "lane"): run(log)}, rows)
+    assert [row["name"] for _, _, row, _ in failed] == ["eye_height"]
+
+
+def test_failed_or_silent_run_fails_every_row():
+    rows = lane_rows()
+    failed, broken = crossed.failures({("ss_cold", "lane"): run(LANE_LOG, code=1)}, rows)
+    assert broken == [("ss_cold", "lane", "exit 1")]
+    assert len(failed) == len([row for row in rows if not row["stretch"]])
+    failed, broken = crossed.failures({("ss_cold", "lane"): run("ngspice failed\n")}, rows)
+    assert broken == [("ss_cold", "lane", "no figures from sample_1")]
+    assert failed
+
+
+def test_worst_mismatch_sample_judges_the_row(report):
+    rows = [row for row in crossed.bench_rows() if row["bench"] == "resync"]
+    logs = [f"skew_ps = {value}\nskew_delay_array_ps = 8.2\n" for value in (15.4, 18.9, 12.0)]
+    result = run(*logs, mismatch=3)
+    (_, value, held), = crossed.judge_run(result, rows)
+    report(f"worst of three samples {value} ps")
+    assert (value, held) == (18.9, True)
+    logs.append("skew_ps = 20.5\n")
+    (_, value, held), = crossed.judge_run(run(*logs, mismatch=4), rows)
+    assert (value, held) == (20.5, False)
+    short = run(*logs[:2], mismatch=10)
+    assert crossed.run_problems(short) == ["2 runs where 10 were expected"]
+    assert not crossed.judge_run(short, rows)[0][2]
+
+
+def test_sample_folders_read_in_number_order(tmp_path):
+    for index in (1, 2, 10):
+        folder = tmp_path / "spec" / "resync" / f"slow_temp_-40.0_sample_{index}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("No. of Data Rows : 4286\n")
+        (folder / "post.log").write_text(f"skew_ps = {index}.5\n")
+    (tmp_path / "spec" / "resync" / "table.md").write_text("")
+    samples = crossed.read_runs(tmp_path, "resync")
+    assert [sample["label"][-9:] for sample in samples] == ["_sample_1", "_sample_2", "sample_10"]
+    assert [sample["figures"]["skew_ps"] for sample in samples] == [1.5, 2.5, 10.5]
+
+
+def test_cell_netlist_holds_the_lane_cells(tmp_path):
+    cells = crossed.bench_config("lane")["cell"]
+    text = crossed.cell_netlist("lane", cells, tmp_path / "cells.spice").read_text()
+    for cell in cells:
+        assert re.search(rf"^\.subckt {cell}\b", text, re.MULTILINE | re.IGNORECASE), cell
+
+
+def test_resync_deck_includes_resolve():
+    text = crossed.own_deck((ROOT / "benches" / "resync.sp").read_text(), "/run/header.spice")
+    includes = re.findall(r"^\.include\s+(\S+)", text, re.MULTILINE)
+    assert includes[0] == "/run/header.spice"
+    assert len(includes) == 8
+    assert all(Path(path).is_file() for path in includes[1:])
+
+
+def test_mismatch_runs_go_alone_after_lanes():
+    single, sampled = crossed.schedule()
+    assert [(point["name"], bench) for point, bench in sampled] == [("ss_cold", "resync"), ("ff_hot", "resync")]
+    assert [bench for _, bench in single[:4]] == ["lane"] * 4
+    assert ("ss_passives_bcs", "resync") in [(point["name"], bench) for point, bench in single]
+
+
+def test_doc_names_sampled_nominal_and_stretch_runs(tmp_path):
+    rows = crossed.bench_rows()
+    figures = {
+        "combiner": "pe_max_db = 12\npe_step_max_db = 1.9\npe_step_min_db = 0.5\nswing_mvppd = 400\n",
+        "serializer": "errors = 0\nsetup_min_ps = 260\nhold_min_ps = 20\n",
+        "lane": LANE_LOG,
+        "resync": "skew_ps = 15\nskew_delay_array_ps = 8\n",
+    }
+    results = {}
+    for point in crossed.POINTS:
+        for bench in crossed.BENCHES:
+            count = crossed.SAMPLES.get(bench, 0) if "at" in point else 0
+            results[(point["name"], bench)] = run(*[figures[bench]] * max(count, 1), mismatch=count)
+    failed, broken = crossed.write_doc(results, rows, tmp_path / "crossed.md")
+    text = (tmp_path / "crossed.md").read_text()
+    assert failed == [] and broken == []
+    assert "10 fixed-seed mismatch samples at ff_hot and ss_cold" in text
+    assert "so their runs are nominal" in text
+    assert "jitter (dj_ui, at most 0.15 UI)" in text
+    assert "0.1679 UI (missed, stretch)" in text
+    assert "| 10 | 15 ps | 8 ps | 15 ps | 8 ps |" in text
+    assert "Every gating row holds at every crossed point." in text
