@@ -32,7 +32,7 @@ The lane figures below come from the transistor schematic (kit devices with junc
 | Model against lane, eye height (%) | within 20 | 3.9 | 3.7 | 4.1 | 3.4 | 4.5 |
 | Model against lane, eye width (%) | within 20 | 1.8 | 1.6 | 2.0 | 2.8 | 2.8 |
 RESULTS_BLOCKS
-The trained code is the middle of the longest run of codes whose window of 1016 bits is error-free at both slicers (codes 3 to 12 at every corner), so it centres on margin rather than on the largest eye. Code 10 gives a larger eye (107 mV at slow) and less jitter (0.110 UI), and the stretch jitter row is not met at code 7. Rows that the specification sets on the extracted layout (eye, swing, skew) are met on the schematic only, because txout is not drawn yet. Every row that is not met yet, and every part of the specification that is not built yet, is listed with its reason in `signoff/pending`, which CI prints.
+The trained code is the middle of the longest run of codes whose window of 1016 bits is error-free at both slicers (codes 3 to 12 at every corner), so it centres on margin rather than on the largest eye. Before training was built, the lane ran at code 10, the code of the largest eye in the eye budget, and gave 107 mV and 0.110 UI of jitter at slow with the earlier resync latches. At code 7 the stretch jitter row is not met. Rows that the specification sets on the extracted layout (eye, swing, skew) are met on the schematic only, because txout is not drawn yet. Every row that is not met yet, and every part of the specification that is not built yet, is listed with its reason in `signoff/pending`, which CI prints.
 
 ![Far-end eye at the slow corner](doc/far_end_eye.png)
 
