@@ -17,7 +17,7 @@ Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS (1.14 V to 1.2
 
 ## Results
 
-The lane figures below come from the transistor schematic (kit devices with junction areas and estimated wire loads, no layout yet) simulated in ngspice 45 by `signoff sim signoff/raistep.toml lane --corner C --samples 0` at each corner, and the same benches are run by `signoff run signoff/raistep.toml` in `.ci/run`. At each corner the lane bench characterises the driver blocks, trains the post code with the logic in Verilator on the C++ model, runs the transistor lane at that code, and runs the model on the same bits with noise and jitter off. Each lane run compares 152 PRBS7 bits at the far end after 32 discarded bits, so it shows error-free operation over those bits only and gives no error rate.
+Every figure below comes from the run of `.ci/run` on a clean clone of revision 92b0e0b (its `signoff run signoff/raistep.toml`), whose sources this revision keeps unchanged, on the transistor schematic (kit devices with junction areas and estimated wire loads, no layout yet) simulated in ngspice 45, except the model figures, which come from the C++ model characterised in that run. The lane figures are the same, to the last digit, as those of `signoff sim signoff/raistep.toml lane --corner C --samples 0` at each corner. At each corner the lane bench characterises the driver blocks, trains the post code with the logic in Verilator on the C++ model, runs the transistor lane at that code, and runs the model on the same bits with noise and jitter off. Each lane run compares 152 PRBS7 bits at the far end after 32 discarded bits, so it shows error-free operation over those bits only and gives no error rate.
 
 | Figure | Limit | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|
@@ -31,7 +31,25 @@ The lane figures below come from the transistor schematic (kit devices with junc
 | Far-end eye height, model on the lane's bits (mV) | | 79.8 | 84.3 | 73.3 | 78.1 | 78.7 |
 | Model against lane, eye height (%) | within 20 | 3.9 | 3.7 | 4.1 | 3.4 | 4.5 |
 | Model against lane, eye width (%) | within 20 | 1.8 | 1.6 | 2.0 | 2.8 | 2.8 |
-RESULTS_BLOCKS
+
+The block benches, in the same run:
+
+| Figure | Limit | tt | slow | fast | sf | fs |
+|---|---|---|---|---|---|---|
+| Far-end eye height at the trained code, model bench (mV, model) | at least 40 (project row) | 79.8 | 84.3 | 73.3 | 78.1 | 78.7 |
+| Q/QB crossing skew at the resync outputs, resync bench, worst of ten mismatch samples (ps) | at most 20, extracted | 5.56 | 9.06 | 2.45 | 9.82 | 8.92 |
+| The same at the delay-array outputs, before resynchronisation (ps) | | 11.8 | 11.5 | 8.1 | 19.2 | 17.4 |
+| Pre-emphasis at code 12, combiner bench (dB) | at least 10 | 12.19 | 12.17 | 12.17 | 12.15 | 12.16 |
+| Largest step between codes, combiner bench (dB) | at most 2 | 1.924 | 1.925 | 1.925 | 1.927 | 1.925 |
+| Smallest step between codes, combiner bench (dB) | at least 0 | 0.541 | 0.544 | 0.541 | 0.546 | 0.541 |
+| Near-end swing at code 0, combiner bench (mVppd) | at least 350 at slow, extracted | 405 | 442 | 370 | 407 | 403 |
+| Post to main unit current, combiner bench (%) | within 0.5 | 0.055 | 0.089 | 0.036 | 0.085 | 0.048 |
+| Errors over 64 PRBS7 bits, serializer bench | 0 (project row) | 0 | 0 | 0 | 0 | 0 |
+| Smallest setup margin of the retiming latch, serializer bench (ps) | at least 60 (project row) | 283 | 258 | 299 | 266 | 276 |
+| Smallest hold margin of the retiming latch, L1 and L3, serializer bench (ps) | at least 10 (project row) | 20.5 | 31.6 | 15.9 | 26.1 | 21.5 |
+
+With ten fixed-seed mismatch samples at tt, the largest step between codes ranges from 1.904 dB to 1.953 dB. The logic bench (Verilator, closed on the model characterised at tt) passes its seven cases with no failed check, and the reset test in Icarus sees no unknown output. Each of the three planted faults (post pairs left uncrossed, one slice's select copied from its neighbour, a trainer that takes the first clean code) fails its row in the same run: the model's eye falls to 22.4 to 24.6 mV, the largest step rises to 3.50 dB, and the logic bench counts 3 failed checks. The serializer's clock-phase windows are in doc/margins.md, and every bench at the crossed corners (ss at -40 °C, ff at 125 °C and 1.14 V, and each process against the opposite passive corner) is in doc/crossed_corners.md, where every gating row holds.
+
 The trained code is the middle of the longest run of codes whose window of 1016 bits is error-free at both slicers (codes 3 to 12 at every corner), so it centres on margin rather than on the largest eye. Before training was built, the lane ran at code 10, the code of the largest eye in the eye budget, and gave 107 mV and 0.110 UI of jitter at slow with the earlier resync latches. At code 7 the stretch jitter row is not met. Rows that the specification sets on the extracted layout (eye, swing, skew) are met on the schematic only, because txout is not drawn yet. Every row that is not met yet, and every part of the specification that is not built yet, is listed with its reason in `signoff/pending`, which CI prints.
 
 ![Far-end eye at the slow corner](doc/far_end_eye.png)
@@ -56,7 +74,7 @@ Pass the tests (model tests, unit tests, then `signoff run` on every configurati
 make test
 ```
 
-`.ci/run` installs the system packages and calls `make test`. `make budget` prints the eye and run-length budget and the latency budget of the lane's clock phases, and `make plots` writes the channel loss plot. `make margins` scans the serializer's clock phases at the slow and fast corners (doc/margins.md), and `make crossed` runs the benches at the crossed corners (doc/crossed_corners.md). Neither is part of CI.
+`.ci/run` installs the system packages and calls `make test`. It took 51 minutes on 8 cores in the run above, 46 of them in `signoff run`, while a margin scan outside CI held two of the cores for its first half, so it misses the 30 minutes that CI aims at. `make budget` prints the eye and run-length budget and the latency budget of the lane's clock phases, and `make plots` writes the channel loss plot. `make margins` scans the serializer's clock phases at the slow and fast corners (doc/margins.md), and `make crossed` runs the benches at the crossed corners (doc/crossed_corners.md). Neither is part of CI.
 
 ## Layout of the repository
 

@@ -6,9 +6,9 @@ The serializer bench places the ck500, ck1g and ck2g edges at fixed offsets afte
 
 | Corner | Phase | Nominal (ps) | Window (ps) | Early margin (ps) | Late margin (ps) |
 |---|---|---|---|---|---|
-| slow | ck500 offset (off500) | 590 | 277.5 to 836.875 | 312.5 | 246.875 |
+| slow | ck500 offset (off500) | 590 | 277.5 to 840 | 312.5 | 250 |
 | slow | ck1g offset (off1g) | 930 | 698.75 to 998.75 | 231.25 | 68.75 |
-| slow | ck2g offset (off2g) | 20 | -45.625 to 251.25 | 65.625 | 231.25 |
+| slow | ck2g offset (off2g) | 20 | -48.75 to 251.25 | 68.75 | 231.25 |
 | slow | byte change after ck250 falls (tdata) | 1000 | 62.5 to 2820.31 | 937.5 | 1820.31 |
 | fast | ck500 offset (off500) | 590 | 352.5 to 896.25 | 237.5 | 306.25 |
 | fast | ck1g offset (off1g) | 930 | 736.25 to 1133.12 | 193.75 | 203.125 |
@@ -27,18 +27,18 @@ You run the scan with `make margins`, which calls `benches/margins.py`. It runs 
 
 | Corner | Nominal run | setup_min_ps | hold_min_ps |
 |---|---|---|---|
-| slow | error-free | 257.558 | 31.5182 |
-| fast | error-free | 298.58 | 15.8357 |
+| slow | error-free | 258.239 | 31.5639 |
+| fast | error-free | 298.901 | 15.8537 |
 
 Each search below lists its runs in order as a shift from nominal in ps, and the checks that failed in the failing run nearest the edge (errors in each resync or delay-array stream, and failed crossing counts at the retiming input ser, the L1 input ret and the L3 input xdelay.l2q).
 
 | Corner | Phase | Side | Runs | Failing checks next to the edge |
 |---|---|---|---|---|
 | slow | off500 | early | -100 pass, -200 pass, -300 pass, -400 errors, -350 errors, -325 errors, -312.5 pass, -318.75 errors, -315.625 errors | ser crossings 2 |
-| slow | off500 | late | +100 pass, +200 pass, +300 errors, +250 errors, +225 pass, +237.5 pass, +243.75 pass, +246.875 pass | dp stream 6, p stream 4 |
+| slow | off500 | late | +100 pass, +200 pass, +300 errors, +250 pass, +275 errors, +262.5 errors, +256.25 errors, +253.125 errors | dm stream 3, dp stream 6, p stream 6, xdelay.l2q crossings 2 |
 | slow | off1g | early | -100 pass, -200 pass, -300 errors, -250 errors, -225 pass, -237.5 errors, -231.25 pass, -234.375 errors | ser crossings 18 |
-| slow | off1g | late | +100 errors, +50 pass, +75 errors, +62.5 pass, +68.75 pass, +71.875 errors | dm stream 15, dp stream 48, p stream 48, xdelay.l2q crossings 8 |
-| slow | off2g | early | -100 errors, -50 pass, -75 errors, -62.5 pass, -68.75 errors, -65.625 pass | dp stream 18, p stream 5 |
+| slow | off1g | late | +100 errors, +50 pass, +75 errors, +62.5 pass, +68.75 pass, +71.875 errors | dm stream 12, dp stream 48, p stream 48, xdelay.l2q crossings 8 |
+| slow | off2g | early | -100 errors, -50 pass, -75 errors, -62.5 pass, -68.75 pass, -71.875 errors | dm stream 24, dp stream 48, p stream 48, xdelay.l2q crossings 16 |
 | slow | off2g | late | +100 pass, +200 pass, +300 errors, +250 errors, +225 pass, +237.5 errors, +231.25 pass, +234.375 errors | ser crossings 17 |
 | slow | tdata | early | -500 pass, -1000 errors, -750 pass, -875 pass, -937.5 pass, -968.75 errors, -953.125 errors, -945.312 errors, -941.406 errors | dm stream 30, dp stream 30, m stream 30, p stream 30, ret crossings 10, ser after ck1g 6, ser crossings 10, xdelay.l2q crossings 10 |
 | slow | tdata | late | +500 pass, +1000 pass, +1500 pass, +2000 errors, +1750 pass, +1875 errors, +1812.5 pass, +1843.75 errors, +1828.12 errors, +1820.31 pass, +1824.22 errors | ser crossings 1 |
@@ -46,7 +46,7 @@ Each search below lists its runs in order as a shift from nominal in ps, and the
 | fast | off500 | late | +100 pass, +200 pass, +300 pass, +400 errors, +350 errors, +325 errors, +312.5 errors, +306.25 pass, +309.375 errors | ser crossings 4 |
 | fast | off1g | early | -100 pass, -200 errors, -150 pass, -175 pass, -187.5 pass, -193.75 pass, -196.875 errors | ser crossings 11 |
 | fast | off1g | late | +100 pass, +200 pass, +300 errors, +250 errors, +225 errors, +212.5 errors, +206.25 errors, +203.125 pass | dm stream 24, dp stream 48, m stream 24, p stream 48, xdelay.l2q crossings 16 |
-| fast | off2g | early | -100 pass, -200 pass, -300 errors, -250 errors, -225 errors, -212.5 errors, -206.25 errors, -203.125 pass | dm stream 24, dp stream 48, m stream 22, p stream 48, xdelay.l2q crossings 16 |
+| fast | off2g | early | -100 pass, -200 pass, -300 errors, -250 errors, -225 errors, -212.5 errors, -206.25 errors, -203.125 pass | dm stream 24, dp stream 48, m stream 14, p stream 48, xdelay.l2q crossings 16 |
 | fast | off2g | late | +100 pass, +200 errors, +150 pass, +175 pass, +187.5 pass, +193.75 pass, +196.875 errors | ser crossings 11 |
 | fast | tdata | early | -500 pass, -1000 errors, -750 pass, -875 pass, -937.5 pass, -968.75 errors, -953.125 errors, -945.312 pass, -949.219 pass | dm stream 18, dp stream 18, m stream 18, p stream 18, ret crossings 6, ser after ck1g 1, ser crossings 6, xdelay.l2q crossings 6 |
 | fast | tdata | late | +500 pass, +1000 pass, +1500 pass, +2000 errors, +1750 pass, +1875 errors, +1812.5 pass, +1843.75 pass, +1859.38 pass, +1867.19 pass, +1871.09 pass | ser crossings 1 |
