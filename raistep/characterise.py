@@ -33,7 +33,7 @@ LEVEL_CASES = ((1, 1), (1, 0), (0, 0), (0, 1))   # (dm, dp), one input changing 
 
 # Step run patterns
 # The main stream steps with the post stream held still, because the post predriver edge
-# couples into the output even at code 0. The post stream toggles once in the lead to
+# couples into the output even at code 0. The post stream toggles once in the preamble to
 # measure that coupling, then both streams run the same mixed pattern, post one bit late.
 LEAD = 9
 STEP_RUN = 5
@@ -589,11 +589,11 @@ def measure_step(run_dir, main_bits, post_bits, vdd):
     step[0] = 0.0
     check_step(step)
 
-    # Measure the post feedthrough in the lead
+    # Measure the post feedthrough in the preamble
     post_times, _ = skew.crossings(t, wave["v(xdut.dp)"], threshold)
     post_times = post_times[(post_times > SETTLED_START) & (post_times < times[0] - 2 * UI)]
     if post_times.size != 2:
-        raise ValueError(f"{post_times.size} post crossings in the lead, 2 expected")
+        raise ValueError(f"{post_times.size} post crossings in the preamble, 2 expected")
     feedthrough = post_feedthrough(t, vdiff, post_times, UI)
 
     # Measure the resync skew
