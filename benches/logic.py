@@ -12,22 +12,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from raistep.spice import read_signoff_netlist  # noqa: E402
+
 BINARY = ROOT / "build" / "logic" / "logic_tb"
 FIGURES = ("failures", "cases")
 FIGURE = re.compile(r"^(failures|cases) = ")
-
-
-def read_netlist():
-    """Read the netlist that signoff hands every command bench."""
-    path = os.environ.get("SIGNOFF_NETLIST")
-    if not path:
-        sys.exit("logic: SIGNOFF_NETLIST is not set")
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        sys.exit(f"logic: cannot read the netlist: {error}")
-    print(f"logic: netlist {path}, {len(text.splitlines())} lines", flush=True)
-    return path
 
 
 def characterised_parameters(run_dir, netlist):
@@ -91,7 +80,7 @@ def main():
     run_dir = Path(args.run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
 
-    netlist = read_netlist()
+    netlist = read_signoff_netlist("logic")
 
     # Characterise the driver at this corner, unless a parameter file is given
     if args.params:

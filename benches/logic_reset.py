@@ -10,20 +10,11 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from raistep.spice import read_signoff_netlist  # noqa: E402
 BENCH = ROOT / "benches" / "logic_reset_tb.sv"
 FIGURE = re.compile(r"^unknown_outputs = (\d+)$", re.MULTILINE)
-
-
-def read_netlist():
-    """Read the netlist that signoff hands every command bench."""
-    path = os.environ.get("SIGNOFF_NETLIST")
-    if not path:
-        sys.exit("logic_reset: SIGNOFF_NETLIST is not set")
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        sys.exit(f"logic_reset: cannot read the netlist: {error}")
-    print(f"logic_reset: netlist {path}, {len(text.splitlines())} lines", flush=True)
 
 
 def unknown_outputs(text):
@@ -78,7 +69,7 @@ def main():
     if not args.run_dir:
         sys.exit("logic_reset: no run folder (set SIGNOFF_DIR or give --run-dir)")
 
-    read_netlist()
+    read_signoff_netlist("logic_reset")
     try:
         count = run(args.rtl, args.run_dir)
     except (RuntimeError, subprocess.TimeoutExpired) as error:
