@@ -17,7 +17,7 @@ Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS (1.14 V to 1.2
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of revision 92b0e0b (its `signoff run signoff/raistep.toml`), whose sources this revision keeps apart from the wording of two comments and one error message in raistep/characterise.py, on the transistor schematic (kit devices with junction areas and estimated wire loads, no layout yet) simulated in ngspice 45, except the model figures, which come from the C++ model characterised in that run. The lane figures are the same, to the last digit, as those of `signoff sim signoff/raistep.toml lane --corner C --samples 0` at each corner. At each corner the lane bench characterises the driver blocks, trains the post code with the logic in Verilator on the C++ model, runs the transistor lane at that code, and runs the model on the same bits with noise and jitter off. Each lane run compares 152 PRBS7 bits at the far end after 32 discarded bits, so it shows error-free operation over those bits only and gives no error rate.
+Every figure below comes from the run of `.ci/run` on a clean clone of revision 92b0e0b (its `signoff run signoff/raistep.toml`), whose sources this revision keeps apart from the wording of two comments and one error message in raistep/characterise.py and one netlist reader that benches/logic.py and benches/logic_reset.py now share from raistep/spice.py, on the transistor schematic (kit devices with junction areas and estimated wire loads, no layout yet) simulated in ngspice 45, except the model figures, which come from the C++ model characterised in that run. The lane figures are the same, to the last digit, as those of `signoff sim signoff/raistep.toml lane --corner C --samples 0` at each corner. At each corner the lane bench characterises the driver blocks, trains the post code with the logic in Verilator on the C++ model, runs the transistor lane at that code, and runs the model on the same bits with noise and jitter off. Each lane run compares 152 PRBS7 bits at the far end after 32 discarded bits, so it shows error-free operation over those bits only and gives no error rate.
 
 | Figure | Limit | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|
