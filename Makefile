@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: setup tools test pytest signoff lane budget plots clean
+.PHONY: setup tools test pytest signoff lane budget plots gds extract layout-plot clean
 
 # Install the Python packages the scripts import
 setup:
@@ -13,21 +13,28 @@ setup:
 # Model and logic testbench from source
 tools: model logic
 
-# Model and unit tests, then sign-off of every configuration
-test: setup tools model-test pytest signoff
+# Model tests, then the unit tests and the sign-off of every configuration side by side
+test: setup tools model-test
+	@$(MAKE) --no-print-directory -j2 pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: model logic | build
-	@status=0; \
-	for config in $(CONFIGS); do \
+# Every configuration at once; each log is printed when its run ends
+signoff: model logic extract | build
+	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config > build/signoff.$$(basename $$config .toml).log 2>&1; code=$$?; \
-	  cat build/signoff.$$(basename $$config .toml).log; \
-	  last=$$(tail -n 1 build/signoff.$$(basename $$config .toml).log); \
+	  ( signoff run $$config > build/signoff.$$(basename $$config .toml).log 2>&1; \
+	    echo $$? > build/signoff.$$(basename $$config .toml).code ) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/signoff.$$name.log; \
+	  last=$$(tail -n 1 build/signoff.$$name.log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
-	  [ $$code -eq 0 ] || status=1; \
+	  [ "$$(cat build/signoff.$$name.code)" = 0 ] || status=1; \
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
@@ -47,6 +54,21 @@ plots: setup
 	@test -f $(LANE_RUN)/far_end_eye.png || { echo "run make lane CORNER=$(CORNER) first"; exit 1; }
 	cp $(LANE_RUN)/far_end_eye.png doc/far_end_eye.png
 	cp $(LANE_RUN)/training_trace.png doc/training_trace.png
+
+# txout layout from its klayout.db script, and its plot
+KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+PYTHON_EXE ?= python3
+gds:
+	mkdir -p build/gds
+	$(KLAYOUT_RUN) layout/txout.py
+
+# Magic's extraction of txout, with its parallel fingers merged for simulation
+extract: gds
+	signoff extract signoff/txout.toml txout -D extracted= --out build/signoff/extract
+	$(PYTHON) layout/merge_fingers.py build/extracted/txout.spice build/extracted/txout_merged.spice
+
+layout-plot: gds
+	$(PYTHON_EXE) layout/plot.py build/gds/txout.gds doc/txout_layout.png
 
 # Serializer margin scan and crossed corners, outside CI
 .PHONY: margins crossed

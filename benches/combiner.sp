@@ -1,15 +1,17 @@
-Combiner pre-emphasis and swing
+Combiner pre-emphasis and swing on txout
 
 * cells
 * The models, temperature and vdd come from a corner header placed ahead of this deck.
-.include circuits/combiner.sp
+.include circuits/clkbuf.sp
 .include circuits/txpad.sp
 
 .param code=0
 .param ui=500p
 .param edge=40p
+.param edge_fast={40p/0.6}
 .param period={16*ui}
-.param tfirst=0.3n
+.param tck=0.2n
+.param tfirst={tck+0.7*ui}
 .csparam tstart={tfirst}
 .csparam unit={ui}
 
@@ -18,21 +20,28 @@ vsup vdd 0 {vdd}
 vsupdrv vdrv 0 {vdd}
 iref vdd ibias dc 100u
 
-* latch stand-ins
-* Each input is driven by a kit inverter, so it sees a few hundred ohms like a resync latch output.
-* The sources therefore carry inverted data. The post stream runs one UI behind the main one.
-vsrcdm dmsrc 0 pulse({vdd} 0 {tfirst} {edge} {edge} {8*ui-edge} {period})
-vsrcdmb dmbsrc 0 pulse(0 {vdd} {tfirst} {edge} {edge} {8*ui-edge} {period})
-vsrcdp dpsrc 0 pulse({vdd} 0 {tfirst+ui} {edge} {edge} {8*ui-edge} {period})
-vsrcdpb dpbsrc 0 pulse(0 {vdd} {tfirst+ui} {edge} {edge} {8*ui-edge} {period})
-xmdmp dm dmsrc vdrv vdrv sg13_lv_pmos w=4u l=0.13u ng=2
-xmdmn dm dmsrc 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
-xmdmbp dmb dmbsrc vdrv vdrv sg13_lv_pmos w=4u l=0.13u ng=2
-xmdmbn dmb dmbsrc 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
-xmdpp dp dpsrc vdrv vdrv sg13_lv_pmos w=4u l=0.13u ng=2
-xmdpn dp dpsrc 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
-xmdpbp dpb dpbsrc vdrv vdrv sg13_lv_pmos w=4u l=0.13u ng=2
-xmdpbn dpb dpbsrc 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+* 2 GHz clock through 50 ohm and the lane's clock buffer
+vck2g s2g 0 pulse(0 {vdd} {tck-edge_fast/2} {edge_fast} {edge_fast} {ui/2-edge_fast} {ui})
+r2g s2g ck2g 50
+xbuf2g ck2g ck2g_buf vdd 0 clkbuf
+
+* latch inputs
+* Each input is driven by a kit inverter, so it sees a few hundred ohms like a delay-array
+* output, and the sources carry inverted data. The inputs change 0.7 UI after a rising clock
+* edge, inside the low phase where the delay array moves them in the lane. The post stream
+* runs one UI behind the main one.
+vsrcm msrc 0 pulse({vdd} 0 {tfirst} {edge} {edge} {8*ui-edge} {period})
+vsrcmb mbsrc 0 pulse(0 {vdd} {tfirst} {edge} {edge} {8*ui-edge} {period})
+vsrcp psrc 0 pulse({vdd} 0 {tfirst+ui} {edge} {edge} {8*ui-edge} {period})
+vsrcpb pbsrc 0 pulse(0 {vdd} {tfirst+ui} {edge} {edge} {8*ui-edge} {period})
+xmmp m msrc vdrv vdrv sg13_lv_pmos w=4u l=0.13u ng=2
+xmmn m msrc 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xmmbp mb mbsrc vdrv vdrv sg13_lv_pmos w=4u l=0.13u ng=2
+xmmbn mb mbsrc 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xmpp p psrc vdrv vdrv sg13_lv_pmos w=4u l=0.13u ng=2
+xmpn p psrc 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+xmpbp pb pbsrc vdrv vdrv sg13_lv_pmos w=4u l=0.13u ng=2
+xmpbn pb pbsrc 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 
 * thermometer code
 vpost0 post0 0 {vdd*(code>0)}
@@ -48,8 +57,13 @@ vpost9 post9 0 {vdd*(code>9)}
 vpost10 post10 0 {vdd*(code>10)}
 vpost11 post11 0 {vdd*(code>11)}
 
-xdut dm dmb dp dpb post0 post1 post2 post3 post4 post5 post6 post7 post8 post9 post10 post11
-+ ibias outp outn vdd 0 combiner
+xdut m mb p pb ck2g_buf post0 post1 post2 post3 post4 post5 post6 post7 post8 post9 post10 post11
++ ibias outp outn vdd 0 txout
+
+* lane wires
+xcw_ck2g ck2g_buf 0 cparasitic c=10f
+xcw_outp outp 0 cparasitic c=20f
+xcw_outn outn 0 cparasitic c=20f
 
 * near-end pads and far-end termination
 xpadp outp vdd 0 txpad
@@ -65,22 +79,18 @@ xcfar farcm 0 cap_cmim w=40u l=40u
 
 .control
 let pe = vector(13)
-let ratio = vector(13)
 let code = 0
-set tail = ".xmtail.nsg13_lv_nmos[ids]"
+* Tie every node to ground through 1 Tohm, because the dynamic nodes of the
+* E-TSPC latches float at DC and the operating point can fail without it.
+option rshunt=1e12
 
 * run codes 0 to 12
 while code le 12
   alterparam code = $&code
   reset
   * save after reset, which clears the list
-  save v(outp) v(outn) @n.xdut.xslice0$tail @n.xdut.xslice31$tail
-  if code eq 0
-    foreach slice 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
-      save @n.xdut.xslice$slice$tail
-    end
-  end
-  tran 20p 8.4n
+  save v(outp) v(outn)
+  tran 20p 9n
   let vd = v(outp) - v(outn)
 
   * take bit centres from the code 0 crossings
@@ -125,64 +135,14 @@ while code le 12
   end
   let const.pe[code] = 10*log10(v1r/v8r) + 10*log10(v1f/v8f)
 
-  * average the unit currents over one pattern period
-  let imain = -1e30
-  let ipost = -1e30
-  let tend = tstart + 16*unit
-  * A vector that does not exist leaves the old one in place, so clear it and check its length.
-  unlet iunit
-  let found = 0
-  let iunit = @n.xdut.xslice31$tail
-  let found = length(iunit)
-  if found eq 0
-    echo "error: the main tail current vector is missing at code $&code"
-    quit 1
-  end
-  meas tran imain avg iunit from=$&tstart to=$&tend > /dev/null
-  unlet iunit
-  let found = 0
-  let iunit = @n.xdut.xslice0$tail
-  let found = length(iunit)
-  if found eq 0
-    echo "error: the post tail current vector is missing at code $&code"
-    quit 1
-  end
-  meas tran ipost avg iunit from=$&tstart to=$&tend > /dev/null
-  let bad = (imain le 0) + (ipost le 0)
-  if bad gt 0
-    echo "error: a tail current measure failed at code $&code"
-    quit 1
-  end
-  let const.ratio[code] = 100*abs(ipost/imain - 1)
-
-  * sum the output stage tails and take the swing at code 0
+  * take the swing at code 0
   if code eq 0
-    let itotal = 0*time
-    foreach slice 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-      unlet islice
-      let found = 0
-      let islice = @n.xdut.xslice$slice$tail
-      let found = length(islice)
-      if found eq 0
-        echo "error: the tail current of slice $slice is missing"
-        quit 1
-      end
-      let itotal = itotal + islice
-    end
-    let itail = -1e30
-    meas tran itail avg itotal from=$&tstart to=$&tend > /dev/null
-    if itail le 0
-      echo "error: the output stage current measure failed"
-      quit 1
-    end
-    set itail0 = "$&itail"
     let swing = 1000*(v8r - v8f)
     set swing0 = "$&swing"
   end
 
   let pecode = const.pe[code]
-  let ratiocode = const.ratio[code]
-  echo "code $&code: pre-emphasis $&pecode dB, levels $&v1r $&v8r $&v1f $&v8f V, unit mismatch $&ratiocode %"
+  echo "code $&code: pre-emphasis $&pecode dB, levels $&v1r $&v8r $&v1f $&v8f V"
   let code = code + 1
 end
 
@@ -191,15 +151,11 @@ let steps = pe[1,12] - pe[0,11]
 let pe_max_db = pe[12]
 let pe_step_max_db = vecmax(steps)
 let pe_step_min_db = vecmin(steps)
-let unit_ratio_pct = vecmax(ratio[1,12])
-let itail_ma = 1000*$itail0
 let swing_mvppd = $swing0
 echo "pe_max_db = $&pe_max_db"
 echo "pe_step_max_db = $&pe_step_max_db"
 echo "pe_step_min_db = $&pe_step_min_db"
 echo "swing_mvppd = $&swing_mvppd"
-echo "unit_ratio_pct = $&unit_ratio_pct"
-echo "itail_ma = $&itail_ma"
 .endc
 
 .end

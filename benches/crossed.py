@@ -163,21 +163,36 @@ def read_runs(folder, bench):
     return samples
 
 
-def own_deck(deck, header):
-    """Return a bench deck that includes header under its title and the cells by absolute path."""
+def extractions(config=CONFIG):
+    """Return the extracted netlist of each drawn cell of the configuration."""
+    with open(config, "rb") as file:
+        cells = tomllib.load(file).get("cell", [])
+    return {cell["name"]: ROOT / cell["extracted"] for cell in cells if "extracted" in cell}
+
+
+def own_deck(deck, header, extracted=None):
+    """Return a bench deck that includes header and the drawn cells' extractions under its title,
+    and the other cells by absolute path."""
+    extracted = extractions() if extracted is None else extracted
     title, body = deck.split("\n", 1)
     pattern = r"^\.include\s+(circuits/\w+\.sp)\s*$"
     if not re.search(pattern, body, re.MULTILINE):
         raise ValueError("the deck includes no cell from circuits/")
     body = re.sub(pattern, lambda match: f".include {ROOT / match.group(1)}", body, flags=re.MULTILINE)
-    return f"{title}\n.include {header}\n{body}"
+    drawn = "".join(f".include {path}\n" for path in extracted.values())
+    return f"{title}\n.include {header}\n{drawn}{body}"
 
 
-def cell_netlist(bench, cells, path):
-    """Write the schematics of a command bench's cells into one netlist and return its path."""
+def cell_netlist(bench, cells, path, extracted=None):
+    """Write the cells of a command bench into one netlist, drawn cells from their extraction and
+    the others from their schematic, and return its path."""
+    extracted = extractions() if extracted is None else extracted
     parts = [f"* cells of the {bench} bench\n"]
     for cell in cells:
-        parts.append(f"\n* {cell}\n" + (ROOT / "circuits" / f"{cell}.sp").read_text())
+        source = extracted.get(cell, ROOT / "circuits" / f"{cell}.sp")
+        if not source.is_file():
+            raise FileNotFoundError(f"{source} is missing (make extract writes the extractions)")
+        parts.append(f"\n* {cell}\n" + source.read_text())
     path = Path(path)
     path.write_text("".join(parts))
     return path
@@ -288,8 +303,8 @@ def write_doc(results, rows, path):
         "transistor corner. The " + ", ".join(BENCHES[:-1]) + f" and {BENCHES[-1]} benches were run at each of "
         "these points and held to the same rows as at the locked corners. The specification sets the swing, "
         "eye, latency and jitter rows at the slow corner and the energy row at the typical corner, and every "
-        "one of them is applied here to every crossing as a design check. Every figure is from the transistor "
-        "schematic with estimated wire loads.",
+        "one of them is applied here to every crossing as a design check. txout is simulated from its extracted "
+        "layout, and every other block from its transistor schematic with estimated wire loads.",
         "",
     ]
     if sampled:

@@ -2,11 +2,8 @@ Resync latch Q/QB skew
 
 .include circuits/clkbuf.sp
 .include circuits/etspc_latch.sp
-.include circuits/etspc_resync.sp
-.include circuits/combiner.sp
 .include circuits/txpad.sp
 .include circuits/delay_array.sp
-.include circuits/txout.sp
 
 .param ui=500p tck=1n edge_fast={40p/0.6}
 

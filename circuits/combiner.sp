@@ -36,8 +36,6 @@ xrlmainn vdd mainn vss rppd w=4u l=2.81u b=0  $ 200 ohm, 0.4 V swing at 2 mA
 xmmaininp mainp dmb mainsrc vss sg13_lv_nmos w=16u l=0.13u ng=8  $ steers all of 2 mA from rail-to-rail gates
 xmmaininn mainn dm mainsrc vss sg13_lv_nmos w=16u l=0.13u ng=8  $ steers all of 2 mA from rail-to-rail gates
 xmmaintail mainsrc vbn vss vss sg13_lv_nmos w=444u l=0.5u ng=37  $ 37 fingers give 2 mA, as its Vds sits above the reference
-xcw_mainp mainp vss cparasitic c=30f  $ wire along 32 slices
-xcw_mainn mainn vss cparasitic c=30f  $ wire along 32 slices
 
 * post predriver
 xrlpostp vdd postp vss rppd w=4u l=2.81u b=0  $ 200 ohm, 0.4 V swing at 2 mA
@@ -45,14 +43,10 @@ xrlpostn vdd postn vss rppd w=4u l=2.81u b=0  $ 200 ohm, 0.4 V swing at 2 mA
 xmpostinp postp dpb postsrc vss sg13_lv_nmos w=16u l=0.13u ng=8  $ steers all of 2 mA from rail-to-rail gates
 xmpostinn postn dp postsrc vss sg13_lv_nmos w=16u l=0.13u ng=8  $ steers all of 2 mA from rail-to-rail gates
 xmposttail postsrc vbn vss vss sg13_lv_nmos w=444u l=0.5u ng=37  $ 37 fingers give 2 mA, as its Vds sits above the reference
-xcw_postp postp vss cparasitic c=30f  $ wire along 32 slices
-xcw_postn postn vss cparasitic c=30f  $ wire along 32 slices
 
 * output loads
 xrloutp vdd outp vss rppd w=12u l=2.04u b=0  $ 50 ohm, 12 um wide for up to 8 mA
 xrloutn vdd outn vss rppd w=12u l=2.04u b=0  $ 50 ohm, 12 um wide for up to 8 mA
-xcw_outp outp vss cparasitic c=40f  $ output bus along 32 slices
-xcw_outn outn vss cparasitic c=40f  $ output bus along 32 slices
 
 * output slices
 * Slices 12 to 31 have their post select tied to vss and always drive the main pair.

@@ -26,7 +26,7 @@ The plan of the Raistep lane was read against the specification before any circu
      - medium
      - With one switch pair a tap, code 12 puts 5 mA and 3 mA through the two pairs, their tail nodes sit 35 to 75 mV apart, and the unequal units push the 11 to 12 step to 2.00 to 2.02 dB.
      - The output stage is 32 identical slices, each with a cascoded 250 uA tail and a unit pair for each tap, so every active pair carries one unit at every code.
-     - The combiner bench prints the post to main unit current ratio beside the pre-emphasis figures at every corner.
+     - The preemphasis rows of the combiner bench hold every step on the extracted txout at every corner, and the characterisation of each lane and model run writes the main and post tap currents at every code into the driver parameters. The extracted netlist has no device names to probe, so the bench no longer prints the unit current ratio.
    * - R4
      - medium
      - The lane's latency (about 7 UI) is shorter than one 8 UI word, so the first crossing after a load edge belongs to the previous word, and half of the word boundaries have no transition.
@@ -61,7 +61,7 @@ The plan of the Raistep lane was read against the specification before any circu
      - medium
      - With txout only an included level, the wiring between the resync latches and the combiner and the resync clock net would never be extracted, and 10 fF on one latch output gives about 10 ps of skew.
      - txout becomes one listed leaf once it is drawn, and the skew row runs on its extraction.
-     - The resync bench (``benches/resync.sp``) holds the skew row with ten mismatch samples at every corner, on the schematic txout. The txout layout, its extraction and the layout fault are not built yet.
+     - txout is drawn by ``layout/txout.py``: the four latches on one balanced H-tree of ck, and four latch-to-predriver routes of equal length (3.84 fF to 3.89 fF each in the extraction). The resync bench (``benches/resync.sp``) holds the skew row with ten mismatch samples at every corner on that extraction, and the fault ``latch_clock_off_tree`` of ``signoff/txout.toml`` leaves one latch off the H-tree and must fail LVS.
    * - R11
      - medium
      - A self-synchronising PRBS7 checker reads an all-zero stream as error-free, so a dead forward path would pass.
@@ -76,9 +76,9 @@ The plan of the Raistep lane was read against the specification before any circu
      - medium
      - The step from code 11 to 12 has 0.06 dB of margin to the 2 dB limit, and one slice 3.2 % strong breaks it. The preemphasis rows run nominal devices only.
      - The combiner bench also runs ten fixed-seed mismatch samples at the typical corner, and the worst step must stay within 2 dB.
-     - Row ``preemphasis_step_mismatch`` of ``signoff/raistep.toml`` (worst of ten samples 1.953 dB at tt on the schematic, from ``signoff sim signoff/raistep.toml combiner --corner tt --samples 10``).
+     - Row ``preemphasis_step_mismatch`` of ``signoff/raistep.toml``. On the extracted txout the ten samples at tt range from 1.944 dB to 1.987 dB (``signoff sim signoff/raistep.toml combiner --corner tt --samples 10``), so the margin is now 0.013 dB. The drawn buses and the latch outputs that drive the predrivers give the first bit a faster edge than the estimated wire loads and the inverters of the schematic testbench did.
    * - S3
      - medium
      - The swing row reads the combiner bench, which simulates the schematic combiner even after txout is drawn and extracted, so a layout loss of a few percent would go unseen.
      - Once txout is drawn, the swing is measured on its extracted netlist at code 0, with clocked long runs at its inputs and the same pads and load.
-     - Not built yet: txout layout. Until then the swing row is met on the schematic only.
+     - The combiner bench instantiates txout, clocks long runs through its resync latches and reads the swing on its extracted netlist, both for the locked swing row and for the row ``swing_code0`` of ``signoff/txout.toml`` (448.7 mVppd at slow).

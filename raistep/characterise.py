@@ -14,7 +14,7 @@ from raistep import measure, skew
 from raistep.spice import write_spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = [ROOT / "circuits" / "delay_array.sp", ROOT / "circuits" / "txout.sp"]
+LEVELS = [ROOT / "circuits" / "delay_array.sp"]
 
 CODES = 13
 UI = 500e-12
@@ -308,9 +308,9 @@ def _rail_sources(names, levels):
     return "".join(f"v{name} {name} 0 {{vdd*{level}}}\n" for name, level in zip(names, levels))
 
 
-def _drivers():
+def _drivers(names=("dm", "dmb", "dp", "dpb")):
     lines = []
-    for name in ("dm", "dmb", "dp", "dpb"):
+    for name in names:
         lines.append(f"xm{name}p {name} {name}src vdrv vdrv sg13_lv_pmos w=4u l=0.13u ng=2\n")
         lines.append(f"xm{name}n {name} {name}src 0 0 sg13_lv_nmos w=2u l=0.13u ng=1\n")
     return "".join(lines)
@@ -370,13 +370,13 @@ def level_deck(run_dir, header, netlist):
                           for index in range(12))
     case = f"(v(sweep) - {cases} * floor(v(sweep) / {cases} + 0.1))"
     inputs = []
-    for position, name in ((0, "dm"), (1, "dp")):
+    for position, name in ((0, "m"), (1, "p")):
         ones = [index for index, levels in enumerate(LEVEL_CASES) if levels[position]]
         condition = " || ".join(f"abs({case} - {index}) < 0.1" for index in ones)
         # The inverters between source and input invert the data.
         inputs.append(f"b{name}src {name}src 0 v = ({condition}) ? 0 : {{vdd}}\n")
         inputs.append(f"b{name}bsrc {name}bsrc 0 v = ({condition}) ? {{vdd}} : 0\n")
-    deck = f"""* Raistep combiner levels
+    deck = f"""* Raistep combiner levels through txout
 .include {header}
 .include {netlist}
 
@@ -390,8 +390,12 @@ iref vdd ibias dc 100u
 * would solve every point from scratch, and those fall back to gmin stepping at about
 * 2 s a point.
 vsweep sweep 0 0
-{"".join(inputs)}{_drivers()}{thermometer}
-xdut dm dmb dp dpb {posts} ibias outp outn vdd 0 combiner
+{"".join(inputs)}{_drivers(("m", "mb", "p", "pb"))}{thermometer}
+* resync latches held transparent
+* With ck high, every stage of an E-TSPC latch is a static inverter, so the combiner
+* inputs follow m, mb, p and pb at DC.
+vckhigh ck 0 {{vdd}}
+xdut m mb p pb ck {posts} ibias outp outn vdd 0 txout
 
 * near-end pads and far-end termination
 {_load("outp", "outn")}
@@ -402,7 +406,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 dc vsweep 0 {CODES * cases - 1} 1
-wrdata {run_dir / 'levels.txt'} v(outp) v(outn) v(dm) v(dp) v(post0) v(post11)
+wrdata {run_dir / 'levels.txt'} v(outp) v(outn) v(xdut.dm) v(xdut.dp) v(post0) v(post11)
 quit 0
 .endc
 .end
@@ -533,7 +537,9 @@ def echoed(text, name):
 
 def read_levels(run_dir):
     """Return the differential level over codes 0 to 12 for each (dm, dp) input case."""
-    wave = measure.read_wrdata(run_dir / "levels.txt", ["v(outp)", "v(outn)", "v(dm)", "v(dp)", "v(post0)", "v(post11)"])
+    wave = measure.read_wrdata(run_dir / "levels.txt",
+                               ["v(outp)", "v(outn)", "v(xdut.dm)", "v(xdut.dp)", "v(post0)", "v(post11)"])
+    wave["v(dm)"], wave["v(dp)"] = wave.pop("v(xdut.dm)"), wave.pop("v(xdut.dp)")
     cases = len(LEVEL_CASES)
     sweep = wave["time"]
     if sweep.size != CODES * cases or np.any(np.abs(sweep - np.arange(sweep.size)) > 1e-6):

@@ -1,4 +1,4 @@
-# Combiner bench on an ideal stand-in
+# Combiner bench on an ideal txout stand-in
 
 import math
 import re
@@ -25,42 +25,31 @@ WORKERS = 2
 # Ideal figures for 32 equal units
 IDEAL_PE_DB = [20 * math.log10(1 / (1 - code / 16)) for code in range(13)]
 IDEAL_SWING_MVPPD = 2 * SLICES * UNIT_CURRENT * (LOAD_OHMS / 2) * 1000
-IDEAL_ITAIL_MA = SLICES * UNIT_CURRENT * 1000
 
 # The pads and far-end termination settle with 25 ohm x 0.2 pF, about 5 ps, so the first bit is flat
 # long before its mid-bit sample, and the equal-unit run lands within 1e-3 dB of the ideal. 0.02 dB
 # stays well inside the 0.06 dB that a post unit 1.6 % strong adds at code 12.
 PE_TOLERANCE_DB = 0.02
 SWING_TOLERANCE = 0.01
-ITAIL_TOLERANCE = 0.005
-RATIO_TOLERANCE_PCT = 0.005
 
-FIGURES = ["pe_max_db", "pe_step_max_db", "pe_step_min_db", "swing_mvppd", "unit_ratio_pct", "itail_ma"]
+FIGURES = ["pe_max_db", "pe_step_max_db", "pe_step_min_db", "swing_mvppd"]
 
 
-def standin(units=None, post_weight=1.0, crossed=True, swapped=False, dead=False, renamed=(), offset_current=0.0):
-    """Return an ideal combiner subcircuit.
+def standin(units=None, post_weight=1.0, crossed=True, swapped=False, dead=False, offset_current=0.0):
+    """Return an ideal txout subcircuit.
 
-    Each slice drives a voltage-controlled current source per output from one rail-to-rail input,
-    units[slice] x 250 uA at full input, and post_weight scales the post pair of slices 0 to 11.
-    The slice current returns to vss through a diode-connected kit NMOS xmtail placed in slice
-    instance xslice<slice>, so the deck reads @n.xdut.xslice<slice>.xmtail.nsg13_lv_nmos[ids] as it
-    does on the transistor combiner. A slice listed in renamed carries its sense device as xmsense
-    instead. offset_current is drawn from outn outside the slices.
+    The latches are left out, so m, mb, p and pb drive the slices directly. Each slice drives a
+    voltage-controlled current source per output from one rail-to-rail input, units[slice] x 250 uA
+    at full input, and post_weight scales the post pair of slices 0 to 11. offset_current is drawn
+    from outn outside the slices.
     """
     units = [1.0] * SLICES if units is None else units
     outp, outn = ("outn", "outp") if swapped else ("outp", "outn")
-    post_into_outp, post_into_outn = ("dp", "dpb") if crossed else ("dpb", "dp")
+    post_into_outp, post_into_outn = ("p", "pb") if crossed else ("pb", "p")
     posts = " ".join(f"post{index}" for index in range(POST_SLICES))
     lines = [
-        "* Ideal combiner",
-        ".subckt standin_sense tail vss",
-        "xmtail tail tail vss vss sg13_lv_nmos w=10u l=0.13u ng=2",
-        ".ends standin_sense",
-        ".subckt standin_sense_renamed tail vss",
-        "xmsense tail tail vss vss sg13_lv_nmos w=10u l=0.13u ng=2",
-        ".ends standin_sense_renamed",
-        f".subckt combiner dm dmb dp dpb {posts} ibias outp outn vdd vss",
+        "* Ideal txout",
+        f".subckt txout m mb p pb ck {posts} ibias outp outn vdd vss",
         "rbias ibias vss 7.5k",
         f"rloadp vdd outp {LOAD_OHMS}",
         f"rloadn vdd outn {LOAD_OHMS}",
@@ -71,19 +60,16 @@ def standin(units=None, post_weight=1.0, crossed=True, swapped=False, dead=False
 
     for slice_index in range(SLICES):
         gain = 0.0 if dead else units[slice_index] * UNIT_CURRENT / VDD
-        tail = f"tail{slice_index}"
-        sense = "standin_sense_renamed" if slice_index in renamed else "standin_sense"
-        lines.append(f"xslice{slice_index} {tail} vss {sense}")
         if slice_index >= POST_SLICES:
-            lines.append(f"gmainp{slice_index} {outp} {tail} dmb vss {gain}")
-            lines.append(f"gmainn{slice_index} {outn} {tail} dm vss {gain}")
+            lines.append(f"gmainp{slice_index} {outp} vss mb vss {gain}")
+            lines.append(f"gmainn{slice_index} {outn} vss m vss {gain}")
             continue
 
         # gate the main and post controls with the post select
         # A switch to vss holds each idle control at 0 V. A resistor there would load the deck's
         # inverters, and the few millivolts it costs them shift the unit currents by about 0.5 %.
         select = f"post{slice_index}"
-        controls = [("mainp", "dmb", False), ("mainn", "dm", False),
+        controls = [("mainp", "mb", False), ("mainn", "m", False),
                     ("postp", post_into_outp, True), ("postn", post_into_outn, True)]
         for name, source, on_post in controls:
             control = f"c{name}{slice_index}"
@@ -93,12 +79,12 @@ def standin(units=None, post_weight=1.0, crossed=True, swapped=False, dead=False
                 through, idle = f"vss {select} closelow", f"{select} vss closehigh"
             lines.append(f"s{name}{slice_index} {source} {control} {through}")
             lines.append(f"s{name}idle{slice_index} {control} vss {idle}")
-        lines.append(f"gmainp{slice_index} {outp} {tail} cmainp{slice_index} vss {gain}")
-        lines.append(f"gmainn{slice_index} {outn} {tail} cmainn{slice_index} vss {gain}")
-        lines.append(f"gpostp{slice_index} {outp} {tail} cpostp{slice_index} vss {gain * post_weight}")
-        lines.append(f"gpostn{slice_index} {outn} {tail} cpostn{slice_index} vss {gain * post_weight}")
+        lines.append(f"gmainp{slice_index} {outp} vss cmainp{slice_index} vss {gain}")
+        lines.append(f"gmainn{slice_index} {outn} vss cmainn{slice_index} vss {gain}")
+        lines.append(f"gpostp{slice_index} {outp} vss cpostp{slice_index} vss {gain * post_weight}")
+        lines.append(f"gpostn{slice_index} {outn} vss cpostn{slice_index} vss {gain * post_weight}")
 
-    lines.append(".ends combiner")
+    lines.append(".ends txout")
     return "\n".join(lines) + "\n"
 
 
@@ -120,14 +106,14 @@ def build(folder, **options):
     (folder / "standin.sp").write_text(standin(**options))
     write_spiceinit(folder)
 
-    # place a typical corner header under the title
-    # txpad, the far-end rppd and the sense devices need the kit models.
+    # place a typical corner header and the stand-in under the title
+    # The clock buffer, the input inverters, txpad and the far-end rppd need the kit models.
     write_header(folder / "header.spice")
     title, deck = DECK.read_text().split("\n", 1)
-    deck = f"{title}\n.include header.spice\n{deck}"
+    deck = f"{title}\n.include header.spice\n.include standin.sp\n{deck}"
 
-    # swap the combiner for the stand-in
-    replacements = {"circuits/combiner.sp": "standin.sp", "circuits/txpad.sp": str(ROOT / "circuits" / "txpad.sp")}
+    # point the cell includes at the project
+    replacements = {f"circuits/{cell}.sp": str(ROOT / "circuits" / f"{cell}.sp") for cell in ("clkbuf", "txpad")}
     for old, new in replacements.items():
         pattern = rf"^\.include\s+{re.escape(old)}\s*$"
         assert len(re.findall(pattern, deck, re.MULTILINE | re.IGNORECASE)) == 1, f"no single .include of {old}"
@@ -192,8 +178,6 @@ def test_equal_units_give_ideal_figures(tmp_path, report):
     assert figures["pe_step_max_db"] == pytest.approx(IDEAL_PE_DB[12] - IDEAL_PE_DB[11], abs=PE_TOLERANCE_DB)
     assert figures["pe_step_min_db"] == pytest.approx(IDEAL_PE_DB[1], abs=PE_TOLERANCE_DB)
     assert figures["swing_mvppd"] == pytest.approx(IDEAL_SWING_MVPPD, rel=SWING_TOLERANCE)
-    assert figures["itail_ma"] == pytest.approx(IDEAL_ITAIL_MA, rel=ITAIL_TOLERANCE)
-    assert figures["unit_ratio_pct"] == pytest.approx(0, abs=RATIO_TOLERANCE_PCT)
 
 
 def test_offset_output_averages_both_edges(tmp_path, report):
@@ -232,30 +216,11 @@ def test_largest_and_smallest_step_in_both_orders(tmp_path, report):
         assert run.figures["pe_step_max_db"] == pytest.approx(1.6, abs=PE_TOLERANCE_DB)
         assert run.figures["pe_step_min_db"] == pytest.approx(0.4, abs=PE_TOLERANCE_DB)
 
-        # slice 0 is the post reference, so its grading shows as a unit mismatch
-        expected_ratio = 100 * abs(graded_units(steps)[0] - 1)
-        assert run.figures["unit_ratio_pct"] == pytest.approx(expected_ratio, rel=0.01)
-
-
-def test_unit_ratio_with_either_unit_strong(tmp_path, report):
-    # the deck compares slice 0 on the post tap with slice 31 on the main tap
-    post_strong = [1.01] + [1.0] * (SLICES - 1)
-    main_strong = [1.0] * (SLICES - 1) + [1.01]
-    runs = simulate(tmp_path, report, {"post_strong": {"units": post_strong},
-                                       "main_strong": {"units": main_strong}})
-
-    assert_complete(runs["post_strong"])
-    assert_complete(runs["main_strong"])
-    assert runs["post_strong"].figures["unit_ratio_pct"] == pytest.approx(1.0, abs=RATIO_TOLERANCE_PCT)
-    assert runs["main_strong"].figures["unit_ratio_pct"] == pytest.approx(100 * (1 - 1 / 1.01),
-                                                                          abs=RATIO_TOLERANCE_PCT)
-
 
 def test_half_units_halve_swing_and_keep_emphasis(tmp_path, report):
     run = simulate(tmp_path, report, {"half_units": {"units": [0.5] * SLICES}})["half_units"]
     assert_complete(run)
     assert run.figures["swing_mvppd"] == pytest.approx(IDEAL_SWING_MVPPD / 2, rel=SWING_TOLERANCE)
-    assert run.figures["itail_ma"] == pytest.approx(IDEAL_ITAIL_MA / 2, rel=ITAIL_TOLERANCE)
     assert run.figures["pe_max_db"] == pytest.approx(IDEAL_PE_DB[12], abs=PE_TOLERANCE_DB)
 
 
@@ -284,17 +249,4 @@ def test_swapped_outputs_stop_deck(tmp_path, report):
 
 def test_dead_output_stops_deck(tmp_path, report):
     run = simulate(tmp_path, report, {"dead": {"dead": True}})["dead"]
-    assert_stopped(run)
-
-
-def test_missing_post_tail_stops_deck(tmp_path, report):
-    # post units 5 % strong, with slice 0 sensed under another name
-    units = [1.05] * POST_SLICES + [1.0] * (SLICES - POST_SLICES)
-    run = simulate(tmp_path, report, {"post_tail_missing": {"units": units, "renamed": (0,)}})["post_tail_missing"]
-    assert_stopped(run)
-    assert any("post tail current vector is missing" in error for error in run.errors), run.errors
-
-
-def test_missing_slice_tail_stops_deck(tmp_path, report):
-    run = simulate(tmp_path, report, {"slice_tail_missing": {"renamed": (17,)}})["slice_tail_missing"]
     assert_stopped(run)

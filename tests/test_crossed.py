@@ -4,6 +4,8 @@ import importlib.util
 import re
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 
 spec = importlib.util.spec_from_file_location("crossed", ROOT / "benches" / "crossed.py")
@@ -122,17 +124,28 @@ def test_sample_folders_read_in_number_order(tmp_path):
 
 def test_cell_netlist_holds_the_lane_cells(tmp_path):
     cells = crossed.bench_config("lane")["cell"]
-    text = crossed.cell_netlist("lane", cells, tmp_path / "cells.spice").read_text()
+    assert set(crossed.extractions()) == {"txout"}
+    drawn = tmp_path / "txout_extracted.spice"
+    drawn.write_text(".subckt txout m mb p pb ck vdd vss\n.ends txout\n")
+    text = crossed.cell_netlist("lane", cells, tmp_path / "cells.spice", {"txout": drawn}).read_text()
     for cell in cells:
         assert re.search(rf"^\.subckt {cell}\b", text, re.MULTILINE | re.IGNORECASE), cell
+    assert ".subckt txout m mb p pb ck vdd vss" in text
+
+
+def test_cell_netlist_fails_without_the_extraction(tmp_path):
+    cells = crossed.bench_config("lane")["cell"]
+    with pytest.raises(FileNotFoundError, match="make extract"):
+        crossed.cell_netlist("lane", cells, tmp_path / "cells.spice", {"txout": tmp_path / "missing.spice"})
 
 
 def test_resync_deck_includes_resolve():
     text = crossed.own_deck((ROOT / "benches" / "resync.sp").read_text(), "/run/header.spice")
     includes = re.findall(r"^\.include\s+(\S+)", text, re.MULTILINE)
     assert includes[0] == "/run/header.spice"
-    assert len(includes) == 8
-    assert all(Path(path).is_file() for path in includes[1:])
+    assert includes[1] == str(crossed.extractions()["txout"])
+    assert len(includes) == 6
+    assert all(Path(path).is_file() for path in includes[2:])
 
 
 def test_mismatch_runs_go_alone_after_lanes():

@@ -1,0 +1,802 @@
+# txout layout
+
+import klayout.db as db
+
+ly = db.Layout()
+ly.dbu = 0.001
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
+    "pSD": (14, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "NWell": (31, 0),
+    "MIM": (36, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+PIN_LAYERS = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2),
+              "Metal5": (67, 2), "TopMetal1": (126, 2)}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+
+_devices = {}
+
+
+def layer(name):
+    return ly.layer(*LAYERS[name])
+
+
+def rect(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def device(kind, **params):
+    # one PCell variant per parameter set, parameters as strings such as '2u'
+    key = (kind, tuple(sorted(params.items())))
+    if key not in _devices:
+        _devices[key] = ly.create_cell(kind, "SG13_dev", dict(params))
+    return _devices[key]
+
+
+def place(parent, child, x, y, rotation=0, mirror=False):
+    parent.insert(db.DCellInstArray(child.cell_index(), db.DTrans(rotation, mirror, x, y)))
+
+
+def via(cell, x, y, bottom, top, columns=1, rows=1):
+    # stacked vias centred on (x, y), from the kit's via_stack PCell
+    stack = device("via_stack", b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows,
+                   vt1_columns=columns, vt1_rows=rows, vt2_columns=columns, vt2_rows=rows)
+    place(cell, stack, x, y)
+
+
+def pin(cell, metal, net, x1, y1, x2, y2):
+    # port on metal: drawing, pin shape and label, in the cell that owns the port
+    rect(cell, metal, x1, y1, x2, y2)
+    cell.shapes(ly.layer(*PIN_LAYERS[metal])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    cell.shapes(ly.layer(*PIN_LAYERS[metal])).insert(db.DText(net, (x1 + x2) / 2, (y1 + y2) / 2))
+
+
+# Resync latch
+
+def draw_etspc_resync():
+    width = 11.9
+    height = 8.2
+
+    # device columns, from the axis outwards
+    input_x = 0.65
+    clock_x = input_x + 1.57
+    output_x = clock_x + 1.57
+
+    # device rows
+    nmos_top = 3.0
+    pmos_bottom = 4.55
+    nwell_bottom = 3.7
+
+    # wiring tracks
+    n_track = 1.3
+    ck_trunk = 2.8
+    ck_track = 3.3
+    x_track = 3.8
+    d_track = 4.25
+    q_track = 6.0
+    d_trunk = 6.9
+    ck_port = height / 2
+
+    cell = ly.create_cell("etspc_resync")
+    axis = width / 2
+
+    # pick the device variants
+    nmos_input = device("nmos", w="4u", l="0.13u", ng="2")
+    nmos_clock = device("nmos", w="4u", l="0.13u", ng="2")
+    nmos_output = device("nmos", w="2.4u", l="0.13u", ng="1")
+    pmos_input = device("pmos", w="3u", l="0.13u", ng="1")
+    pmos_output = device("pmos", w="6u", l="0.13u", ng="2")
+
+    # centre rails and ties on the cell edges, so a neighbour flipped in y shares them
+    rect(cell, "Metal1", 0, -0.3, width, 0.3)
+    rect(cell, "Metal1", 0, height - 0.3, width, height + 0.3)
+    place(cell, device("ptap1", w="%gu" % (width - 0.6), l="0.5u"), 0.3, -0.25)
+    place(cell, device("ntap1", w="%gu" % (width - 0.6), l="0.6u"), 0.3, height - 0.3)
+
+    # cover the ntap's own well with one rectangle; the deck grows nBuLay from NWell, and a
+    # step in the well outline leaves an nBuLay notch (NBL.b)
+    rect(cell, "NWell", 0, nwell_bottom, width, height + 0.54)
+
+    # place the inverter on the axis
+    place(cell, device("nmos", w="0.5u", l="0.13u", ng="1"), axis - 0.405, nmos_top - 0.5)
+    place(cell, device("pmos", w="1u", l="0.13u", ng="1"), axis - 0.405, pmos_bottom)
+    rect(cell, "GatPoly", axis - 0.065, nmos_top, axis + 0.065, pmos_bottom)
+    rect(cell, "Metal1", axis - 0.335, nmos_top, axis - 0.175, pmos_bottom)
+    rect(cell, "Metal1", axis + 0.175, 0, axis + 0.335, nmos_top - 0.5)
+    rect(cell, "Metal1", axis + 0.175, pmos_bottom + 1, axis + 0.335, height)
+
+    # bring d to the inverter gate
+    rect(cell, "GatPoly", axis, d_track - 0.15, axis + 0.45, d_track + 0.15)
+    via(cell, axis + 0.45, d_track, "GatPoly", "Metal2")
+    rect(cell, "Metal1", axis + 0.22, d_track - 0.105, axis + 0.68, d_track + 0.105)
+    rect(cell, "Metal2", 0, d_trunk - 0.1, axis + 0.55, d_trunk + 0.1)
+    rect(cell, "Metal2", axis + 0.35, d_track, axis + 0.55, d_trunk + 0.1)
+
+    # lift db onto Metal2
+    via(cell, axis - 0.255, d_track, "Metal1", "Metal2")
+
+    # run ck to the axis, then one branch each way. The port sits at mid height so that it
+    # stays in place when the cell is flipped.
+    rect(cell, "Metal2", 0, ck_trunk - 0.1, 0.3, ck_port)
+    rect(cell, "Metal2", 0, ck_trunk - 0.1, axis + 0.1, ck_trunk + 0.1)
+    rect(cell, "Metal2", axis - 0.1, ck_trunk - 0.1, axis + 0.1, ck_track + 0.1)
+    clock_tap = clock_x + 1.32
+    rect(cell, "Metal2", axis - clock_tap - 0.145, ck_track - 0.1, axis + clock_tap + 0.145, ck_track + 0.1)
+
+    # draw the x/q half on the right and its mirror image, xb/qb, on the left
+    for side in (1, -1):
+        def box(name, u1, y1, u2, y2):
+            rect(cell, name, axis + side * u1, y1, axis + side * u2, y2)
+
+        def put(child, u, y, width):
+            place(cell, child, axis + u if side > 0 else axis - u - width, y)
+
+        def hole(u, y, bottom, top):
+            via(cell, axis + side * u, y, bottom, top)
+
+        # place the input stage
+        put(nmos_input, input_x, nmos_top - 2, 1.32)
+        put(nmos_clock, clock_x, nmos_top - 2, 1.32)
+        put(pmos_input, input_x + 0.51, pmos_bottom, 0.81)
+
+        # place the output stage. xmn7 and xmn6 overlap by one diffusion strip, which is n3,
+        # so the stack needs no wire.
+        put(nmos_output, output_x, nmos_top - 2.4, 0.81)
+        put(nmos_output, output_x + 0.51, nmos_top - 2.4, 0.81)
+        put(pmos_output, output_x + 0.51, pmos_bottom, 1.32)
+
+        # tie sources to the rails
+        for u in (clock_x + 0.07, clock_x + 1.09):
+            box("Metal1", u, 0, u + 0.16, nmos_top - 2)
+        box("Metal1", output_x + 0.07, 0, output_x + 0.23, nmos_top - 2.4)
+        for u in (input_x + 1.09, output_x + 0.58, output_x + 1.6):
+            box("Metal1", u, pmos_bottom + 3, u + 0.16, height)
+
+        # join n1
+        for u in (input_x + 0.15, input_x + 1.17, clock_x + 0.66):
+            hole(u, n_track, "Metal1", "Metal2")
+        box("Metal2", input_x + 0.005, n_track - 0.1, clock_x + 0.805, n_track + 0.1)
+
+        # strap the input gates. Every poly stub is as tall as its pad to avoid a Gat.b notch.
+        box("GatPoly", input_x + 0.85, nmos_top, input_x + 0.98, pmos_bottom)
+        box("GatPoly", input_x + 0.34, nmos_top - 2.38, input_x + 0.98, nmos_top - 2.16)
+        box("GatPoly", input_x + 0.915, d_track - 0.15, input_x + 1.2, d_track + 0.15)
+        hole(input_x + 1.2, d_track, "GatPoly", "Metal2")
+        box("Metal1", input_x + 0.97, d_track - 0.105, input_x + 1.43, d_track + 0.105)
+
+        # link d from the inverter gate, or db from its drain
+        inner = 0.45 if side > 0 else 0.255
+        box("Metal2", inner, d_track - 0.1, input_x + 1.2, d_track + 0.1)
+
+        # route x to the output gates
+        box("Metal1", input_x + 0.58, nmos_top, input_x + 0.74, pmos_bottom)
+        hole(input_x + 0.66, x_track, "Metal1", "Metal2")
+        box("Metal2", input_x + 0.66, x_track - 0.1, output_x + 0.66, x_track + 0.1)
+        box("GatPoly", output_x + 0.85, nmos_top, output_x + 0.98, pmos_bottom)
+        box("GatPoly", output_x + 0.85, pmos_bottom - 0.36, output_x + 1.49, pmos_bottom - 0.16)
+        box("GatPoly", output_x + 0.66, x_track - 0.15, output_x + 0.915, x_track + 0.15)
+        hole(output_x + 0.66, x_track, "GatPoly", "Metal2")
+        box("Metal1", output_x + 0.43, x_track - 0.105, output_x + 0.89, x_track + 0.105)
+
+        # strap the clock gates
+        box("GatPoly", clock_x + 0.34, ck_track - 0.15, clock_x + 0.98, ck_track + 0.15)
+        hole(clock_x + 0.66, ck_track, "GatPoly", "Metal1")
+        hole(output_x + 0.405, ck_track, "GatPoly", "Metal1")
+        box("Metal1", clock_x + 0.53, ck_track - 0.105, output_x + 0.535, ck_track + 0.105)
+        hole(clock_tap, ck_track, "Metal1", "Metal2")
+
+        # route q to the edge
+        box("Metal1", output_x + 1.09, nmos_top, output_x + 1.25, pmos_bottom)
+        hole(output_x + 1.17, q_track, "Metal1", "Metal2")
+        box("Metal2", output_x + 1.025, q_track - 0.15, axis, q_track + 0.15)
+
+    # collect the ports
+    ports = {
+        "d": ("Metal2", db.DBox(0, d_trunk - 0.15, 0.5, d_trunk + 0.15)),
+        "ck": ("Metal2", db.DBox(0, ck_port - 0.15, 0.5, ck_port + 0.15)),
+        "q": ("Metal2", db.DBox(width - 0.5, q_track - 0.15, width, q_track + 0.15)),
+        "qb": ("Metal2", db.DBox(0, q_track - 0.15, 0.5, q_track + 0.15)),
+        "vdd": ("Metal1", db.DBox(0, height - 0.3, width, height + 0.3)),
+        "vss": ("Metal1", db.DBox(0, -0.3, width, 0.3)),
+    }
+
+    # widen the port ends
+    for metal, area in ports.values():
+        if metal == "Metal2":
+            rect(cell, metal, area.left, area.bottom, area.right, area.top)
+
+    return cell, ports
+
+
+# Predrivers and bias reference
+
+PREDRIVER_HEIGHT = 16.0
+
+
+def draw_predriver():
+    cell = ly.create_cell("predriver")
+    axis = PREDRIVER_HEIGHT / 2
+
+    # Give y from the pair's axis, and draw the lower half as the mirror image of the upper.
+    def box(layer, x1, y1, x2, y2):
+        rect(cell, layer, x1, axis + y1, x2, axis + y2)
+
+    def twin(layer, x1, y1, x2, y2):
+        box(layer, x1, y1, x2, y2)
+        box(layer, x1, -y2, x2, -y1)
+
+    def twin_via(x, y, bottom, top, columns=1, rows=1):
+        via(cell, x, axis + y, bottom, top, columns, rows)
+        via(cell, x, axis - y, bottom, top, columns, rows)
+
+    pair = device("nmos", w="16u", l="0.13u", ng="8")
+    tail = device("nmos", w="444u", l="0.5u", ng="37")
+    load = device("rppd", w="4u", l="2.81u", b="0")
+    pair_x, tail_x = 1.0, 6.6
+    vbn_x = tail_x + 33.46
+    vdd_x = vbn_x + 1.3
+    load_x = vdd_x + 4.5
+    width = load_x + 4.5
+    vss_x = tail_x + 16.43
+
+    # place the pair with both sources facing the axis
+    place(cell, pair, pair_x, axis + 1.5)
+    place(cell, pair, pair_x, axis - 1.5, mirror=True)
+    for k in range(0, 9, 2):
+        twin("Metal1", pair_x + 0.07 + 0.51 * k, 0, pair_x + 0.23 + 0.51 * k, 1.5)
+    box("Metal1", pair_x + 0.07, -0.6, pair_x + 4.31, 0.6)
+    via(cell, pair_x + 2.19, axis, "Metal1", "Metal2", 8, 2)
+    for k in range(1, 9, 2):
+        twin_via(pair_x + 0.15 + 0.51 * k, 2.5, "Metal1", "Metal2", 1, 3)
+
+    # strap pair gates on the outer side
+    twin("GatPoly", pair_x + 0.2, 3.68, pair_x + 4.18, 4.22)
+    for k in range(8):
+        x = pair_x + 0.405 + 0.51 * k
+        twin("Cont", x - 0.08, 3.92, x + 0.08, 4.08)
+    twin("Metal1", pair_x + 0.275, 3.88, pair_x + 4.105, 4.12)
+    for k in range(0, 8, 2):
+        twin_via(pair_x + 0.66 + 0.51 * k, 4.0, "Metal1", "Metal2")
+    twin("Metal2", 0, 3.85, pair_x + 4.105, 4.15)
+
+    # run the tail drains to the pair sources along the axis
+    place(cell, tail, tail_x, axis - 6.0)
+    for k in range(1, 38, 2):
+        via(cell, tail_x + 0.15 + 0.88 * k, axis, "Metal1", "Metal2", 1, 4)
+    box("Metal2", pair_x + 0.5, -1.0, tail_x + 32.92, 1.0)
+
+    # strap the tail gates and lift vbn to Metal3
+    box("GatPoly", tail_x + 0.34, 6.18, tail_x + 32.52, 6.72)
+    for k in range(37):
+        x = tail_x + 0.59 + 0.88 * k
+        box("Cont", x - 0.08, 6.42, x + 0.08, 6.58)
+    box("Metal1", tail_x + 0.34, 6.38, vbn_x + 0.8, 6.62)
+    via(cell, vbn_x + 0.4, axis + 6.5, "Metal1", "Metal3", 2, 2)
+    box("Metal3", vbn_x, -axis, vbn_x + 0.8, axis)
+
+    # join tail sources and substrate ties
+    for k in range(0, 38, 2):
+        box("Metal1", tail_x + 0.07 + 0.88 * k, -6.35, tail_x + 0.23 + 0.88 * k, -6.0)
+    box("Metal1", pair_x - 0.5, -7.9, tail_x + 32.79, -6.35)
+    place(cell, device("ptap1", w="37.6u", l="0.8u"), pair_x - 0.4, axis - 7.45)
+    via(cell, vss_x, axis - 7.1, "Metal1", "Metal3", 8, 2)
+    box("Metal3", vss_x - 2.0, -axis, vss_x + 2.0, axis)
+
+    # connect drains to the inner load heads
+    place(cell, load, load_x, axis + 2.78)
+    place(cell, load, load_x, axis - 2.78, mirror=True)
+    twin("Metal2", pair_x + 0.555, 2.0, load_x + 4.0, 3.0)
+    twin_via(load_x + 2.0, 2.5, "Metal1", "Metal3", 8, 1)
+    twin("Metal3", load_x, 2.2, width, 2.8)
+
+    # feed the outer load heads from the vdd strap
+    twin_via(load_x + 2.0, 5.87, "Metal1", "Metal3", 8, 1)
+    twin("Metal3", vdd_x, 5.4, load_x + 4.0, 6.3)
+    box("Metal3", vdd_x, -axis, vdd_x + 4.0, axis)
+
+    ports = {
+        "inp": ("Metal2", db.DBox(0, axis + 3.85, 1.0, axis + 4.15)),
+        "inn": ("Metal2", db.DBox(0, axis - 4.15, 1.0, axis - 3.85)),
+        "outp": ("Metal3", db.DBox(width - 1.0, axis + 2.2, width, axis + 2.8)),
+        "outn": ("Metal3", db.DBox(width - 1.0, axis - 2.8, width, axis - 2.2)),
+        "vbn": ("Metal3", db.DBox(vbn_x, 0, vbn_x + 0.8, PREDRIVER_HEIGHT)),
+        "vdd": ("Metal3", db.DBox(vdd_x, 0, vdd_x + 4.0, PREDRIVER_HEIGHT)),
+        "vss": ("Metal3", db.DBox(vss_x - 2.0, 0, vss_x + 2.0, PREDRIVER_HEIGHT)),
+    }
+    return cell, ports
+
+
+def draw_bias_reference():
+    cell = ly.create_cell("bias_reference")
+    width = 31.5
+
+    def box(layer, x1, y1, x2, y2):
+        rect(cell, layer, x1, y1, x2, y2)
+
+    # cover the cell with the cascode capacitor
+    place(cell, device("cmim", w="25.8u", l="25.8u"), 1.0, 1.0)
+
+    # place the reference tail over its substrate tie
+    place(cell, device("nmos", w="24u", l="0.5u", ng="2"), 3.0, 3.0)
+    place(cell, device("ptap1", w="2.4u", l="0.8u"), 2.85, 1.6)
+    box("Metal1", 2.9, 1.5, 5.2, 2.7)
+    for x in (3.07, 4.83):
+        box("Metal1", x, 2.7, x + 0.16, 3.0)
+    via(cell, 4.0, 2.1, "Metal1", "Metal5", 2, 2)
+
+    # strap the tail gates to vbn
+    box("GatPoly", 3.34, 15.18, 4.72, 15.72)
+    for x in (3.59, 4.47):
+        box("Cont", x - 0.08, 15.42, x + 0.08, 15.58)
+    box("Metal1", 3.34, 15.38, 7.6, 15.62)
+    via(cell, 7.0, 15.5, "Metal1", "Metal3", 2, 2)
+
+    # stack the cascode on the tail through refmid
+    place(cell, device("nmos", w="12u", l="0.13u", ng="2"), 3.37, 17.2)
+    box("Metal1", 3.44, 16.4, 4.62, 16.85)
+    for x in (3.44, 4.46):
+        box("Metal1", x, 16.85, x + 0.16, 17.2)
+    via(cell, 4.03, 13.5, "Metal1", "Metal2", 1, 3)
+    via(cell, 4.03, 16.625, "Metal1", "Metal2")
+    box("Metal2", 3.88, 12.9, 4.18, 16.73)
+
+    # bring the cascode drain to vbn
+    via(cell, 4.03, 20.2, "Metal1", "Metal2", 1, 3)
+    box("Metal2", 3.925, 19.9, 7.355, 20.5)
+    via(cell, 7.0, 20.2, "Metal2", "Metal3", 2, 2)
+
+    # strap the cascode gates to ibias
+    box("GatPoly", 3.57, 23.38, 4.49, 23.92)
+    for x in (3.775, 4.285):
+        box("Cont", x - 0.08, 23.57, x + 0.08, 23.73)
+    box("Metal1", 3.645, 23.53, 10.48, 23.77)
+
+    # place the bias resistor with vbn below and ibias above
+    place(cell, device("rppd", w="1u", l="15u", b="0"), 9.5, 5.0)
+    box("Metal1", 8.2, 4.57, 9.6, 4.87)
+    box("Metal1", 8.2, 4.4, 8.9, 5.05)
+    via(cell, 8.55, 4.72, "Metal1", "Metal3", 2, 2)
+    box("Metal1", 9.52, 20.13, 10.48, 23.77)
+
+    # collect vbn on Metal3 and take it to the right edge
+    box("Metal3", 6.65, 4.3, 7.35, 20.5)
+    box("Metal3", 6.65, 4.3, 8.9, 5.1)
+    box("Metal3", 6.65, 9.7, width, 10.3)
+
+    # Leave the top plate on TopMetal1 beyond the bottom plate, so that TopVia1 can drop to ibias.
+    box("TopMetal1", 26.0, 2.0, 31.1, 6.0)
+    via(cell, 30.2, 4.0, "Metal3", "TopMetal1")
+    box("Metal3", 29.9, 3.7, width, 4.3)
+    box("Metal4", 29.9, 3.7, 30.5, 22.3)
+    box("Metal4", 9.65, 21.7, 30.5, 22.3)
+    via(cell, 10.0, 22.0, "Metal1", "Metal4", 2, 2)
+
+    ports = {
+        "vbn": ("Metal3", db.DBox(width - 1.0, 9.7, width, 10.3)),
+        "ibias": ("Metal3", db.DBox(width - 1.0, 3.7, width, 4.3)),
+        "vss": ("Metal5", db.DBox(0.4, 0.4, 27.4, 27.4)),
+    }
+    return cell, ports
+
+
+def draw_predrivers():
+    cell = ly.create_cell("predrivers")
+    predriver, inner = draw_predriver()
+    bias, bias_ports = draw_bias_reference()
+    # The bias reference sits below, so that the vss strap lands on its capacitor plate
+    # and the vbn line passes to the right of the plate.
+    bias_x, main_y, post_y = 12.0, 28.2 + PREDRIVER_HEIGHT, 28.2
+    top = main_y + PREDRIVER_HEIGHT
+    width = inner["outp"][1].right
+
+    # place both predrivers in the same orientation
+    place(cell, predriver, 0, main_y)
+    place(cell, predriver, 0, post_y)
+    place(cell, bias, bias_x, 0)
+
+    def moved(net, y):
+        layer, box = inner[net]
+        return layer, box.moved(db.DVector(0, y))
+
+    # land the vss strap on the capacitor bottom plate
+    vss = inner["vss"][1]
+    rect(cell, "Metal3", vss.left, 24.8, vss.right, post_y)
+    via(cell, vss.center().x, 25.5, "Metal3", "Metal5", 8, 3)
+
+    # extend vbn down to the reference and both bias nets to the right edge
+    vbn = inner["vbn"][1]
+    vbn_stub = bias_ports["vbn"][1].moved(db.DVector(bias_x, 0))
+    ibias_stub = bias_ports["ibias"][1].moved(db.DVector(bias_x, 0))
+    rect(cell, "Metal3", vbn.left, vbn_stub.bottom, vbn.right, post_y)
+    rect(cell, "Metal3", vbn_stub.left, vbn_stub.bottom, width, vbn_stub.top)
+    rect(cell, "Metal3", ibias_stub.left, ibias_stub.bottom, width, ibias_stub.top)
+
+    ports = {
+        "dmb": moved("inp", main_y), "dm": moved("inn", main_y),
+        "dpb": moved("inp", post_y), "dp": moved("inn", post_y),
+        "mainp": moved("outp", main_y), "mainn": moved("outn", main_y),
+        "postp": moved("outp", post_y), "postn": moved("outn", post_y),
+        "vbn": ("Metal3", db.DBox(width - 1.0, vbn_stub.bottom, width, vbn_stub.top)),
+        "ibias": ("Metal3", db.DBox(width - 1.0, ibias_stub.bottom, width, ibias_stub.top)),
+        "vdd": ("Metal3", db.DBox(inner["vdd"][1].left, post_y, inner["vdd"][1].right, top)),
+        "vss": ("Metal3", db.DBox(vss.left, 24.8, vss.right, top)),
+    }
+    return cell, ports
+
+
+# Output slices
+
+SLICE_W = 8.0
+
+# Bus rows over each slice
+SLICE_ROWS = {
+    "ibias": (3.2, 4.2), "vdd": (4.6, 6.6), "vbn": (6.94, 7.94), "vss": (8.6, 11.6),
+    "outp": (29.25, 31.25), "outn": (31.65, 33.65),
+    "postp": (36.45, 37.45), "mainp": (37.85, 38.85), "mainn": (39.25, 40.25), "postn": (40.65, 41.65),
+}
+
+# Quiet vdd rows beside the output pair and above the gate band, so that outp and outn, and
+# postp and postn, each see the same neighbours
+SHIELD_ROWS = [(26.85, 28.85), (34.05, 36.05), (42.05, 44.05)]
+
+POST_STUB = (2.65, 0.0, 2.95, 0.6)
+
+
+def gate_contact(cell, x, y, poly_x1, poly_x2, half=0.13):
+    rect(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    rect(cell, "GatPoly", poly_x1, y - 0.15, poly_x2, y + 0.15)
+    rect(cell, "Metal1", x - half, y - 0.15, x + half, y + 0.15)
+
+
+def strip(cell, x, y1, y2):
+    rect(cell, "Metal1", x - 0.08, y1, x + 0.08, y2)
+
+
+def draw_slice():
+    cell = ly.create_cell("txout_slice")
+    rows = SLICE_ROWS
+
+    # Place the select inverters
+    x_m, x_b, x_p = 1.5, 3.6, 5.5
+    y_n, y_q, y_gap = 1.3, 2.6, 2.1
+    nsel = device("nmos", w="0.3u", l="0.13u", ng="1")
+    psel = device("pmos", w="0.3u", l="0.13u", ng="1")
+    for x in (x_m, x_b, x_p):
+        place(cell, nsel, x, y_n)
+        place(cell, psel, x, y_q)
+        rect(cell, "GatPoly", x + 0.34, y_n + 0.3, x + 0.47, y_q)
+    rect(cell, "NWell", x_m - 0.31, y_q - 0.31, x_p + 1.12, 6.34)
+
+    # Tie the substrate along the bottom edge
+    place(cell, device("ptap1", w="5u", l="0.6u"), 1.5, 0.25)
+    rect(cell, "Metal1", 0.3, 0.25, 7.7, 0.85)
+
+    # Contact the gates in the gap, clear of the drain links
+    gate_contact(cell, x_m + 0.63, y_gap, x_m + 0.34, x_m + 0.78)
+    gate_contact(cell, x_b + 0.18, y_gap, x_b + 0.03, x_b + 0.47)
+    gate_contact(cell, x_p + 0.18, y_gap, x_p + 0.03, x_p + 0.47)
+
+    # Link the drains across the gap
+    for x in (x_m + 0.15, x_b + 0.66, x_p + 0.66):
+        strip(cell, x, y_n, y_q + 0.3)
+
+    # Drop the NMOS sources to the vss bar
+    for x in (x_m + 0.66, x_b + 0.15, x_p + 0.15):
+        strip(cell, x, 0.5, y_n + 0.3)
+
+    # Wire post and selb
+    rect(cell, "Metal1", x_m + 0.5, y_gap - 0.1, x_b + 0.31, y_gap + 0.1)
+    rect(cell, "Metal1", x_b + 0.58, y_gap - 0.1, x_p + 0.31, y_gap + 0.1)
+    via(cell, 2.8, y_gap, "Metal1", "Metal2")
+    rect(cell, "Metal2", 2.65, 0.0, 2.95, y_gap + 0.105)
+
+    # Lift the PMOS sources to ibias and the well tie
+    y_ibias = sum(rows["ibias"]) / 2
+    for x in (x_m + 0.66, x_p + 0.15):
+        strip(cell, x, y_q, y_ibias + 0.15)
+        via(cell, x, y_ibias, "Metal1", "Metal3")
+        rect(cell, "Metal2", x - 0.145, y_ibias - 0.25, x + 0.145, y_ibias + 0.25)
+    place(cell, device("ntap1", w="1u", l="1u"), x_b - 0.35, 5.1)
+    strip(cell, x_b + 0.15, y_q, 5.2)
+    via(cell, x_b + 0.15, 5.6, "Metal1", "Metal3", 2, 2)
+
+    # Place the tail and strap vbn
+    x_t, y_t = 1.65, 7.8
+    place(cell, device("nmos", w="60u", l="0.5u", ng="5"), x_t, y_t)
+    rect(cell, "GatPoly", x_t + 0.34, y_t - 0.54, x_t + 4.36, y_t - 0.18)
+    for k in range(5):
+        x = x_t + 0.59 + 0.88 * k
+        rect(cell, "Cont", x - 0.08, y_t - 0.44, x + 0.08, y_t - 0.28)
+    rect(cell, "Metal1", x_t + 0.46, y_t - 0.49, x_t + 4.24, y_t - 0.23)
+    via(cell, 4.0, y_t - 0.36, "Metal1", "Metal3", 3, 1)
+
+    # Land the tail sources and side ties on vss
+    y_vss = sum(rows["vss"]) / 2
+    for x in (x_t + 0.15, x_t + 1.91, x_t + 3.67):
+        via(cell, x, y_vss, "Metal1", "Metal3", 1, 6)
+    for x in (0.65, 6.65):
+        place(cell, device("ptap1", w="0.7u", l="11.6u"), x, y_t + 0.2)
+        rect(cell, "Metal1", x + 0.1, 0.25, x + 0.6, y_t + 0.4)
+        via(cell, x + 0.35, y_vss, "Metal1", "Metal3", 1, 6)
+
+    # Join the tail drains
+    y_c = 21.1
+    for x in (x_t + 1.03, x_t + 2.79, x_t + 4.55):
+        strip(cell, x, y_t + 12.0, 20.3)
+    rect(cell, "Metal1", 1.04, 20.0, 6.28, 20.3)
+
+    # Place the cascodes
+    x_cm, x_cp = 0.46, 3.79
+    cascode = device("nmos", w="30u", l="0.13u", ng="5")
+    for x0 in (x_cm, x_cp):
+        place(cell, cascode, x0, y_c)
+        rect(cell, "GatPoly", x0 + 0.34, y_c - 0.54, x0 + 2.51, y_c - 0.18)
+    for x in (x_cm + 0.66, x_cm + 1.68, x_cm + 2.70, x_cp + 0.15, x_cp + 1.17, x_cp + 2.19):
+        strip(cell, x, 20.0, y_c)
+    gate_contact(cell, x_cm + 1.17, y_c - 0.36, x_cm + 1.02, x_cm + 1.32, 0.15)
+    gate_contact(cell, x_cp + 1.68, y_c - 0.36, x_cp + 1.53, x_cp + 1.83, 0.15)
+    for x, x1, x2 in ((x_cm + 1.17, 0.25, x_cm + 1.315), (x_cp + 1.68, x_cp + 1.535, 7.75)):
+        via(cell, x, y_c - 0.36, "Metal1", "Metal2")
+        rect(cell, "Metal2", x1, y_c - 0.465, x2, y_c - 0.255)
+
+    # Run selm and selp up the slice edges
+    for x_via, x1, x2 in ((x_m + 0.15, 0.25, x_m + 0.295), (x_p + 0.66, x_p + 0.515, 7.75)):
+        via(cell, x_via, y_gap, "Metal1", "Metal2")
+        rect(cell, "Metal2", x1, y_gap - 0.105, x2, y_gap + 0.105)
+    rect(cell, "Metal2", 0.25, y_gap - 0.105, 0.45, y_c - 0.255)
+    rect(cell, "Metal2", 7.55, y_gap - 0.105, 7.75, y_c - 0.255)
+
+    # Join each cascode's drains
+    for x0 in (x_cm, x_cp + 0.51):
+        for k in range(3):
+            strip(cell, x0 + 0.15 + 1.02 * k, y_c + 6.0, 27.55)
+        rect(cell, "Metal1", x0 + 0.07, 27.3, x0 + 2.27, 27.55)
+
+    # Join srcm (outer pairs) and srcp (inner pairs)
+    # The left pair and the inner right pair sit over their cascode's drains, and those strips
+    # run straight down into them.
+    pair_x = [0.46, 2.38, 4.30, 6.22]
+    y_p, y_srcm, y_srcp = 29.05, 27.95, 28.55
+    for x in (0.61, 1.63, 4.45, 5.47):
+        strip(cell, x, 27.55, y_p)
+    for x in (6.37, 7.39):
+        strip(cell, x, y_srcm - 0.105, y_p)
+    for x in (2.53, 3.55):
+        strip(cell, x, y_srcp - 0.105, y_p)
+    for x in (0.61, 1.63, 6.37, 7.39):
+        via(cell, x, y_srcm, "Metal1", "Metal2")
+    for x in (2.53, 3.55, 4.45, 5.47):
+        via(cell, x, y_srcp, "Metal1", "Metal2")
+    rect(cell, "Metal2", 0.465, y_srcm - 0.15, 7.535, y_srcm + 0.15)
+    rect(cell, "Metal2", 2.385, y_srcp - 0.15, 5.615, y_srcp + 0.15)
+
+    # Place the pairs mirror-symmetric
+    pair = device("nmos", w="10u", l="0.13u", ng="2")
+    gates = ["mainp", "postp", "postn", "mainn"]
+    drains = ["outn", "outp", "outn", "outp"]
+    band_top = max(top for _, top in rows.values()) + 0.1
+    for x0, gate, drain in zip(pair_x, gates, drains):
+        place(cell, pair, x0, y_p)
+        x = x0 + 0.66
+        via(cell, x, sum(rows[drain]) / 2, "Metal1", "Metal3", 1, 4)
+        rect(cell, "GatPoly", x0 + 0.34, y_p + 5.13, x0 + 0.98, y_p + 5.5)
+        rect(cell, "Cont", x - 0.08, y_p + 5.27, x + 0.08, y_p + 5.43)
+        rect(cell, "Metal1", x - 0.15, y_p + 5.2, x + 0.15, y_p + 5.5)
+        via(cell, x, y_p + 5.35, "Metal1", "Metal2")
+        rect(cell, "Metal2", x - 0.1, y_p + 5.25, x + 0.1, band_top)
+        via(cell, x, sum(rows[gate]) / 2, "Metal2", "Metal3", 1, 2)
+
+    ports = {net: ("Metal3", db.DBox(0, bottom, SLICE_W, top)) for net, (bottom, top) in rows.items()}
+    ports["post"] = ("Metal2", db.DBox(*POST_STUB))
+    return cell, ports
+
+
+def draw_slice_array(piece=None, slices=32, posts=12):
+    slice_cell, slice_ports = piece or draw_slice()
+    cell = ly.create_cell("txout_slice_array")
+    end = slices * SLICE_W
+    left = -4.0
+    load_x, right = end + 1.0, end + 16.0
+    ports = {}
+
+    # Place the slices and tie off the unused posts
+    # A tied post gets a via where its stub crosses the slice's bottom vss bar.
+    for i in range(slices):
+        x = i * SLICE_W
+        place(cell, slice_cell, x, 0)
+        x1, y1, x2, y2 = POST_STUB
+        if i < posts:
+            ports[f"post{i}"] = ("Metal2", db.DBox(x + x1, y1, x + x2, y2))
+        else:
+            via(cell, x + (x1 + x2) / 2, 0.55, "Metal1", "Metal2")
+
+    # Run the buses
+    for net, (_, box) in slice_ports.items():
+        if net == "post":
+            continue
+        x2 = end + 13.5 if net in ("outp", "outn") else right if net == "vdd" else end
+        rect(cell, "Metal3", left, box.bottom, x2, box.top)
+        if net not in ("outp", "outn"):
+            ports[net] = ("Metal3", db.DBox(left, box.bottom, left + 1.0, box.top))
+    for bottom, top in SHIELD_ROWS:
+        rect(cell, "Metal3", left, bottom, right, top)
+
+    # Strap the vdd rows at both ends
+    vdd_rows = [SLICE_ROWS["vdd"], *SHIELD_ROWS]
+    for x1 in (-2.5, right - 2.0):
+        rect(cell, "Metal4", x1, vdd_rows[0][0], x1 + 2.0, vdd_rows[-1][1])
+        for bottom, top in vdd_rows:
+            via(cell, x1 + 1.0, (bottom + top) / 2, "Metal3", "Metal4", 3, 3)
+
+    # Mirror the loads about the output pair
+    load = device("rppd", w="12u", l="2.04u", b="0")
+    axis = (SLICE_ROWS["outp"][1] + SLICE_ROWS["outn"][0]) / 2
+    y_load = SLICE_ROWS["outn"][0] + 1.0
+    place(cell, load, load_x, y_load)
+    place(cell, load, load_x, 2 * axis - y_load, mirror=True)
+    for y in (y_load - 0.28, y_load + 2.32, 2 * axis - y_load + 0.28, 2 * axis - y_load - 2.32):
+        via(cell, load_x + 6.0, y, "Metal1", "Metal3", 24, 1)
+
+    # Put the output ports beside the loads
+    for net in ("outp", "outn"):
+        bottom, top = SLICE_ROWS[net]
+        ports[net] = ("Metal3", db.DBox(end, bottom, end + 1.0, top))
+    return cell, ports
+
+
+# Top cell
+
+LATCH_X, LATCH_Y = -14.9, 27.8   # latch column origin, so that the q outputs sit near the predriver inputs
+ARRAY_X, ARRAY_Y = 63.0, 8.0
+LEFT = -22.0                     # block edge for the latch inputs and ck
+TOP_RAIL = (62.0, 64.0)          # vdd on Metal5 along the top
+VSS_RAIL = (16.6, 19.6)          # vss on Metal5 along the array's vss bus
+
+
+def hline(cell, metal, x1, x2, y, width):
+    rect(cell, metal, x1, y - width / 2, x2, y + width / 2)
+
+
+def vline(cell, metal, x, y1, y2, width):
+    rect(cell, metal, x - width / 2, y1, x + width / 2, y2)
+
+
+def draw_txout():
+    cell = ly.create_cell("txout")
+    latch, latch_ports = draw_etspc_resync()
+    front, front_ports = draw_predrivers()
+    array, array_ports = draw_slice_array()
+    pitch = latch_ports["vdd"][1].center().y
+    width = latch_ports["vdd"][1].right
+
+    place(cell, front, 0, 0)
+    place(cell, array, ARRAY_X, ARRAY_Y)
+
+    # stack the latches, every second one flipped in y so that neighbours share a rail
+    # From the bottom, the latches drive dp, dpb, dm and dmb.
+    streams = [("p", "dp"), ("pb", "dpb"), ("m", "dm"), ("mb", "dmb")]
+    placements = []
+    for index in range(4):
+        flipped = index % 2 == 1
+        trans = db.DTrans(0, flipped, LATCH_X, LATCH_Y + (index + flipped) * pitch)
+        cell.insert(db.DCellInstArray(latch.cell_index(), trans))
+        placements.append(trans)
+
+    def port(trans, net):
+        return trans * latch_ports[net][1]
+
+    # join the latch rails: vss on a strap to the right, vdd on a strap to the left
+    right, left = LATCH_X + width, LATCH_X
+    vss_strap, vdd_strap = right + 0.75, left - 1.25
+    for index in range(5):
+        y = LATCH_Y + index * pitch
+        if index % 2 == 0:
+            rect(cell, "Metal1", right, y - 0.3, vss_strap + 0.25, y + 0.3)
+        else:
+            rect(cell, "Metal1", vdd_strap - 0.25, y - 0.3, left, y + 0.3)
+    vline(cell, "Metal1", vss_strap, LATCH_Y - 0.3, LATCH_Y + 4 * pitch + 0.3, 0.5)
+    vline(cell, "Metal1", vdd_strap, LATCH_Y + pitch - 0.3, TOP_RAIL[1], 0.5)
+
+    # route q to the predriver inputs on equal lengths
+    # Each route is a Metal2 run from q, a Metal3 jog and a Metal2 run into the input. The
+    # jogs are 1.6 and 2.0 um long, so the two short ones carry a 0.4 um stub to match.
+    jog_x = -1.5
+    jogs = []
+    for trans, (_, net) in zip(placements, streams):
+        q = port(trans, "q").center().y
+        target = front_ports[net][1].center().y
+        jogs.append((q, target))
+    longest = max(abs(target - q) for q, target in jogs)
+    for trans, (_, net), (q, target) in zip(placements, streams, jogs):
+        hline(cell, "Metal2", port(trans, "q").left, jog_x + 0.15, q, 0.3)
+        hline(cell, "Metal2", jog_x - 0.15, front_ports[net][1].right, target, 0.3)
+        via(cell, jog_x, q, "Metal2", "Metal3")
+        via(cell, jog_x, target, "Metal2", "Metal3")
+        direction = 1 if target > q else -1
+        end = q + direction * longest
+        vline(cell, "Metal3", jog_x, min(q, end) - 0.1, max(q, end) + 0.1, 0.3)
+
+    # bring the latch inputs to the left edge
+    for trans, (stream, _) in zip(placements, streams):
+        d = port(trans, "d")
+        hline(cell, "Metal2", LEFT, d.right, d.center().y, 0.3)
+        pin(cell, "Metal2", stream, LEFT, d.center().y - 0.15, LEFT + 0.5, d.center().y + 0.15)
+
+    # clock the latches through a balanced H-tree
+    # ck enters at the column's centre, splits on Metal4 to the centres of the two latch pairs,
+    # and each pair splits again on Metal3 to its two ck ports, so every path is the same.
+    taps = [port(trans, "ck").center().y for trans in placements]
+    branch_x, trunk_x = left - 2.0, left - 5.0
+    pairs = [(taps[0] + taps[1]) / 2, (taps[2] + taps[3]) / 2]
+    centre = (pairs[0] + pairs[1]) / 2
+    for tap in taps:
+        hline(cell, "Metal2", branch_x - 0.15, left + 0.3, tap, 0.3)
+        via(cell, branch_x, tap, "Metal2", "Metal3")
+    for index, middle in enumerate(pairs):
+        vline(cell, "Metal3", branch_x, taps[2 * index] - 0.1, taps[2 * index + 1] + 0.1, 0.3)
+        hline(cell, "Metal3", trunk_x - 0.15, branch_x + 0.15, middle, 0.3)
+        via(cell, trunk_x, middle, "Metal3", "Metal4")
+    vline(cell, "Metal4", trunk_x, pairs[0] - 0.15, pairs[1] + 0.15, 0.4)
+    hline(cell, "Metal3", LEFT, trunk_x + 0.15, centre, 0.3)
+    via(cell, trunk_x, centre, "Metal3", "Metal4")
+    pin(cell, "Metal3", "ck", LEFT, centre - 0.15, LEFT + 0.5, centre + 0.15)
+
+    # join the predriver outputs and bias lines to the array buses through Metal4 jogs
+    # The columns are ordered so that no predriver stub overlaps a bus end on the same track.
+    columns = {"ibias": 51.2, "vbn": 52.4, "postp": 53.6, "mainn": 54.8, "mainp": 56.0, "postn": 57.2}
+    array_left = ARRAY_X + array_ports["vbn"][1].left
+    for net, x in columns.items():
+        source = front_ports[net][1]
+        bus = array_ports[net][1].moved(db.DVector(ARRAY_X, ARRAY_Y))
+        y1, y2 = source.center().y, bus.center().y
+        rect(cell, "Metal3", source.left, source.bottom, x + 0.2, source.top)
+        rect(cell, "Metal3", x - 0.2, bus.bottom, array_left + 1.0, bus.top)
+        vline(cell, "Metal4", x, min(y1, y2) - 0.15, max(y1, y2) + 0.15, 0.4)
+        via(cell, x, y1, "Metal3", "Metal4")
+        via(cell, x, y2, "Metal3", "Metal4")
+    ibias = front_ports["ibias"][1]
+    pin(cell, "Metal3", "ibias", ibias.left, ibias.bottom, ibias.right, ibias.top)
+
+    # run vss on Metal5 from the capacitor plate along the array's vss bus
+    # The latch strap joins the plate over a short Metal5 link.
+    plate = front_ports["vss"]
+    array_right = ARRAY_X + array_ports["outp"][1].left
+    rect(cell, "Metal5", 39.0, VSS_RAIL[0], array_right, VSS_RAIL[1])
+    for k in range(8):
+        via(cell, ARRAY_X + 16.0 + 32.0 * k, sum(VSS_RAIL) / 2, "Metal3", "Metal5", 2, 3)
+    rect(cell, "Metal5", vss_strap - 0.35, 26.4, 13.4, 28.4)
+    via(cell, vss_strap, LATCH_Y, "Metal1", "Metal5", 2, 2)
+    pin(cell, "Metal5", "vss", 100.0, VSS_RAIL[0], 104.0, VSS_RAIL[1])
+
+    # run vdd on Metal5 along the top, down to the latch strap, the predriver strap and the array strap
+    rect(cell, "Metal5", vdd_strap - 0.35, TOP_RAIL[0], ARRAY_X - 0.5, TOP_RAIL[1])
+    rail_y = sum(TOP_RAIL) / 2
+    via(cell, vdd_strap, rail_y, "Metal1", "Metal5", 2, 2)
+    supply = front_ports["vdd"][1]
+    rect(cell, "Metal3", supply.left, supply.top, supply.right, TOP_RAIL[1])
+    via(cell, supply.center().x, rail_y, "Metal3", "Metal5", 4, 2)
+    strap_x = ARRAY_X - 1.5
+    rect(cell, "Metal4", strap_x - 1.0, ARRAY_Y + array_ports["postn"][1].top, strap_x + 1.0, TOP_RAIL[1])
+    via(cell, strap_x, rail_y, "Metal4", "Metal5", 2, 2)
+    pin(cell, "Metal5", "vdd", 20.0, TOP_RAIL[0], 24.0, TOP_RAIL[1])
+
+    # label the array ports
+    for index in range(12):
+        stub = array_ports[f"post{index}"][1].moved(db.DVector(ARRAY_X, ARRAY_Y))
+        pin(cell, "Metal2", f"post{index}", stub.left, stub.bottom, stub.right, stub.top)
+    for net, name in (("outp", "txp"), ("outn", "txn")):
+        out = array_ports[net][1].moved(db.DVector(ARRAY_X, ARRAY_Y))
+        pin(cell, "Metal3", name, out.left, out.bottom, out.right, out.top)
+    return cell
+
+
+def main():
+    cell = draw_txout()
+    box = cell.dbbox()
+    print(f"txout: {box.width():.2f} x {box.height():.2f} um")
+    ly.write("build/gds/txout.gds")
+    print("wrote build/gds/txout.gds")
+
+
+main()

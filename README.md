@@ -58,6 +58,16 @@ The trained code is the middle of the longest run of codes whose window of 1016 
 
 The eye and the training trace are written by the lane bench into its run folder (here the slow lane run above, schematic, with training on the model), and `make plots CORNER=slow` copies them from the last `make lane CORNER=slow` run.
 
+## Layout of txout
+
+txout, the four resync latches and the combiner, is the one drawn block, because the wiring between the latches and the predrivers and the latches' clock net set the skew that the technique depends on. `layout/txout.py`, a klayout.db script that `make gds` runs in KLayout, places the kit's PCells and draws every wire with plain coordinates into build/gds/txout.gds. From left to right it holds the four latches in a column, clocked through a balanced H-tree of ck, then the main and post predrivers with the bias reference and its 1 pF MIM capacitor below them, then the 32 output slices on an 8 µm pitch with their buses on Metal3 and the two 50 Ω loads at the far end. Each latch reaches its predriver input over a route of the same length. The block is 357 µm by 63.6 µm (22,705 µm² as signoff measures it).
+
+Magic's extraction finds 2092 fF of wiring capacitance in txout: 160 fF and 158 fF on txp and txn, 125 fF to 127 fF on each of the four predriver outputs that run along the slices, 16 fF on ck and 3.84 fF to 3.89 fF on each latch output. `make extract` runs `signoff extract` and then `layout/merge_fingers.py`, which joins the fingers that Magic writes as separate transistors back into multi-finger devices, and every bench that holds txout simulates that netlist. `signoff/txout.toml` checks txout alone: DRC in the kit's KLayout deck, LVS against circuits/txout.sp, the extraction, and the swing at code 0 at the slow corner.
+
+![txout layout](doc/txout_layout.png)
+
+`make layout-plot` writes the plot from the GDS with the klayout module of `$PYTHON_EXE`.
+
 ## Setting up and running
 
 You need the tools of this machine kind on the PATH: ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Verilator, Icarus Verilog, g++ with FFTW (libfftw3-dev), Python 3.11, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
@@ -80,13 +90,14 @@ make test
 
 | Folder | Contents |
 |---|---|
-| circuits/ | One subcircuit a file. Leaf cells: clkbuf, tspc_mux2, etspc_latch, etspc_resync, combiner (one slice subcircuit placed 32 times), txpad. Levels: ser8, delay_array, txout, tx_lane. |
+| circuits/ | One subcircuit a file. Leaf cells: clkbuf, tspc_mux2, etspc_latch, txout (drawn, holding etspc_resync and combiner, whose one slice subcircuit is placed 32 times), txpad. Levels: ser8, delay_array, tx_lane. |
+| layout/ | txout.py (the klayout.db layout script of txout), merge_fingers.py (finger merge of its extraction) and plot.py (the layout plot). |
 | rtl/ | The logic: prbs_gen, ser16to8, prbs_chk, regs, trainer, post_decoder, rst_sync and the top raistep_logic. Ports and registers are in doc/logic.md. |
 | model/ | The C++ driver and channel model, its command-line tool, its DPI functions and its tests (model/README.md). |
 | benches/ | lane.py (the lane and model benches), combiner.sp, serializer.sp, resync.sp, logic_tb.sv and logic.py (the logic testbench on the model), logic_reset_tb.sv and logic_reset.py (the reset test in Icarus), margins.py and crossed.py. |
 | raistep/ | Python measurement, channel model, characterisation, eye and latency budgets, corner headers, plots. |
 | tests/ | pytest tests, test cases (tests/cases/) and the planted faults (tests/faults/). |
-| signoff/ | raistep.toml (cells, benches, project rows and faults), the locked limits and the pending list. |
+| signoff/ | raistep.toml (cells, benches, project rows and faults), txout.toml (the drawn block alone), the locked limits and the pending list. |
 | doc/ | Design review table, logic, margins, crossed corners, design failures, plots. |
 
 ## Channel
