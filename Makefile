@@ -40,7 +40,7 @@ signoff: model logic extract | build
 	exit $$status
 
 # Lane at one corner, not a sign-off
-lane: setup model logic
+lane: setup model logic extract
 	signoff sim signoff/raistep.toml lane --corner $(CORNER) --samples 0
 
 budget: setup
@@ -72,10 +72,10 @@ layout-plot: gds
 
 # Serializer margin scan and crossed corners, outside CI
 .PHONY: margins crossed
-margins: setup
+margins: setup extract
 	$(PYTHON) benches/margins.py
 
-crossed: setup
+crossed: setup extract
 	$(PYTHON) benches/crossed.py
 
 # C++ driver and channel model

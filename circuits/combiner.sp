@@ -3,8 +3,8 @@
 * output slice
 * One slice steers one 250 uA unit through the cascode whose gate is at ibias. The other cascode
 * gate is pulled to vss, so its pair floats and carries nothing.
-.subckt combiner_slice post mainp mainn postp postn vbn ibias outp outn vdd vss
-xmtail tail vbn vss vss sg13_lv_nmos w=60u l=0.5u ng=5  $ 250 uA in weak inversion, Vdsat 0.2 V at slow
+.subckt combiner_slice post mainp mainn postp postn vbn ibias outp outn vdd vss tailw=60u
+xmtail tail vbn vss vss sg13_lv_nmos w={tailw} l=0.5u ng=5  $ 250 uA in weak inversion, Vdsat 0.2 V at slow
 xmcasm srcm selm tail vss sg13_lv_nmos w=30u l=0.13u ng=5  $ Vdsat 0.18 V at slow
 xmcasp srcp selp tail vss sg13_lv_nmos w=30u l=0.13u ng=5  $ Vdsat 0.18 V at slow
 xmmp outn mainp srcm vss sg13_lv_nmos w=10u l=0.13u ng=2  $ holds the pair source near 0.47 V at slow, small for the predriver
@@ -49,19 +49,21 @@ xrloutp vdd outp vss rppd w=12u l=2.04u b=0  $ 50 ohm, 12 um wide for up to 8 mA
 xrloutn vdd outn vss rppd w=12u l=2.04u b=0  $ 50 ohm, 12 um wide for up to 8 mA
 
 * output slices
+* Slices 0 to 11 can take the post tap. Their tails are 2 % narrower, which keeps the step
+* from code 11 to 12 clear of 2 dB after the first-bit overshoot of the drawn buses.
 * Slices 12 to 31 have their post select tied to vss and always drive the main pair.
-xslice0 post0 mainp mainn postp postn vbn ibias outp outn vdd vss combiner_slice
-xslice1 post1 mainp mainn postp postn vbn ibias outp outn vdd vss combiner_slice
-xslice2 post2 mainp mainn postp postn vbn ibias outp outn vdd vss combiner_slice
-xslice3 post3 mainp mainn postp postn vbn ibias outp outn vdd vss combiner_slice
-xslice4 post4 mainp mainn postp postn vbn ibias outp outn vdd vss combiner_slice
-xslice5 post5 mainp mainn postp postn vbn ibias outp outn vdd vss combiner_slice
-xslice6 post6 mainp mainn postp postn vbn ibias outp outn vdd vss combiner_slice
-xslice7 post7 mainp mainn postp postn vbn ibias outp outn vdd vss combiner_slice
-xslice8 post8 mainp mainn postp postn vbn ibias outp outn vdd vss combiner_slice
-xslice9 post9 mainp mainn postp postn vbn ibias outp outn vdd vss combiner_slice
-xslice10 post10 mainp mainn postp postn vbn ibias outp outn vdd vss combiner_slice
-xslice11 post11 mainp mainn postp postn vbn ibias outp outn vdd vss combiner_slice
+xslice0 post0 mainp mainn postp postn vbn ibias outp outn vdd vss combiner_slice tailw=58.8u
+xslice1 post1 mainp mainn postp postn vbn ibias outp outn vdd vss combiner_slice tailw=58.8u
+xslice2 post2 mainp mainn postp postn vbn ibias outp outn vdd vss combiner_slice tailw=58.8u
+xslice3 post3 mainp mainn postp postn vbn ibias outp outn vdd vss combiner_slice tailw=58.8u
+xslice4 post4 mainp mainn postp postn vbn ibias outp outn vdd vss combiner_slice tailw=58.8u
+xslice5 post5 mainp mainn postp postn vbn ibias outp outn vdd vss combiner_slice tailw=58.8u
+xslice6 post6 mainp mainn postp postn vbn ibias outp outn vdd vss combiner_slice tailw=58.8u
+xslice7 post7 mainp mainn postp postn vbn ibias outp outn vdd vss combiner_slice tailw=58.8u
+xslice8 post8 mainp mainn postp postn vbn ibias outp outn vdd vss combiner_slice tailw=58.8u
+xslice9 post9 mainp mainn postp postn vbn ibias outp outn vdd vss combiner_slice tailw=58.8u
+xslice10 post10 mainp mainn postp postn vbn ibias outp outn vdd vss combiner_slice tailw=58.8u
+xslice11 post11 mainp mainn postp postn vbn ibias outp outn vdd vss combiner_slice tailw=58.8u
 xslice12 vss mainp mainn postp postn vbn ibias outp outn vdd vss combiner_slice
 xslice13 vss mainp mainn postp postn vbn ibias outp outn vdd vss combiner_slice
 xslice14 vss mainp mainn postp postn vbn ibias outp outn vdd vss combiner_slice

@@ -25,7 +25,7 @@ The plan of the Raistep lane was read against the specification before any circu
    * - R3
      - medium
      - With one switch pair a tap, code 12 puts 5 mA and 3 mA through the two pairs, their tail nodes sit 35 to 75 mV apart, and the unequal units push the 11 to 12 step to 2.00 to 2.02 dB.
-     - The output stage is 32 identical slices, each with a cascoded 250 uA tail and a unit pair for each tap, so every active pair carries one unit at every code.
+     - The output stage is 32 slices, each with a cascoded tail and a unit pair for each tap, so every active pair carries one unit at every code. The twelve slices that can take the post tap have tails 2 % narrower than the twenty main-only ones, which keeps the top step clear of 2 dB on the extracted layout.
      - The preemphasis rows of the combiner bench hold every step on the extracted txout at every corner, and the characterisation of each lane and model run writes the main and post tap currents at every code into the driver parameters. The extracted netlist has no device names to probe, so the bench no longer prints the unit current ratio.
    * - R4
      - medium
@@ -76,7 +76,7 @@ The plan of the Raistep lane was read against the specification before any circu
      - medium
      - The step from code 11 to 12 has 0.06 dB of margin to the 2 dB limit, and one slice 3.2 % strong breaks it. The preemphasis rows run nominal devices only.
      - The combiner bench also runs ten fixed-seed mismatch samples at the typical corner, and the worst step must stay within 2 dB.
-     - Row ``preemphasis_step_mismatch`` of ``signoff/raistep.toml``. On the extracted txout the ten samples at tt range from 1.944 dB to 1.987 dB (``signoff sim signoff/raistep.toml combiner --corner tt --samples 10``), so the margin is now 0.013 dB. The drawn buses and the latch outputs that drive the predrivers give the first bit a faster edge than the estimated wire loads and the inverters of the schematic testbench did.
+     - Row ``preemphasis_step_mismatch`` of ``signoff/raistep.toml``. On the extracted txout the step rose towards 2 dB (design failure "Pre-emphasis step close to 2 dB on the extracted txout"), so the post-capable slices now have tails 2 % narrower, and the ten samples at tt range from 1.839 dB to 1.881 dB (``signoff sim signoff/raistep.toml combiner --corner tt --samples 10``).
    * - S3
      - medium
      - The swing row reads the combiner bench, which simulates the schematic combiner even after txout is drawn and extracted, so a layout loss of a few percent would go unseen.

@@ -20,9 +20,9 @@ def merge(text):
     """Return the netlist with each set of parallel MOS fingers as one device of ng fingers.
 
     Magic writes every finger of a multi-finger device as its own transistor. Fingers whose
-    drain and source (in either order), gate, body, model and length agree are joined, with
-    their widths, junction areas and perimeters summed, so the netlist simulates the device
-    count of the schematic. Every other line is kept as it is.
+    drain and source (in either order), gate, body, model and other parameters (length,
+    pre_layout) agree are joined, with their widths, junction areas and perimeters summed, so
+    the netlist simulates the device count of the schematic. Every other line is kept as it is.
     """
     lines = text.splitlines()
     if any(line.startswith("+") for line in lines):
@@ -45,7 +45,8 @@ def merge(text):
                 raise ValueError(f"line {number}: {', '.join(missing)} missing")
             if "ng" in params or "m" in params:
                 raise ValueError(f"line {number}: the finger is already multiplied")
-            key = (min(drain, source), max(drain, source), gate, body, model, value(params["l"]))
+            others = tuple(sorted((name, value(text)) for name, text in params.items() if name not in SUMMED))
+            key = (min(drain, source), max(drain, source), gate, body, model, others)
             groups[key].append((drain, source, params))
         else:
             kept.append(line)
@@ -53,7 +54,7 @@ def merge(text):
     # write one device for each group, in the first finger's orientation
     merged = []
     for index, (key, fingers) in enumerate(groups.items()):
-        _, _, gate, body, model, length = key
+        _, _, gate, body, model, _ = key
         drain, source, first = fingers[0]
         sums = dict.fromkeys(SUMMED, 0.0)
         for finger_drain, _, params in fingers:
@@ -61,7 +62,8 @@ def merge(text):
             swap = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"} if finger_drain != drain else {}
             for name in SUMMED:
                 sums[name] += value(params[swap.get(name, name)])
-        merged.append(f"XM{index} {drain} {gate} {source} {body} {model} w={sums['w']:.6g} l={first['l']} "
+        others = " ".join(f"{name}={text}" for name, text in first.items() if name not in SUMMED)
+        merged.append(f"XM{index} {drain} {gate} {source} {body} {model} w={sums['w']:.6g} {others} "
                       f"ng={len(fingers)} ad={sums['ad']:.6g} as={sums['as']:.6g} "
                       f"pd={sums['pd']:.6g} ps={sums['ps']:.6g}")
     fingers = sum(len(group) for group in groups.values())

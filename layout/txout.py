@@ -13,7 +13,6 @@ LAYERS = {
 }
 PIN_LAYERS = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2),
               "Metal5": (67, 2), "TopMetal1": (126, 2)}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
 _devices = {}
 
@@ -442,6 +441,9 @@ SHIELD_ROWS = [(26.85, 28.85), (34.05, 36.05), (42.05, 44.05)]
 
 POST_STUB = (2.65, 0.0, 2.95, 0.6)
 
+# Slices 0 to 11 can take the post tap, and their tails are 2 % narrower than the main-only ones
+POST_TAIL_WIDTH = 58.8
+
 
 def gate_contact(cell, x, y, poly_x1, poly_x2, half=0.13):
     rect(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
@@ -453,8 +455,8 @@ def strip(cell, x, y1, y2):
     rect(cell, "Metal1", x - 0.08, y1, x + 0.08, y2)
 
 
-def draw_slice():
-    cell = ly.create_cell("txout_slice")
+def draw_slice(name="txout_slice", tail_width=60.0):
+    cell = ly.create_cell(name)
     rows = SLICE_ROWS
 
     # Place the select inverters
@@ -503,7 +505,7 @@ def draw_slice():
 
     # Place the tail and strap vbn
     x_t, y_t = 1.65, 7.8
-    place(cell, device("nmos", w="60u", l="0.5u", ng="5"), x_t, y_t)
+    place(cell, device("nmos", w=f"{tail_width:g}u", l="0.5u", ng="5"), x_t, y_t)
     rect(cell, "GatPoly", x_t + 0.34, y_t - 0.54, x_t + 4.36, y_t - 0.18)
     for k in range(5):
         x = x_t + 0.59 + 0.88 * k
@@ -523,7 +525,7 @@ def draw_slice():
     # Join the tail drains
     y_c = 21.1
     for x in (x_t + 1.03, x_t + 2.79, x_t + 4.55):
-        strip(cell, x, y_t + 12.0, 20.3)
+        strip(cell, x, y_t + tail_width / 5, 20.3)
     rect(cell, "Metal1", 1.04, 20.0, 6.28, 20.3)
 
     # Place the cascodes
@@ -592,8 +594,9 @@ def draw_slice():
     return cell, ports
 
 
-def draw_slice_array(piece=None, slices=32, posts=12):
-    slice_cell, slice_ports = piece or draw_slice()
+def draw_slice_array(slices=32, posts=12):
+    slice_cell, slice_ports = draw_slice()
+    post_cell, _ = draw_slice("txout_post_slice", POST_TAIL_WIDTH)
     cell = ly.create_cell("txout_slice_array")
     end = slices * SLICE_W
     left = -4.0
@@ -604,7 +607,7 @@ def draw_slice_array(piece=None, slices=32, posts=12):
     # A tied post gets a via where its stub crosses the slice's bottom vss bar.
     for i in range(slices):
         x = i * SLICE_W
-        place(cell, slice_cell, x, 0)
+        place(cell, post_cell if i < posts else slice_cell, x, 0)
         x1, y1, x2, y2 = POST_STUB
         if i < posts:
             ports[f"post{i}"] = ("Metal2", db.DBox(x + x1, y1, x + x2, y2))

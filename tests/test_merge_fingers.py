@@ -12,11 +12,12 @@ SPEC.loader.exec_module(merge_fingers)
 
 NETLIST = """* test, extracted by Magic
 .subckt test a b g h vdd vss
-X0 a g b vss sg13_lv_nmos ad=1p pd=4u as=2p ps=6u w=2u l=0.13u
-X1 b g a vss sg13_lv_nmos ad=3p pd=8u as=5p ps=12u w=3u l=0.13u
-X2 a h b vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.13u
-X3 a g b vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.5u
-X4 a g b vdd sg13_lv_pmos ad=1p pd=4u as=1p ps=4u w=2u l=0.13u
+X0 a g b vss sg13_lv_nmos ad=1p pd=4u as=2p ps=6u w=2u l=0.13u pre_layout=0
+X1 b g a vss sg13_lv_nmos ad=3p pd=8u as=5p ps=12u w=3u l=0.13u pre_layout=0
+X2 a h b vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.13u pre_layout=0
+X3 a g b vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.5u pre_layout=0
+X4 a g b vdd sg13_lv_pmos ad=1p pd=4u as=1p ps=4u w=2u l=0.13u pre_layout=0
+X6 a g b vss sg13_lv_nmos ad=1p pd=4u as=1p ps=4u w=2u l=0.13u pre_layout=1
 X5 a vdd vss rppd l=2u w=1u b=0
 Cw0 a b 1.5e-15
 .ends test
@@ -29,16 +30,16 @@ def devices(text):
         words = line.split()
         if words and words[0].startswith("XM"):
             params = dict(word.split("=", 1) for word in words[6:])
-            found[tuple(words[1:6]) + (params["l"],)] = params
+            found[tuple(words[1:6]) + (params["l"], params["pre_layout"])] = params
     return found
 
 
 def test_parallel_fingers_join_with_summed_sizes(report):
     report("merge two fingers drawn in opposite directions")
     text, fingers, merged = merge_fingers.merge(NETLIST)
-    assert (fingers, merged) == (5, 4)
+    assert (fingers, merged) == (6, 5)
     found = devices(text)
-    joined = found[("a", "g", "b", "vss", "sg13_lv_nmos", "0.13u")]
+    joined = found[("a", "g", "b", "vss", "sg13_lv_nmos", "0.13u", "0")]
     assert joined["ng"] == "2"
     assert float(joined["w"]) == pytest.approx(5e-6)
     # X1 is drawn b to a, so its source junction (5p) lands on a, the merged drain
@@ -48,12 +49,13 @@ def test_parallel_fingers_join_with_summed_sizes(report):
     assert float(joined["ps"]) == pytest.approx(14e-6)
 
 
-def test_other_gate_length_or_model_stays_apart(report):
-    report("keep fingers with another gate, length or model")
+def test_other_gate_length_model_or_parameter_stays_apart(report):
+    report("keep fingers with another gate, length, model or pre_layout")
     found = devices(merge_fingers.merge(NETLIST)[0])
-    assert found[("a", "h", "b", "vss", "sg13_lv_nmos", "0.13u")]["ng"] == "1"
-    assert found[("a", "g", "b", "vss", "sg13_lv_nmos", "0.5u")]["ng"] == "1"
-    assert found[("a", "g", "b", "vdd", "sg13_lv_pmos", "0.13u")]["ng"] == "1"
+    assert found[("a", "h", "b", "vss", "sg13_lv_nmos", "0.13u", "0")]["ng"] == "1"
+    assert found[("a", "g", "b", "vss", "sg13_lv_nmos", "0.5u", "0")]["ng"] == "1"
+    assert found[("a", "g", "b", "vdd", "sg13_lv_pmos", "0.13u", "0")]["ng"] == "1"
+    assert found[("a", "g", "b", "vss", "sg13_lv_nmos", "0.13u", "1")]["ng"] == "1"
 
 
 def test_other_lines_are_kept(report):
@@ -68,9 +70,10 @@ def test_other_lines_are_kept(report):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("w=3u l=0.13u\nX2", "w=3u\nX2", "l missing"),
+    ("w=3u l=0.13u pre_layout=0\nX2", "w=3u pre_layout=0\nX2", "l missing"),
     ("ad=3p", "ad=3q", "cannot read"),
     ("w=2u l=0.5u", "w=2u l=0.5u ng=2", "already multiplied"),
+    ("l=0.5u pre_layout=0", "l=0.5u pre_layout=zero", "cannot read"),
     (".ends test\n", "", "no .ends"),
     ("Cw0 a b 1.5e-15", "+ Cw0 a b 1.5e-15", "continuation"),
 ])

@@ -6,11 +6,11 @@ Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS (1.14 V to 1.2
 
 ```
  logic (rtl/, SystemVerilog)                         transistors (circuits/, SPICE)
- prbs_gen ─16b@125M─► ser16to8 ─d[7:0]@250M─► ser8 ──► retime ──► delay_array ──► txout ──────────────► txpad x2 ──► txp, txn
+ prbs_gen ─16b@125M─► ser16to8 ─d[7:0]@250M─► ser8 ──► retime ──► delay_array ──► txout (drawn) ──────► txpad x2 ──► txp, txn
  regs (APB)                                   7 x tspc_mux2  etspc_latch  L1..L4   4 x etspc_resync    200 fF each
  trainer ─post[11:0]────────────────────────────────────────────────────────────►  on one ck2g edge
    ▲                                          ck250 ck500 ck1g   ck2g    ck2g, ckb  └─► combiner: 2 CML predrivers,
-   │ back channel (code, sequence bit, count)                                           32 slices x 250 uA
+   │ back channel (code, sequence bit, count)                                           32 slices x 245-250 uA
  prbs_chk ◄── two slicers (+20 mV, -20 mV) ◄── far end (model/, C++, through DPI) ◄── 14 dB coupled RLGC channel
  ck250, ck500, ck1g, ck2g ──► clkbuf x4;  ibias (100 uA) ──► bias mirror
 ```
@@ -70,7 +70,7 @@ Magic's extraction finds 2092 fF of wiring capacitance in txout: 160 fF and 158 
 
 ## Setting up and running
 
-You need the tools of this machine kind on the PATH: ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Verilator, Icarus Verilog, g++ with FFTW (libfftw3-dev), Python 3.11, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the tools of this machine kind on the PATH: ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout with the kit's PCells, Magic and Netgen (which `signoff` calls for the extraction and LVS), Verilator, Icarus Verilog, g++ with FFTW (libfftw3-dev), Python 3.11, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 Run the lane at typical (it installs the Python packages and builds the model and the logic testbench first):
 
@@ -78,7 +78,7 @@ Run the lane at typical (it installs the Python packages and builds the model an
 make lane
 ```
 
-Pass the tests (model tests, unit tests, then `signoff run` on every configuration in `signoff/`, then the pending list):
+Pass the tests (the model tests, then the unit tests beside `signoff run` on every configuration in `signoff/`, then the pending list):
 
 ```
 make test
