@@ -112,11 +112,11 @@ def test_crossed_rows_cover_both_benches():
 
 
 def test_own_deck_places_header_and_cells():
-    deck = "Title line\n.include circuits/combiner.sp\n.include circuits/txpad.sp\nvsup vdd 0 {vdd}\n.end\n"
-    text = crossed.own_deck(deck, "/run/header.spice")
+    deck = "Title line\n.include circuits/clkbuf.sp\n.include circuits/txpad.sp\nvsup vdd 0 {vdd}\n.end\n"
+    text = crossed.own_deck(deck, "/run/header.spice", {"txout": Path("/run/txout.spice")})
     lines = text.splitlines()
-    assert lines[:4] == ["Title line", ".include /run/header.spice",
-                         f".include {ROOT / 'circuits' / 'combiner.sp'}", f".include {ROOT / 'circuits' / 'txpad.sp'}"]
+    assert lines[:5] == ["Title line", ".include /run/header.spice", ".include /run/txout.spice",
+                         f".include {ROOT / 'circuits' / 'clkbuf.sp'}", f".include {ROOT / 'circuits' / 'txpad.sp'}"]
     with pytest.raises(ValueError):
         crossed.own_deck("Title line\nvsup vdd 0 1.2\n.end\n", "/run/header.spice")
 
