@@ -6,6 +6,7 @@ import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -641,16 +642,22 @@ def characterise(run_dir, header, netlist, vdd, corner, temp=None, out=None, rep
     def progress(message):
         report(f"characterise {corner}: {message} ({time.monotonic() - began:.0f} s)")
 
-    # Measure the rppd and the pads
-    progress("rppd and pads")
-    text = run_ngspice(passive_deck(run_dir, header, netlist), run_dir)
+    # Run the passive, level and step decks side by side, one ngspice each
+    progress("rppd and pads, combiner levels at codes 0 to "
+             f"{CODES - 1}, and the step and resync skew transient")
+    main_bits = np.array(MAIN_PATTERN, dtype=np.uint8)
+    post_bits = np.array(POST_PATTERN, dtype=np.uint8)
+    decks = [passive_deck(run_dir, header, netlist), level_deck(run_dir, header, netlist),
+             step_deck(run_dir, header, netlist, vdd, main_bits, post_bits)]
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        text = list(pool.map(lambda deck: run_ngspice(deck, run_dir), decks))[0]
+
+    # Read the rppd and the pads
     rppd_ohms = echoed(text, "rppd_ohms")
     near_ff = echoed(text, "near_ff")
     far_ff = echoed(text, "far_ff")
 
-    # Measure the levels
-    progress(f"combiner levels at codes 0 to {CODES - 1}")
-    run_ngspice(level_deck(run_dir, header, netlist), run_dir)
+    # Read the levels
     levels = read_levels(run_dir)
     r_dc = dc_load_ohms(rppd_ohms, rppd_ohms)
     main, post = tap_currents(levels[1, 1], levels[1, 0], levels[0, 0], levels[0, 1], r_dc)
@@ -658,11 +665,7 @@ def characterise(run_dir, header, netlist, vdd, corner, temp=None, out=None, rep
         raise ValueError(f"the post tap carries {post[0] * 1e3:.4g} mA at code 0")
     post[0] = 0.0
 
-    # Run the step and skew transient
-    progress("step and resync skew transient")
-    main_bits = np.array(MAIN_PATTERN, dtype=np.uint8)
-    post_bits = np.array(POST_PATTERN, dtype=np.uint8)
-    run_ngspice(step_deck(run_dir, header, netlist, vdd, main_bits, post_bits), run_dir)
+    # Read the step and skew transient
     grid, step, figures = measure_step(run_dir, main_bits, post_bits, vdd)
 
     parameters = {

@@ -17,52 +17,60 @@ Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS (1.14 V to 1.2
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of revision 92b0e0b (its `signoff run signoff/raistep.toml`), whose sources this revision keeps apart from the wording of two comments and one error message in raistep/characterise.py and one netlist reader that benches/logic.py and benches/logic_reset.py now share from raistep/spice.py, on the transistor schematic (kit devices with junction areas and estimated wire loads, no layout yet) simulated in ngspice 45, except the model figures, which come from the C++ model characterised in that run. The lane figures are the same, to the last digit, as those of `signoff sim signoff/raistep.toml lane --corner C --samples 0` at each corner. At each corner the lane bench characterises the driver blocks, trains the post code with the logic in Verilator on the C++ model, runs the transistor lane at that code, and runs the model on the same bits with noise and jitter off. Each lane run compares 152 PRBS7 bits at the far end after 32 discarded bits, so it shows error-free operation over those bits only and gives no error rate.
+Every figure below comes from the run of `.ci/run` on a clean clone of revision c0094bd (its `signoff run signoff/raistep.toml` and `signoff run signoff/txout.toml`), simulated in ngspice 45. txout, the resync latches and the combiner, is simulated from its extracted layout (Magic's capacitance extraction, with the parallel fingers merged), and every other block from its transistor schematic with junction areas and estimated wire loads. The model figures come from the C++ model characterised in that run. At each corner the lane bench characterises the driver blocks, trains the post code with the logic in Verilator on the C++ model, runs the transistor lane at that code, and runs the model on the same bits with noise and jitter off. Each lane run compares 152 PRBS7 bits at the far end after 32 discarded bits, so it shows error-free operation over those bits only and gives no error rate.
 
-| Figure | Limit | tt | slow | fast | sf | fs |
-|---|---|---|---|---|---|---|
-| Trained post code (model, Verilator) | | 7 | 7 | 7 | 7 | 7 |
-| PRBS7 errors, lane (bits compared) | 0 (at least 127) | 0 (152) | 0 (152) | 0 (152) | 0 (152) | 0 (152) |
-| Far-end eye height, lane (mV) | at least 40 at slow, extracted | 83.0 | 87.5 | 76.4 | 80.8 | 82.4 |
-| Far-end eye width, lane (UI) | at least 0.5 at slow, extracted | 0.832 | 0.823 | 0.837 | 0.826 | 0.831 |
-| Deterministic jitter, lane (UI) | at most 0.15 at slow (stretch) | 0.168 | 0.177 | 0.163 | 0.174 | 0.169 |
-| Latency, lane (UI) | at most 12 at slow | 3.50 | 3.63 | 3.42 | 3.55 | 3.53 |
-| Energy, lane (pJ/bit) | at most 27 at tt | 8.57 | 7.81 | 9.38 | 7.99 | 7.99 |
-| Far-end eye height, model on the lane's bits (mV) | | 79.8 | 84.3 | 73.3 | 78.1 | 78.7 |
-| Model against lane, eye height (%) | within 20 | 3.9 | 3.7 | 4.1 | 3.4 | 4.5 |
-| Model against lane, eye width (%) | within 20 | 1.8 | 1.6 | 2.0 | 2.8 | 2.8 |
+| Figure | Source | Limit | tt | slow | fast | sf | fs |
+|---|---|---|---|---|---|---|---|
+| Trained post code | model, Verilator | | 7 | 7 | 7 | 7 | 7 |
+| PRBS7 errors (bits compared) | lane, extracted txout | 0 (at least 127) | 0 (152) | 0 (152) | 0 (152) | 0 (152) | 0 (152) |
+| Far-end eye height (mV) | lane, extracted txout | at least 40 at slow | 82.2 | 86.8 | 75.4 | 80.1 | 81.7 |
+| Far-end eye width (UI) | lane, extracted txout | at least 0.5 at slow | 0.836 | 0.827 | 0.838 | 0.828 | 0.832 |
+| Deterministic jitter (UI) | lane, extracted txout | at most 0.15 at slow (stretch) | 0.164 | 0.173 | 0.162 | 0.172 | 0.169 |
+| Latency (UI) | lane, extracted txout | at most 12 at slow | 3.48 | 3.59 | 3.41 | 3.52 | 3.50 |
+| Energy (pJ/bit) | lane, extracted txout | at most 27 at tt | 8.44 | 7.70 | 9.23 | 7.87 | 7.87 |
+| Far-end eye height on the lane's bits (mV) | model | | 78.6 | 83.4 | 72.2 | 76.9 | 77.8 |
+| Model against lane, eye height (%) | model and lane | within 20 | 4.4 | 4.0 | 4.2 | 4.0 | 4.7 |
+| Model against lane, eye width (%) | model and lane | within 20 | 3.6 | 2.8 | 2.9 | 2.6 | 4.1 |
 
 The block benches, in the same run:
 
-| Figure | Limit | tt | slow | fast | sf | fs |
-|---|---|---|---|---|---|---|
-| Far-end eye height at the trained code, model bench (mV, model) | at least 40 (project row) | 79.8 | 84.3 | 73.3 | 78.1 | 78.7 |
-| Q/QB crossing skew at the resync outputs, resync bench, worst of ten mismatch samples (ps) | at most 20, extracted | 5.56 | 9.06 | 2.45 | 9.82 | 8.92 |
-| The same at the delay-array outputs, before resynchronisation (ps) | | 11.8 | 11.5 | 8.1 | 19.2 | 17.4 |
-| Pre-emphasis at code 12, combiner bench (dB) | at least 10 | 12.19 | 12.17 | 12.17 | 12.15 | 12.16 |
-| Largest step between codes, combiner bench (dB) | at most 2 | 1.924 | 1.925 | 1.925 | 1.927 | 1.925 |
-| Smallest step between codes, combiner bench (dB) | at least 0 | 0.541 | 0.544 | 0.541 | 0.546 | 0.541 |
-| Near-end swing at code 0, combiner bench (mVppd) | at least 350 at slow, extracted | 405 | 442 | 370 | 407 | 403 |
-| Post to main unit current, combiner bench (%) | within 0.5 | 0.055 | 0.089 | 0.036 | 0.085 | 0.048 |
-| Errors over 64 PRBS7 bits, serializer bench | 0 (project row) | 0 | 0 | 0 | 0 | 0 |
-| Smallest setup margin of the retiming latch, serializer bench (ps) | at least 60 (project row) | 283 | 258 | 299 | 266 | 276 |
-| Smallest hold margin of the retiming latch, L1 and L3, serializer bench (ps) | at least 10 (project row) | 20.5 | 31.6 | 15.9 | 26.1 | 21.5 |
+| Figure | Source | Limit | tt | slow | fast | sf | fs |
+|---|---|---|---|---|---|---|---|
+| Far-end eye height at the trained code, model bench (mV) | model | at least 40 (project row) | 78.6 | 83.4 | 72.2 | 76.9 | 77.8 |
+| Q/QB crossing skew at the resync outputs, worst of ten mismatch samples (ps) | resync bench, extracted txout | at most 20 | 6.53 | 8.22 | 3.40 | 3.55 | 10.71 |
+| The same at the delay-array outputs, before resynchronisation (ps) | resync bench, schematic delay array | | 12.2 | 11.4 | 8.5 | 19.2 | 17.8 |
+| Pre-emphasis at code 12 (dB) | combiner bench, extracted txout | at least 10 | 11.99 | 11.87 | 11.95 | 11.88 | 11.95 |
+| Largest step between codes (dB) | combiner bench, extracted txout | at most 2 | 1.865 | 1.842 | 1.859 | 1.857 | 1.869 |
+| Smallest step between codes (dB) | combiner bench, extracted txout | at least 0 | 0.541 | 0.541 | 0.541 | 0.545 | 0.542 |
+| Near-end swing at code 0 (mVppd) | combiner bench, extracted txout | at least 350 at slow | 402 | 442 | 366 | 404 | 395 |
+| Errors over 64 PRBS7 bits | serializer bench, schematic | 0 (project row) | 0 | 0 | 0 | 0 | 0 |
+| Smallest setup margin of the retiming latch (ps) | serializer bench, schematic | at least 60 (project row) | 283 | 258 | 299 | 266 | 276 |
+| Smallest hold margin of the retiming latch, L1 and L3 (ps) | serializer bench, schematic | at least 10 (project row) | 20.4 | 31.6 | 15.8 | 26.2 | 21.5 |
 
-With ten fixed-seed mismatch samples at tt, the largest step between codes ranges from 1.904 dB to 1.953 dB. The logic bench (Verilator, closed on the model characterised at tt) passes its seven cases with no failed check, and the reset test in Icarus sees no unknown output. Each of the three planted faults (post pairs left uncrossed, one slice's select copied from its neighbour, a trainer that takes the first clean code) fails its row in the same run: the model's eye falls to 22.4 to 24.6 mV, the largest step rises to 3.50 dB, and the logic bench counts 3 failed checks. The serializer's clock-phase windows are in doc/margins.md, and every bench at the crossed corners (ss at -40 °C, ff at 125 °C and 1.14 V, and each process against the opposite passive corner) is in doc/crossed_corners.md, where every gating row holds.
+With ten fixed-seed mismatch samples at tt, the largest step between codes ranges from 1.839 dB to 1.881 dB. `signoff run signoff/txout.toml` finds no DRC violation in txout, matches its layout to circuits/txout.sp (488 devices, 22 ports) and reads a swing of 441.9 mVppd at slow for its own row. The logic bench (Verilator, closed on the model characterised at tt) passes its seven cases with no failed check, and the reset test in Icarus sees no unknown output. Each of the four planted faults fails its check in the same run:
 
-The trained code is the middle of the longest run of codes whose window of 1016 bits is error-free at both slicers (codes 3 to 12 at every corner), so it centres on margin rather than on the largest eye. Before training was built, the lane ran at code 10, the code of the largest eye in the eye budget, and gave 107 mV and 0.110 UI of jitter at slow with the earlier resync latches. At code 7 the stretch jitter row is not met. Rows that the specification sets on the extracted layout (eye, swing, skew) are met on the schematic only, because txout is not drawn yet. Every row that is not met yet, and every part of the specification that is not built yet, is listed with its reason in `signoff/pending`, which CI prints.
+| Fault | Check | Result |
+|---|---|---|
+| Post pairs left uncrossed, in the schematic and the layout | model_eye_trained | the model's eye falls to 22.8 mV to 25.1 mV |
+| Slice 11's select copied from slice 10, in the schematic and the layout | preemphasis_step | the largest step rises to 3.36 dB to 3.40 dB |
+| A trainer that takes the first clean code | logic_bench | the logic bench counts 3 failed checks |
+| One resync latch left off the ck H-tree in the layout | LVS of txout | the layout's ck misses the four gates of that latch |
+
+The serializer's clock-phase windows are in doc/margins.md, and every bench at the crossed corners (ss at -40 °C, ff at 125 °C and 1.14 V, and each process against the opposite passive corner) is in doc/crossed_corners.md, where every gating row holds. Both were run on the schematic before txout was drawn.
+
+The trained code is the middle of the longest run of codes whose window of 1016 bits is error-free at both slicers (codes 3 to 12 at every corner), so it centres on margin rather than on the largest eye. At code 7 the stretch jitter row is not met. Every row that is not met yet, and every part of the specification that is not built yet, is listed with its reason in `signoff/pending`, which CI prints.
 
 ![Far-end eye at the slow corner](doc/far_end_eye.png)
 
 ![Training trace at the slow corner](doc/training_trace.png)
 
-The eye and the training trace are written by the lane bench into its run folder (here the slow lane run above, schematic, with training on the model), and `make plots CORNER=slow` copies them from the last `make lane CORNER=slow` run.
+The eye and the training trace are written by the lane bench into its run folder (here the slow lane run above, with the extracted txout and training on the model), and `make plots CORNER=slow` copies them from the last `make lane CORNER=slow` run.
 
 ## Layout of txout
 
-txout, the four resync latches and the combiner, is the one drawn block, because the wiring between the latches and the predrivers and the latches' clock net set the skew that the technique depends on. `layout/txout.py`, a klayout.db script that `make gds` runs in KLayout, places the kit's PCells and draws every wire with plain coordinates into build/gds/txout.gds. From left to right it holds the four latches in a column, clocked through a balanced H-tree of ck, then the main and post predrivers with the bias reference and its 1 pF MIM capacitor below them, then the 32 output slices on an 8 µm pitch with their buses on Metal3 and the two 50 Ω loads at the far end. Each latch reaches its predriver input over a route of the same length. The block is 357 µm by 63.6 µm (22,705 µm² as signoff measures it).
+txout, the four resync latches and the combiner, is the one drawn block, because the wiring between the latches and the predrivers and the latches' clock net set the skew that the technique depends on. `layout/txout.py`, a klayout.db script that `make gds` runs in KLayout, places the kit's PCells and draws every wire with plain coordinates into build/gds/txout.gds. From left to right it holds the four latches in a column, clocked through a balanced H-tree of ck, then the main and post predrivers with the bias reference and its 1 pF MIM capacitor below them, then the 32 output slices on an 8 µm pitch with their buses on Metal3 and the two 50 Ω loads at the far end. The slice is drawn by one function in two cells that differ only in the tail, which is 2 % narrower in the twelve slices that can take the post tap, and the slices are placed 32 times in a loop. Each latch reaches its predriver input over a route of the same length. The block is 357 µm by 63.6 µm (22,705 µm² as signoff measures it).
 
-Magic's extraction finds 2092 fF of wiring capacitance in txout: 160 fF and 158 fF on txp and txn, 125 fF to 127 fF on each of the four predriver outputs that run along the slices, 16 fF on ck and 3.84 fF to 3.89 fF on each latch output. `make extract` runs `signoff extract` and then `layout/merge_fingers.py`, which joins the fingers that Magic writes as separate transistors back into multi-finger devices, and every bench that holds txout simulates that netlist. `signoff/txout.toml` checks txout alone: DRC in the kit's KLayout deck, LVS against circuits/txout.sp, the extraction, and the swing at code 0 at the slow corner.
+Magic's extraction finds 2090 fF of wiring capacitance in txout: 160 fF and 158 fF on txp and txn, 125 fF to 127 fF on each of the four predriver outputs that run along the slices, 16 fF on ck and 3.84 fF to 3.89 fF on each latch output. `make extract` runs `signoff extract` and then `layout/merge_fingers.py`, which joins the fingers that Magic writes as separate transistors back into multi-finger devices, and every bench that holds txout simulates that netlist. `signoff/txout.toml` checks txout alone: DRC in the kit's KLayout deck, LVS against circuits/txout.sp, the extraction, and the swing at code 0 at the slow corner.
 
 ![txout layout](doc/txout_layout.png)
 
@@ -84,7 +92,7 @@ Pass the tests (the model tests, then the unit tests beside `signoff run` on eve
 make test
 ```
 
-`.ci/run` installs the system packages and calls `make test`. It took 51 minutes on 8 cores in the run above, 46 of them in `signoff run`, while a margin scan outside CI held two of the cores for its first half, so it misses the 30 minutes that CI aims at. `make budget` prints the eye and run-length budget and the latency budget of the lane's clock phases, and `make plots` writes the channel loss plot. `make margins` scans the serializer's clock phases at the slow and fast corners (doc/margins.md), and `make crossed` runs the benches at the crossed corners (doc/crossed_corners.md). Neither is part of CI.
+`.ci/run` installs the system packages and calls `make test`, which runs the unit tests beside the sign-off of both configurations. It took 31.2 minutes (1872 s) on 8 cores in the run above, of which `signoff run signoff/raistep.toml` spent 1348 s on its rows and 490 s on its faults, so it misses the 30 minutes that CI aims at by about a minute. `make budget` prints the eye and run-length budget and the latency budget of the lane's clock phases, and `make plots` writes the channel loss plot. `make margins` scans the serializer's clock phases at the slow and fast corners (doc/margins.md), and `make crossed` runs the benches at the crossed corners (doc/crossed_corners.md). Neither is part of CI.
 
 ## Layout of the repository
 
