@@ -17,7 +17,7 @@ Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS (1.14 V to 1.2
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of revision c0094bd (its `signoff run signoff/raistep.toml` and `signoff run signoff/txout.toml`), simulated in ngspice 45. txout, the resync latches and the combiner, is simulated from its extracted layout (Magic's capacitance extraction, with the parallel fingers merged), and every other block from its transistor schematic with junction areas and estimated wire loads. The model figures come from the C++ model characterised in that run. At each corner the lane bench characterises the driver blocks, trains the post code with the logic in Verilator on the C++ model, runs the transistor lane at that code, and runs the model on the same bits with noise and jitter off. Each lane run compares 152 PRBS7 bits at the far end after 32 discarded bits, so it shows error-free operation over those bits only and gives no error rate.
+Every figure below comes from the run of `.ci/run` on a clean clone of revision 11eee03 (its `signoff run signoff/raistep.toml` and `signoff run signoff/txout.toml`), simulated in ngspice 45. An earlier run on revision c0094bd, whose sources differ only in running the three characterisation decks one after another, gave every figure the same to the last digit. txout, the resync latches and the combiner, is simulated from its extracted layout (Magic's capacitance extraction, with the parallel fingers merged), and every other block from its transistor schematic with junction areas and estimated wire loads. The model figures come from the C++ model characterised in that run. At each corner the lane bench characterises the driver blocks, trains the post code with the logic in Verilator on the C++ model, runs the transistor lane at that code, and runs the model on the same bits with noise and jitter off. Each lane run compares 152 PRBS7 bits at the far end after 32 discarded bits, so it shows error-free operation over those bits only and gives no error rate.
 
 | Figure | Source | Limit | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|---|
@@ -70,7 +70,7 @@ The eye and the training trace are written by the lane bench into its run folder
 
 txout, the four resync latches and the combiner, is the one drawn block, because the wiring between the latches and the predrivers and the latches' clock net set the skew that the technique depends on. `layout/txout.py`, a klayout.db script that `make gds` runs in KLayout, places the kit's PCells and draws every wire with plain coordinates into build/gds/txout.gds. From left to right it holds the four latches in a column, clocked through a balanced H-tree of ck, then the main and post predrivers with the bias reference and its 1 pF MIM capacitor below them, then the 32 output slices on an 8 µm pitch with their buses on Metal3 and the two 50 Ω loads at the far end. The slice is drawn by one function in two cells that differ only in the tail, which is 2 % narrower in the twelve slices that can take the post tap, and the slices are placed 32 times in a loop. Each latch reaches its predriver input over a route of the same length. The block is 357 µm by 63.6 µm (22,705 µm² as signoff measures it).
 
-Magic's extraction finds 2090 fF of wiring capacitance in txout: 160 fF and 158 fF on txp and txn, 125 fF to 127 fF on each of the four predriver outputs that run along the slices, 16 fF on ck and 3.84 fF to 3.89 fF on each latch output. `make extract` runs `signoff extract` and then `layout/merge_fingers.py`, which joins the fingers that Magic writes as separate transistors back into multi-finger devices, and every bench that holds txout simulates that netlist. `signoff/txout.toml` checks txout alone: DRC in the kit's KLayout deck, LVS against circuits/txout.sp, the extraction, and the swing at code 0 at the slow corner.
+Magic's extraction of txout (from `make extract`, the netlist that the CI run above simulated) finds 2090 fF of wiring capacitance: 160 fF and 158 fF on txp and txn, 125 fF to 127 fF on each of the four predriver outputs that run along the slices, 16 fF on ck and 3.84 fF to 3.89 fF on each latch output. `make extract` runs `signoff extract` and then `layout/merge_fingers.py`, which joins the fingers that Magic writes as separate transistors back into multi-finger devices, and every bench that holds txout simulates that netlist. `signoff/txout.toml` checks txout alone: DRC in the kit's KLayout deck, LVS against circuits/txout.sp, the extraction, and the swing at code 0 at the slow corner.
 
 ![txout layout](doc/txout_layout.png)
 
@@ -92,7 +92,7 @@ Pass the tests (the model tests, then the unit tests beside `signoff run` on eve
 make test
 ```
 
-`.ci/run` installs the system packages and calls `make test`, which runs the unit tests beside the sign-off of both configurations. It took 31.2 minutes (1872 s) on 8 cores in the run above, of which `signoff run signoff/raistep.toml` spent 1348 s on its rows and 490 s on its faults, so it misses the 30 minutes that CI aims at by about a minute. `make budget` prints the eye and run-length budget and the latency budget of the lane's clock phases, and `make plots` writes the channel loss plot. `make margins` scans the serializer's clock phases at the slow and fast corners (doc/margins.md), and `make crossed` runs the benches at the crossed corners (doc/crossed_corners.md). Neither is part of CI.
+`.ci/run` installs the system packages and calls `make test`, which runs the unit tests beside the sign-off of both configurations. It took 29.3 minutes (1755 s) on 8 cores in the run above, of which `signoff run signoff/raistep.toml` spent 1283 s on its rows and 430 s on its faults. `make budget` prints the eye and run-length budget and the latency budget of the lane's clock phases, and `make plots` writes the channel loss plot. `make margins` scans the serializer's clock phases at the slow and fast corners (doc/margins.md), and `make crossed` runs the benches at the crossed corners (doc/crossed_corners.md). Neither is part of CI.
 
 ## Layout of the repository
 
