@@ -309,9 +309,9 @@ def _rail_sources(names, levels):
     return "".join(f"v{name} {name} 0 {{vdd*{level}}}\n" for name, level in zip(names, levels))
 
 
-def _drivers(names=("dm", "dmb", "dp", "dpb")):
+def _drivers():
     lines = []
-    for name in names:
+    for name in ("m", "mb", "p", "pb"):
         lines.append(f"xm{name}p {name} {name}src vdrv vdrv sg13_lv_pmos w=4u l=0.13u ng=2\n")
         lines.append(f"xm{name}n {name} {name}src 0 0 sg13_lv_nmos w=2u l=0.13u ng=1\n")
     return "".join(lines)
@@ -391,7 +391,7 @@ iref vdd ibias dc 100u
 * would solve every point from scratch, and those fall back to gmin stepping at about
 * 2 s a point.
 vsweep sweep 0 0
-{"".join(inputs)}{_drivers(("m", "mb", "p", "pb"))}{thermometer}
+{"".join(inputs)}{_drivers()}{thermometer}
 * resync latches held transparent
 * With ck high, every stage of an E-TSPC latch is a static inverter, so the combiner
 * inputs follow m, mb, p and pb at DC.
@@ -540,18 +540,18 @@ def read_levels(run_dir):
     """Return the differential level over codes 0 to 12 for each (dm, dp) input case."""
     wave = measure.read_wrdata(run_dir / "levels.txt",
                                ["v(outp)", "v(outn)", "v(xdut.dm)", "v(xdut.dp)", "v(post0)", "v(post11)"])
-    wave["v(dm)"], wave["v(dp)"] = wave.pop("v(xdut.dm)"), wave.pop("v(xdut.dp)")
     cases = len(LEVEL_CASES)
     sweep = wave["time"]
     if sweep.size != CODES * cases or np.any(np.abs(sweep - np.arange(sweep.size)) > 1e-6):
         raise ValueError(f"levels.txt holds {sweep.size} sweep points, not 0 to {CODES * cases - 1}")
-    vdd = max(np.max(wave["v(dm)"]), np.max(wave["v(dp)"]))
+    dm_wave, dp_wave = wave["v(xdut.dm)"], wave["v(xdut.dp)"]
+    vdd = max(np.max(dm_wave), np.max(dp_wave))
 
     # Check that the inputs and code were applied
     codes = np.arange(sweep.size) // cases
     for index, (dm, dp) in enumerate(LEVEL_CASES):
         rows = np.arange(index, sweep.size, cases)
-        if np.any((wave["v(dm)"][rows] > vdd / 2) != bool(dm)) or np.any((wave["v(dp)"][rows] > vdd / 2) != bool(dp)):
+        if np.any((dm_wave[rows] > vdd / 2) != bool(dm)) or np.any((dp_wave[rows] > vdd / 2) != bool(dp)):
             raise ValueError(f"the combiner inputs do not read dm={dm} dp={dp} at every code")
     if np.any((wave["v(post0)"] > vdd / 2) != (codes > 0)) or np.any((wave["v(post11)"] > vdd / 2) != (codes > 11)):
         raise ValueError("post[0] and post[11] do not follow the code")
