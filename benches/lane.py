@@ -6,7 +6,7 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -50,6 +50,14 @@ class Timing:
     def period(self, ratio):
         """Clock period for a clock at bit_rate / ratio."""
         return ratio * self.ui
+
+    def at_rate(self, bit_rate):
+        """The same deck at another bit rate, with every clock phase and data window scaled."""
+        scale = self.bit_rate / bit_rate
+        return replace(self, bit_rate=bit_rate,
+                       ck500_delay=self.ck500_delay * scale, ck1g_delay=self.ck1g_delay * scale,
+                       ck2g_delay=self.ck2g_delay * scale, launch_early=self.launch_early * scale,
+                       launch_late=self.launch_late * scale)
 
 
 TIMING = Timing()
@@ -268,7 +276,8 @@ def measure_lane(run_dir, sent, words, flight, timing, vdd, stop, plot=None, sou
     if plot:
         centre = eye_start + far_eye.phase - ui
         plot_eye(t, far, ui, centre, t_end - ui, plot,
-                 f"Far-end eye, {os.environ.get('SIGNOFF_CORNER', 'tt')}, {bits} bits ({source})")
+                 f"Far-end eye, {os.environ.get('SIGNOFF_CORNER', 'tt')}, {timing.bit_rate / 1e9:g} Gb/s, "
+                 f"{bits} bits ({source})")
     return {
         "bits": bits,
         "errors": errors,
@@ -278,6 +287,12 @@ def measure_lane(run_dir, sent, words, flight, timing, vdd, stop, plot=None, sou
         "latency_ui": latency,
         "energy_pj_per_bit": energy,
     }
+
+
+def netlist_source(netlist):
+    """Say which cells of signoff's netlist come from an extraction."""
+    extracted = re.findall(r"^\* (\S+), extracted\b", Path(netlist).read_text(), re.MULTILINE)
+    return f"schematic, {' and '.join(extracted)} extracted" if extracted else "schematic"
 
 
 def run_tool(command, run_dir, log_name):
@@ -340,14 +355,16 @@ def main():
     parser.add_argument("--ideal", type=float, metavar="LATENCY_UI",
                         help="replace tx_lane by ideal tap currents with this latency, to check the bench")
     parser.add_argument("--plot", help="write the far-end eye to this PNG (default: far_end_eye.png in the run folder)")
+    parser.add_argument("--bit-rate", type=float, default=TIMING.bit_rate,
+                        help="bit rate in bit/s; the clock phases scale with the unit interval")
     parser.add_argument("--budget", action="store_true",
                         help="print the latency budget of this deck's clock phases and stop")
     args = parser.parse_args()
 
     # Estimate latency from the deck's phases
-    timing = TIMING
+    timing = TIMING.at_rate(args.bit_rate)
     steps = budget_latency.latency_steps(timing.ck500_delay * 1e12, timing.ck1g_delay * 1e12,
-                                         timing.ck2g_delay * 1e12)
+                                         timing.ck2g_delay * 1e12, ui_ps=timing.ui * 1e12)
     if args.budget:
         for step, time, note in steps:
             print(f"  {step:40s} {time / 1e3:6.3f} ns  {note}")
@@ -363,7 +380,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     ui = timing.ui
-    print(f"lane at {corner}, {vdd} V, run folder {run_dir}", flush=True)
+    print(f"lane at {corner}, {vdd} V, {timing.bit_rate / 1e9:g} Gb/s, run folder {run_dir}", flush=True)
 
     # Write the channel
     channel_file = run_dir / "channel.sp"
@@ -375,7 +392,7 @@ def main():
 
     # Size the run from the channel's flight time
     flight = budget_eye.flight_ps(channel_file) * 1e-12
-    bits = budget_eye.run_bits(flight * 1e12)
+    bits = budget_eye.run_bits(flight * 1e12, unit_interval=ui)
     bits = 8 * ((bits + 7) // 8)
     print(f"channel flight {flight * 1e9:.2f} ns, run of {bits} bits", flush=True)
 
@@ -386,7 +403,7 @@ def main():
     params = None
     if args.ideal is None:
         print("characterising the driver blocks", flush=True)
-        params = characterise.characterise(run_dir / "characterise", header, netlist, vdd, corner)
+        params = characterise.characterise(run_dir / "characterise", header, netlist, vdd, corner, ui=ui)
         print(f"model parameters in {params}", flush=True)
 
     # Train the post code on the model
@@ -421,7 +438,7 @@ def main():
 
     # Measure and print the figures
     plot = args.plot or run_dir / "far_end_eye.png"
-    source = "schematic" if args.ideal is None else "ideal stand-in"
+    source = netlist_source(netlist) if args.ideal is None else "ideal stand-in"
     figures = measure_lane(run_dir, sent, words, flight, timing, vdd, stop, plot, source)
     figures["post_code"] = code
 

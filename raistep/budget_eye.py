@@ -138,12 +138,14 @@ def flight_ps(subckt_file, folder=None):
     return (crossing - start - edge / 2) * 1e12
 
 
-def run_bits(flight_ps, latency_ui=12):
+def run_bits(flight_ps, latency_ui=12, unit_interval=UNIT_INTERVAL):
     if not (isinstance(flight_ps, numbers.Real) and math.isfinite(flight_ps) and flight_ps >= 0):
         raise ValueError(f"flight must be a time in ps not below 0, not {flight_ps!r}")
     if not isinstance(latency_ui, numbers.Integral) or latency_ui < 0:
         raise ValueError(f"latency must be a whole number of UI, not {latency_ui!r}")
-    unit_ps = UNIT_INTERVAL * 1e12
+    if not unit_interval > 0:
+        raise ValueError(f"the unit interval must be above 0, not {unit_interval!r}")
+    unit_ps = unit_interval * 1e12
     startup = math.ceil(STARTUP * 1e12 / unit_ps - 1e-9)
     flight = math.ceil(flight_ps / unit_ps - 1e-9)
     return startup + latency_ui + flight + DISCARDED_BITS + COMPARED_BITS

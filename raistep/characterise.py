@@ -41,7 +41,7 @@ STEP_RUN = 5
 MIXED = [1, 0] * 12 + [1, 1, 0, 0] * 3 + [1, 1, 1, 0, 0, 0]
 MAIN_PATTERN = [0] * LEAD + [1] * STEP_RUN + [0] * STEP_RUN + MIXED + [0] * 3
 POST_PATTERN = [0] * 2 + [1] * 2 + [0] * (LEAD + 2 * STEP_RUN - 3) + MIXED + [0] * 2
-SETTLED_START = CLOCK_START + 3 * UI   # the latches hold power-up states until then
+SETTLED_UI = 3            # the latches hold power-up states for this many UI from the first clock edge
 STEP_EDGES = 2
 MIN_TRANSITIONS = 16
 TIME_STEP = 1e-12
@@ -417,30 +417,30 @@ quit 0
     return path
 
 
-def clock_source(name, node, vdd):
+def clock_source(name, node, vdd, ui=UI):
     rise = _full_rise(CLOCK_EDGE)
     return (f"v{name} {node}_src 0 pulse(0 {vdd} {CLOCK_START - rise / 2:.6e} {rise:.6e} {rise:.6e} "
-            f"{UI / 2 - rise:.6e} {UI:.6e})\n"
+            f"{ui / 2 - rise:.6e} {ui:.6e})\n"
             f"r{name} {node}_src {node} {SOURCE_OHMS}\n")
 
 
-def data_source(name, node, bits, vdd):
+def data_source(name, node, bits, vdd, ui=UI):
     """PWL data through the source resistance, bit n changing DATA_DELAY after rising clock edge n."""
     rise = _full_rise(DATA_EDGE)
     points = [(0.0, bits[0])]
     for index in range(1, len(bits)):
         if bits[index] != bits[index - 1]:
-            centre = CLOCK_START + index * UI + DATA_DELAY
+            centre = CLOCK_START + index * ui + DATA_DELAY
             points += [(centre - rise / 2, bits[index - 1]), (centre + rise / 2, bits[index])]
     pwl = " ".join(f"{time:.6e} {level * vdd:.4f}" for time, level in points)
     return f"v{name} {node}_src 0 pwl({pwl})\nr{name} {node}_src {node} {SOURCE_OHMS}\n"
 
 
-def stop_time(bits):
-    return CLOCK_START + (len(bits) + 3) * UI
+def stop_time(bits, ui=UI):
+    return CLOCK_START + (len(bits) + 3) * ui
 
 
-def step_deck(run_dir, header, netlist, vdd, main_bits, post_bits, max_step=MAX_STEP):
+def step_deck(run_dir, header, netlist, vdd, main_bits, post_bits, max_step=MAX_STEP, ui=UI):
     posts = " ".join(["0"] * 12)
     levels = "".join(f".include {level}\n" for level in LEVELS)
     vectors = "v(txp) v(txn) v(xdut.dm) v(xdut.dmb) v(xdut.dp) v(xdut.dpb)"
@@ -456,7 +456,7 @@ vaux vaux 0 {{vdd}}
 ibias vaux ibias dc 100u
 
 * clock and data
-{clock_source("ck", "ck", vdd)}{data_source("main", "data_main", main_bits, vdd)}{data_source("post", "data_post", post_bits, vdd)}xbuf ck ck_buf vdd 0 clkbuf
+{clock_source("ck", "ck", vdd, ui)}{data_source("main", "data_main", main_bits, vdd, ui)}{data_source("post", "data_post", post_bits, vdd, ui)}xbuf ck ck_buf vdd 0 clkbuf
 xbufpost ck ck_post vdd 0 clkbuf
 
 * main stream, retiming latch and delay array as in the lane
@@ -492,7 +492,7 @@ option klu
 * E-TSPC latches float at DC and the operating point can fail without it.
 option rshunt=1e12
 save {vectors}
-tran {TIME_STEP:.3e} {stop_time(main_bits):.6e} 0 {max_step:.3e}
+tran {TIME_STEP:.3e} {stop_time(main_bits, ui):.6e} 0 {max_step:.3e}
 linearize
 wrdata {run_dir / 'step.txt'} {vectors}
 quit 0
@@ -570,26 +570,27 @@ def post_feedthrough(t, vdiff, post_crossings, ui):
     return largest
 
 
-def measure_step(run_dir, main_bits, post_bits, vdd):
+def measure_step(run_dir, main_bits, post_bits, vdd, ui=UI):
     """Return the step, the four skew figures and the post feedthrough from the transient."""
     names = ["v(txp)", "v(txn)", "v(xdut.dm)", "v(xdut.dmb)", "v(xdut.dp)", "v(xdut.dpb)"]
     wave = measure.read_wrdata(run_dir / "step.txt", names)
     t = wave["time"]
-    stop = stop_time(main_bits)
-    if t[-1] < stop - UI / 10:
+    settled_start = CLOCK_START + SETTLED_UI * ui
+    stop = stop_time(main_bits, ui)
+    if t[-1] < stop - ui / 10:
         raise ValueError(f"the transient ends at {t[-1]:.4e} s, short of {stop:.4e} s")
     vdiff = wave["v(txp)"] - wave["v(txn)"]
     threshold = vdd / 2
 
     # Cut the step edges
     times, rising = skew.crossings(t, vdiff, 0.0)
-    times, rising = times[times > SETTLED_START], rising[times > SETTLED_START]
+    times, rising = times[times > settled_start], rising[times > settled_start]
     if times.size < STEP_EDGES:
         raise ValueError(f"{times.size} differential crossings, at least {STEP_EDGES} needed")
-    spacing = np.diff(times[:STEP_EDGES]) / UI
+    spacing = np.diff(times[:STEP_EDGES]) / ui
     if not rising[0] or np.any(rising[1:STEP_EDGES] == rising[:STEP_EDGES - 1]) or np.any(np.abs(spacing - STEP_RUN) > 0.5):
         raise ValueError(f"the first differential crossings are {spacing} UI apart, not runs of {STEP_RUN}")
-    steps = [normalised_step(t, vdiff, crossing, UI, STEP_RUN, TIME_STEP, STEP_LENGTH)[1]
+    steps = [normalised_step(t, vdiff, crossing, ui, STEP_RUN, TIME_STEP, STEP_LENGTH)[1]
              for crossing in times[:STEP_EDGES]]
     grid = np.arange(steps[0].size) * TIME_STEP
     step = np.mean(steps, axis=0)
@@ -598,19 +599,19 @@ def measure_step(run_dir, main_bits, post_bits, vdd):
 
     # Measure the post feedthrough in the preamble
     post_times, _ = skew.crossings(t, wave["v(xdut.dp)"], threshold)
-    post_times = post_times[(post_times > SETTLED_START) & (post_times < times[0] - 2 * UI)]
+    post_times = post_times[(post_times > settled_start) & (post_times < times[0] - 2 * ui)]
     if post_times.size != 2:
         raise ValueError(f"{post_times.size} post crossings in the preamble, 2 expected")
-    feedthrough = post_feedthrough(t, vdiff, post_times, UI)
+    feedthrough = post_feedthrough(t, vdiff, post_times, ui)
 
     # Measure the resync skew
-    window = (SETTLED_START, t[-1] - UI / 4)
+    window = (settled_start, t[-1] - ui / 4)
     figures = {}
     for stream, bits, q, qb in (("main", main_bits, "v(xdut.dm)", "v(xdut.dmb)"),
                                 ("post", post_bits, "v(xdut.dp)", "v(xdut.dpb)")):
         # The source holds its last level after the pattern
         held = np.concatenate([bits, np.full(8, bits[-1])])
-        result = skew.pair_skew(t, wave[q], wave[qb], threshold, UI, held, *window)
+        result = skew.pair_skew(t, wave[q], wave[qb], threshold, ui, held, *window)
         for direction, flag in (("rise", True), ("fall", False)):
             count = int(np.count_nonzero(result.rising == flag))
             if count < MIN_TRANSITIONS:
@@ -622,11 +623,11 @@ def measure_step(run_dir, main_bits, post_bits, vdd):
     return grid, step, figures
 
 
-def characterise(run_dir, header, netlist, vdd, corner, temp=None, out=None, report=print):
+def characterise(run_dir, header, netlist, vdd, corner, temp=None, out=None, report=print, ui=UI):
     """Measure the driver parameters at one corner and write the parameter file.
 
     The header sets the corner. Without temp, $SIGNOFF_TEMP gives the temperature
-    that the file records.
+    that the file records. The step transient is clocked at one bit every ui.
     """
     if temp is None:
         if "SIGNOFF_TEMP" not in os.environ:
@@ -648,7 +649,7 @@ def characterise(run_dir, header, netlist, vdd, corner, temp=None, out=None, rep
     main_bits = np.array(MAIN_PATTERN, dtype=np.uint8)
     post_bits = np.array(POST_PATTERN, dtype=np.uint8)
     decks = [passive_deck(run_dir, header, netlist), level_deck(run_dir, header, netlist),
-             step_deck(run_dir, header, netlist, vdd, main_bits, post_bits)]
+             step_deck(run_dir, header, netlist, vdd, main_bits, post_bits, ui=ui)]
     with ThreadPoolExecutor(max_workers=len(decks)) as pool:
         text = list(pool.map(lambda deck: run_ngspice(deck, run_dir), decks))[0]
 
@@ -666,13 +667,13 @@ def characterise(run_dir, header, netlist, vdd, corner, temp=None, out=None, rep
     post[0] = 0.0
 
     # Read the step and skew transient
-    grid, step, figures = measure_step(run_dir, main_bits, post_bits, vdd)
+    grid, step, figures = measure_step(run_dir, main_bits, post_bits, vdd, ui)
 
     parameters = {
         "corner": corner,
         "vdd_v": vdd,
         "temp_c": temp,
-        "unit_interval_ps": UI * 1e12,
+        "unit_interval_ps": ui * 1e12,
         "load_ohms": rppd_ohms,
         "termination_ohms": rppd_ohms,
         "near_pad_ff": near_ff,

@@ -75,6 +75,11 @@ def test_run_bits():
     for flight in (0.0, 9999.0, 14271.1, 17000.0, 33250.5):
         assert budget_eye.run_bits(flight + 1000.0) - budget_eye.run_bits(flight) == 2
 
+    # 400 ps bits at 2.5 Gb/s: 25 start-up bits and 36 of flight
+    assert budget_eye.run_bits(14271.1, unit_interval=400e-12) == 25 + 12 + 36 + 32 + 127
+    with pytest.raises(ValueError):
+        budget_eye.run_bits(14271.1, unit_interval=0.0)
+
 
 # the 50 % point of the analytic step, found by integrating its impulse response
 def test_flight_on_spice_channel(tmp_path, report):

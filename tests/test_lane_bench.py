@@ -62,3 +62,42 @@ def test_latency_beyond_limit_fails(tmp_path):
     result, figures = run_bench(tmp_path, "--ideal", "12.8", "--code", "10")
     assert result.returncode != 0
     assert "latency_ui" not in figures
+
+
+def test_faster_rate_scales_latency_and_energy(tmp_path):
+    result, figures = run_bench(tmp_path, "--ideal", "7.3", "--code", "10", "--bit-rate", "2.5e9")
+    assert result.returncode == 0, result.stdout + result.stderr
+    print(figures)
+
+    # 400 ps bits, so the same latency in UI and 0.8 of the energy per bit
+    expected = 7.3 + 40e-12 / 0.6 / 2 / 400e-12
+    assert figures["latency_ui"] == pytest.approx(expected, abs=0.03)
+    assert figures["errors"] == 0
+    assert figures["bits"] >= 127
+    assert figures["energy_pj_per_bit"] == pytest.approx(IDEAL_ENERGY_PJ * 0.8, rel=0.02)
+
+
+def test_phases_scale_with_rate():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import lane
+
+    timing = lane.TIMING.at_rate(2.5e9)
+    assert timing.ui == pytest.approx(400e-12)
+    for name in ("ck500_delay", "ck1g_delay", "ck2g_delay", "launch_early", "launch_late"):
+        assert getattr(timing, name) == pytest.approx(0.8 * getattr(lane.TIMING, name))
+    assert timing.fast_edge == lane.TIMING.fast_edge
+    assert lane.TIMING.at_rate(2e9) == lane.TIMING
+
+
+def test_netlist_source_names_extracted_cells(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import lane
+
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench lane\n* txout, extracted by the project\n* txout\n"
+                       ".subckt txout a b\n.ends\n* txpad\n.subckt txpad pad vdd vss\n.ends\n")
+    assert lane.netlist_source(netlist) == "schematic, txout extracted"
+    netlist.write_text("* The cells of bench lane\n* txpad\n.subckt txpad pad vdd vss\n.ends\n")
+    assert lane.netlist_source(netlist) == "schematic"
+    with pytest.raises(FileNotFoundError):
+        lane.netlist_source(tmp_path / "missing.spice")
