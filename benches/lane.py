@@ -22,6 +22,9 @@ LEVELS = ["ser8", "delay_array", "tx_lane"]
 MODEL_TOOL = ROOT / "build" / "model" / "raistep_model"
 LOGIC_BENCH = ROOT / "build" / "logic" / "logic_tb"
 LANE_LOSS_DB = 14.0
+# Supply domains of tx_lane and the bias reference, by the current of their bench source
+SUPPLIES = {"clock": "i(vddck)", "serializer": "i(vdddig)", "driver": "i(vddtx)", "bias": "i(vaux)"}
+WAVES = ["v(txp)", "v(txn)", "v(farp)", "v(farn)", "v(ck250)", *SUPPLIES.values()]
 
 
 @dataclass
@@ -103,7 +106,7 @@ def data_sources(words, timing, vdd):
 
 def post_lines(code):
     """Thermometer post[11:0] tied to the rails."""
-    return " ".join("vdd" if index < code else "0" for index in range(12))
+    return " ".join("vdddig" if index < code else "0" for index in range(12))
 
 
 def write_deck(run_dir, header, netlist, levels, channel_file, words, code, stop, timing, vdd):
@@ -123,8 +126,10 @@ def write_deck(run_dir, header, netlist, levels, channel_file, words, code, stop
 .include {netlist}
 {levels}.include {channel_file}
 
-* supplies
-vdd vdd 0 {{vdd}}
+* supplies, one for each domain of the lane
+vddck vddck 0 {{vdd}}
+vdddig vdddig 0 {{vdd}}
+vddtx vddtx 0 {{vdd}}
 vfar vfar_source 0 {{vdd}}
 rfar vfar_source vfar 1
 xfardecap vfar 0 cap_cmim w=36u l=36u
@@ -134,7 +139,7 @@ ibias vaux ibias dc 100u
 * clocks and data
 {clocks}{data_sources(words, timing, vdd)}
 * lane
-xlane {data_pins} ck250 ck500 ck1g ck2g {post_lines(code)} ibias txp txn vdd 0 tx_lane
+xlane {data_pins} ck250 ck500 ck1g ck2g {post_lines(code)} ibias txp txn vddck vdddig vddtx 0 tx_lane
 
 * channel and far end
 xchannel txp txn farp farn channel
@@ -153,10 +158,10 @@ option klu
 * Tie every node to ground through 1 Tohm, because the dynamic nodes of the
 * TSPC latches float at DC and the operating point can fail without it.
 option rshunt=1e12
-save v(txp) v(txn) v(farp) v(farn) v(ck250) i(vdd)
+save {' '.join(WAVES)}
 tran 1p {stop:.6e} 0 20p
 linearize
-wrdata {run_dir / 'lane.txt'} v(txp) v(txn) v(farp) v(farn) v(ck250) i(vdd)
+wrdata {run_dir / 'lane.txt'} {' '.join(WAVES)}
 quit 0
 .endc
 .end
@@ -164,6 +169,11 @@ quit 0
     path = run_dir / "lane.sp"
     path.write_text(deck)
     return path
+
+
+# Stand-in loads on the clock and serializer supplies, unequal so that a swapped domain shows
+STAND_IN_CLOCK_OHMS = 6e3
+STAND_IN_SERIALIZER_OHMS = 4e3
 
 
 def behavioural_lane(run_dir, sent, code, latency_ui, timing):
@@ -193,14 +203,16 @@ def behavioural_lane(run_dir, sent, code, latency_ui, timing):
     posts = " ".join(f"post{index}" for index in range(12))
     loads = "".join(f"cload_{pin} {pin} vss 10f\n" for pin in pins.split() + ["ck250", "ck500", "ck1g", "ck2g"])
     text = f"""* Ideal stand-in for tx_lane
-.subckt tx_lane {pins} ck250 ck500 ck1g ck2g {posts} ibias txp txn vdd vss
-rloadp vdd txp 50
-rloadn vdd txn 50
+.subckt tx_lane {pins} ck250 ck500 ck1g ck2g {posts} ibias txp txn vddck vdddig vddtx vss
+rloadp vddtx txp 50
+rloadn vddtx txn 50
 rbias ibias vss 5k
+rclock vddck vss {STAND_IN_CLOCK_OHMS:g}
+rserializer vdddig vss {STAND_IN_SERIALIZER_OHMS:g}
 {loads}itailp txp vss pwl({pwl_p})
 itailn txn vss pwl({pwl_n})
-xpadp txp vdd vss txpad
-xpadn txn vdd vss txpad
+xpadp txp vddtx vss txpad
+xpadn txn vddtx vss txpad
 .ends tx_lane
 """
     path = run_dir / "tx_lane_ideal.sp"
@@ -234,8 +246,7 @@ def rising_edges(t, v, threshold):
 def measure_lane(run_dir, sent, words, flight, timing, vdd, stop, plot=None, source="schematic"):
     """Bits, eye, latency and energy from the lane's waveforms."""
     ui = timing.ui
-    wave = measure.read_wrdata(run_dir / "lane.txt",
-                               ["v(txp)", "v(txn)", "v(farp)", "v(farn)", "v(ck250)", "i(vdd)"])
+    wave = measure.read_wrdata(run_dir / "lane.txt", WAVES)
     t = wave["time"]
     if t[-1] < stop - ui / 10:
         raise ValueError(f"the transient ends at {t[-1]:.4e} s, short of {stop:.4e} s")
@@ -270,8 +281,9 @@ def measure_lane(run_dir, sent, words, flight, timing, vdd, stop, plot=None, sou
     usable = min(load_edges.size, words.size)
     latency = measure.latency_ui(t, near, load_edges[:usable], words[:usable], ui, t_sample0, shift)
 
-    # Average the supply energy in steady operation
-    energy = measure.energy_pj_per_bit(t, -wave["i(vdd)"], vdd, timing.bit_rate, near_start, t_end)
+    # Average the energy of each supply in steady operation
+    energies = {name: measure.energy_pj_per_bit(t, -wave[vector], vdd, timing.bit_rate, near_start, t_end)
+                for name, vector in SUPPLIES.items()}
 
     if plot:
         centre = eye_start + far_eye.phase - ui
@@ -285,7 +297,8 @@ def measure_lane(run_dir, sent, words, flight, timing, vdd, stop, plot=None, sou
         "eye_width_ui": far_eye.width_ui,
         "dj_ui": far_eye.dj_ui,
         "latency_ui": latency,
-        "energy_pj_per_bit": energy,
+        "energy_pj_per_bit": sum(energies.values()),
+        **{f"energy_{name}_pj_per_bit": value for name, value in energies.items()},
     }
 
 
@@ -320,8 +333,10 @@ def printed_figures(text, names):
 
 def train(params, run_dir, corner):
     """Train the post code with the logic in Verilator, closed around the model at this corner."""
-    text = run_tool([LOGIC_BENCH, f"+params={params}", "+mode=train", f"+loss_db={LANE_LOSS_DB:g}"],
+    text = run_tool([LOGIC_BENCH, f"+params={params}", "+mode=train", f"+loss={LANE_LOSS_DB:g}"],
                     run_dir, "training.log")
+    if f"training on the {LANE_LOSS_DB:.1f} dB line" not in text:
+        raise RuntimeError(f"the logic bench did not train on the {LANE_LOSS_DB:g} dB line; see {run_dir / 'training.log'}")
     result = training.parse(text)
     training.write_trace(result, run_dir / "training_trace.txt")
     training.plot(result, run_dir / "training_trace.png",

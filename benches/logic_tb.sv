@@ -378,8 +378,10 @@ module logic_tb;
   string mode;
   real   loss_db = 14.0;
   real   lossy_db = 40.0;
-  real   noise_mv = 0.5;
-  real   rj_ps = 0.5;
+  // Training assumes 3 mV rms at the far-end slicers and 1 ps rms of clock jitter. Codes with
+  // less than about 3 sigma beyond the 20 mV slicers then fail, so the trainer centres on margin.
+  real   noise_mv = 3.0;
+  real   rj_ps = 1.0;
   int    seed = 1;
   int    line14 = -1;
   int    line40 = -1;

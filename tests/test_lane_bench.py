@@ -12,8 +12,13 @@ from raistep.corners import write_header
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Ideal tap currents: 32 x 250 uA from 1.2 V at 2 Gb/s
-IDEAL_ENERGY_PJ = 32 * 250e-6 * 1.2 / 2e9 * 1e12
+# Ideal tap currents: 32 x 250 uA from 1.2 V at 2 Gb/s, and the stand-in's other supplies:
+# 1.2 V across 6 kohm on the clock domain and 4 kohm on the serializer, and the 100 uA reference
+IDEAL_DRIVER_PJ = 32 * 250e-6 * 1.2 / 2e9 * 1e12
+IDEAL_CLOCK_PJ = 1.2 ** 2 / 6e3 / 2e9 * 1e12
+IDEAL_SERIALIZER_PJ = 1.2 ** 2 / 4e3 / 2e9 * 1e12
+IDEAL_BIAS_PJ = 100e-6 * 1.2 / 2e9 * 1e12
+IDEAL_ENERGY_PJ = IDEAL_DRIVER_PJ + IDEAL_CLOCK_PJ + IDEAL_SERIALIZER_PJ + IDEAL_BIAS_PJ
 
 
 def run_bench(folder, *arguments):
@@ -45,6 +50,10 @@ def test_known_latency_and_open_eye(tmp_path):
     assert 0.8 < figures["eye_width_ui"] < 1.0
     assert figures["dj_ui"] == pytest.approx(1 - figures["eye_width_ui"], abs=1e-6)
     assert figures["energy_pj_per_bit"] == pytest.approx(IDEAL_ENERGY_PJ, rel=0.02)
+    assert figures["energy_driver_pj_per_bit"] == pytest.approx(IDEAL_DRIVER_PJ, rel=0.02)
+    assert figures["energy_clock_pj_per_bit"] == pytest.approx(IDEAL_CLOCK_PJ, rel=0.01)
+    assert figures["energy_serializer_pj_per_bit"] == pytest.approx(IDEAL_SERIALIZER_PJ, rel=0.01)
+    assert figures["energy_bias_pj_per_bit"] == pytest.approx(IDEAL_BIAS_PJ, rel=0.01)
 
 
 def test_shorter_latency_and_no_preemphasis(tmp_path):
@@ -101,3 +110,15 @@ def test_netlist_source_names_extracted_cells(tmp_path):
     assert lane.netlist_source(netlist) == "schematic"
     with pytest.raises(FileNotFoundError):
         lane.netlist_source(tmp_path / "missing.spice")
+
+
+def test_post_lines_tie_to_a_driven_rail(tmp_path):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import lane
+
+    deck = lane.write_deck(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", [],
+                           tmp_path / "channel.sp", [0x5a, 0xa5], 12, 20e-9, lane.TIMING, 1.2).read_text()
+    driven = {line.split()[1] for line in deck.splitlines() if re.match(r"^v\w+ ", line)}
+    rails = set(lane.post_lines(12).split()) - {"0"}
+    assert rails and rails <= driven, f"post rails {rails}, driven nodes {driven}"
+    assert lane.post_lines(0).split() == ["0"] * 12

@@ -68,4 +68,4 @@ The checker treats an all-zero state as loss of lock and counts every bit as an 
 | Verilator testbench closed on the C++ model through DPI | `make logic`, then `python3 benches/logic.py` | failures, cases |
 | Icarus reset test, every output bit at both clk250 edges for 2000 cycles from 8 cycles after release | `python3 benches/logic_reset.py` | unknown_outputs |
 
-The Verilator testbench runs seven cases: training on the 14 dB line against a noiseless model_clean sweep, the 40 dB line (fail), a silent back channel (timeout), a late reply (dropped), a dead forward path (fail), register reset values and read-back, and manual codes 15 and 31 (read back as 12, post all ones). With `+mode=train` it runs only the training, with the noise and jitter given by `+noise_mv`, `+rj_ps` and `+seed` (0.5 mV, 0.5 ps and 1 by default), and prints `trained_code` and `training`.
+The Verilator testbench runs seven cases: training on the 14 dB line against a noiseless model_clean sweep, the 40 dB line (fail), a silent back channel (timeout), a late reply (dropped), a dead forward path (fail), register reset values and read-back, and manual codes 15 and 31 (read back as 12, post all ones). With `+mode=train` it runs only the training, with the noise and jitter given by `+noise_mv`, `+rj_ps` and `+seed` (3 mV, 1 ps and 1 by default), and prints `trained_code` and `training`.
