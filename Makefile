@@ -43,6 +43,11 @@ signoff: model logic extract | build
 lane: setup model logic extract
 	signoff sim signoff/raistep.toml lane --corner $(CORNER) --samples 0
 
+# Logic through the stock OpenROAD flow once, not a sign-off
+.PHONY: flow
+flow: setup extract
+	signoff sim signoff/raistep.toml flow --corner tt --out build/sim/flow
+
 budget: setup
 	$(PYTHON) -m raistep.budget_eye
 	$(PYTHON) benches/lane.py --budget

@@ -42,7 +42,7 @@ module raistep_logic (
 );
 
   logic rst250_n, rst125_n;
-  logic clk125_q;
+  logic clk125_q, clk125;
 
   // Release reset in each domain
   rst_sync u_rst250 (
@@ -62,8 +62,20 @@ module raistep_logic (
 
   assign clk125_o = clk125_q;
 
+  // The clk125 registers are clocked through a buffer of their own, because
+  // the flow's tree builder cannot root a generated clock on the divider's
+  // output. The buffer is a kit cell so that synthesis keeps it.
+`ifdef SYNTHESIS
+  sg13g2_buf_4 u_clk125_root (
+    .A (clk125_q),
+    .X (clk125)
+  );
+`else
+  assign clk125 = clk125_q;
+`endif
+
   rst_sync u_rst125 (
-    .clk_i  (clk125_q),
+    .clk_i  (clk125),
     .rst_ni (rst_ni),
     .rst_no (rst125_n)
   );
@@ -77,7 +89,7 @@ module raistep_logic (
   logic [15:0] errors;
 
   regs u_regs (
-    .clk_i         (clk125_q),
+    .clk_i         (clk125),
     .rst_ni        (rst125_n),
     .psel_i        (psel_i),
     .penable_i     (penable_i),
@@ -105,7 +117,7 @@ module raistep_logic (
   logic [15:0] word;
 
   prbs_gen u_prbs_gen (
-    .clk_i  (clk125_q),
+    .clk_i  (clk125),
     .rst_ni (rst125_n),
     .word_o (word)
   );
@@ -113,14 +125,13 @@ module raistep_logic (
   ser16to8 u_ser16to8 (
     .clk_i  (clk250_i),
     .rst_ni (rst250_n),
-    .low_i  (clk125_q),
     .word_i (word),
     .d_o    (d_o)
   );
 
   // Training
   trainer u_trainer (
-    .clk_i       (clk125_q),
+    .clk_i       (clk125),
     .rst_ni      (rst125_n),
     .start_i     (start),
     .manual_i    (manual),
@@ -142,7 +153,7 @@ module raistep_logic (
   );
 
   post_decoder u_post_decoder (
-    .clk_i  (clk125_q),
+    .clk_i  (clk125),
     .rst_ni (rst125_n),
     .code_i (manual ? manual_code : trained_code),
     .post_o (post_o)
@@ -150,7 +161,7 @@ module raistep_logic (
 
   // Far-end checker
   prbs_chk u_prbs_chk (
-    .clk_i       (clk125_q),
+    .clk_i       (clk125),
     .rst_ni      (rst125_n),
     .hi_i        (far_hi_i),
     .lo_i        (far_lo_i),
