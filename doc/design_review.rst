@@ -71,7 +71,7 @@ The plan of the Raistep lane was read against the specification before any circu
      - medium
      - The first mux rank passes d[3:0] while ck250 is high and latches d[7:4] when it falls, so the byte must be stable for the whole high half. A logic designer who takes the rising edge as an ordinary capture edge may let d change 1.8 ns after it, and the line then carries a mixed byte.
      - The logic launches d[7:0] on the falling edge of clk250, and d must be stable while ck250 is high. The lane bench moves each byte at the early and the late end of the low half of ck250 in turn, so both limits of the window are simulated in every run.
-     - ``rtl/ser16to8.sv`` launches d[7:0] on the falling edge of clk250, and the lane bench drives both limits of the window. The flow constraint on d is not built yet.
+     - ``rtl/ser16to8.sv`` launches d[7:0] on the falling edge of clk250, and the lane bench drives both limits of the window. The flow times d_o against ck250 at both ends (bench ``flow``): hold slack 0.191 ns at fast, setup slack 0.174 ns at slow.
    * - S2
      - medium
      - The step from code 11 to 12 has 0.06 dB of margin to the 2 dB limit, and one slice 3.2 % strong breaks it. The preemphasis rows run nominal devices only.
