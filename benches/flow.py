@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 from raistep.spice import read_signoff_netlist  # noqa: E402
 
 CONFIG = ROOT / "flow" / "config.mk"
-STAGE = Path("ihp-sg13g2") / "raistep_logic" / "base"
+DESIGN_FOLDER = Path("ihp-sg13g2") / "raistep_logic" / "base"
 CORNERS = ("slow", "fast")
 DERATES = {"early": 0.95, "late": 1.05}
 CORES = 2
@@ -146,9 +146,9 @@ def route_violations(metrics, drc_text):
 def figures(work):
     """Read the three figures of a finished run under the flow's WORK_HOME `work`."""
     work = Path(work)
-    reports = work / "reports" / STAGE
-    logs = work / "logs" / STAGE
-    results = work / "results" / STAGE
+    reports = work / "reports" / DESIGN_FOLDER
+    logs = work / "logs" / DESIGN_FOLDER
+    results = work / "results" / DESIGN_FOLDER
 
     check_derates(read_text(results / "6_1_fill.sdc", "the final constraints"))
     slacks = corner_slacks(read_text(reports / "6_corner_slack.rpt", "the corner report"))
@@ -183,7 +183,7 @@ def run(work, flow_home, minutes=WATCHDOG_MINUTES):
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    target = work / "logs" / STAGE / "6_report.log"
+    target = work / "logs" / DESIGN_FOLDER / "6_report.log"
     command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                f"NUM_CORES={CORES}", str(target)]
     print("flow: " + " ".join(command), flush=True)

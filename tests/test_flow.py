@@ -39,9 +39,9 @@ def setup_path(corner, slack):
 
 def write_run(work, report=REPORT, drc=DRC, sdc=SDC, setup=0.174, hold=0.099, violations=3):
     """Lay out the files of a finished run as the flow leaves them."""
-    reports = work / "reports" / flow.STAGE
-    logs = work / "logs" / flow.STAGE
-    results = work / "results" / flow.STAGE
+    reports = work / "reports" / flow.DESIGN_FOLDER
+    logs = work / "logs" / flow.DESIGN_FOLDER
+    results = work / "results" / flow.DESIGN_FOLDER
     for folder in (reports, logs, results):
         folder.mkdir(parents=True, exist_ok=True)
     (reports / "6_corner_slack.rpt").write_text(report)
@@ -159,7 +159,7 @@ def test_missing_file_fails(tmp_path, name):
 
 def test_garbled_metrics_fail(tmp_path):
     work = write_run(tmp_path)
-    (work / "logs" / flow.STAGE / "6_report.json").write_text("{\"finish__timing")
+    (work / "logs" / flow.DESIGN_FOLDER / "6_report.json").write_text("{\"finish__timing")
     with pytest.raises(flow.FlowError):
         flow.figures(work)
 
