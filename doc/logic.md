@@ -93,7 +93,7 @@ The clk125 delays count from clk125 at u_clk125_root, which like clk125_o is one
 
 ### Results
 
-These figures are from the bench `flow` run by `signoff sim signoff/raistep.toml flow --corner tt` on commit e67f294.
+These figures are from the bench `flow` run by `signoff sim signoff/raistep.toml flow --corner tt` on commit b071236.
 
 | Figure | Value | Worst path |
 |---|---|---|
@@ -103,4 +103,4 @@ These figures are from the bench `flow` run by `signoff sim signoff/raistep.toml
 | d_o hold slack | 0.191 ns | d_o[0] at the fast corner |
 | Standard cells | 1836 | 227 registers, 55 clock buffers, 348 repair buffers |
 | Cell area | 28,517 µm² | 48 % of a 58,990 µm² core |
-| Run time | 269 s | NUM_CORES=2, of which detailed routing took 161 s |
+| Run time | 198 s | NUM_CORES=2, of which detailed routing took 119 s (269 s on a busier machine) |
