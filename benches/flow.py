@@ -6,10 +6,8 @@ import json
 import os
 import re
 import shutil
-import signal
 import subprocess
 import sys
-import threading
 import time
 from pathlib import Path
 
@@ -23,7 +21,6 @@ DESIGN_FOLDER = Path("ihp-sg13g2") / "raistep_logic" / "base"
 CORNERS = ("slow", "fast")
 DERATES = {"early": 0.95, "late": 1.05}
 CORES = 2
-WATCHDOG_MINUTES = 18
 
 SLACK = re.compile(r"^\s*(-?\d+\.\d+)\s+slack \((MET|VIOLATED)\)$")
 CORNER = re.compile(r"^Corner: (\S+)$")
@@ -170,7 +167,7 @@ def figures(work):
             "cells": size["count"], "area": size["area"]}
 
 
-def run(work, flow_home, minutes=WATCHDOG_MINUTES):
+def run(work, flow_home):
     """Run the stock flow from synthesis to its final report in `work`."""
     for tool in ("make", "yosys", "openroad"):
         if shutil.which(tool) is None:
@@ -189,31 +186,17 @@ def run(work, flow_home, minutes=WATCHDOG_MINUTES):
     print("flow: " + " ".join(command), flush=True)
 
     # Run the flow, echoing each finished step
-    # A watchdog ends the whole process group, because a hung tool prints nothing.
+    # signoff's bench time-out stops a hung flow.
     began = time.monotonic()
-    expired = threading.Event()
     with open(work / "flow.log", "w") as log:
-        process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                   text=True, start_new_session=True)
-
-        def expire():
-            expired.set()
-            os.killpg(process.pid, signal.SIGKILL)
-
-        watchdog = threading.Timer(minutes * 60, expire)
-        watchdog.start()
-        try:
-            for line in process.stdout:
-                log.write(line)
-                if STEP.match(line):
-                    step, seconds = line.split()[:2]
-                    print(f"flow: step {step} took {seconds} s", flush=True)
-            process.wait()
-        finally:
-            watchdog.cancel()
+        process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        for line in process.stdout:
+            log.write(line)
+            if STEP.match(line):
+                step, seconds = line.split()[:2]
+                print(f"flow: step {step} took {seconds} s", flush=True)
+        process.wait()
     elapsed = time.monotonic() - began
-    if expired.is_set():
-        raise FlowError(f"the flow ran past {minutes} minutes and was stopped")
     if process.returncode != 0:
         raise FlowError(f"the flow failed with exit code {process.returncode}, see {work / 'flow.log'}")
     print(f"flow: finished in {elapsed:.0f} s", flush=True)
