@@ -4,14 +4,14 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: setup tools test pytest signoff lane budget plots gds extract layout-plot clean
+.PHONY: setup tools test pytest signoff lane budget plots gds extract layout-plot ami ibis clean
 
 # Install the Python packages the scripts import
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# Model and logic testbench from source
-tools: model logic
+# Model, logic testbench and AMI library from source
+tools: model logic ami
 
 # Model tests, then the unit tests and the sign-off of every configuration side by side
 test: setup tools model-test
@@ -101,6 +101,24 @@ build/model/test_model: model/test/test_model.cpp build/model/libraistep_model.a
 
 model-test: model
 	build/model/test_model tests/cases
+
+# AMI transmitter on the model's driver parameters, copied next to the .ibs that names it
+AMI_SOURCES := ibis/raistep_tx.cpp ibis/raistep_tx_corners.cpp
+
+ami: build/ibis/raistep_tx.so ibis/raistep_tx.so
+
+build/ibis/raistep_tx.so: $(AMI_SOURCES) ibis/raistep_tx.hpp build/model/libraistep_model.a
+	@mkdir -p $(@D)
+	$(CXX) $(MODEL_CXXFLAGS) -Iibis -fvisibility=hidden -shared $(AMI_SOURCES) build/model/libraistep_model.a \
+	  -Wl,--no-undefined -o $@
+
+ibis/raistep_tx.so: build/ibis/raistep_tx.so
+	cp $< $@
+
+# IBIS tables, AMI data and channel file from ngspice runs at tt, slow and fast, outside CI
+ibis: setup extract
+	$(PYTHON) ibis/generate.py
+	$(PYTHON) ibis/touchstone.py
 
 # Logic testbench, closed on the model through DPI
 LOGIC_SOURCES := $(wildcard rtl/*.sv)
