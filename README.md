@@ -102,6 +102,7 @@ make test
 | layout/ | txout.py (the klayout.db layout script of txout), merge_fingers.py (finger merge of its extraction) and plot.py (the layout plot). |
 | rtl/ | The logic: prbs_gen, ser16to8, prbs_chk, regs, trainer, post_decoder, rst_sync and the top raistep_logic. Ports and registers are in doc/logic.md. |
 | model/ | The C++ driver and channel model, its command-line tool, its DPI functions and its tests (model/README.md). |
+| ibis/ | The IBIS-AMI model: raistep.ibs, raistep_tx.ami, the AMI library source with its per-corner driver data, and the channel as a Touchstone file, with their generators (ibis/README.md). |
 | benches/ | lane.py (the lane and model benches), combiner.sp, serializer.sp, resync.sp, logic_tb.sv and logic.py (the logic testbench on the model), logic_reset_tb.sv and logic_reset.py (the reset test in Icarus), margins.py and crossed.py. |
 | raistep/ | Python measurement, channel model, characterisation, eye and latency budgets, corner headers, plots. |
 | tests/ | pytest tests, test cases (tests/cases/) and the planted faults (tests/faults/). |
