@@ -38,7 +38,7 @@ SWEEP = (-1.5, 2.7, 0.01)
 TABLE = (-1.3, 2.6, 0.05)
 
 # Waveform pattern and table: runs of six bits, a table point every 2 ps for 1 ns
-WAVE_PATTERN = [0] * 9 + [1] * 6 + [0] * 6 + [0] * 2
+WAVE_PATTERN = [0] * 9 + [1] * 6 + [0] * 8
 WAVE_RISE_BIT = 9
 WAVE_FALL_BIT = 15
 WAVE_STEP = 2e-12
@@ -142,6 +142,8 @@ def wave_deck(folder, header, netlist, vdd):
     bits = np.array(WAVE_PATTERN, dtype=np.uint8)
     posts = " ".join(["0"] * 12)
     levels = "".join(f".include {level}\n" for level in characterise.LEVELS)
+    clock = characterise.clock_source("ck", "ck", vdd)
+    data = characterise.data_source("main", "data_main", bits, vdd)
     deck = f"""* Raistep output waveforms into the IBIS fixture
 .include {header}
 .include {netlist}
@@ -152,7 +154,7 @@ vaux vaux 0 {{vdd}}
 ibias vaux ibias dc 100u
 
 * clock and data, the post pair held still at code 0
-{characterise.clock_source("ck", "ck", vdd)}{characterise.data_source("main", "data_main", bits, vdd)}xbuf ck ck_buf vdd 0 clkbuf
+{clock}{data}xbuf ck ck_buf vdd 0 clkbuf
 xretime data_main ck_buf retimed retimed_b vdd 0 etspc_latch
 xmain retimed ck_buf m mb main_p main_pb vdd 0 delay_array
 xdut m mb 0 vdd ck_buf {posts} ibias txp txn vdd 0 txout
@@ -320,10 +322,6 @@ def driver_parameters(folder, vdd, corner, temp):
 
 # Writers
 
-def _columns(values, unit=""):
-    return "  ".join(f"{value:>12.5g}{unit}" if unit else f"{value:>12.5g}" for value in values)
-
-
 def _iv_block(keyword, axis, tables):
     lines = [f"[{keyword}]", "|  voltage          I(typ)          I(min)          I(max)"]
     for index, volts in enumerate(axis):
@@ -388,8 +386,8 @@ def ibs_text(banner, source, corners, axis, grid):
     # ramp and waveforms
     lines.append("[Ramp]")
     for short, name in (("r", "rising"), ("f", "falling")):
-        parts = [f"{corners[corner]['edges'][name]['ramp_v']:.4f}/{corners[corner]['edges'][name]['ramp_s'] * 1e12:.2f}p"
-                 for corner in CORNERS]
+        edges = [corners[corner]["edges"][name] for corner in CORNERS]
+        parts = [f"{edge['ramp_v']:.4f}/{edge['ramp_s'] * 1e12:.2f}p" for edge in edges]
         lines.append(f"dV/dt_{short}          " + "  ".join(parts))
     lines.append(f"R_load = {FIXTURE_OHMS:g}")
     lines.append("|")
@@ -520,6 +518,9 @@ def main(argv=None):
                  (corner, characterise.passive_deck(folder, header, netlist))]
 
     # run the decks, longest first, two at a time
+    order = ("step", "wave", "levels", "iv", "passive")
+    jobs.sort(key=lambda job: order.index(job[1].stem))
+
     def run(job):
         corner, deck = job
         start = time.monotonic()
@@ -543,7 +544,8 @@ def main(argv=None):
             f"{values['main_ma'][DEFAULT_CODE]:.3f} mA and post {values['post_ma'][DEFAULT_CODE]:.3f} mA at code "
             f"{DEFAULT_CODE}, step 20-80 % {rise * 1e12:.1f} ps, skews main {values['skew_main_rise_ps']:.2f}/"
             f"{values['skew_main_fall_ps']:.2f} ps and post {values['skew_post_rise_ps']:.2f}/"
-            f"{values['skew_post_fall_ps']:.2f} ps (rise/fall), C_comp {pin_ff:.1f} fF")
+            f"{values['skew_post_fall_ps']:.2f} ps (rise/fall), C_comp {pin_ff:.1f} fF, clock to txp "
+            f"{edges['rising']['delay'] * 1e12:.1f} ps rising and {edges['falling']['delay'] * 1e12:.1f} ps falling")
 
     # write the files
     args.out.mkdir(parents=True, exist_ok=True)
@@ -552,7 +554,8 @@ def main(argv=None):
         path = args.out / f"driver_{corner}.params"
         characterise.write_parameters(path, parameters[corner])
         written.append(write_generated(path, banner, path.read_text(), "#"))
-    written.append(write_generated(args.out / "raistep.ibs", banner, ibs_text(banner, source, corners, table_axis(), grid), "|"))
+    ibs = ibs_text(banner, source, corners, table_axis(), grid)
+    written.append(write_generated(args.out / "raistep.ibs", banner, ibs, "|"))
     written.append(write_generated(args.out / AMI_FILE, banner, ami_text(banner), "|"))
     parameters = {corner: characterise.read_parameters(args.out / f"driver_{corner}.params") for corner in CORNERS}
     written.append(write_generated(args.out / "raistep_tx_corners.cpp", banner, cpp_text(banner, parameters), "//"))

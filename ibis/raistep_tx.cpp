@@ -196,8 +196,8 @@ void Transmitter::filter_impulse(double* impulse_matrix, long row_size, long agg
     }
 
     // build the tap filter kernel from the step response
-    const double reach = lag_ + bit_time_ + std::abs(parameters_.skew_post_rise) + std::abs(parameters_.skew_post_fall) +
-                         shape_length_;
+    const double reach = lag_ + bit_time_ + std::abs(parameters_.skew_post_rise) +
+                         std::abs(parameters_.skew_post_fall) + shape_length_;
     const auto length = static_cast<std::size_t>(std::ceil(reach / sample_interval_)) + 2;
     std::vector<double> kernel(length);
     double previous = 0;
