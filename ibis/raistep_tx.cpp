@@ -298,7 +298,7 @@ std::string Transmitter::summary() const {
 namespace {
 
 // What one AMI_Init hands out, kept until AMI_Close so that the strings stay valid
-struct Session {
+struct Instance {
     std::unique_ptr<raistep_ami::Transmitter> transmitter;
     std::string root = "raistep_tx";
     std::string message;
@@ -315,34 +315,34 @@ AMI_EXPORT long AMI_Init(double* impulse_matrix, long row_size, long aggressors,
     if (AMI_memory_handle == nullptr) {
         return 0;
     }
-    Session* session = nullptr;
+    Instance* instance = nullptr;
     try {
-        session = new Session;
+        instance = new Instance;
     } catch (...) {
         return 0;
     }
-    *AMI_memory_handle = session;
+    *AMI_memory_handle = instance;
     long status = 1;
     try {
         const raistep_ami::Node root = raistep_ami::parse_tree(AMI_parameters_in ? AMI_parameters_in : "");
         if (!root.name.empty()) {
-            session->root = root.name;
+            instance->root = root.name;
         }
-        session->transmitter = std::make_unique<raistep_ami::Transmitter>(raistep_ami::read_settings(root),
+        instance->transmitter = std::make_unique<raistep_ami::Transmitter>(raistep_ami::read_settings(root),
                                                                           sample_interval, bit_time);
-        session->transmitter->filter_impulse(impulse_matrix, row_size, aggressors);
-        session->message = session->transmitter->summary();
+        instance->transmitter->filter_impulse(impulse_matrix, row_size, aggressors);
+        instance->message = instance->transmitter->summary();
     } catch (const std::exception& error) {
-        session->transmitter.reset();
-        session->message = std::string("raistep_tx: AMI_Init failed: ") + error.what();
+        instance->transmitter.reset();
+        instance->message = std::string("raistep_tx: AMI_Init failed: ") + error.what();
         status = 0;
     }
-    session->parameters_out = "(" + session->root + ")";
+    instance->parameters_out = "(" + instance->root + ")";
     if (AMI_parameters_out != nullptr) {
-        *AMI_parameters_out = session->parameters_out.data();
+        *AMI_parameters_out = instance->parameters_out.data();
     }
     if (msg != nullptr) {
-        *msg = session->message.data();
+        *msg = instance->message.data();
     }
     return status;
 }
@@ -350,27 +350,27 @@ AMI_EXPORT long AMI_Init(double* impulse_matrix, long row_size, long aggressors,
 // A transmitter returns no clock times, which -1 in the first place says.
 AMI_EXPORT long AMI_GetWave(double* wave, long wave_size, double* clock_times, char** AMI_parameters_out,
                             void* AMI_memory) {
-    auto* session = static_cast<Session*>(AMI_memory);
-    if (session == nullptr || !session->transmitter) {
+    auto* instance = static_cast<Instance*>(AMI_memory);
+    if (instance == nullptr || !instance->transmitter) {
         return 0;
     }
     try {
-        session->transmitter->get_wave(wave, wave_size);
+        instance->transmitter->get_wave(wave, wave_size);
     } catch (const std::exception& error) {
-        session->message = std::string("raistep_tx: AMI_GetWave failed: ") + error.what();
+        instance->message = std::string("raistep_tx: AMI_GetWave failed: ") + error.what();
         return 0;
     }
     if (clock_times != nullptr) {
         clock_times[0] = -1;
     }
     if (AMI_parameters_out != nullptr) {
-        *AMI_parameters_out = session->parameters_out.data();
+        *AMI_parameters_out = instance->parameters_out.data();
     }
     return 1;
 }
 
 AMI_EXPORT long AMI_Close(void* AMI_memory) {
-    delete static_cast<Session*>(AMI_memory);
+    delete static_cast<Instance*>(AMI_memory);
     return 1;
 }
 
