@@ -31,7 +31,7 @@ MODEL = "raistep_tx"
 LIBRARY = "raistep_tx.so"
 AMI_FILE = "raistep_tx.ami"
 FIXTURE_OHMS = 50.0
-DEFAULT_CODE = 7
+DEFAULT_CODE = 8
 
 # I-V sweep and table axes (V)
 SWEEP = (-1.5, 2.7, 0.01)

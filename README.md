@@ -100,7 +100,7 @@ make test
 |---|---|
 | circuits/ | One subcircuit a file. Leaf cells: clkbuf, tspc_mux2, etspc_latch, txout (drawn, holding etspc_resync and combiner, whose one slice subcircuit is placed 32 times), txpad. Levels: ser8, delay_array, tx_lane. |
 | layout/ | txout.py (the klayout.db layout script of txout), merge_fingers.py (finger merge of its extraction) and plot.py (the layout plot). |
-| rtl/ | The logic: prbs_gen, ser16to8, prbs_chk, regs, trainer, post_decoder, rst_sync and the top raistep_logic. Ports and registers are in doc/logic.md. |
+| rtl/ | The logic: prbs_gen, ser16to8, prbs_chk, regs, trainer, post_decoder, rst_sync and the top raistep_logic. Ports and registers are in doc/datasheet.md. |
 | flow/ | The logic's design files for the stock OpenROAD flow: config.mk, the constraints raistep_logic.sdc and its hooks (doc/logic.md). |
 | model/ | The C++ driver and channel model, its command-line tool, its DPI functions and its tests (model/README.md). |
 | ibis/ | The IBIS-AMI model: raistep.ibs, raistep_tx.ami, the AMI library source with its per-corner driver data, and the channel as a Touchstone file, with their generators (ibis/README.md). |

@@ -6,50 +6,7 @@ The trainer sweeps the post code from 0 to 12 and asks the far-end checker for a
 
 The sources are under rtl/, one module a file: raistep_logic (top), prbs_gen, ser16to8, prbs_chk, regs, trainer, post_decoder and rst_sync.
 
-## Ports of raistep_logic
-
-| Port | Direction | Width | Clock | Meaning |
-|---|---|---|---|---|
-| clk250_i | in | 1 | | 250 MHz clock |
-| rst_ni | in | 1 | async | Reset, active low |
-| psel_i, penable_i, pwrite_i | in | 1 each | clk125_o | APB control |
-| paddr_i | in | 8 | clk125_o | APB byte address |
-| pwdata_i | in | 32 | clk125_o | APB write data |
-| prdata_o | out | 32 | clk125_o | APB read data |
-| pready_o | out | 1 | | Always high |
-| pslverr_o | out | 1 | | Always low |
-| clk125_o | out | 1 | | clk250 divided by two, for the APB master and the far end |
-| d_o | out | 8 | clk250 falling | Byte to ser8, bit 0 first on the line |
-| post_o | out | 12 | clk125_o | Thermometer post code to the combiner |
-| req_valid_o | out | 1 | clk125_o | Back-channel request, one cycle |
-| req_code_o | out | 4 | clk125_o | Code of the request |
-| req_seq_o | out | 1 | clk125_o | Sequence bit of the request |
-| rsp_valid_i | in | 1 | clk125_o | Back-channel reply, one cycle |
-| rsp_count_i | in | 16 | clk125_o | Error count of the reply |
-| rsp_code_i, rsp_seq_i | in | 4, 1 | clk125_o | Code and sequence bit that the reply answers |
-| far_hi_i, far_lo_i | in | 16 each | clk125_o | Received bits from the +20 mV and -20 mV slicers, first bit in bit 0 |
-| far_req_valid_i, far_req_code_i, far_req_seq_i | in | 1, 4, 1 | clk125_o | Request arriving at the far-end checker |
-| far_rsp_valid_o, far_rsp_count_o, far_rsp_code_o, far_rsp_seq_o | out | 1, 16, 4, 1 | clk125_o | Reply from the far-end checker |
-
-The near-end and far-end halves are joined only through the back-channel ports, so you can place a back channel with its own latency between them.
-
-## Registers
-
-The registers are 32 bits wide at word addresses on APB. Unused bits read as zero, and an unmapped address reads as zero and ignores writes.
-
-| Address | Name | Field | Access | Reset | Meaning |
-|---|---|---|---|---|---|
-| 0x00 | control | [0] start | W | 0 | Write 1 to start training. Reads as 0. Ignored while manual is set. |
-| 0x00 | control | [1] manual | RW | 0 | Drive post[11:0] from the manual code instead of the trainer. |
-| 0x04 | manual_code | [3:0] | RW | 0 | Manual post code. A write above 12 is stored and read back as 12. |
-| 0x08 | window | [15:0] | RW | 1016 | Bits counted for each code. |
-| 0x0c | settle | [15:0] | RW | 64 | clk125 cycles between applying a code and requesting its count. |
-| 0x10 | timeout | [15:0] | RW | 512 | clk125 cycles to wait for a reply. |
-| 0x14 | status | [0] busy, [1] done, [2] fail, [3] timeout | R | 0 | Training state. done is set when training ends by any path. |
-| 0x18 | code | [3:0] | R | 0 | Code under test while busy, then the trained code. |
-| 0x1c | errors | [15:0] | R | 0 | Error count of the last accepted reply. |
-
-Note that a window of 0 counts no bits, so every code reads as error-free. Use a multiple of 127 bits (1016 is eight PRBS7 periods) so that every pattern is counted equally.
+The ports of raistep_logic and its registers are listed in the datasheet (doc/datasheet.md).
 
 ## Training
 

@@ -27,7 +27,7 @@ You build the library with `make ami`, which needs the model library (`make mode
 
 | Parameter | Type | Values | Default | Meaning |
 |---|---|---|---|---|
-| post_code | Integer | 0 to 12 | 7 | Pre-emphasis code. The post-cursor tap takes 1/32 of the tail current a step. |
+| post_code | Integer | 0 to 12 | 8 | Pre-emphasis code. The post-cursor tap takes 1/32 of the tail current a step. |
 | corner | String | tt, slow, fast | tt | Driver data of the corner. Choose the corner of the .ibs column that you simulate. |
 | driver_step | Boolean | True, False | True | Shape every edge with the driver's measured step. |
 | driver_file | String | a path | empty | A driver parameter file written by raistep.characterise, used in place of the corner's data. A relative path is taken from the simulator's working folder. |
@@ -84,7 +84,7 @@ These are the figures of the committed run. The tap currents are those of the mo
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | I_m at code 0 | 4.004 mA | 3.992 mA | 4.019 mA |
-| I_m and I_p at code 7 | 3.143 mA, 0.862 mA | 3.132 mA, 0.860 mA | 3.155 mA, 0.864 mA |
+| I_m and I_p at code 8 | 3.020 mA, 0.985 mA | 3.010 mA, 0.983 mA | 3.031 mA, 0.988 mA |
 | I_m and I_p at code 12 | 2.527 mA, 1.477 mA | 2.518 mA, 1.474 mA | 2.537 mA, 1.482 mA |
 | Skew of the main stream | +4.81 ps, -4.41 ps | +4.78 ps, -3.36 ps | +1.83 ps, -1.76 ps |
 | Skew of the post stream | +4.97 ps, -4.55 ps | +5.12 ps, -4.21 ps | +1.97 ps, -1.73 ps |
