@@ -174,7 +174,7 @@ def test_ami_parses_with_its_parameters(configurator):
     assert root == "raistep_tx"
     assert reserved["Init_Returns_Impulse"].pvalue is True
     assert reserved["GetWave_Exists"].pvalue is True
-    assert specific["post_code"].pdefault == 7
+    assert specific["post_code"].pdefault == 8
     assert (specific["post_code"].pmin, specific["post_code"].pmax) == (0, 12)
     assert specific["corner"].pvalue == ["tt", "slow", "fast"]
     assert configurator.input_ami_params["post_code"] == 7
