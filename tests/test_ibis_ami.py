@@ -177,7 +177,7 @@ def test_ami_parses_with_its_parameters(configurator):
     assert specific["post_code"].pdefault == 8
     assert (specific["post_code"].pmin, specific["post_code"].pmax) == (0, 12)
     assert specific["corner"].pvalue == ["tt", "slow", "fast"]
-    assert configurator.input_ami_params["post_code"] == 7
+    assert configurator.input_ami_params["post_code"] == 8
 
 
 def test_channel_file_loses_14_db_at_1_ghz(report):
