@@ -156,8 +156,13 @@ struct Waveform {
     double end() const { return start + interval * static_cast<double>(values.size() - 1); }
 };
 
+// samples first to first + count - 1 of a waveform that starts at 0
 Waveform superpose(const EdgeResponse& response, double initial, const std::vector<Edge>& edges,
-                   double interval, std::size_t count);
+                   double interval, std::size_t count, std::size_t first = 0);
+
+// Variance of the waveform per square second of independent jitter on every edge, to first order
+Waveform jitter_variance(const EdgeResponse& response, const std::vector<Edge>& edges, double interval,
+                         std::size_t count, std::size_t first = 0);
 
 struct Eye {
     double height = 0;
@@ -173,7 +178,10 @@ Eye measure_eye(const Waveform& wave, double unit_interval, double t_start, doub
                 const std::vector<int>& labels, int phases = phases_per_ui, Gaussian* noise = nullptr,
                 double noise_sigma = 0);
 
+int best_phase(const std::vector<double>& heights, double scale);
+double crossing_spread(std::vector<double> folded, double unit_interval);
 bool slicer_agrees(double sample, int bit);
+double slicer_error_probability(double sample, int bit, double sigma);
 std::vector<int> prbs7(std::size_t count, int seed = 0x7F);
 
 struct EyeRun {
@@ -210,6 +218,25 @@ private:
     double cursor_ = 0;
     std::map<int, double> offsets_;
 };
+
+struct PhaseCount {
+    double lowest_one = 0;
+    double highest_zero = 0;
+    long long errors = 0;
+    double expected_errors = 0;
+};
+
+struct LongRun {
+    Eye eye;
+    int best_phase = 0;
+    long long first_bit = 0;
+    long long bit_count = 0;
+    std::vector<PhaseCount> phases;
+};
+
+// Eye and slicer errors at every phase of a long run, built a piece at a time
+LongRun long_run(const Model& model, const std::vector<int>& bits, int code, int skip, double noise_sigma,
+                 double jitter_sigma, std::uint64_t seed, long long piece_bits);
 
 // Bit-by-bit link for the logic testbench
 class Link {

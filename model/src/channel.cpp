@@ -106,24 +106,29 @@ double Waveform::at(double time) const {
 }
 
 // Each edge adds its response over the window and its settled value after it, the latter through a
-// running sum so that the cost per edge stays the window length.
+// running sum so that the cost per edge stays the window length. Sample k lies at (first + k) interval,
+// and an edge whose window ends before the first sample adds only its settled value.
 Waveform superpose(const EdgeResponse& response, double initial, const std::vector<Edge>& edges, double interval,
-                   std::size_t count) {
+                   std::size_t count, std::size_t first) {
     Waveform wave;
+    wave.start = static_cast<double>(first) * interval;
     wave.interval = interval;
     wave.values.assign(count, initial);
     std::vector<double> settled(count + 1, 0.0);
     const auto& samples = response.samples();
     const double fine = response.interval();
     const double window = response.window();
+    const double offset = static_cast<double>(first);
+    const double end_of_piece = static_cast<double>(count);
 
     for (const Edge& edge : edges) {
-        const double first = std::max(0.0, std::ceil(edge.time / interval));
-        const double last = std::ceil((edge.time + window) / interval);
-        const auto begin = static_cast<std::size_t>(std::min(first, static_cast<double>(count)));
-        const auto end = static_cast<std::size_t>(std::clamp(last, 0.0, static_cast<double>(count)));
+        const double begin_at = std::max(0.0, std::ceil(edge.time / interval)) - offset;
+        const double end_at = std::ceil((edge.time + window) / interval) - offset;
+        const auto begin = static_cast<std::size_t>(std::clamp(begin_at, 0.0, end_of_piece));
+        const auto end = static_cast<std::size_t>(std::clamp(end_at, 0.0, end_of_piece));
         for (std::size_t index = begin; index < end; ++index) {
-            const double position = (static_cast<double>(index) * interval - edge.time) / fine;
+            const double time = static_cast<double>(first + index) * interval;
+            const double position = (time - edge.time) / fine;
             const auto sample = static_cast<std::size_t>(position);
             double value = response.settled();
             if (sample + 1 < samples.size()) {
@@ -141,6 +146,36 @@ Waveform superpose(const EdgeResponse& response, double initial, const std::vect
         wave.values[index] += sum;
     }
     return wave;
+}
+
+// An edge moved by dt changes the far end by -a e'(t - t_edge) dt, so independent draws of sigma on
+// every edge give sigma^2 times the sum of a^2 e'^2 over the edges in reach.
+Waveform jitter_variance(const EdgeResponse& response, const std::vector<Edge>& edges, double interval,
+                         std::size_t count, std::size_t first) {
+    Waveform variance;
+    variance.start = static_cast<double>(first) * interval;
+    variance.interval = interval;
+    variance.values.assign(count, 0.0);
+    const auto& samples = response.samples();
+    const double fine = response.interval();
+    const double offset = static_cast<double>(first);
+    const double end_of_piece = static_cast<double>(count);
+
+    for (const Edge& edge : edges) {
+        const double begin_at = std::max(0.0, std::ceil(edge.time / interval)) - offset;
+        const double end_at = std::ceil((edge.time + response.window()) / interval) - offset;
+        const auto begin = static_cast<std::size_t>(std::clamp(begin_at, 0.0, end_of_piece));
+        const auto end = static_cast<std::size_t>(std::clamp(end_at, 0.0, end_of_piece));
+        for (std::size_t index = begin; index < end; ++index) {
+            const double position = (static_cast<double>(first + index) * interval - edge.time) / fine;
+            const auto sample = static_cast<std::size_t>(position);
+            if (sample + 1 < samples.size()) {
+                const double slope = (samples[sample + 1] - samples[sample]) / fine;
+                variance.values[index] += edge.amplitude * edge.amplitude * slope * slope;
+            }
+        }
+    }
+    return variance;
 }
 
 }  // namespace raistep

@@ -6,10 +6,9 @@
 #include <cmath>
 #include <limits>
 #include <stdexcept>
+#include <utility>
 
 namespace raistep {
-
-namespace {
 
 // Take the middle of the longest run of phases at the top height, so a flat eye is not sampled at
 // the edge of its flat top. The run may wrap from the last phase to the first.
@@ -48,7 +47,19 @@ int best_phase(const std::vector<double>& heights, double scale) {
     return (first_low + 1 + best_start + (best_length - 1) / 2) % phases;
 }
 
-}  // namespace
+// one UI less the widest gap between folded crossings, the gap across the UI boundary included
+double crossing_spread(std::vector<double> folded, double unit_interval) {
+    if (folded.size() < 2) {
+        throw std::runtime_error(std::to_string(folded.size()) +
+                                 " crossings of 0 V in the eye window, at least two needed");
+    }
+    std::sort(folded.begin(), folded.end());
+    double widest = folded.front() + unit_interval - folded.back();
+    for (std::size_t index = 1; index < folded.size(); ++index) {
+        widest = std::max(widest, folded[index] - folded[index - 1]);
+    }
+    return unit_interval - widest;
+}
 
 Eye measure_eye(const Waveform& wave, double unit_interval, double t_start, double t_stop,
                 const std::vector<int>& labels, int phases, Gaussian* noise, double noise_sigma) {
@@ -111,21 +122,12 @@ Eye measure_eye(const Waveform& wave, double unit_interval, double t_start, doub
             folded.push_back(std::fmod(crossing - t_start, unit_interval));
         }
     }
-    if (folded.size() < 2) {
-        throw std::runtime_error(std::to_string(folded.size()) +
-                                 " crossings of 0 V in the eye window, at least two needed");
-    }
-    std::sort(folded.begin(), folded.end());
-    double widest = folded.front() + unit_interval - folded.back();
-    for (std::size_t index = 1; index < folded.size(); ++index) {
-        widest = std::max(widest, folded[index] - folded[index - 1]);
-    }
 
     Eye eye;
     const int best = best_phase(heights, scale);
     eye.phase = unit_interval * best / phases;
     eye.height = heights[best];
-    eye.spread = unit_interval - widest;
+    eye.spread = crossing_spread(std::move(folded), unit_interval);
     eye.width_ui = 1 - eye.spread / unit_interval;
     eye.dj_ui = eye.spread / unit_interval;
     eye.best_samples = values[best];
@@ -135,6 +137,19 @@ Eye measure_eye(const Waveform& wave, double unit_interval, double t_start, doub
 // both slicers, at +20 mV and -20 mV, must read the sent bit
 bool slicer_agrees(double sample, int bit) {
     return bit ? sample > slicer_threshold : sample <= -slicer_threshold;
+}
+
+// Chance that Gaussian noise of this sigma makes the slicers miss the bit, from the Gaussian tail
+// beyond the margin to the slicer that decides it
+double slicer_error_probability(double sample, int bit, double sigma) {
+    if (sigma < 0) {
+        throw std::runtime_error("the noise sigma must not be negative");
+    }
+    if (sigma == 0) {
+        return slicer_agrees(sample, bit) ? 0 : 1;
+    }
+    const double margin = bit ? sample - slicer_threshold : -slicer_threshold - sample;
+    return 0.5 * std::erfc(margin / (sigma * std::sqrt(2.0)));
 }
 
 }  // namespace raistep

@@ -392,6 +392,95 @@ void test_dpi_code_changes(double jitter_ps) {
     check(errors > 0, "code 0 gave no slicer errors, so the comparison proves little");
 }
 
+// The pieces must give the eye and slicer errors of the whole record, whatever their size.
+void test_long_run_pieces() {
+    Model model(nominal(), 14);
+    const auto bits = raistep::prbs7(3000);
+    for (int code : {0, 7}) {
+        const auto whole = model.eye(bits, code, 32);
+        for (long long piece_bits : {97LL, 1000000LL}) {
+            const auto run = raistep::long_run(model, bits, code, 32, 0, 0, 1, piece_bits);
+            const std::string label = "code " + std::to_string(code) + " in pieces of " + std::to_string(piece_bits);
+            check(run.bit_count == whole.bit_count, label + ": " + std::to_string(run.bit_count) + " bits measured");
+            check(std::abs(run.eye.height - whole.eye.height) < 1e-12,
+                  label + ": height " + std::to_string(run.eye.height * 1e3) + " mV against " +
+                      std::to_string(whole.eye.height * 1e3));
+            check(std::abs(run.eye.width_ui - whole.eye.width_ui) < 1e-12, label + ": width differs");
+            check(run.eye.phase == whole.eye.phase, label + ": best phase differs");
+            check(run.phases[run.best_phase].errors == whole.errors,
+                  label + ": " + std::to_string(run.phases[run.best_phase].errors) + " errors against " +
+                      std::to_string(whole.errors));
+        }
+    }
+    check(model.eye(bits, 0, 32).errors > 0, "code 0 has no errors, so the comparison proves little");
+}
+
+// Expected errors under noise alone, against Gaussian tails taken here from the whole waveform
+void test_long_run_expected_errors() {
+    Model model(nominal(), 14);
+    const auto bits = raistep::prbs7(4000);
+    const double sigma = 12e-3;
+    const auto run = raistep::long_run(model, bits, 4, 32, sigma, 0, 3, 500);
+    const auto wave = model.waveform(bits, 4);
+    const double unit_interval = model.parameters().unit_interval;
+    const double t_start = 32 * unit_interval + model.cursor() - unit_interval / 2 + run.eye.phase;
+    double expected = 0;
+    for (long long unit = 0; unit < run.bit_count; ++unit) {
+        const double value = wave.at(t_start + static_cast<double>(unit) * unit_interval);
+        const int bit = bits[static_cast<std::size_t>(32 + unit)];
+        const double margin = bit ? value - 20e-3 : -20e-3 - value;
+        expected += 0.5 * std::erfc(margin / (sigma * std::sqrt(2.0)));
+    }
+    const auto& best = run.phases[run.best_phase];
+    check(expected > 20, "only " + std::to_string(expected) + " errors expected, too few to compare");
+    check(std::abs(best.expected_errors / expected - 1) < 1e-9,
+          "expected errors " + std::to_string(best.expected_errors) + ", not " + std::to_string(expected));
+    const double spread = 5 * std::sqrt(expected) + 2;
+    check(std::abs(static_cast<double>(best.errors) - expected) < spread,
+          std::to_string(best.errors) + " errors counted where " + std::to_string(expected) + " are expected");
+}
+
+// Jitter alone, counted against expected at the phases just inside the noiseless eye, where every
+// error comes from the jitter
+void test_long_run_jitter() {
+    Model model(nominal(), 14);
+    const auto bits = raistep::prbs7(12000);
+    const auto run = raistep::long_run(model, bits, 7, 32, 0, 8e-12, 5, 1000);
+    const auto clean = raistep::long_run(model, bits, 7, 32, 0, 0, 5, 1000);
+    double expected = 0;
+    long long counted = 0;
+    for (int phase = 0; phase < raistep::phases_per_ui; ++phase) {
+        if (clean.phases[phase].errors == 0 && run.phases[phase].expected_errors > 0.5) {
+            expected += run.phases[phase].expected_errors;
+            counted += run.phases[phase].errors;
+        }
+    }
+    check(expected > 100, "only " + std::to_string(expected) + " errors expected from 8 ps of jitter");
+    check(std::abs(static_cast<double>(counted) - expected) < 0.1 * expected + 4 * std::sqrt(expected),
+          std::to_string(counted) + " errors counted where " + std::to_string(expected) + " are expected");
+    check(run.phases[run.best_phase].expected_errors < 1e-6, "8 ps of jitter closes the eye centre");
+}
+
+void test_long_run_refusals() {
+    Model model(nominal(), 14);
+    const auto bits = raistep::prbs7(400);
+    auto refused = [&](const std::function<void()>& call, const std::string& words) {
+        try {
+            call();
+        } catch (const std::exception& error) {
+            const std::string message = error.what();
+            check(message.find(words) != std::string::npos, "refusal '" + message + "' lacks '" + words + "'");
+            return;
+        }
+        throw std::runtime_error("accepted a run that must fail with '" + words + "'");
+    };
+    refused([&] { raistep::long_run(model, bits, 7, 32, 0, 0, 1, 1); }, "at least two bits");
+    refused([&] { raistep::long_run(model, bits, 7, 32, -1e-3, 0, 1, 100); }, "must not be negative");
+    refused([&] { raistep::long_run(model, raistep::prbs7(40), 7, 32, 0, 0, 1, 100); }, "fewer than two");
+    refused([&] { raistep::long_run(model, raistep::prbs7(2000), 7, 32, 0, 1e-9, 1, 16); },
+            "moved back into a finished piece");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -413,6 +502,10 @@ int main(int argc, char** argv) {
     run("DPI link against PRBS7", test_dpi);
     run("DPI code changes against the waveform", [] { test_dpi_code_changes(0); });
     run("DPI code changes with 5 ps of jitter", [] { test_dpi_code_changes(5); });
+    run("long run in pieces against the whole record", test_long_run_pieces);
+    run("long run expected errors under noise", test_long_run_expected_errors);
+    run("long run expected errors under jitter", test_long_run_jitter);
+    run("long run refusals", test_long_run_refusals);
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;
 }

@@ -20,6 +20,8 @@ using Options = std::map<std::string, std::string>;
 const char* usage =
     "usage: raistep_model eye --params FILE --loss-db DB --code K --bits FILE [--skip N] [--noise-mv X]\n"
     "                         [--rj-ps Y] [--seed S] [--wave OUT]\n"
+    "       raistep_model long --params FILE --loss-db DB --code K --bits FILE [--skip N] [--noise-mv X]\n"
+    "                          [--rj-ps Y] [--seed S] [--piece-bits N]\n"
     "       raistep_model sweep --params FILE --loss-db DB [--bits N]\n"
     "       raistep_model pulse --params FILE --loss-db DB [--out FILE]\n";
 
@@ -145,6 +147,47 @@ int eye(int argc, char** argv) {
     return 0;
 }
 
+// A long run is measured a piece at a time, so its memory does not grow with the bits.
+int long_run(int argc, char** argv) {
+    const Options options = parse(argc, argv,
+                                  {"params", "loss-db", "code", "bits", "skip", "noise-mv", "rj-ps", "seed", "piece-bits"},
+                                  {"params", "loss-db", "code", "bits"});
+    const int code = static_cast<int>(whole(options, "code", 0, 0));
+    if (code > raistep::top_code) {
+        throw std::runtime_error("option '--code' must be from 0 to " + std::to_string(raistep::top_code));
+    }
+    const int skip = static_cast<int>(whole(options, "skip", 32, 0));
+    const double noise_mv = number(options, "noise-mv", 0);
+    const double rj_ps = number(options, "rj-ps", 0);
+    if (noise_mv < 0 || rj_ps < 0) {
+        throw std::runtime_error("noise and jitter must not be negative");
+    }
+    const auto seed = static_cast<std::uint64_t>(whole(options, "seed", 1, 0));
+    const long piece_bits = whole(options, "piece-bits", 65536, 2);
+    const std::vector<int> bits = read_bits(options.at("bits"));
+    raistep::Model model = open_model(options);
+
+    const raistep::LongRun run =
+        raistep::long_run(model, bits, code, skip, noise_mv * 1e-3, rj_ps * 1e-12, seed, piece_bits);
+    std::printf("measured bits %lld to %lld of %zu at code %d, noise %g mV, jitter %g ps rms, seed %llu\n",
+                run.first_bit, run.first_bit + run.bit_count - 1, bits.size(), code, noise_mv, rj_ps,
+                static_cast<unsigned long long>(seed));
+    for (int phase = 0; phase < raistep::phases_per_ui; ++phase) {
+        const auto& count = run.phases[phase];
+        std::printf("phase = %d height_mv = %.3f errors = %lld expected_errors = %.6e\n", phase,
+                    (count.lowest_one - count.highest_zero) * 1e3, count.errors, count.expected_errors);
+    }
+    const auto& best = run.phases[run.best_phase];
+    std::printf("eye_height_mv = %.3f\n", run.eye.height * 1e3);
+    std::printf("eye_width_ui = %.4f\n", run.eye.width_ui);
+    std::printf("dj_ui = %.4f\n", run.eye.dj_ui);
+    std::printf("best_phase = %d\n", run.best_phase);
+    std::printf("bits_measured = %lld\n", run.bit_count);
+    std::printf("slicer_errors = %lld\n", best.errors);
+    std::printf("expected_errors = %.6e\n", best.expected_errors);
+    return 0;
+}
+
 // The clean centre is the middle of the longest run of error-free codes, the lowest run on a tie.
 int sweep(int argc, char** argv) {
     const Options options = parse(argc, argv, {"params", "loss-db", "bits"}, {"params", "loss-db"});
@@ -236,6 +279,9 @@ int main(int argc, char** argv) {
     try {
         if (command == "eye") {
             return eye(argc, argv);
+        }
+        if (command == "long") {
+            return long_run(argc, argv);
         }
         if (command == "sweep") {
             return sweep(argc, argv);
