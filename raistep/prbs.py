@@ -1,28 +1,42 @@
-# PRBS7 source
+# PRBS7 and PRBS15 sources
 
 import numpy as np
 
 PERIOD = 127
+PRBS15_PERIOD = 32767
+
+
+def _lfsr(count, seed, length, name):
+    """Fibonacci LFSR for x^n + x^(n-1) + 1: the new bit is the xor of the top two state bits, it is
+    the output bit, and it shifts into b0."""
+    if int(count) != count or count < 0:
+        raise ValueError(f"bit count must be a whole number >= 0, got {count!r}")
+    mask = (1 << length) - 1
+    if int(seed) != seed or not 0 < seed <= mask:
+        raise ValueError(f"{name} seed must be a nonzero {length}-bit state, got {seed!r}")
+
+    state = int(seed)
+    period = min(int(count), mask)
+    bits = np.empty(period, dtype=np.uint8)
+    for n in range(period):
+        new = ((state >> (length - 1)) ^ (state >> (length - 2))) & 1
+        state = ((state << 1) | new) & mask
+        bits[n] = new
+
+    # repeat the first period, because the sequence is periodic
+    return np.resize(bits, int(count)) if count > period else bits
 
 
 def prbs7(count, seed=0x7F):
-    """Return `count` bits of PRBS7 (x^7 + x^6 + 1) as a numpy array of 0 and 1.
+    """Return `count` bits of PRBS7 (x^7 + x^6 + 1) as a numpy array of 0 and 1, the new bit being
+    b6 xor b5 of the 7-bit state."""
+    return _lfsr(count, seed, 7, "PRBS7")
 
-    Fibonacci LFSR: the new bit is b6 xor b5 of the 7-bit state, it is the
-    output bit, and it shifts into b0.
-    """
-    if int(count) != count or count < 0:
-        raise ValueError(f"bit count must be a whole number >= 0, got {count!r}")
-    if int(seed) != seed or not 0 < seed < 0x80:
-        raise ValueError(f"PRBS7 seed must be a nonzero 7-bit state, got {seed!r}")
 
-    state = int(seed)
-    bits = np.empty(int(count), dtype=np.uint8)
-    for n in range(int(count)):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits[n] = new
-    return bits
+def prbs15(count, seed=0x7FFF):
+    """Return `count` bits of PRBS15 (x^15 + x^14 + 1) as a numpy array of 0 and 1, the new bit
+    being b14 xor b13 of the 15-bit state."""
+    return _lfsr(count, seed, 15, "PRBS15")
 
 
 def to_words(bits, width=8):
