@@ -303,24 +303,24 @@ def printed_figures(text, names):
     return figures
 
 
-def train(params, run_dir, corner):
+def train(params, run_dir, corner, loss_db=LANE_LOSS_DB):
     """Train the post code with the logic in Verilator, closed around the model at this corner."""
-    text = run_tool([LOGIC_BENCH, f"+params={params}", "+mode=train", f"+loss_db={LANE_LOSS_DB:g}"],
+    text = run_tool([LOGIC_BENCH, f"+params={params}", "+mode=train", f"+loss={loss_db:g}"],
                     run_dir, "training.log")
     result = training.parse(text)
     training.write_trace(result, run_dir / "training_trace.txt")
     training.plot(result, run_dir / "training_trace.png",
-                  f"Training on the model at {corner}, {LANE_LOSS_DB:g} dB line")
+                  f"Training on the model at {corner}, {loss_db:g} dB line")
     for code, errors in sorted(result.errors.items()):
         print(f"  code {code:2d}: {errors} errors", flush=True)
     return result
 
 
-def model_eye(params, code, sent, skip, run_dir):
+def model_eye(params, code, sent, skip, run_dir, loss_db=LANE_LOSS_DB):
     """Far-end eye of the model on the sent bits, noise and jitter off."""
     bits_file = run_dir / "sent_bits.txt"
     bits_file.write_text("".join(str(int(bit)) for bit in sent) + "\n")
-    text = run_tool([MODEL_TOOL, "eye", "--params", params, "--loss-db", f"{LANE_LOSS_DB:g}",
+    text = run_tool([MODEL_TOOL, "eye", "--params", params, "--loss-db", f"{loss_db:g}",
                      "--code", code, "--bits", bits_file, "--skip", skip, "--wave", run_dir / "model_far_end.txt"],
                     run_dir, "model.log")
     return printed_figures(text, ["eye_height_mv", "eye_width_ui", "dj_ui"])
@@ -337,6 +337,8 @@ def main():
     parser.add_argument("--model-only", action="store_true",
                         help="characterise, train and print the model's eye, without the transistor lane")
     parser.add_argument("--code", type=int, help="post code instead of training")
+    parser.add_argument("--loss-db", type=float, default=LANE_LOSS_DB,
+                        help=f"channel loss at 1 GHz (default {LANE_LOSS_DB:g} dB)")
     parser.add_argument("--ideal", type=float, metavar="LATENCY_UI",
                         help="replace tx_lane by ideal tap currents with this latency, to check the bench")
     parser.add_argument("--plot", help="write the far-end eye to this PNG (default: far_end_eye.png in the run folder)")
@@ -363,12 +365,12 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     ui = timing.ui
-    print(f"lane at {corner}, {vdd} V, run folder {run_dir}", flush=True)
+    print(f"lane at {corner}, {vdd} V, {args.loss_db:g} dB line, run folder {run_dir}", flush=True)
 
     # Write the channel
     channel_file = run_dir / "channel.sp"
     single_thread = dict(os.environ, OPENBLAS_NUM_THREADS="1")
-    subprocess.run([sys.executable, "-m", "raistep.channel", "--loss-db", "14",
+    subprocess.run([sys.executable, "-m", "raistep.channel", "--loss-db", f"{args.loss_db:g}",
                     "--name", "channel", "--out", str(channel_file)],
                    cwd=ROOT, check=True, stdout=subprocess.DEVNULL, env=single_thread)
     write_spiceinit(run_dir)
@@ -395,14 +397,14 @@ def main():
         if params is None:
             parser.error("the ideal stand-in needs --code")
         print("training with the logic on the model", flush=True)
-        result = train(params, run_dir, corner)
+        result = train(params, run_dir, corner, args.loss_db)
         code = result.code
         print(f"training {result.status}, code {code}", flush=True)
     print(f"post code {code}", flush=True)
 
     # Report the model's eye at that code
     if args.model_only:
-        figures = model_eye(params, code, sent, 32, run_dir)
+        figures = model_eye(params, code, sent, 32, run_dir, args.loss_db)
         print(f"trained_code = {code}")
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
@@ -430,7 +432,7 @@ def main():
         # The lane's eye window starts 32 bits after the latency bound and the flight, so the
         # model skips the bits that the lane's window leaves out.
         skip = int(np.ceil(measure.LATENCY_LIMIT_UI + 32 - figures["latency_ui"]))
-        model = model_eye(params, code, sent, skip, run_dir)
+        model = model_eye(params, code, sent, skip, run_dir, args.loss_db)
         figures["model_eye_height_mv"] = model["eye_height_mv"]
         figures["model_eye_width_ui"] = model["eye_width_ui"]
         figures["model_height_error_pct"] = error_pct(model["eye_height_mv"], figures["eye_height_mv"])

@@ -622,11 +622,11 @@ def measure_step(run_dir, main_bits, post_bits, vdd):
     return grid, step, figures
 
 
-def characterise(run_dir, header, netlist, vdd, corner, temp=None, out=None, report=print):
+def characterise(run_dir, header, netlist, vdd, corner, temp=None, out=None, report=print, workers=None):
     """Measure the driver parameters at one corner and write the parameter file.
 
     The header sets the corner. Without temp, $SIGNOFF_TEMP gives the temperature
-    that the file records.
+    that the file records. The three decks run side by side unless workers is smaller.
     """
     if temp is None:
         if "SIGNOFF_TEMP" not in os.environ:
@@ -649,7 +649,7 @@ def characterise(run_dir, header, netlist, vdd, corner, temp=None, out=None, rep
     post_bits = np.array(POST_PATTERN, dtype=np.uint8)
     decks = [passive_deck(run_dir, header, netlist), level_deck(run_dir, header, netlist),
              step_deck(run_dir, header, netlist, vdd, main_bits, post_bits)]
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+    with ThreadPoolExecutor(max_workers=min(len(decks), workers or len(decks))) as pool:
         text = list(pool.map(lambda deck: run_ngspice(deck, run_dir), decks))[0]
 
     # Read the rppd and the pads
