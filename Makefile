@@ -78,6 +78,11 @@ margins: setup extract
 crossed: setup extract
 	$(PYTHON) benches/crossed.py
 
+# Long runs on the model, bathtub and loss sweep, two runs at a time, outside CI
+.PHONY: long-runs
+long-runs: setup model logic extract
+	$(PYTHON) benches/long_runs.py
+
 # C++ driver and channel model
 MODEL_CXXFLAGS := -O2 -std=c++17 -Wall -Wextra -Wpedantic -fPIC -Imodel/include
 MODEL_LIBS := -lfftw3 -lm

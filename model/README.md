@@ -51,6 +51,20 @@ with v_0 the settled level of the first bit.
 
 The cursor is the peak of the far-end pulse of one UI of main current, and the eye window of bit n is the UI centred on n T + cursor. Within it the eye is measured as in `raistep.measure.eye`: 64 phases, the height at each phase is the lowest one minus the highest zero (labelled from the sent bits), the best phase is the middle of the longest run of phases at the top height, and the width is one UI minus the peak-to-peak spread of the folded 0 V crossings. Two slicers at +20 mV and -20 mV sample each bit at the best phase of its code. A bit is an error unless both agree with the sent bit. Gaussian noise of sigma noise_mv is added to every sample when it is asked for, but not to the waveform whose crossings set the width. With noise and jitter both at 0 the model is deterministic.
 
+## Long runs
+
+A run of 10^6 bits would hold its waveform (64 points a UI) and the samples of every phase in memory at once, about 1 GB. The `long` command measures it a piece at a time instead. Each piece covers whole UI of the eye window (65536 bits by default) with the waveform samples that they need, and every edge whose window ends before a piece is folded into that piece's starting level. The eye, its best phase and the crossings are therefore those of the whole record, and the memory stays near 100 MB.
+
+Two passes go over the same bits. The first, with noise and jitter off, gives the eye and, at every phase, the expected count of errors under the noise and jitter asked for:
+
+```
+expected = sum over bits of Q(margin / sigma)       Q(x) = erfc(x / sqrt 2) / 2
+margin = v - 20 mV (a one)   or   -20 mV - v (a zero)
+sigma^2 = noise^2 + rj^2 sum over edges of (dI e'(t - t_edge))^2
+```
+
+with v the noiseless sample, so the random jitter enters to first order through the slope of each edge's own far-end response. The second pass, with noise and jitter on, counts the slicer errors at every phase. Both are printed at the best phase of the noiseless eye, which is where the slicers sample.
+
 ## Parameter file
 
 Each line is `name = value [value ...]`. Blank lines and text after `#` are ignored. Every key is required exactly once, and the reader refuses an unknown, repeated or missing key, a wrong count of values and a non-numeric value with the file, line and key.
@@ -74,6 +88,7 @@ Each line is `name = value [value ...]`. Blank lines and text after `#` are igno
 | Command | Prints |
 |---|---|
 | `eye --params FILE --loss-db DB --code K --bits FILE [--skip N] [--noise-mv X] [--rj-ps Y] [--seed S] [--wave OUT]` | eye_height_mv, eye_width_ui, dj_ui, bits_measured, slicer_errors |
+| `long --params FILE --loss-db DB --code K --bits FILE [--skip N] [--noise-mv X] [--rj-ps Y] [--seed S] [--piece-bits N]` | a line `phase = P height_mv = H errors = E expected_errors = X` for each of the 64 phases, then eye_height_mv, eye_width_ui, dj_ui, best_phase, bits_measured, slicer_errors, expected_errors |
 | `sweep --params FILE --loss-db DB [--bits N]` | for each code a line `code = K eye_height_mv = H eye_width_ui = W errors = E bits = B`, then clean_centre |
 | `pulse --params FILE --loss-db DB [--out FILE]` | length_m, flight_ps, pulse_peak_v_per_a, pulse_peak_ps, settled_v_per_a |
 
