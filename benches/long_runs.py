@@ -45,6 +45,7 @@ RJ_PS = 1.0
 SEED = 1
 LOSSES_DB = tuple(12 + 0.5 * step for step in range(25))
 EYE_LIMIT_MV = 40.0
+TARGET_RATE = 1e-12
 SWEEP_PRBS7_BITS = 1016
 BATHTUB_CORNER = "slow"
 LANE_CORNER = "slow"
@@ -270,10 +271,10 @@ def rate_text(rate):
 
 
 def duration(seconds):
-    return f"{seconds:.0f} s" if seconds < 600 else f"{seconds / 60:.1f} min"
+    return f"{seconds:.0f} s"
 
 
-def write_doc(results, lane_check, command, started, path, long_bits, wall_seconds):
+def write_doc(results, lane_check, command, path, long_bits, wall_seconds):
     by_corner = {result["corner"]: result for result in results}
     lines = [
         f"<!-- {GENERATED}. -->",
@@ -288,7 +289,7 @@ def write_doc(results, lane_check, command, started, path, long_bits, wall_secon
         "error rates below are estimates under the noise and jitter stated here and prove nothing about the "
         "silicon.",
         "",
-        f"The page was written by `{command}` on revision {revision()}, started {started}.",
+        f"The page was written by `{command}` on revision {revision()}.",
         "",
         "## Noise and jitter",
         "",
@@ -325,7 +326,16 @@ def write_doc(results, lane_check, command, started, path, long_bits, wall_secon
             estimate = rate_text(long_runs.extrapolated_rate(run.expected_errors, run.bits))
             lines.append(f"| {corner} | {pattern} | {result['code']} | {run.bits:,} | {run.eye_height_mv:.2f} | "
                          f"{run.eye_width_ui:.4f} | {run.dj_ui:.4f} | {run.errors} | {counted} | {estimate} |")
+    above = [f"{corner} {pattern}" for corner in CORNERS for pattern in PATTERNS
+             if by_corner.get(corner) and pattern in by_corner[corner]["long"]
+             and long_runs.extrapolated_rate(by_corner[corner]["long"][pattern].expected_errors,
+                                             by_corner[corner]["long"][pattern].bits) > TARGET_RATE]
+    counted = sum(run.errors for result in results for run in result["long"].values())
     lines += [
+        "",
+        f"Against a target rate of {TARGET_RATE:g}, the Gaussian-tail estimate lies above it for "
+        + (", ".join(above) if above else "no corner and pattern") + ". "
+        + ("No run counted an error." if counted == 0 else f"The runs counted {counted} errors in all."),
         "",
         "The eye height, width and dj come from the pass with noise and jitter off, measured as the lane bench "
         "measures its eye (64 phases a UI, the width being one UI less the spread of the folded 0 V crossings). "
@@ -369,11 +379,11 @@ def write_doc(results, lane_check, command, started, path, long_bits, wall_secon
         f"jitter off on {SWEEP_PRBS7_BITS} bits of PRBS7 and on one whole period of PRBS15 "
         f"({prbs.PRBS15_PERIOD} bits), each after {SKIP} skipped bits. The largest loss is the highest swept "
         f"loss below the first one whose eye falls under {EYE_LIMIT_MV:g} mV, a line on which training fails "
-        "counting as short of it. The crossing is interpolated linearly between that loss and the next.",
+        "counting as short of it. The trained code is the middle of the longest run of clean codes rather than "
+        "the code of the largest eye, so the eye does not fall steadily with the loss.",
         "",
-        "| Corner | Largest loss, PRBS7 (dB) | Crossing, PRBS7 (dB) | Largest loss, PRBS15 (dB) | "
-        "Crossing, PRBS15 (dB) |",
-        "|---|---|---|---|---|",
+        "| Corner | Largest loss, PRBS7 (dB) | Largest loss, PRBS15 (dB) | First loss where training fails (dB) |",
+        "|---|---|---|---|",
     ]
     for corner in CORNERS:
         result = by_corner.get(corner)
@@ -381,12 +391,13 @@ def write_doc(results, lane_check, command, started, path, long_bits, wall_secon
             lines.append(f"| {corner} | not run | | | |")
             continue
         cells = []
+        losses = [point["loss_db"] for point in result["sweep"]]
         for pattern in PATTERNS:
-            losses = [point["loss_db"] for point in result["sweep"]]
-            eyes = [judged_eye(point, pattern) for point in result["sweep"]]
-            largest = long_runs.largest_loss(losses, eyes, EYE_LIMIT_MV)
-            crossing = long_runs.crossing_loss(losses, eyes, EYE_LIMIT_MV)
-            cells += ["none" if largest is None else f"{largest:g}", "" if crossing is None else f"{crossing:.2f}"]
+            largest = long_runs.largest_loss(losses, [judged_eye(point, pattern) for point in result["sweep"]],
+                                             EYE_LIMIT_MV)
+            cells.append("none" if largest is None else f"{largest:g}")
+        failing = sorted(point["loss_db"] for point in result["sweep"] if point["status"] != "done")
+        cells.append(f"{failing[0]:g}" if failing else "none")
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     lines += ["", "The trained code and the eye heights (mV, PRBS7 / PRBS15) at each loss are these.", "",
               "| Loss (dB) | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
@@ -451,7 +462,7 @@ def write_doc(results, lane_check, command, started, path, long_bits, wall_secon
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     if lane_check is not None and "seconds" in lane_check:
         lines += ["", f"The transistor lane took {duration(lane_check['seconds'])} after the corners."]
-    lines += ["", f"The whole run took {duration(wall_seconds)}."]
+    lines += ["", f"The whole run took {wall_seconds / 60:.1f} min."]
     failures = [f"{result['corner']}: {result['failure']}" for result in results if result["failure"]]
     if lane_check is not None and lane_check["failure"]:
         failures.append(f"transistor lane: {lane_check['failure']}")
@@ -465,7 +476,7 @@ def write_doc(results, lane_check, command, started, path, long_bits, wall_secon
         "logic bench and the txout extraction. It is not part of CI, and it keeps every log and parameter file "
         "under `build/long_runs/`. It rewrites this page and the two plots, and it exits non-zero when a run "
         "fails. The model's `long` command measures the run a piece at a time (model/README.md), so its memory "
-        "stays near 100 MB whatever the count of bits.",
+        "stays near 120 MB whatever the count of bits.",
     ]
     path.write_text("\n".join(lines) + "\n")
 
@@ -484,7 +495,6 @@ def main():
 
     args.out.mkdir(parents=True, exist_ok=True)
     began = time.monotonic()
-    started = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime())
     command = "make long-runs" if sys.argv[1:] == [] else "benches/long_runs.py " + " ".join(sys.argv[1:])
     print(f"long runs at {', '.join(args.corners)}, {args.bits} bits a pattern, {NOISE_MV:g} mV and {RJ_PS:g} ps "
           f"rms, {WORKERS} corners at a time", flush=True)
@@ -516,7 +526,7 @@ def main():
             for name, value in lane_check["figures"].items():
                 print(f"  {name} = {value:g}", flush=True)
 
-    write_doc(results, lane_check, command, started, args.doc, args.bits, time.monotonic() - began)
+    write_doc(results, lane_check, command, args.doc, args.bits, time.monotonic() - began)
     print(f"wrote {args.doc}", flush=True)
     failed = [result for result in results if result["failure"]] or (lane_check and lane_check["failure"])
     return 1 if failed else 0

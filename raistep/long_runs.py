@@ -153,22 +153,6 @@ def largest_loss(losses, eyes_mv, limit_mv):
     return best
 
 
-def crossing_loss(losses, eyes_mv, limit_mv):
-    """Loss at which the eye meets the limit, by linear interpolation between the largest passing
-    loss and the next. None when no loss passes, and the largest loss when every loss passes."""
-    pairs = _sorted_pairs(losses, eyes_mv)
-    passing = largest_loss(losses, eyes_mv, limit_mv)
-    if passing is None:
-        return None
-    index = [loss for loss, _ in pairs].index(passing)
-    if index + 1 == len(pairs):
-        return passing
-    (low, high_eye), (high, low_eye) = pairs[index], pairs[index + 1]
-    if not math.isfinite(low_eye):
-        return passing
-    return low + (high - low) * (high_eye - limit_mv) / (high_eye - low_eye)
-
-
 def _sorted_pairs(losses, eyes_mv):
     losses, eyes_mv = list(losses), list(eyes_mv)
     if not losses or len(losses) != len(eyes_mv):

@@ -111,16 +111,12 @@ def test_largest_loss_in_both_orders():
     losses, eyes = [12, 14, 16, 18], [72.0, 55.0, 41.0, 30.0]
     assert long_runs.largest_loss(losses, eyes, 40) == 16
     assert long_runs.largest_loss(losses[::-1], eyes[::-1], 40) == 16
-    assert long_runs.crossing_loss(losses, eyes, 40) == pytest.approx(16 + 2 * 1 / 11)
-    assert long_runs.crossing_loss(losses[::-1], eyes[::-1], 40) == pytest.approx(16 + 2 * 1 / 11)
 
     # the same heights against the other losses: only the lowest passes
     rising = [30.0, 41.0, 55.0, 72.0]
     assert long_runs.largest_loss(losses, rising, 40) is None
     assert long_runs.largest_loss([12, 14, 16, 18], [41.0, 30.0, 55.0, 72.0], 40) == 12
-    assert long_runs.crossing_loss([12, 14, 16, 18], [41.0, 30.0, 55.0, 72.0], 40) == pytest.approx(12 + 2 / 11)
     assert long_runs.largest_loss(losses, [50.0, 50.0, 50.0, 50.0], 40) == 18
-    assert long_runs.crossing_loss(losses, [50.0, 50.0, 50.0, 50.0], 40) == 18
     assert long_runs.largest_loss(losses, [50.0, float("nan"), 50.0, 50.0], 40) == 12
 
 

@@ -92,7 +92,7 @@ Pass the tests (the model tests, then the unit tests beside `signoff run` on eve
 make test
 ```
 
-`.ci/run` installs the system packages and calls `make test`, which runs the unit tests beside the sign-off of both configurations. It took 29.3 minutes (1755 s) on 8 cores in the run above, of which `signoff run signoff/raistep.toml` spent 1283 s on its rows and 430 s on its faults. `make budget` prints the eye and run-length budget and the latency budget of the lane's clock phases, and `make plots` writes the channel loss plot. `make margins` scans the serializer's clock phases at the slow and fast corners (doc/margins.md), and `make crossed` runs the benches at the crossed corners (doc/crossed_corners.md). Neither is part of CI.
+`.ci/run` installs the system packages and calls `make test`, which runs the unit tests beside the sign-off of both configurations. It took 29.3 minutes (1755 s) on 8 cores in the run above, of which `signoff run signoff/raistep.toml` spent 1283 s on its rows and 430 s on its faults. `make budget` prints the eye and run-length budget and the latency budget of the lane's clock phases, and `make plots` writes the channel loss plot. `make margins` scans the serializer's clock phases at the slow and fast corners (doc/margins.md), and `make crossed` runs the benches at the crossed corners (doc/crossed_corners.md). `make long-runs` sends 10^6 bits of PRBS7 and of PRBS15 through the model at every corner under stated noise and jitter, draws the bathtub at the slow corner, sweeps the line's loss from 12 dB to 24 dB and runs one transistor lane at the slow corner's largest loss (doc/long_runs.md, about 35 minutes on two cores). None of these is part of CI.
 
 ## Layout of the repository
 
@@ -102,11 +102,11 @@ make test
 | layout/ | txout.py (the klayout.db layout script of txout), merge_fingers.py (finger merge of its extraction) and plot.py (the layout plot). |
 | rtl/ | The logic: prbs_gen, ser16to8, prbs_chk, regs, trainer, post_decoder, rst_sync and the top raistep_logic. Ports and registers are in doc/logic.md. |
 | model/ | The C++ driver and channel model, its command-line tool, its DPI functions and its tests (model/README.md). |
-| benches/ | lane.py (the lane and model benches), combiner.sp, serializer.sp, resync.sp, logic_tb.sv and logic.py (the logic testbench on the model), logic_reset_tb.sv and logic_reset.py (the reset test in Icarus), margins.py and crossed.py. |
+| benches/ | lane.py (the lane and model benches), combiner.sp, serializer.sp, resync.sp, logic_tb.sv and logic.py (the logic testbench on the model), logic_reset_tb.sv and logic_reset.py (the reset test in Icarus), margins.py, crossed.py and long_runs.py. |
 | raistep/ | Python measurement, channel model, characterisation, eye and latency budgets, corner headers, plots. |
 | tests/ | pytest tests, test cases (tests/cases/) and the planted faults (tests/faults/). |
 | signoff/ | raistep.toml (cells, benches, project rows and faults), txout.toml (the drawn block alone), the locked limits and the pending list. |
-| doc/ | Design review table, logic, margins, crossed corners, design failures, plots. |
+| doc/ | Design review table, logic, margins, crossed corners, long runs, design failures, plots. |
 
 ## Channel
 

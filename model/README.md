@@ -53,7 +53,7 @@ The cursor is the peak of the far-end pulse of one UI of main current, and the e
 
 ## Long runs
 
-A run of 10^6 bits would hold its waveform (64 points a UI) and the samples of every phase in memory at once, about 1 GB. The `long` command measures it a piece at a time instead. Each piece covers whole UI of the eye window (65536 bits by default) with the waveform samples that they need, and every edge whose window ends before a piece is folded into that piece's starting level. The eye, its best phase and the crossings are therefore those of the whole record, and the memory stays near 100 MB.
+A run of 10^6 bits would hold its waveform (64 points a UI) and the samples of every phase in memory at once, about 1 GB. The `long` command measures it a piece at a time instead. Each piece covers whole UI of the eye window (65536 bits by default) with the waveform samples that they need, and every edge whose window ends before a piece is folded into that piece's starting level. The eye, its best phase and the crossings are therefore those of the whole record, and the memory stays near 120 MB.
 
 Two passes go over the same bits. The first, with noise and jitter off, gives the eye and, at every phase, the expected count of errors under the noise and jitter asked for:
 
@@ -117,5 +117,6 @@ Bit 0 of a byte goes first on the line. The received bits lag the sent ones by a
 | `eye` on 250 bits | 0.2 s to 0.3 s |
 | `sweep` on 1016 bits | 1.3 s to 2.0 s |
 | `model_send_byte` | 4 us to 8 us a byte |
+| `long` on 10^6 bits with noise and jitter on (slow corner's parameters) | 175 s, 122 MB resident |
 
 The times were taken on a shared machine, and most of each command's time goes to the FFT and the transimpedance at 2^19 points.
