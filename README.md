@@ -92,7 +92,7 @@ Pass the tests (the model tests, then the unit tests beside `signoff run` on eve
 make test
 ```
 
-`.ci/run` installs the system packages and calls `make test`, which runs the unit tests beside the sign-off of both configurations. It took 29.3 minutes (1755 s) on 8 cores in the run above, of which `signoff run signoff/raistep.toml` spent 1283 s on its rows and 430 s on its faults. `make flow` runs the logic once through the stock OpenROAD flow, which CI runs as the bench `flow`. `make budget` prints the eye and run-length budget and the latency budget of the lane's clock phases, and `make plots` writes the channel loss plot. `make margins` scans the serializer's clock phases at the slow and fast corners (doc/margins.md), and `make crossed` runs the benches at the crossed corners (doc/crossed_corners.md). Neither is part of CI.
+`.ci/run` installs the system packages and calls `make test`, which runs the unit tests beside the sign-off of both configurations. It took 29.3 minutes (1755 s) on 8 cores in the run above, of which `signoff run signoff/raistep.toml` spent 1283 s on its rows and 430 s on its faults. `make flow` runs the logic once through the stock OpenROAD flow, which CI runs as the bench `flow`. `make budget` prints the eye and run-length budget and the latency budget of the lane's clock phases, and `make plots` writes the channel loss plot. `make margins` scans the serializer's clock phases at the slow and fast corners (doc/margins.md), and `make crossed` runs the benches at the crossed corners (doc/crossed_corners.md). `make long-runs` sends 10^6 bits of PRBS7 and of PRBS15 through the model at every corner under stated noise and jitter, draws the bathtub at the slow corner, sweeps the line's loss from 12 dB to 24 dB and runs one transistor lane at the slow corner's largest loss (doc/long_runs.md, about 35 minutes on two cores). None of these is part of CI.
 
 ## Layout of the repository
 
@@ -104,11 +104,11 @@ make test
 | flow/ | The logic's design files for the stock OpenROAD flow: config.mk, the constraints raistep_logic.sdc and its hooks (doc/logic.md). |
 | model/ | The C++ driver and channel model, its command-line tool, its DPI functions and its tests (model/README.md). |
 | ibis/ | The IBIS-AMI model: raistep.ibs, raistep_tx.ami, the AMI library source with its per-corner driver data, and the channel as a Touchstone file, with their generators (ibis/README.md). |
-| benches/ | lane.py (the lane and model benches), combiner.sp, serializer.sp, resync.sp, logic_tb.sv and logic.py (the logic testbench on the model), logic_reset_tb.sv and logic_reset.py (the reset test in Icarus), flow.py (the logic through the OpenROAD flow), margins.py and crossed.py. |
+| benches/ | lane.py (the lane and model benches), combiner.sp, serializer.sp, resync.sp, logic_tb.sv and logic.py (the logic testbench on the model), logic_reset_tb.sv and logic_reset.py (the reset test in Icarus), flow.py (the logic through the OpenROAD flow), margins.py, crossed.py and long_runs.py. |
 | raistep/ | Python measurement, channel model, characterisation, eye and latency budgets, corner headers, plots. |
 | tests/ | pytest tests, test cases (tests/cases/) and the planted faults (tests/faults/). |
 | signoff/ | raistep.toml (cells, benches, project rows and faults), txout.toml (the drawn block alone), the locked limits and the pending list. |
-| doc/ | Design review table, logic, margins, crossed corners, design failures, plots. |
+| doc/ | Design review table, logic, margins, crossed corners, long runs, design failures, plots. |
 
 ## Channel
 

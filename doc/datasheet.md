@@ -100,7 +100,21 @@ Note that a window of 0 counts no bits, so every code reads as error-free. Use a
 
 ## Training
 
-FILL
+You train the post code with the logic's registers, over a back channel that carries each code's error count from the far-end checker to the trainer:
+
+1. Release rst_ni with clk250_i running, and wait a few clk125 cycles for both reset synchronisers.
+2. Keep control[1] (manual) clear, and leave window, settle and timeout at their reset values (1016 bits, 64 and 512 clk125 cycles) unless your back channel is slower.
+3. Write 1 to control[0] (start).
+4. Poll status until done is set. The trainer then holds the trained code on post[11:0], and the code register reads it.
+5. Check fail and timeout. With fail set no code was error-free, and with timeout the back channel went silent. In both cases the code stays at 0.
+
+For each code from 0 to 12 the far-end checker counts a bit as an error unless both margin slicers (+20 mV and -20 mV) agree with it, so an error-free code leaves at least 40 mV of eye. The trainer applies the middle of the longest run of error-free codes. doc/logic.md describes the request and reply protocol, the retries and the checker.
+
+You can set the code by hand instead: set control[1] and write manual_code. A code above 12 is held at 12.
+
+The lane bench trains on the C++ model in Verilator before it runs the transistors. The model adds 3 mV rms of noise at the slicers and 1 ps rms of clock jitter during training, so a code needs about three sigma of margin beyond the slicers to count as error-free. At every corner the clean run is then codes 5 to 12 and the trained code is 8.
+
+FILL trace
 
 ## Electrical characteristics
 
@@ -124,8 +138,23 @@ FILL
 
 ## IBIS-AMI model
 
-FILL
+The model is in ibis/: raistep.ibs with component raistep (pins txp and txn as a differential pair) and model raistep_tx, the AMI parameter file raistep_tx.ami, and the library raistep_tx.so, which `make ami` builds and places next to the .ibs file. In a channel simulator you load raistep.ibs, select model raistep_tx on txp and txn, and set two parameters.
+
+| Parameter | Values | Default | Meaning |
+|---|---|---|---|
+| post_code | 0 to 12 | 8 | Pre-emphasis code, the code that training picks on the 14 dB line |
+| corner | tt, slow, fast | tt | Driver data of the corner, to match the .ibs column (typ, min, max) |
+
+The AMI transmitter is the driver part of the C++ model. It weights the main and post streams with the tap currents of the code, shapes each edge with the driver's measured step, and moves each stream's edges by the measured Q/QB crossing skew of their own direction, so the jitter that skew makes under pre-emphasis shows in your simulation. The [Model] tables are from ngspice runs of txout (extracted) with its pads at code 0. ibis/README.md describes the output scaling, the timing, the tables and their runs, and how to load the model in pyibis-ami. The channel of this datasheet is in ibis/raistep_channel_14db.s4p as a Touchstone four-port (ports 1 and 2 at the near end, 3 and 4 at the far end).
+
+In the tests, the AMI output convolved with the channel agrees with the C++ model's far-end eye within 1 % in height and 0.01 UI in width at tt, slow and fast. The .ibs file has been read with the parser of pyibis-ami only.
 
 ## What is not covered
 
-FILL
+- No compliance with any standard is claimed. The channel is the project's own RLGC model of a stripline pair, not a measured board.
+- The transistor lane runs compare about 150 bits at each corner. They show error-free operation over those bits and prove no low error rate. Error rates come from the C++ model and are estimates under the noise and jitter stated with them.
+- ngspice's devices are silent in a transient, so the transistor runs contain no device noise. Random jitter and noise enter only through the model.
+- Mismatch is simulated with ten fixed-seed samples for the resync skew at every corner and for the pre-emphasis step at tt. No Monte Carlo yield is given.
+- Only txout is drawn and extracted. The serializer, retiming latch, delay array, clock buffers and pads are simulated from their schematics with estimated wire loads, and the supply and ground networks are ideal.
+- The package, supply noise and simultaneous switching are not modelled in the lane or in the IBIS-AMI model.
+- The logic is placed and routed by the stock OpenROAD flow, but its layout is not merged with txout, and the flow's LVS step is not run.
