@@ -167,6 +167,18 @@ def figures(work):
             "cells": size["count"], "area": size["area"]}
 
 
+def flow_environment(environment=None):
+    """Return the environment for the flow's make, without the settings of an outer make.
+
+    Under `make test` the outer make's -j and jobserver reach the flow through MAKEFLAGS, and
+    the stock flow then stops at once with no rule for 2_1_floorplan.sdc.
+    """
+    environment = dict(os.environ if environment is None else environment)
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+        environment.pop(name, None)
+    return environment
+
+
 def run(work, flow_home):
     """Run the stock flow from synthesis to its final report in `work`."""
     for tool in ("make", "yosys", "openroad"):
@@ -189,7 +201,8 @@ def run(work, flow_home):
     # signoff's bench time-out stops a hung flow.
     began = time.monotonic()
     with open(work / "flow.log", "w") as log:
-        process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                   env=flow_environment())
         for line in process.stdout:
             log.write(line)
             if STEP.match(line):

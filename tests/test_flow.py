@@ -175,3 +175,11 @@ def test_missing_run_folder_fails(monkeypatch, tmp_path):
 def test_missing_flow_fails(tmp_path):
     with pytest.raises(flow.FlowError):
         flow.run(tmp_path / "work", tmp_path / "noflow")
+
+
+def test_flow_environment_drops_the_outer_make():
+    outer = {"PATH": "/usr/bin", "FLOW_HOME": "/opt/orfs/flow", "MAKEFLAGS": " -j2 --jobserver-auth=fifo:/tmp/x",
+             "MFLAGS": "-j2", "MAKELEVEL": "1", "MAKEOVERRIDES": ""}
+    environment = flow.flow_environment(outer)
+    assert environment == {"PATH": "/usr/bin", "FLOW_HOME": "/opt/orfs/flow"}
+    assert "MAKEFLAGS" in outer
