@@ -298,7 +298,9 @@ def write_doc(results, lane_check, command, path, long_bits, wall_seconds):
         "termination over the 1.5 GHz or so that the line passes is near 50 µV rms, so 2 mV rms stands for the "
         "input-referred noise of a CMOS slicer with crosstalk from neighbouring traces on top, which is about "
         "what a receiver budget at this rate allows. 1 ps rms (0.002 UI) is the random jitter of a clean 2 GHz "
-        "PLL clock at the transmitter. The seed of every run is " + f"{SEED}" + ", so a run repeats exactly.",
+        "PLL clock at the transmitter. The seed of every run is " + f"{SEED}" + ", so a run repeats exactly. "
+        "Training assumes more, 3 mV and 1 ps rms, so that a code it counts as clean keeps margin beyond the "
+        "slicers under the noise of this page.",
         "",
         "The slicers sample at the best phase of the noiseless eye, as the trainer's link does. A bit counts as "
         "an error unless both slicers (+20 mV and -20 mV) read it right. Errors are counted on a second pass of "
@@ -374,8 +376,8 @@ def write_doc(results, lane_check, command, path, long_bits, wall_seconds):
         "## Loss sweep",
         "",
         f"The line's loss at 1 GHz is swept {grid} at each corner. On each line the post code is trained by the "
-        "logic in Verilator on the model (the lane bench's training, under the logic bench's own 0.5 mV and "
-        "0.5 ps rms), and the eye at that code is measured with noise and "
+        "logic in Verilator on the model (the lane bench's training, which assumes 3 mV and 1 ps rms), and the "
+        "eye at that code is measured with noise and "
         f"jitter off on {SWEEP_PRBS7_BITS} bits of PRBS7 and on one whole period of PRBS15 "
         f"({prbs.PRBS15_PERIOD} bits), each after {SKIP} skipped bits. The largest loss is the highest swept "
         f"loss below the first one whose eye falls under {EYE_LIMIT_MV:g} mV, a line on which training fails "
