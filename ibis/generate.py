@@ -289,34 +289,8 @@ def _first_time(grid, normal, level):
 
 
 def driver_parameters(folder, vdd, corner, temp):
-    """Driver parameters of the model from the three characterisation decks, as raistep.characterise
-    reads them."""
-    text = (folder / "passive.log").read_text(errors="replace")
-    rppd_ohms = characterise.echoed(text, "rppd_ohms")
-    levels = characterise.read_levels(folder)
-    r_dc = characterise.dc_load_ohms(rppd_ohms, rppd_ohms)
-    main, post = characterise.tap_currents(levels[1, 1], levels[1, 0], levels[0, 0], levels[0, 1], r_dc)
-    if abs(post[0]) > 1e-3 * main[0]:
-        raise ValueError(f"the post tap carries {post[0] * 1e3:.4g} mA at code 0")
-    post[0] = 0.0
-    main_bits = np.array(characterise.MAIN_PATTERN, dtype=np.uint8)
-    post_bits = np.array(characterise.POST_PATTERN, dtype=np.uint8)
-    grid, step, figures = characterise.measure_step(folder, main_bits, post_bits, vdd)
-    parameters = {
-        "corner": corner,
-        "vdd_v": vdd,
-        "temp_c": temp,
-        "unit_interval_ps": characterise.UI * 1e12,
-        "load_ohms": rppd_ohms,
-        "termination_ohms": rppd_ohms,
-        "near_pad_ff": characterise.echoed(text, "near_ff"),
-        "far_pad_ff": characterise.echoed(text, "far_ff"),
-        "main_ma": main * 1e3,
-        "post_ma": post * 1e3,
-        "step_ps": np.round(grid * 1e12, 6),
-        "step": step,
-        **{key: value for key, value in figures.items() if key.startswith("skew_")},
-    }
+    """Driver parameters of the model from the three characterisation decks, and the step's rise time."""
+    parameters, grid, step, _ = characterise.read_runs(folder, vdd, corner, temp)
     return parameters, characterise.rise_time(grid, step)
 
 

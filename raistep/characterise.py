@@ -623,37 +623,13 @@ def measure_step(run_dir, main_bits, post_bits, vdd, ui=UI):
     return grid, step, figures
 
 
-def characterise(run_dir, header, netlist, vdd, corner, temp=None, out=None, report=print, ui=UI,
-                 workers=None):
-    """Measure the driver parameters at one corner and write the parameter file.
-
-    The header sets the corner. Without temp, $SIGNOFF_TEMP gives the temperature
-    that the file records. The step transient is clocked at one bit every ui, and
-    the three decks run side by side unless workers is smaller.
-    """
-    if temp is None:
-        if "SIGNOFF_TEMP" not in os.environ:
-            raise ValueError("no temperature given and SIGNOFF_TEMP is not set")
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    run_dir = Path(run_dir).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    out = Path(out) if out else run_dir / f"driver_{corner}.params"
-    write_spiceinit(run_dir)
-    began = time.monotonic()
-
-    def progress(message):
-        report(f"characterise {corner}: {message} ({time.monotonic() - began:.0f} s)")
-
-    # Run the passive, level and step decks side by side, one ngspice each
-    progress("rppd and pads, combiner levels at codes 0 to "
-             f"{CODES - 1}, and the step and resync skew transient")
+def read_runs(run_dir, vdd, corner, temp, ui=UI):
+    """Return the driver parameters, the step and its grid, and the step deck's figures from the
+    results of the passive, level and step decks in run_dir."""
+    run_dir = Path(run_dir)
+    text = (run_dir / "passive.log").read_text(errors="replace")
     main_bits = np.array(MAIN_PATTERN, dtype=np.uint8)
     post_bits = np.array(POST_PATTERN, dtype=np.uint8)
-    decks = [passive_deck(run_dir, header, netlist), level_deck(run_dir, header, netlist),
-             step_deck(run_dir, header, netlist, vdd, main_bits, post_bits, ui=ui)]
-    with ThreadPoolExecutor(max_workers=min(len(decks), workers or len(decks))) as pool:
-        text = list(pool.map(lambda deck: run_ngspice(deck, run_dir), decks))[0]
 
     # Read the rppd and the pads
     rppd_ohms = echoed(text, "rppd_ohms")
@@ -686,6 +662,43 @@ def characterise(run_dir, header, netlist, vdd, corner, temp=None, out=None, rep
         "step": step,
         **{key: value for key, value in figures.items() if key.startswith("skew_")},
     }
+    return parameters, grid, step, figures
+
+
+def characterise(run_dir, header, netlist, vdd, corner, temp=None, out=None, report=print, ui=UI,
+                 workers=None):
+    """Measure the driver parameters at one corner and write the parameter file.
+
+    The header sets the corner. Without temp, $SIGNOFF_TEMP gives the temperature
+    that the file records. The step transient is clocked at one bit every ui, and
+    the three decks run side by side unless workers is smaller.
+    """
+    if temp is None:
+        if "SIGNOFF_TEMP" not in os.environ:
+            raise ValueError("no temperature given and SIGNOFF_TEMP is not set")
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    out = Path(out) if out else run_dir / f"driver_{corner}.params"
+    write_spiceinit(run_dir)
+    began = time.monotonic()
+
+    def progress(message):
+        report(f"characterise {corner}: {message} ({time.monotonic() - began:.0f} s)")
+
+    # Run the passive, level and step decks side by side, one ngspice each
+    progress("rppd and pads, combiner levels at codes 0 to "
+             f"{CODES - 1}, and the step and resync skew transient")
+    main_bits = np.array(MAIN_PATTERN, dtype=np.uint8)
+    post_bits = np.array(POST_PATTERN, dtype=np.uint8)
+    decks = [passive_deck(run_dir, header, netlist), level_deck(run_dir, header, netlist),
+             step_deck(run_dir, header, netlist, vdd, main_bits, post_bits, ui=ui)]
+    with ThreadPoolExecutor(max_workers=min(len(decks), workers or len(decks))) as pool:
+        list(pool.map(lambda deck: run_ngspice(deck, run_dir), decks))
+
+    # Read the results and write the parameter file
+    parameters, grid, step, figures = read_runs(run_dir, vdd, corner, temp, ui)
     write_parameters(out, parameters)
     progress(f"20-80 % step {rise_time(grid, step) * 1e12:.1f} ps, "
              + ", ".join(f"{key} {value:.4g}" for key, value in figures.items())
