@@ -3,6 +3,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+# With 8 jobs signoff ran each of the three planted faults two runs at a time. 15 jobs let each fault
+# run its five corners at once and keep the 8 cores busy to the end of the spec check.
+SIGNOFF_JOBS ?= 15
 
 .PHONY: setup tools test pytest signoff lane budget plots gds extract layout-plot ami ibis clean
 
@@ -24,7 +27,7 @@ pytest:
 signoff: model logic extract | build
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  ( signoff run $$config > build/signoff.$$(basename $$config .toml).log 2>&1; \
+	  ( signoff run -j $(SIGNOFF_JOBS) $$config > build/signoff.$$(basename $$config .toml).log 2>&1; \
 	    echo $$? > build/signoff.$$(basename $$config .toml).code ) & \
 	done; \
 	wait; \
