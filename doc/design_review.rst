@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the Raistep lane was read against the specification before any circuit was drawn, and a second reading of the plan added three cases (S1 to S3). Each finding below is phrased with its failing case, the change made to the plan, and the test or run that now covers it. A finding whose part is not built yet says so in the last column, and its case stands in ``signoff/pending`` until that part exists.
+The plan of the Raistep lane was read against the specification before any circuit was drawn, and a second reading of the plan added three cases (S1 to S3). Each finding below is phrased with its failing case, the change made to the plan, and the test or run that now covers it. Every part is now built. The rows, benches and faults named in the last column ran in the clean-clone CI run of revision RUNREV, whose figures are in the datasheet (doc/datasheet.md), and the tests named there ran in its pytest stage.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan of the Raistep lane was read against the specification before any circu
      - high
      - A trainer that looks only for zero errors finds every code from about 5 to 12 clean on the 14 dB line, so the middle of that run (6 to 9) leaves as little as 39 mV at the slow corner against the 40 mV row.
      - The model's receiver slices each bit at +20 mV and -20 mV and counts a bit as an error unless both agree, so a clean code keeps at least 40 mV and the trainer centres on margin.
-     - Logic bench case 1 (``benches/logic_tb.sv``) checks that the trained code is the centre of the longest clean run of a noiseless model sweep. The model and lane benches train with the logic at every corner, and the lane runs the transistors at that code (rows ``prbs_every_corner``, ``eye_height``, ``model_eye_trained``).
+     - Logic bench case 1 (``benches/logic_tb.sv``) checks that the trained code is the centre of the longest clean run of a noiseless model sweep. The model and lane benches train with the logic at every corner, and the lane runs the transistors at that code (rows ``prbs_every_corner``, ``eye_height``, ``model_eye_trained``). Training adds 3 mV rms of slicer noise and 1 ps rms of jitter, so a clean code also keeps about three sigma beyond the slicers, and every corner trains to code 8 (design failure "Trained code short of the jitter stretch row").
    * - R2
      - high
      - A 30 dB "too lossy" line still leaves a 3 to 13 mV noiseless eye at code 12, so the trainer would report a code instead of a failure.
@@ -81,4 +81,6 @@ The plan of the Raistep lane was read against the specification before any circu
      - medium
      - The swing row reads the combiner bench, which simulates the schematic combiner even after txout is drawn and extracted, so a layout loss of a few percent would go unseen.
      - Once txout is drawn, the swing is measured on its extracted netlist at code 0, with clocked long runs at its inputs and the same pads and load.
-     - The combiner bench instantiates txout, clocks long runs through its resync latches and reads the swing on its extracted netlist, both for the locked swing row and for the row ``swing_code0`` of ``signoff/txout.toml`` (448.7 mVppd at slow).
+     - The combiner bench instantiates txout, clocks long runs through its resync latches and reads the swing on its extracted netlist, both for the locked swing row and for the row ``swing_code0`` of ``signoff/txout.toml`` (441.9 mVppd at slow).
+
+Two questions were left open for simulation by the same reading. The rise and fall skew of the E-TSPC latches at the cross corners is held by the skew row, whose resync bench runs at sf and fs as well as tt, slow and fast with ten mismatch samples each (worst 3.55 ps at sf and 10.71 ps at fs at the resync outputs, against 19.2 ps and 17.8 ps at the delay-array outputs before them). The hold margin between alternate latch phases at the fast corner is the row ``serializer_hold`` of the serializer bench, which reads 15.8 ps at fast, its smallest over the five corners.

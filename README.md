@@ -1,6 +1,6 @@
 # Raistep
 
-Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS (1.14 V to 1.26 V, -40 °C to 125 °C). It drives a long board stripline pair through a CML driver with one tap of post-cursor pre-emphasis, and it trains that tap itself. The data path runs at full rate. Synthesised logic sends PRBS7 bytes at 250 MHz, an 8:1 tree of TSPC multiplexers serialises each byte, an E-TSPC retiming latch and delay array make the main and one-UI-late streams as Q and QB, and four E-TSPC latches beside the combiner resynchronise all four streams on one edge of the 2 GHz clock. Because every stream is retimed on that one edge just before the output stage, the Q/QB skew of the single-phase latches does not reach the combiner, so pre-emphasis does not turn latch skew into jitter. A C++ model of the driver and channel, characterised from the transistors at each corner, closes the training loop around the logic in Verilator.
+Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS (1.14 V to 1.26 V, -40 °C to 125 °C). It drives a long board stripline pair through a CML driver with one tap of post-cursor pre-emphasis, and it trains that tap itself. The data path runs at full rate. Synthesised logic sends PRBS7 bytes at 250 MHz, an 8:1 tree of TSPC multiplexers serialises each byte, an E-TSPC retiming latch and delay array make the main and one-UI-late streams as Q and QB, and four E-TSPC latches beside the combiner resynchronise all four streams on one edge of the 2 GHz clock. Because every stream is retimed on that one edge just before the output stage, the Q/QB skew of the single-phase latches does not reach the combiner, so pre-emphasis does not turn latch skew into jitter. A C++ model of the driver and channel, characterised from the transistors at each corner, closes the training loop around the logic in Verilator, and the same model ships as an IBIS-AMI transmitter (ibis/) that carries the measured crossing skew. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -17,37 +17,25 @@ Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS (1.14 V to 1.2
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of revision 11eee03 (its `signoff run signoff/raistep.toml` and `signoff run signoff/txout.toml`), simulated in ngspice 45. An earlier run on revision c0094bd, whose sources differ only in running the three characterisation decks one after another, gave every figure the same to the last digit. txout, the resync latches and the combiner, is simulated from its extracted layout (Magic's capacitance extraction, with the parallel fingers merged), and every other block from its transistor schematic with junction areas and estimated wire loads. The model figures come from the C++ model characterised in that run. At each corner the lane bench characterises the driver blocks, trains the post code with the logic in Verilator on the C++ model, runs the transistor lane at that code, and runs the model on the same bits with noise and jitter off. Each lane run compares 152 PRBS7 bits at the far end after 32 discarded bits, so it shows error-free operation over those bits only and gives no error rate.
+Every figure below comes from the run of `.ci/run` on a clean clone of revision RUNREV (its `signoff run signoff/raistep.toml` and `signoff run signoff/txout.toml`), simulated in ngspice 45. txout, the resync latches and the combiner, is simulated from its extracted layout (Magic's capacitance extraction, with the parallel fingers merged), and every other block from its transistor schematic with junction areas and estimated wire loads. At each corner the lane bench characterises the driver blocks, trains the post code with the logic in Verilator on the C++ model, runs the transistor lane at that code, and runs the model on the same bits with noise and jitter off. Each lane run compares 152 PRBS7 bits at the far end after 32 discarded bits, so it shows error-free operation over those bits only and gives no error rate. The datasheet (doc/datasheet.md) has every figure of the run, the energy of each supply domain and the timing margins.
 
 | Figure | Source | Limit | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|---|
-| Trained post code | model, Verilator | | 7 | 7 | 7 | 7 | 7 |
+| Trained post code | model, Verilator | | 8 | 8 | 8 | 8 | 8 |
 | PRBS7 errors (bits compared) | lane, extracted txout | 0 (at least 127) | 0 (152) | 0 (152) | 0 (152) | 0 (152) | 0 (152) |
-| Far-end eye height (mV) | lane, extracted txout | at least 40 at slow | 82.2 | 86.8 | 75.4 | 80.1 | 81.7 |
-| Far-end eye width (UI) | lane, extracted txout | at least 0.5 at slow | 0.836 | 0.827 | 0.838 | 0.828 | 0.832 |
-| Deterministic jitter (UI) | lane, extracted txout | at most 0.15 at slow (stretch) | 0.164 | 0.173 | 0.162 | 0.172 | 0.169 |
+| Far-end eye height (mV) | lane, extracted txout | at least 40 at slow | 89.8 | 95.2 | 82.4 | 87.9 | 89.3 |
+| Far-end eye width (UI) | lane, extracted txout | at least 0.5 at slow | 0.883 | 0.882 | 0.887 | 0.882 | 0.883 |
+| Deterministic jitter (UI) | lane, extracted txout | at most 0.15 at slow (stretch) | 0.117 | 0.118 | 0.113 | 0.118 | 0.117 |
 | Latency (UI) | lane, extracted txout | at most 12 at slow | 3.48 | 3.59 | 3.41 | 3.52 | 3.50 |
-| Energy (pJ/bit) | lane, extracted txout | at most 27 at tt | 8.44 | 7.70 | 9.23 | 7.87 | 7.87 |
-| Far-end eye height on the lane's bits (mV) | model | | 78.6 | 83.4 | 72.2 | 76.9 | 77.8 |
-| Model against lane, eye height (%) | model and lane | within 20 | 4.4 | 4.0 | 4.2 | 4.0 | 4.7 |
-| Model against lane, eye width (%) | model and lane | within 20 | 3.6 | 2.8 | 2.9 | 2.6 | 4.1 |
-
-The block benches, in the same run:
-
-| Figure | Source | Limit | tt | slow | fast | sf | fs |
-|---|---|---|---|---|---|---|---|
-| Far-end eye height at the trained code, model bench (mV) | model | at least 40 (project row) | 78.6 | 83.4 | 72.2 | 76.9 | 77.8 |
-| Q/QB crossing skew at the resync outputs, worst of ten mismatch samples (ps) | resync bench, extracted txout | at most 20 | 6.53 | 8.22 | 3.40 | 3.55 | 10.71 |
-| The same at the delay-array outputs, before resynchronisation (ps) | resync bench, schematic delay array | | 12.2 | 11.4 | 8.5 | 19.2 | 17.8 |
+| Energy (pJ/bit) | lane, extracted txout | at most 27 at tt | 8.50 | 7.76 | 9.29 | 7.93 | 7.93 |
+| Model against lane, eye height (%) | model and lane | within 20 | 3.9 | 3.5 | 3.7 | 3.5 | 4.2 |
+| Model against lane, eye width (%) | model and lane | within 20 | 1.7 | 1.6 | 1.3 | 1.3 | 2.5 |
+| Q/QB skew at the resync outputs, worst of ten mismatch samples (ps) | resync bench, extracted txout | at most 20 | 6.53 | 8.22 | 3.40 | 3.55 | 10.71 |
 | Pre-emphasis at code 12 (dB) | combiner bench, extracted txout | at least 10 | 11.99 | 11.87 | 11.95 | 11.88 | 11.95 |
 | Largest step between codes (dB) | combiner bench, extracted txout | at most 2 | 1.865 | 1.842 | 1.859 | 1.857 | 1.869 |
-| Smallest step between codes (dB) | combiner bench, extracted txout | at least 0 | 0.541 | 0.541 | 0.541 | 0.545 | 0.542 |
 | Near-end swing at code 0 (mVppd) | combiner bench, extracted txout | at least 350 at slow | 402 | 442 | 366 | 404 | 395 |
-| Errors over 64 PRBS7 bits | serializer bench, schematic | 0 (project row) | 0 | 0 | 0 | 0 | 0 |
-| Smallest setup margin of the retiming latch (ps) | serializer bench, schematic | at least 60 (project row) | 283 | 258 | 299 | 266 | 276 |
-| Smallest hold margin of the retiming latch, L1 and L3 (ps) | serializer bench, schematic | at least 10 (project row) | 20.4 | 31.6 | 15.8 | 26.2 | 21.5 |
 
-With ten fixed-seed mismatch samples at tt, the largest step between codes ranges from 1.839 dB to 1.881 dB. `signoff run signoff/txout.toml` finds no DRC violation in txout, matches its layout to circuits/txout.sp (488 devices, 22 ports) and reads a swing of 441.9 mVppd at slow for its own row. The logic bench (Verilator, closed on the model characterised at tt) passes its seven cases with no failed check, and the reset test in Icarus sees no unknown output. Each of the four planted faults fails its check in the same run:
+At 2.5 Gb/s (stretch row prbs_2g5, bench lane_2g5 at tt) the lane trains to code 10 and carries 153 bits with no error and a 68.6 mV far-end eye. The logic's stock OpenROAD flow (bench flow) routes with FLOWDRC violations and reads a worst setup slack of FLOWSETUP ns and a worst hold slack of FLOWHOLD ns over its slow and fast corners with a 5 % derate. The logic bench (Verilator, closed on the model characterised at tt) passes its seven cases with no failed check, and the reset test in Icarus sees no unknown output. `signoff run signoff/txout.toml` finds no DRC violation in txout, matches its layout to circuits/txout.sp and reads 441.9 mVppd at slow for its own row. Each of the four planted faults fails its check in the same run:
 
 | Fault | Check | Result |
 |---|---|---|
@@ -56,15 +44,13 @@ With ten fixed-seed mismatch samples at tt, the largest step between codes range
 | A trainer that takes the first clean code | logic_bench | the logic bench counts 3 failed checks |
 | One resync latch left off the ck H-tree in the layout | LVS of txout | the layout's ck misses the four gates of that latch |
 
-The serializer's clock-phase windows are in doc/margins.md, and every bench at the crossed corners (ss at -40 °C, ff at 125 °C and 1.14 V, and each process against the opposite passive corner) is in doc/crossed_corners.md, where every gating row holds. Both were run on the schematic before txout was drawn.
+The model's long runs (`make long-runs`, doc/long_runs.md) estimate the error rate at each corner from 1,000,099 bits of PRBS7 and of PRBS15 under 2 mV rms of slicer noise and 1 ps rms of random jitter, and sweep the line's loss. The serializer's clock-phase windows are in doc/margins.md, and every bench at the crossed corners (ss at -40 °C, ff at 125 °C and 1.14 V, and each process against the opposite passive corner) is in doc/crossed_corners.md, where every gating row holds. Both of those were run on the schematic before txout was drawn and before the training noise was raised.
 
-The trained code is the middle of the longest run of codes whose window of 1016 bits is error-free at both slicers (codes 3 to 12 at every corner), so it centres on margin rather than on the largest eye. At code 7 the stretch jitter row is not met. Every row that is not met yet, and every part of the specification that is not built yet, is listed with its reason in `signoff/pending`, which CI prints.
+The trained code is the middle of the longest run of codes whose window of 1016 bits is error-free at both slicers, with the model adding 3 mV rms of slicer noise and 1 ps rms of jitter in training. The clean run is codes 4 to 12 at tt, slow and fs and codes 5 to 12 at fast and sf, so every corner trains to code 8. Every part of the specification that is not met or not built is listed with its reason in `signoff/pending`, which CI prints.
 
 ![Far-end eye at the slow corner](doc/far_end_eye.png)
 
-![Training trace at the slow corner](doc/training_trace.png)
-
-The eye and the training trace are written by the lane bench into its run folder (here the slow lane run above, with the extracted txout and training on the model), and `make plots CORNER=slow` copies them from the last `make lane CORNER=slow` run.
+The eye, like the training trace in the datasheet, is written by the lane bench into its run folder (here the slow lane run above), and `make plots CORNER=slow` copies both from the last `make lane CORNER=slow` run.
 
 ## Layout of txout
 

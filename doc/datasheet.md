@@ -114,27 +114,95 @@ You can set the code by hand instead: set control[1] and write manual_code. A co
 
 The lane bench trains on the C++ model in Verilator before it runs the transistors. The model adds 3 mV rms of noise at the slicers and 1 ps rms of clock jitter during training, so a code needs about three sigma of margin beyond the slicers to count as error-free. At every corner the clean run is then codes 5 to 12 and the trained code is 8.
 
-FILL trace
+![Training trace at the slow corner](training_trace.png)
+
+The trace is the error count of each code in training at the slow corner, from the lane bench's training on the model characterised in that run.
 
 ## Electrical characteristics
 
-FILL
+Every figure in this section comes from the run of `.ci/run` on a clean clone of revision RUNREV, whose `signoff run signoff/raistep.toml` ran every bench at each corner. txout (the resync latches, predrivers, output stage and bias) is simulated from its extracted layout, with Magic's capacitance extraction and its parallel fingers merged, and every other block from its transistor schematic with junction areas and estimated wire loads. Model figures come from the C++ model characterised from the transistors in the same run. The lane runs send PRBS7 at 2 Gb/s through the pads and the 14 dB channel and compare 152 bits at the far end after 32 discarded bits, so they show error-free operation over those bits only.
+
+| Corner | Process | Supply | Temperature | Passives |
+|---|---|---|---|---|
+| tt | tt | 1.20 V | 27 °C | typical |
+| slow | ss | 1.14 V | 125 °C | worst case |
+| fast | ff | 1.26 V | -40 °C | best case |
+| sf | sf | 1.14 V | 125 °C | typical |
+| fs | fs | 1.14 V | -40 °C | typical |
+
+### Lane at 2 Gb/s
+
+| Parameter | Source | Limit | tt | slow | fast | sf | fs |
+|---|---|---|---|---|---|---|---|
+| Trained post code | model, Verilator | | 8 | 8 | 8 | 8 | 8 |
+| PRBS7 errors (bits compared) | lane, extracted txout | 0 (at least 127) | 0 (152) | 0 (152) | 0 (152) | 0 (152) | 0 (152) |
+| Far-end eye height (mV) | lane, extracted txout | at least 40 at slow | 89.8 | 95.2 | 82.4 | 87.9 | 89.3 |
+| Far-end eye width (UI) | lane, extracted txout | at least 0.5 at slow | 0.883 | 0.882 | 0.887 | 0.882 | 0.883 |
+| Far-end deterministic jitter (UI) | lane, extracted txout | at most 0.15 at slow (stretch) | 0.117 | 0.118 | 0.113 | 0.118 | 0.117 |
+| Latency, load edge to near-end pads (UI) | lane, extracted txout | at most 12 at slow | 3.48 | 3.59 | 3.41 | 3.52 | 3.50 |
+| Energy per bit (pJ) | lane, extracted txout | at most 27 at tt | 8.50 | 7.76 | 9.29 | 7.93 | 7.93 |
+| Far-end eye height on the lane's bits (mV) | model | at least 40 (project row) | 86.3 | 91.9 | 79.3 | 84.8 | 85.6 |
+| Model against lane, eye height (%) | model and lane | within 20 | 3.9 | 3.5 | 3.7 | 3.5 | 4.2 |
+| Model against lane, eye width (%) | model and lane | within 20 | 1.7 | 1.6 | 1.3 | 1.3 | 2.5 |
+
+At 2.5 Gb/s (the stretch row prbs_2g5, bench lane_2g5 at tt with every clock phase scaled by 0.8 and the driver characterised and trained at that rate), the lane trains to code 10 and carries 153 bits with no error, with a far-end eye of 68.6 mV and 0.882 UI, 0.118 UI of jitter, a latency of 3.58 UI and 7.04 pJ/bit. The model reads 66.6 mV on the same bits.
+
+### Output stage and pre-emphasis
+
+| Parameter | Source | Limit | tt | slow | fast | sf | fs |
+|---|---|---|---|---|---|---|---|
+| Near-end swing at code 0 (mVppd) | combiner bench, extracted txout | at least 350 at slow | 402 | 442 | 366 | 404 | 395 |
+| Pre-emphasis at code 12 (dB) | combiner bench, extracted txout | at least 10 | 11.99 | 11.87 | 11.95 | 11.88 | 11.95 |
+| Largest step between codes (dB) | combiner bench, extracted txout | at most 2 | 1.865 | 1.842 | 1.859 | 1.857 | 1.869 |
+| Smallest step between codes (dB) | combiner bench, extracted txout | at least 0 | 0.541 | 0.541 | 0.541 | 0.545 | 0.542 |
+| Q/QB crossing skew at the resync outputs, worst of ten mismatch samples (ps) | resync bench, extracted txout | at most 20 | 6.53 | 8.22 | 3.40 | 3.55 | 10.71 |
+| The same at the delay-array outputs, before resynchronisation (ps) | resync bench, schematic | | 12.2 | 11.4 | 8.5 | 19.2 | 17.8 |
+
+The swing and steps are measured at the near-end pads into a 100 Ω differential termination, with the data clocked through the resync latches. With ten fixed-seed mismatch samples at tt, the largest step ranges from 1.839 dB to 1.881 dB.
 
 ## Energy per bit
 
-FILL
+The lane bench feeds each supply domain of tx_lane from its own source, and the reference current from a fourth, and averages each over the run after start-up. The figures are in pJ/bit at 2 Gb/s, with PRBS7 at code 8, from the same run.
+
+| Domain | Blocks | tt | slow | fast | sf | fs |
+|---|---|---|---|---|---|---|
+| vddtx | Resync latches, predrivers, output stage (32 x 250 µA), bias mirror | 7.35 | 6.74 | 7.98 | 6.87 | 6.89 |
+| vddck | Four clock buffers | 0.71 | 0.62 | 0.81 | 0.64 | 0.64 |
+| vdddig | Serializer, retiming latch, delay array | 0.39 | 0.34 | 0.44 | 0.35 | 0.35 |
+| Reference | 100 µA into ibias, from 1.2 V | 0.06 | 0.06 | 0.06 | 0.06 | 0.06 |
+| Total | | 8.50 | 7.76 | 9.29 | 7.93 | 7.93 |
+
+The output stage's 8 mA alone is 4.8 pJ/bit at 1.2 V. The logic is not included.
 
 ## Timing margins
 
-FILL
+| Margin | Source | Limit | tt | slow | fast | sf | fs |
+|---|---|---|---|---|---|---|---|
+| Setup of the retiming latch, smallest (ps) | serializer bench, schematic | at least 60 (project row) | 283 | 258 | 299 | 266 | 276 |
+| Hold of the retiming latch, L1 and L3, smallest (ps) | serializer bench, schematic | at least 10 (project row) | 20.4 | 31.6 | 15.8 | 26.2 | 21.5 |
+| Errors over 64 PRBS7 bits through the serializer and resync latches | serializer bench, schematic | 0 (project row) | 0 | 0 | 0 | 0 | 0 |
+
+The logic is timed by the stock OpenROAD flow at its slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners in one session, with a 5 % derate on every delay and the RC extracted after routing. In the same run the bench flow read a worst setup slack of FLOWSETUP ns, a worst hold slack of FLOWHOLD ns and FLOWDRC detailed-routing violations. d_o is timed against the window of the clock and data timing table above, and doc/logic.md lists every constraint and its worst path. The serializer's margins against the clock phases are scanned in doc/margins.md.
 
 ## Eyes and error rate
 
-FILL
+![Far-end eye at the slow corner](far_end_eye.png)
+
+![Far-end eye at 2.5 Gb/s, tt](far_end_eye_2g5.png)
+
+The eyes are the far-end differential voltage of the lane runs at the slow corner (2 Gb/s) and at tt (2.5 Gb/s) in the run above, folded over the compared bits.
+
+Error rates come from the C++ model, because a transistor run of a few hundred bits proves no low rate. `make long-runs` sends 1,000,099 bits of PRBS7 and of PRBS15 through the model at each corner, at the code that the logic trains there, with 2 mV rms of Gaussian noise at the slicers and 1 ps rms of random jitter on every edge. doc/long_runs.md gives the method and every figure. A rate below is an estimate under that noise and jitter, not a measured error rate.
+
+LONGRUNS
 
 ## Layout
 
-FILL
+txout is drawn by a klayout.db script (layout/txout.py) on the kit's PCells and measures 357 µm by 63.6 µm (22,705 µm²). The four resync latches sit in a column on a balanced H-tree of ck, each latch output reaches its predriver over a route of the same length, and the 32 output slices follow on an 8 µm pitch with the two 50 Ω loads at the far end. It passes the kit's DRC with no violation and LVS against circuits/txout.sp, and its extraction finds 160 fF and 158 fF of wiring on txp and txn and 3.83 fF to 3.89 fF on each latch output. The README describes the layout in more detail.
+
+![txout layout](txout_layout.png)
+
+The logic's placed and routed area from the flow is given in doc/logic.md. The serializer, retiming latch, delay array, clock buffers and pads are not drawn.
 
 ## IBIS-AMI model
 
