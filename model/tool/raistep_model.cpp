@@ -101,21 +101,36 @@ raistep::Model open_model(const Options& options) {
     return model;
 }
 
+// Settings that eye and long share
+struct RunOptions {
+    int code;
+    int skip;
+    double noise_mv;
+    double rj_ps;
+    std::uint64_t seed;
+};
+
+RunOptions run_settings(const Options& options) {
+    RunOptions settings{};
+    settings.code = static_cast<int>(whole(options, "code", 0, 0));
+    if (settings.code > raistep::top_code) {
+        throw std::runtime_error("option '--code' must be from 0 to " + std::to_string(raistep::top_code));
+    }
+    settings.skip = static_cast<int>(whole(options, "skip", 32, 0));
+    settings.noise_mv = number(options, "noise-mv", 0);
+    settings.rj_ps = number(options, "rj-ps", 0);
+    if (settings.noise_mv < 0 || settings.rj_ps < 0) {
+        throw std::runtime_error("noise and jitter must not be negative");
+    }
+    settings.seed = static_cast<std::uint64_t>(whole(options, "seed", 1, 0));
+    return settings;
+}
+
 int eye(int argc, char** argv) {
     const Options options =
         parse(argc, argv, {"params", "loss-db", "code", "bits", "skip", "noise-mv", "rj-ps", "seed", "wave"},
               {"params", "loss-db", "code", "bits"});
-    const int code = static_cast<int>(whole(options, "code", 0, 0));
-    if (code > raistep::top_code) {
-        throw std::runtime_error("option '--code' must be from 0 to " + std::to_string(raistep::top_code));
-    }
-    const int skip = static_cast<int>(whole(options, "skip", 32, 0));
-    const double noise_mv = number(options, "noise-mv", 0);
-    const double rj_ps = number(options, "rj-ps", 0);
-    if (noise_mv < 0 || rj_ps < 0) {
-        throw std::runtime_error("noise and jitter must not be negative");
-    }
-    const auto seed = static_cast<std::uint64_t>(whole(options, "seed", 1, 0));
+    const auto [code, skip, noise_mv, rj_ps, seed] = run_settings(options);
     const std::vector<int> bits = read_bits(options.at("bits"));
     raistep::Model model = open_model(options);
 
@@ -152,17 +167,7 @@ int long_run(int argc, char** argv) {
     const Options options = parse(argc, argv,
                                   {"params", "loss-db", "code", "bits", "skip", "noise-mv", "rj-ps", "seed", "piece-bits"},
                                   {"params", "loss-db", "code", "bits"});
-    const int code = static_cast<int>(whole(options, "code", 0, 0));
-    if (code > raistep::top_code) {
-        throw std::runtime_error("option '--code' must be from 0 to " + std::to_string(raistep::top_code));
-    }
-    const int skip = static_cast<int>(whole(options, "skip", 32, 0));
-    const double noise_mv = number(options, "noise-mv", 0);
-    const double rj_ps = number(options, "rj-ps", 0);
-    if (noise_mv < 0 || rj_ps < 0) {
-        throw std::runtime_error("noise and jitter must not be negative");
-    }
-    const auto seed = static_cast<std::uint64_t>(whole(options, "seed", 1, 0));
+    const auto [code, skip, noise_mv, rj_ps, seed] = run_settings(options);
     const long piece_bits = whole(options, "piece-bits", 65536, 2);
     const std::vector<int> bits = read_bits(options.at("bits"));
     raistep::Model model = open_model(options);
