@@ -3,9 +3,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-# With 8 jobs signoff ran each of the three planted faults two runs at a time. 15 jobs let each fault
-# run its five corners at once and keep the 8 cores busy to the end of the spec check.
-SIGNOFF_JOBS ?= 15
 
 .PHONY: setup tools test pytest signoff lane budget plots gds extract layout-plot ami ibis clean
 
@@ -27,7 +24,7 @@ pytest:
 signoff: model logic extract | build
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  ( signoff run -j $(SIGNOFF_JOBS) $$config > build/signoff.$$(basename $$config .toml).log 2>&1; \
+	  ( signoff run $$config > build/signoff.$$(basename $$config .toml).log 2>&1; \
 	    echo $$? > build/signoff.$$(basename $$config .toml).code ) & \
 	done; \
 	wait; \
@@ -66,9 +63,11 @@ plots: setup
 # txout layout from its klayout.db script, and its plot
 KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 PYTHON_EXE ?= python3
+# The kit's PCell library writes a fixed file name under TMPDIR, so two builds at once (the planted
+# faults build side by side) need a folder each.
 gds:
-	mkdir -p build/gds
-	$(KLAYOUT_RUN) layout/txout.py
+	mkdir -p build/gds/tmp
+	TMPDIR=$(CURDIR)/build/gds/tmp $(KLAYOUT_RUN) layout/txout.py
 
 # Magic's extraction of txout, with its parallel fingers merged for simulation
 extract: gds

@@ -5,17 +5,17 @@ Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS for 1.14 V to 
 ## Block diagram
 
 ```
-            vdddig                     vddck                         vddtx
-              │                          │                             │
- d[7:0] ──► ser8 ──► retime ──► delay_array ──► txout ─────────────────┼──► txp ─┐
- @250 MHz   7 x tspc_mux2  etspc_latch  L1..L4   4 resync latches     │         ├─► board
-            ▲       ▲        ▲           ▲        2 CML predrivers     50 Ω     │   line
- ck250 ─► clkbuf    │        │           │        32 slices x 250 uA  loads ──► txn ─┘
- ck500 ─► clkbuf ───┘        │           │        bias reference       pads 200 fF each
- ck1g  ─► clkbuf ────────────┘           │
- ck2g  ─► clkbuf ────────────────────────┴─ (one ck2g edge for the four resync latches)
- post[11:0] (thermometer code from the logic) ──► txout         ibias (100 uA) ──► txout
+              ck250, ck500, ck1g            ck2g
+                      │                       │
+                  clkbuf x3                clkbuf
+                      │         ┌─────────────┼───────────┐
+                      ▼         ▼             ▼           ▼
+ d[7:0] @250 MHz ──► ser8 ──► retime ──► delay_array ──► txout ──► txp, txn ──► board line
+                                                            ▲
+              post[11:0] from the logic, ibias (100 µA) ────┘
 ```
+
+txout holds the four resync latches, the main and post CML predrivers, the 32 output slices of 250 µA and the bias reference. The supplies are vddck for the clock buffers, vdddig for ser8, the retiming latch and the delay array, and vddtx for txout and the pads, with vss common.
 
 The logic (rtl/) generates PRBS7, serialises 16 bits to the byte d[7:0], runs the far-end PRBS7 checker with its two margin slicers, and trains the post code over a back channel. It is placed and routed by the kit's stock OpenROAD flow.
 
