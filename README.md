@@ -35,12 +35,12 @@ Every figure below comes from the run of `.ci/run` on a clean clone of revision 
 | Largest step between codes (dB) | combiner bench, extracted txout | at most 2 | 1.865 | 1.842 | 1.859 | 1.857 | 1.869 |
 | Near-end swing at code 0 (mVppd) | combiner bench, extracted txout | at least 350 at slow | 402 | 442 | 366 | 404 | 395 |
 
-At 2.5 Gb/s (stretch row prbs_2g5, bench lane_2g5 at tt) the lane trains to code 10 and carries 153 bits with no error and a 68.6 mV far-end eye. The logic's stock OpenROAD flow (bench flow) routes with FLOWDRC violations and reads a worst setup slack of FLOWSETUP ns and a worst hold slack of FLOWHOLD ns over its slow and fast corners with a 5 % derate. The logic bench (Verilator, closed on the model characterised at tt) passes its seven cases with no failed check, and the reset test in Icarus sees no unknown output. `signoff run signoff/txout.toml` finds no DRC violation in txout, matches its layout to circuits/txout.sp and reads 441.9 mVppd at slow for its own row. Each of the four planted faults fails its check in the same run:
+At 2.5 Gb/s (stretch row prbs_2g5, bench lane_2g5 at tt) the lane trains to code 10 and carries 153 bits with no error and a 68.6 mV far-end eye. The logic's stock OpenROAD flow (bench flow) routes with FLOWDRC violations and reads a worst setup slack of FLOWSETUP ns and a worst hold slack of FLOWHOLD ns over its slow and fast corners with a 5 % derate. The logic bench (Verilator, closed on the model characterised at tt) passes its seven cases with no failed check, and the reset test in Icarus sees no unknown output. `signoff run signoff/txout.toml` finds no DRC violation in txout, matches its layout to circuits/txout.sp and reads 441.9 mVppd of swing and a largest step of 1.842 dB at slow for its own rows. Each of the four planted faults fails its check in the same run:
 
 | Fault | Check | Result |
 |---|---|---|
 | Post pairs left uncrossed, in the schematic and the layout | model_eye_trained | the model's eye falls to 22.8 mV to 25.1 mV |
-| Slice 11's select copied from slice 10, in the schematic and the layout | preemphasis_step | the largest step rises to 3.36 dB to 3.40 dB |
+| Slice 11's select copied from slice 10, in the schematic and the layout | step_code_drawn of signoff/txout.toml | the largest step at slow rises to SLICEFAULT dB |
 | A trainer that takes the first clean code | logic_bench | the logic bench counts 3 failed checks |
 | One resync latch left off the ck H-tree in the layout | LVS of txout | the layout's ck misses the four gates of that latch |
 
