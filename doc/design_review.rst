@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the Raistep lane was read against the specification before any circuit was drawn, and a second reading of the plan added three cases (S1 to S3). Each finding below is phrased with its failing case, the change made to the plan, and the test or run that now covers it. Every part is now built. The rows, benches and faults named in the last column ran in the clean-clone CI run of revision RUNREV, whose figures are in the datasheet (doc/datasheet.md), and the tests named there ran in its pytest stage.
+The plan of the Raistep lane was read against the specification before any circuit was drawn, and a second reading of the plan added three cases (S1 to S3). Each finding below is phrased with its failing case, the change made to the plan, and the test or run that now covers it. Every part is now built. The rows, benches and faults named in the last column ran in the clean-clone CI run of revision e99ce7e, whose figures are in the datasheet (doc/datasheet.md), and the tests named there ran in its pytest stage.
 
 .. list-table::
    :header-rows: 1

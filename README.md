@@ -17,7 +17,7 @@ Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS (1.14 V to 1.2
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of revision RUNREV (its `signoff run signoff/raistep.toml` and `signoff run signoff/txout.toml`), simulated in ngspice 45. txout, the resync latches and the combiner, is simulated from its extracted layout (Magic's capacitance extraction, with the parallel fingers merged), and every other block from its transistor schematic with junction areas and estimated wire loads. At each corner the lane bench characterises the driver blocks, trains the post code with the logic in Verilator on the C++ model, runs the transistor lane at that code, and runs the model on the same bits with noise and jitter off. Each lane run compares 152 PRBS7 bits at the far end after 32 discarded bits, so it shows error-free operation over those bits only and gives no error rate. The datasheet (doc/datasheet.md) has every figure of the run, the energy of each supply domain and the timing margins.
+Every figure below comes from the run of `.ci/run` on a clean clone of revision e99ce7e (its `signoff run signoff/raistep.toml` and `signoff run signoff/txout.toml`), simulated in ngspice 45. txout, the resync latches and the combiner, is simulated from its extracted layout (Magic's capacitance extraction, with the parallel fingers merged), and every other block from its transistor schematic with junction areas and estimated wire loads. At each corner the lane bench characterises the driver blocks, trains the post code with the logic in Verilator on the C++ model, runs the transistor lane at that code, and runs the model on the same bits with noise and jitter off. Each lane run compares 152 PRBS7 bits at the far end after 32 discarded bits, so it shows error-free operation over those bits only and gives no error rate. The datasheet (doc/datasheet.md) has every figure of the run, the energy of each supply domain and the timing margins.
 
 | Figure | Source | Limit | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|---|
@@ -35,12 +35,12 @@ Every figure below comes from the run of `.ci/run` on a clean clone of revision 
 | Largest step between codes (dB) | combiner bench, extracted txout | at most 2 | 1.865 | 1.842 | 1.859 | 1.857 | 1.869 |
 | Near-end swing at code 0 (mVppd) | combiner bench, extracted txout | at least 350 at slow | 402 | 442 | 366 | 404 | 395 |
 
-At 2.5 Gb/s (stretch row prbs_2g5, bench lane_2g5 at tt) the lane trains to code 10 and carries 153 bits with no error and a 68.6 mV far-end eye. The logic's stock OpenROAD flow (bench flow) routes with FLOWDRC violations and reads a worst setup slack of FLOWSETUP ns and a worst hold slack of FLOWHOLD ns over its slow and fast corners with a 5 % derate. The logic bench (Verilator, closed on the model characterised at tt) passes its seven cases with no failed check, and the reset test in Icarus sees no unknown output. `signoff run signoff/txout.toml` finds no DRC violation in txout, matches its layout to circuits/txout.sp and reads 441.9 mVppd of swing and a largest step of 1.842 dB at slow for its own rows. Each of the four planted faults fails its check in the same run:
+At 2.5 Gb/s (stretch row prbs_2g5, bench lane_2g5 at tt) the lane trains to code 10 and carries 153 bits with no error and a 68.6 mV far-end eye. The logic's stock OpenROAD flow (bench flow) routes with no violation and reads a worst setup slack of 0.174 ns and a worst hold slack of 0.099 ns over its slow and fast corners with a 5 % derate. The logic bench (Verilator, closed on the model characterised at tt) passes its seven cases with no failed check, and the reset test in Icarus sees no unknown output. `signoff run signoff/txout.toml` finds no DRC violation in txout, matches its layout to circuits/txout.sp and reads 441.9 mVppd of swing and a largest step of 1.842 dB at slow for its own rows. Each of the four planted faults fails its check in the same run:
 
 | Fault | Check | Result |
 |---|---|---|
 | Post pairs left uncrossed, in the schematic and the layout | model_eye_trained | the model's eye falls to 22.8 mV to 25.1 mV |
-| Slice 11's select copied from slice 10, in the schematic and the layout | step_code_drawn of signoff/txout.toml | the largest step at slow rises to SLICEFAULT dB |
+| Slice 11's select copied from slice 10, in the schematic and the layout | step_code_drawn of signoff/txout.toml | the largest step at slow rises to 3.357 dB |
 | A trainer that takes the first clean code | logic_bench | the logic bench counts 3 failed checks |
 | One resync latch left off the ck H-tree in the layout | LVS of txout | the layout's ck misses the four gates of that latch |
 
@@ -78,7 +78,7 @@ Pass the tests (the model tests, then the unit tests beside `signoff run` on eve
 make test
 ```
 
-`.ci/run` installs the system packages and calls `make test`, which runs the unit tests beside the sign-off of both configurations. It took 29.3 minutes (1755 s) on 8 cores in the run above, of which `signoff run signoff/raistep.toml` spent 1283 s on its rows and 430 s on its faults. `make flow` runs the logic once through the stock OpenROAD flow, which CI runs as the bench `flow`. `make budget` prints the eye and run-length budget and the latency budget of the lane's clock phases, and `make plots` writes the channel loss plot. `make margins` scans the serializer's clock phases at the slow and fast corners (doc/margins.md), and `make crossed` runs the benches at the crossed corners (doc/crossed_corners.md). `make long-runs` sends 10^6 bits of PRBS7 and of PRBS15 through the model at every corner under stated noise and jitter, draws the bathtub at the slow corner, sweeps the line's loss from 12 dB to 24 dB and runs one transistor lane at the slow corner's largest loss (doc/long_runs.md, about 35 minutes on two cores). None of these is part of CI.
+`.ci/run` installs the system packages and calls `make test`, which runs the unit tests beside the sign-off of both configurations. It took 30.7 minutes (1843 s) on 8 cores in the run above, of which `signoff run signoff/raistep.toml` spent 1525 s on its rows and 254 s on its faults, while `make long-runs` ran beside it at the lowest priority. `make flow` runs the logic once through the stock OpenROAD flow, which CI runs as the bench `flow`. `make budget` prints the eye and run-length budget and the latency budget of the lane's clock phases, and `make plots` writes the channel loss plot. `make margins` scans the serializer's clock phases at the slow and fast corners (doc/margins.md), and `make crossed` runs the benches at the crossed corners (doc/crossed_corners.md). `make long-runs` sends 10^6 bits of PRBS7 and of PRBS15 through the model at every corner under stated noise and jitter, draws the bathtub at the slow corner, sweeps the line's loss from 12 dB to 24 dB and runs one transistor lane at the slow corner's largest loss (doc/long_runs.md, about 35 minutes on two cores). None of these is part of CI.
 
 ## Layout of the repository
 

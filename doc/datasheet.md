@@ -120,7 +120,7 @@ The trace is the error count of each code in training at the slow corner, from t
 
 ## Electrical characteristics
 
-Every figure in this section comes from the run of `.ci/run` on a clean clone of revision RUNREV, whose `signoff run signoff/raistep.toml` ran every bench at each corner. txout (the resync latches, predrivers, output stage and bias) is simulated from its extracted layout, with Magic's capacitance extraction and its parallel fingers merged, and every other block from its transistor schematic with junction areas and estimated wire loads. Model figures come from the C++ model characterised from the transistors in the same run. The lane runs send PRBS7 at 2 Gb/s through the pads and the 14 dB channel and compare 152 bits at the far end after 32 discarded bits, so they show error-free operation over those bits only.
+Every figure in this section comes from the run of `.ci/run` on a clean clone of revision e99ce7e, whose `signoff run signoff/raistep.toml` ran every bench at each corner. txout (the resync latches, predrivers, output stage and bias) is simulated from its extracted layout, with Magic's capacitance extraction and its parallel fingers merged, and every other block from its transistor schematic with junction areas and estimated wire loads. Model figures come from the C++ model characterised from the transistors in the same run. The lane runs send PRBS7 at 2 Gb/s through the pads and the 14 dB channel and compare 152 bits at the far end after 32 discarded bits, so they show error-free operation over those bits only.
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -182,7 +182,7 @@ The output stage's 8 mA alone is 4.8 pJ/bit at 1.2 V. The logic is not included.
 | Hold of the retiming latch, L1 and L3, smallest (ps) | serializer bench, schematic | at least 10 (project row) | 20.4 | 31.6 | 15.8 | 26.2 | 21.5 |
 | Errors over 64 PRBS7 bits through the serializer and resync latches | serializer bench, schematic | 0 (project row) | 0 | 0 | 0 | 0 | 0 |
 
-The logic is timed by the stock OpenROAD flow at its slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners in one session, with a 5 % derate on every delay and the RC extracted after routing. In the same run the bench flow read a worst setup slack of FLOWSETUP ns, a worst hold slack of FLOWHOLD ns and FLOWDRC detailed-routing violations. d_o is timed against the window of the clock and data timing table above, and doc/logic.md lists every constraint and its worst path. The serializer's margins against the clock phases are scanned in doc/margins.md.
+The logic is timed by the stock OpenROAD flow at its slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners in one session, with a 5 % derate on every delay and the RC extracted after routing. In the same run the bench flow read a worst setup slack of 0.174 ns, a worst hold slack of 0.099 ns and no detailed-routing violation. d_o is timed against the window of the clock and data timing table above, and doc/logic.md lists every constraint and its worst path. The serializer's margins against the clock phases are scanned in doc/margins.md.
 
 ## Eyes and error rate
 
@@ -194,7 +194,34 @@ The eyes are the far-end differential voltage of the lane runs at the slow corne
 
 Error rates come from the C++ model, because a transistor run of a few hundred bits proves no low rate. `make long-runs` sends 1,000,099 bits of PRBS7 and of PRBS15 through the model at each corner, at the code that the logic trains there, with 2 mV rms of Gaussian noise at the slicers and 1 ps rms of random jitter on every edge. doc/long_runs.md gives the method and every figure. A rate below is an estimate under that noise and jitter, not a measured error rate.
 
-LONGRUNS
+The long runs on record were made on revision 916ff5b, before training assumed 3 mV rms, so every corner ran at code 7 rather than the code 8 that the lane now trains to. They have not been rerun at code 8. At code 7 no slicer error was counted in 1,000,099 bits of either pattern at any corner, which bounds the rate below 3.0e-6 at 95 % confidence. The Gaussian-tail estimates, at the best phase of each corner's noiseless eye, are these.
+
+| Corner | PRBS7 eye (mV) | PRBS7 estimate | PRBS15 eye (mV) | PRBS15 estimate |
+|---|---|---|---|---|
+| tt | 78.7 | 1.1e-22 | 66.1 | 7.7e-14 |
+| slow | 83.1 | 3.2e-27 | 68.5 | 2.0e-15 |
+| fast | 72.3 | 1.8e-17 | 60.9 | 1.8e-11 |
+| sf | 76.6 | 1.0e-21 | 63.7 | 3.1e-13 |
+| fs | 78.0 | 4.0e-21 | 65.4 | 6.9e-13 |
+
+PRBS15 at the fast corner is the weakest case, above a 1e-12 target at code 7. A rerun at code 8 (`make long-runs` on revision c6ff84e) was stopped before it finished, and doc/long_runs.md was not rewritten by it. Its log gave these figures at code 8, again with no slicer error in 1,000,099 bits of each.
+
+| Corner | PRBS7 eye (mV) | PRBS7 estimate | PRBS15 eye (mV) | PRBS15 estimate |
+|---|---|---|---|---|
+| tt | 86.5 | 1.9e-25 | 75.8 | 1.3e-15 |
+| slow | 91.7 | 6.7e-32 | 79.2 | 6.2e-19 |
+| fast | 79.5 | 2.7e-18 | 69.7 | 1.7e-11 |
+| sf | 84.5 | 2.2e-24 | not run | not run |
+
+At code 8 the PRBS15 estimate at the fast corner is still 1.7e-11, so the fast corner with long patterns is the case to watch under this noise.
+
+![Bathtub at the slow corner, model, PRBS15, code 7](bathtub_slow.png)
+
+The bathtub is the slow corner's PRBS15 run at code 7. Where at least 10 errors were counted at a phase the rate is the count, and elsewhere it is extrapolated from the Gaussian noise and jitter. The extrapolated opening at 1e-12 is 0.172 UI.
+
+![Loss sweep, model](loss_sweep.png)
+
+The loss sweep trains the code on lines from 12 dB to 24 dB at 1 GHz and measures the noiseless eye at that code. The largest loss that leaves a 40 mV PRBS7 eye is 20.5 dB at tt, 21 dB at slow, 20 dB at fast, 21 dB at sf and 20.5 dB at fs. At the slow corner's 21 dB the transistor lane (extracted txout) trained to code 12 and carried 154 bits with no error and a 44.4 mV eye, against 44.95 mV from the model on the same bits.
 
 ## Layout
 

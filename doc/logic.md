@@ -50,7 +50,7 @@ The clk125 delays count from clk125 at u_clk125_root, which like clk125_o is one
 
 ### Results
 
-These figures are from the bench `flow` run by `signoff sim signoff/raistep.toml flow --corner tt` on commit b071236.
+These figures are from the bench `flow` run by `signoff sim signoff/raistep.toml flow --corner tt` on commit b071236, and the clean-clone CI run of revision e99ce7e read the same three slack and violation figures.
 
 | Figure | Value | Worst path |
 |---|---|---|
