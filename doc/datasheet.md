@@ -112,7 +112,7 @@ For each code from 0 to 12 the far-end checker counts a bit as an error unless b
 
 You can set the code by hand instead: set control[1] and write manual_code. A code above 12 is held at 12.
 
-The lane bench trains on the C++ model in Verilator before it runs the transistors. The model adds 3 mV rms of noise at the slicers and 1 ps rms of clock jitter during training, so a code needs about three sigma of margin beyond the slicers to count as error-free. At every corner the clean run is then codes 5 to 12 and the trained code is 8.
+The lane bench trains on the C++ model in Verilator before it runs the transistors. The model adds 3 mV rms of noise at the slicers and 1 ps rms of clock jitter during training, so a code needs about three sigma of margin beyond the slicers to count as error-free. The clean run is then codes 4 to 12 at tt, slow and fs and codes 5 to 12 at fast and sf, and every corner trains to code 8.
 
 ![Training trace at the slow corner](training_trace.png)
 
@@ -194,7 +194,7 @@ The eyes are the far-end differential voltage of the lane runs at the slow corne
 
 Error rates come from the C++ model, because a transistor run of a few hundred bits proves no low rate. `make long-runs` sends 1,000,099 bits of PRBS7 and of PRBS15 through the model at each corner, at the code that the logic trains there, with 2 mV rms of Gaussian noise at the slicers and 1 ps rms of random jitter on every edge. doc/long_runs.md gives the method and every figure. A rate below is an estimate under that noise and jitter, not a measured error rate.
 
-The long runs on record were made on revision 916ff5b, before training assumed 3 mV rms, so every corner ran at code 7 rather than the code 8 that the lane now trains to. They have not been rerun at code 8. At code 7 no slicer error was counted in 1,000,099 bits of either pattern at any corner, which bounds the rate below 3.0e-6 at 95 % confidence. The Gaussian-tail estimates, at the best phase of each corner's noiseless eye, are these.
+The long runs on record were made on revision 916ff5b, before training assumed 3 mV rms, so every corner ran at code 7 rather than the code 8 that the lane now trains to. A complete rerun at code 8 has not been made. At code 7 no slicer error was counted in 1,000,099 bits of either pattern at any corner, which bounds the rate below 3.0e-6 at 95 % confidence. The Gaussian-tail estimates, at the best phase of each corner's noiseless eye, are these.
 
 | Corner | PRBS7 eye (mV) | PRBS7 estimate | PRBS15 eye (mV) | PRBS15 estimate |
 |---|---|---|---|---|
@@ -221,7 +221,7 @@ The bathtub is the slow corner's PRBS15 run at code 7. Where at least 10 errors 
 
 ![Loss sweep, model](loss_sweep.png)
 
-The loss sweep trains the code on lines from 12 dB to 24 dB at 1 GHz and measures the noiseless eye at that code. The largest loss that leaves a 40 mV PRBS7 eye is 20.5 dB at tt, 21 dB at slow, 20 dB at fast, 21 dB at sf and 20.5 dB at fs. At the slow corner's 21 dB the transistor lane (extracted txout) trained to code 12 and carried 154 bits with no error and a 44.4 mV eye, against 44.95 mV from the model on the same bits.
+The loss sweep of the same run on revision 916ff5b trains the code on lines from 12 dB to 24 dB at 1 GHz, with the training noise of that time (0.5 mV rms), and measures the noiseless eye at that code. The largest loss that leaves a 40 mV PRBS7 eye is 20.5 dB at tt, 21 dB at slow, 20 dB at fast, 21 dB at sf and 20.5 dB at fs. At the slow corner's 21 dB the transistor lane (extracted txout) trained to code 12 and carried 154 bits with no error and a 44.4 mV eye, against 44.95 mV from the model on the same bits.
 
 ## Layout
 
