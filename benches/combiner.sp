@@ -11,12 +11,14 @@ Combiner pre-emphasis and swing on txout
 .param edge_fast={40p/0.6}
 .param period={16*ui}
 .param tck=0.2n
+.param far_length=2.04u
 .param tfirst={tck+0.7*ui}
 .csparam tstart={tfirst}
 .csparam unit={ui}
 
 * supplies and bias reference
 vsup vdd 0 {vdd}
+vlat vddlat 0 {vdd}
 vsupdrv vdrv 0 {vdd}
 iref vdd ibias dc 100u
 
@@ -58,7 +60,7 @@ vpost10 post10 0 {vdd*(code>10)}
 vpost11 post11 0 {vdd*(code>11)}
 
 xdut m mb p pb ck2g_buf post0 post1 post2 post3 post4 post5 post6 post7 post8 post9 post10 post11
-+ ibias outp outn vdd 0 txout
++ ibias outp outn vddlat vdd 0 txout
 
 * lane wires
 xcw_ck2g ck2g_buf 0 cparasitic c=10f
@@ -68,9 +70,13 @@ xcw_outn outn 0 cparasitic c=20f
 * near-end pads and far-end termination
 xpadp outp vdd 0 txpad
 xpadn outn vdd 0 txpad
-xrfarp outp farcm 0 rppd w=12u l=2.04u b=0
-xrfarn outn farcm 0 rppd w=12u l=2.04u b=0
+xrfarp outp farcm 0 rppd w=12u l={far_length} b=0
+xrfarn outn farcm 0 rppd w=12u l={far_length} b=0
 xcfar farcm 0 cap_cmim w=40u l=40u
+
+* copy of a far-end leg at 2 mA, for sizing
+ifarleg 0 farleg dc 2m
+xfarleg farleg 0 0 rppd w=12u l={far_length} b=0
 
 * operating point start
 * Without a start near the bias point, the ideal reference current drives ibias far out on the first
@@ -83,6 +89,39 @@ let code = 0
 * Tie every node to ground through 1 Tohm, because the dynamic nodes of the
 * E-TSPC latches float at DC and the operating point can fail without it.
 option rshunt=1e12
+
+* size the far-end legs
+* The far end stands for a receiver on another die, so its legs are held at 50 ohm at every
+* corner. Secant steps on the length of the measured copy reach 0.01 ohm in two or three rounds.
+let leg_length = 2.04e-6
+let leg_ohms = 0
+let last_length = 0
+let last_ohms = 0
+let next_length = 0
+let rounds = 0
+while rounds lt 4
+  alterparam far_length = $&leg_length
+  reset
+  op
+  let leg_ohms = v(farleg) / 2e-3
+  let rounds = rounds + 1
+  if abs(leg_ohms - 50) lt 0.01
+    break
+  end
+  if rounds eq 1
+    let next_length = leg_length * 50 / leg_ohms
+  else
+    let next_length = leg_length + (50 - leg_ohms) * (leg_length - last_length) / (leg_ohms - last_ohms)
+  end
+  let last_length = leg_length
+  let last_ohms = leg_ohms
+  let leg_length = next_length
+end
+if abs(leg_ohms - 50) gt 0.5
+  echo "error: the far-end leg reads $&leg_ohms ohm after sizing"
+  quit 1
+end
+echo "far_leg_ohms = $&leg_ohms"
 
 * run codes 0 to 12
 while code le 12

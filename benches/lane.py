@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from raistep import budget_eye, budget_latency, characterise, measure, prbs, training  # noqa: E402
+from raistep import budget_eye, budget_latency, characterise, measure, prbs, termination, training  # noqa: E402
 from raistep.plot_eye import plot_eye  # noqa: E402
 from raistep.spice import write_spiceinit  # noqa: E402
 
@@ -109,7 +109,7 @@ def post_lines(code):
     return " ".join("vdddig" if index < code else "0" for index in range(12))
 
 
-def write_deck(run_dir, header, netlist, levels, channel_file, words, code, stop, timing, vdd):
+def write_deck(run_dir, header, netlist, levels, channel_file, words, code, stop, timing, vdd, far_length):
     clocks = "".join([
         clock_source("ck250", "ck250", timing.period(8), timing.start, timing.slow_edge),
         clock_source("ck500", "ck500", timing.period(4), timing.start + timing.ck500_delay,
@@ -121,6 +121,8 @@ def write_deck(run_dir, header, netlist, levels, channel_file, words, code, stop
     ])
     levels = "".join(f".include {level}\n" for level in levels)
     data_pins = " ".join(f"d{bit}" for bit in range(8))
+    far_legs = (termination.leg("xtermp", "farp", "farcm", far_length)
+                + termination.leg("xtermn", "farn", "farcm", far_length))
     deck = f"""* Raistep lane
 .include {header}
 .include {netlist}
@@ -145,9 +147,7 @@ xlane {data_pins} ck250 ck500 ck1g ck2g {post_lines(code)} ibias txp txn vddck v
 xchannel txp txn farp farn channel
 xfarpadp farp vfar 0 txpad
 xfarpadn farn vfar 0 txpad
-xtermp farp farcm 0 rppd w=12u l=2.04u b=0
-xtermn farn farcm 0 rppd w=12u l=2.04u b=0
-xdecap farcm 0 cap_cmim w=36u l=36u
+{far_legs}xdecap farcm 0 cap_cmim w=36u l=36u
 
 .control
 set wr_singlescale
@@ -408,6 +408,10 @@ def main():
                    cwd=ROOT, check=True, stdout=subprocess.DEVNULL, env=single_thread)
     write_spiceinit(run_dir)
 
+    # Size the far-end legs for this corner
+    far_length, far_ohms = termination.size_far_leg(run_dir, header)
+    print(f"far-end legs {far_ohms:.3f} ohm at l = {far_length * 1e6:.4f} um", flush=True)
+
     # Size the run from the channel's flight time
     flight = budget_eye.flight_ps(channel_file) * 1e-12
     bits = budget_eye.run_bits(flight * 1e12, unit_interval=ui)
@@ -439,6 +443,7 @@ def main():
     if args.model_only:
         figures = model_eye(params, code, sent, 32, run_dir, args.loss_db)
         print(f"trained_code = {code}")
+        print(f"far_leg_ohms = {far_ohms:.6g}")
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         return
@@ -451,7 +456,7 @@ def main():
     else:
         levels = [behavioural_lane(run_dir, sent, code, args.ideal, timing)]
         print(f"running an ideal stand-in for tx_lane with {args.ideal} UI latency", flush=True)
-    deck = write_deck(run_dir, header, netlist, levels, channel_file, words, code, stop, timing, vdd)
+    deck = write_deck(run_dir, header, netlist, levels, channel_file, words, code, stop, timing, vdd, far_length)
     run_ngspice(deck, run_dir, "lane.log")
 
     # Measure and print the figures
@@ -459,6 +464,7 @@ def main():
     source = netlist_source(netlist) if args.ideal is None else "ideal stand-in"
     figures = measure_lane(run_dir, sent, words, flight, timing, vdd, stop, plot, source)
     figures["post_code"] = code
+    figures["far_leg_ohms"] = far_ohms
 
     # Run the model on the same bits and compare
     if params is not None:

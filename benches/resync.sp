@@ -6,9 +6,11 @@ Resync latch Q/QB skew
 .include circuits/delay_array.sp
 
 .param ui=500p tck=1n edge_fast={40p/0.6}
+.param far_length=2.04u
 
 * supplies and bias reference
 vdd vdd 0 {vdd}
+vlat vddlat 0 {vdd}
 vaux vaux 0 {vdd}
 ibias vaux ibias dc 100u
 
@@ -38,7 +40,7 @@ xdelay retimed ck2g_buf m mb p pb vdd 0 delay_array
 
 * resync latches and combiner at the lane's post code 10
 xdut m mb p pb ck2g_buf vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0
-+ ibias txp txn vdd 0 txout
++ ibias txp txn vddlat vdd 0 txout
 
 * lane wires
 xcw_ck2g ck2g_buf 0 cparasitic c=10f
@@ -50,9 +52,13 @@ xcw_txn txn 0 cparasitic c=20f
 * near-end pads and 100 ohm termination
 xpadp txp vdd 0 txpad
 xpadn txn vdd 0 txpad
-xtermp txp farcm 0 rppd w=12u l=2.04u b=0
-xtermn txn farcm 0 rppd w=12u l=2.04u b=0
+xtermp txp farcm 0 rppd w=12u l={far_length} b=0
+xtermn txn farcm 0 rppd w=12u l={far_length} b=0
 xcfar farcm 0 cap_cmim w=40u l=40u
+
+* copy of a far-end leg at 2 mA, for sizing
+ifarleg 0 farleg dc 2m
+xfarleg farleg 0 0 rppd w=12u l={far_length} b=0
 
 .nodeset v(ibias)=0.75 v(txp)={vdd-0.2} v(txn)={vdd-0.2}
 
@@ -65,6 +71,41 @@ option klu
 * Tie every node to ground through 1 Tohm, because the dynamic nodes of the
 * E-TSPC latches float at DC and the operating point can fail without it.
 option rshunt=1e12
+
+* size the far-end legs
+* The far end stands for a receiver on another die, so its legs are held at 50 ohm at every
+* corner. Secant steps on the length of the measured copy reach 0.01 ohm in two or three rounds.
+let leg_length = 2.04e-6
+let leg_ohms = 0
+let last_length = 0
+let last_ohms = 0
+let next_length = 0
+let rounds = 0
+while rounds lt 4
+  alterparam far_length = $&leg_length
+  reset
+  op
+  let leg_ohms = v(farleg) / 2e-3
+  let rounds = rounds + 1
+  if abs(leg_ohms - 50) lt 0.01
+    break
+  end
+  if rounds eq 1
+    let next_length = leg_length * 50 / leg_ohms
+  else
+    let next_length = leg_length + (50 - leg_ohms) * (leg_length - last_length) / (leg_ohms - last_ohms)
+  end
+  let last_length = leg_length
+  let last_ohms = leg_ohms
+  let leg_length = next_length
+end
+if abs(leg_ohms - 50) gt 0.5
+  echo "error: the far-end leg reads $&leg_ohms ohm after sizing"
+  quit 1
+end
+echo "far_leg_ohms = $&leg_ohms"
+
+* run the transient
 save v(vdd) v(xdut.dm) v(xdut.dmb) v(xdut.dp) v(xdut.dpb) v(m) v(mb) v(p) v(pb)
 tran 1p 33n 0 10p
 linearize

@@ -20,7 +20,7 @@ xdelay retimed ck2g_buf m mb p pb vdddig vss delay_array
 
 * resync latches and combiner
 xout m mb p pb ck2g_buf post0 post1 post2 post3 post4 post5 post6 post7 post8 post9 post10 post11
-+ ibias txp txn vddtx vss txout
++ ibias txp txn vdddig vddtx vss txout
 
 * pads
 xpadp txp vddtx vss txpad

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from raistep import characterise, measure, skew  # noqa: E402
+from raistep import characterise, measure, skew, termination  # noqa: E402
 from raistep.corners import locked_corner, write_header  # noqa: E402
 from raistep.spice import write_spiceinit  # noqa: E402
 
@@ -86,10 +86,11 @@ def iv_deck(folder, header, netlist, vdd):
 
 * supplies, bias reference and static inputs, high state at code 0
 vsup vdd 0 {{vdd}}
+vlat vddlat 0 {{vdd}}
 vsupdrv vdrv 0 {{vdd}}
 iref vdd ibias dc 100u
 {_pin_sources(True, vdd)}{characterise._drivers()}vckhigh ck 0 {{vdd}}
-xdut m mb p pb ck {posts} ibias txp txn vdd 0 txout
+xdut m mb p pb ck {posts} ibias txp txn vddlat vdd 0 txout
 
 * pads, wires, swept pin and the other leg in the fixture
 xpadp txp vdd 0 txpad
@@ -150,6 +151,7 @@ def wave_deck(folder, header, netlist, vdd):
 {levels}
 * supplies and bias reference
 vdd vdd 0 {{vdd}}
+vlat vddlat 0 {{vdd}}
 vaux vaux 0 {{vdd}}
 ibias vaux ibias dc 100u
 
@@ -157,7 +159,7 @@ ibias vaux ibias dc 100u
 {clock}{data}xbuf ck ck_buf vdd 0 clkbuf
 xretime data_main ck_buf retimed retimed_b vdd 0 etspc_latch
 xmain retimed ck_buf m mb main_p main_pb vdd 0 delay_array
-xdut m mb 0 vdd ck_buf {posts} ibias txp txn vdd 0 txout
+xdut m mb 0 vdd ck_buf {posts} ibias txp txn vddlat vdd 0 txout
 
 * wires, unused latch outputs, pads and fixture
 xcw_ck ck_buf 0 cparasitic c=10f
@@ -483,13 +485,15 @@ def main(argv=None):
     for corner in CORNERS:
         folder, settings[corner] = corner_folder(corner, args.runs)
         header, vdd = folder / "header.spice", settings[corner]["vdd"]
+        far_length, far_ohms = termination.size_far_leg(folder, header)
+        say(f"{corner}: far-end leg {far_ohms:.3f} ohm at l = {far_length * 1e6:.4f} um")
         jobs += [(corner, characterise.step_deck(folder, header, netlist, vdd,
                                                  np.array(characterise.MAIN_PATTERN, dtype=np.uint8),
-                                                 np.array(characterise.POST_PATTERN, dtype=np.uint8))),
+                                                 np.array(characterise.POST_PATTERN, dtype=np.uint8), far_length)),
                  (corner, wave_deck(folder, header, netlist, vdd)),
-                 (corner, characterise.level_deck(folder, header, netlist)),
+                 (corner, characterise.level_deck(folder, header, netlist, far_length)),
                  (corner, iv_deck(folder, header, netlist, vdd)),
-                 (corner, characterise.passive_deck(folder, header, netlist))]
+                 (corner, characterise.passive_deck(folder, header, netlist, far_length))]
 
     # run the decks, longest first, two at a time
     order = ("step", "wave", "levels", "iv", "passive")

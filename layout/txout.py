@@ -1,9 +1,16 @@
 # txout layout
 
+import os
+import sys
+
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from wiring import Wiring  # noqa: E402
 
 ly = db.Layout()
 ly.dbu = 0.001
+wiring = Wiring()
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
@@ -14,15 +21,22 @@ LAYERS = {
 PIN_LAYERS = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2),
               "Metal5": (67, 2), "TopMetal1": (126, 2)}
 
+# nets whose DC paths are recorded, with their pins
+WIRED_PINS = ("vdd", "vss", "vddlat", "txp", "txn")
+
 _devices = {}
+_drawn = set()
 
 
 def layer(name):
     return ly.layer(*LAYERS[name])
 
 
-def rect(cell, name, x1, y1, x2, y2):
+def rect(cell, name, x1, y1, x2, y2, net=None, axis=None):
+    # a net makes the rectangle a strap of the wiring record
     cell.shapes(layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    if net is not None:
+        wiring.strap(cell.name, net, name, x1, y1, x2, y2, axis)
 
 
 def device(kind, **params):
@@ -33,15 +47,25 @@ def device(kind, **params):
     return _devices[key]
 
 
-def place(parent, child, x, y, rotation=0, mirror=False):
+def place(parent, child, x, y, rotation=0, mirror=False, nets=None):
+    # nets renames the child's recorded nets; a kit cell records nothing
     parent.insert(db.DCellInstArray(child.cell_index(), db.DTrans(rotation, mirror, x, y)))
+    if child.name in _drawn:
+        wiring.instance(parent.name, child.name, x, y, rotation, mirror, nets)
 
 
-def via(cell, x, y, bottom, top, columns=1, rows=1):
-    # stacked vias centred on (x, y), from the kit's via_stack PCell
+def via(cell, x, y, bottom, top, columns=1, rows=1, net=None, top_columns=1, top_rows=1):
+    # stacked vias centred on (x, y), from the kit's via_stack PCell; top_columns and top_rows
+    # size TopVia1 alone
     stack = device("via_stack", b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows,
-                   vt1_columns=columns, vt1_rows=rows, vt2_columns=columns, vt2_rows=rows)
-    place(cell, stack, x, y)
+                   vt1_columns=top_columns, vt1_rows=top_rows, vt2_columns=1, vt2_rows=1)
+    cell.insert(db.DCellInstArray(stack.cell_index(), db.DTrans(0, False, x, y)))
+    if net is not None:
+        wiring.stack(cell.name, net, x, y, bottom, top, columns * rows, top_columns * top_rows)
+
+
+def terminal(cell, net, metal, x, y, current, scale=1.0):
+    wiring.terminal(cell.name, net, metal, x, y, current, scale)
 
 
 def pin(cell, metal, net, x1, y1, x2, y2):
@@ -49,6 +73,13 @@ def pin(cell, metal, net, x1, y1, x2, y2):
     rect(cell, metal, x1, y1, x2, y2)
     cell.shapes(ly.layer(*PIN_LAYERS[metal])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
     cell.shapes(ly.layer(*PIN_LAYERS[metal])).insert(db.DText(net, (x1 + x2) / 2, (y1 + y2) / 2))
+    if net in WIRED_PINS:
+        wiring.pin(cell.name, net, metal, (x1 + x2) / 2, (y1 + y2) / 2)
+
+
+def new_cell(name):
+    _drawn.add(name)
+    return ly.create_cell(name)
 
 
 # Resync latch
@@ -77,7 +108,7 @@ def draw_etspc_resync():
     d_trunk = 6.9
     ck_port = height / 2
 
-    cell = ly.create_cell("etspc_resync")
+    cell = new_cell("etspc_resync")
     axis = width / 2
 
     # pick the device variants
@@ -208,13 +239,13 @@ def draw_etspc_resync():
     return cell, ports
 
 
-# Predrivers and bias reference
+# Predrivers
 
 PREDRIVER_HEIGHT = 16.0
 
 
 def draw_predriver():
-    cell = ly.create_cell("predriver")
+    cell = new_cell("predriver")
     axis = PREDRIVER_HEIGHT / 2
 
     # Give y from the pair's axis, and draw the lower half as the mirror image of the upper.
@@ -234,10 +265,10 @@ def draw_predriver():
     load = device("rppd", w="4u", l="2.81u", b="0")
     pair_x, tail_x = 1.0, 6.6
     vbn_x = tail_x + 33.46
-    vdd_x = vbn_x + 1.3
-    load_x = vdd_x + 4.5
-    width = load_x + 4.5
-    vss_x = tail_x + 16.43
+    load_x = vbn_x + 3.3
+    head_x = load_x + 2.0
+    width = load_x + 6.2
+    tie_x = tail_x + 16.43
 
     # place the pair with both sources facing the axis
     place(cell, pair, pair_x, axis + 1.5)
@@ -246,8 +277,6 @@ def draw_predriver():
         twin("Metal1", pair_x + 0.07 + 0.51 * k, 0, pair_x + 0.23 + 0.51 * k, 1.5)
     box("Metal1", pair_x + 0.07, -0.6, pair_x + 4.31, 0.6)
     via(cell, pair_x + 2.19, axis, "Metal1", "Metal2", 8, 2)
-    for k in range(1, 9, 2):
-        twin_via(pair_x + 0.15 + 0.51 * k, 2.5, "Metal1", "Metal2", 1, 3)
 
     # strap pair gates on the outer side
     twin("GatPoly", pair_x + 0.2, 3.68, pair_x + 4.18, 4.22)
@@ -274,25 +303,45 @@ def draw_predriver():
     via(cell, vbn_x + 0.4, axis + 6.5, "Metal1", "Metal3", 2, 2)
     box("Metal3", vbn_x, -axis, vbn_x + 0.8, axis)
 
-    # join tail sources and substrate ties
-    for k in range(0, 38, 2):
-        box("Metal1", tail_x + 0.07 + 0.88 * k, -6.35, tail_x + 0.23 + 0.88 * k, -6.0)
+    # lift every tail source to TopMetal1, once above and once below the drain bus
+    sources = range(0, 38, 2)
+    for k in sources:
+        x = tail_x + 0.15 + 0.88 * k
+        for side in (1, -1):
+            via(cell, x, axis + side * 4.9, "Metal1", "TopMetal1", 1, 4, net="vss")
+            terminal(cell, "vss", "Metal1", x, axis + side * 4.9, "predriver.tail", -0.5 / len(sources))
+
+    # tie the substrate below the tail; the tie carries no tail current
     box("Metal1", pair_x - 0.5, -7.9, tail_x + 32.79, -6.35)
     place(cell, device("ptap1", w="37.6u", l="0.8u"), pair_x - 0.4, axis - 7.45)
-    via(cell, vss_x, axis - 7.1, "Metal1", "Metal3", 8, 2)
-    box("Metal3", vss_x - 2.0, -axis, vss_x + 2.0, axis)
+    via(cell, tie_x, axis - 7.1, "Metal1", "TopMetal1", 2, 2)
 
-    # connect drains to the inner load heads
+    # place the loads, p above the axis and n below
     place(cell, load, load_x, axis + 2.78)
     place(cell, load, load_x, axis - 2.78, mirror=True)
-    twin("Metal2", pair_x + 0.555, 2.0, load_x + 4.0, 3.0)
-    twin_via(load_x + 2.0, 2.5, "Metal1", "Metal3", 8, 1)
-    twin("Metal3", load_x, 2.2, width, 2.8)
+    for side, net, current in ((1, "outp", "predriver.load_p"), (-1, "outn", "predriver.load_n")):
+        def level(y):
+            return axis + side * y
 
-    # feed the outer load heads from the vdd strap
-    twin_via(load_x + 2.0, 5.87, "Metal1", "Metal3", 8, 1)
-    twin("Metal3", vdd_x, 5.4, load_x + 4.0, 6.3)
-    box("Metal3", vdd_x, -axis, vdd_x + 4.0, axis)
+        # join the drains to the inner load head on Metal2 sized for the static 2 mA
+        for k in range(1, 9, 2):
+            x = pair_x + 0.15 + 0.51 * k
+            via(cell, x, level(2.5), "Metal1", "Metal2", 1, 3, net=net)
+            terminal(cell, net, "Metal1", x, level(2.5), current, 0.25)
+        rect(cell, "Metal2", pair_x + 0.555, level(1.6), load_x + 4.0, level(3.4), net=net)
+        rect(cell, "Metal1", load_x + 0.02, level(2.03), load_x + 3.98, level(2.65), net=net, axis="y")
+        via(cell, head_x, level(2.34), "Metal1", "Metal3", 8, 2, net=net)
+        terminal(cell, net, "Metal1", head_x, level(2.5), current, -1)
+        rect(cell, "Metal3", load_x, level(2.2), width, level(2.8), net=net)
+
+        # Record the output port as the net's reference point. No DC current leaves here, but
+        # every recorded net needs a pin to be solved.
+        wiring.pin(cell.name, net, "Metal3", width - 0.5, level(2.5))
+
+        # feed the outer load head from TopMetal1 through a farm above it
+        rect(cell, "Metal1", load_x + 0.02, level(5.72), load_x + 3.98, level(7.9), net="vdd", axis="y")
+        via(cell, head_x, level(6.81), "Metal1", "TopMetal1", 17, 4, net="vdd", top_columns=8, top_rows=2)
+        terminal(cell, "vdd", "Metal1", head_x, level(5.87), current, 1)
 
     ports = {
         "inp": ("Metal2", db.DBox(0, axis + 3.85, 1.0, axis + 4.15)),
@@ -300,133 +349,119 @@ def draw_predriver():
         "outp": ("Metal3", db.DBox(width - 1.0, axis + 2.2, width, axis + 2.8)),
         "outn": ("Metal3", db.DBox(width - 1.0, axis - 2.8, width, axis - 2.2)),
         "vbn": ("Metal3", db.DBox(vbn_x, 0, vbn_x + 0.8, PREDRIVER_HEIGHT)),
-        "vdd": ("Metal3", db.DBox(vdd_x, 0, vdd_x + 4.0, PREDRIVER_HEIGHT)),
-        "vss": ("Metal3", db.DBox(vss_x - 2.0, 0, vss_x + 2.0, PREDRIVER_HEIGHT)),
-    }
-    return cell, ports
-
-
-def draw_bias_reference():
-    cell = ly.create_cell("bias_reference")
-    width = 31.5
-
-    def box(layer, x1, y1, x2, y2):
-        rect(cell, layer, x1, y1, x2, y2)
-
-    # cover the cell with the cascode capacitor
-    place(cell, device("cmim", w="25.8u", l="25.8u"), 1.0, 1.0)
-
-    # place the reference tail over its substrate tie
-    place(cell, device("nmos", w="24u", l="0.5u", ng="2"), 3.0, 3.0)
-    place(cell, device("ptap1", w="2.4u", l="0.8u"), 2.85, 1.6)
-    box("Metal1", 2.9, 1.5, 5.2, 2.7)
-    for x in (3.07, 4.83):
-        box("Metal1", x, 2.7, x + 0.16, 3.0)
-    via(cell, 4.0, 2.1, "Metal1", "Metal5", 2, 2)
-
-    # strap the tail gates to vbn
-    box("GatPoly", 3.34, 15.18, 4.72, 15.72)
-    for x in (3.59, 4.47):
-        box("Cont", x - 0.08, 15.42, x + 0.08, 15.58)
-    box("Metal1", 3.34, 15.38, 7.6, 15.62)
-    via(cell, 7.0, 15.5, "Metal1", "Metal3", 2, 2)
-
-    # stack the cascode on the tail through refmid
-    place(cell, device("nmos", w="12u", l="0.13u", ng="2"), 3.37, 17.2)
-    box("Metal1", 3.44, 16.4, 4.62, 16.85)
-    for x in (3.44, 4.46):
-        box("Metal1", x, 16.85, x + 0.16, 17.2)
-    via(cell, 4.03, 13.5, "Metal1", "Metal2", 1, 3)
-    via(cell, 4.03, 16.625, "Metal1", "Metal2")
-    box("Metal2", 3.88, 12.9, 4.18, 16.73)
-
-    # bring the cascode drain to vbn
-    via(cell, 4.03, 20.2, "Metal1", "Metal2", 1, 3)
-    box("Metal2", 3.925, 19.9, 7.355, 20.5)
-    via(cell, 7.0, 20.2, "Metal2", "Metal3", 2, 2)
-
-    # strap the cascode gates to ibias
-    box("GatPoly", 3.57, 23.38, 4.49, 23.92)
-    for x in (3.775, 4.285):
-        box("Cont", x - 0.08, 23.57, x + 0.08, 23.73)
-    box("Metal1", 3.645, 23.53, 10.48, 23.77)
-
-    # place the bias resistor with vbn below and ibias above
-    place(cell, device("rppd", w="1u", l="15u", b="0"), 9.5, 5.0)
-    box("Metal1", 8.2, 4.57, 9.6, 4.87)
-    box("Metal1", 8.2, 4.4, 8.9, 5.05)
-    via(cell, 8.55, 4.72, "Metal1", "Metal3", 2, 2)
-    box("Metal1", 9.52, 20.13, 10.48, 23.77)
-
-    # collect vbn on Metal3 and take it to the right edge
-    box("Metal3", 6.65, 4.3, 7.35, 20.5)
-    box("Metal3", 6.65, 4.3, 8.9, 5.1)
-    box("Metal3", 6.65, 9.7, width, 10.3)
-
-    # Leave the top plate on TopMetal1 beyond the bottom plate, so that TopVia1 can drop to ibias.
-    box("TopMetal1", 26.0, 2.0, 31.1, 6.0)
-    via(cell, 30.2, 4.0, "Metal3", "TopMetal1")
-    box("Metal3", 29.9, 3.7, width, 4.3)
-    box("Metal4", 29.9, 3.7, 30.5, 22.3)
-    box("Metal4", 9.65, 21.7, 30.5, 22.3)
-    via(cell, 10.0, 22.0, "Metal1", "Metal4", 2, 2)
-
-    ports = {
-        "vbn": ("Metal3", db.DBox(width - 1.0, 9.7, width, 10.3)),
-        "ibias": ("Metal3", db.DBox(width - 1.0, 3.7, width, 4.3)),
-        "vss": ("Metal5", db.DBox(0.4, 0.4, 27.4, 27.4)),
     }
     return cell, ports
 
 
 def draw_predrivers():
-    cell = ly.create_cell("predrivers")
+    cell = new_cell("predrivers")
     predriver, inner = draw_predriver()
-    bias, bias_ports = draw_bias_reference()
-    # The bias reference sits below, so that the vss strap lands on its capacitor plate
-    # and the vbn line passes to the right of the plate.
-    bias_x, main_y, post_y = 12.0, 28.2 + PREDRIVER_HEIGHT, 28.2
-    top = main_y + PREDRIVER_HEIGHT
-    width = inner["outp"][1].right
+    main_y, post_y = PREDRIVER_Y + PREDRIVER_HEIGHT, PREDRIVER_Y
 
     # place both predrivers in the same orientation
-    place(cell, predriver, 0, main_y)
-    place(cell, predriver, 0, post_y)
-    place(cell, bias, bias_x, 0)
+    place(cell, predriver, 0, main_y, nets={"outp": "mainp", "outn": "mainn"})
+    place(cell, predriver, 0, post_y, nets={"outp": "postp", "outn": "postn"})
 
     def moved(net, y):
         layer, box = inner[net]
         return layer, box.moved(db.DVector(0, y))
 
-    # land the vss strap on the capacitor bottom plate
-    vss = inner["vss"][1]
-    rect(cell, "Metal3", vss.left, 24.8, vss.right, post_y)
-    via(cell, vss.center().x, 25.5, "Metal3", "Metal5", 8, 3)
-
-    # extend vbn down to the reference and both bias nets to the right edge
     vbn = inner["vbn"][1]
-    vbn_stub = bias_ports["vbn"][1].moved(db.DVector(bias_x, 0))
-    ibias_stub = bias_ports["ibias"][1].moved(db.DVector(bias_x, 0))
-    rect(cell, "Metal3", vbn.left, vbn_stub.bottom, vbn.right, post_y)
-    rect(cell, "Metal3", vbn_stub.left, vbn_stub.bottom, width, vbn_stub.top)
-    rect(cell, "Metal3", ibias_stub.left, ibias_stub.bottom, width, ibias_stub.top)
-
     ports = {
         "dmb": moved("inp", main_y), "dm": moved("inn", main_y),
         "dpb": moved("inp", post_y), "dp": moved("inn", post_y),
         "mainp": moved("outp", main_y), "mainn": moved("outn", main_y),
         "postp": moved("outp", post_y), "postn": moved("outn", post_y),
-        "vbn": ("Metal3", db.DBox(width - 1.0, vbn_stub.bottom, width, vbn_stub.top)),
-        "ibias": ("Metal3", db.DBox(width - 1.0, ibias_stub.bottom, width, ibias_stub.top)),
-        "vdd": ("Metal3", db.DBox(inner["vdd"][1].left, post_y, inner["vdd"][1].right, top)),
-        "vss": ("Metal3", db.DBox(vss.left, 24.8, vss.right, top)),
+        "vbn": ("Metal3", db.DBox(vbn.left, post_y, vbn.right, main_y + PREDRIVER_HEIGHT)),
     }
     return cell, ports
+
+
+# Bias reference and its capacitor
+
+def draw_bias_reference():
+    cell = new_cell("bias_reference")
+    rows = SLICE_ROWS
+    x_t, y_t = 2.0, 7.8
+    x_c, y_c = 6.0, 12.8
+    x_r = 11.0
+    y_ibias, y_vbn = sum(rows["ibias"]) / 2, sum(rows["vbn"]) / 2
+
+    # place the reference tail as a slice tail is placed, its gates on the vbn bus
+    place(cell, device("nmos", w="24u", l="0.5u", ng="2"), x_t, y_t)
+    rect(cell, "GatPoly", x_t + 0.34, y_t - 0.54, x_t + 1.72, y_t - 0.18)
+    for x in (x_t + 0.59, x_t + 1.47):
+        rect(cell, "Cont", x - 0.08, y_t - 0.44, x + 0.08, y_t - 0.28)
+    rect(cell, "Metal1", x_t + 0.46, y_t - 0.49, x_t + 1.6, y_t - 0.23)
+    via(cell, x_t + 1.03, y_t - 0.36, "Metal1", "Metal3", 3, 1)
+
+    # Lift both sources to the vss band with 2/5 of a slice tail's cuts on every level. The
+    # reference carries 2/5 of a tail's current, so its local drop matches the tails'.
+    for x in (x_t + 0.15, x_t + 1.91):
+        via(cell, x, TAIL_STACK_Y, "Metal1", "TopMetal1", 1, REFERENCE_CUTS, net="vss",
+            top_rows=REFERENCE_TOP_CUTS)
+        terminal(cell, "vss", "Metal1", x, TAIL_STACK_Y, "reference", -0.5)
+
+    # tie the substrate beside the tail
+    place(cell, device("ptap1", w="0.7u", l="11.6u"), x_t - 1.0, y_t + 0.2)
+    rect(cell, "Metal1", x_t - 0.9, y_t + 0.2, x_t + 0.23, y_t + 0.5)
+
+    # place the cascode beside the tail, its gates contacted below
+    place(cell, device("nmos", w="12u", l="0.13u", ng="2"), x_c, y_c)
+    rect(cell, "GatPoly", x_c + 0.34, y_c - 0.54, x_c + 0.98, y_c - 0.18)
+    gate_contact(cell, x_c + 0.66, y_c - 0.36, x_c + 0.34, x_c + 0.98, 0.15)
+
+    # join the tail drain to the cascode sources over the tail's source stacks
+    y_mid = y_t + 11.65
+    for x in (x_c + 0.15, x_c + 1.17):
+        strip(cell, x, y_c + 6.0, y_mid + 0.15)
+    rect(cell, "Metal1", x_c + 0.07, y_mid - 0.15, x_c + 1.25, y_mid + 0.15)
+    via(cell, x_t + 1.03, y_mid, "Metal1", "Metal2")
+    via(cell, x_c + 0.66, y_mid, "Metal1", "Metal2")
+    rect(cell, "Metal2", x_t + 0.88, y_mid - 0.15, x_c + 0.81, y_mid + 0.15)
+
+    # run the cascode gates down to the ibias bus
+    via(cell, x_c + 0.66, y_c - 0.36, "Metal1", "Metal2")
+    rect(cell, "Metal2", x_c + 0.56, y_ibias - 0.35, x_c + 0.76, y_c - 0.21)
+    via(cell, x_c + 0.66, y_ibias, "Metal2", "Metal3", 1, 2)
+
+    # bring the cascode drain across to the vbn bus
+    x_vbn = x_r - 1.5
+    via(cell, x_c + 0.66, y_c + 5.5, "Metal1", "Metal2", 1, 2)
+    rect(cell, "Metal2", x_c + 0.56, y_c + 5.3, x_vbn + 0.2, y_c + 5.7)
+    rect(cell, "Metal2", x_vbn - 0.2, y_vbn - 0.3, x_vbn + 0.2, y_c + 5.7)
+    via(cell, x_vbn, y_vbn, "Metal2", "Metal3", 1, 2)
+
+    # stand the resistor between the vbn bus and ibias
+    place(cell, device("rppd", w="1u", l="15u", b="0"), x_r, y_t)
+    via(cell, x_r + 0.5, y_t - 0.28, "Metal1", "Metal3", 3, 1)
+    via(cell, x_r + 0.5, y_t + 15.28, "Metal1", "Metal2", 3, 1)
+    x_ibias = x_r + 2.0
+    rect(cell, "Metal2", x_r - 0.055, y_t + 15.13, x_ibias + 0.2, y_t + 15.43)
+    rect(cell, "Metal2", x_ibias - 0.2, y_ibias - 0.3, x_ibias + 0.2, y_t + 15.43)
+    via(cell, x_ibias, y_ibias, "Metal2", "Metal3", 1, 2)
+    return cell
+
+
+def draw_bias_capacitor():
+    cell = new_cell("bias_capacitor")
+    place(cell, device("cmim", w="25.8u", l="25.8u"), 0, 0)
+
+    # drop the top plate to the ibias bus beyond the bottom plate
+    rect(cell, "TopMetal1", 25.0, 1.8, 30.0, 5.6)
+    via(cell, CAPACITOR_TAP, sum(SLICE_ROWS["ibias"]) / 2, "Metal3", "TopMetal1", 2, 2)
+
+    # tie the bottom plate to the vss band
+    rect(cell, "Metal5", -4.5, 14.0, -0.3, 18.0)
+    via(cell, -3.5, 16.0, "Metal5", "TopMetal1", top_columns=2, top_rows=2)
+    return cell
 
 
 # Output slices
 
 SLICE_W = 8.0
+SLICES = 32
+HALF = SLICES // 2
 
 # Bus rows over each slice
 SLICE_ROWS = {
@@ -444,6 +479,27 @@ POST_STUB = (2.65, 0.0, 2.95, 0.6)
 # Slices 0 to 11 can take the post tap, and their tails are 2 % narrower than the main-only ones
 POST_TAIL_WIDTH = 58.8
 
+# Post 2k sits POST_SLOTS[k] slots left of the gap and post 2k+1 as far right, so that every
+# code keeps the post slices' centroid at the centre
+POST_SLOTS = [1, 4, 6, 9, 11, 14]
+
+# The gap between the halves holds the two loads, with the bias reference below them
+GAP_W = 18.0
+LOAD_X = 3.0
+
+# TopMetal1 over the array: vss over the tails, vdd over the rest. Neither may reach 30 um
+# across, beyond which the kit asks for slits.
+BAND = (-1.0, 20.0)
+RAIL = (21.64, 51.0)
+
+# Tail source stacks, three to a slice tail and two to the reference, cuts a level
+TAIL_STACK_Y = 15.25
+TAIL_CUTS, TAIL_TOP_CUTS = 10, 5
+REFERENCE_CUTS, REFERENCE_TOP_CUTS = 6, 3
+
+# ibias tap of the cascode capacitor, beyond its bottom plate
+CAPACITOR_TAP = 28.9
+
 
 def gate_contact(cell, x, y, poly_x1, poly_x2, half=0.13):
     rect(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
@@ -455,8 +511,8 @@ def strip(cell, x, y1, y2):
     rect(cell, "Metal1", x - 0.08, y1, x + 0.08, y2)
 
 
-def draw_slice(name="txout_slice", tail_width=60.0):
-    cell = ly.create_cell(name)
+def draw_slice(name, tail_width, kind):
+    cell = new_cell(name)
     rows = SLICE_ROWS
 
     # Place the select inverters
@@ -513,10 +569,14 @@ def draw_slice(name="txout_slice", tail_width=60.0):
     rect(cell, "Metal1", x_t + 0.46, y_t - 0.49, x_t + 4.24, y_t - 0.23)
     via(cell, 4.0, y_t - 0.36, "Metal1", "Metal3", 3, 1)
 
-    # Land the tail sources and side ties on vss
+    # Lift the tail sources to the vss band
+    sources = (x_t + 0.15, x_t + 1.91, x_t + 3.67)
+    for x in sources:
+        via(cell, x, TAIL_STACK_Y, "Metal1", "TopMetal1", 1, TAIL_CUTS, net="vss", top_rows=TAIL_TOP_CUTS)
+        terminal(cell, "vss", "Metal1", x, TAIL_STACK_Y, f"tail.{kind}", -1 / len(sources))
+
+    # Land the side ties on the vss bus
     y_vss = sum(rows["vss"]) / 2
-    for x in (x_t + 0.15, x_t + 1.91, x_t + 3.67):
-        via(cell, x, y_vss, "Metal1", "Metal3", 1, 6)
     for x in (0.65, 6.65):
         place(cell, device("ptap1", w="0.7u", l="11.6u"), x, y_t + 0.2)
         rect(cell, "Metal1", x + 0.1, 0.25, x + 0.6, y_t + 0.4)
@@ -580,8 +640,9 @@ def draw_slice(name="txout_slice", tail_width=60.0):
     band_top = max(top for _, top in rows.values()) + 0.1
     for x0, gate, drain in zip(pair_x, gates, drains):
         place(cell, pair, x0, y_p)
-        x = x0 + 0.66
-        via(cell, x, sum(rows[drain]) / 2, "Metal1", "Metal3", 1, 4)
+        x, y = x0 + 0.66, sum(rows[drain]) / 2
+        via(cell, x, y, "Metal1", "Metal4", 1, 4, net=drain)
+        terminal(cell, drain, "Metal1", x, y, f"{gate[:4]}_{drain[-1]}.{kind}")
         rect(cell, "GatPoly", x0 + 0.34, y_p + 5.13, x0 + 0.98, y_p + 5.5)
         rect(cell, "Cont", x - 0.08, y_p + 5.27, x + 0.08, y_p + 5.43)
         rect(cell, "Metal1", x - 0.15, y_p + 5.2, x + 0.15, y_p + 5.5)
@@ -589,72 +650,161 @@ def draw_slice(name="txout_slice", tail_width=60.0):
         rect(cell, "Metal2", x - 0.1, y_p + 5.25, x + 0.1, band_top)
         via(cell, x, sum(rows[gate]) / 2, "Metal2", "Metal3", 1, 2)
 
+    # Tie the two metals of each output bus together between the drains
+    for net in ("outp", "outn"):
+        for left, right in zip(pair_x, pair_x[1:]):
+            via(cell, (left + right) / 2 + 0.66, sum(rows[net]) / 2, "Metal3", "Metal4", 3, 4, net=net)
+
     ports = {net: ("Metal3", db.DBox(0, bottom, SLICE_W, top)) for net, (bottom, top) in rows.items()}
     ports["post"] = ("Metal2", db.DBox(*POST_STUB))
     return cell, ports
 
+def slot_x(slot):
+    return slot * SLICE_W + (GAP_W if slot >= HALF else 0.0)
 
-def draw_slice_array(slices=32, posts=12):
-    slice_cell, slice_ports = draw_slice()
-    post_cell, _ = draw_slice("txout_post_slice", POST_TAIL_WIDTH)
-    cell = ly.create_cell("txout_slice_array")
-    end = slices * SLICE_W
-    left = -4.0
-    load_x, right = end + 1.0, end + 16.0
+
+def draw_slice_array():
+    main_cell, slice_ports = draw_slice("txout_slice", 60.0, "main")
+    post_cell, _ = draw_slice("txout_post_slice", POST_TAIL_WIDTH, "post")
+    reference = draw_bias_reference()
+    capacitor = draw_bias_capacitor()
+    cell = new_cell("txout_slice_array")
+    gap = HALF * SLICE_W
+    end = SLICES * SLICE_W + GAP_W
+    left, right = -4.0, end + 4.0
+    capacitor_x = end + 6.5
+    halves = ((left, gap), (gap + GAP_W, right))
     ports = {}
+
+    # Pair the post slices about the gap
+    posts = {}
+    for k, distance in enumerate(POST_SLOTS):
+        posts[HALF - 1 - distance] = 2 * k
+        posts[HALF + distance] = 2 * k + 1
 
     # Place the slices and tie off the unused posts
     # A tied post gets a via where its stub crosses the slice's bottom vss bar.
-    for i in range(slices):
-        x = i * SLICE_W
-        place(cell, post_cell if i < posts else slice_cell, x, 0)
+    for slot in range(SLICES):
+        x = slot_x(slot)
         x1, y1, x2, y2 = POST_STUB
-        if i < posts:
-            ports[f"post{i}"] = ("Metal2", db.DBox(x + x1, y1, x + x2, y2))
+        if slot in posts:
+            place(cell, post_cell, x, 0)
+            ports[f"post{posts[slot]}"] = ("Metal2", db.DBox(x + x1, y1, x + x2, y2))
         else:
+            place(cell, main_cell, x, 0)
             via(cell, x + (x1 + x2) / 2, 0.55, "Metal1", "Metal2")
+    place(cell, reference, gap, 0)
+    place(cell, capacitor, capacitor_x, 0)
 
-    # Run the buses
-    for net, (_, box) in slice_ports.items():
-        if net == "post":
+    # Run the bias and gate buses through the gap, and the supply rows per half
+    for net, (bottom, top) in SLICE_ROWS.items():
+        if net in ("outp", "outn"):
             continue
-        x2 = end + 13.5 if net in ("outp", "outn") else right if net == "vdd" else end
-        rect(cell, "Metal3", left, box.bottom, x2, box.top)
-        if net not in ("outp", "outn"):
-            ports[net] = ("Metal3", db.DBox(left, box.bottom, left + 1.0, box.top))
-    for bottom, top in SHIELD_ROWS:
-        rect(cell, "Metal3", left, bottom, right, top)
+        if net in ("vdd", "vss"):
+            for x1, x2 in halves:
+                rect(cell, "Metal3", x1, bottom, x2, top)
+        else:
+            x2 = capacitor_x + CAPACITOR_TAP + 0.5 if net == "ibias" else right
+            rect(cell, "Metal3", left, bottom, x2, top)
+            ports[net] = ("Metal3", db.DBox(left, bottom, left + 1.0, top))
 
-    # Strap the vdd rows at both ends
+    # Stop the shields short of the gap, where the output buses widen
+    for bottom, top in SHIELD_ROWS:
+        for x1, x2 in ((left, gap - 0.5), (gap + GAP_W + 0.5, right)):
+            rect(cell, "Metal3", x1, bottom, x2, top)
+
+    # Run outp and outn on Metal3 and Metal4 over each half; every drain stack joins the two
+    for net in ("outp", "outn"):
+        bottom, top = SLICE_ROWS[net]
+        for metal, x1, x2 in (("Metal3", 0, gap), ("Metal3", gap + GAP_W, right),
+                              ("Metal4", 0, gap), ("Metal4", gap + GAP_W, end)):
+            rect(cell, metal, x1, bottom, x2, top, net=net)
+        ports[net] = ("Metal3", db.DBox(right - 1.0, bottom, right, top))
+
+    # Strap each half's vdd rows at its outer end and tie them to the rail
+    # These rows feed the select inverters alone and carry no DC current.
     vdd_rows = [SLICE_ROWS["vdd"], *SHIELD_ROWS]
-    for x1 in (-2.5, right - 2.0):
+    for x1 in (-2.5, end + 0.5):
         rect(cell, "Metal4", x1, vdd_rows[0][0], x1 + 2.0, vdd_rows[-1][1])
         for bottom, top in vdd_rows:
             via(cell, x1 + 1.0, (bottom + top) / 2, "Metal3", "Metal4", 3, 3)
+        via(cell, x1 + 1.0, RAIL[1] - 3.0, "Metal4", "TopMetal1", 3, 3)
+    rect(cell, "Metal4", -2.5, vdd_rows[-1][0], -0.5, RAIL[1] - 2.0)
+    rect(cell, "Metal4", end + 0.5, vdd_rows[-1][0], end + 2.5, RAIL[1] - 2.0)
 
-    # Mirror the loads about the output pair
+    # Tie each half's vss bus to the band at its outer end
+    for x in (-3.5, end + 3.5):
+        via(cell, x, sum(SLICE_ROWS["vss"]) / 2, "Metal3", "TopMetal1", 2, 2)
+
+    # Spread vss over the tails and vdd over the rest on TopMetal1
+    rect(cell, "TopMetal1", left, BAND[0], right, BAND[1], net="vss")
+    rect(cell, "TopMetal1", left, RAIL[0], right, RAIL[1], net="vdd")
+
+    # Mirror the loads about the output pair in the gap
     load = device("rppd", w="12u", l="2.04u", b="0")
     axis = (SLICE_ROWS["outp"][1] + SLICE_ROWS["outn"][0]) / 2
+    load_x = gap + LOAD_X
+    head = load_x + 6.0
     y_load = SLICE_ROWS["outn"][0] + 1.0
     place(cell, load, load_x, y_load)
     place(cell, load, load_x, 2 * axis - y_load, mirror=True)
-    for y in (y_load - 0.28, y_load + 2.32, 2 * axis - y_load + 0.28, 2 * axis - y_load - 2.32):
-        via(cell, load_x + 6.0, y, "Metal1", "Metal3", 24, 1)
+    inner_p, outer_p = 2 * axis - y_load + 0.28, 2 * axis - y_load - 2.32
+    inner_n, outer_n = y_load - 0.28, y_load + 2.32
 
-    # Put the output ports beside the loads
-    for net in ("outp", "outn"):
-        bottom, top = SLICE_ROWS[net]
-        ports[net] = ("Metal3", db.DBox(end, bottom, end + 1.0, top))
-    return cell, ports
+    # Widen both buses across the gap, where each carries the whole of its load's current, and
+    # tie their two metals together along it below or above the head's cuts
+    for net, bottom, top, tie in (("outp", SHIELD_ROWS[0][1] - 0.85, SLICE_ROWS["outp"][1], 29.1),
+                                  ("outn", SLICE_ROWS["outn"][0], SHIELD_ROWS[1][0] + 0.95, 33.8)):
+        for metal in ("Metal3", "Metal4"):
+            rect(cell, metal, gap, bottom, gap + GAP_W, top, net=net)
+        for x in (3.0, GAP_W / 2, GAP_W - 3.0):
+            via(cell, gap + x, tie, "Metal3", "Metal4", 12, 4, net=net)
+
+    # Join each inner head to both metals of its bus through a row of cuts on the head and a
+    # row beside it
+    for net, current, inner, step in (("outp", "load_p", inner_p, 1), ("outn", "load_n", inner_n, -1)):
+        beside = inner + step * 0.41
+        rect(cell, "Metal1", load_x + 0.02, inner - step * 0.15, load_x + 11.98, beside + step * 0.16,
+             net=net, axis="y")
+        for y in (inner, beside):
+            via(cell, head, y, "Metal1", "Metal4", 24, 1, net=net)
+        rect(cell, "Metal2", head - 4.86, inner - step * 0.1, head + 4.86, beside + step * 0.1)
+        terminal(cell, net, "Metal1", head, inner, current, -1)
+
+    # Spread each outer head onto a Metal2 plate through rows of cuts running away from the
+    # head, then lift the plate to the rail through one wide farm. The upper load's farm sits
+    # above the gate buses, because they leave no room for Metal3 over its head.
+    for current, outer, step, rows, farm in (("load_p", outer_p, -1, 8, outer_p - 1.75),
+                                               ("load_n", outer_n, 1, 4, SHIELD_ROWS[-1][0] + 2.3)):
+        last = outer + step * 0.5 * (rows - 1)
+        rect(cell, "Metal1", load_x + 0.02, outer - step * 0.15, load_x + 11.98, last + step * 0.13,
+             net="vdd", axis="y")
+        for row in range(rows):
+            via(cell, head, outer + step * 0.5 * row, "Metal1", "Metal2", 24, 1, net="vdd")
+        rect(cell, "Metal2", load_x, outer - step * 0.15, load_x + 12.0, farm + step * 2.05, net="vdd", axis="y")
+        via(cell, head, farm, "Metal2", "TopMetal1", 24, 8, net="vdd", top_columns=13, top_rows=4)
+        terminal(cell, "vdd", "Metal1", head, outer, current, 1)
+
+    taps = {"vss": (gap + GAP_W / 2, BAND[0]), "vdd": (head, RAIL[1] - 3.0)}
+    return cell, ports, taps
 
 
 # Top cell
 
 LATCH_X, LATCH_Y = -14.9, 27.8   # latch column origin, so that the q outputs sit near the predriver inputs
+PREDRIVER_Y = 28.2
 ARRAY_X, ARRAY_Y = 63.0, 8.0
 LEFT = -22.0                     # block edge for the latch inputs and ck
-TOP_RAIL = (62.0, 64.0)          # vdd on Metal5 along the top
-VSS_RAIL = (16.6, 19.6)          # vss on Metal5 along the array's vss bus
+TOP = 63.0                       # block edge for vddlat
+VDDLAT_STRAP = (-18.4, -15.4)
+
+# TopMetal1 vss of the predrivers and latches: three bands over them, split where no stack
+# lands so that none reaches 30 um across, a riser, and a lane along the bottom edge to the
+# array's centre tap
+VSS_BANDS = [(26.5, 35.4), (37.04, 51.4), (53.04, 62.0)]
+VSS_RISER = (9.0, 23.0)
+VSS_LANE = (-2.7, 5.3)
+VDD_COLUMN = (41.64, 51.0)
 
 
 def hline(cell, metal, x1, x2, y, width):
@@ -666,15 +816,15 @@ def vline(cell, metal, x, y1, y2, width):
 
 
 def draw_txout():
-    cell = ly.create_cell("txout")
+    cell = new_cell("txout")
     latch, latch_ports = draw_etspc_resync()
     front, front_ports = draw_predrivers()
-    array, array_ports = draw_slice_array()
+    array, array_ports, array_taps = draw_slice_array()
     pitch = latch_ports["vdd"][1].center().y
     width = latch_ports["vdd"][1].right
 
     place(cell, front, 0, 0)
-    place(cell, array, ARRAY_X, ARRAY_Y)
+    place(cell, array, ARRAY_X, ARRAY_Y, nets={"outp": "txp", "outn": "txn"})
 
     # stack the latches, every second one flipped in y so that neighbours share a rail
     # From the bottom, the latches drive dp, dpb, dm and dmb.
@@ -689,17 +839,30 @@ def draw_txout():
     def port(trans, net):
         return trans * latch_ports[net][1]
 
-    # join the latch rails: vss on a strap to the right, vdd on a strap to the left
-    right, left = LATCH_X + width, LATCH_X
-    vss_strap, vdd_strap = right + 0.75, left - 1.25
+    # Feed every latch rail through a Metal2 overlay, tapped at three points along the rail,
+    # vddlat from a strap on the left and vss from the TopMetal1 bands above. A shared rail
+    # carries two latches.
+    left = LATCH_X
+    strap_x = sum(VDDLAT_STRAP) / 2
+    feeds = [round((left + width * fraction) * 200) / 200 for fraction in (1 / 6, 1 / 2, 5 / 6)]
+    rect(cell, "Metal1", VDDLAT_STRAP[0], LATCH_Y + pitch - 0.5, VDDLAT_STRAP[1], TOP, net="vddlat")
+    pin(cell, "Metal1", "vddlat", VDDLAT_STRAP[0], TOP - 1.0, VDDLAT_STRAP[1], TOP)
     for index in range(5):
         y = LATCH_Y + index * pitch
-        if index % 2 == 0:
-            rect(cell, "Metal1", right, y - 0.3, vss_strap + 0.25, y + 0.3)
+        latches = [number for number in (index - 1, index) if 0 <= number < 4]
+        if index % 2:
+            net, scale = "vddlat", 1 / len(feeds)
+            rect(cell, "Metal2", strap_x, y - 0.5, feeds[-1] + 1.0, y + 0.5, net=net)
+            via(cell, strap_x, y, "Metal1", "Metal2", 6, 2, net=net)
         else:
-            rect(cell, "Metal1", vdd_strap - 0.25, y - 0.3, left, y + 0.3)
-    vline(cell, "Metal1", vss_strap, LATCH_Y - 0.3, LATCH_Y + 4 * pitch + 0.3, 0.5)
-    vline(cell, "Metal1", vdd_strap, LATCH_Y + pitch - 0.3, TOP_RAIL[1], 0.5)
+            net, scale = "vss", -1 / len(feeds)
+            rect(cell, "Metal2", feeds[0] - 1.0, y - 0.5, feeds[-1] + 1.0, y + 0.5, net=net)
+        for x in feeds:
+            via(cell, x, y, "Metal1", "Metal2", 4, 1, net=net)
+            if net == "vss":
+                via(cell, x, y, "Metal2", "TopMetal1", 4, 2, net=net, top_columns=2)
+            for _ in latches:
+                terminal(cell, net, "Metal1", x, y, "latch", scale)
 
     # route q to the predriver inputs on equal lengths
     # Each route is a Metal2 run from q, a Metal3 jog and a Metal2 run into the input. The
@@ -745,9 +908,9 @@ def draw_txout():
     via(cell, trunk_x, centre, "Metal3", "Metal4")
     pin(cell, "Metal3", "ck", LEFT, centre - 0.15, LEFT + 0.5, centre + 0.15)
 
-    # join the predriver outputs and bias lines to the array buses through Metal4 jogs
+    # join the predriver outputs to the array buses through Metal4 jogs
     # The columns are ordered so that no predriver stub overlaps a bus end on the same track.
-    columns = {"ibias": 51.2, "vbn": 52.4, "postp": 53.6, "mainn": 54.8, "mainp": 56.0, "postn": 57.2}
+    columns = {"postp": 53.6, "mainn": 54.8, "mainp": 56.0, "postn": 57.2}
     array_left = ARRAY_X + array_ports["vbn"][1].left
     for net, x in columns.items():
         source = front_ports[net][1]
@@ -758,31 +921,32 @@ def draw_txout():
         vline(cell, "Metal4", x, min(y1, y2) - 0.15, max(y1, y2) + 0.15, 0.4)
         via(cell, x, y1, "Metal3", "Metal4")
         via(cell, x, y2, "Metal3", "Metal4")
-    ibias = front_ports["ibias"][1]
+
+    # bring vbn from the array's bus up to the predriver tails
+    vbn = front_ports["vbn"][1]
+    bus = array_ports["vbn"][1].moved(db.DVector(ARRAY_X, ARRAY_Y))
+    rect(cell, "Metal3", vbn.left, bus.bottom, vbn.right, vbn.bottom)
+    rect(cell, "Metal3", vbn.left, bus.bottom, bus.right, bus.top)
+    ibias = array_ports["ibias"][1].moved(db.DVector(ARRAY_X, ARRAY_Y))
     pin(cell, "Metal3", "ibias", ibias.left, ibias.bottom, ibias.right, ibias.top)
 
-    # run vss on Metal5 from the capacitor plate along the array's vss bus
-    # The latch strap joins the plate over a short Metal5 link.
-    plate = front_ports["vss"]
-    array_right = ARRAY_X + array_ports["outp"][1].left
-    rect(cell, "Metal5", 39.0, VSS_RAIL[0], array_right, VSS_RAIL[1])
-    for k in range(8):
-        via(cell, ARRAY_X + 16.0 + 32.0 * k, sum(VSS_RAIL) / 2, "Metal3", "Metal5", 2, 3)
-    rect(cell, "Metal5", vss_strap - 0.35, 26.4, 13.4, 28.4)
-    via(cell, vss_strap, LATCH_Y, "Metal1", "Metal5", 2, 2)
-    pin(cell, "Metal5", "vss", 100.0, VSS_RAIL[0], 104.0, VSS_RAIL[1])
+    # Return the predrivers' and latches' vss on TopMetal1 of its own to the array's centre
+    # tap, so that none of it flows along the band over the slice tails
+    for bottom, top in VSS_BANDS:
+        rect(cell, "TopMetal1", LATCH_X - 0.1, bottom, VDD_COLUMN[0] - 1.64, top, net="vss")
+    rect(cell, "TopMetal1", VSS_RISER[0], VSS_LANE[0], VSS_RISER[1], VSS_BANDS[-1][1], net="vss", axis="y")
+    tap_x = ARRAY_X + array_taps["vss"][0]
+    band_bottom = ARRAY_Y + array_taps["vss"][1]
+    rect(cell, "TopMetal1", VSS_RISER[0], VSS_LANE[0], tap_x + 6.0, VSS_LANE[1], net="vss")
+    rect(cell, "TopMetal1", tap_x - 6.0, VSS_LANE[0], tap_x + 6.0, band_bottom + 3.0, net="vss", axis="y")
+    pin(cell, "TopMetal1", "vss", tap_x - 6.0, VSS_LANE[1] + 0.1, tap_x + 6.0, band_bottom - 0.1)
 
-    # run vdd on Metal5 along the top, down to the latch strap, the predriver strap and the array strap
-    rect(cell, "Metal5", vdd_strap - 0.35, TOP_RAIL[0], ARRAY_X - 0.5, TOP_RAIL[1])
-    rail_y = sum(TOP_RAIL) / 2
-    via(cell, vdd_strap, rail_y, "Metal1", "Metal5", 2, 2)
-    supply = front_ports["vdd"][1]
-    rect(cell, "Metal3", supply.left, supply.top, supply.right, TOP_RAIL[1])
-    via(cell, supply.center().x, rail_y, "Metal3", "Metal5", 4, 2)
-    strap_x = ARRAY_X - 1.5
-    rect(cell, "Metal4", strap_x - 1.0, ARRAY_Y + array_ports["postn"][1].top, strap_x + 1.0, TOP_RAIL[1])
-    via(cell, strap_x, rail_y, "Metal4", "Metal5", 2, 2)
-    pin(cell, "Metal5", "vdd", 20.0, TOP_RAIL[0], 24.0, TOP_RAIL[1])
+    # feed the predriver loads from the array's vdd rail
+    rail = (ARRAY_Y + RAIL[0], ARRAY_Y + RAIL[1])
+    rect(cell, "TopMetal1", VDD_COLUMN[0], PREDRIVER_Y, VDD_COLUMN[1], PREDRIVER_Y + 32.3, net="vdd", axis="y")
+    rect(cell, "TopMetal1", VDD_COLUMN[0], rail[0], ARRAY_X, rail[1], net="vdd")
+    vdd_x, vdd_y = ARRAY_X + array_taps["vdd"][0], ARRAY_Y + array_taps["vdd"][1]
+    pin(cell, "TopMetal1", "vdd", vdd_x - 1.0, vdd_y - 1.0, vdd_x + 1.0, vdd_y + 1.0)
 
     # label the array ports
     for index in range(12):
@@ -800,6 +964,8 @@ def main():
     print(f"txout: {box.width():.2f} x {box.height():.2f} um")
     ly.write("build/gds/txout.gds")
     print("wrote build/gds/txout.gds")
+    wiring.write("build/gds/txout_wiring.json", "txout")
+    print("wrote build/gds/txout_wiring.json")
 
 
 main()

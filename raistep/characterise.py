@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from raistep import measure, skew
+from raistep import measure, skew, termination
 from raistep.spice import write_spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,7 +24,7 @@ DATA_EDGE = 40e-12
 CLOCK_START = 1.0e-9       # mid-swing of the first rising clock edge at its source
 DATA_DELAY = 80e-12        # data changes this long after each rising clock edge, as the serializer's do
 SOURCE_OHMS = 50.0
-RPPD = "rppd w=12u l=2.04u b=0"
+RPPD = "rppd w=12u l=2.04u b=0"      # the near-end load as drawn in the combiner
 RPPD_TEST_CURRENT = 4e-3
 LANE_WIRE_FF = 20.0
 OUTPUT_BUS_FF = 40.0
@@ -317,23 +317,24 @@ def _drivers():
     return "".join(lines)
 
 
-def _load(near_p, near_n):
+def _load(near_p, near_n, far_length):
     return (f"xpadp {near_p} vdd 0 txpad\n"
             f"xpadn {near_n} vdd 0 txpad\n"
-            f"xtermp {near_p} farcm 0 {RPPD}\n"
-            f"xtermn {near_n} farcm 0 {RPPD}\n"
-            "xcfar farcm 0 cap_cmim w=40u l=40u\n")
+            + termination.leg("xtermp", near_p, "farcm", far_length)
+            + termination.leg("xtermn", near_n, "farcm", far_length)
+            + "xcfar farcm 0 cap_cmim w=40u l=40u\n")
 
 
-def passive_deck(run_dir, header, netlist):
+def passive_deck(run_dir, header, netlist, far_length):
     deck = f"""* Raistep rppd and pad capacitance
 .include {header}
 .include {netlist}
 
-* rppd at a known current
+* near-end load and far-end leg at a known current
 irtest 0 rtest dc {RPPD_TEST_CURRENT}
 xrtest rtest 0 0 {RPPD}
-
+irfar 0 rfar dc {RPPD_TEST_CURRENT}
+{termination.leg("xrfar", "rfar", "0", far_length)}
 * pads at the output common mode
 vnear near 0 dc {{vdd-0.2}} ac 1
 xpadnear near vnearsupply 0 txpad
@@ -349,6 +350,8 @@ option numdgt=8
 op
 let rppd_ohms = v(rtest) / {RPPD_TEST_CURRENT}
 echo "rppd_ohms $&rppd_ohms"
+let far_ohms = v(rfar) / {RPPD_TEST_CURRENT}
+echo "far_ohms $&far_ohms"
 ac lin 1 {PAD_TEST_HZ} {PAD_TEST_HZ}
 let near_ff = abs(imag(i(vnear))) / (2 * pi * {PAD_TEST_HZ}) * 1e15
 let far_ff = abs(imag(i(vfar))) / (2 * pi * {PAD_TEST_HZ}) * 1e15
@@ -363,7 +366,7 @@ quit 0
     return path
 
 
-def level_deck(run_dir, header, netlist):
+def level_deck(run_dir, header, netlist, far_length):
     """One DC sweep of a control voltage s from 0 to 51: code s // 4 and input case s % 4."""
     posts = " ".join(f"post{index}" for index in range(12))
     cases = len(LEVEL_CASES)
@@ -383,6 +386,7 @@ def level_deck(run_dir, header, netlist):
 
 * supplies and bias reference
 vsup vdd 0 {{vdd}}
+vlat vddlat 0 {{vdd}}
 vsupdrv vdrv 0 {{vdd}}
 iref vdd ibias dc 100u
 
@@ -396,10 +400,10 @@ vsweep sweep 0 0
 * With ck high, every stage of an E-TSPC latch is a static inverter, so the combiner
 * inputs follow m, mb, p and pb at DC.
 vckhigh ck 0 {{vdd}}
-xdut m mb p pb ck {posts} ibias outp outn vdd 0 txout
+xdut m mb p pb ck {posts} ibias outp outn vddlat vdd 0 txout
 
 * near-end pads and far-end termination
-{_load("outp", "outn")}
+{_load("outp", "outn", far_length)}
 .nodeset v(ibias)=0.75 v(outp)={{vdd-0.2}} v(outn)={{vdd-0.2}}
 
 .control
@@ -440,7 +444,7 @@ def stop_time(bits, ui=UI):
     return CLOCK_START + (len(bits) + 3) * ui
 
 
-def step_deck(run_dir, header, netlist, vdd, main_bits, post_bits, max_step=MAX_STEP, ui=UI):
+def step_deck(run_dir, header, netlist, vdd, main_bits, post_bits, far_length, max_step=MAX_STEP, ui=UI):
     posts = " ".join(["0"] * 12)
     levels = "".join(f".include {level}\n" for level in LEVELS)
     vectors = "v(txp) v(txn) v(xdut.dm) v(xdut.dmb) v(xdut.dp) v(xdut.dpb)"
@@ -452,6 +456,7 @@ def step_deck(run_dir, header, netlist, vdd, main_bits, post_bits, max_step=MAX_
 {levels}
 * supplies and bias reference
 vdd vdd 0 {{vdd}}
+vlat vddlat 0 {{vdd}}
 vaux vaux 0 {{vdd}}
 ibias vaux ibias dc 100u
 
@@ -468,7 +473,7 @@ xretimepost data_post ck_post retimed_post retimed_post_b vdd 0 etspc_latch
 xpost retimed_post ck_post post_m post_mb p pb vdd 0 delay_array
 
 * output stage at code 0
-xdut m mb p pb ck_buf {posts} ibias txp txn vdd 0 txout
+xdut m mb p pb ck_buf {posts} ibias txp txn vddlat vdd 0 txout
 
 * wires, unused latch outputs, pads and 100 ohm termination
 xcw_ck ck_buf 0 cparasitic c=10f
@@ -479,7 +484,7 @@ xcw_retimed_post retimed_post 0 cparasitic c=3f
 xcw_retimed_post_b retimed_post_b 0 cparasitic c=1f
 {unused}xcw_txp txp 0 cparasitic c={LANE_WIRE_FF}f
 xcw_txn txn 0 cparasitic c={LANE_WIRE_FF}f
-{_load("txp", "txn")}
+{_load("txp", "txn", far_length)}
 .nodeset v(ibias)=0.75 v(txp)={{vdd-0.2}} v(txn)={{vdd-0.2}}
 
 .control
@@ -631,14 +636,15 @@ def read_runs(run_dir, vdd, corner, temp, ui=UI):
     main_bits = np.array(MAIN_PATTERN, dtype=np.uint8)
     post_bits = np.array(POST_PATTERN, dtype=np.uint8)
 
-    # Read the rppd and the pads
+    # Read the rppd legs and the pads
     rppd_ohms = echoed(text, "rppd_ohms")
+    far_ohms = echoed(text, "far_ohms")
     near_ff = echoed(text, "near_ff")
     far_ff = echoed(text, "far_ff")
 
     # Read the levels
     levels = read_levels(run_dir)
-    r_dc = dc_load_ohms(rppd_ohms, rppd_ohms)
+    r_dc = dc_load_ohms(rppd_ohms, far_ohms)
     main, post = tap_currents(levels[1, 1], levels[1, 0], levels[0, 0], levels[0, 1], r_dc)
     if abs(post[0]) > 1e-3 * main[0]:
         raise ValueError(f"the post tap carries {post[0] * 1e3:.4g} mA at code 0")
@@ -653,7 +659,7 @@ def read_runs(run_dir, vdd, corner, temp, ui=UI):
         "temp_c": temp,
         "unit_interval_ps": ui * 1e12,
         "load_ohms": rppd_ohms,
-        "termination_ohms": rppd_ohms,
+        "termination_ohms": far_ohms,
         "near_pad_ff": near_ff,
         "far_pad_ff": far_ff,
         "main_ma": main * 1e3,
@@ -687,13 +693,17 @@ def characterise(run_dir, header, netlist, vdd, corner, temp=None, out=None, rep
     def progress(message):
         report(f"characterise {corner}: {message} ({time.monotonic() - began:.0f} s)")
 
+    # Size the far-end legs
+    far_length, far_ohms = termination.size_far_leg(run_dir, header)
+    progress(f"far-end leg {far_ohms:.3f} ohm at l = {far_length * 1e6:.4f} um")
+
     # Run the passive, level and step decks side by side, one ngspice each
     progress("rppd and pads, combiner levels at codes 0 to "
              f"{CODES - 1}, and the step and resync skew transient")
     main_bits = np.array(MAIN_PATTERN, dtype=np.uint8)
     post_bits = np.array(POST_PATTERN, dtype=np.uint8)
-    decks = [passive_deck(run_dir, header, netlist), level_deck(run_dir, header, netlist),
-             step_deck(run_dir, header, netlist, vdd, main_bits, post_bits, ui=ui)]
+    decks = [passive_deck(run_dir, header, netlist, far_length), level_deck(run_dir, header, netlist, far_length),
+             step_deck(run_dir, header, netlist, vdd, main_bits, post_bits, far_length, ui=ui)]
     with ThreadPoolExecutor(max_workers=min(len(decks), workers or len(decks))) as pool:
         list(pool.map(lambda deck: run_ngspice(deck, run_dir), decks))
 

@@ -202,6 +202,7 @@ def test_typical_levels(typical, report):
     assert typical["post_ma"][0] == 0
     assert np.allclose(typical["post_ma"][1:], IDEAL_POST_MA[1:], rtol=0.1)
     assert typical["load_ohms"] == pytest.approx(50, rel=0.1)
+    assert typical["termination_ohms"] == pytest.approx(50, rel=0.01)
     assert typical["near_pad_ff"] == pytest.approx(260, rel=0.1)
     assert typical["far_pad_ff"] == pytest.approx(200, rel=0.1)
 

@@ -49,7 +49,7 @@ def standin(units=None, post_weight=1.0, crossed=True, swapped=False, dead=False
     posts = " ".join(f"post{index}" for index in range(POST_SLICES))
     lines = [
         "* Ideal txout",
-        f".subckt txout m mb p pb ck {posts} ibias outp outn vdd vss",
+        f".subckt txout m mb p pb ck {posts} ibias outp outn vddlat vdd vss",
         "rbias ibias vss 7.5k",
         f"rloadp vdd outp {LOAD_OHMS}",
         f"rloadn vdd outn {LOAD_OHMS}",
@@ -178,6 +178,7 @@ def test_equal_units_give_ideal_figures(tmp_path, report):
     assert figures["pe_step_max_db"] == pytest.approx(IDEAL_PE_DB[12] - IDEAL_PE_DB[11], abs=PE_TOLERANCE_DB)
     assert figures["pe_step_min_db"] == pytest.approx(IDEAL_PE_DB[1], abs=PE_TOLERANCE_DB)
     assert figures["swing_mvppd"] == pytest.approx(IDEAL_SWING_MVPPD, rel=SWING_TOLERANCE)
+    assert figures["far_leg_ohms"] == pytest.approx(LOAD_OHMS, rel=0.01)
 
 
 def test_offset_output_averages_both_edges(tmp_path, report):

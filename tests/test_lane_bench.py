@@ -117,7 +117,7 @@ def test_post_lines_tie_to_a_driven_rail(tmp_path):
     import lane
 
     deck = lane.write_deck(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", [],
-                           tmp_path / "channel.sp", [0x5a, 0xa5], 12, 20e-9, lane.TIMING, 1.2).read_text()
+                           tmp_path / "channel.sp", [0x5a, 0xa5], 12, 20e-9, lane.TIMING, 1.2, 2.04e-6).read_text()
     driven = {line.split()[1] for line in deck.splitlines() if re.match(r"^v\w+ ", line)}
     rails = set(lane.post_lines(12).split()) - {"0"}
     assert rails and rails <= driven, f"post rails {rails}, driven nodes {driven}"
