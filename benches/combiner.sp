@@ -74,7 +74,11 @@ xrfarp outp farcm 0 rppd w=12u l={far_length} b=0
 xrfarn outn farcm 0 rppd w=12u l={far_length} b=0
 xcfar farcm 0 cap_cmim w=40u l=40u
 
-* copy of a far-end leg at 2 mA, for sizing
+* copies of a far-end leg at 2 mA, two for sizing and one at the sized length
+ifarshort 0 farshort dc 2m
+xfarshort farshort 0 0 rppd w=12u l=2.04u b=0
+ifarlong 0 farlong dc 2m
+xfarlong farlong 0 0 rppd w=12u l=4.08u b=0
 ifarleg 0 farleg dc 2m
 xfarleg farleg 0 0 rppd w=12u l={far_length} b=0
 
@@ -92,45 +96,33 @@ option rshunt=1e12
 
 * size the far-end legs
 * The far end stands for a receiver on another die, so its legs are held at 50 ohm at every
-* corner. Secant steps on the length of the measured copy reach 0.01 ohm in two or three rounds.
-let leg_length = 2.04e-6
-let leg_ohms = 0
-let last_length = 0
-let last_ohms = 0
-let next_length = 0
-let rounds = 0
-while rounds lt 4
-  alterparam far_length = $&leg_length
-  reset
-  op
-  let leg_ohms = v(farleg) / 2e-3
-  let rounds = rounds + 1
-  if abs(leg_ohms - 50) lt 0.01
-    break
-  end
-  if rounds eq 1
-    let next_length = leg_length * 50 / leg_ohms
-  else
-    let next_length = leg_length + (50 - leg_ohms) * (leg_length - last_length) / (leg_ohms - last_ohms)
-  end
-  let last_length = leg_length
-  let last_ohms = leg_ohms
-  let leg_length = next_length
-end
-if abs(leg_ohms - 50) gt 0.5
-  echo "error: the far-end leg reads $&leg_ohms ohm after sizing"
-  quit 1
-end
-echo "far_leg_ohms = $&leg_ohms"
+* corner. An rppd reads its heads plus a part proportional to its length, so one operating
+* point of two copies of a leg gives the length for 50 ohm.
+op
+let short_ohms = v(farshort) / 2e-3
+let long_ohms = v(farlong) / 2e-3
+let ohms_per_metre = (long_ohms - short_ohms) / 2.04e-6
+let leg_length = 2.04e-6 + (50 - short_ohms) / ohms_per_metre
+alterparam far_length = $&leg_length
 
 * run codes 0 to 12
 while code le 12
   alterparam code = $&code
   reset
   * save after reset, which clears the list
-  save v(outp) v(outn)
+  save v(outp) v(outn) v(farleg)
   tran 20p 9n
   let vd = v(outp) - v(outn)
+
+  * read the sized leg at the first operating point
+  if code eq 0
+    let leg_ohms = v(farleg)[0] / 2e-3
+    if abs(leg_ohms - 50) gt 0.5
+      echo "error: the far-end leg reads $&leg_ohms ohm after sizing"
+      quit 1
+    end
+    echo "far_leg_ohms = $&leg_ohms"
+  end
 
   * take bit centres from the code 0 crossings
   * Later codes sample at the same instants, because post weight moves their crossings early.
