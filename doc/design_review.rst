@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the Raistep lane was read against the specification before any circuit was drawn, and a second reading of the plan added three cases (S1 to S3). Each finding below is phrased with its failing case, the change made to the plan, and the test or run that now covers it. Every part is now built. The rows, benches and faults named in the last column ran in the clean-clone CI run of revision e99ce7e, whose figures are in the datasheet (doc/datasheet.md), and the tests named there ran in its pytest stage.
+The plan of the Raistep lane was read against the specification before any circuit was drawn, and a second reading of the plan added three cases (S1 to S3). Each finding below is phrased with its failing case, the change made to the plan, and the test or run that now covers it. Every part is now built. The rows, benches and faults named in the last column ran in the clean-clone CI run of revision db36b6f, whose figures are in the datasheet (doc/datasheet.md), and the tests named there ran in its pytest stage.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The plan of the Raistep lane was read against the specification before any circu
      - medium
      - With txout only an included level, the wiring between the resync latches and the combiner and the resync clock net would never be extracted, and 10 fF on one latch output gives about 10 ps of skew.
      - txout becomes one listed leaf once it is drawn, and the skew row runs on its extraction.
-     - txout is drawn by ``layout/txout.py``: the four latches on one balanced H-tree of ck, and four latch-to-predriver routes of equal length (3.84 fF to 3.89 fF each in the extraction). The resync bench (``benches/resync.sp``) holds the skew row with ten mismatch samples at every corner on that extraction, and the fault ``latch_clock_off_tree`` of ``signoff/txout.toml`` leaves one latch off the H-tree and must fail LVS.
+     - txout is drawn by ``layout/txout.py``: the four latches on one balanced H-tree of ck, and four latch-to-predriver routes of equal length (4.23 fF to 4.25 fF each in the extraction). The resync bench (``benches/resync.sp``) holds the skew row with ten mismatch samples at every corner on that extraction, and the fault ``latch_clock_off_tree`` of ``signoff/txout.toml`` leaves one latch off the H-tree and must fail LVS.
    * - R11
      - medium
      - A self-synchronising PRBS7 checker reads an all-zero stream as error-free, so a dead forward path would pass.
@@ -76,11 +76,51 @@ The plan of the Raistep lane was read against the specification before any circu
      - medium
      - The step from code 11 to 12 has 0.06 dB of margin to the 2 dB limit, and one slice 3.2 % strong breaks it. The preemphasis rows run nominal devices only.
      - The combiner bench also runs ten fixed-seed mismatch samples at the typical corner, and the worst step must stay within 2 dB.
-     - Row ``preemphasis_step_mismatch`` of ``signoff/raistep.toml``. On the extracted txout the step rose towards 2 dB (design failure "Pre-emphasis step close to 2 dB on the extracted txout"), so the post-capable slices now have tails 2 % narrower, and the ten samples at tt range from 1.839 dB to 1.881 dB (``signoff sim signoff/raistep.toml combiner --corner tt --samples 10``).
+     - Row ``preemphasis_step_mismatch`` of ``signoff/raistep.toml``. On the extracted txout the step rose towards 2 dB (design failure "Pre-emphasis step close to 2 dB on the extracted txout"), so the post-capable slices now have tails 2 % narrower, and the ten samples at tt range from 1.832 dB to 1.893 dB (``signoff sim signoff/raistep.toml combiner --corner tt --samples 10``).
    * - S3
      - medium
      - The swing row reads the combiner bench, which simulates the schematic combiner even after txout is drawn and extracted, so a layout loss of a few percent would go unseen.
      - Once txout is drawn, the swing is measured on its extracted netlist at code 0, with clocked long runs at its inputs and the same pads and load.
-     - The combiner bench instantiates txout, clocks long runs through its resync latches and reads the swing on its extracted netlist, both for the locked swing row and for the row ``swing_code0`` of ``signoff/txout.toml`` (441.9 mVppd at slow).
+     - The combiner bench instantiates txout, clocks long runs through its resync latches and reads the swing on its extracted netlist, both for the locked swing row and for the row ``swing_code0`` of ``signoff/txout.toml`` (421.7 mVppd at slow, with the far end at 50 ohm).
 
-Two questions were left open for simulation by the same reading. The rise and fall skew of the E-TSPC latches at the cross corners is held by the skew row, whose resync bench runs at sf and fs as well as tt, slow and fast with ten mismatch samples each (worst 3.55 ps at sf and 10.71 ps at fs at the resync outputs, against 19.2 ps and 17.8 ps at the delay-array outputs before them). The hold margin between alternate latch phases at the fast corner is the row ``serializer_hold`` of the serializer bench, which reads 15.8 ps at fast, its smallest over the five corners.
+Two questions were left open for simulation by the same reading. The rise and fall skew of the E-TSPC latches at the cross corners is held by the skew row, whose resync bench runs at sf and fs as well as tt, slow and fast with ten mismatch samples each (worst 4.84 ps at sf and 9.88 ps at fs at the resync outputs, against 18.9 ps and 16.9 ps at the delay-array outputs before them). The hold margin between alternate latch phases at the fast corner is the row ``serializer_hold`` of the serializer bench, which reads 15.8 ps at fast, its smallest over the five corners.
+
+Review of the built lane
+------------------------
+
+The built lane, with every row met and txout drawn, was read again for what the sign-off cannot see. The findings on txout's wiring and its far end are answered below. Each row names the test or run that now covers it, and the figures come from the same clean-clone CI run as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 28 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - high
+     - txout's slice array took its 8 mA of vdd through one 2 by 2 Via4 array (1.6 mA allowed) and a 2 um Metal4 strap, and outp and outn were 2 um of Metal3 carrying up to 8 mA at a static level, 2 to 5 times the kit's average current-density limits. The capacitance-only extraction cannot see it.
+     - The loads sit in a gap at the middle of the slice array, vdd reaches them and both predrivers on TopMetal1 through via farms, the output buses run on Metal3 and Metal4, and every supply, ground and output path is sized for 1.5 times margin. ``layout/txout.py`` records each strap, via stack and device terminal of those paths as it draws them, and ``layout/wiring.py`` solves them with the kit's sheet and via resistances and limits.
+     - Row ``wiring_density`` of ``signoff/txout.toml`` (bench ``wiring``, ``benches/txout_wiring.py``) holds the worst fraction of the limit at 0.67 at tt, slow and fast, with the corner's own currents measured on the extraction, in four static states and two with a DC-coupled far end: 0.589, 0.588 and 0.606 at tt, slow and fast, and 0.836 to 0.839 with the fault. The fault ``load_head_cuts_halved`` halves the cuts between each load and its bus and must fail it. ``tests/test_wiring.py`` checks the computation on straps and stacks of known size.
+   * - L2
+     - medium
+     - The far-end rppd followed the transmitter's corner (54.9 ohm legs at slow, 45.6 ohm at fast), which flattered the slow swing by about 5 % and hid that the fast corner has the smallest swing.
+     - Each far-end leg keeps the kit's rppd, with its length set at each corner from an operating point of a copy of the leg, so it reads 50 ohm within 1 %.
+     - The lane, combiner, resync and characterisation decks size their legs and print ``far_leg_ohms``, and ``tests/test_termination.py`` reads the sized leg at tt, slow and fast. The combiner bench prints the swing at all five corners: 402, 422, 383, 403 and 396 mVppd at tt, slow, fast, sf and fs. The reason of ``swing_code0`` names the fast corner as the smallest.
+   * - L4
+     - medium
+     - The resync latches and both predrivers shared vddtx with the 50 ohm loads, while the datasheet said that the separate pins keep latch noise off the output rail.
+     - txout has a supply pin of its own for the four resync latches, vddlat, which tx_lane ties to vdddig, so vddtx carries only the CML currents.
+     - LVS of txout against ``circuits/txout.sp`` with its 23 ports. Every bench that holds txout drives vddlat, and the lane bench counts the latches' energy under vdddig.
+   * - B1
+     - high
+     - A vss return sized only for current density still lifts the far tails' sources by several millivolts. Each tail copies the reference through its gate voltage, so the main units run weak and the step from code 11 to 12 passes 2 dB, while a check of vdd alone would pass.
+     - vss enters the slice array at its centre on a TopMetal1 band over the tails, the bias reference sits beside that tap with a source path of 2/5 of a tail's cuts (the ratio of its width), the post-capable slices are interleaved about the centre in mirror pairs, and the predrivers' and latches' vss returns apart from the band.
+     - Row ``vss_difference`` of ``signoff/txout.toml`` holds the largest static difference between the reference's source and any tail's source at 0.5 mV: 0.283, 0.282 and 0.287 mV at tt, slow and fast. Row ``vdd_drop`` holds the metal-only drop from the pin to any load or predriver load at 10 mV: 5.41, 5.41 and 5.42 mV. The step rows of both configurations run on the rewired extraction.
+   * - B3
+     - medium
+     - Ideal far-end resistors would break the rule that resistors are the kit's where it has one, and a fixed rppd moves the slow swing by about 5 %.
+     - The kit's rppd is kept, with its length sized at each corner.
+     - As for L2.

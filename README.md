@@ -17,32 +17,33 @@ Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS (1.14 V to 1.2
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of revision e99ce7e (its `signoff run signoff/raistep.toml` and `signoff run signoff/txout.toml`), simulated in ngspice 45. txout, the resync latches and the combiner, is simulated from its extracted layout (Magic's capacitance extraction, with the parallel fingers merged), and every other block from its transistor schematic with junction areas and estimated wire loads. At each corner the lane bench characterises the driver blocks, trains the post code with the logic in Verilator on the C++ model, runs the transistor lane at that code, and runs the model on the same bits with noise and jitter off. Each lane run compares 152 PRBS7 bits at the far end after 32 discarded bits, so it shows error-free operation over those bits only and gives no error rate. The datasheet (doc/datasheet.md) has every figure of the run, the energy of each supply domain and the timing margins.
+Every figure below comes from the run of `.ci/run` on a clean clone of revision db36b6f (its `signoff run signoff/raistep.toml` and `signoff run signoff/txout.toml`), simulated in ngspice 45. txout, the resync latches and the combiner, is simulated from its extracted layout (Magic's capacitance extraction, with the parallel fingers merged), and every other block from its transistor schematic with junction areas and estimated wire loads. At each corner the lane bench characterises the driver blocks, trains the post code with the logic in Verilator on the C++ model, runs the transistor lane at that code, and runs the model on the same bits with noise and jitter off. The far end of every bench is the kit's rppd in two legs whose length is set at each corner so that each reads 50 Ω, because a receiver on another die does not follow the transmitter's corner. Each lane run compares 152 PRBS7 bits at the far end after 32 discarded bits, so it shows error-free operation over those bits only and gives no error rate. The datasheet (doc/datasheet.md) has every figure of the run, the energy of each supply domain and the timing margins.
 
 | Figure | Source | Limit | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|---|
 | Trained post code | model, Verilator | | 8 | 8 | 8 | 8 | 8 |
 | PRBS7 errors (bits compared) | lane, extracted txout | 0 (at least 127) | 0 (152) | 0 (152) | 0 (152) | 0 (152) | 0 (152) |
-| Far-end eye height (mV) | lane, extracted txout | at least 40 at slow | 89.8 | 95.2 | 82.4 | 87.9 | 89.3 |
-| Far-end eye width (UI) | lane, extracted txout | at least 0.5 at slow | 0.883 | 0.882 | 0.887 | 0.882 | 0.883 |
-| Deterministic jitter (UI) | lane, extracted txout | at most 0.15 at slow (stretch) | 0.117 | 0.118 | 0.113 | 0.118 | 0.117 |
-| Latency (UI) | lane, extracted txout | at most 12 at slow | 3.48 | 3.59 | 3.41 | 3.52 | 3.50 |
-| Energy (pJ/bit) | lane, extracted txout | at most 27 at tt | 8.50 | 7.76 | 9.29 | 7.93 | 7.93 |
-| Model against lane, eye height (%) | model and lane | within 20 | 3.9 | 3.5 | 3.7 | 3.5 | 4.2 |
-| Model against lane, eye width (%) | model and lane | within 20 | 1.7 | 1.6 | 1.3 | 1.3 | 2.5 |
-| Q/QB skew at the resync outputs, worst of ten mismatch samples (ps) | resync bench, extracted txout | at most 20 | 6.53 | 8.22 | 3.40 | 3.55 | 10.71 |
-| Pre-emphasis at code 12 (dB) | combiner bench, extracted txout | at least 10 | 11.99 | 11.87 | 11.95 | 11.88 | 11.95 |
-| Largest step between codes (dB) | combiner bench, extracted txout | at most 2 | 1.865 | 1.842 | 1.859 | 1.857 | 1.869 |
-| Near-end swing at code 0 (mVppd) | combiner bench, extracted txout | at least 350 at slow | 402 | 442 | 366 | 404 | 395 |
+| Far-end eye height (mV) | lane, extracted txout | at least 40 at slow | 89.3 | 90.4 | 86.1 | 86.9 | 88.9 |
+| Far-end eye width (UI) | lane, extracted txout | at least 0.5 at slow | 0.883 | 0.882 | 0.885 | 0.882 | 0.883 |
+| Deterministic jitter (UI) | lane, extracted txout | at most 0.15 at slow (stretch) | 0.117 | 0.118 | 0.115 | 0.118 | 0.117 |
+| Latency (UI) | lane, extracted txout | at most 12 at slow | 3.49 | 3.60 | 3.42 | 3.53 | 3.51 |
+| Energy (pJ/bit) | lane, extracted txout | at most 27 at tt | 8.51 | 7.76 | 9.30 | 7.93 | 7.93 |
+| Model against lane, eye height (%) | model and lane | within 20 | 3.9 | 3.3 | 4.0 | 3.5 | 4.2 |
+| Model against lane, eye width (%) | model and lane | within 20 | 1.6 | 1.5 | 1.2 | 1.4 | 2.5 |
+| Q/QB skew at the resync outputs, worst of ten mismatch samples (ps) | resync bench, extracted txout | at most 20 | 6.75 | 7.57 | 4.24 | 4.84 | 9.88 |
+| Pre-emphasis at code 12 (dB) | combiner bench, extracted txout | at least 10 | 11.98 | 11.86 | 11.96 | 11.85 | 11.92 |
+| Largest step between codes (dB) | combiner bench, extracted txout | at most 2 | 1.863 | 1.840 | 1.860 | 1.852 | 1.862 |
+| Near-end swing at code 0 (mVppd) | combiner bench, extracted txout | at least 350 at slow | 402 | 422 | 383 | 403 | 396 |
 
-At 2.5 Gb/s (stretch row prbs_2g5, bench lane_2g5 at tt) the lane trains to code 10 and carries 153 bits with no error and a 68.6 mV far-end eye. The logic's stock OpenROAD flow (bench flow) routes with no violation and reads a worst setup slack of 0.174 ns and a worst hold slack of 0.099 ns over its slow and fast corners with a 5 % derate. The logic bench (Verilator, closed on the model characterised at tt) passes its seven cases with no failed check, and the reset test in Icarus sees no unknown output. `signoff run signoff/txout.toml` finds no DRC violation in txout, matches its layout to circuits/txout.sp and reads 441.9 mVppd of swing and a largest step of 1.842 dB at slow for its own rows. Each of the four planted faults fails its check in the same run:
+At 2.5 Gb/s (stretch row prbs_2g5, bench lane_2g5 at tt) the lane trains to code 10 and carries 153 bits with no error and a 68.1 mV far-end eye. The logic's stock OpenROAD flow (bench flow) routes with no violation and reads a worst setup slack of 0.174 ns and a worst hold slack of 0.099 ns over its slow and fast corners with a 5 % derate. The logic bench (Verilator, closed on the model characterised at tt) passes its seven cases with no failed check, and the reset test in Icarus sees no unknown output. `signoff run signoff/txout.toml` finds no DRC violation in txout, matches its layout to circuits/txout.sp, reads 421.7 mVppd of swing and a largest step of 1.840 dB at slow for its own rows, and meets its three wiring rows at tt, slow and fast (see the layout section below). Each of the five planted faults fails its check in the same run:
 
 | Fault | Check | Result |
 |---|---|---|
-| Post pairs left uncrossed, in the schematic and the layout | model_eye_trained | the model's eye falls to 22.8 mV to 25.1 mV |
-| Slice 11's select copied from slice 10, in the schematic and the layout | step_code_drawn of signoff/txout.toml | the largest step at slow rises to 3.357 dB |
+| Post pairs left uncrossed, in the schematic and the layout | model_eye_trained | the model's eye falls to 22.1 mV to 24.6 mV |
+| Slice 11's select copied from slice 10, in the schematic and the layout | step_code_drawn of signoff/txout.toml | the largest step at slow rises to 3.354 dB |
 | A trainer that takes the first clean code | logic_bench | the logic bench counts 3 failed checks |
 | One resync latch left off the ck H-tree in the layout | LVS of txout | the layout's ck misses the four gates of that latch |
+| Each load's inner head joined to its output bus by half its cuts, in the layout | wiring_density of signoff/txout.toml | the worst density rises to 0.836 to 0.839 of the limit, on the halved cuts |
 
 The model's long runs (`make long-runs`, doc/long_runs.md) estimate the error rate at each corner from 1,000,099 bits of PRBS7 and of PRBS15 under 2 mV rms of slicer noise and 1 ps rms of random jitter, and sweep the line's loss. The serializer's clock-phase windows are in doc/margins.md, and every bench at the crossed corners (ss at -40 °C, ff at 125 °C and 1.14 V, and each process against the opposite passive corner) is in doc/crossed_corners.md, where every gating row holds. Both of those were run on the schematic before txout was drawn and before the training noise was raised.
 
@@ -54,9 +55,19 @@ The eye, like the training trace in the datasheet, is written by the lane bench 
 
 ## Layout of txout
 
-txout, the four resync latches and the combiner, is the one drawn block, because the wiring between the latches and the predrivers and the latches' clock net set the skew that the technique depends on. `layout/txout.py`, a klayout.db script that `make gds` runs in KLayout, places the kit's PCells and draws every wire with plain coordinates into build/gds/txout.gds. From left to right it holds the four latches in a column, clocked through a balanced H-tree of ck, then the main and post predrivers with the bias reference and its 1 pF MIM capacitor below them, then the 32 output slices on an 8 µm pitch with their buses on Metal3 and the two 50 Ω loads at the far end. The slice is drawn by one function in two cells that differ only in the tail, which is 2 % narrower in the twelve slices that can take the post tap, and the slices are placed 32 times in a loop. Each latch reaches its predriver input over a route of the same length. The block is 357 µm by 63.6 µm (22,705 µm² as signoff measures it).
+txout, the four resync latches and the combiner, is the one drawn block, because the wiring between the latches and the predrivers and the latches' clock net set the skew that the technique depends on. `layout/txout.py`, a klayout.db script that `make gds` runs in KLayout, places the kit's PCells and draws every wire with plain coordinates into build/gds/txout.gds. From left to right it holds the four latches in a column on their own supply pin (vddlat), clocked through a balanced H-tree of ck, then the main and post predrivers, then the 32 output slices on an 8 µm pitch in two halves of 16, and the 1 pF MIM capacitor of the bias at the right end. The two 50 Ω loads sit in an 18 µm gap at the middle of the slice array with the bias reference below them, so that no slice is more than half the array from its load. The twelve post-capable slices, whose tails are 2 % narrower, are interleaved with the main-only ones in mirror pairs about the gap (post 2k and 2k+1 at the same distance on either side), so that a gradient along the array moves the main and post currents alike. Each latch reaches its predriver input over a route of the same length. The block is 395.5 µm by 65.7 µm (25,984 µm² as signoff measures it).
 
-Magic's extraction of txout (from `make extract`, the netlist that the CI run above simulated) finds 2090 fF of wiring capacitance: 160 fF and 158 fF on txp and txn, 125 fF to 127 fF on each of the four predriver outputs that run along the slices, 16 fF on ck and 3.84 fF to 3.89 fF on each latch output. `make extract` runs `signoff extract` and then `layout/merge_fingers.py`, which joins the fingers that Magic writes as separate transistors back into multi-finger devices, and every bench that holds txout simulates that netlist. `signoff/txout.toml` checks txout alone: DRC in the kit's KLayout deck, LVS against circuits/txout.sp, the extraction, and the swing at code 0 at the slow corner.
+The supply, ground and output wiring carries its DC current within the kit's average current-density limits (its tech LEF) with 1.5 times margin. vdd runs on a TopMetal1 rail over the upper array to both loads and both predrivers' loads, through via farms from Metal1 up to TopMetal1. vss enters the slice array at its centre on a 12 µm TopMetal1 spine and spreads along a 21 µm TopMetal1 band over the tails. The bias reference's source path to that tap has 2/5 of a tail's cuts at each level, the ratio of its width, so that its via drop matches a tail's. The predrivers and latches return to the spine on TopMetal1 of their own, so their current never flows along the band. txp and txn run on Metal3 and Metal4 joined along the array. The extraction is capacitance only, so the layout script records every strap, via stack and device terminal of those paths as it draws them, and `layout/wiring.py` solves each net with the kit's sheet and via resistances. The bench `wiring` of `signoff/txout.toml` (`benches/txout_wiring.py`) measures the corner's currents on the extraction and prints three figures for static levels, with all the slice current in one load or shared with a DC-coupled far end:
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Worst current density, fraction of the kit's limit | at most 0.67 | 0.589 | 0.588 | 0.606 |
+| Largest vss difference, reference source to any tail source (mV) | at most 0.5 | 0.283 | 0.282 | 0.287 |
+| Largest metal-only vdd drop, pin to any load or predriver load (mV) | at most 10 | 5.41 | 5.41 | 5.42 |
+
+At tt and slow the worst density is on the 2 µm Metal3 of an output bus where it leaves the gap. At fast, where each predriver draws 2.18 mA, it is on the 1.8 µm Metal2 that carries a predriver's output current to its load.
+
+Magic's extraction of txout (from `make extract`, the netlist that the CI run above simulated) finds 2399 fF of wiring capacitance, with 232 fF on txp and 227 fF on txn, 141 fF to 142 fF on each of the four predriver outputs that run along the slices, 17.5 fF on ck and 4.23 fF to 4.25 fF on each latch output. `make extract` runs `signoff extract` and then `layout/merge_fingers.py`, which joins the fingers that Magic writes as separate transistors back into multi-finger devices, and every bench that holds txout simulates that netlist. `signoff/txout.toml` checks txout alone: DRC in the kit's KLayout deck, LVS against circuits/txout.sp, the extraction, the swing and largest pre-emphasis step at the slow corner, and the three wiring figures at tt, slow and fast.
 
 ![txout layout](doc/txout_layout.png)
 
@@ -85,13 +96,13 @@ make test
 | Folder | Contents |
 |---|---|
 | circuits/ | One subcircuit a file. Leaf cells: clkbuf, tspc_mux2, etspc_latch, txout (drawn, holding etspc_resync and combiner, whose one slice subcircuit is placed 32 times), txpad. Levels: ser8, delay_array, tx_lane. |
-| layout/ | txout.py (the klayout.db layout script of txout), merge_fingers.py (finger merge of its extraction) and plot.py (the layout plot). |
+| layout/ | txout.py (the klayout.db layout script of txout), wiring.py (the resistance and current-density solver of its recorded supply, ground and output wiring), merge_fingers.py (finger merge of its extraction) and plot.py (the layout plot). |
 | rtl/ | The logic: prbs_gen, ser16to8, prbs_chk, regs, trainer, post_decoder, rst_sync and the top raistep_logic. Ports and registers are in doc/datasheet.md. |
 | flow/ | The logic's design files for the stock OpenROAD flow: config.mk, the constraints raistep_logic.sdc and its hooks (doc/logic.md). |
 | model/ | The C++ driver and channel model, its command-line tool, its DPI functions and its tests (model/README.md). |
 | ibis/ | The IBIS-AMI model: raistep.ibs, raistep_tx.ami, the AMI library source with its per-corner driver data, and the channel as a Touchstone file, with their generators (ibis/README.md). |
-| benches/ | lane.py (the lane and model benches), combiner.sp, serializer.sp, resync.sp, logic_tb.sv and logic.py (the logic testbench on the model), logic_reset_tb.sv and logic_reset.py (the reset test in Icarus), flow.py (the logic through the OpenROAD flow), margins.py, crossed.py and long_runs.py. |
-| raistep/ | Python measurement, channel model, characterisation, eye and latency budgets, corner headers, plots. |
+| benches/ | lane.py (the lane and model benches), combiner.sp, serializer.sp, resync.sp, logic_tb.sv and logic.py (the logic testbench on the model), logic_reset_tb.sv and logic_reset.py (the reset test in Icarus), flow.py (the logic through the OpenROAD flow), txout_wiring.py (txout's wiring figures at each corner's currents), margins.py, crossed.py and long_runs.py. |
+| raistep/ | Python measurement, channel model, characterisation, far-end termination sizing, eye and latency budgets, corner headers, plots. |
 | tests/ | pytest tests, test cases (tests/cases/) and the planted faults (tests/faults/). |
 | signoff/ | raistep.toml (cells, benches, project rows and faults), txout.toml (the drawn block alone), the locked limits and the pending list. |
 | doc/ | Design review table, logic, margins, crossed corners, long runs, design failures, plots. |

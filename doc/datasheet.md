@@ -15,7 +15,7 @@ Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS for 1.14 V to 
               post[11:0] from the logic, ibias (100 µA) ────┘
 ```
 
-txout holds the four resync latches, the main and post CML predrivers, the 32 output slices of 250 µA and the bias reference. The supplies are vddck for the clock buffers, vdddig for ser8, the retiming latch and the delay array, and vddtx for txout and the pads, with vss common.
+txout holds the four resync latches, the main and post CML predrivers, the 32 output slices of 250 µA and the bias reference. The supplies are vddck for the clock buffers, vdddig for ser8, the retiming latch, the delay array and txout's four resync latches, and vddtx for the rest of txout and the pads, with vss common.
 
 The logic (rtl/) generates PRBS7, serialises 16 bits to the byte d[7:0], runs the far-end PRBS7 checker with its two margin slicers, and trains the post code over a back channel. It is placed and routed by the kit's stock OpenROAD flow.
 
@@ -31,11 +31,17 @@ The transmitter is the subcircuit tx_lane (circuits/tx_lane.sp).
 | ibias | in | Reference current, 100 µA into the pin at about 0.75 V |
 | txp, txn | out | CML output pair with 50 Ω loads to vddtx on chip, 200 fF pads with 2 kV ESD diodes |
 | vddck | supply | Clock buffers |
-| vdddig | supply | Serializer, retiming latch and delay array |
-| vddtx | supply | txout (resync latches, predrivers, output stage, bias) and the pads' ESD diodes |
+| vdddig | supply | Serializer, retiming latch, delay array and txout's four resync latches |
+| vddtx | supply | txout's predrivers, output slices, 50 Ω loads and bias reference, and the pads' ESD diodes |
 | vss | ground | Common ground |
 
-The three supplies are 1.2 V ±5 %. They are separate pins so that the clock and latch supply noise stays off the output stage's rail.
+The three supplies are 1.2 V ±5 %. They are separate pins so that the clock and latch supply noise stays off the output stage's rail. Inside tx_lane, txout has its own supply pins, and vddlat is tied to vdddig.
+
+| txout pin | Feeds | Wiring |
+|---|---|---|
+| vddlat | The four resync latches | Metal1 and Metal2 strap along the latch column |
+| vdd | Both predrivers' 200 Ω loads and the two 50 Ω output loads | TopMetal1 rail with via farms down to each load head |
+| vss | Slice tails, predriver tails, bias reference and latches | TopMetal1 band over the slice tails, entered at the array's centre beside the reference, and a separate TopMetal1 path for the predrivers and latches |
 
 ### Clock and data timing
 
@@ -120,7 +126,7 @@ The trace is the error count of each code in training at the slow corner, from t
 
 ## Electrical characteristics
 
-Every figure in this section comes from the run of `.ci/run` on a clean clone of revision e99ce7e, whose `signoff run signoff/raistep.toml` ran every bench at each corner. txout (the resync latches, predrivers, output stage and bias) is simulated from its extracted layout, with Magic's capacitance extraction and its parallel fingers merged, and every other block from its transistor schematic with junction areas and estimated wire loads. Model figures come from the C++ model characterised from the transistors in the same run. The lane runs send PRBS7 at 2 Gb/s through the pads and the 14 dB channel and compare 152 bits at the far end after 32 discarded bits, so they show error-free operation over those bits only.
+Every figure in this section comes from the run of `.ci/run` on a clean clone of revision db36b6f, whose `signoff run signoff/raistep.toml` ran every bench at each corner. txout (the resync latches, predrivers, output stage and bias) is simulated from its extracted layout, with Magic's capacitance extraction and its parallel fingers merged, and every other block from its transistor schematic with junction areas and estimated wire loads. Model figures come from the C++ model characterised from the transistors in the same run. The lane runs send PRBS7 at 2 Gb/s through the pads and the 14 dB channel and compare 152 bits at the far end after 32 discarded bits, so they show error-free operation over those bits only.
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -136,29 +142,29 @@ Every figure in this section comes from the run of `.ci/run` on a clean clone of
 |---|---|---|---|---|---|---|---|
 | Trained post code | model, Verilator | | 8 | 8 | 8 | 8 | 8 |
 | PRBS7 errors (bits compared) | lane, extracted txout | 0 (at least 127) | 0 (152) | 0 (152) | 0 (152) | 0 (152) | 0 (152) |
-| Far-end eye height (mV) | lane, extracted txout | at least 40 at slow | 89.8 | 95.2 | 82.4 | 87.9 | 89.3 |
-| Far-end eye width (UI) | lane, extracted txout | at least 0.5 at slow | 0.883 | 0.882 | 0.887 | 0.882 | 0.883 |
-| Far-end deterministic jitter (UI) | lane, extracted txout | at most 0.15 at slow (stretch) | 0.117 | 0.118 | 0.113 | 0.118 | 0.117 |
-| Latency, load edge to near-end pads (UI) | lane, extracted txout | at most 12 at slow | 3.48 | 3.59 | 3.41 | 3.52 | 3.50 |
-| Energy per bit (pJ) | lane, extracted txout | at most 27 at tt | 8.50 | 7.76 | 9.29 | 7.93 | 7.93 |
-| Far-end eye height on the lane's bits (mV) | model | at least 40 (project row) | 86.3 | 91.9 | 79.3 | 84.8 | 85.6 |
-| Model against lane, eye height (%) | model and lane | within 20 | 3.9 | 3.5 | 3.7 | 3.5 | 4.2 |
-| Model against lane, eye width (%) | model and lane | within 20 | 1.7 | 1.6 | 1.3 | 1.3 | 2.5 |
+| Far-end eye height (mV) | lane, extracted txout | at least 40 at slow | 89.3 | 90.4 | 86.1 | 86.9 | 88.9 |
+| Far-end eye width (UI) | lane, extracted txout | at least 0.5 at slow | 0.883 | 0.882 | 0.885 | 0.882 | 0.883 |
+| Far-end deterministic jitter (UI) | lane, extracted txout | at most 0.15 at slow (stretch) | 0.117 | 0.118 | 0.115 | 0.118 | 0.117 |
+| Latency, load edge to near-end pads (UI) | lane, extracted txout | at most 12 at slow | 3.49 | 3.60 | 3.42 | 3.53 | 3.51 |
+| Energy per bit (pJ) | lane, extracted txout | at most 27 at tt | 8.51 | 7.76 | 9.30 | 7.93 | 7.93 |
+| Far-end eye height on the lane's bits (mV) | model | at least 40 (project row) | 85.8 | 87.4 | 82.7 | 83.9 | 85.2 |
+| Model against lane, eye height (%) | model and lane | within 20 | 3.9 | 3.3 | 4.0 | 3.5 | 4.2 |
+| Model against lane, eye width (%) | model and lane | within 20 | 1.6 | 1.5 | 1.2 | 1.4 | 2.5 |
 
-At 2.5 Gb/s (the stretch row prbs_2g5, bench lane_2g5 at tt with every clock phase scaled by 0.8 and the driver characterised and trained at that rate), the lane trains to code 10 and carries 153 bits with no error, with a far-end eye of 68.6 mV and 0.882 UI, 0.118 UI of jitter, a latency of 3.58 UI and 7.04 pJ/bit. The model reads 66.6 mV on the same bits.
+At 2.5 Gb/s (the stretch row prbs_2g5, bench lane_2g5 at tt with every clock phase scaled by 0.8 and the driver characterised and trained at that rate), the lane trains to code 10 and carries 153 bits with no error, with a far-end eye of 68.1 mV and 0.883 UI, 0.117 UI of jitter, a latency of 3.59 UI and 7.04 pJ/bit. The model reads 66.0 mV on the same bits.
 
 ### Output stage and pre-emphasis
 
 | Parameter | Source | Limit | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|---|
-| Near-end swing at code 0 (mVppd) | combiner bench, extracted txout | at least 350 at slow | 402 | 442 | 366 | 404 | 395 |
-| Pre-emphasis at code 12 (dB) | combiner bench, extracted txout | at least 10 | 11.99 | 11.87 | 11.95 | 11.88 | 11.95 |
-| Largest step between codes (dB) | combiner bench, extracted txout | at most 2 | 1.865 | 1.842 | 1.859 | 1.857 | 1.869 |
-| Smallest step between codes (dB) | combiner bench, extracted txout | at least 0 | 0.541 | 0.541 | 0.541 | 0.545 | 0.542 |
-| Q/QB crossing skew at the resync outputs, worst of ten mismatch samples (ps) | resync bench, extracted txout | at most 20 | 6.53 | 8.22 | 3.40 | 3.55 | 10.71 |
-| The same at the delay-array outputs, before resynchronisation (ps) | resync bench, schematic | | 12.2 | 11.4 | 8.5 | 19.2 | 17.8 |
+| Near-end swing at code 0 (mVppd) | combiner bench, extracted txout | at least 350 at slow | 402 | 422 | 383 | 403 | 396 |
+| Pre-emphasis at code 12 (dB) | combiner bench, extracted txout | at least 10 | 11.98 | 11.86 | 11.96 | 11.85 | 11.92 |
+| Largest step between codes (dB) | combiner bench, extracted txout | at most 2 | 1.863 | 1.840 | 1.860 | 1.852 | 1.862 |
+| Smallest step between codes (dB) | combiner bench, extracted txout | at least 0 | 0.542 | 0.542 | 0.541 | 0.545 | 0.542 |
+| Q/QB crossing skew at the resync outputs, worst of ten mismatch samples (ps) | resync bench, extracted txout | at most 20 | 6.75 | 7.57 | 4.24 | 4.84 | 9.88 |
+| The same at the delay-array outputs, before resynchronisation (ps) | resync bench, schematic | | 11.7 | 11.0 | 8.4 | 18.9 | 16.9 |
 
-The swing and steps are measured at the near-end pads into a 100 Ω differential termination, with the data clocked through the resync latches. With ten fixed-seed mismatch samples at tt, the largest step ranges from 1.839 dB to 1.881 dB.
+The swing and steps are measured at the near-end pads into a 100 Ω differential termination, with the data clocked through the resync latches. With ten fixed-seed mismatch samples at tt, the largest step ranges from 1.832 dB to 1.893 dB. The far end is two rppd legs whose length is set at each corner so that each reads 50 Ω (49.99 Ω to 50.00 Ω in these runs), because a receiver on another die does not follow the transmitter's corner. The near-end loads are drawn in txout and follow the corner (54.9 Ω at slow, 45.6 Ω at fast), so the fast corner has the smallest swing.
 
 ## Energy per bit
 
@@ -166,11 +172,11 @@ The lane bench feeds each supply domain of tx_lane from its own source, and the 
 
 | Domain | Blocks | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|
-| vddtx | Resync latches, predrivers, output stage (32 x 250 µA), bias mirror | 7.35 | 6.74 | 7.98 | 6.87 | 6.89 |
+| vddtx | Predrivers, output stage (32 x 250 µA), bias mirror | 7.21 | 6.63 | 7.82 | 6.76 | 6.77 |
 | vddck | Four clock buffers | 0.71 | 0.62 | 0.81 | 0.64 | 0.64 |
-| vdddig | Serializer, retiming latch, delay array | 0.39 | 0.34 | 0.44 | 0.35 | 0.35 |
+| vdddig | Serializer, retiming latch, delay array, resync latches | 0.52 | 0.46 | 0.60 | 0.47 | 0.47 |
 | Reference | 100 µA into ibias, from 1.2 V | 0.06 | 0.06 | 0.06 | 0.06 | 0.06 |
-| Total | | 8.50 | 7.76 | 9.29 | 7.93 | 7.93 |
+| Total | | 8.51 | 7.76 | 9.30 | 7.93 | 7.93 |
 
 The output stage's 8 mA alone is 4.8 pJ/bit at 1.2 V. The logic is not included.
 
@@ -225,7 +231,17 @@ The loss sweep of the same run on revision 916ff5b trains the code on lines from
 
 ## Layout
 
-txout is drawn by a klayout.db script (layout/txout.py) on the kit's PCells and measures 357 µm by 63.6 µm (22,705 µm²). The four resync latches sit in a column on a balanced H-tree of ck, each latch output reaches its predriver over a route of the same length, and the 32 output slices follow on an 8 µm pitch with the two 50 Ω loads at the far end. It passes the kit's DRC with no violation and LVS against circuits/txout.sp, and its extraction finds 160 fF and 158 fF of wiring on txp and txn and 3.83 fF to 3.89 fF on each latch output. The README describes the layout in more detail.
+txout is drawn by a klayout.db script (layout/txout.py) on the kit's PCells and measures 395.5 µm by 65.7 µm (25,984 µm²). The four resync latches sit in a column on a balanced H-tree of ck and on their own supply pin, vddlat. Each latch output reaches its predriver over a route of the same length. The 32 output slices follow on an 8 µm pitch in two halves, with the two 50 Ω loads and the bias reference in a gap at the middle and the post-capable slices interleaved about it in mirror pairs. It passes the kit's DRC with no violation and LVS against circuits/txout.sp, and its extraction finds 232 fF and 227 fF of wiring on txp and txn and 4.23 fF to 4.25 fF on each latch output.
+
+The supply, ground and output wiring is sized for the kit's average DC current-density limits with 1.5 times margin. The layout script records every strap, via stack and device terminal of those paths, and the bench `wiring` of signoff/txout.toml solves them with the kit's sheet and via resistances at each corner's own currents, measured on the extraction, for static levels.
+
+| Figure | Source | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| Worst current density, fraction of the kit's limit | wiring bench, drawn shapes | at most 0.67 | 0.589 | 0.588 | 0.606 |
+| Largest vss difference, reference source to any tail source (mV) | wiring bench, drawn shapes | at most 0.5 | 0.283 | 0.282 | 0.287 |
+| Largest metal-only vdd drop, pin to any load or predriver load (mV) | wiring bench, drawn shapes | at most 10 | 5.41 | 5.41 | 5.42 |
+
+The predrivers' tails return through their own TopMetal1 path and sit about 2.6 mV above the reference's source at the slow corner (the same solve), which lowers each predriver's current by about 2.6 %. Their swing comes from their 200 Ω loads and sets no row. The README describes the layout in more detail.
 
 ![txout layout](txout_layout.png)
 
@@ -250,6 +266,6 @@ In the tests, the AMI output convolved with the channel agrees with the C++ mode
 - The transistor lane runs compare about 150 bits at each corner. They show error-free operation over those bits and prove no low error rate. Error rates come from the C++ model and are estimates under the noise and jitter stated with them.
 - ngspice's devices are silent in a transient, so the transistor runs contain no device noise. Random jitter and noise enter only through the model.
 - Mismatch is simulated with ten fixed-seed samples for the resync skew at every corner and for the pre-emphasis step at tt. No Monte Carlo yield is given.
-- Only txout is drawn and extracted. The serializer, retiming latch, delay array, clock buffers and pads are simulated from their schematics with estimated wire loads, and the supply and ground networks are ideal.
+- Only txout is drawn and extracted. The serializer, retiming latch, delay array, clock buffers and pads are simulated from their schematics with estimated wire loads. txout's extraction is capacitance only, so its wire resistance enters no simulation. Its supply and ground drops are computed statically by the wiring bench, and in the lane every supply is ideal at its pin.
 - The package, supply noise and simultaneous switching are not modelled in the lane or in the IBIS-AMI model.
 - The logic is placed and routed by the stock OpenROAD flow, but its layout is not merged with txout, and the flow's LVS step is not run.

@@ -86,15 +86,15 @@ These are the figures of the committed run. The tap currents are those of the mo
 | I_m at code 0 | 4.004 mA | 3.992 mA | 4.019 mA |
 | I_m and I_p at code 8 | 3.020 mA, 0.985 mA | 3.010 mA, 0.983 mA | 3.031 mA, 0.988 mA |
 | I_m and I_p at code 12 | 2.527 mA, 1.477 mA | 2.518 mA, 1.474 mA | 2.537 mA, 1.482 mA |
-| Skew of the main stream | +4.81 ps, -4.41 ps | +4.78 ps, -3.36 ps | +1.83 ps, -1.76 ps |
-| Skew of the post stream | +4.97 ps, -4.55 ps | +5.12 ps, -4.21 ps | +1.97 ps, -1.73 ps |
-| Step, 20 % to 80 % | 77.5 ps | 89.8 ps | 72.8 ps |
-| C_comp | 727.0 fF | 754.5 fF | 704.1 fF |
+| Skew of the main stream | +4.68 ps, -4.21 ps | +4.44 ps, -2.88 ps | +1.64 ps, -1.51 ps |
+| Skew of the post stream | +4.71 ps, -4.41 ps | +4.71 ps, -3.88 ps | +1.74 ps, -1.55 ps |
+| Step, 20 % to 80 % | 81.1 ps | 92.4 ps | 77.1 ps |
+| C_comp | 799.1 fF | 826.6 fF | 776.3 fF |
 | [Pulldown] at 1.0 V | 8.015 mA | 8.005 mA | 8.039 mA |
-| [Ramp] rising | 0.1225 V in 72.2 ps | 0.1270 V in 79.5 ps | 0.1169 V in 71.5 ps |
-| [Ramp] falling | 0.1217 V in 71.3 ps | 0.1262 V in 83.7 ps | 0.1160 V in 65.4 ps |
+| [Ramp] rising | 0.1225 V in 78.5 ps | 0.1270 V in 85.9 ps | 0.1169 V in 77.3 ps |
+| [Ramp] falling | 0.1217 V in 73.4 ps | 0.1263 V in 86.0 ps | 0.1160 V in 67.4 ps |
 
-You rerun the generator with `make ibis`. Its fifteen decks took 301 s on two cores, and it is not part of CI. `ibis/touchstone.py` writes the channel file from raistep.channel's StriplinePair at 14 dB, with ports 1 and 2 at the near end and 3 and 4 at the far end.
+You rerun the generator with `make ibis`. Its fifteen decks took 750 s on two cores beside other runs when the files were last written, from the rewired txout with the far-end legs sized to 50 Ω, and it is not part of CI. `ibis/touchstone.py` writes the channel file from raistep.channel's StriplinePair at 14 dB, with ports 1 and 2 at the near end and 3 and 4 at the far end.
 
 ## Tests
 
