@@ -57,7 +57,7 @@ The eye, like the training trace in the datasheet, is written by the lane bench 
 
 txout, the four resync latches and the combiner, is the one drawn block, because the wiring between the latches and the predrivers and the latches' clock net set the skew that the technique depends on. `layout/txout.py`, a klayout.db script that `make gds` runs in KLayout, places the kit's PCells and draws every wire with plain coordinates into build/gds/txout.gds. From left to right it holds the four latches in a column on their own supply pin (vddlat), clocked through a balanced H-tree of ck, then the main and post predrivers, then the 32 output slices on an 8 µm pitch in two halves of 16, and the 1 pF MIM capacitor of the bias at the right end. The two 50 Ω loads sit in an 18 µm gap at the middle of the slice array with the bias reference below them, so that no slice is more than half the array from its load. The twelve post-capable slices, whose tails are 2 % narrower, are interleaved with the main-only ones in mirror pairs about the gap (post 2k and 2k+1 at the same distance on either side), so that a gradient along the array moves the main and post currents alike. Each latch reaches its predriver input over a route of the same length. The block is 395.5 µm by 65.7 µm (25,984 µm² as signoff measures it).
 
-The supply, ground and output wiring carries its DC current within the kit's average current-density limits (its tech LEF) with 1.5 times margin. vdd runs on a TopMetal1 rail over the upper array to both loads and both predrivers' loads, through via farms from Metal1 up to TopMetal1. vss enters the slice array at its centre on a 12 µm TopMetal1 spine and spreads along a 21 µm TopMetal1 band over the tails. The bias reference's source path to that tap has 2/5 of a tail's cuts at each level, the ratio of its width, so that its via drop matches a tail's. The predrivers and latches return to the spine on TopMetal1 of their own, so their current never flows along the band. txp and txn run on Metal3 and Metal4 joined along the array. The extraction is capacitance only, so the layout script records every strap, via stack and device terminal of those paths as it draws them, and `layout/wiring.py` solves each net with the kit's sheet and via resistances. The bench `wiring` of `signoff/txout.toml` (`benches/txout_wiring.py`) measures the corner's currents on the extraction and prints three figures for static levels, with all the slice current in one load or shared with a DC-coupled far end:
+The supply, ground and output wiring carries its DC current within the kit's average current-density limits (its tech LEF) with 1.5 times margin. vdd runs on a TopMetal1 rail over the upper array to both loads and both predrivers' loads, through via farms from Metal1 up to TopMetal1. vss enters the slice array at its centre on a 12 µm TopMetal1 spine and spreads along a 21 µm TopMetal1 band over the tails. The bias reference's source path to that tap has 2/5 of a tail's cuts at each level, the ratio of its width, so that its via drop matches a tail's. The predrivers and latches return to the spine on TopMetal1 of their own, so their current never flows along the band. txp and txn run on Metal3 and Metal4 joined along the array. The extraction is capacitance only, so the layout script records every strap, via stack and device terminal of those paths as it draws them, and `layout/wiring.py` solves each net with the kit's sheet and via resistances. The bench `wiring` of `signoff/txout.toml` (`benches/txout_wiring.py`) measures the corner's currents on the extraction and prints three figures for static levels, with all the slice current in one load or shared with a DC-coupled far end. In the CI run above they read:
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -89,7 +89,7 @@ Pass the tests (the model tests, then the unit tests beside `signoff run` on eve
 make test
 ```
 
-`.ci/run` installs the system packages and calls `make test`, which runs the unit tests beside the sign-off of both configurations. The run on revision aa6e19e, whose sources differ from e99ce7e only in documents, plots and the emptied pending list and which gave every figure of signoff/raistep.toml the same, took 29.7 minutes (1782 s) on 8 cores with nothing else running, of which `signoff run signoff/raistep.toml` spent 1518 s on its rows and 214 s on its faults. `make flow` runs the logic once through the stock OpenROAD flow, which CI runs as the bench `flow`. `make budget` prints the eye and run-length budget and the latency budget of the lane's clock phases, and `make plots` writes the channel loss plot. `make margins` scans the serializer's clock phases at the slow and fast corners (doc/margins.md), and `make crossed` runs the benches at the crossed corners (doc/crossed_corners.md). `make long-runs` sends 10^6 bits of PRBS7 and of PRBS15 through the model at every corner under stated noise and jitter, draws the bathtub at the slow corner, sweeps the line's loss from 12 dB to 24 dB and runs one transistor lane at the slow corner's largest loss (doc/long_runs.md, about 35 minutes on two cores). None of these is part of CI.
+`.ci/run` installs the system packages and calls `make test`, which runs the unit tests beside the sign-off of both configurations. The run on revision e2940c7 took 51.7 minutes (3103 s) on 8 cores with nothing else running and used 380 CPU-minutes (22,829 s), of which `signoff run signoff/raistep.toml` spent 2700 s on its rows and 319 s on its faults, while pytest (314 tests) and `signoff run signoff/txout.toml` ran beside it. It gave every figure of the tables above to the printed digits, except the worst skew at fs (9.89 ps against 9.88 ps). The run on db36b6f, whose combiner and resync decks still sized the far-end legs with two to four operating points, took 64.3 minutes and 457 CPU-minutes. Most of the CPU goes to the fifteen combiner runs (about 4.5 minutes each) and the fifty resync samples (about 2.3 minutes each), ahead of the six lanes. `make flow` runs the logic once through the stock OpenROAD flow, which CI runs as the bench `flow`. `make budget` prints the eye and run-length budget and the latency budget of the lane's clock phases, and `make plots` writes the channel loss plot. `make margins` scans the serializer's clock phases at the slow and fast corners (doc/margins.md), and `make crossed` runs the benches at the crossed corners (doc/crossed_corners.md). `make long-runs` sends 10^6 bits of PRBS7 and of PRBS15 through the model at every corner under stated noise and jitter, draws the bathtub at the slow corner, sweeps the line's loss from 12 dB to 24 dB and runs one transistor lane at the slow corner's largest loss (doc/long_runs.md, about 35 minutes on two cores). None of these is part of CI.
 
 ## Layout of the repository
 
