@@ -233,7 +233,7 @@ The loss sweep of the same run on revision 916ff5b trains the code on lines from
 
 txout is drawn by a klayout.db script (layout/txout.py) on the kit's PCells and measures 395.5 µm by 65.7 µm (25,984 µm²). The four resync latches sit in a column on a balanced H-tree of ck and on their own supply pin, vddlat. Each latch output reaches its predriver over a route of the same length. The 32 output slices follow on an 8 µm pitch in two halves, with the two 50 Ω loads and the bias reference in a gap at the middle and the post-capable slices interleaved about it in mirror pairs. It passes the kit's DRC with no violation and LVS against circuits/txout.sp, and its extraction finds 232 fF and 227 fF of wiring on txp and txn and 4.23 fF to 4.25 fF on each latch output.
 
-The supply, ground and output wiring is sized for the kit's average DC current-density limits with 1.5 times margin. The layout script records every strap, via stack and device terminal of those paths, and the bench `wiring` of signoff/txout.toml solves them with the kit's sheet and via resistances at each corner's own currents, measured on the extraction, for static levels.
+The supply, ground and output wiring is sized for the kit's average DC current-density limits with 1.5 times margin. The layout script records every strap, via stack and device terminal of those paths, and the bench `wiring` of signoff/txout.toml solves them with the kit's sheet and via resistances at each corner's own currents, measured on the extraction, for static levels. The figures below, like the extraction figures above, come from `signoff run signoff/txout.toml` in the clean-clone run of db36b6f.
 
 | Figure | Source | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -241,7 +241,7 @@ The supply, ground and output wiring is sized for the kit's average DC current-d
 | Largest vss difference, reference source to any tail source (mV) | wiring bench, drawn shapes | at most 0.5 | 0.283 | 0.282 | 0.287 |
 | Largest metal-only vdd drop, pin to any load or predriver load (mV) | wiring bench, drawn shapes | at most 10 | 5.41 | 5.41 | 5.42 |
 
-The predrivers' tails return through their own TopMetal1 path and sit about 2.6 mV above the reference's source at the slow corner (the same solve), which lowers each predriver's current by about 2.6 %. Their swing comes from their 200 Ω loads and sets no row. The README describes the layout in more detail.
+The predrivers' tails return through their own TopMetal1 path and sit about 2.6 mV above the reference's source at the slow corner (the same wiring solved with that run's slow-corner currents), which lowers each predriver's current by about 2.6 %. Their swing comes from their 200 Ω loads and sets no row. The README describes the layout in more detail.
 
 ![txout layout](txout_layout.png)
 
