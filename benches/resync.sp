@@ -38,8 +38,8 @@ rdata sdata data 50
 xretime data ck2g_buf retimed retimed_b vdd 0 etspc_latch
 xdelay retimed ck2g_buf m mb p pb vdd 0 delay_array
 
-* resync latches and combiner at the lane's post code 10
-xdut m mb p pb ck2g_buf vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0
+* resync latches and combiner at post code 8, the code that the lane trains to at every corner
+xdut m mb p pb ck2g_buf vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0
 + ibias txp txn vddlat vdd 0 txout
 
 * lane wires
@@ -69,26 +69,43 @@ xfarleg farleg 0 0 rppd w=12u l={far_length} b=0
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
-option method=gear
-option klu
-* Tie every node to ground through 1 Tohm, because the dynamic nodes of the
-* E-TSPC latches float at DC and the operating point can fail without it.
-option rshunt=1e12
 
 * size the far-end legs
 * The far end stands for a receiver on another die, so its legs are held at 50 ohm at every
 * corner. An rppd reads its heads plus a part proportional to its length, so one operating
-* point of two copies of a leg gives the length for 50 ohm.
+* point of two copies of a leg gives the length for 50 ohm. The copies have sources of their
+* own, so that operating point is taken with every other source at zero, where it solves in a
+* few iterations instead of through gmin stepping. reset restores the sources.
+alter vdd dc=0
+alter vlat dc=0
+alter vaux dc=0
+alter ibias dc=0
 op
 let short_ohms = v(farshort) / 2e-3
 let long_ohms = v(farlong) / 2e-3
 let ohms_per_metre = (long_ohms - short_ohms) / 2.04e-6
 let leg_length = 2.04e-6 + (50 - short_ohms) / ohms_per_metre
+set leg_length = $&leg_length
+set ohms_per_metre = $&ohms_per_metre
+alterparam far_length = $leg_length
+reset
+
+* correct the length once on the sized copy
+* Under mismatch the two copies and the sized leg each draw their own deviation, so the first
+* length can leave the leg 0.6 ohm off.
+alter vdd dc=0
+alter vlat dc=0
+alter vaux dc=0
+alter ibias dc=0
+op
+let leg_length = $leg_length + (50 - v(farleg) / 2e-3) / $ohms_per_metre
 alterparam far_length = $&leg_length
 reset
 
 * run the transient
+* Options set by the option command would not survive reset, so the transient runs with
+* ngspice's defaults (trapezoidal integration, Sparse). Against a run at 5 ps the skew moved by
+* 0.3 ps at a 10 ps step and by 1.1 ps at 20 ps.
 save v(vdd) v(xdut.dm) v(xdut.dmb) v(xdut.dp) v(xdut.dpb) v(m) v(mb) v(p) v(pb) v(farleg)
 tran 1p 33n 0 10p
 
