@@ -565,15 +565,17 @@ def draw_slice_array():
 
 # Output inverters
 
-INVERTER_W = 3.0
+INVERTER_W = 4.4
 WELL_BOTTOM = 3.7    # the latch cell's well edge, so that the two wells join without a step
 
 
 def draw_inverter(height, track):
     cell = new_cell("resync_inverter")
-    x_n, y_n = 1.2, 1.0
+    x_n, y_n = 2.6, 1.0
     y_p = 4.55
     x_gate, y_gate = x_n - 0.55, 3.8
+    x_pull, y_pull = 0.6, 2.0
+    y_hold = 1.05
 
     # draw rails, ties and well as the latch cell does, so that they join at the shared edge
     rect(cell, "Metal1", 0, -0.3, INVERTER_W, 0.3)
@@ -584,7 +586,7 @@ def draw_inverter(height, track):
 
     # place the pair on common gates
     place(cell, device("nmos", w="4u", l="0.13u", ng="2"), x_n, y_n)
-    place(cell, device("pmos", w="5.5u", l="0.13u", ng="2"), x_n, y_p)
+    place(cell, device("pmos", w="6u", l="0.13u", ng="2"), x_n, y_p)
     for u in (0.34, 0.85):
         rect(cell, "GatPoly", x_n + u, y_n + 2.0, x_n + u + 0.13, y_p)
 
@@ -598,23 +600,41 @@ def draw_inverter(height, track):
     # tie the sources to the rails
     for u in (0.07, 1.09):
         rect(cell, "Metal1", x_n + u, 0, x_n + u + 0.16, y_n)
-        rect(cell, "Metal1", x_n + u, y_p + 2.75, x_n + u + 0.16, height)
+        rect(cell, "Metal1", x_n + u, y_p + 3.0, x_n + u + 0.16, height)
 
     # join the drains and run the output to the far edge
     rect(cell, "Metal1", x_n + 0.58, y_n + 2.0, x_n + 0.74, y_p)
     via(cell, x_n + 0.66, track, "Metal1", "Metal2")
     rect(cell, "Metal2", x_n + 0.51, track - 0.15, INVERTER_W, track + 0.15)
 
+    # place the pull-down on the input, its drain joined to the input contact and its source
+    # taken to vss clear of its gate contact
+    place(cell, device("nmos", w="0.15u", l="0.13u", ng="1"), x_pull, y_pull)
+    rect(cell, "Metal1", x_pull + 0.64, y_pull + 0.28, x_pull + 0.8, y_gate + 0.105)
+    rect(cell, "Metal1", x_pull + 0.64, y_gate - 0.105, x_gate, y_gate + 0.105)
+    rect(cell, "Metal1", 0.22, y_pull + 0.02, x_pull + 0.23, y_pull + 0.28)
+    rect(cell, "Metal1", 0.22, 0, 0.38, y_pull + 0.28)
+
+    # bring its gate down to a Metal2 pad for the other latch's q
+    x_hold = x_pull + 0.435
+    rect(cell, "GatPoly", x_hold - 0.065, y_hold, x_hold + 0.065, y_pull)
+    rect(cell, "GatPoly", x_hold - 0.15, y_hold - 0.15, x_hold + 0.15, y_hold + 0.15)
+    via(cell, x_hold, y_hold, "GatPoly", "Metal2")
+    rect(cell, "Metal1", x_hold - 0.23, y_hold - 0.105, x_hold + 0.23, y_hold + 0.105)
+    rect(cell, "Metal2", x_hold - 0.15, y_hold - 0.25, x_hold + 0.15, y_hold + 0.25)
+
     ports = {
         "a": ("Metal2", db.DBox(0, track - 0.15, 0.5, track + 0.15)),
         "y": ("Metal2", db.DBox(INVERTER_W - 0.5, track - 0.15, INVERTER_W, track + 0.15)),
+        "tap": ("Metal2", db.DBox(x_gate - 0.15, 4.85, x_gate + 0.15, 5.15)),
+        "hold": ("Metal2", db.DBox(x_hold - 0.15, y_hold - 0.15, x_hold + 0.15, y_hold + 0.15)),
     }
     return cell, ports
 
 
 # Top cell
 
-LATCH_X, LATCH_Y = -17.9, 27.8   # latch column origin, so that the inverter outputs sit near the predriver inputs
+LATCH_X, LATCH_Y = -19.3, 27.8   # latch column origin, so that the inverter outputs sit near the predriver inputs
 PREDRIVER_Y = 28.2
 ARRAY_X, ARRAY_Y = 63.0, 8.0
 LEFT = LATCH_X - 7.1             # block edge for the latch inputs and ck
@@ -657,6 +677,7 @@ def draw_txout():
     streams = [("pb", "dp"), ("p", "dpb"), ("mb", "dm"), ("m", "dmb")]
     placements = []
     outputs = []
+    besides = []
     for index in range(4):
         flipped = index % 2 == 1
         trans = db.DTrans(0, flipped, LATCH_X, LATCH_Y + (index + flipped) * pitch)
@@ -665,6 +686,26 @@ def draw_txout():
         beside = db.DTrans(0, flipped, LATCH_X + width, trans.disp.y)
         cell.insert(db.DCellInstArray(inverter.cell_index(), beside))
         outputs.append(beside * inverter_ports["y"][1])
+        besides.append(beside)
+
+    # cross the pull-down gates of each pair to the other latch's q
+    # The lower cell's gate reaches the upper q on Metal3, and the upper cell's gate the lower q
+    # on Metal4, so that the two runs never share a layer where they cross.
+    for lower, upper in (besides[0:2], besides[2:4]):
+        hold_low = lower * inverter_ports["hold"][1].center()
+        hold_up = upper * inverter_ports["hold"][1].center()
+        tap_low = lower * inverter_ports["tap"][1].center()
+        tap_up = upper * inverter_ports["tap"][1].center()
+        via(cell, hold_low.x, hold_low.y, "Metal2", "Metal3")
+        vline(cell, "Metal3", hold_low.x, hold_low.y - 0.15, tap_up.y + 0.15, 0.3)
+        hline(cell, "Metal3", hold_low.x - 0.15, tap_up.x + 0.15, tap_up.y, 0.3)
+        via(cell, tap_up.x, tap_up.y, "Metal2", "Metal3")
+        via(cell, hold_up.x, hold_up.y, "Metal2", "Metal3")
+        hline(cell, "Metal3", hold_up.x - 0.15, tap_low.x + 0.15, hold_up.y, 0.3)
+        via(cell, tap_low.x, hold_up.y, "Metal3", "Metal4")
+        vline(cell, "Metal4", tap_low.x, tap_low.y - 0.15, hold_up.y + 0.15, 0.3)
+        via(cell, tap_low.x, tap_low.y, "Metal2", "Metal4")
+        rect(cell, "Metal3", tap_low.x - 0.15, tap_low.y - 0.3, tap_low.x + 0.15, tap_low.y + 0.3)
 
     def port(trans, net):
         return trans * latch_ports[net][1]
