@@ -18,7 +18,7 @@ from raistep import budget_eye, budget_latency, characterise, measure, prbs, ter
 from raistep.plot_eye import plot_eye  # noqa: E402
 from raistep.spice import write_spiceinit  # noqa: E402
 
-LEVELS = ["ser8", "delay_array", "tx_lane"]
+LEVELS = ["ser8", "tx_lane"]
 MODEL_TOOL = ROOT / "build" / "model" / "raistep_model"
 LOGIC_BENCH = ROOT / "build" / "logic" / "logic_tb"
 LANE_LOSS_DB = 14.0

@@ -35,8 +35,7 @@ vdata sdata 0 pwl(0.0p 0 3046.7p 0 3113.3p {vdd} 3546.7p {vdd} 3613.3p 0 4546.7p
 rdata sdata data 50
 
 * retiming latch and delay array as in the lane
-xretime data ck2g_buf retimed retimed_b vdd 0 etspc_latch
-xdelay retimed ck2g_buf m mb p pb vdd 0 delay_array
+xdelay data ck2g_buf m mb p pb vdd 0 delay_array
 
 * resync latches and combiner at the lane's post code 10
 xdut m mb p pb ck2g_buf vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0
@@ -44,8 +43,6 @@ xdut m mb p pb ck2g_buf vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0
 
 * lane wires
 xcw_ck2g ck2g_buf 0 cparasitic c=10f
-xcw_retimed retimed 0 cparasitic c=3f
-xcw_retimed_b retimed_b 0 cparasitic c=1f
 xcw_txp txp 0 cparasitic c=20f
 xcw_txn txn 0 cparasitic c=20f
 

@@ -63,8 +63,7 @@ rd7 sd7 d7 50
 
 * serializer, retiming latch, delay array and resync latches
 xser d0 d1 d2 d3 d4 d5 d6 d7 ck250_buf ck500_buf ck1g_buf ser vdd_mux 0 ser8
-xretime ser ck2g_buf ret ret_b vdd_latch 0 etspc_latch
-xdelay ret ck2g_buf m mb p pb vdd_latch 0 delay_array
+xdelay ser ck2g_buf m mb p pb vdd_latch 0 delay_array
 xsync_m m ck2g_buf dm dm_spare vdd_latch 0 etspc_resync
 xsync_mb mb ck2g_buf dmb dmb_spare vdd_latch 0 etspc_resync
 xsync_p p ck2g_buf dp dp_spare vdd_latch 0 etspc_resync
@@ -79,12 +78,10 @@ xcw_dm_spare dm_spare 0 cparasitic c=15f
 xcw_dmb_spare dmb_spare 0 cparasitic c=15f
 xcw_dp_spare dp_spare 0 cparasitic c=15f
 xcw_dpb_spare dpb_spare 0 cparasitic c=15f
-xcw_ret ret 0 cparasitic c=2f
-xcw_ret_b ret_b 0 cparasitic c=1f
 xcw_ck2g ck2g_buf 0 cparasitic c=20f
 
 .control
-save v(ck2g_buf) v(xdelay.ckb) v(ck1g_buf) v(ser) v(ret) v(xdelay.l2q) v(m) v(mb) v(p) v(pb) v(dm) v(dmb) v(dp) v(dpb) v(vdd_latch) i(vclock) i(vmux) i(vlatch)
+save v(ck2g_buf) v(xdelay.ckb) v(ck1g_buf) v(ser) v(xdelay.l1d) v(xdelay.l1db) v(xdelay.l3d) v(xdelay.l3db) v(m) v(mb) v(p) v(pb) v(dm) v(dmb) v(dp) v(dpb) v(vdd_latch) i(vclock) i(vmux) i(vlatch)
 
 * Skip the operating point, because the dynamic latch nodes make it take as long as the
 * transient. The first checked bit leaves the resync latches 2.5 ns after power-up.
@@ -213,17 +210,15 @@ foreach name dm dp m p
   let s = s + 1
 end
 
-* Measure the retiming latch input against its closing edge, and the inputs of L1 and L3
+* Measure the retiming latch input against its closing edge, and both inputs of L1 and L3
 * against theirs. The window runs one UI from the closing edge before the bit's own.
-compose margin_edge values 0 1 2
-let margin_setup = vector(3) * 0 + ui
-let margin_hold = vector(3) * 0 + ui
-let margin_ref = vector(3)
+compose margin_edge values 0 1 1 2 2
+let margin_setup = vector(5) * 0 + ui
+let margin_hold = vector(5) * 0 + ui
+let margin_ref = vector(5) * 0 + ckb_fall0
 let margin_ref[0] = ck_fall0
-let margin_ref[1] = ckb_fall0
-let margin_ref[2] = ckb_fall0
 let s = 0
-foreach node ser ret xdelay.l2q
+foreach node ser xdelay.l1d xdelay.l1db xdelay.l3d xdelay.l3db
   let n = 1
   while n < nbit
     let change = sent[n] ne sent[n - 1]
@@ -313,8 +308,8 @@ let edge_ckb_fall_ps = (edge_time[11] - edge_time[10]) * 1e12
 let high_ck2g_ps = (ck_fall0 - ck_rise0) * 1e12
 let setup_retime_ps = margin_setup[0] * 1e12
 let hold_retime_ps = margin_hold[0] * 1e12
-let hold_l1_ps = margin_hold[1] * 1e12
-let hold_l3_ps = margin_hold[2] * 1e12
+let hold_l1_ps = min(margin_hold[1], margin_hold[2]) * 1e12
+let hold_l3_ps = min(margin_hold[3], margin_hold[4]) * 1e12
 echo "bits_checked = $&bits_checked"
 echo "errors_dm = $&errors_dm"
 echo "errors_dp = $&errors_dp"

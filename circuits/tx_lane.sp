@@ -15,8 +15,7 @@ xbuf2g ck2g ck2g_buf vddck vss clkbuf
 
 * serializer and retiming
 xser d0 d1 d2 d3 d4 d5 d6 d7 ck250_buf ck500_buf ck1g_buf serial vdddig vss ser8
-xretime serial ck2g_buf retimed retimed_b vdddig vss etspc_latch
-xdelay retimed ck2g_buf m mb p pb vdddig vss delay_array
+xdelay serial ck2g_buf m mb p pb vdddig vss delay_array
 
 * resync latches and combiner
 xout m mb p pb ck2g_buf post0 post1 post2 post3 post4 post5 post6 post7 post8 post9 post10 post11
@@ -28,8 +27,6 @@ xpadn txn vddtx vss txpad
 
 * wire loads
 xcw_serial serial vss cparasitic c=3f
-xcw_retimed retimed vss cparasitic c=3f
-xcw_retimed_b retimed_b vss cparasitic c=1f
 xcw_ck2g ck2g_buf vss cparasitic c=10f
 xcw_txp txp vss cparasitic c=20f
 xcw_txn txn vss cparasitic c=20f

@@ -20,7 +20,7 @@ OUT = ROOT / "ibis"
 RUNS = ROOT / "build" / "ibis" / "runs"
 EXTRACTED = ROOT / "build" / "extracted" / "txout_merged.spice"
 TXOUT_SCHEMATIC = [ROOT / "circuits" / name for name in ("txout.sp", "etspc_resync.sp", "combiner.sp")]
-CELLS = [ROOT / "circuits" / name for name in ("clkbuf.sp", "etspc_latch.sp", "txpad.sp")]
+CELLS = [ROOT / "circuits" / name for name in ("clkbuf.sp", "delay_array.sp", "etspc_latch.sp", "txpad.sp")]
 
 # IBIS columns typ, min and max
 CORNERS = ("tt", "slow", "fast")
@@ -157,14 +157,11 @@ ibias vaux ibias dc 100u
 
 * clock and data, the post pair held still at code 0
 {clock}{data}xbuf ck ck_buf vdd 0 clkbuf
-xretime data_main ck_buf retimed retimed_b vdd 0 etspc_latch
-xmain retimed ck_buf m mb main_p main_pb vdd 0 delay_array
+xmain data_main ck_buf m mb main_p main_pb vdd 0 delay_array
 xdut m mb 0 vdd ck_buf {posts} ibias txp txn vddlat vdd 0 txout
 
 * wires, unused latch outputs, pads and fixture
 xcw_ck ck_buf 0 cparasitic c=10f
-xcw_retimed retimed 0 cparasitic c=3f
-xcw_retimed_b retimed_b 0 cparasitic c=1f
 xcw_main_p main_p 0 cparasitic c={characterise.LATCH_INPUT_FF}f
 xcw_main_pb main_pb 0 cparasitic c={characterise.LATCH_INPUT_FF}f
 xcw_txp txp 0 cparasitic c={characterise.LANE_WIRE_FF}f

@@ -15,7 +15,7 @@ from raistep import measure, skew, termination
 from raistep.spice import write_spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = [ROOT / "circuits" / "delay_array.sp"]
+LEVELS = []
 
 CODES = 13
 UI = 500e-12
@@ -464,13 +464,11 @@ ibias vaux ibias dc 100u
 {clock_source("ck", "ck", vdd, ui)}{data_source("main", "data_main", main_bits, vdd, ui)}{data_source("post", "data_post", post_bits, vdd, ui)}xbuf ck ck_buf vdd 0 clkbuf
 xbufpost ck ck_post vdd 0 clkbuf
 
-* main stream, retiming latch and delay array as in the lane
-xretime data_main ck_buf retimed retimed_b vdd 0 etspc_latch
-xmain retimed ck_buf m mb main_p main_pb vdd 0 delay_array
+* main stream through the delay array as in the lane
+xmain data_main ck_buf m mb main_p main_pb vdd 0 delay_array
 
 * post stream from its own latches and pattern
-xretimepost data_post ck_post retimed_post retimed_post_b vdd 0 etspc_latch
-xpost retimed_post ck_post post_m post_mb p pb vdd 0 delay_array
+xpost data_post ck_post post_m post_mb p pb vdd 0 delay_array
 
 * output stage at code 0
 xdut m mb p pb ck_buf {posts} ibias txp txn vddlat vdd 0 txout
@@ -478,10 +476,6 @@ xdut m mb p pb ck_buf {posts} ibias txp txn vddlat vdd 0 txout
 * wires, unused latch outputs, pads and 100 ohm termination
 xcw_ck ck_buf 0 cparasitic c=10f
 xcw_ck_post ck_post 0 cparasitic c=10f
-xcw_retimed retimed 0 cparasitic c=3f
-xcw_retimed_b retimed_b 0 cparasitic c=1f
-xcw_retimed_post retimed_post 0 cparasitic c=3f
-xcw_retimed_post_b retimed_post_b 0 cparasitic c=1f
 {unused}xcw_txp txp 0 cparasitic c={LANE_WIRE_FF}f
 xcw_txn txn 0 cparasitic c={LANE_WIRE_FF}f
 {_load("txp", "txn", far_length)}
