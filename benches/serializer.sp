@@ -81,7 +81,7 @@ xcw_dpb_spare dpb_spare 0 cparasitic c=15f
 xcw_ck2g ck2g_buf 0 cparasitic c=20f
 
 .control
-save v(ck2g_buf) v(xdelay.ckb) v(ck1g_buf) v(ser) v(xdelay.l1d) v(xdelay.l1db) v(xdelay.l3d) v(xdelay.l3db) v(m) v(mb) v(p) v(pb) v(dm) v(dmb) v(dp) v(dpb) v(vdd_latch) i(vclock) i(vmux) i(vlatch)
+save v(ck2g_buf) v(xdelay.ckb) v(ck1g_buf) v(ser) v(xdelay.ckt) v(xdelay.ret) v(xdelay.l2q) v(m) v(mb) v(p) v(pb) v(dm) v(dmb) v(dp) v(dpb) v(vdd_latch) i(vclock) i(vmux) i(vlatch)
 
 * Skip the operating point, because the dynamic latch nodes make it take as long as the
 * transient. The first checked bit leaves the resync latches 2.5 ns after power-up.
@@ -106,16 +106,16 @@ let plan_data = tdata * 1e12
 echo "Clock plan: off500 $&plan_off500 ps, off1g $&plan_off1g ps, off2g $&plan_off2g ps, data $&plan_data ps after ck250 falls"
 
 * Find the clock edges around bit 0 (rising and falling ck2g and ckb at mid level, then at
-* 20 and 80 %, then ck1g). Each window starts at its base time plus job_start - 600 ps.
-compose job_rise values 1 0 1 0 1 1 0 0 1 1 0 0 1 0
-compose job_level values 0.5 0.5 0.5 0.5 0.2 0.8 0.8 0.2 0.2 0.8 0.8 0.2 0.5 0.5
-compose job_start values 500 750 250 500 500 500 750 750 250 250 500 500 550 550
+* 20 and 80 %, then ck1g, then ckt). Each window starts at its base time plus job_start - 600 ps.
+compose job_rise values 1 0 1 0 1 1 0 0 1 1 0 0 1 0 1 0
+compose job_level values 0.5 0.5 0.5 0.5 0.2 0.8 0.8 0.2 0.2 0.8 0.8 0.2 0.5 0.5 0.5 0.5
+compose job_start values 500 750 250 500 500 500 750 750 250 250 500 500 550 550 500 750
 let job_base = vector(length(job_rise)) * 0 + tport
 let job_base[12] = t250 + off1g
 let job_base[13] = t250 + off1g + ui
 let edge_time = vector(length(job_rise))
 let k = 0
-foreach sig ck2g_buf ck2g_buf xdelay.ckb xdelay.ckb ck2g_buf ck2g_buf ck2g_buf ck2g_buf xdelay.ckb xdelay.ckb xdelay.ckb xdelay.ckb ck1g_buf ck1g_buf
+foreach sig ck2g_buf ck2g_buf xdelay.ckb xdelay.ckb ck2g_buf ck2g_buf ck2g_buf ck2g_buf xdelay.ckb xdelay.ckb xdelay.ckb xdelay.ckb ck1g_buf ck1g_buf xdelay.ckt xdelay.ckt
   let lv = job_level[k] * vsup
   let ja = floor((job_base[k] + (job_start[k] - 600) * 1e-12 - t0) / dt)
   let jb = ja + floor(400e-12 / dt)
@@ -137,6 +137,8 @@ let ck_rise0 = edge_time[0]
 let ck_fall0 = edge_time[1]
 let ckb_rise0 = edge_time[2]
 let ckb_fall0 = edge_time[3]
+let ckt_rise0 = edge_time[14]
+let ckt_fall0 = edge_time[15]
 
 * Check every slot of dm, dp, m and p with its complement: the level 3/4 UI after the
 * launching edge, one crossing exactly when the bit changes, ck-to-q and Q/QB skew.
@@ -210,15 +212,15 @@ foreach name dm dp m p
   let s = s + 1
 end
 
-* Measure the retiming latch input against its closing edge, and both inputs of L1 and L3
-* against theirs. The window runs one UI from the closing edge before the bit's own.
-compose margin_edge values 0 1 1 2 2
-let margin_setup = vector(5) * 0 + ui
-let margin_hold = vector(5) * 0 + ui
-let margin_ref = vector(5) * 0 + ckb_fall0
-let margin_ref[0] = ck_fall0
+* Measure the inputs of the retiming latch, L1, L2 and L3 against their closing edges. The window runs one UI from the closing edge before the bit's own.
+compose margin_edge values 0 1 1 2
+let margin_setup = vector(4) * 0 + ui
+let margin_hold = vector(4) * 0 + ui
+let margin_ref = vector(4) * 0 + ckt_fall0
+let margin_ref[1] = ckb_fall0
+let margin_ref[3] = ckb_fall0
 let s = 0
-foreach node ser xdelay.l1d xdelay.l1db xdelay.l3d xdelay.l3db
+foreach node ser xdelay.ret m xdelay.l2q
   let n = 1
   while n < nbit
     let change = sent[n] ne sent[n - 1]
@@ -306,10 +308,15 @@ let edge_ck2g_fall_ps = (edge_time[7] - edge_time[6]) * 1e12
 let edge_ckb_rise_ps = (edge_time[9] - edge_time[8]) * 1e12
 let edge_ckb_fall_ps = (edge_time[11] - edge_time[10]) * 1e12
 let high_ck2g_ps = (ck_fall0 - ck_rise0) * 1e12
+let delay_ckt_rise_ps = (ckt_rise0 - ck_rise0) * 1e12
+let delay_ckb_fall_ps = (ckb_fall0 - ck_rise0) * 1e12
+let delay_ckt_fall_ps = (ckt_fall0 - ck_fall0) * 1e12
+let delay_ckb_rise_ps = (ckb_rise0 - ck_fall0) * 1e12
 let setup_retime_ps = margin_setup[0] * 1e12
 let hold_retime_ps = margin_hold[0] * 1e12
-let hold_l1_ps = min(margin_hold[1], margin_hold[2]) * 1e12
-let hold_l3_ps = min(margin_hold[3], margin_hold[4]) * 1e12
+let hold_l1_ps = margin_hold[1] * 1e12
+let hold_l2_ps = margin_hold[2] * 1e12
+let hold_l3_ps = margin_hold[3] * 1e12
 echo "bits_checked = $&bits_checked"
 echo "errors_dm = $&errors_dm"
 echo "errors_dp = $&errors_dp"
@@ -330,9 +337,14 @@ echo "edge_ck2g_fall_ps = $&edge_ck2g_fall_ps"
 echo "edge_ckb_rise_ps = $&edge_ckb_rise_ps"
 echo "edge_ckb_fall_ps = $&edge_ckb_fall_ps"
 echo "high_ck2g_ps = $&high_ck2g_ps"
+echo "delay_ckt_rise_ps = $&delay_ckt_rise_ps"
+echo "delay_ckb_fall_ps = $&delay_ckb_fall_ps"
+echo "delay_ckt_fall_ps = $&delay_ckt_fall_ps"
+echo "delay_ckb_rise_ps = $&delay_ckb_rise_ps"
 echo "setup_retime_ps = $&setup_retime_ps"
 echo "hold_retime_ps = $&hold_retime_ps"
 echo "hold_l1_ps = $&hold_l1_ps"
+echo "hold_l2_ps = $&hold_l2_ps"
 echo "hold_l3_ps = $&hold_l3_ps"
 echo "i_latches_ma = $&i_latches_ma"
 echo "i_muxes_ma = $&i_muxes_ma"

@@ -34,35 +34,3 @@ xcw_n4 n4 vss cparasitic c=0.5f
 xcw_q q vss cparasitic c=2f
 xcw_qb qb vss cparasitic c=2f
 .ends
-
-* E-TSPC latch on an input and its complement
-
-.subckt etspc_core d db ck q qb vdd vss
-* The cores of etspc_latch with db taken from outside, so that no inverter of its own sits
-* between d and the qb core.
-* input stages, x follows not d and xb follows d while ck is high
-xmp2 x d vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1        $ precharges x before the opening edge at ss
-xmn2 x d n1 vss sg13_lv_nmos w=4u l=0.13u ng=2         $ pulls x down fast so the rising q path keeps up with the falling one
-xmn3 n1 ck vss vss sg13_lv_nmos w=4u l=0.13u ng=2      $ same width as xmn2 in the stack
-xmp3 xb db vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1      $ same as xmp2
-xmn4 xb db n2 vss sg13_lv_nmos w=4u l=0.13u ng=2       $ same as xmn2
-xmn5 n2 ck vss vss sg13_lv_nmos w=4u l=0.13u ng=2      $ same as xmn3
-
-* output stages, q follows not x and qb follows not xb while ck is high
-xmp4 q x vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2        $ with xmn6 and xmn7, equal rise and fall ck-to-q into 17 fF
-xmn6 q x n3 vss sg13_lv_nmos w=2.1u l=0.13u ng=1       $ narrower than the input stack so q falls no sooner than it rises
-xmn7 n3 ck vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1    $ same width as xmn6 in the stack
-xmp5 qb xb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2      $ same as xmp4
-xmn8 qb xb n4 vss sg13_lv_nmos w=2.1u l=0.13u ng=1     $ same as xmn6
-xmn9 n4 ck vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1    $ same as xmn7
-
-* wire loads
-xcw_x x vss cparasitic c=1f
-xcw_xb xb vss cparasitic c=1f
-xcw_n1 n1 vss cparasitic c=0.5f
-xcw_n2 n2 vss cparasitic c=0.5f
-xcw_n3 n3 vss cparasitic c=0.5f
-xcw_n4 n4 vss cparasitic c=0.5f
-xcw_q q vss cparasitic c=2f
-xcw_qb qb vss cparasitic c=2f
-.ends
