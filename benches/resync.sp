@@ -43,6 +43,10 @@ xdut m mb p pb ck2g_buf vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0
 
 * lane wires
 xcw_ck2g ck2g_buf 0 cparasitic c=10f
+xcw_m m 0 cparasitic c=5f
+xcw_mb mb 0 cparasitic c=5f
+xcw_p p 0 cparasitic c=5f
+xcw_pb pb 0 cparasitic c=5f
 xcw_txp txp 0 cparasitic c=20f
 xcw_txn txn 0 cparasitic c=20f
 

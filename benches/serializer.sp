@@ -79,6 +79,10 @@ xcw_dmb_spare dmb_spare 0 cparasitic c=15f
 xcw_dp_spare dp_spare 0 cparasitic c=15f
 xcw_dpb_spare dpb_spare 0 cparasitic c=15f
 xcw_ck2g ck2g_buf 0 cparasitic c=20f
+xcw_m m 0 cparasitic c=5f
+xcw_mb mb 0 cparasitic c=5f
+xcw_p p 0 cparasitic c=5f
+xcw_pb pb 0 cparasitic c=5f
 
 .control
 save v(ck2g_buf) v(xdelay.ckb) v(ck1g_buf) v(ser) v(xdelay.ckt) v(xdelay.ret) v(xdelay.l2q) v(m) v(mb) v(p) v(pb) v(dm) v(dmb) v(dp) v(dpb) v(vdd_latch) i(vclock) i(vmux) i(vlatch)

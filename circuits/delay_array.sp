@@ -16,19 +16,4 @@ xl1 ret ckb m mb vdd vss etspc_latch
 xl2 m ckt l2q l2qb vdd vss etspc_latch
 xl3 l2q ckb p pb vdd vss etspc_latch
 xl4 p ckt l4q l4qb vdd vss etspc_latch
-
-* wire loads, m to pb include the route to the resync latches
-xcw_ckb ckb vss cparasitic c=5f
-xcw_ckt ckt vss cparasitic c=5f
-xcw_ck ck vss cparasitic c=2f
-xcw_ret ret vss cparasitic c=2f
-xcw_ret_b ret_b vss cparasitic c=1f
-xcw_l2q l2q vss cparasitic c=2f
-xcw_l2qb l2qb vss cparasitic c=1f
-xcw_l4q l4q vss cparasitic c=1f
-xcw_l4qb l4qb vss cparasitic c=1f
-xcw_m m vss cparasitic c=6f
-xcw_mb mb vss cparasitic c=6f
-xcw_p p vss cparasitic c=6f
-xcw_pb pb vss cparasitic c=6f
 .ends

@@ -23,14 +23,4 @@ xmp5 qb xb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2      $ same as xmp4
 xmn8 qb xb n4 vss sg13_lv_nmos w=2.1u l=0.13u ng=1     $ same as xmn6
 xmn9 n4 ck vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1    $ same as xmn7
 
-* wire loads
-xcw_db db vss cparasitic c=1f
-xcw_x x vss cparasitic c=1f
-xcw_xb xb vss cparasitic c=1f
-xcw_n1 n1 vss cparasitic c=0.5f
-xcw_n2 n2 vss cparasitic c=0.5f
-xcw_n3 n3 vss cparasitic c=0.5f
-xcw_n4 n4 vss cparasitic c=0.5f
-xcw_q q vss cparasitic c=2f
-xcw_qb qb vss cparasitic c=2f
 .ends

@@ -28,6 +28,10 @@ xpadn txn vddtx vss txpad
 * wire loads
 xcw_serial serial vss cparasitic c=3f
 xcw_ck2g ck2g_buf vss cparasitic c=10f
+xcw_m m vss cparasitic c=5f
+xcw_mb mb vss cparasitic c=5f
+xcw_p p vss cparasitic c=5f
+xcw_pb pb vss cparasitic c=5f
 xcw_txp txp vss cparasitic c=20f
 xcw_txn txn vss cparasitic c=20f
 .ends tx_lane

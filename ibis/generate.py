@@ -164,6 +164,8 @@ xdut m mb 0 vdd ck_buf {posts} ibias txp txn vddlat vdd 0 txout
 xcw_ck ck_buf 0 cparasitic c=10f
 xcw_main_p main_p 0 cparasitic c={characterise.LATCH_INPUT_FF}f
 xcw_main_pb main_pb 0 cparasitic c={characterise.LATCH_INPUT_FF}f
+xcw_m m 0 cparasitic c={characterise.ROUTE_FF}f
+xcw_mb mb 0 cparasitic c={characterise.ROUTE_FF}f
 xcw_txp txp 0 cparasitic c={characterise.LANE_WIRE_FF}f
 xcw_txn txn 0 cparasitic c={characterise.LANE_WIRE_FF}f
 xpadp txp vdd 0 txpad

@@ -29,6 +29,7 @@ RPPD_TEST_CURRENT = 4e-3
 LANE_WIRE_FF = 20.0
 OUTPUT_BUS_FF = 40.0
 LATCH_INPUT_FF = 10.0      # a resync latch input, on delay-array outputs that txout does not load
+ROUTE_FF = 5.0             # each delay-array output's route to txout
 PAD_TEST_HZ = 100e6
 LEVEL_CASES = ((1, 1), (1, 0), (0, 0), (0, 1))   # (dm, dp), one input changing at a time
 
@@ -450,6 +451,7 @@ def step_deck(run_dir, header, netlist, vdd, main_bits, post_bits, far_length, m
     vectors = "v(txp) v(txn) v(xdut.dm) v(xdut.dmb) v(xdut.dp) v(xdut.dpb)"
     unused = "".join(f"xcw_{node} {node} 0 cparasitic c={LATCH_INPUT_FF}f\n"
                      for node in ("main_p", "main_pb", "post_m", "post_mb"))
+    routes = "".join(f"xcw_{node} {node} 0 cparasitic c={ROUTE_FF}f\n" for node in ("m", "mb", "p", "pb"))
     deck = f"""* Raistep driver step and resync skew
 .include {header}
 .include {netlist}
@@ -476,7 +478,7 @@ xdut m mb p pb ck_buf {posts} ibias txp txn vddlat vdd 0 txout
 * wires, unused latch outputs, pads and 100 ohm termination
 xcw_ck ck_buf 0 cparasitic c=10f
 xcw_ck_post ck_post 0 cparasitic c=10f
-{unused}xcw_txp txp 0 cparasitic c={LANE_WIRE_FF}f
+{unused}{routes}xcw_txp txp 0 cparasitic c={LANE_WIRE_FF}f
 xcw_txn txn 0 cparasitic c={LANE_WIRE_FF}f
 {_load("txp", "txn", far_length)}
 .nodeset v(ibias)=0.75 v(txp)={{vdd-0.2}} v(txn)={{vdd-0.2}}
