@@ -14,8 +14,9 @@ def draw_etspc(name, output_nmos_width):
     clock_x = input_x + 1.57
     output_x = clock_x + 1.57
 
-    # device rows
+    # device rows, every NMOS drain ending at nmos_top
     nmos_top = 3.0
+    output_bottom = nmos_top - float(output_nmos_width.rstrip("u"))
     pmos_bottom = 4.55
     nwell_bottom = 3.7
 
@@ -93,14 +94,14 @@ def draw_etspc(name, output_nmos_width):
 
         # place the output stage. xmn7 and xmn6 overlap by one diffusion strip, which is n3,
         # so the stack needs no wire.
-        put(nmos_output, output_x, nmos_top - 2.4, 0.81)
-        put(nmos_output, output_x + 0.51, nmos_top - 2.4, 0.81)
+        put(nmos_output, output_x, output_bottom, 0.81)
+        put(nmos_output, output_x + 0.51, output_bottom, 0.81)
         put(pmos_output, output_x + 0.51, pmos_bottom, 1.32)
 
         # tie sources to the rails
         for u in (clock_x + 0.07, clock_x + 1.09):
             box("Metal1", u, 0, u + 0.16, nmos_top - 2)
-        box("Metal1", output_x + 0.07, 0, output_x + 0.23, nmos_top - 2.4)
+        box("Metal1", output_x + 0.07, 0, output_x + 0.23, output_bottom)
         for u in (input_x + 1.09, output_x + 0.58, output_x + 1.6):
             box("Metal1", u, pmos_bottom + 3, u + 0.16, height)
 
