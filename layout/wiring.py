@@ -273,16 +273,14 @@ class Network:
 
     def solve(self, currents):
         """Node voltages (V, pins at 0) and element currents (A) for currents by name (A)."""
-        # KLayout's own Python, which records the shapes, has no scipy
-        from scipy.sparse import coo_matrix
-        from scipy.sparse.csgraph import connected_components
-        from scipy.sparse.linalg import spsolve
-
         find = self.nodes.find
         roots = sorted({find(node) for node in range(len(self.nodes.parent))})
         index = {root: position for position, root in enumerate(roots)}
         size = len(roots)
         rows, columns, values = [], [], []
+        islands = _Nodes()
+        for _ in range(size):
+            islands.new()
         for a, b, ohms, _, _ in self.elements:
             i, j = index[find(a)], index[find(b)]
             if i == j:
@@ -291,11 +289,10 @@ class Network:
             rows += [i, j, i, j]
             columns += [i, j, j, i]
             values += [conductance, conductance, -conductance, -conductance]
-        matrix = coo_matrix((values, (rows, columns)), shape=(size, size)).tocsr()
+            islands.join(i, j)
 
         # find islands, every loaded one must reach a pin
-        adjacency = coo_matrix((np.ones(len(rows)), (rows, columns)), shape=(size, size))
-        _, island = connected_components(adjacency, directed=False)
+        island = [islands.find(position) for position in range(size)]
         pinned = {island[index[find(node)]] for node in self.pins}
         drawn = np.zeros(size)
         for node, name, scale, record in self.terminals:
@@ -315,11 +312,25 @@ class Network:
         free = [position for position in range(size) if position not in fixed and island[position] in pinned]
         voltages = np.zeros(size)
         if free:
-            reduced = matrix[free][:, free]
-            voltages[free] = spsolve(reduced.tocsc(), -drawn[free])
+            voltages[free] = _solve_linear(size, rows, columns, values, free, -drawn[free])
         node_volts = lambda node: voltages[index[find(node)]]
         flows = [(node_volts(a) - node_volts(b)) / ohms for a, b, ohms, _, _ in self.elements]
         return node_volts, flows
+
+
+def _solve_linear(size, rows, columns, values, free, rhs):
+    """Solve the conductance matrix, reduced to the free nodes, for the drawn currents."""
+    try:
+        from scipy.sparse import coo_matrix
+        from scipy.sparse.linalg import spsolve
+    except ImportError:
+        # KLayout's own Python, which draws the layouts, has numpy but no scipy. A block of a
+        # few thousand nodes solves densely in moments.
+        matrix = np.zeros((size, size))
+        np.add.at(matrix, (np.asarray(rows, dtype=int), np.asarray(columns, dtype=int)), values)
+        return np.linalg.solve(matrix[np.ix_(free, free)], rhs)
+    matrix = coo_matrix((values, (rows, columns)), shape=(size, size)).tocsr()
+    return spsolve(matrix[free][:, free].tocsc(), rhs)
 
 
 # Figures
@@ -355,3 +366,22 @@ def figures(flat, tech, scenarios, supply="vdd", ground="vss", reference="refere
                 supply_mv = max(supply_mv, max(drops) * 1e3)
     return {"density_fraction": worst["fraction"], "worst_path": worst["where"], "worst_state": worst["scenario"],
             "vss_difference_mv": ground_mv, "vdd_drop_mv": supply_mv}
+
+
+def density(flat, tech, scenarios):
+    """Worst density fraction of every recorded net over the scenarios, with its element and scenario."""
+    nets = sorted({record["net"] for kind in ("straps", "stacks", "terminals", "pins") for record in flat[kind]})
+    if not nets:
+        raise ValueError("the wiring records no net")
+    worst = {"fraction": -1.0, "where": "", "scenario": ""}
+    for net in nets:
+        network = Network(flat, tech, net)
+        if not network.elements:
+            raise ValueError(f"net {net} has no strap or via to carry its current")
+        for scenario, currents in scenarios.items():
+            _, flows = network.solve(currents)
+            for (_, _, _, capacity, where), amps in zip(network.elements, flows):
+                fraction = abs(amps) * 1e3 / capacity
+                if fraction > worst["fraction"]:
+                    worst = {"fraction": fraction, "where": where, "scenario": scenario}
+    return worst

@@ -162,6 +162,49 @@ def test_supply_drop_and_worst_state():
     assert result["density_fraction"] == pytest.approx(1.5, rel=1e-9)
 
 
+def test_dense_solve_without_scipy(monkeypatch, report):
+    report("solving the via stack case again with scipy hidden, as in KLayout's Python")
+    drawn = wiring.Wiring()
+    drawn.strap("top", "vdd", "Metal3", 0, 0, 10, 2)
+    drawn.pin("top", "vdd", "Metal3", 10, 1)
+    drawn.stack("top", "vdd", 0, 1, "Metal1", "Metal3", 4)
+    drawn.terminal("top", "vdd", "Metal1", 0, 1, "load")
+    network = wiring.Network(drawn.flat("top"), TECH, "vdd")
+    sparse_volts, sparse_flows = network.solve({"load": 1e-3})
+    for module in ("scipy", "scipy.sparse", "scipy.sparse.linalg"):
+        monkeypatch.setitem(sys.modules, module, None)
+    volts, flows = network.solve({"load": 1e-3})
+    load = network.terminals[0][0]
+    assert volts(load) == pytest.approx(-(10.0 + 0.515) * 1e-3, rel=1e-9)
+    assert volts(load) == pytest.approx(sparse_volts(load), rel=1e-12)
+    assert flows == pytest.approx(sparse_flows, rel=1e-12)
+
+
+def test_density_takes_the_worst_net():
+    flat = ground_net(0, (50,))
+    states = {"quiet": {"reference": 0.0, "tail.0": 1e-3, "load": 1e-3},
+              "busy": {"reference": 0.0, "tail.0": 1e-3, "load": 3e-3}}
+    worst = wiring.density(flat, TECH, states)
+
+    # 3 mA on the 1 um vdd strap against 2 mA/um, above 1 mA on the 1 um vss strap
+    assert worst["fraction"] == pytest.approx(1.5, rel=1e-9)
+    assert worst["scenario"] == "busy" and worst["where"].startswith("vdd Metal3")
+    quiet = wiring.density(flat, TECH, {"quiet": states["quiet"]})
+    assert quiet["fraction"] == pytest.approx(0.5, rel=1e-9)
+
+
+def test_density_refuses_missing_currents_and_empty_wiring():
+    with pytest.raises(KeyError, match="load"):
+        wiring.density(strap_net(), TECH, {"budget": {"other": 1e-3}})
+    with pytest.raises(ValueError, match="no net"):
+        wiring.density({"straps": [], "stacks": [], "terminals": [], "pins": []}, TECH, {"budget": {}})
+    drawn = wiring.Wiring()
+    drawn.pin("top", "vdd", "Metal3", 0, 0)
+    drawn.terminal("top", "vdd", "Metal3", 0, 0, "load")
+    with pytest.raises(ValueError, match="no path to a pin|no strap"):
+        wiring.density(drawn.flat("top"), TECH, {"budget": {"load": 1e-3}})
+
+
 def test_unit_currents_known_answer_both_sides():
     for txp, txn in ((20 * 250e-6, 12 * 245e-6), (12 * 245e-6, 20 * 250e-6)):
         units = txout_wiring.unit_currents(4e-3, txp, txn, 4e-4)
