@@ -60,7 +60,7 @@ plots: setup
 	cp $(LANE_RUN)/far_end_eye.png doc/far_end_eye.png
 	cp $(LANE_RUN)/training_trace.png doc/training_trace.png
 
-# txout layout from its klayout.db script, and its plot
+# txout and delay array layouts from their klayout.db scripts, and the txout plot
 KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 PYTHON_EXE ?= python3
 # The kit's PCell library writes a fixed file name under TMPDIR, so two builds at once (the planted
@@ -68,11 +68,14 @@ PYTHON_EXE ?= python3
 gds:
 	mkdir -p build/gds/tmp
 	TMPDIR=$(CURDIR)/build/gds/tmp $(KLAYOUT_RUN) layout/txout.py
+	TMPDIR=$(CURDIR)/build/gds/tmp $(KLAYOUT_RUN) layout/delay_array.py
 
-# Magic's extraction of txout, with its parallel fingers merged for simulation
+# Magic's extractions of txout and the delay array, with their parallel fingers merged for simulation
 extract: gds
 	signoff extract signoff/txout.toml txout -D extracted= --out build/signoff/extract
 	$(PYTHON) layout/merge_fingers.py build/extracted/txout.spice build/extracted/txout_merged.spice
+	signoff extract signoff/delay_array.toml delay_array -D extracted= --out build/signoff/extract
+	$(PYTHON) layout/merge_fingers.py build/extracted/delay_array.spice build/extracted/delay_array_merged.spice
 
 layout-plot: gds
 	$(PYTHON_EXE) layout/plot.py build/gds/txout.gds doc/txout_layout.png
