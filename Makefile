@@ -79,6 +79,7 @@ extract: gds
 
 layout-plot: gds
 	$(PYTHON_EXE) layout/plot.py build/gds/txout.gds doc/txout_layout.png
+	$(PYTHON_EXE) layout/plot.py build/gds/delay_array.gds doc/delay_array_layout.png 400 620
 
 # Serializer margin scan and crossed corners, outside CI
 .PHONY: margins crossed

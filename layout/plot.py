@@ -1,4 +1,4 @@
-# txout layout plot
+# Layout plot
 
 import os
 import sys
@@ -10,6 +10,7 @@ SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (31, 0), (1
 
 def main():
     gds, png = sys.argv[1:3]
+    width, height = (int(value) for value in sys.argv[3:5]) if len(sys.argv) > 4 else (1200, 280)
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.load_layout(gds)
@@ -22,7 +23,7 @@ def main():
 
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 1200, 280)
+    view.save_image(png, width, height)
     print(f"wrote {png}")
 
 
