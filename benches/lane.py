@@ -34,7 +34,7 @@ class Timing:
     bit_rate: float = 2.0e9
     start: float = 2.0e-9  # mid-swing of the first rising edge of ck250 at its source
     ck500_delay: float = 590e-12  # rising edges after the ck250 rising edge, mid-swing
-    ck1g_delay: float = 880e-12
+    ck1g_delay: float = 900e-12
     ck2g_delay: float = 20e-12
     fast_edge: float = 40e-12  # 20-80 % at 2 GHz and 1 GHz
     slow_edge: float = 80e-12  # 20-80 % at 500 and 250 MHz

@@ -23,7 +23,7 @@ PLOT = ROOT / "doc" / "margin_scan.png"
 
 CORNERS = ("slow", "fast")
 RESOLUTION_PS = 5
-WORKERS = 2
+WORKERS = 4
 
 # coarse step and step count on each side of nominal
 SEARCH = {"off500": (100, 5), "off1g": (100, 5), "off2g": (100, 5), "tdata": (500, 6)}
@@ -194,7 +194,7 @@ def plot(windows, nominals, path):
     axes.set_yticks(range(len(names)), [LABELS[name].split(" (")[0] for name in names])
     axes.invert_yaxis()
     axes.set_xlabel("shift from nominal (ps)")
-    axes.set_title("Error-free windows, serializer bench (schematic)", fontsize=10)
+    axes.set_title("Error-free windows, serializer bench (delay array extracted)", fontsize=10)
     axes.grid(True, axis="x", linewidth=0.3)
     axes.legend(loc="lower right", fontsize=8)
     figure.tight_layout()
@@ -215,8 +215,10 @@ def write_doc(windows, nominals, nominal_rows, path):
         "edge (off500, off1g and off2g) and changes each byte a fixed time after ck250 falls (tdata). "
         "Each offset is moved here on its own from the bench's nominal, with the others held, to find "
         "how far it can go before the 64 PRBS7 bits of the bench show an error (the `errors` figure, "
-        "which also counts failed edge and crossing checks). The figures are from the transistor "
-        "schematic with estimated wire loads and no mismatch.",
+        "which also counts failed edge and crossing checks). The delay array, with the retiming latch, "
+        "is simulated from its extracted layout, and the clock buffers, multiplexers and resync latches "
+        "from their transistor schematics with estimated wire loads. No run carries mismatch. The bench's "
+        "offsets sit in the middle of the windows that the slow and fast corners share.",
         "",
         "## Error-free windows",
         "",
@@ -250,7 +252,7 @@ def write_doc(windows, nominals, nominal_rows, path):
         "",
         "You run the scan with `make margins`, which calls `benches/margins.py`. It runs "
         "`signoff sim signoff/raistep.toml serializer --corner CORNER --samples 0 --at NAME=VALUE` "
-        "two at a time, walks outward from nominal in steps of 100 ps (500 ps for tdata) until a run "
+        "four at a time, walks outward from nominal in steps of 100 ps (500 ps for tdata) until a run "
         f"shows errors, and then bisects to {RESOLUTION_PS} ps, so every edge costs a fixed number of runs. "
         "Each run is recorded in `build/margins/runs.csv` with its log under `build/margins/runs/`, and "
         "the script writes this page and its plot. The scan is not part of CI.",
@@ -266,8 +268,8 @@ def write_doc(windows, nominals, nominal_rows, path):
             lines.append(f"| {corner} | {row['status']} | {row['setup_min_ps']} | {row['hold_min_ps']} |")
     lines += ["", "Each search below lists its runs in order as a shift from nominal in ps, and the checks "
               "that failed in the failing run nearest the edge (errors in each resync or delay-array stream, "
-              "and failed crossing counts at the retiming input ser, the L1 input ret and the L3 input "
-              "xdelay.l2q).", "",
+              "and failed crossing counts at the retiming input ser, the L1 input xdelay.ret, the L2 input m "
+              "and the L3 input xdelay.l2q).", "",
               "| Corner | Phase | Side | Runs | Failing checks next to the edge |", "|---|---|---|---|---|"]
     for corner in CORNERS:
         for name in SEARCH:

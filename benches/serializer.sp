@@ -12,7 +12,7 @@ Serializer, delay array and resync latches
 * Clock plan, rising edges at the ports after the ck250 load edge. Each offset sits in the
 * middle of the error-free window that the slow and fast corners share, so that none lies
 * within 120 ps of an error at either (see Serializer timing margins).
-.param ui=500p t250=1n off500=590p off1g=880p off2g=20p
+.param ui=500p t250=1n off500=590p off1g=900p off2g=20p
 .param edge_fast={40p/0.6} edge_slow={80p/0.6}
 .csparam t250={t250}
 .csparam off500={off500}

@@ -68,7 +68,7 @@ def test_deck_parameters_read_in_ps():
 
 def test_serializer_deck_nominals():
     values = margins.deck_parameters((ROOT / "benches" / "serializer.sp").read_text(), list(margins.SEARCH))
-    assert values == pytest.approx({"off500": 590, "off1g": 880, "off2g": 20, "tdata": 1000})
+    assert values == pytest.approx({"off500": 590, "off1g": 900, "off2g": 20, "tdata": 1000})
 
 
 def test_missing_or_garbled_parameter_fails():
