@@ -170,15 +170,35 @@ def extractions(config=CONFIG):
     return {cell["name"]: ROOT / cell["extracted"] for cell in cells if "extracted" in cell}
 
 
-def own_deck(deck, header, extracted=None):
+def drawn_schematics(config=CONFIG):
+    """Return the schematic files of the drawn cells, which their extractions replace."""
+    with open(config, "rb") as file:
+        cells = tomllib.load(file).get("cell", [])
+    files = set()
+    for cell in cells:
+        if "extracted" in cell:
+            schematic = cell["schematic"]
+            files.update([schematic] if isinstance(schematic, str) else schematic)
+    return files
+
+
+def own_deck(deck, header, extracted=None, replaced=None):
     """Return a bench deck that includes header and the drawn cells' extractions under its title,
-    and the other cells by absolute path."""
+    and the other cells by absolute path. The deck's own includes of a drawn cell's schematic
+    files are dropped, because its extraction defines the same subcircuits."""
     extracted = extractions() if extracted is None else extracted
+    replaced = drawn_schematics() if replaced is None else replaced
     title, body = deck.split("\n", 1)
     pattern = r"^\.include\s+(circuits/\w+\.sp)\s*$"
     if not re.search(pattern, body, re.MULTILINE):
         raise ValueError("the deck includes no cell from circuits/")
-    body = re.sub(pattern, lambda match: f".include {ROOT / match.group(1)}", body, flags=re.MULTILINE)
+
+    def include(match):
+        if match.group(1) in replaced:
+            return f"* {match.group(1)} comes from its extraction"
+        return f".include {ROOT / match.group(1)}"
+
+    body = re.sub(pattern, include, body, flags=re.MULTILINE)
     drawn = "".join(f".include {path}\n" for path in extracted.values())
     return f"{title}\n.include {header}\n{drawn}{body}"
 

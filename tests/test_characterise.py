@@ -10,7 +10,7 @@ from raistep import characterise as chz
 from raistep import corners
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["clkbuf", "etspc_latch", "etspc_resync", "combiner", "txout", "txpad"]
+CELLS = ["clkbuf", "delay_array", "etspc_latch", "etspc_resync", "combiner", "txout", "txpad"]
 
 # 32 units of 250 uA give differential amplitudes of 0.125 mA a unit
 UNIT_MA = 0.125

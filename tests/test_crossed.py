@@ -124,13 +124,16 @@ def test_sample_folders_read_in_number_order(tmp_path):
 
 def test_cell_netlist_holds_the_lane_cells(tmp_path):
     cells = crossed.bench_config("lane")["cell"]
-    assert set(crossed.extractions()) == {"txout"}
-    drawn = tmp_path / "txout_extracted.spice"
-    drawn.write_text(".subckt txout m mb p pb ck vdd vss\n.ends txout\n")
-    text = crossed.cell_netlist("lane", cells, tmp_path / "cells.spice", {"txout": drawn}).read_text()
+    assert set(crossed.extractions()) == {"txout", "delay_array"}
+    drawn = {}
+    for name, ports in (("txout", "m mb p pb ck vdd vss"), ("delay_array", "d ck m mb p pb vdd vss")):
+        drawn[name] = tmp_path / f"{name}_extracted.spice"
+        drawn[name].write_text(f".subckt {name} {ports}\n.ends {name}\n")
+    text = crossed.cell_netlist("lane", cells, tmp_path / "cells.spice", drawn).read_text()
     for cell in cells:
         assert re.search(rf"^\.subckt {cell}\b", text, re.MULTILINE | re.IGNORECASE), cell
     assert ".subckt txout m mb p pb ck vdd vss" in text
+    assert ".subckt delay_array d ck m mb p pb vdd vss" in text
 
 
 def test_cell_netlist_fails_without_the_extraction(tmp_path):
@@ -142,10 +145,12 @@ def test_cell_netlist_fails_without_the_extraction(tmp_path):
 def test_resync_deck_includes_resolve():
     text = crossed.own_deck((ROOT / "benches" / "resync.sp").read_text(), "/run/header.spice")
     includes = re.findall(r"^\.include\s+(\S+)", text, re.MULTILINE)
+    extracted = crossed.extractions()
     assert includes[0] == "/run/header.spice"
-    assert includes[1] == str(crossed.extractions()["txout"])
-    assert len(includes) == 6
-    assert all(Path(path).is_file() for path in includes[2:])
+    assert includes[1:3] == [str(extracted["delay_array"]), str(extracted["txout"])]
+    assert not any(path.endswith(("delay_array.sp", "etspc_latch.sp")) for path in includes)
+    assert len(includes) == 5
+    assert all(Path(path).is_file() for path in includes[3:])
 
 
 def test_mismatch_runs_go_alone_after_lanes():
