@@ -5,7 +5,6 @@ Combiner pre-emphasis and swing on txout
 .include circuits/clkbuf.sp
 .include circuits/txpad.sp
 
-.param code=0
 .param ui=500p
 .param edge=40p
 .param edge_fast={40p/0.6}
@@ -46,18 +45,19 @@ xmpbp pb pbsrc vdrv vdrv sg13_lv_pmos w=4u l=0.13u ng=2
 xmpbn pb pbsrc 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 
 * thermometer code
-vpost0 post0 0 {vdd*(code>0)}
-vpost1 post1 0 {vdd*(code>1)}
-vpost2 post2 0 {vdd*(code>2)}
-vpost3 post3 0 {vdd*(code>3)}
-vpost4 post4 0 {vdd*(code>4)}
-vpost5 post5 0 {vdd*(code>5)}
-vpost6 post6 0 {vdd*(code>6)}
-vpost7 post7 0 {vdd*(code>7)}
-vpost8 post8 0 {vdd*(code>8)}
-vpost9 post9 0 {vdd*(code>9)}
-vpost10 post10 0 {vdd*(code>10)}
-vpost11 post11 0 {vdd*(code>11)}
+* Every post line starts low, and the code loop raises one more before each run.
+vpost0 post0 0 0
+vpost1 post1 0 0
+vpost2 post2 0 0
+vpost3 post3 0 0
+vpost4 post4 0 0
+vpost5 post5 0 0
+vpost6 post6 0 0
+vpost7 post7 0 0
+vpost8 post8 0 0
+vpost9 post9 0 0
+vpost10 post10 0 0
+vpost11 post11 0 0
 
 xdut m mb p pb ck2g_buf post0 post1 post2 post3 post4 post5 post6 post7 post8 post9 post10 post11
 + ibias outp outn vddlat vdd 0 txout
@@ -90,28 +90,45 @@ xfarleg farleg 0 0 rppd w=12u l={far_length} b=0
 .control
 let pe = vector(13)
 let code = 0
+let post = 0
 * Tie every node to ground through 1 Tohm, because the dynamic nodes of the
 * E-TSPC latches float at DC and the operating point can fail without it.
 option rshunt=1e12
+* Go straight to gmin stepping. Direct Newton iteration diverges on txout, so every operating
+* point ended in gmin stepping anyway, after 100 wasted iterations.
+option noopiter
 
 * size the far-end legs
 * The far end stands for a receiver on another die, so its legs are held at 50 ohm at every
 * corner. An rppd reads its heads plus a part proportional to its length, so one operating
 * point of two copies of a leg gives the length for 50 ohm.
 op
+let level = v(vdd)
+set post_level = "$&level"
 let short_ohms = v(farshort) / 2e-3
 let long_ohms = v(farlong) / 2e-3
 let ohms_per_metre = (long_ohms - short_ohms) / 2.04e-6
 let leg_length = 2.04e-6 + (50 - short_ohms) / ohms_per_metre
 alterparam far_length = $&leg_length
+reset
+* save after reset, which clears the list
+save v(outp) v(outn) v(farleg)
+
+* set the stop time of code 0
+* Code 0 runs to the latest sample that its crossing check allows. Later codes stop 0.1 ns after
+* the last sample, which the code 0 crossings place.
+let stop = tstart + 16.5*unit + 100e-12
+set stop_time = "$&stop"
 
 * run codes 0 to 12
+* Each code raises one post line with alter rather than alterparam, because a reset would
+* parse the extracted txout again, about 3 s at every code.
 while code le 12
-  alterparam code = $&code
-  reset
-  * save after reset, which clears the list
-  save v(outp) v(outn) v(farleg)
-  tran 20p 9n
+  if code gt 0
+    let post = code - 1
+    alter vpost$&post dc = $post_level
+  end
+  tran 20p $stop_time
   let vd = v(outp) - v(outn)
 
   * read the sized leg at the first operating point
@@ -139,6 +156,8 @@ while code le 12
     end
     set tcr0 = "$&tcr"
     set tcf0 = "$&tcf"
+    let stop = tcf + 7.5*unit + 100e-12
+    set stop_time = "$&stop"
   end
 
   * sample the first and the eighth bit of each run

@@ -20,6 +20,7 @@ UNIT_CURRENT = 250e-6
 SLICES = 32
 POST_SLICES = 12
 LOAD_OHMS = 50
+UI = 500e-12
 WORKERS = 2
 
 # Ideal figures for 32 equal units
@@ -35,21 +36,25 @@ SWING_TOLERANCE = 0.01
 FIGURES = ["pe_max_db", "pe_step_max_db", "pe_step_min_db", "swing_mvppd"]
 
 
-def standin(units=None, post_weight=1.0, crossed=True, swapped=False, dead=False, offset_current=0.0):
+def standin(units=None, post_weight=1.0, crossed=True, swapped=False, dead=False, offset_current=0.0,
+            delay=0.0):
     """Return an ideal txout subcircuit.
 
     The latches are left out, so m, mb, p and pb drive the slices directly. Each slice drives a
     voltage-controlled current source per output from one rail-to-rail input, units[slice] x 250 uA
     at full input, and post_weight scales the post pair of slices 0 to 11. offset_current is drawn
-    from outn outside the slices.
+    from outn outside the slices. A delay above zero passes all four inputs through matched ideal
+    lines of that delay, as a stand-in for a slow latch.
     """
     units = [1.0] * SLICES if units is None else units
     outp, outn = ("outn", "outp") if swapped else ("outp", "outn")
     post_into_outp, post_into_outn = ("p", "pb") if crossed else ("pb", "p")
     posts = " ".join(f"post{index}" for index in range(POST_SLICES))
+    inputs = ["m", "mb", "p", "pb"]
+    ports = [f"{name}_in" for name in inputs] if delay > 0 else inputs
     lines = [
         "* Ideal txout",
-        f".subckt txout m mb p pb ck {posts} ibias outp outn vddlat vdd vss",
+        f".subckt txout {' '.join(ports)} ck {posts} ibias outp outn vddlat vdd vss",
         "rbias ibias vss 7.5k",
         f"rloadp vdd outp {LOAD_OHMS}",
         f"rloadn vdd outn {LOAD_OHMS}",
@@ -57,6 +62,13 @@ def standin(units=None, post_weight=1.0, crossed=True, swapped=False, dead=False
         ".model closehigh sw vt=0.6 vh=0.1 ron=1m roff=1e12",
         ".model closelow sw vt=-0.6 vh=0.1 ron=1m roff=1e12",
     ]
+
+    # delay the inputs through buffered, terminated lines
+    if delay > 0:
+        for name in inputs:
+            lines.append(f"e{name} {name}_buffered vss {name}_in vss 1")
+            lines.append(f"t{name} {name}_buffered vss {name} vss z0=50 td={delay}")
+            lines.append(f"r{name} {name} vss 50")
 
     for slice_index in range(SLICES):
         gain = 0.0 if dead else units[slice_index] * UNIT_CURRENT / VDD
@@ -233,6 +245,22 @@ def test_post_pair_not_crossed_reverses_emphasis(tmp_path, report):
     assert run.figures["pe_max_db"] == pytest.approx(-IDEAL_PE_DB[12], abs=PE_TOLERANCE_DB)
     assert run.figures["pe_step_max_db"] == pytest.approx(-IDEAL_PE_DB[1], abs=PE_TOLERANCE_DB)
     assert run.figures["pe_step_min_db"] == pytest.approx(IDEAL_PE_DB[11] - IDEAL_PE_DB[12], abs=PE_TOLERANCE_DB)
+
+
+def test_late_crossing_is_still_sampled(tmp_path, report):
+    # A 0.8 UI delay puts the code 0 crossings near the end of their one-UI window, so the last
+    # sample of the falling run lies within 0.2 UI of the end of the first run.
+    run = simulate(tmp_path, report, {"late": {"delay": 0.8 * UI}})["late"]
+    assert_complete(run)
+    for code, expected in enumerate(IDEAL_PE_DB):
+        assert run.pe_db[code] == pytest.approx(expected, abs=PE_TOLERANCE_DB), f"code {code}"
+    assert run.figures["swing_mvppd"] == pytest.approx(IDEAL_SWING_MVPPD, rel=SWING_TOLERANCE)
+
+
+def test_crossing_beyond_one_ui_stops_deck(tmp_path, report):
+    run = simulate(tmp_path, report, {"too_late": {"delay": 1.2 * UI}})["too_late"]
+    assert_stopped(run)
+    assert any("crossing" in error for error in run.errors), run.errors
 
 
 def test_doubled_post_weight_stops_deck(tmp_path, report):
