@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from raistep.corners import write_header
+from raistep.corners import locked_corner, write_header
 from raistep.spice import write_spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -113,14 +113,21 @@ def graded_units(steps_db):
     return list(np.diff(post)) + [1.0] * (SLICES - POST_SLICES)
 
 
-def build(folder, **options):
+def build(folder, corner="tt", seed=None, **options):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "standin.sp").write_text(standin(**options))
     write_spiceinit(folder)
 
-    # place a typical corner header and the stand-in under the title
-    # The clock buffer, the input inverters, txpad and the far-end rppd need the kit models.
-    write_header(folder / "header.spice")
+    # place a corner header and the stand-in under the title
+    # The clock buffer, the input inverters, txpad and the far-end rppd need the kit models. A seed
+    # loads the mismatch sections of the MOS, resistor and capacitor libraries, as signoff's samples do.
+    header = folder / "header.spice"
+    write_header(header, **locked_corner(corner))
+    if seed is not None:
+        text = re.sub(r"^(\.lib .*corner(?:MOSlv|RES|CAP)\.lib \w+)$", r"\1_mismatch", header.read_text(),
+                      flags=re.MULTILINE)
+        assert text.count("_mismatch") == 3, text
+        header.write_text(text + f".option seed={seed}\n")
     title, deck = DECK.read_text().split("\n", 1)
     deck = f"{title}\n.include header.spice\n.include standin.sp\n{deck}"
 
@@ -245,6 +252,16 @@ def test_post_pair_not_crossed_reverses_emphasis(tmp_path, report):
     assert run.figures["pe_max_db"] == pytest.approx(-IDEAL_PE_DB[12], abs=PE_TOLERANCE_DB)
     assert run.figures["pe_step_max_db"] == pytest.approx(-IDEAL_PE_DB[1], abs=PE_TOLERANCE_DB)
     assert run.figures["pe_step_min_db"] == pytest.approx(IDEAL_PE_DB[11] - IDEAL_PE_DB[12], abs=PE_TOLERANCE_DB)
+
+
+def test_far_end_holds_50_ohm_in_mismatch_samples(tmp_path, report):
+    # Copies with rppd mismatch of their own missed 50 ohm by up to 0.52 ohm at slow.
+    seeds = [1, 2, 6]
+    runs = simulate(tmp_path, report, {f"slow_seed{seed}": {"corner": "slow", "seed": seed} for seed in seeds})
+    for run in runs.values():
+        assert_complete(run)
+        assert run.figures["far_leg_ohms"] == pytest.approx(LOAD_OHMS, abs=0.01), run.name
+        assert run.figures["pe_max_db"] == pytest.approx(IDEAL_PE_DB[12], abs=PE_TOLERANCE_DB), run.name
 
 
 def test_late_crossing_is_still_sampled(tmp_path, report):
