@@ -37,8 +37,8 @@ rdata sdata data 50
 * retiming latch and delay array as in the lane
 xdelay data ck2g_buf m mb p pb vdd 0 delay_array
 
-* resync latches and combiner at the lane's post code 10
-xdut m mb p pb ck2g_buf vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 0
+* resync latches and combiner at post code 8, the code that the lane trains to at every corner
+xdut m mb p pb ck2g_buf vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0
 + ibias txp txn vddlat vdd 0 txout
 
 * lane wires
