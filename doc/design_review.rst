@@ -124,3 +124,8 @@ The built lane, with every row met and txout drawn, was read again for what the 
      - Ideal far-end resistors would break the rule that resistors are the kit's where it has one, and a fixed rppd moves the slow swing by about 5 %.
      - The kit's rppd is kept, with its length sized at each corner.
      - As for L2.
+   * - L6
+     - low
+     - The step from code 11 to 12 rests on a 2 % tail trim, and its mismatch samples ran at tt alone, although the tails are weakest at slow and the cross corner skews the pair at fs.
+     - The mismatch row runs its ten fixed-seed samples at tt, slow and fs. To keep the twenty runs more affordable, the combiner deck parses txout once, goes straight to gmin stepping and stops each transient 0.1 ns after its last sample. Its time grid is unchanged, so every figure at tt, slow and fast is the same to the printed digits, and one run takes 3.4 to 4.3 minutes against 4.6 to 5.5 minutes (design failure "Combiner bench parsed txout again at every code"). The far end and its sizing copies take no mismatch draws of their own (design failure "Far-end leg missed 50 ohm in a mismatch sample").
+     - Row ``preemphasis_step_mismatch`` of ``signoff/raistep.toml``. The worst sample is 1.893 dB at tt, 1.863 dB at slow and 1.893 dB at fs, always from code 11 to 12 (``signoff sim signoff/raistep.toml combiner --corner X --samples 10`` on commit 1f43ad3, extracted txout). ``tests/test_combiner_bench.py`` holds the stop time at both ends of the crossing window and the far end at 50 ohm in slow mismatch samples. The crossed corners (doc/crossed_corners.md) have not yet been rerun on the extraction.

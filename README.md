@@ -89,7 +89,7 @@ Pass the tests (the model tests, then the unit tests beside `signoff run` on eve
 make test
 ```
 
-`.ci/run` installs the system packages and calls `make test`, which runs the unit tests beside the sign-off of both configurations. The run on revision e2940c7 took 51.7 minutes (3103 s) on 8 cores with nothing else running and used 380 CPU-minutes (22,829 s), of which `signoff run signoff/raistep.toml` spent 2700 s on its rows and 319 s on its faults, while pytest (314 tests) and `signoff run signoff/txout.toml` ran beside it. It gave every figure of the tables above to the printed digits, except the worst skew at fs (9.89 ps against 9.88 ps). The run on db36b6f, whose combiner and resync decks still sized the far-end legs with two to four operating points, took 64.3 minutes and 457 CPU-minutes. Most of the CPU goes to the fifteen combiner runs (about 4.5 minutes each) and the fifty resync samples (about 2.3 minutes each), ahead of the six lanes. `make flow` runs the logic once through the stock OpenROAD flow, which CI runs as the bench `flow`. `make budget` prints the eye and run-length budget and the latency budget of the lane's clock phases, and `make plots` writes the channel loss plot. `make margins` scans the serializer's clock phases at the slow and fast corners (doc/margins.md), and `make crossed` runs the benches at the crossed corners (doc/crossed_corners.md). `make long-runs` sends 10^6 bits of PRBS7 and of PRBS15 through the model at every corner under stated noise and jitter, draws the bathtub at the slow corner, sweeps the line's loss from 12 dB to 24 dB and runs one transistor lane at the slow corner's largest loss (doc/long_runs.md, about 35 minutes on two cores). None of these is part of CI.
+`.ci/run` installs the system packages and calls `make test`, which runs the unit tests beside the sign-off of both configurations. The run on revision e2940c7 took 51.7 minutes (3103 s) on 8 cores with nothing else running and used 380 CPU-minutes (22,829 s), of which `signoff run signoff/raistep.toml` spent 2700 s on its rows and 319 s on its faults, while pytest (314 tests) and `signoff run signoff/txout.toml` ran beside it. It gave every figure of the tables above to the printed digits, except the worst skew at fs (9.89 ps against 9.88 ps). The run on db36b6f, whose combiner and resync decks still sized the far-end legs with two to four operating points, took 64.3 minutes and 457 CPU-minutes. Most of the CPU goes to the fifteen combiner runs (about 4.5 minutes each) and the fifty resync samples (about 2.3 minutes each), ahead of the six lanes. Since then the row preemphasis_step_mismatch runs its ten combiner samples at slow and fs as well as tt, twenty runs more, and the combiner deck parses txout once and stops each transient after its last sample, so one combiner run takes 3.4 to 4.3 minutes instead of 4.6 to 5.5 (`signoff sim` at tt, slow and fast, three at a time, on commit 841604f and its parent). `make flow` runs the logic once through the stock OpenROAD flow, which CI runs as the bench `flow`. `make budget` prints the eye and run-length budget and the latency budget of the lane's clock phases, and `make plots` writes the channel loss plot. `make margins` scans the serializer's clock phases at the slow and fast corners (doc/margins.md), and `make crossed` runs the benches at the crossed corners (doc/crossed_corners.md). `make long-runs` sends 10^6 bits of PRBS7 and of PRBS15 through the model at every corner under stated noise and jitter, draws the bathtub at the slow corner, sweeps the line's loss from 12 dB to 24 dB and runs one transistor lane at the slow corner's largest loss (doc/long_runs.md, about 35 minutes on two cores). None of these is part of CI.
 
 ## Layout of the repository
 

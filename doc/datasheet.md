@@ -164,7 +164,7 @@ At 2.5 Gb/s (the stretch row prbs_2g5, bench lane_2g5 at tt with every clock pha
 | Q/QB crossing skew at the resync outputs, worst of ten mismatch samples (ps) | resync bench, extracted txout | at most 20 | 6.75 | 7.57 | 4.24 | 4.84 | 9.88 |
 | The same at the delay-array outputs, before resynchronisation (ps) | resync bench, schematic | | 11.7 | 11.0 | 8.4 | 18.9 | 16.9 |
 
-The swing and steps are measured at the near-end pads into a 100 Ω differential termination, with the data clocked through the resync latches. With ten fixed-seed mismatch samples at tt, the largest step ranges from 1.832 dB to 1.893 dB. The far end is two rppd legs whose length is set at each corner so that each reads 50 Ω (49.99 Ω to 50.00 Ω in these runs), because a receiver on another die does not follow the transmitter's corner. The near-end loads are drawn in txout and follow the corner (54.9 Ω at slow, 45.6 Ω at fast), so the fast corner has the smallest swing.
+The swing and steps are measured at the near-end pads into a 100 Ω differential termination, with the data clocked through the resync latches. The step from code 11 to 12 rests on the 2 % narrower tails of the post-capable slices, so its mismatch row runs ten fixed-seed samples at tt, slow and fs. In every sample the largest step is the one from 11 to 12. It ranges from 1.832 dB to 1.893 dB at tt, from 1.814 dB to 1.863 dB at slow and from 1.826 dB to 1.893 dB at fs, so the worst sample leaves 0.107 dB to the limit. These samples come from `signoff sim signoff/raistep.toml combiner --corner X --samples 10` on commit 1f43ad3 with the extracted txout, not from the CI run. The far end is two rppd legs whose length is set at each corner so that each reads 50 Ω (49.99 Ω to 50.00 Ω in these runs), because a receiver on another die does not follow the transmitter's corner. The near-end loads are drawn in txout and follow the corner (54.9 Ω at slow, 45.6 Ω at fast), so the fast corner has the smallest swing.
 
 ## Energy per bit
 
