@@ -1,15 +1,15 @@
 # Raistep
 
-Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS (1.14 V to 1.26 V, -40 °C to 125 °C). It drives a long board stripline pair through a CML driver with one tap of post-cursor pre-emphasis, and it trains that tap itself. The data path runs at full rate. Synthesised logic sends PRBS7 bytes at 250 MHz, an 8:1 tree of TSPC multiplexers serialises each byte, an E-TSPC retiming latch and delay array make the main and one-UI-late streams as Q and QB, and four E-TSPC latches beside the combiner resynchronise all four streams on one edge of the 2 GHz clock. Because every stream is retimed on that one edge just before the output stage, the Q/QB skew of the single-phase latches does not reach the combiner, so pre-emphasis does not turn latch skew into jitter. A C++ model of the driver and channel, characterised from the transistors at each corner, closes the training loop around the logic in Verilator, and the same model ships as an IBIS-AMI transmitter (ibis/) that carries the measured crossing skew. The datasheet is doc/datasheet.md.
+Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS (1.14 V to 1.26 V, -40 °C to 125 °C). It drives a long board stripline pair through a CML driver with one tap of post-cursor pre-emphasis, and it trains that tap itself. The data path runs at full rate. Synthesised logic sends PRBS7 bytes at 250 MHz, an 8:1 tree of TSPC multiplexers serialises each byte, an E-TSPC retiming latch and delay array (one drawn block) make the main and one-UI-late streams as Q and QB, and four E-TSPC latches beside the combiner resynchronise all four streams on one edge of the 2 GHz clock. Because every stream is retimed on that one edge just before the output stage, the Q/QB skew of the single-phase latches does not reach the combiner, so pre-emphasis does not turn latch skew into jitter. A C++ model of the driver and channel, characterised from the transistors at each corner, closes the training loop around the logic in Verilator, and the same model ships as an IBIS-AMI transmitter (ibis/) that carries the measured crossing skew. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
 ```
  logic (rtl/, SystemVerilog)                         transistors (circuits/, SPICE)
- prbs_gen ─16b@125M─► ser16to8 ─d[7:0]@250M─► ser8 ──► retime ──► delay_array ──► txout (drawn) ──────► txpad x2 ──► txp, txn
- regs (APB)                                   7 x tspc_mux2  etspc_latch  L1..L4   4 x etspc_resync    200 fF each
+ prbs_gen ─16b@125M─► ser16to8 ─d[7:0]@250M─► ser8 ──► delay_array (drawn) ──► txout (drawn) ──────► txpad x2 ──► txp, txn
+ regs (APB)                                   7 x tspc_mux2  retime, L1..L4   4 x etspc_resync    200 fF each
  trainer ─post[11:0]────────────────────────────────────────────────────────────►  on one ck2g edge
-   ▲                                          ck250 ck500 ck1g   ck2g    ck2g, ckb  └─► combiner: 2 CML predrivers,
+   ▲                                          ck250 ck500 ck1g  ck2g: ckt, ckb    └─► combiner: 2 CML predrivers,
    │ back channel (code, sequence bit, count)                                           32 slices x 245-250 uA
  prbs_chk ◄── two slicers (+20 mV, -20 mV) ◄── far end (model/, C++, through DPI) ◄── 14 dB coupled RLGC channel
  ck250, ck500, ck1g, ck2g ──► clkbuf x4;  ibias (100 uA) ──► bias mirror
@@ -53,9 +53,21 @@ The trained code is the middle of the longest run of codes whose window of 1016 
 
 The eye, like the training trace in the datasheet, is written by the lane bench into its run folder (here the slow lane run above), and `make plots CORNER=slow` copies both from the last `make lane CORNER=slow` run.
 
-## Layout of txout
+## Layout
 
-txout, the four resync latches and the combiner, is the one drawn block, because the wiring between the latches and the predrivers and the latches' clock net set the skew that the technique depends on. `layout/txout.py`, a klayout.db script that `make gds` runs in KLayout, places the kit's PCells and draws every wire with plain coordinates into build/gds/txout.gds. From left to right it holds the four latches in a column on their own supply pin (vddlat), clocked through a balanced H-tree of ck, then the main and post predrivers, then the 32 output slices on an 8 µm pitch in two halves of 16, and the 1 pF MIM capacitor of the bias at the right end. The two 50 Ω loads sit in an 18 µm gap at the middle of the slice array with the bias reference below them, so that no slice is more than half the array from its load. The twelve post-capable slices, whose tails are 2 % narrower, are interleaved with the main-only ones in mirror pairs about the gap (post 2k and 2k+1 at the same distance on either side), so that a gradient along the array moves the main and post currents alike. Each latch reaches its predriver input over a route of the same length. The block is 395.5 µm by 65.7 µm (25,984 µm² as signoff measures it).
+Two blocks are drawn: the delay array, whose latches hold the lane's thinnest timing margins, and txout, whose wiring between the resync latches and the predrivers and whose clock net set the skew that the technique depends on. Each is drawn by its own klayout.db script on the kit's PCells, with plain coordinates and no router, and both scripts share the drawing primitives of `layout/draw.py` and the E-TSPC latch of `layout/etspc.py`. `make gds` writes both GDS files.
+
+### Delay array
+
+`layout/delay_array.py` places the retiming latch and L1 to L4 in one column, every second latch flipped so that neighbours share their rails. The clock driver sits beside L2 in a well of its own: the 16/8 µm inverter that makes ckb and, beside it, the always-on transmission gate (4 µm NMOS, 8 µm PMOS) that makes ckt with a matching delay. The two ckb branches to L1 and L3 have the same length, as have the ckt branches to the retiming latch and L4. Each latch's q reaches the next latch over the column on Metal3, and m, mb, p and pb leave on the right edge, towards txout's resync latches, on Metal4 tracks of the same length. The layout script records the supply and output wiring as txout's does, and its worst path, the 0.6 µm Metal1 vss rail between L1 and L2, carries 0.567 of the kit's average current-density limit at about twice each part's current at the fast corner (`make gds` fails above 0.67). `signoff/delay_array.toml` checks the block alone: DRC, LVS against circuits/delay_array.sp and circuits/etspc_latch.sp, the extraction, and its smallest hold at the fast corner with ten mismatch samples.
+
+The block is 30.3 µm by 47.0 µm (1,423 µm² as signoff measures it). Magic's extraction finds 119.7 fF of wiring in it, of which 13.5 fF is on ckb, 16.0 fF on ckt, 8.2 fF on each of m and p and 4.3 fF on each of mb and pb, and LVS matches its 74 merged devices and 8 ports. In the CI run below, `signoff run signoff/delay_array.toml` read its smallest hold at the fast corner as 35.7 ps to 38.2 ps over ten mismatch samples (at least 30 ps), and the fault that clocks L3 from ck in the layout failed its LVS.
+
+![Delay array layout](doc/delay_array_layout.png)
+
+### txout
+
+txout holds the four resync latches and the combiner. `layout/txout.py`, a klayout.db script that `make gds` runs in KLayout, places the kit's PCells and draws every wire with plain coordinates into build/gds/txout.gds. From left to right it holds the four latches in a column on their own supply pin (vddlat), clocked through a balanced H-tree of ck, then the main and post predrivers, then the 32 output slices on an 8 µm pitch in two halves of 16, and the 1 pF MIM capacitor of the bias at the right end. The two 50 Ω loads sit in an 18 µm gap at the middle of the slice array with the bias reference below them, so that no slice is more than half the array from its load. The twelve post-capable slices, whose tails are 2 % narrower, are interleaved with the main-only ones in mirror pairs about the gap (post 2k and 2k+1 at the same distance on either side), so that a gradient along the array moves the main and post currents alike. Each latch reaches its predriver input over a route of the same length. The block is 395.5 µm by 65.7 µm (25,984 µm² as signoff measures it).
 
 The supply, ground and output wiring carries its DC current within the kit's average current-density limits (its tech LEF) with 1.5 times margin. vdd runs on a TopMetal1 rail over the upper array to both loads and both predrivers' loads, through via farms from Metal1 up to TopMetal1. vss enters the slice array at its centre on a 12 µm TopMetal1 spine and spreads along a 21 µm TopMetal1 band over the tails. The bias reference's source path to that tap has 2/5 of a tail's cuts at each level, the ratio of its width, so that its via drop matches a tail's. The predrivers and latches return to the spine on TopMetal1 of their own, so their current never flows along the band. txp and txn run on Metal3 and Metal4 joined along the array. The extraction is capacitance only, so the layout script records every strap, via stack and device terminal of those paths as it draws them, and `layout/wiring.py` solves each net with the kit's sheet and via resistances. The bench `wiring` of `signoff/txout.toml` (`benches/txout_wiring.py`) measures the corner's currents on the extraction and prints three figures for static levels, with all the slice current in one load or shared with a DC-coupled far end. In the CI run above they read:
 
@@ -71,7 +83,7 @@ Magic's extraction of txout (from `make extract`, the netlist that the CI run ab
 
 ![txout layout](doc/txout_layout.png)
 
-`make layout-plot` writes the plot from the GDS with the klayout module of `$PYTHON_EXE`.
+`make layout-plot` writes both plots from the GDS files with the klayout module of `$PYTHON_EXE`.
 
 ## Setting up and running
 
@@ -95,16 +107,16 @@ make test
 
 | Folder | Contents |
 |---|---|
-| circuits/ | One subcircuit a file. Leaf cells: clkbuf, tspc_mux2, etspc_latch, txout (drawn, holding etspc_resync and combiner, whose one slice subcircuit is placed 32 times), txpad. Levels: ser8, delay_array, tx_lane. |
-| layout/ | txout.py (the klayout.db layout script of txout), wiring.py (the resistance and current-density solver of its recorded supply, ground and output wiring), merge_fingers.py (finger merge of its extraction) and plot.py (the layout plot). |
+| circuits/ | One subcircuit a file. Leaf cells: clkbuf, tspc_mux2, delay_array (drawn, holding five etspc_latch), txout (drawn, holding etspc_resync and combiner, whose one slice subcircuit is placed 32 times), txpad. Levels: ser8, tx_lane. |
+| layout/ | txout.py and delay_array.py (the klayout.db layout scripts of the two drawn blocks), draw.py and etspc.py (their drawing primitives and the E-TSPC latch), wiring.py (the resistance and current-density solver of their recorded supply, ground and output wiring), merge_fingers.py (finger merge of the extractions) and plot.py (the layout plots). |
 | rtl/ | The logic: prbs_gen, ser16to8, prbs_chk, regs, trainer, post_decoder, rst_sync and the top raistep_logic. Ports and registers are in doc/datasheet.md. |
 | flow/ | The logic's design files for the stock OpenROAD flow: config.mk, the constraints raistep_logic.sdc and its hooks (doc/logic.md). |
 | model/ | The C++ driver and channel model, its command-line tool, its DPI functions and its tests (model/README.md). |
 | ibis/ | The IBIS-AMI model: raistep.ibs, raistep_tx.ami, the AMI library source with its per-corner driver data, and the channel as a Touchstone file, with their generators (ibis/README.md). |
-| benches/ | lane.py (the lane and model benches), combiner.sp, serializer.sp, resync.sp, logic_tb.sv and logic.py (the logic testbench on the model), logic_reset_tb.sv and logic_reset.py (the reset test in Icarus), flow.py (the logic through the OpenROAD flow), txout_wiring.py (txout's wiring figures at each corner's currents), margins.py, crossed.py and long_runs.py. |
+| benches/ | lane.py (the lane and model benches), combiner.sp, serializer.sp, resync.sp, delay_array.sp (the drawn delay array alone), logic_tb.sv and logic.py (the logic testbench on the model), logic_reset_tb.sv and logic_reset.py (the reset test in Icarus), flow.py (the logic through the OpenROAD flow), txout_wiring.py (txout's wiring figures at each corner's currents), margins.py, crossed.py and long_runs.py. |
 | raistep/ | Python measurement, channel model, characterisation, far-end termination sizing, eye and latency budgets, corner headers, plots. |
 | tests/ | pytest tests, test cases (tests/cases/) and the planted faults (tests/faults/). |
-| signoff/ | raistep.toml (cells, benches, project rows and faults), txout.toml (the drawn block alone), the locked limits and the pending list. |
+| signoff/ | raistep.toml (cells, benches, project rows and faults), txout.toml and delay_array.toml (each drawn block alone), the locked limits and the pending list. |
 | doc/ | Design review table, logic, margins, crossed corners, long runs, design failures, plots. |
 
 ## Channel

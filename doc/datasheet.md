@@ -8,14 +8,14 @@ Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS for 1.14 V to 
               ck250, ck500, ck1g            ck2g
                       │                       │
                   clkbuf x3                clkbuf
-                      │         ┌─────────────┼───────────┐
-                      ▼         ▼             ▼           ▼
- d[7:0] @250 MHz ──► ser8 ──► retime ──► delay_array ──► txout ──► txp, txn ──► board line
-                                                            ▲
-              post[11:0] from the logic, ibias (100 µA) ────┘
+                      │            ┌──────────┴─┐
+                      ▼            ▼            ▼
+ d[7:0] @250 MHz ──► ser8 ──► delay_array ──► txout ──► txp, txn ──► board line
+                                                ▲
+ post[11:0] from the logic, ibias (100 µA) ─────┘
 ```
 
-txout holds the four resync latches, the main and post CML predrivers, the 32 output slices of 250 µA and the bias reference. The supplies are vddck for the clock buffers, vdddig for ser8, the retiming latch, the delay array and txout's four resync latches, and vddtx for the rest of txout and the pads, with vss common.
+delay_array holds the retiming latch and the four latches L1 to L4 that make the main and post streams, with its local clocks ckt and ckb. txout holds the four resync latches, the main and post CML predrivers, the 32 output slices of 250 µA and the bias reference. The supplies are vddck for the clock buffers, vdddig for ser8, the retiming latch, the delay array and txout's four resync latches, and vddtx for the rest of txout and the pads, with vss common.
 
 The logic (rtl/) generates PRBS7, serialises 16 bits to the byte d[7:0], runs the far-end PRBS7 checker with its two margin slicers, and trains the post code over a back channel. It is placed and routed by the kit's stock OpenROAD flow.
 
@@ -47,13 +47,15 @@ The three supplies are 1.2 V ±5 %. They are separate pins so that the clock and
 
 All offsets are at the clock sources' mid-swing and scale with the unit interval (UI, 500 ps at 2 Gb/s). The testbenches drive every clock and data pin through 50 Ω.
 
-| Signal | Timing at 2 Gb/s | Edge, 20 % to 80 % |
-|---|---|---|
-| ck250 | Rising edge loads the byte (reference) | 80 ps |
-| ck500 | Rising edge 590 ps after ck250 rises | 80 ps |
-| ck1g | Rising edge 930 ps after ck250 rises | 40 ps |
-| ck2g | Rising edge 20 ps after ck250 rises | 40 ps |
-| d0 to d7 | Change only from 0.2 ns to 1.6 ns after ck250 falls | 80 ps |
+| Signal | Timing at 2 Gb/s | Error-free window at slow (ps) | Error-free window at fast (ps) | Edge, 20 % to 80 % |
+|---|---|---|---|---|
+| ck250 | Rising edge loads the byte (reference) | | | 80 ps |
+| ck500 | Rising edge 590 ps after ck250 rises | 224 to 821 | 303 to 843 | 80 ps |
+| ck1g | Rising edge 900 ps after ck250 rises | 733 to 1049 | 755 to 1161 | 40 ps |
+| ck2g | Rising edge 20 ps after ck250 rises | -149 to 164 | -261 to 145 | 40 ps |
+| d0 to d7 | Change only from 0.2 ns to 1.6 ns after ck250 falls | 63 to 2770 after ck250 falls | 51 to 2820 after ck250 falls | 80 ps |
+
+Each window is the range over which one phase can move, with the others held, before the serializer bench's 64 PRBS7 bits show an error. The windows come from `make margins` on revision 9a19541, with the delay array extracted and ck1g at 880 ps. At 880 ps every phase lay at least 125 ps inside both windows. The middle of the ck1g window common to both corners is 902 ps, so ck1g moved to 900 ps, 145 ps and 149 ps inside its two windows. The ck500 and ck2g windows were measured with ck1g at 880 ps and shift with it. A rerun of the scan at 900 ps was started and stopped before it finished, so doc/margins.md still shows the scan of the schematic before the delay array was drawn.
 
 The logic launches d[7:0] on the falling edge of clk250. The flow's constraints assume that ck250 at the serializer is aligned with clk250 at the logic's clock port within 100 ps either way.
 
@@ -231,6 +233,12 @@ The loss sweep of the same run on revision 916ff5b trains the code on lines from
 
 ## Layout
 
+Two blocks are drawn and extracted: the delay array, with the retiming latch, and txout. Every bench that holds either simulates its extraction.
+
+The delay array is drawn by layout/delay_array.py. The retiming latch and L1 to L4 sit in one column, with the ckb inverter and the ckt transmission gate side by side beside L2, equal branches of each local clock, and m, mb, p and pb leaving towards txout on Metal4 tracks of the same length. It passes the kit's DRC with no violation and LVS against circuits/delay_array.sp. It measures 30.3 µm by 47.0 µm (1,423 µm²), and its extraction finds 119.7 fF of wiring, with 13.5 fF on ckb and 16.0 fF on ckt. Its worst wire carries 0.567 of the kit's average current-density limit, computed by the layout script from its own shapes at about twice each part's current at the fast corner. These figures come from `signoff run signoff/delay_array.toml` in the clean-clone CI run named under Electrical characteristics.
+
+![Delay array layout](delay_array_layout.png)
+
 txout is drawn by a klayout.db script (layout/txout.py) on the kit's PCells and measures 395.5 µm by 65.7 µm (25,984 µm²). The four resync latches sit in a column on a balanced H-tree of ck and on their own supply pin, vddlat. Each latch output reaches its predriver over a route of the same length. The 32 output slices follow on an 8 µm pitch in two halves, with the two 50 Ω loads and the bias reference in a gap at the middle and the post-capable slices interleaved about it in mirror pairs. It passes the kit's DRC with no violation and LVS against circuits/txout.sp, and its extraction finds 232 fF and 227 fF of wiring on txp and txn and 4.23 fF to 4.25 fF on each latch output.
 
 The supply, ground and output wiring is sized for the kit's average DC current-density limits with 1.5 times margin. The layout script records every strap, via stack and device terminal of those paths, and the bench `wiring` of signoff/txout.toml solves them with the kit's sheet and via resistances at each corner's own currents, measured on the extraction, for static levels. The figures below, like the extraction figures above, come from `signoff run signoff/txout.toml` in the clean-clone run of db36b6f.
@@ -245,7 +253,7 @@ The predrivers' tails return through their own TopMetal1 path and sit about 2.6 
 
 ![txout layout](txout_layout.png)
 
-The logic's placed and routed area from the flow is given in doc/logic.md. The serializer, retiming latch, delay array, clock buffers and pads are not drawn.
+The logic's placed and routed area from the flow is given in doc/logic.md. The serializer, clock buffers and pads are not drawn.
 
 ## IBIS-AMI model
 
@@ -265,7 +273,7 @@ In the tests, the AMI output convolved with the channel agrees with the C++ mode
 - No compliance with any standard is claimed. The channel is the project's own RLGC model of a stripline pair, not a measured board.
 - The transistor lane runs compare about 150 bits at each corner. They show error-free operation over those bits and prove no low error rate. Error rates come from the C++ model and are estimates under the noise and jitter stated with them.
 - ngspice's devices are silent in a transient, so the transistor runs contain no device noise. Random jitter and noise enter only through the model.
-- Mismatch is simulated with ten fixed-seed samples for the resync skew at every corner and for the pre-emphasis step at tt. No Monte Carlo yield is given.
-- Only txout is drawn and extracted. The serializer, retiming latch, delay array, clock buffers and pads are simulated from their schematics with estimated wire loads. txout's extraction is capacitance only, so its wire resistance enters no simulation. Its supply and ground drops are computed statically by the wiring bench, and in the lane every supply is ideal at its pin.
+- Mismatch is simulated with ten fixed-seed samples for the resync skew and the delay array's hold at every corner, for the serializer's hold at fast and tt, and for the pre-emphasis step at tt, slow and fs. No Monte Carlo yield is given.
+- Only the delay array and txout are drawn and extracted. The serializer, clock buffers and pads are simulated from their schematics with estimated wire loads, as is the route from the delay array to txout (5 fF on each of m, mb, p and pb). The extractions are capacitance only, so wire resistance enters no simulation. txout's supply and ground drops are computed statically by its wiring bench, and in the lane every supply is ideal at its pin.
 - The package, supply noise and simultaneous switching are not modelled in the lane or in the IBIS-AMI model.
-- The logic is placed and routed by the stock OpenROAD flow, but its layout is not merged with txout, and the flow's LVS step is not run.
+- The logic is placed and routed by the stock OpenROAD flow, but its layout is not merged with the drawn blocks, and the flow's LVS step is not run.
