@@ -64,7 +64,7 @@ xcw_dpb_spare dpb_spare 0 cparasitic c=15f
 option klu
 save v(vdd_block) v(ck2g_buf) v(xdelay.ckt) v(xdelay.ckb) v(d) v(xdelay.ret) v(xdelay.l2q) v(m) v(mb) v(p) v(pb) i(vblock)
 
-* Skip the operating point, because the dynamic latch nodes float at DC. The lead-in zeros
+* Skip the operating point, because the dynamic latch nodes float at DC. The leading zeros
 * settle every latch before bit 0.
 tran 2p 36.5n 0 10p uic
 linearize
