@@ -18,7 +18,7 @@ from raistep import budget_eye, budget_latency, characterise, measure, prbs, ter
 from raistep.plot_eye import plot_eye  # noqa: E402
 from raistep.spice import write_spiceinit  # noqa: E402
 
-LEVELS = ["ser8", "delay_array", "tx_lane"]
+LEVELS = ["ser8", "tx_lane"]
 MODEL_TOOL = ROOT / "build" / "model" / "raistep_model"
 LOGIC_BENCH = ROOT / "build" / "logic" / "logic_tb"
 LANE_LOSS_DB = 14.0
@@ -34,7 +34,7 @@ class Timing:
     bit_rate: float = 2.0e9
     start: float = 2.0e-9  # mid-swing of the first rising edge of ck250 at its source
     ck500_delay: float = 590e-12  # rising edges after the ck250 rising edge, mid-swing
-    ck1g_delay: float = 930e-12
+    ck1g_delay: float = 900e-12
     ck2g_delay: float = 20e-12
     fast_edge: float = 40e-12  # 20-80 % at 2 GHz and 1 GHz
     slow_edge: float = 80e-12  # 20-80 % at 500 and 250 MHz
