@@ -563,83 +563,14 @@ def draw_slice_array():
     return cell, ports, taps
 
 
-# Output inverters
-
-INVERTER_W = 4.4
-WELL_BOTTOM = 3.7    # the latch cell's well edge, so that the two wells join without a step
-
-
-def draw_inverter(height, track):
-    cell = new_cell("resync_inverter")
-    x_n, y_n = 2.6, 1.0
-    y_p = 4.55
-    x_gate, y_gate = x_n - 0.55, 3.8
-    x_pull, y_pull = 0.6, 2.0
-    y_hold = 1.05
-
-    # draw rails, ties and well as the latch cell does, so that they join at the shared edge
-    rect(cell, "Metal1", 0, -0.3, INVERTER_W, 0.3)
-    rect(cell, "Metal1", 0, height - 0.3, INVERTER_W, height + 0.3)
-    place(cell, device("ptap1", w="%gu" % (INVERTER_W - 0.6), l="0.5u"), 0.3, -0.25)
-    place(cell, device("ntap1", w="%gu" % (INVERTER_W - 0.6), l="0.6u"), 0.3, height - 0.3)
-    rect(cell, "NWell", 0, WELL_BOTTOM, INVERTER_W, height + 0.54)
-
-    # place the pair on common gates
-    place(cell, device("nmos", w="4u", l="0.13u", ng="2"), x_n, y_n)
-    place(cell, device("pmos", w="6u", l="0.13u", ng="2"), x_n, y_p)
-    for u in (0.34, 0.85):
-        rect(cell, "GatPoly", x_n + u, y_n + 2.0, x_n + u + 0.13, y_p)
-
-    # contact the gates left of the pair and lift the input to Metal2
-    rect(cell, "GatPoly", x_gate - 0.15, y_gate - 0.15, x_n + 0.98, y_gate + 0.15)
-    via(cell, x_gate, y_gate, "GatPoly", "Metal2")
-    rect(cell, "Metal1", x_gate - 0.23, y_gate - 0.105, x_gate + 0.23, y_gate + 0.105)
-    rect(cell, "Metal2", 0, track - 0.15, x_gate + 0.15, track + 0.15)
-    rect(cell, "Metal2", x_gate - 0.15, y_gate - 0.15, x_gate + 0.15, track + 0.15)
-
-    # tie the sources to the rails
-    for u in (0.07, 1.09):
-        rect(cell, "Metal1", x_n + u, 0, x_n + u + 0.16, y_n)
-        rect(cell, "Metal1", x_n + u, y_p + 3.0, x_n + u + 0.16, height)
-
-    # join the drains and run the output to the far edge
-    rect(cell, "Metal1", x_n + 0.58, y_n + 2.0, x_n + 0.74, y_p)
-    via(cell, x_n + 0.66, track, "Metal1", "Metal2")
-    rect(cell, "Metal2", x_n + 0.51, track - 0.15, INVERTER_W, track + 0.15)
-
-    # place the pull-down on the input, its drain joined to the input contact and its source
-    # taken to vss clear of its gate contact
-    place(cell, device("nmos", w="0.15u", l="0.13u", ng="1"), x_pull, y_pull)
-    rect(cell, "Metal1", x_pull + 0.64, y_pull + 0.28, x_pull + 0.8, y_gate + 0.105)
-    rect(cell, "Metal1", x_pull + 0.64, y_gate - 0.105, x_gate, y_gate + 0.105)
-    rect(cell, "Metal1", 0.22, y_pull + 0.02, x_pull + 0.23, y_pull + 0.28)
-    rect(cell, "Metal1", 0.22, 0, 0.38, y_pull + 0.28)
-
-    # bring its gate down to a Metal2 pad for the other latch's q
-    x_hold = x_pull + 0.435
-    rect(cell, "GatPoly", x_hold - 0.065, y_hold, x_hold + 0.065, y_pull)
-    rect(cell, "GatPoly", x_hold - 0.15, y_hold - 0.15, x_hold + 0.15, y_hold + 0.15)
-    via(cell, x_hold, y_hold, "GatPoly", "Metal2")
-    rect(cell, "Metal1", x_hold - 0.23, y_hold - 0.105, x_hold + 0.23, y_hold + 0.105)
-    rect(cell, "Metal2", x_hold - 0.15, y_hold - 0.25, x_hold + 0.15, y_hold + 0.25)
-
-    ports = {
-        "a": ("Metal2", db.DBox(0, track - 0.15, 0.5, track + 0.15)),
-        "y": ("Metal2", db.DBox(INVERTER_W - 0.5, track - 0.15, INVERTER_W, track + 0.15)),
-        "tap": ("Metal2", db.DBox(x_gate - 0.15, 4.85, x_gate + 0.15, 5.15)),
-        "hold": ("Metal2", db.DBox(x_hold - 0.15, y_hold - 0.15, x_hold + 0.15, y_hold + 0.15)),
-    }
-    return cell, ports
-
-
 # Top cell
 
-LATCH_X, LATCH_Y = -19.3, 27.8   # latch column origin, so that the inverter outputs sit near the predriver inputs
+LATCH_X, LATCH_Y = -14.9, 27.8   # latch column origin, so that the q outputs sit near the predriver inputs
 PREDRIVER_Y = 28.2
 ARRAY_X, ARRAY_Y = 63.0, 8.0
-LEFT = LATCH_X - 7.1             # block edge for the latch inputs and ck
+LEFT = -22.0                     # block edge for the latch inputs and ck
 TOP = 63.0                       # block edge for vddlat
-VDDLAT_STRAP = (LATCH_X - 3.5, LATCH_X - 0.5)
+VDDLAT_STRAP = (-18.4, -15.4)
 
 # TopMetal1 vss of the predrivers and latches: three bands over them, split where no stack
 # lands so that none reaches 30 um across, a riser, and a lane along the bottom edge to the
@@ -665,47 +596,19 @@ def draw_txout():
     array, array_ports, array_taps = draw_slice_array()
     pitch = latch_ports["vdd"][1].center().y
     width = latch_ports["vdd"][1].right
-    inverter, inverter_ports = draw_inverter(pitch, latch_ports["q"][1].center().y)
 
     place(cell, front, 0, 0)
     place(cell, array, ARRAY_X, ARRAY_Y, nets={"outp": "txp", "outn": "txn"})
 
-    # stack the latches, every second one flipped in y so that neighbours share a rail, each
-    # with its inverter against its q edge
-    # From the bottom, the inverters drive dp, dpb, dm and dmb, so each latch takes the
-    # complement of its output's stream.
-    streams = [("pb", "dp"), ("p", "dpb"), ("mb", "dm"), ("m", "dmb")]
+    # stack the latches, every second one flipped in y so that neighbours share a rail
+    # From the bottom, the latches drive dp, dpb, dm and dmb.
+    streams = [("p", "dp"), ("pb", "dpb"), ("m", "dm"), ("mb", "dmb")]
     placements = []
-    outputs = []
-    besides = []
     for index in range(4):
         flipped = index % 2 == 1
         trans = db.DTrans(0, flipped, LATCH_X, LATCH_Y + (index + flipped) * pitch)
         cell.insert(db.DCellInstArray(latch.cell_index(), trans))
         placements.append(trans)
-        beside = db.DTrans(0, flipped, LATCH_X + width, trans.disp.y)
-        cell.insert(db.DCellInstArray(inverter.cell_index(), beside))
-        outputs.append(beside * inverter_ports["y"][1])
-        besides.append(beside)
-
-    # cross the pull-down gates of each pair to the other latch's q
-    # The lower cell's gate reaches the upper q on Metal3, and the upper cell's gate the lower q
-    # on Metal4, so that the two runs never share a layer where they cross.
-    for lower, upper in (besides[0:2], besides[2:4]):
-        hold_low = lower * inverter_ports["hold"][1].center()
-        hold_up = upper * inverter_ports["hold"][1].center()
-        tap_low = lower * inverter_ports["tap"][1].center()
-        tap_up = upper * inverter_ports["tap"][1].center()
-        via(cell, hold_low.x, hold_low.y, "Metal2", "Metal3")
-        vline(cell, "Metal3", hold_low.x, hold_low.y - 0.15, tap_up.y + 0.15, 0.3)
-        hline(cell, "Metal3", hold_low.x - 0.15, tap_up.x + 0.15, tap_up.y, 0.3)
-        via(cell, tap_up.x, tap_up.y, "Metal2", "Metal3")
-        via(cell, hold_up.x, hold_up.y, "Metal2", "Metal3")
-        hline(cell, "Metal3", hold_up.x - 0.15, tap_low.x + 0.15, hold_up.y, 0.3)
-        via(cell, tap_low.x, hold_up.y, "Metal3", "Metal4")
-        vline(cell, "Metal4", tap_low.x, tap_low.y - 0.15, hold_up.y + 0.15, 0.3)
-        via(cell, tap_low.x, tap_low.y, "Metal2", "Metal4")
-        rect(cell, "Metal3", tap_low.x - 0.15, tap_low.y - 0.3, tap_low.x + 0.15, tap_low.y + 0.3)
 
     def port(trans, net):
         return trans * latch_ports[net][1]
@@ -735,18 +638,18 @@ def draw_txout():
             for _ in latches:
                 terminal(cell, net, "Metal1", x, y, "latch", scale)
 
-    # route the inverter outputs to the predriver inputs on equal lengths
-    # Each route is a Metal2 run from the output, a Metal3 jog and a Metal2 run into the input.
-    # The jogs are 1.6 and 2.0 um long, so the two short ones carry a 0.4 um stub to match.
+    # route q to the predriver inputs on equal lengths
+    # Each route is a Metal2 run from q, a Metal3 jog and a Metal2 run into the input. The
+    # jogs are 1.6 and 2.0 um long, so the two short ones carry a 0.4 um stub to match.
     jog_x = -1.5
     jogs = []
-    for output, (_, net) in zip(outputs, streams):
-        q = output.center().y
+    for trans, (_, net) in zip(placements, streams):
+        q = port(trans, "q").center().y
         target = front_ports[net][1].center().y
         jogs.append((q, target))
     longest = max(abs(target - q) for q, target in jogs)
-    for output, (_, net), (q, target) in zip(outputs, streams, jogs):
-        hline(cell, "Metal2", output.left, jog_x + 0.15, q, 0.3)
+    for trans, (_, net), (q, target) in zip(placements, streams, jogs):
+        hline(cell, "Metal2", port(trans, "q").left, jog_x + 0.15, q, 0.3)
         hline(cell, "Metal2", jog_x - 0.15, front_ports[net][1].right, target, 0.3)
         via(cell, jog_x, q, "Metal2", "Metal3")
         via(cell, jog_x, target, "Metal2", "Metal3")
