@@ -104,9 +104,13 @@ alterparam far_length = $&leg_length
 reset
 
 * run the transient
-* Options set by the option command would not survive reset, so the transient runs with
-* ngspice's defaults (trapezoidal integration, Sparse). Against a run at 5 ps the skew moved by
-* 0.3 ps at a 10 ps step and by 1.1 ps at 20 ps.
+* reset clears the options, so they are set here, after the last one. Every node is tied to
+* ground through 1 Gohm, because the dynamic nodes of the E-TSPC latches float at DC. With no
+* shunt the operating point failed in three of fifty mismatch samples, and with 1 Tohm in two.
+* 1 Gohm on a 5 fF node is a 5 us time constant, which moves nothing within a half period.
+* The transient keeps ngspice's trapezoidal integration and Sparse solver. Against a run at
+* 5 ps the skew moved by 0.3 ps at a 10 ps step and by 1.1 ps at 20 ps.
+option rshunt=1e9
 save v(vdd) v(xdut.dm) v(xdut.dmb) v(xdut.dp) v(xdut.dpb) v(m) v(mb) v(p) v(pb) v(farleg)
 tran 1p 33n 0 10p
 
