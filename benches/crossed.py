@@ -170,15 +170,31 @@ def extractions(config=CONFIG):
     return {cell["name"]: ROOT / cell["extracted"] for cell in cells if "extracted" in cell}
 
 
-def drawn_schematics(config=CONFIG):
-    """Return the schematic files of the drawn cells, which their extractions replace."""
+def subcircuits(path):
+    """Return the lower-case names of the subcircuits that a netlist defines."""
+    text = Path(path).read_text()
+    return {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)}
+
+
+def drawn_schematics(config=CONFIG, extracted=None):
+    """Return the schematic files of the drawn cells whose every subcircuit an extraction defines.
+    A file that also defines a subcircuit used on its own (etspc_resync beside txout) stays."""
+    extracted = extractions(config) if extracted is None else extracted
+    defined = set()
+    for path in extracted.values():
+        if not Path(path).is_file():
+            raise FileNotFoundError(f"{path} is missing (make extract writes the extractions)")
+        defined |= subcircuits(path)
     with open(config, "rb") as file:
         cells = tomllib.load(file).get("cell", [])
     files = set()
     for cell in cells:
         if "extracted" in cell:
             schematic = cell["schematic"]
-            files.update([schematic] if isinstance(schematic, str) else schematic)
+            for name in [schematic] if isinstance(schematic, str) else schematic:
+                names = subcircuits(ROOT / name)
+                if names and names <= defined:
+                    files.add(name)
     return files
 
 
@@ -187,7 +203,7 @@ def own_deck(deck, header, extracted=None, replaced=None):
     and the other cells by absolute path. The deck's own includes of a drawn cell's schematic
     files are dropped, because its extraction defines the same subcircuits."""
     extracted = extractions() if extracted is None else extracted
-    replaced = drawn_schematics() if replaced is None else replaced
+    replaced = drawn_schematics(extracted=extracted) if replaced is None else replaced
     title, body = deck.split("\n", 1)
     pattern = r"^\.include\s+(circuits/\w+\.sp)\s*$"
     if not re.search(pattern, body, re.MULTILINE):
@@ -323,8 +339,9 @@ def write_doc(results, rows, path):
         "transistor corner. The " + ", ".join(BENCHES[:-1]) + f" and {BENCHES[-1]} benches were run at each of "
         "these points and held to the same rows as at the locked corners. The specification sets the swing, "
         "eye, latency and jitter rows at the slow corner and the energy row at the typical corner, and every "
-        "one of them is applied here to every crossing as a design check. txout is simulated from its extracted "
-        "layout, and every other block from its transistor schematic with estimated wire loads.",
+        "one of them is applied here to every crossing as a design check. The delay array and txout are "
+        "simulated from their extracted layouts, and every other block from its transistor schematic with "
+        "estimated wire loads.",
         "",
     ]
     if sampled:
@@ -382,6 +399,7 @@ def write_doc(results, rows, path):
         if points:
             figures = [(row["figure"], row["unit"]) for row in rows if row["bench"] == bench]
             figures += [(figure, unit) for figure, _, unit in RECORDED.get(bench, [])]
+            figures = list(dict.fromkeys(figures))   # two rows may hold one figure
             lines += ["", f"The mismatch samples of the {bench} bench are these.", "",
                       "| Sample | " + " | ".join(f"{point['name']} {figure}" for point in points
                                                  for figure, _ in figures) + " |",

@@ -96,7 +96,10 @@ def test_failed_or_silent_run_fails_every_row():
 
 
 def test_worst_mismatch_sample_judges_the_row(report):
-    rows = [row for row in crossed.bench_rows() if row["bench"] == "resync"]
+    resync = [row for row in crossed.bench_rows() if row["bench"] == "resync"]
+    # the locked 20 ps row and the project's 5 ps row both judge the skew
+    assert sorted(row["max"] for row in resync) == [5, 20]
+    rows = [row for row in resync if row["max"] == 20]
     logs = [f"skew_ps = {value}\nskew_delay_array_ps = 8.2\n" for value in (15.4, 18.9, 12.0)]
     result = run(*logs, mismatch=3)
     (_, value, held), = crossed.judge_run(result, rows)
@@ -148,9 +151,23 @@ def test_resync_deck_includes_resolve():
     extracted = crossed.extractions()
     assert includes[0] == "/run/header.spice"
     assert includes[1:3] == [str(extracted["delay_array"]), str(extracted["txout"])]
-    assert not any(path.endswith(("delay_array.sp", "etspc_latch.sp")) for path in includes)
-    assert len(includes) == 5
+    assert not any(path.endswith("/delay_array.sp") for path in includes)
+    # etspc_latch is defined by no extraction, so its file stays, unused
+    assert sorted(Path(path).name for path in includes[3:]) == ["clkbuf.sp", "etspc_latch.sp", "txpad.sp"]
     assert all(Path(path).is_file() for path in includes[3:])
+
+
+def test_serializer_deck_keeps_the_resync_latch():
+    # the serializer bench places etspc_resync on its own, and txout's extraction is flat
+    text = crossed.own_deck((ROOT / "benches" / "serializer.sp").read_text(), "/run/header.spice")
+    includes = [Path(path).name for path in re.findall(r"^\.include\s+(\S+)", text, re.MULTILINE)]
+    assert "etspc_resync.sp" in includes
+    assert "delay_array.sp" not in includes and "txout.sp" not in includes
+
+
+def test_drawn_schematics_needs_the_extractions(tmp_path):
+    with pytest.raises(FileNotFoundError, match="make extract"):
+        crossed.drawn_schematics(extracted={"txout": tmp_path / "missing.spice"})
 
 
 def test_mismatch_runs_go_alone_after_lanes():
@@ -166,7 +183,7 @@ def test_doc_names_sampled_nominal_and_stretch_runs(tmp_path):
         "combiner": "pe_max_db = 12\npe_step_max_db = 1.9\npe_step_min_db = 0.5\nswing_mvppd = 400\n",
         "serializer": "errors = 0\nsetup_min_ps = 260\nhold_min_ps = 20\n",
         "lane": LANE_LOG,
-        "resync": "skew_ps = 15\nskew_delay_array_ps = 8\n",
+        "resync": "skew_ps = 4.5\nskew_delay_array_ps = 8\n",
     }
     results = {}
     for point in crossed.POINTS:
@@ -180,5 +197,5 @@ def test_doc_names_sampled_nominal_and_stretch_runs(tmp_path):
     assert "so their runs are nominal" in text
     assert "jitter (dj_ui, at most 0.15 UI)" in text
     assert "0.1679 UI (missed, stretch)" in text
-    assert "| 10 | 15 ps | 8 ps | 15 ps | 8 ps |" in text
+    assert "| 10 | 4.5 ps | 8 ps | 4.5 ps | 8 ps |" in text
     assert "Every gating row holds at every crossed point." in text

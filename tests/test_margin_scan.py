@@ -113,7 +113,7 @@ def test_crossed_rows_cover_both_benches():
 
 def test_own_deck_places_header_and_cells():
     deck = "Title line\n.include circuits/clkbuf.sp\n.include circuits/txpad.sp\nvsup vdd 0 {vdd}\n.end\n"
-    text = crossed.own_deck(deck, "/run/header.spice", {"txout": Path("/run/txout.spice")})
+    text = crossed.own_deck(deck, "/run/header.spice", {"txout": Path("/run/txout.spice")}, set())
     lines = text.splitlines()
     assert lines[:5] == ["Title line", ".include /run/header.spice", ".include /run/txout.spice",
                          f".include {ROOT / 'circuits' / 'clkbuf.sp'}", f".include {ROOT / 'circuits' / 'txpad.sp'}"]
