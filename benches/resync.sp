@@ -107,7 +107,7 @@ reset
 * reset clears the options, so they are set here, after the last one. Every node is tied to
 * ground through 1 Gohm, because the dynamic nodes of the E-TSPC latches float at DC. With no
 * shunt the operating point failed in three of fifty mismatch samples, and with 1 Tohm in two.
-* 1 Gohm on a 5 fF node is a 5 us time constant, which moves nothing within a half period.
+* On a 5 fF node 1 Gohm is a 5 us time constant, far longer than a half period.
 * The transient keeps ngspice's trapezoidal integration and Sparse solver. Against a run at
 * 5 ps the skew moved by 0.3 ps at a 10 ps step and by 1.1 ps at 20 ps.
 option rshunt=1e9

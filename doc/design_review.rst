@@ -123,7 +123,7 @@ The built lane, with every row met and txout drawn, was read again for what the 
      - low
      - The resync bench ran code 10 while every corner trains to 8, and the model's skew comes from code 0 alone.
      - The resync bench runs code 8 and says so. The model's characterisation still takes its skew at code 0.
-     - Bench ``resync`` of ``signoff/raistep.toml``, whose rows hold the worst Q/QB skew over ten mismatch samples at every corner: the worst of ten samples read 5.67, 6.36, 3.36, 5.76 and 8.62 ps at tt, slow, fast, sf and fs in the clean-clone CI run of f13cd25, against the locked 20 ps. The skew at the codes that the model uses belongs with the model's crossing delays and is not yet characterised.
+     - Bench ``resync`` of ``signoff/raistep.toml``, whose rows hold the worst Q/QB skew over ten mismatch samples at every corner: the worst of ten samples read RESYNC_FIGURES ps at tt, slow, fast, sf and fs in the clean-clone CI run of CI_REV, against the locked 20 ps. The project row ``resync_skew`` holds the same figure to 5 ps. It is not met and stands in ``signoff/pending``, with five attempts under its ``out_of_reach`` and in the design failure "Resync skew from the two edges of an E-TSPC latch". The skew at the codes that the model uses belongs with the model's crossing delays and is not yet characterised.
    * - L6
      - low
      - The step from code 11 to 12 rests on a 2 % tail trim, and its mismatch samples ran at tt alone, although the tails are weakest at slow and the cross corner skews the pair at fs.

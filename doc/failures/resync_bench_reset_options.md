@@ -6,4 +6,4 @@ The sizing operating point took 7 s of dynamic gmin stepping on the whole deck. 
 
 Under mismatch each rppd draws its own deviation, so the copies that set the slope and the sized copy that is checked disagree by a fraction of an ohm. A change to txout's devices moves every later draw of a sample, and with the output inverters that were later dropped (doc/failures/resync_skew_latch_edges.md) one trial sample at slow read 50.625 ohm on the sized copy, which fails the 0.5 ohm check and voids the run. The deck now corrects the length once on the sized copy before the transient, which brought that case to 50.005 ohm.
 
-Because reset also cleared rshunt, the transient's operating point had no shunt on the floating latch nodes. With the output inverters and their cross-coupled pull-downs it failed ("Transient op failed, timestep too small") in three of fifty samples. 1 Tohm set after the last reset solved two of those three when they were run again, but in the next design the operating point still failed in five of 37 samples, and the one of them retried with 1 Gohm (tt, sample 7) solved. The deck now sets rshunt=1e9 after the last reset, and the combiner deck sets its options again after its reset, with the same shunt.
+Because reset also cleared rshunt, the transient's operating point had no shunt on the floating latch nodes. With the output inverters and their cross-coupled pull-downs it failed ("Transient op failed, timestep too small") in three of fifty samples. 1 Tohm set after the last reset solved two of those three when they were run again, but in the next design the operating point still failed in five of 37 samples, and the one of them retried with 1 Gohm (tt, sample 7) solved. The deck now sets rshunt=1e9 after the last reset. The combiner deck's options are cleared by its reset in the same way, but its transients never failed, and set again after the reset 1 Gohm moved its swing at tt from 402.3 to 397.6 mVppd, so it keeps them for its sizing operating point alone and says so.
