@@ -100,6 +100,9 @@ option rshunt=1e12
 * Go straight to gmin stepping. Direct Newton iteration diverges on txout, so every operating
 * point ended in gmin stepping anyway, after 100 wasted iterations.
 option noopiter
+* Both options hold for the sizing operating point alone, because reset clears them. The
+* transients run without them, as they did in every recorded run: set again after reset,
+* 1 Gohm moved the swing at tt from 402.3 to 397.6 mVppd.
 
 * size the far-end legs
 * The far end stands for a receiver on another die, so its legs are held at 50 ohm at every
