@@ -86,7 +86,7 @@ layout-plot: gds
 margins: setup extract
 	$(PYTHON) benches/margins.py
 
-crossed: setup extract
+crossed: setup model logic extract
 	$(PYTHON) benches/crossed.py
 
 # Long runs on the model, bathtub and loss sweep, two runs at a time, outside CI
