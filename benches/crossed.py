@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Crossed corners of the block benches
 
+import json
 import os
 import re
 import shlex
@@ -19,8 +20,10 @@ from raistep.spice import write_spiceinit  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "raistep.toml"
 LIMITS = ROOT / "signoff" / "raistep.limits.toml"
+PENDING = ROOT / "signoff" / "pending"
 OUT = ROOT / "build" / "crossed"
 DOC = ROOT / "doc" / "crossed_corners.md"
+RESULTS = OUT / "results.json"
 BENCHES = ("combiner", "serializer", "lane", "resync")
 WORKERS = 4
 
@@ -49,12 +52,24 @@ POINTS = [
 ]
 
 
-def bench_rows(benches=BENCHES, files=(LIMITS, CONFIG), sampled=tuple(SAMPLES)):
+def pending_rows(path=PENDING, config="raistep"):
+    """Return the names of the rows that the pending list holds open, from keys CONFIG:spec:ROW."""
+    names = set()
+    for line in Path(path).read_text().splitlines():
+        key = line.split()[0] if line.split() else ""
+        parts = key.split(":")
+        if len(parts) == 3 and parts[0] == config and parts[1] == "spec":
+            names.add(parts[2])
+    return names
+
+
+def bench_rows(benches=BENCHES, files=(LIMITS, CONFIG), sampled=tuple(SAMPLES), pending=None):
     """Return the rows that judge the named benches at the crossings.
 
     A row with mismatch samples is kept only for a bench in sampled. Where two rows hold the same
     figure to the same limit, the one without a corner list is kept.
     """
+    pending = pending_rows() if pending is None else pending
     rows, seen = [], {}
     for path in files:
         with open(path, "rb") as file:
@@ -65,7 +80,7 @@ def bench_rows(benches=BENCHES, files=(LIMITS, CONFIG), sampled=tuple(SAMPLES)):
                 continue
             row = {"name": spec["name"], "bench": bench, "figure": figure, "min": spec.get("min"),
                    "max": spec.get("max"), "unit": spec.get("unit", ""), "stretch": bool(spec.get("stretch")),
-                   "samples": spec.get("samples", 0)}
+                   "samples": spec.get("samples", 0), "pending": spec["name"] in pending}
             key = (bench, figure, row["min"], row["max"])
             if key in seen:
                 if "corners" not in spec:
@@ -119,7 +134,7 @@ def judge_run(result, rows):
 
 def run_problems(result):
     problems = []
-    if result["exit"] != 0:
+    if result["exit"] != 0 and not result.get("exit_is_missed_rows"):
         problems.append(f"exit {result['exit']}")
     expected = max(result.get("mismatch", 0), 1)
     if len(result["samples"]) != expected:
@@ -138,7 +153,7 @@ def failures(results, rows):
         if problems:
             broken.append((name, bench, "; ".join(problems)))
         for row, value, held in judge_run(result, [row for row in rows if row["bench"] == bench]):
-            if not held and not row["stretch"]:
+            if not held and not row["stretch"] and not row.get("pending"):
                 failed.append((name, bench, row, value))
     return failed, broken
 
@@ -284,6 +299,12 @@ def run_own_header(point, bench, folder):
     return command, code, log, [{"label": "nominal", "figures": read_figures(figures_text)}]
 
 
+def exit_is_missed_rows(code, log):
+    """Whether signoff sim exited 1 only because a row missed its limit, with every figure measured."""
+    return (code == 1 and re.search(r"^row \S+, missed", log, re.MULTILINE) is not None
+            and re.search(r"not measured|gave no value|Traceback|[Ee]rror", log) is None)
+
+
 def run_point(point, bench):
     folder = OUT / f"{point['name']}_{bench}"
     start = time.monotonic()
@@ -293,7 +314,7 @@ def run_point(point, bench):
     (OUT / f"{point['name']}_{bench}.log").write_text(f"{' '.join(command)}\n{log}")
     mismatch = SAMPLES.get(bench, 0) if "at" in point else 0
     result = {"samples": samples, "command": " ".join(command), "exit": code, "seconds": seconds,
-              "mismatch": mismatch}
+              "mismatch": mismatch, "exit_is_missed_rows": exit_is_missed_rows(code, log)}
     counted = sum(len(sample["figures"]) for sample in samples)
     print(f"{point['name']} {bench}: exit {code}, {len(samples)} run(s), {counted} figures ({seconds:.0f} s)",
           flush=True)
@@ -312,7 +333,9 @@ def limit_text(row):
 def verdict_text(row, held):
     if held:
         return "ok"
-    return "missed, stretch" if row["stretch"] else "FAIL"
+    if row["stretch"]:
+        return "missed, stretch"
+    return "missed, pending" if row.get("pending") else "FAIL"
 
 
 def recorded_text(result, figure, unit):
@@ -384,9 +407,10 @@ def write_doc(results, rows, path):
                 elif bench in SAMPLES:
                     text += ", nominal"
                 if not held:
-                    text += " (missed, stretch)" if row["stretch"] else " (fails)"
+                    text += f" ({verdict_text(row, held)})" if row["stretch"] or row.get("pending") else " (fails)"
                 cells.append(text)
-            label = f"{row['name']} ({row['figure']}{', stretch' if row['stretch'] else ''})"
+            kind = ", stretch" if row["stretch"] else ", pending" if row.get("pending") else ""
+            label = f"{row['name']} ({row['figure']}{kind})"
             lines.append(f"| {label} | {limit_text(row)} {row['unit']} | " + " | ".join(cells) + " |")
         for figure, about, unit in RECORDED.get(bench, []):
             cells = [recorded_text(results[(point["name"], bench)], figure, unit) for point in POINTS]
@@ -420,6 +444,10 @@ def write_doc(results, rows, path):
               for row, value, held in judge_run(results[(point["name"], bench)],
                                                 [row for row in rows if row["bench"] == bench])
               if not held and row["stretch"]]
+    open_rows = [(point["name"], row, value) for point in POINTS for bench in BENCHES
+                 for row, value, held in judge_run(results[(point["name"], bench)],
+                                                   [row for row in rows if row["bench"] == bench])
+                 if not held and row.get("pending") and not row["stretch"]]
     lines += ["", "## Result", ""]
     if broken:
         lines += ["These runs failed, so their rows fail:", ""]
@@ -431,6 +459,11 @@ def write_doc(results, rows, path):
                   for name, _, row, value in failed]
     else:
         lines.append("Every gating row holds at every crossed point.")
+    if open_rows:
+        lines += ["", "These rows stand open in signoff/pending, as at the locked corners, and are missed here too:",
+                  ""]
+        lines += [f"- {name}, {row['name']}: {show(value, row['unit'])} against {limit_text(row)} {row['unit']}"
+                  for name, row, value in open_rows]
     if missed:
         lines += ["", "These stretch rows are missed, which gates nothing:", ""]
         lines += [f"- {name}, {row['name']}: {show(value, row['unit'])} against {limit_text(row)} {row['unit']}"
@@ -446,8 +479,10 @@ def write_doc(results, rows, path):
         "bench such as the lane is given the header, a netlist of the cells in its list and the environment "
         f"that signoff would set. Up to {WORKERS} single runs go at once, and each mismatch run goes alone "
         f"with {WORKERS} samples at a time. Every log is kept under `build/crossed/`. The script rewrites "
-        "this page and exits non-zero when a gating row fails, a run exits non-zero or a run gives no "
-        "figures. The crossings are not part of CI, and a full run takes about half an hour.",
+        "this page and exits non-zero when a gating row that is not pending fails, a run exits non-zero for "
+        "any other reason than a missed row, or a run gives no figures. `python3 benches/crossed.py --page` "
+        "writes the page again from the runs kept under `build/crossed/`. The crossings are not part of CI, "
+        "and a full run takes about 45 minutes on 8 cores.",
     ]
     path.write_text("\n".join(lines) + "\n")
     return failed, broken
@@ -463,9 +498,37 @@ def schedule(points=POINTS, benches=BENCHES):
     return single, sampled
 
 
+def save_results(results, path=RESULTS):
+    """Keep each run's exit, time and command beside its folder, for --page."""
+    kept = [{"point": name, "bench": bench, **{key: result[key] for key in
+                                                ("command", "exit", "seconds", "mismatch")}}
+            for (name, bench), result in results.items()]
+    Path(path).write_text(json.dumps(kept, indent=1) + "\n")
+
+
+def load_results(path=RESULTS):
+    """Read the kept runs back with the figures of their folders and logs."""
+    results = {}
+    for kept in json.loads(Path(path).read_text()):
+        name, bench = kept["point"], kept["bench"]
+        log = (OUT / f"{name}_{bench}.log").read_text(errors="replace")
+        results[(name, bench)] = {**{key: kept[key] for key in ("command", "exit", "seconds", "mismatch")},
+                                  "samples": read_runs(OUT / f"{name}_{bench}", bench),
+                                  "exit_is_missed_rows": exit_is_missed_rows(kept["exit"], log)}
+    missing = [(point["name"], bench) for point in POINTS for bench in BENCHES
+               if (point["name"], bench) not in results]
+    if missing:
+        raise ValueError(f"{path} holds no run of " + ", ".join(f"{name} {bench}" for name, bench in missing))
+    return results
+
+
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     rows = bench_rows()
+    if sys.argv[1:] == ["--page"]:
+        failed, broken = write_doc(load_results(), rows, DOC)
+        print(f"wrote {DOC.relative_to(ROOT)} from the runs under {OUT.relative_to(ROOT)}", flush=True)
+        return 1 if failed or broken else 0
     single, sampled = schedule()
     print(f"running {len(single)} single runs, {WORKERS} at a time, then {len(sampled)} mismatch runs",
           flush=True)
@@ -473,6 +536,7 @@ def main():
         outcomes = list(pool.map(lambda job: run_point(*job), single))
     outcomes += [run_point(*job) for job in sampled]
     results = {(point["name"], bench): outcome for (point, bench), outcome in zip(single + sampled, outcomes)}
+    save_results(results)
 
     # print each figure against its row
     for point in POINTS:

@@ -199,3 +199,55 @@ def test_doc_names_sampled_nominal_and_stretch_runs(tmp_path):
     assert "0.1679 UI (missed, stretch)" in text
     assert "| 10 | 4.5 ps | 8 ps | 4.5 ps | 8 ps |" in text
     assert "Every gating row holds at every crossed point." in text
+
+
+def test_pending_rows_read_only_spec_keys(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("raistep:spec:resync_skew  worst 8.6 ps\nraistep:faults  later\ntxout:spec:swing_code0  x\n"
+                       "raistep:spec:eye_height\n\n")
+    assert crossed.pending_rows(pending) == {"resync_skew", "eye_height"}
+
+
+def test_pending_row_is_missed_but_does_not_fail(tmp_path):
+    rows = crossed.bench_rows(pending={"resync_skew"})
+    resync = [row for row in rows if row["bench"] == "resync"]
+    assert {row["name"]: row["pending"] for row in resync} == {"skew": False, "resync_skew": True}
+    results = {("ss_cold", "resync"): run("skew_ps = 7.5\n", "skew_ps = 8.5\n", mismatch=2)}
+    failed, broken = crossed.failures(results, resync)
+    assert failed == [] and broken == []
+    results = {("ss_cold", "resync"): run("skew_ps = 21\n")}
+    failed, _ = crossed.failures(results, resync)
+    assert [(name, row["name"], value) for name, _, row, value in failed] == [("ss_cold", "skew", 21.0)]
+
+
+def test_exit_of_missed_rows_alone_is_not_a_broken_run():
+    missed = "resync slow: skew_ps=7.2\nrow resync_skew, missed on the schematic: 7.2 ps (at most 5)\n"
+    assert crossed.exit_is_missed_rows(1, missed)
+    assert not crossed.exit_is_missed_rows(0, missed)
+    assert not crossed.exit_is_missed_rows(2, missed)
+    assert not crossed.exit_is_missed_rows(1, "resync slow: skew_ps=7.2\n")
+    assert not crossed.exit_is_missed_rows(1, missed + "row skew, not measured: 1 of 10 runs gave no value\n")
+    result = run("skew_ps = 7.2\n", code=1)
+    assert crossed.run_problems(result) == ["exit 1"]
+    result["exit_is_missed_rows"] = True
+    assert crossed.run_problems(result) == []
+
+
+def test_kept_results_read_back(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossed, "OUT", tmp_path)
+    results = {}
+    for point in crossed.POINTS:
+        for bench in crossed.BENCHES:
+            folder = tmp_path / f"{point['name']}_{bench}" / "spec" / bench / "tt"
+            folder.mkdir(parents=True)
+            (folder / "run.log").write_text("skew_ps = 3.5\n")
+            (tmp_path / f"{point['name']}_{bench}.log").write_text("command\nrow resync_skew, missed\n")
+            results[(point["name"], bench)] = {"command": "c", "exit": 1, "seconds": 2.0, "mismatch": 0,
+                                               "samples": []}
+    crossed.save_results(results, tmp_path / "results.json")
+    back = crossed.load_results(tmp_path / "results.json")
+    assert back[("ss_cold", "resync")]["samples"][0]["figures"] == {"skew_ps": 3.5}
+    assert back[("ss_cold", "resync")]["exit_is_missed_rows"]
+    (tmp_path / "results.json").write_text("[]\n")
+    with pytest.raises(ValueError, match="holds no run"):
+        crossed.load_results(tmp_path / "results.json")
