@@ -512,8 +512,15 @@ def load_results(path=RESULTS):
     for kept in json.loads(Path(path).read_text()):
         name, bench = kept["point"], kept["bench"]
         log = (OUT / f"{name}_{bench}.log").read_text(errors="replace")
+        folder = OUT / f"{name}_{bench}"
+        if "at" in next(point for point in POINTS if point["name"] == name):
+            samples = read_runs(folder, bench)
+        else:
+            text = "".join((folder / log).read_text(errors="replace")
+                           for log in ("command.log", "run.log", "post.log") if (folder / log).is_file())
+            samples = [{"label": "nominal", "figures": read_figures(text)}]
         results[(name, bench)] = {**{key: kept[key] for key in ("command", "exit", "seconds", "mismatch")},
-                                  "samples": read_runs(OUT / f"{name}_{bench}", bench),
+                                  "samples": samples,
                                   "exit_is_missed_rows": exit_is_missed_rows(kept["exit"], log)}
     missing = [(point["name"], bench) for point in POINTS for bench in BENCHES
                if (point["name"], bench) not in results]

@@ -238,7 +238,9 @@ def test_kept_results_read_back(tmp_path, monkeypatch):
     results = {}
     for point in crossed.POINTS:
         for bench in crossed.BENCHES:
-            folder = tmp_path / f"{point['name']}_{bench}" / "spec" / bench / "tt"
+            # signoff sim keeps each run in a folder of its own, a bench on its own header in one folder
+            folder = tmp_path / f"{point['name']}_{bench}"
+            folder = folder / "spec" / bench / "tt" if "at" in point else folder
             folder.mkdir(parents=True)
             (folder / "run.log").write_text("skew_ps = 3.5\n")
             (tmp_path / f"{point['name']}_{bench}.log").write_text("command\nrow resync_skew, missed\n")
@@ -248,6 +250,7 @@ def test_kept_results_read_back(tmp_path, monkeypatch):
     back = crossed.load_results(tmp_path / "results.json")
     assert back[("ss_cold", "resync")]["samples"][0]["figures"] == {"skew_ps": 3.5}
     assert back[("ss_cold", "resync")]["exit_is_missed_rows"]
+    assert back[("ss_passives_bcs", "resync")]["samples"] == [{"label": "nominal", "figures": {"skew_ps": 3.5}}]
     (tmp_path / "results.json").write_text("[]\n")
     with pytest.raises(ValueError, match="holds no run"):
         crossed.load_results(tmp_path / "results.json")
