@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the Raistep lane was read against the specification before any circuit was drawn, and a second reading of the plan added three cases (S1 to S3). Each finding below is phrased with its failing case, the change made to the plan, and the test or run that now covers it. Every part is now built. The rows, benches and faults named in the last column ran in the clean-clone CI run of revision db36b6f, whose figures are in the datasheet (doc/datasheet.md), and the tests named there ran in its pytest stage.
+The plan of the Raistep lane was read against the specification before any circuit was drawn, and a second reading of the plan added three cases (S1 to S3). Each finding below is phrased with its failing case, the change made to the plan, and the test or run that now covers it. Every part is now built. The rows, benches and faults named in the last column ran in the clean-clone CI run of revision 51d37fa, whose figures are in the datasheet (doc/datasheet.md), and the tests named there ran in its pytest stage.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +83,7 @@ The plan of the Raistep lane was read against the specification before any circu
      - Once txout is drawn, the swing is measured on its extracted netlist at code 0, with clocked long runs at its inputs and the same pads and load.
      - The combiner bench instantiates txout, clocks long runs through its resync latches and reads the swing on its extracted netlist, both for the locked swing row and for the row ``swing_code0`` of ``signoff/txout.toml`` (421.7 mVppd at slow, with the far end at 50 ohm).
 
-Two questions were left open for simulation by the same reading. The rise and fall skew of the E-TSPC latches at the cross corners is held by the skew row, whose resync bench runs at sf and fs as well as tt, slow and fast with ten mismatch samples each (worst 4.84 ps at sf and 9.88 ps at fs at the resync outputs, against 18.9 ps and 16.9 ps at the delay-array outputs before them). The hold margin between alternate latch phases at the fast corner is the row ``serializer_hold`` of the serializer bench, which read 15.8 ps at fast in that run. Review case L3 below answers it.
+Two questions were left open for simulation by the same reading. The rise and fall skew of the E-TSPC latches at the cross corners is held by the skew row, whose resync bench runs at sf and fs as well as tt, slow and fast with ten mismatch samples each (worst 5.76 ps at sf and 8.62 ps at fs at the resync outputs, against 32.3 ps and 14.6 ps at the delay-array outputs before them). The hold margin between alternate latch phases at the fast corner is the row ``serializer_hold`` of the serializer bench, which read 15.8 ps at fast on the schematic of db36b6f and 37.1 ps on the extracted delay array in the run above. Review case L3 below answers it.
 
 Review of the built lane
 ------------------------
@@ -113,7 +113,7 @@ The built lane, with every row met and txout drawn, was read again for what the 
      - medium
      - L1 and L3 of the delay array closed on a locally inverted clock while their inputs came from latches that open on ck, so their hold margin was a clock-to-output delay minus the inverter delay, 15.8 ps at the fast corner on the schematic, and no mismatch run covered it.
      - The retiming latch is the first latch of the delay array, which is drawn (``layout/delay_array.py``) and extracted. The latches that open on ck (the retiming latch, L2 and L4) now close on ckt, ck through an always-on transmission gate whose delay matches that of the ckb inverter, so every hold in the array is one clock-to-output delay. A data-path delay in front of L1 and L3 was tried first and dropped, because it made them late at the slow corner (design failure "Hold inverters that made the latch late at ss"). The clock plan moved ck1g to 900 ps, the middle of the window that the slow and fast corners share.
-     - Row ``hold_drawn`` of ``signoff/delay_array.toml`` holds the drawn block's smallest hold at the fast corner at 30 ps with ten mismatch samples on the extraction: 35.7 ps to 38.2 ps in the clean-clone CI run of f13cd25. Row ``delay_array_hold`` of ``signoff/raistep.toml`` holds the same figure with ten samples at every corner, ``serializer_hold`` keeps its 10 ps limit at every corner, and ``serializer_hold_mismatch`` runs ten samples of the serializer bench at fast and tt, the two corners where its hold is smallest. The fault ``delay_array_l3_clock_uninverted`` clocks L3 from ck in the layout and fails LVS. The clock plan's windows are in the datasheet's timing table.
+     - Row ``hold_drawn`` of ``signoff/delay_array.toml`` holds the drawn block's smallest hold at the fast corner at 30 ps with ten mismatch samples on the extraction: 35.7 ps to 38.2 ps in the clean-clone CI run of 51d37fa. Row ``delay_array_hold`` of ``signoff/raistep.toml`` holds the same figure with ten samples at every corner, ``serializer_hold`` keeps its 10 ps limit at every corner, and ``serializer_hold_mismatch`` runs ten samples of the serializer bench at fast and tt, the two corners where its hold is smallest. In the same run ``delay_array_hold`` read at worst 50.4, 68.2, 35.7, 51.7 and 59.7 ps at tt, slow, fast, sf and fs, and ``serializer_hold_mismatch`` 35.4 ps at fast and 49.6 ps at tt. The fault ``delay_array_l3_clock_uninverted`` clocks L3 from ck in the layout and fails LVS. The clock plan's windows, from ``make margins`` on the extraction, are in the datasheet's timing table and doc/margins.md.
    * - L4
      - medium
      - The resync latches and both predrivers shared vddtx with the 50 ohm loads, while the datasheet said that the separate pins keep latch noise off the output rail.
@@ -128,7 +128,7 @@ The built lane, with every row met and txout drawn, was read again for what the 
      - low
      - The step from code 11 to 12 rests on a 2 % tail trim, and its mismatch samples ran at tt alone, although the tails are weakest at slow and the cross corner skews the pair at fs.
      - The mismatch row runs its ten fixed-seed samples at tt, slow and fs. To keep the twenty runs more affordable, the combiner deck parses txout once, goes straight to gmin stepping and stops each transient 0.1 ns after its last sample. Its time grid is unchanged, so every figure at tt, slow and fast is the same to the printed digits, and one run takes 3.4 to 4.3 minutes against 4.6 to 5.5 minutes (design failure "Combiner bench parsed txout again at every code"). The far end and its sizing copies take no mismatch draws of their own (design failure "Far-end leg missed 50 ohm in a mismatch sample").
-     - Row ``preemphasis_step_mismatch`` of ``signoff/raistep.toml``. The worst sample is 1.893 dB at tt, 1.863 dB at slow and 1.893 dB at fs, always from code 11 to 12 (``signoff sim signoff/raistep.toml combiner --corner X --samples 10`` on commit 1f43ad3, extracted txout). ``tests/test_combiner_bench.py`` holds the stop time at both ends of the crossing window and the far end at 50 ohm in slow mismatch samples. The crossed corners (doc/crossed_corners.md) have not yet been rerun on the extraction.
+     - Row ``preemphasis_step_mismatch`` of ``signoff/raistep.toml``. The worst sample is 1.893 dB at tt, 1.863 dB at slow and 1.893 dB at fs in the CI run. ``tests/test_combiner_bench.py`` holds the stop time at both ends of the crossing window and the far end at 50 ohm in slow mismatch samples. The crossed corners were rerun on the extracted delay array and txout (doc/crossed_corners.md, runs of revision 7b8786d), where the largest step is at most 1.862 dB.
    * - B1
      - high
      - A vss return sized only for current density still lifts the far tails' sources by several millivolts. Each tail copies the reference through its gate voltage, so the main units run weak and the step from code 11 to 12 passes 2 dB, while a check of vdd alone would pass.

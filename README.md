@@ -17,25 +17,26 @@ Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS (1.14 V to 1.2
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of revision db36b6f (its `signoff run signoff/raistep.toml` and `signoff run signoff/txout.toml`), simulated in ngspice 45. txout, the resync latches and the combiner, is simulated from its extracted layout (Magic's capacitance extraction, with the parallel fingers merged), and every other block from its transistor schematic with junction areas and estimated wire loads. At each corner the lane bench characterises the driver blocks, trains the post code with the logic in Verilator on the C++ model, runs the transistor lane at that code, and runs the model on the same bits with noise and jitter off. The far end of every bench is the kit's rppd in two legs whose length is set at each corner so that each reads 50 Ω, because a receiver on another die does not follow the transmitter's corner. Each lane run compares 152 PRBS7 bits at the far end after 32 discarded bits, so it shows error-free operation over those bits only and gives no error rate. The datasheet (doc/datasheet.md) has every figure of the run, the energy of each supply domain and the timing margins.
+Every figure below comes from the run of `.ci/run` on a clean clone of revision 51d37fa (its `signoff run` on signoff/raistep.toml, signoff/txout.toml and signoff/delay_array.toml), simulated in ngspice 45. The two drawn blocks, the delay array with the retiming latch and txout (the resync latches and the combiner), are simulated from their extracted layouts (Magic's capacitance extraction, with the parallel fingers merged), and every other block from its transistor schematic with junction areas and estimated wire loads. At each corner the lane bench characterises the driver blocks, trains the post code with the logic in Verilator on the C++ model, runs the transistor lane at that code, and runs the model on the same bits with noise and jitter off. The far end of every bench is the kit's rppd in two legs whose length is set at each corner so that each reads 50 Ω, because a receiver on another die does not follow the transmitter's corner. Each lane run compares 152 PRBS7 bits at the far end after 32 discarded bits, so it shows error-free operation over those bits only and gives no error rate. The datasheet (doc/datasheet.md) has every figure of the run, the energy of each supply domain and the timing margins.
 
 | Figure | Source | Limit | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|---|
 | Trained post code | model, Verilator | | 8 | 8 | 8 | 8 | 8 |
-| PRBS7 errors (bits compared) | lane, extracted txout | 0 (at least 127) | 0 (152) | 0 (152) | 0 (152) | 0 (152) | 0 (152) |
-| Far-end eye height (mV) | lane, extracted txout | at least 40 at slow | 89.3 | 90.4 | 86.1 | 86.9 | 88.9 |
-| Far-end eye width (UI) | lane, extracted txout | at least 0.5 at slow | 0.883 | 0.882 | 0.885 | 0.882 | 0.883 |
-| Deterministic jitter (UI) | lane, extracted txout | at most 0.15 at slow (stretch) | 0.117 | 0.118 | 0.115 | 0.118 | 0.117 |
-| Latency (UI) | lane, extracted txout | at most 12 at slow | 3.49 | 3.60 | 3.42 | 3.53 | 3.51 |
-| Energy (pJ/bit) | lane, extracted txout | at most 27 at tt | 8.51 | 7.76 | 9.30 | 7.93 | 7.93 |
-| Model against lane, eye height (%) | model and lane | within 20 | 3.9 | 3.3 | 4.0 | 3.5 | 4.2 |
-| Model against lane, eye width (%) | model and lane | within 20 | 1.6 | 1.5 | 1.2 | 1.4 | 2.5 |
-| Q/QB skew at the resync outputs, worst of ten mismatch samples (ps) | resync bench, extracted txout | at most 20 | 6.75 | 7.57 | 4.24 | 4.84 | 9.88 |
+| PRBS7 errors (bits compared) | lane, extracted delay array and txout | 0 (at least 127) | 0 (152) | 0 (152) | 0 (152) | 0 (152) | 0 (152) |
+| Far-end eye height (mV) | lane, extracted delay array and txout | at least 40 at slow | 89.3 | 90.5 | 86.0 | 86.9 | 89.2 |
+| Far-end eye width (UI) | lane, extracted delay array and txout | at least 0.5 at slow | 0.884 | 0.881 | 0.885 | 0.883 | 0.884 |
+| Deterministic jitter (UI) | lane, extracted delay array and txout | at most 0.15 at slow (stretch) | 0.116 | 0.119 | 0.115 | 0.117 | 0.116 |
+| Latency (UI) | lane, extracted delay array and txout | at most 12 at slow | 3.48 | 3.59 | 3.41 | 3.52 | 3.50 |
+| Energy (pJ/bit) | lane, extracted delay array and txout | at most 27 at tt | 8.48 | 7.74 | 9.26 | 7.90 | 7.91 |
+| Model against lane, eye height (%) | model and lane | within 20 | 3.9 | 3.5 | 3.9 | 3.4 | 4.6 |
+| Model against lane, eye width (%) | model and lane | within 20 | 1.6 | 1.3 | 1.3 | 1.5 | 2.5 |
+| Q/QB skew at the resync outputs, worst of ten mismatch samples (ps) | resync bench, extracted delay array and txout | at most 20; project row at most 5, not met | 5.68 | 6.38 | 3.37 | 5.76 | 8.62 |
+| Smallest hold in the delay array, worst of ten mismatch samples (ps) | delay array bench, extracted delay array | at least 30 (project row) | 50.4 | 68.2 | 35.7 | 51.7 | 59.7 |
 | Pre-emphasis at code 12 (dB) | combiner bench, extracted txout | at least 10 | 11.98 | 11.86 | 11.96 | 11.85 | 11.92 |
 | Largest step between codes (dB) | combiner bench, extracted txout | at most 2 | 1.863 | 1.840 | 1.860 | 1.852 | 1.862 |
 | Near-end swing at code 0 (mVppd) | combiner bench, extracted txout | at least 350 at slow | 402 | 422 | 383 | 403 | 396 |
 
-At 2.5 Gb/s (stretch row prbs_2g5, bench lane_2g5 at tt) the lane trains to code 10 and carries 153 bits with no error and a 68.1 mV far-end eye. The logic's stock OpenROAD flow (bench flow) routes with no violation and reads a worst setup slack of 0.174 ns and a worst hold slack of 0.099 ns over its slow and fast corners with a 5 % derate. The logic bench (Verilator, closed on the model characterised at tt) passes its seven cases with no failed check, and the reset test in Icarus sees no unknown output. `signoff run signoff/txout.toml` finds no DRC violation in txout, matches its layout to circuits/txout.sp, reads 421.7 mVppd of swing and a largest step of 1.840 dB at slow for its own rows, and meets its three wiring rows at tt, slow and fast (see the layout section below). Each of the five planted faults fails its check in the same run:
+The project row resync_skew, which holds the resync skew to 5 ps, is not met: it stands in `signoff/pending` with five recorded attempts (doc/failures/resync_skew_latch_edges.md), and the specification's 20 ps row holds at every corner. At 2.5 Gb/s (stretch row prbs_2g5, bench lane_2g5 at tt) the lane trains to code 10 and carries 153 bits with no error and a 68.1 mV far-end eye. The logic's stock OpenROAD flow (bench flow) routes with no violation and reads a worst setup slack of 0.174 ns and a worst hold slack of 0.099 ns over its slow and fast corners with a 5 % derate. The logic bench (Verilator, closed on the model characterised at tt) passes its seven cases with no failed check, and the reset test in Icarus sees no unknown output. `signoff run signoff/txout.toml` finds no DRC violation in txout, matches its layout to circuits/txout.sp, reads 421.7 mVppd of swing and a largest step of 1.840 dB at slow for its own rows, and meets its three wiring rows at tt, slow and fast. `signoff run signoff/delay_array.toml` finds no DRC violation in the delay array, matches it to circuits/delay_array.sp and reads its smallest hold at fast as 35.7 ps to 38.2 ps over ten mismatch samples (see the layout section below). Each of the six planted faults fails its check in the same run:
 
 | Fault | Check | Result |
 |---|---|---|
@@ -44,8 +45,9 @@ At 2.5 Gb/s (stretch row prbs_2g5, bench lane_2g5 at tt) the lane trains to code
 | A trainer that takes the first clean code | logic_bench | the logic bench counts 3 failed checks |
 | One resync latch left off the ck H-tree in the layout | LVS of txout | the layout's ck misses the four gates of that latch |
 | Each load's inner head joined to its output bus by half its cuts, in the layout | wiring_density of signoff/txout.toml | the worst density rises to 0.836 to 0.839 of the limit, on the halved cuts |
+| L3 of the delay array clocked from ck instead of ckb, in the layout | LVS of the delay array | ck has the four clock gates of L3 that belong to ckb |
 
-The model's long runs (`make long-runs`, doc/long_runs.md) estimate the error rate at each corner from 1,000,099 bits of PRBS7 and of PRBS15 under 2 mV rms of slicer noise and 1 ps rms of random jitter, and sweep the line's loss. The serializer's clock-phase windows are in doc/margins.md, and every bench at the crossed corners (ss at -40 °C, ff at 125 °C and 1.14 V, and each process against the opposite passive corner) is in doc/crossed_corners.md, where every gating row holds. Both of those were run on the schematic before txout was drawn and before the training noise was raised.
+The model's long runs (`make long-runs`, doc/long_runs.md) estimate the error rate at each corner from 1,000,099 bits of PRBS7 and of PRBS15 under 2 mV rms of slicer noise and 1 ps rms of random jitter, and sweep the line's loss. The serializer's clock-phase windows are in doc/margins.md and every bench at the crossed corners (ss at -40 °C, ff at 125 °C and 1.14 V, and each process against the opposite passive corner) is in doc/crossed_corners.md. The scan ran on revision 48198ab and the crossings on 7b8786d, both with the delay array and txout extracted. Every gating row holds at the crossed corners, and the pending row resync_skew is missed at ss_cold as at the locked corners.
 
 The trained code is the middle of the longest run of codes whose window of 1016 bits is error-free at both slicers, with the model adding 3 mV rms of slicer noise and 1 ps rms of jitter in training. The clean run is codes 4 to 12 at tt, slow and fs and codes 5 to 12 at fast and sf, so every corner trains to code 8. Every part of the specification that is not met or not built is listed with its reason in `signoff/pending`, which CI prints.
 
@@ -61,7 +63,7 @@ Two blocks are drawn: the delay array, whose latches hold the lane's thinnest ti
 
 `layout/delay_array.py` places the retiming latch and L1 to L4 in one column, every second latch flipped so that neighbours share their rails. The clock driver sits beside L2 in a well of its own: the 16/8 µm inverter that makes ckb and, beside it, the always-on transmission gate (4 µm NMOS, 8 µm PMOS) that makes ckt with a matching delay. The two ckb branches to L1 and L3 have the same length, as have the ckt branches to the retiming latch and L4. Each latch's q reaches the next latch over the column on Metal3, and m, mb, p and pb leave on the right edge, towards txout's resync latches, on Metal4 tracks of the same length. The layout script records the supply and output wiring as txout's does, and its worst path, the 0.6 µm Metal1 vss rail between L1 and L2, carries 0.567 of the kit's average current-density limit at about twice each part's current at the fast corner (`make gds` fails above 0.67). `signoff/delay_array.toml` checks the block alone: DRC, LVS against circuits/delay_array.sp and circuits/etspc_latch.sp, the extraction, and its smallest hold at the fast corner with ten mismatch samples.
 
-The block is 30.3 µm by 47.0 µm (1,423 µm² as signoff measures it). Magic's extraction finds 119.7 fF of wiring in it, of which 13.5 fF is on ckb, 16.0 fF on ckt, 8.2 fF on each of m and p and 4.3 fF on each of mb and pb, and LVS matches its 74 merged devices and 8 ports. In the CI run below, `signoff run signoff/delay_array.toml` read its smallest hold at the fast corner as 35.7 ps to 38.2 ps over ten mismatch samples (at least 30 ps), and the fault that clocks L3 from ck in the layout failed its LVS.
+The block is 30.3 µm by 47.0 µm (1,423 µm² as signoff measures it). Magic's extraction finds 119.7 fF of wiring in it, of which 13.5 fF is on ckb, 16.0 fF on ckt, 8.2 fF on each of m and p and 4.3 fF on each of mb and pb, and LVS matches its 74 merged devices and 8 ports. In the CI run above, `signoff run signoff/delay_array.toml` read its smallest hold at the fast corner as 35.7 ps to 38.2 ps over ten mismatch samples (at least 30 ps), and the fault that clocks L3 from ck in the layout failed its LVS.
 
 ![Delay array layout](doc/delay_array_layout.png)
 
@@ -101,7 +103,7 @@ Pass the tests (the model tests, then the unit tests beside `signoff run` on eve
 make test
 ```
 
-`.ci/run` installs the system packages and calls `make test`, which runs the unit tests beside the sign-off of both configurations. The run on revision e2940c7 took 51.7 minutes (3103 s) on 8 cores with nothing else running and used 380 CPU-minutes (22,829 s), of which `signoff run signoff/raistep.toml` spent 2700 s on its rows and 319 s on its faults, while pytest (314 tests) and `signoff run signoff/txout.toml` ran beside it. It gave every figure of the tables above to the printed digits, except the worst skew at fs (9.89 ps against 9.88 ps). The run on db36b6f, whose combiner and resync decks still sized the far-end legs with two to four operating points, took 64.3 minutes and 457 CPU-minutes. Most of the CPU goes to the fifteen combiner runs (about 4.5 minutes each) and the fifty resync samples (about 2.3 minutes each), ahead of the six lanes. Since then the row preemphasis_step_mismatch runs its ten combiner samples at slow and fs as well as tt, twenty runs more, and the combiner deck parses txout once and stops each transient after its last sample, so one combiner run takes 3.4 to 4.3 minutes instead of 4.6 to 5.5 (`signoff sim` at tt, slow and fast, three at a time, on commit 841604f and its parent). `make flow` runs the logic once through the stock OpenROAD flow, which CI runs as the bench `flow`. `make budget` prints the eye and run-length budget and the latency budget of the lane's clock phases, and `make plots` writes the channel loss plot. `make margins` scans the serializer's clock phases at the slow and fast corners (doc/margins.md), and `make crossed` runs the benches at the crossed corners (doc/crossed_corners.md). `make long-runs` sends 10^6 bits of PRBS7 and of PRBS15 through the model at every corner under stated noise and jitter, draws the bathtub at the slow corner, sweeps the line's loss from 12 dB to 24 dB and runs one transistor lane at the slow corner's largest loss (doc/long_runs.md, about 35 minutes on two cores). None of these is part of CI.
+`.ci/run` installs the system packages and calls `make test`, which runs the unit tests beside the sign-off of the three configurations. The run on revision 51d37fa took 72.7 minutes (4360 s) on 8 cores with nothing else running and used 539 CPU-minutes (32,336 s of user and system time), of which `signoff run signoff/raistep.toml` spent 3882 s on its rows and 366 s on its faults, while pytest (326 tests, 548 s), `signoff run signoff/txout.toml` and `signoff run signoff/delay_array.toml` ran beside it. That is longer than the 30 minutes that CI aims at. Most of the CPU goes to the thirty-five combiner runs (about 3.5 minutes each), the fifty resync samples, the fifty delay-array samples and the twenty-five serializer runs, ahead of the six lanes. `make flow` runs the logic once through the stock OpenROAD flow, which CI runs as the bench `flow`. `make budget` prints the eye and run-length budget and the latency budget of the lane's clock phases, and `make plots` writes the channel loss plot. `make margins` scans the serializer's clock phases at the slow and fast corners (doc/margins.md), and `make crossed` runs the benches at the crossed corners (doc/crossed_corners.md). `make long-runs` sends 10^6 bits of PRBS7 and of PRBS15 through the model at every corner under stated noise and jitter, draws the bathtub at the slow corner, sweeps the line's loss from 12 dB to 24 dB and runs one transistor lane at the slow corner's largest loss (doc/long_runs.md, about 35 minutes on two cores). None of these is part of CI.
 
 ## Layout of the repository
 

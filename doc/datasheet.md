@@ -50,12 +50,12 @@ All offsets are at the clock sources' mid-swing and scale with the unit interval
 | Signal | Timing at 2 Gb/s | Error-free window at slow (ps) | Error-free window at fast (ps) | Edge, 20 % to 80 % |
 |---|---|---|---|---|
 | ck250 | Rising edge loads the byte (reference) | | | 80 ps |
-| ck500 | Rising edge 590 ps after ck250 rises | 224 to 821 | 303 to 843 | 80 ps |
-| ck1g | Rising edge 900 ps after ck250 rises | 733 to 1049 | 755 to 1161 | 40 ps |
-| ck2g | Rising edge 20 ps after ck250 rises | -149 to 164 | -261 to 145 | 40 ps |
-| d0 to d7 | Change only from 0.2 ns to 1.6 ns after ck250 falls | 63 to 2770 after ck250 falls | 51 to 2820 after ck250 falls | 80 ps |
+| ck500 | Rising edge 590 ps after ck250 rises | 243 to 843 | 321 to 862 | 80 ps |
+| ck1g | Rising edge 900 ps after ck250 rises | 734 to 1047 | 753 to 1163 | 40 ps |
+| ck2g | Rising edge 20 ps after ck250 rises | -127 to 186 | -243 to 164 | 40 ps |
+| d0 to d7 | Change only from 0.2 ns to 1.6 ns after ck250 falls | 63 to 2793 after ck250 falls | 51 to 2840 after ck250 falls | 80 ps |
 
-Each window is the range over which one phase can move, with the others held, before the serializer bench's 64 PRBS7 bits show an error. The windows come from `make margins` on revision 9a19541, with the delay array extracted and ck1g at 880 ps. At 880 ps every phase lay at least 125 ps inside both windows. The middle of the ck1g window common to both corners is 902 ps, so ck1g moved to 900 ps, 145 ps and 149 ps inside its two windows. The ck500 and ck2g windows were measured with ck1g at 880 ps and shift with it. A rerun of the scan at 900 ps was started and stopped before it finished, so doc/margins.md still shows the scan of the schematic before the delay array was drawn.
+Each window is the range over which one phase can move, with the others held, before the serializer bench's 64 PRBS7 bits show an error, found to 5 ps. The windows come from `make margins` on revision 48198ab, with the delay array extracted and the phases as in the table (doc/margins.md has every run). Every phase lies at least 143.75 ps inside both windows: ck500 253.1 ps (late side at slow), ck1g 146.9 ps (late side at slow and early side at fast) and ck2g 143.75 ps (late side at fast). The windows common to both corners are 321 to 843 ps for ck500, 753 to 1047 ps for ck1g and -127 to 164 ps for ck2g, whose middles are 582, 900 and 18 ps, so each phase sits within 8 ps of the middle of its common window. The scan carries no mismatch; the serializer bench's hold under mismatch is in the timing margins below.
 
 The logic launches d[7:0] on the falling edge of clk250. The flow's constraints assume that ck250 at the serializer is aligned with clk250 at the logic's clock port within 100 ps either way.
 
@@ -128,7 +128,7 @@ The trace is the error count of each code in training at the slow corner, from t
 
 ## Electrical characteristics
 
-Every figure in this section comes from the run of `.ci/run` on a clean clone of revision db36b6f, whose `signoff run signoff/raistep.toml` ran every bench at each corner. txout (the resync latches, predrivers, output stage and bias) is simulated from its extracted layout, with Magic's capacitance extraction and its parallel fingers merged, and every other block from its transistor schematic with junction areas and estimated wire loads. Model figures come from the C++ model characterised from the transistors in the same run. The lane runs send PRBS7 at 2 Gb/s through the pads and the 14 dB channel and compare 152 bits at the far end after 32 discarded bits, so they show error-free operation over those bits only.
+Every figure in this section comes from the run of `.ci/run` on a clean clone of revision 51d37fa, whose `signoff run signoff/raistep.toml` ran every bench at each corner. The delay array (with the retiming latch) and txout (the resync latches, predrivers, output stage and bias) are simulated from their extracted layouts, with Magic's capacitance extraction and its parallel fingers merged, and every other block from its transistor schematic with junction areas and estimated wire loads. Model figures come from the C++ model characterised from the transistors in the same run. The lane runs send PRBS7 at 2 Gb/s through the pads and the 14 dB channel and compare 152 bits at the far end after 32 discarded bits, so they show error-free operation over those bits only.
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -143,17 +143,17 @@ Every figure in this section comes from the run of `.ci/run` on a clean clone of
 | Parameter | Source | Limit | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|---|
 | Trained post code | model, Verilator | | 8 | 8 | 8 | 8 | 8 |
-| PRBS7 errors (bits compared) | lane, extracted txout | 0 (at least 127) | 0 (152) | 0 (152) | 0 (152) | 0 (152) | 0 (152) |
-| Far-end eye height (mV) | lane, extracted txout | at least 40 at slow | 89.3 | 90.4 | 86.1 | 86.9 | 88.9 |
-| Far-end eye width (UI) | lane, extracted txout | at least 0.5 at slow | 0.883 | 0.882 | 0.885 | 0.882 | 0.883 |
-| Far-end deterministic jitter (UI) | lane, extracted txout | at most 0.15 at slow (stretch) | 0.117 | 0.118 | 0.115 | 0.118 | 0.117 |
-| Latency, load edge to near-end pads (UI) | lane, extracted txout | at most 12 at slow | 3.49 | 3.60 | 3.42 | 3.53 | 3.51 |
-| Energy per bit (pJ) | lane, extracted txout | at most 27 at tt | 8.51 | 7.76 | 9.30 | 7.93 | 7.93 |
-| Far-end eye height on the lane's bits (mV) | model | at least 40 (project row) | 85.8 | 87.4 | 82.7 | 83.9 | 85.2 |
-| Model against lane, eye height (%) | model and lane | within 20 | 3.9 | 3.3 | 4.0 | 3.5 | 4.2 |
-| Model against lane, eye width (%) | model and lane | within 20 | 1.6 | 1.5 | 1.2 | 1.4 | 2.5 |
+| PRBS7 errors (bits compared) | lane, extracted delay array and txout | 0 (at least 127) | 0 (152) | 0 (152) | 0 (152) | 0 (152) | 0 (152) |
+| Far-end eye height (mV) | lane, extracted delay array and txout | at least 40 at slow | 89.3 | 90.5 | 86.0 | 86.9 | 89.2 |
+| Far-end eye width (UI) | lane, extracted delay array and txout | at least 0.5 at slow | 0.884 | 0.881 | 0.885 | 0.883 | 0.884 |
+| Far-end deterministic jitter (UI) | lane, extracted delay array and txout | at most 0.15 at slow (stretch) | 0.116 | 0.119 | 0.115 | 0.117 | 0.116 |
+| Latency, load edge to near-end pads (UI) | lane, extracted delay array and txout | at most 12 at slow | 3.48 | 3.59 | 3.41 | 3.52 | 3.50 |
+| Energy per bit (pJ) | lane, extracted delay array and txout | at most 27 at tt | 8.48 | 7.74 | 9.26 | 7.90 | 7.91 |
+| Far-end eye height on the lane's bits (mV) | model | at least 40 (project row) | 85.8 | 87.4 | 82.7 | 83.9 | 85.1 |
+| Model against lane, eye height (%) | model and lane | within 20 | 3.9 | 3.5 | 3.9 | 3.4 | 4.6 |
+| Model against lane, eye width (%) | model and lane | within 20 | 1.6 | 1.3 | 1.3 | 1.5 | 2.5 |
 
-At 2.5 Gb/s (the stretch row prbs_2g5, bench lane_2g5 at tt with every clock phase scaled by 0.8 and the driver characterised and trained at that rate), the lane trains to code 10 and carries 153 bits with no error, with a far-end eye of 68.1 mV and 0.883 UI, 0.117 UI of jitter, a latency of 3.59 UI and 7.04 pJ/bit. The model reads 66.0 mV on the same bits.
+At 2.5 Gb/s (the stretch row prbs_2g5, bench lane_2g5 at tt with every clock phase scaled by 0.8 and the driver characterised and trained at that rate), the lane trains to code 10 and carries 153 bits with no error, with a far-end eye of 68.1 mV and 0.882 UI, 0.118 UI of jitter, a latency of 3.58 UI and 7.01 pJ/bit. The model reads 65.9 mV on the same bits.
 
 ### Output stage and pre-emphasis
 
@@ -163,10 +163,10 @@ At 2.5 Gb/s (the stretch row prbs_2g5, bench lane_2g5 at tt with every clock pha
 | Pre-emphasis at code 12 (dB) | combiner bench, extracted txout | at least 10 | 11.98 | 11.86 | 11.96 | 11.85 | 11.92 |
 | Largest step between codes (dB) | combiner bench, extracted txout | at most 2 | 1.863 | 1.840 | 1.860 | 1.852 | 1.862 |
 | Smallest step between codes (dB) | combiner bench, extracted txout | at least 0 | 0.542 | 0.542 | 0.541 | 0.545 | 0.542 |
-| Q/QB crossing skew at the resync outputs, worst of ten mismatch samples (ps) | resync bench, extracted txout | at most 20 | 6.75 | 7.57 | 4.24 | 4.84 | 9.88 |
-| The same at the delay-array outputs, before resynchronisation (ps) | resync bench, schematic | | 11.7 | 11.0 | 8.4 | 18.9 | 16.9 |
+| Q/QB crossing skew at the resync outputs, worst of ten mismatch samples (ps) | resync bench, extracted delay array and txout | at most 20; project row at most 5, not met | 5.68 | 6.38 | 3.37 | 5.76 | 8.62 |
+| The same at the delay-array outputs, before resynchronisation, over the ten samples (ps) | resync bench, extracted delay array | | 12.8 to 16.9 | 19.3 to 25.1 | 11.3 to 14.1 | 26.5 to 32.3 | 9.8 to 14.6 |
 
-The swing and steps are measured at the near-end pads into a 100 Ω differential termination, with the data clocked through the resync latches. The step from code 11 to 12 rests on the 2 % narrower tails of the post-capable slices, so its mismatch row runs ten fixed-seed samples at tt, slow and fs. In every sample the largest step is the one from 11 to 12. It ranges from 1.832 dB to 1.893 dB at tt, from 1.814 dB to 1.863 dB at slow and from 1.826 dB to 1.893 dB at fs, so the worst sample leaves 0.107 dB to the limit. These samples come from `signoff sim signoff/raistep.toml combiner --corner X --samples 10` on commit 1f43ad3 with the extracted txout, not from the CI run. The far end is two rppd legs whose length is set at each corner so that each reads 50 Ω (49.99 Ω to 50.00 Ω in these runs), because a receiver on another die does not follow the transmitter's corner. The near-end loads are drawn in txout and follow the corner (54.9 Ω at slow, 45.6 Ω at fast), so the fast corner has the smallest swing.
+The swing and steps are measured at the near-end pads into a 100 Ω differential termination, with the data clocked through the resync latches. The step from code 11 to 12 rests on the 2 % narrower tails of the post-capable slices, so its mismatch row runs ten fixed-seed samples at tt, slow and fs. In the samples of commit 1f43ad3, whose runs were read step by step, the largest step was always the one from 11 to 12. In the CI run the largest step ranges from 1.832 dB to 1.893 dB at tt, from 1.814 dB to 1.863 dB at slow and from 1.826 dB to 1.893 dB at fs, so the worst sample leaves 0.107 dB to the limit. The far end is two rppd legs whose length is set at each corner so that each reads 50 Ω (50.00 Ω to two decimals in every one of these runs), because a receiver on another die does not follow the transmitter's corner. The near-end loads are drawn in txout and follow the corner (54.9 Ω at slow, 45.6 Ω at fast), so the fast corner has the smallest swing.
 
 ## Energy per bit
 
@@ -175,10 +175,10 @@ The lane bench feeds each supply domain of tx_lane from its own source, and the 
 | Domain | Blocks | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|
 | vddtx | Predrivers, output stage (32 x 250 µA), bias mirror | 7.21 | 6.63 | 7.82 | 6.76 | 6.77 |
-| vddck | Four clock buffers | 0.71 | 0.62 | 0.81 | 0.64 | 0.64 |
-| vdddig | Serializer, retiming latch, delay array, resync latches | 0.52 | 0.46 | 0.60 | 0.47 | 0.47 |
+| vddck | Four clock buffers | 0.72 | 0.62 | 0.82 | 0.65 | 0.64 |
+| vdddig | Serializer, retiming latch, delay array, resync latches | 0.49 | 0.43 | 0.55 | 0.44 | 0.44 |
 | Reference | 100 µA into ibias, from 1.2 V | 0.06 | 0.06 | 0.06 | 0.06 | 0.06 |
-| Total | | 8.51 | 7.76 | 9.30 | 7.93 | 7.93 |
+| Total | | 8.48 | 7.74 | 9.26 | 7.90 | 7.91 |
 
 The output stage's 8 mA alone is 4.8 pJ/bit at 1.2 V. The logic is not included.
 
@@ -186,9 +186,13 @@ The output stage's 8 mA alone is 4.8 pJ/bit at 1.2 V. The logic is not included.
 
 | Margin | Source | Limit | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|---|
-| Setup of the retiming latch, smallest (ps) | serializer bench, schematic | at least 60 (project row) | 283 | 258 | 299 | 266 | 276 |
-| Hold of the retiming latch, L1 and L3, smallest (ps) | serializer bench, schematic | at least 10 (project row) | 20.4 | 31.6 | 15.8 | 26.2 | 21.5 |
-| Errors over 64 PRBS7 bits through the serializer and resync latches | serializer bench, schematic | 0 (project row) | 0 | 0 | 0 | 0 | 0 |
+| Setup of the retiming latch, smallest (ps) | serializer bench, extracted delay array | at least 60 (project row) | 338 | 325 | 349 | 329 | 334 |
+| Hold of the retiming latch, L1, L2 and L3, smallest (ps) | serializer bench, extracted delay array | at least 10 (project row) | 52.1 | 70.8 | 37.1 | 55.1 | 60.4 |
+| The same, worst of ten mismatch samples (ps) | serializer bench, extracted delay array | at least 10 (project row) | 49.6 | | 35.4 | | |
+| Hold of the retiming latch, L1, L2 and L3 with 64 PRBS7 bits into the resync latches, worst of ten mismatch samples (ps) | delay array bench, extracted delay array | at least 30 (project row) | 50.4 | 68.2 | 35.7 | 51.7 | 59.7 |
+| Errors over 64 PRBS7 bits through the serializer and resync latches | serializer bench, extracted delay array | 0 (project row) | 0 | 0 | 0 | 0 | 0 |
+
+The serializer bench's mismatch samples run at fast and tt, where its hold is smallest, and every sample there had no error.
 
 The logic is timed by the stock OpenROAD flow at its slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners in one session, with a 5 % derate on every delay and the RC extracted after routing. In the same run the bench flow read a worst setup slack of 0.174 ns, a worst hold slack of 0.099 ns and no detailed-routing violation. d_o is timed against the window of the clock and data timing table above, and doc/logic.md lists every constraint and its worst path. The serializer's margins against the clock phases are scanned in doc/margins.md.
 
@@ -235,13 +239,13 @@ The loss sweep of the same run on revision 916ff5b trains the code on lines from
 
 Two blocks are drawn and extracted: the delay array, with the retiming latch, and txout. Every bench that holds either simulates its extraction.
 
-The delay array is drawn by layout/delay_array.py. The retiming latch and L1 to L4 sit in one column, with the ckb inverter and the ckt transmission gate side by side beside L2, equal branches of each local clock, and m, mb, p and pb leaving towards txout on Metal4 tracks of the same length. It passes the kit's DRC with no violation and LVS against circuits/delay_array.sp. It measures 30.3 µm by 47.0 µm (1,423 µm²), and its extraction finds 119.7 fF of wiring, with 13.5 fF on ckb and 16.0 fF on ckt. Its worst wire carries 0.567 of the kit's average current-density limit, computed by the layout script from its own shapes at about twice each part's current at the fast corner. These figures come from `signoff run signoff/delay_array.toml` in the clean-clone CI run named under Electrical characteristics.
+The delay array is drawn by layout/delay_array.py. The retiming latch and L1 to L4 sit in one column, with the ckb inverter and the ckt transmission gate side by side beside L2, equal branches of each local clock, and m, mb, p and pb leaving towards txout on Metal4 tracks of the same length. It passes the kit's DRC with no violation and LVS against circuits/delay_array.sp. It measures 30.3 µm by 47.0 µm (1,423 µm²), and its extraction finds 119.7 fF of wiring, with 13.5 fF on ckb and 16.0 fF on ckt. Its worst wire carries 0.567 of the kit's average current-density limit, computed by the layout script from its own shapes at about twice each part's current at the fast corner. These figures come from `signoff run signoff/delay_array.toml` in the clean-clone CI run of 51d37fa.
 
 ![Delay array layout](delay_array_layout.png)
 
 txout is drawn by a klayout.db script (layout/txout.py) on the kit's PCells and measures 395.5 µm by 65.7 µm (25,984 µm²). The four resync latches sit in a column on a balanced H-tree of ck and on their own supply pin, vddlat. Each latch output reaches its predriver over a route of the same length. The 32 output slices follow on an 8 µm pitch in two halves, with the two 50 Ω loads and the bias reference in a gap at the middle and the post-capable slices interleaved about it in mirror pairs. It passes the kit's DRC with no violation and LVS against circuits/txout.sp, and its extraction finds 232 fF and 227 fF of wiring on txp and txn and 4.23 fF to 4.25 fF on each latch output.
 
-The supply, ground and output wiring is sized for the kit's average DC current-density limits with 1.5 times margin. The layout script records every strap, via stack and device terminal of those paths, and the bench `wiring` of signoff/txout.toml solves them with the kit's sheet and via resistances at each corner's own currents, measured on the extraction, for static levels. The figures below, like the extraction figures above, come from `signoff run signoff/txout.toml` in the clean-clone run of db36b6f.
+The supply, ground and output wiring is sized for the kit's average DC current-density limits with 1.5 times margin. The layout script records every strap, via stack and device terminal of those paths, and the bench `wiring` of signoff/txout.toml solves them with the kit's sheet and via resistances at each corner's own currents, measured on the extraction, for static levels. The figures below, like the extraction figures above, come from `signoff run signoff/txout.toml` in the clean-clone run of 51d37fa.
 
 | Figure | Source | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -274,6 +278,7 @@ In the tests, the AMI output convolved with the channel agrees with the C++ mode
 - The transistor lane runs compare about 150 bits at each corner. They show error-free operation over those bits and prove no low error rate. Error rates come from the C++ model and are estimates under the noise and jitter stated with them.
 - ngspice's devices are silent in a transient, so the transistor runs contain no device noise. Random jitter and noise enter only through the model.
 - Mismatch is simulated with ten fixed-seed samples for the resync skew and the delay array's hold at every corner, for the serializer's hold at fast and tt, and for the pre-emphasis step at tt, slow and fs. No Monte Carlo yield is given.
+- The Q/QB skew at the resync outputs meets the specification's 20 ps but not the project's own 5 ps row (worst of ten samples 8.62 ps at fs), which stands in signoff/pending after five recorded attempts (doc/failures/resync_skew_latch_edges.md).
 - Only the delay array and txout are drawn and extracted. The serializer, clock buffers and pads are simulated from their schematics with estimated wire loads, as is the route from the delay array to txout (5 fF on each of m, mb, p and pb). The extractions are capacitance only, so wire resistance enters no simulation. txout's supply and ground drops are computed statically by its wiring bench, and in the lane every supply is ideal at its pin.
 - The package, supply noise and simultaneous switching are not modelled in the lane or in the IBIS-AMI model.
 - The logic is placed and routed by the stock OpenROAD flow, but its layout is not merged with the drawn blocks, and the flow's LVS step is not run.
