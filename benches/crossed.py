@@ -168,13 +168,17 @@ def sample_key(folder):
     return (int(numbers[-1]) if numbers else -1, folder.name)
 
 
+def read_folder(run):
+    """Return the figures that the logs of one run folder print."""
+    return read_figures("".join((run / log).read_text(errors="replace")
+                                for log in ("run.log", "post.log", "command.log") if (run / log).is_file()))
+
+
 def read_runs(folder, bench):
     """Return each run folder of a signoff sim under folder with the figures of its logs."""
     samples = []
     for run in sorted((path for path in (folder / "spec" / bench).glob("*") if path.is_dir()), key=sample_key):
-        text = "".join((run / log).read_text(errors="replace")
-                       for log in ("run.log", "post.log", "command.log") if (run / log).is_file())
-        samples.append({"label": run.name, "figures": read_figures(text)})
+        samples.append({"label": run.name, "figures": read_folder(run)})
     return samples
 
 
@@ -516,9 +520,7 @@ def load_results(path=RESULTS):
         if "at" in next(point for point in POINTS if point["name"] == name):
             samples = read_runs(folder, bench)
         else:
-            text = "".join((folder / log).read_text(errors="replace")
-                           for log in ("command.log", "run.log", "post.log") if (folder / log).is_file())
-            samples = [{"label": "nominal", "figures": read_figures(text)}]
+            samples = [{"label": "nominal", "figures": read_folder(folder)}]
         results[(name, bench)] = {**{key: kept[key] for key in ("command", "exit", "seconds", "mismatch")},
                                   "samples": samples,
                                   "exit_is_missed_rows": exit_is_missed_rows(kept["exit"], log)}

@@ -105,9 +105,11 @@ reset
 
 * run the transient
 * reset clears the options, so they are set here, after the last one. Every node is tied to
-* ground through 1 Gohm, because the dynamic nodes of the E-TSPC latches float at DC. With no
-* shunt the operating point failed in three of fifty mismatch samples, and with 1 Tohm in two.
-* On a 5 fF node 1 Gohm is a 5 us time constant, far longer than a half period.
+* ground through 1 Gohm, because the dynamic nodes of the E-TSPC latches float at DC. With the
+* output inverters that txout once had, the operating point failed without a shunt in three of
+* fifty mismatch samples, and with 1 Tohm still in some; the shipped latches have not failed
+* without one, and the shunt stays as margin. On a 5 fF node 1 Gohm is a 5 us time constant,
+* far longer than a half period.
 * The transient keeps ngspice's trapezoidal integration and Sparse solver. Against a run at
 * 5 ps the skew moved by 0.3 ps at a 10 ps step and by 1.1 ps at 20 ps.
 option rshunt=1e9
