@@ -84,7 +84,8 @@ module raistep_logic (
   logic        start, manual;
   logic [3:0]  manual_code;
   logic [15:0] window, settle, timeout;
-  logic        busy, done, fail, timed_out;
+  logic [1:0]  pattern;
+  logic        busy, done, fail, timed_out, aborted;
   logic [3:0]  trained_code;
   logic [15:0] errors;
 
@@ -105,10 +106,12 @@ module raistep_logic (
     .window_o      (window),
     .settle_o      (settle),
     .timeout_o     (timeout),
+    .pattern_o     (pattern),
     .busy_i        (busy),
     .done_i        (done),
     .fail_i        (fail),
     .timeout_i     (timed_out),
+    .aborted_i     (aborted),
     .code_i        (trained_code),
     .errors_i      (errors)
   );
@@ -117,9 +120,10 @@ module raistep_logic (
   logic [15:0] word;
 
   prbs_gen u_prbs_gen (
-    .clk_i  (clk125),
-    .rst_ni (rst125_n),
-    .word_o (word)
+    .clk_i     (clk125),
+    .rst_ni    (rst125_n),
+    .pattern_i (pattern),
+    .word_o    (word)
   );
 
   ser16to8 u_ser16to8 (
@@ -149,6 +153,7 @@ module raistep_logic (
     .done_o      (done),
     .fail_o      (fail),
     .timeout_o   (timed_out),
+    .aborted_o   (aborted),
     .errors_o    (errors)
   );
 
@@ -166,6 +171,7 @@ module raistep_logic (
     .hi_i        (far_hi_i),
     .lo_i        (far_lo_i),
     .window_i    (window),
+    .pattern_i   (pattern),
     .req_valid_i (far_req_valid_i),
     .req_code_i  (far_req_code_i),
     .req_seq_i   (far_req_seq_i),

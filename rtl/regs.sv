@@ -21,10 +21,12 @@ module regs (
   output logic [15:0] window_o,
   output logic [15:0] settle_o,
   output logic [15:0] timeout_o,
+  output logic [1:0]  pattern_o,
   input  logic        busy_i,
   input  logic        done_i,
   input  logic        fail_i,
   input  logic        timeout_i,
+  input  logic        aborted_i,
   input  logic [3:0]  code_i,
   input  logic [15:0] errors_i
 );
@@ -37,8 +39,10 @@ module regs (
   localparam logic [7:0] AddrStatus     = 8'h14;
   localparam logic [7:0] AddrCode       = 8'h18;
   localparam logic [7:0] AddrErrors     = 8'h1c;
+  localparam logic [7:0] AddrPattern    = 8'h20;
 
-  localparam logic [3:0] MaxCode = 4'd12;
+  localparam logic [3:0] MaxCode    = 4'd12;
+  localparam logic [1:0] MaxPattern = 2'd2;
 
   logic        write_en, read_en;
   logic        start_q, start_d;
@@ -47,12 +51,28 @@ module regs (
   logic [15:0] window_q, window_d;
   logic [15:0] settle_q, settle_d;
   logic [15:0] timeout_q, timeout_d;
+  logic [1:0]  pattern_q, pattern_d;
+  logic        refused_q, refused_d;
   logic [31:0] prdata_q, prdata_d;
+  logic        pslverr_q, pslverr_d;
+  logic        mapped, sweeping;
 
   assign write_en = psel_i && penable_i && pwrite_i;
   assign read_en  = psel_i && !penable_i && !pwrite_i;
 
+  // A start registered last cycle counts as busy, because the trainer sees it one cycle later
+  assign sweeping = busy_i || start_q;
+
+  assign mapped = (paddr_i == AddrControl) || (paddr_i == AddrManualCode) ||
+                  (paddr_i == AddrWindow) || (paddr_i == AddrSettle) ||
+                  (paddr_i == AddrTimeout) || (paddr_i == AddrStatus) ||
+                  (paddr_i == AddrCode) || (paddr_i == AddrErrors) ||
+                  (paddr_i == AddrPattern);
+
   // Write, clamping codes above 12
+  // A start or a pattern written while the trainer sweeps, or a start with manual set, is
+  // refused and flagged rather than dropped silently. A new pattern mid-sweep would split a
+  // clean run with the bad bits of one window.
   always_comb begin
     start_d       = 1'b0;
     manual_d      = manual_q;
@@ -60,17 +80,33 @@ module regs (
     window_d      = window_q;
     settle_d      = settle_q;
     timeout_d     = timeout_q;
+    pattern_d     = pattern_q;
+    refused_d     = refused_q;
 
     if (write_en) begin
       unique case (paddr_i)
         AddrControl: begin
-          start_d  = pwdata_i[0];
           manual_d = pwdata_i[1];
+          if (pwdata_i[0]) begin
+            if (sweeping || pwdata_i[1]) begin
+              refused_d = 1'b1;
+            end else begin
+              start_d   = 1'b1;
+              refused_d = 1'b0;
+            end
+          end
         end
         AddrManualCode: manual_code_d = (pwdata_i > 32'(MaxCode)) ? MaxCode : pwdata_i[3:0];
         AddrWindow:     window_d      = pwdata_i[15:0];
         AddrSettle:     settle_d      = pwdata_i[15:0];
         AddrTimeout:    timeout_d     = pwdata_i[15:0];
+        AddrPattern: begin
+          if (sweeping || pwdata_i > 32'(MaxPattern)) begin
+            refused_d = 1'b1;
+          end else begin
+            pattern_d = pwdata_i[1:0];
+          end
+        end
         default: ;
       endcase
     end
@@ -78,7 +114,11 @@ module regs (
 
   // Read in the setup phase, so data is held through the access phase
   always_comb begin
-    prdata_d = prdata_q;
+    prdata_d  = prdata_q;
+    pslverr_d = 1'b0;
+    if (psel_i && !penable_i) begin
+      pslverr_d = !mapped;
+    end
     if (read_en) begin
       unique case (paddr_i)
         AddrControl:    prdata_d = {30'h0, manual_q, 1'b0};
@@ -86,9 +126,10 @@ module regs (
         AddrWindow:     prdata_d = {16'h0, window_q};
         AddrSettle:     prdata_d = {16'h0, settle_q};
         AddrTimeout:    prdata_d = {16'h0, timeout_q};
-        AddrStatus:     prdata_d = {28'h0, timeout_i, fail_i, done_i, busy_i};
+        AddrStatus:     prdata_d = {26'h0, aborted_i, refused_q, timeout_i, fail_i, done_i, busy_i};
         AddrCode:       prdata_d = {28'h0, code_i};
         AddrErrors:     prdata_d = {16'h0, errors_i};
+        AddrPattern:    prdata_d = {30'h0, pattern_q};
         default:        prdata_d = 32'h0;
       endcase
     end
@@ -102,7 +143,10 @@ module regs (
       window_q      <= 16'd1016;
       settle_q      <= 16'd64;
       timeout_q     <= 16'd512;
+      pattern_q     <= '0;
+      refused_q     <= 1'b0;
       prdata_q      <= 32'h0;
+      pslverr_q     <= 1'b0;
     end else begin
       start_q       <= start_d;
       manual_q      <= manual_d;
@@ -110,18 +154,22 @@ module regs (
       window_q      <= window_d;
       settle_q      <= settle_d;
       timeout_q     <= timeout_d;
+      pattern_q     <= pattern_d;
+      refused_q     <= refused_d;
       prdata_q      <= prdata_d;
+      pslverr_q     <= pslverr_d;
     end
   end
 
   assign prdata_o      = prdata_q;
   assign pready_o      = 1'b1;
-  assign pslverr_o     = 1'b0;
+  assign pslverr_o     = pslverr_q;
   assign start_o       = start_q;
   assign manual_o      = manual_q;
   assign manual_code_o = manual_code_q;
   assign window_o      = window_q;
   assign settle_o      = settle_q;
   assign timeout_o     = timeout_q;
+  assign pattern_o     = pattern_q;
 
 endmodule

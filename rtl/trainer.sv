@@ -23,6 +23,7 @@ module trainer (
   output logic        done_o,
   output logic        fail_o,
   output logic        timeout_o,
+  output logic        aborted_o,
   output logic [15:0] errors_o
 );
 
@@ -38,6 +39,7 @@ module trainer (
 
   state_e      state_q, state_d;
   logic [3:0]  code_q, code_d;
+  logic [3:0]  saved_code_q, saved_code_d;
   logic [15:0] timer_q, timer_d;
   logic [1:0]  attempt_q, attempt_d;
   logic        req_valid_q, req_valid_d;
@@ -51,6 +53,7 @@ module trainer (
   logic        done_q, done_d;
   logic        fail_q, fail_d;
   logic        timeout_q, timeout_d;
+  logic        aborted_q, aborted_d;
   logic [15:0] errors_q, errors_d;
 
   logic       accept;
@@ -69,6 +72,7 @@ module trainer (
   always_comb begin
     state_d      = state_q;
     code_d       = code_q;
+    saved_code_d = saved_code_q;
     timer_d      = timer_q;
     attempt_d    = attempt_q;
     req_valid_d  = 1'b0;
@@ -82,13 +86,15 @@ module trainer (
     done_d       = done_q;
     fail_d       = fail_q;
     timeout_d    = timeout_q;
+    aborted_d    = aborted_q;
     errors_d     = errors_q;
 
     unique case (state_q)
       StIdle: begin
         if (start_i && !manual_i) begin
-          state_d   = StSettle;
-          code_d    = '0;
+          state_d      = StSettle;
+          code_d       = '0;
+          saved_code_d = code_q;
           timer_d   = '0;
           in_run_d  = 1'b0;
           found_d   = 1'b0;
@@ -96,6 +102,7 @@ module trainer (
           done_d    = 1'b0;
           fail_d    = 1'b0;
           timeout_d = 1'b0;
+          aborted_d = 1'b0;
         end
       end
 
@@ -171,12 +178,25 @@ module trainer (
 
       default: state_d = StIdle;
     endcase
+
+    // Abort on manual mode, back to the code applied before start
+    if (busy_q && manual_i) begin
+      state_d     = StIdle;
+      code_d      = saved_code_q;
+      req_valid_d = 1'b0;
+      busy_d      = 1'b0;
+      done_d      = 1'b1;
+      fail_d      = 1'b1;
+      timeout_d   = 1'b0;
+      aborted_d   = 1'b1;
+    end
   end
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       state_q      <= StIdle;
       code_q       <= '0;
+      saved_code_q <= '0;
       timer_q      <= '0;
       attempt_q    <= '0;
       req_valid_q  <= 1'b0;
@@ -190,10 +210,12 @@ module trainer (
       done_q       <= 1'b0;
       fail_q       <= 1'b0;
       timeout_q    <= 1'b0;
+      aborted_q    <= 1'b0;
       errors_q     <= '0;
     end else begin
       state_q      <= state_d;
       code_q       <= code_d;
+      saved_code_q <= saved_code_d;
       timer_q      <= timer_d;
       attempt_q    <= attempt_d;
       req_valid_q  <= req_valid_d;
@@ -207,6 +229,7 @@ module trainer (
       done_q       <= done_d;
       fail_q       <= fail_d;
       timeout_q    <= timeout_d;
+      aborted_q    <= aborted_d;
       errors_q     <= errors_d;
     end
   end
@@ -219,6 +242,7 @@ module trainer (
   assign done_o      = done_q;
   assign fail_o      = fail_q;
   assign timeout_o   = timeout_q;
+  assign aborted_o   = aborted_q;
   assign errors_o    = errors_q;
 
 endmodule

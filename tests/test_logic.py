@@ -115,5 +115,5 @@ def test_checker_counts(tmp_path, report):
             words = line.split()
             counts[words[1]] = int(words[2])
 
-    # A -20 mV slicer error is one bit, a +20 mV one is also fed back twice
-    assert counts == {"clean": 0, "low_slicer": 1, "high_slicer": 3, "stuck_at_zero": 1016}
+    # The locked reference runs free, so a wrong bit at either slicer counts once
+    assert counts == {"clean": 0, "low_slicer": 1, "high_slicer": 1, "stuck_at_zero": 1016}
