@@ -151,11 +151,12 @@ def synthesise(rtl, run_dir, top=TOP):
     netlist = run_dir / "logic_reset_synth.json"
     netlist.unlink(missing_ok=True)
 
-    # Read the kit cells as black boxes and the RTL as the flow does, then map to Yosys gates
+    # Read the kit cells as black boxes and the RTL as the flow does, then map to Yosys cells
+    # FSM recoding is left out, so that a state register keeps the bits that the RTL gives it.
     script = "\n".join([
         f"read_liberty -lib {liberty}",
         f"read_slang -D SYNTHESIS --threads 1 --top {top} " + " ".join(map(str, files)),
-        f"synth -flatten -top {top}",
+        f"synth -flatten -nofsm -top {top}",
         f"write_json {netlist}",
     ])
     (run_dir / "logic_reset_synth.ys").write_text(script + "\n")

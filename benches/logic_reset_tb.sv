@@ -21,6 +21,8 @@ module logic_reset_tb;
   localparam logic [7:0] AddrSettle     = 8'h0c;
   localparam logic [7:0] AddrTimeout    = 8'h10;
   localparam logic [7:0] AddrStatus     = 8'h14;
+  localparam logic [7:0] AddrCode       = 8'h18;
+  localparam logic [7:0] AddrPattern    = 8'h20;
 
   logic clk250 = 1'b0;
   logic rst_n;
@@ -92,17 +94,17 @@ module logic_reset_tb;
                                                   4'h0, 1'b0, 1'b0, 16'h0000, 4'h0, 1'b0};
 
   // Loop the data path and the back channel back on themselves
-  logic [7:0] first_byte = '0;
-  logic       second_byte = 1'b0;
+  // A falling clk250 edge sees the byte launched one edge before, which is the low byte
+  // while clk125 is low and the high byte while it is high.
+  logic [7:0] low_byte = '0;
 
-  always @(posedge clk250) begin
-    if (second_byte) begin
-      far_hi <= {d, first_byte};
-      far_lo <= {d, first_byte};
+  always @(negedge clk250) begin
+    if (clk125) begin
+      far_hi <= {d, low_byte};
+      far_lo <= {d, low_byte};
     end else begin
-      first_byte <= d;
+      low_byte <= d;
     end
-    second_byte <= !second_byte;
   end
 
   always @(negedge clk125) begin
@@ -194,10 +196,11 @@ module logic_reset_tb;
     #1 assert_reset("power-up");
     release_reset();
 
-    // Sweep on the looped path with short counts
+    // Sweep PRBS15 on the looped path with short counts
     apb_write(AddrWindow, 32'd64);
     apb_write(AddrSettle, 32'd4);
     apb_write(AddrTimeout, 32'd32);
+    apb_write(AddrPattern, 32'd1);
     apb_write(AddrControl, 32'h1);
 
     // Reset once the sweep has reached SweepCode
@@ -213,7 +216,7 @@ module logic_reset_tb;
     #1 assert_reset($sformatf("trainer busy, sweep at code %0d", SweepCode));
     release_reset();
 
-    // Train to the end, read every register and set a manual code
+    // Train PRBS7 to the end, read every register and set a manual code
     apb_write(AddrWindow, 32'd64);
     apb_write(AddrSettle, 32'd4);
     apb_write(AddrTimeout, 32'd32);
@@ -224,6 +227,8 @@ module logic_reset_tb;
       if (++count > DoneReads) give_up("the second sweep did not finish");
     end while (data[1] !== 1'b1);
     $display("second sweep done, status 0x%0h", data);
+    apb_read(AddrCode, data);
+    $display("trained code %0d", data);
     for (int address = 0; address < 'h24; address += 4) apb_read(8'(address), data);
     apb_write(AddrManualCode, 32'd15);
     apb_write(AddrControl, 32'h2);

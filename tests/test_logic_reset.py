@@ -192,6 +192,14 @@ def test_post_reset_to_ones_is_reported(tmp_path, report):
                                                             "outputs_off_reset": 12}
 
 
+def test_bench_without_a_sweep_fails(tmp_path, report):
+    report("reset bench on a copy whose trainer never starts")
+    rtl = patched_rtl(tmp_path, "logic_start_dropped.patch")
+    with pytest.raises(RuntimeError, match="no single unknown_outputs or outputs_off_reset"):
+        logic_reset.simulate(rtl, tmp_path / "run")
+    assert "error: the sweep did not reach code 5" in (tmp_path / "run" / "vvp.log").read_text()
+
+
 def test_figures_are_read_once():
     assert logic_reset.outputs_off_reset("x\noutputs_off_reset = 3\n") == 3
     assert logic_reset.outputs_off_reset("unknown_outputs = 3\n") is None
