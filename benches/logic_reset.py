@@ -175,7 +175,7 @@ def synthesise(rtl, run_dir, top=TOP):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Check the logic's outputs around reset and its flops' resets")
+    parser = argparse.ArgumentParser(description="Check the logic around reset and the resets of its flops")
     parser.add_argument("--rtl", default=str(ROOT / "rtl"), help="folder of the RTL sources")
     parser.add_argument("--run-dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder (default $SIGNOFF_DIR)")
