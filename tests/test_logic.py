@@ -15,9 +15,6 @@ from raistep.prbs import prbs7, to_words
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
-
-
 def load(name):
     spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
@@ -210,7 +207,6 @@ def build_bench(rtl, binary, work):
                    check=True, capture_output=True)
 
 
-@pytest.mark.skipif(shutil.which("verilator") is None, reason="verilator is not installed")
 @pytest.mark.parametrize("mutant", sorted(MUTANTS))
 def test_bench_fails_on_trainer_and_register_mutants(mutant, tmp_path, report):
     report(f"logic bench on a copy with {mutant}")
@@ -225,7 +221,6 @@ def test_bench_fails_on_trainer_and_register_mutants(mutant, tmp_path, report):
     assert MUTANTS[mutant] in output.splitlines()
 
 
-@pytest.mark.skipif(shutil.which("verilator") is None, reason="verilator is not installed")
 def test_bench_passes_on_the_logic(tmp_path, report):
     report("logic bench on rtl/, built afresh")
     build_bench(ROOT / "rtl", tmp_path / "logic_tb", tmp_path / "obj")

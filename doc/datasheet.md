@@ -17,7 +17,7 @@ Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS for 1.14 V to 
 
 delay_array holds the retiming latch and the four latches L1 to L4 that make the main and post streams, with its local clocks ckt and ckb. txout holds the four resync latches, the main and post CML predrivers, the 32 output slices of 250 µA and the bias reference. The supplies are vddck for the clock buffers, vdddig for ser8, the retiming latch, the delay array and txout's four resync latches, and vddtx for the rest of txout and the pads, with vss common.
 
-The logic (rtl/) generates PRBS7, serialises 16 bits to the byte d[7:0], runs the far-end PRBS7 checker with its two margin slicers, and trains the post code over a back channel. It is placed and routed by the kit's stock OpenROAD flow.
+The logic (rtl/) generates PRBS7, PRBS15 or PRBS31, serialises 16 bits to the byte d[7:0], runs the far-end checker of the same pattern with its two margin slicers, and trains the post code over a back channel. It is placed and routed by the kit's stock OpenROAD flow.
 
 ## Pins of the transmitter
 
@@ -90,35 +90,45 @@ The near-end and far-end halves are joined only through the back-channel ports, 
 
 ## Registers
 
-The registers are 32 bits wide at word addresses on APB. Unused bits read as zero, and an unmapped address reads as zero and ignores writes.
+The registers are 32 bits wide at word addresses on APB, and pready is always high. Unused bits read as zero. An unmapped address reads as zero, ignores writes and raises pslverr in the access phase.
 
 | Address | Name | Field | Access | Reset | Meaning |
 |---|---|---|---|---|---|
-| 0x00 | control | [0] start | W | 0 | Write 1 to start training. Reads as 0. Ignored while manual is set. |
-| 0x00 | control | [1] manual | RW | 0 | Drive post[11:0] from the manual code instead of the trainer. |
+| 0x00 | control | [0] start | W | 0 | Write 1 to start training. Reads as 0. Refused while the trainer is busy, or with manual set. |
+| 0x00 | control | [1] manual | RW | 0 | Drive post[11:0] from the manual code instead of the trainer. Setting it while the trainer is busy aborts the sweep. |
 | 0x04 | manual_code | [3:0] | RW | 0 | Manual post code. A write above 12 is stored and read back as 12. |
 | 0x08 | window | [15:0] | RW | 1016 | Bits counted for each code. |
 | 0x0c | settle | [15:0] | RW | 64 | clk125 cycles between applying a code and requesting its count. |
 | 0x10 | timeout | [15:0] | RW | 512 | clk125 cycles to wait for a reply. |
-| 0x14 | status | [0] busy, [1] done, [2] fail, [3] timeout | R | 0 | Training state. done is set when training ends by any path. |
-| 0x18 | code | [3:0] | R | 0 | Code under test while busy, then the trained code. |
-| 0x1c | errors | [15:0] | R | 0 | Error count of the last accepted reply. |
+| 0x14 | status | [0] busy, [1] done, [2] fail, [3] timeout, [4] refused, [5] aborted | R | 0 | Training state. done is set when training ends by any path. refused is set when a start or a pattern write is refused, and aborted when manual mode ended a sweep. The next start that is taken clears both. |
+| 0x18 | code | [3:0] | R | 0 | Code under test while busy, then the trained code. After an abort it is the code applied before start. |
+| 0x1c | errors | [15:0] | R | 0 | Error count of the last accepted reply, each wrong bit counted once, saturating at 65535. |
+| 0x20 | pattern | [1:0] | RW | 0 | 0 PRBS7 (x^7 + x^6 + 1), 1 PRBS15 (x^15 + x^14 + 1), 2 PRBS31 (x^31 + x^28 + 1), for the generator and the checker alike. A write of 3, or any write while busy, is refused. |
 
-Note that a window of 0 counts no bits, so every code reads as error-free. Use a multiple of 127 bits (1016 is eight PRBS7 periods) so that every pattern is counted equally.
+The trainer never leaves done set with a code from a partial sweep. It ends in one of four ways:
+
+| Ending | done | fail | timeout | aborted | Code applied |
+|---|---|---|---|---|---|
+| A clean run was found | 1 | 0 | 0 | 0 | The middle of the longest clean run, the lowest run on a tie |
+| No code was clean | 1 | 1 | 0 | 0 | 0 |
+| Three requests for one code went unanswered | 1 | 0 | 1 | 0 | 0 |
+| Manual mode was written while busy | 1 | 1 | 0 | 1 | The code before start in the code register, the manual code on post[11:0] |
+
+Note that a window of 0 counts no bits, so every code reads as error-free. Use a window of at least 64 bits, a multiple of 127 bits for PRBS7 (1016 is eight periods), so that every pattern is counted equally.
 
 ## Training
 
 You train the post code with the logic's registers, over a back channel that carries each code's error count from the far-end checker to the trainer:
 
 1. Release rst_ni with clk250_i running, and wait a few clk125 cycles for both reset synchronisers.
-2. Keep control[1] (manual) clear, and leave window, settle and timeout at their reset values (1016 bits, 64 and 512 clk125 cycles) unless your back channel is slower.
+2. Keep control[1] (manual) clear, write the pattern that the link is to carry, and leave window, settle and timeout at their reset values (1016 bits, 64 and 512 clk125 cycles) unless your back channel is slower.
 3. Write 1 to control[0] (start).
 4. Poll status until done is set. The trainer then holds the trained code on post[11:0], and the code register reads it.
-5. Check fail and timeout. With fail set no code was error-free, and with timeout the back channel went silent. In both cases the code stays at 0.
+5. Check fail, timeout and refused. With fail set no code was error-free, and with timeout the back channel went silent. In both cases the code stays at 0. With refused set a start or a pattern write was not taken.
 
-For each code from 0 to 12 the far-end checker counts a bit as an error unless both margin slicers (+20 mV and -20 mV) agree with it, so an error-free code leaves at least 40 mV of eye. The trainer applies the middle of the longest run of error-free codes. doc/logic.md describes the request and reply protocol, the retries and the checker.
+For each code from 0 to 12 the far-end checker counts a bit as an error unless both margin slicers (+20 mV and -20 mV) agree with it, so an error-free code leaves at least 40 mV of eye. Once locked, the checker compares the line with a reference that runs free, so each wrong bit counts once, and every bit counts as an error while it is unlocked. The trainer applies the middle of the longest run of error-free codes. doc/logic.md describes the request and reply protocol, the retries, and how the checker locks, loses lock and repeats a window.
 
-You can set the code by hand instead: set control[1] and write manual_code. A code above 12 is held at 12.
+You can set the code by hand instead: set control[1] and write manual_code. A code above 12 is held at 12. Setting control[1] during a sweep aborts it, as the table above gives.
 
 The lane bench trains on the C++ model in Verilator before it runs the transistors. The model adds 3 mV rms of noise at the slicers and 1 ps rms of clock jitter during training, so a code needs about three sigma of margin beyond the slicers to count as error-free. The clean run is then codes 4 to 12 at tt, slow and fs and codes 5 to 12 at fast and sf, and every corner trains to code 8.
 

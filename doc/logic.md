@@ -1,6 +1,6 @@
 # Raistep logic
 
-The logic feeds the transistor serializer and trains the post-cursor tap. A PRBS7 generator (x^7 + x^6 + 1, seed 0x7F, first bit in bit 0) makes 16 bits each clk125 cycle, and ser16to8 sends the low byte and then the high byte on d[7:0] at 250 MHz. The byte is launched on the falling edge of clk250, so it is stable while ck250 is high, which the first mux rank of ser8 needs. clk125 is clk250 divided by two inside the logic. In synthesis (SYNTHESIS defined) the clk125 registers are clocked through the kit buffer u_clk125_root after the divider, and in simulation through a plain assignment. ser16to8 picks the low or high byte with a falling-edge toggle of its own, which equals clk125 at every falling edge, so the divider drives clocks only. rst_ni is asserted asynchronously and released through a two-flop synchroniser in each clock domain.
+The logic feeds the transistor serializer and trains the post-cursor tap. A PRBS generator makes 16 bits each clk125 cycle, first bit in bit 0, and ser16to8 sends the low byte and then the high byte on d[7:0] at 250 MHz. The pattern register selects PRBS7 (x^7 + x^6 + 1), PRBS15 (x^15 + x^14 + 1) or PRBS31 (x^31 + x^28 + 1). Each new bit is the xor of the two tapped state bits (b6 and b5, b14 and b13, or b30 and b27) and shifts into b0, and a pattern starts from the all-ones state after reset and after every change of the register. The byte is launched on the falling edge of clk250, so it is stable while ck250 is high, which the first mux rank of ser8 needs. clk125 is clk250 divided by two inside the logic. In synthesis (SYNTHESIS defined) the clk125 registers are clocked through the kit buffer u_clk125_root after the divider, and in simulation through a plain assignment. ser16to8 picks the low or high byte with a falling-edge toggle of its own, which equals clk125 at every falling edge, so the divider drives clocks only. rst_ni is asserted asynchronously and released through a two-flop synchroniser in each clock domain, and every flop has an asynchronous reset.
 
 The trainer sweeps the post code from 0 to 12 and asks the far-end checker for an error count at each code over the back channel. It then applies the middle of the longest run of error-free codes. The code reaches the combiner as the thermometer post[11:0], where post[i] is set when the code is greater than i.
 
@@ -10,23 +10,53 @@ The ports of raistep_logic and its registers are listed in the datasheet (doc/da
 
 ## Training
 
-You start training by writing 1 to control[0] with manual clear. For each code from 0 to 12 the trainer applies the code, waits for the settle count, and sends a request carrying the code and a new sequence bit. The far-end checker counts errors over the next window of bits and replies with the count, the code and the sequence bit. A received bit is an error unless both slicers agree with the bit predicted from the seven bits before it, so an error-free code leaves at least 40 mV of eye. The counter saturates at 65535.
+You start training by writing 1 to control[0] with manual clear. For each code from 0 to 12 the trainer applies the code, waits for the settle count, and sends a request carrying the code and a new sequence bit. The far-end checker counts errors over the next window of bits and replies with the count, the code and the sequence bit.
 
-A reply whose code or sequence bit differs from the outstanding request is dropped. If no matching reply arrives within the time-out, the trainer sends the request again with the other sequence bit. After three requests without a reply it stops, sets done and timeout, and keeps code 0.
+A reply whose code or sequence bit differs from the outstanding request is dropped. If no matching reply arrives within the time-out, the trainer sends the request again with the other sequence bit. After three requests without a reply it stops, sets done and timeout, and applies code 0.
 
-After code 12 the trainer applies (first + last) / 2, rounded down, of the longest run of error-free codes, taking the lowest run on a tie, and sets done. If no code is error-free it sets done and fail and keeps code 0.
+After code 12 the trainer applies (first + last) / 2, rounded down, of the longest run of error-free codes, taking the lowest run on a tie, and sets done. If no code is error-free it sets done and fail and applies code 0.
 
-The checker treats an all-zero state as loss of lock and counts every bit as an error, so a dead forward path fails training instead of passing it.
+Writing manual mode while the trainer is busy aborts the sweep. busy clears, done, fail and aborted are set, and the code register returns to the code that was applied before start (0 after reset), so no code of a partial sweep is ever left with done set. post[11:0] then carries the manual code. A start or a pattern written while the trainer is busy is refused and sets refused (status[4]), because a new pattern mid-sweep would put a burst of bad bits into one window and split a clean run. A start written together with manual, or while manual is set, is refused as well. The next start that is taken clears refused and aborted.
+
+## Checker
+
+prbs_chk compares each received bit, taken from two slicers at +20 mV and -20 mV, with the bit it expects. A bit is an error unless both slicers agree with it, so an error-free code leaves at least 40 mV of eye. The counter saturates at 65535.
+
+The checker hunts for lock by predicting each bit from the bits received before it. It locks after 64 correct predictions in a row, each on a bit where both slicers agree, and its reference then runs free, so each wrong bit counts exactly once. It never locks on an all-zero state, which a dead line would otherwise predict for ever. While it is unlocked, every bit counts as an error.
+
+Lock is lost after 16 errors in a row, or when a quarter of a block is wrong. The blocks have the window's length (at least 64 bits) and restart with each request. A wrong phase of the reference disagrees on about half the bits, so a quarter catches it within about half a block, where a threshold of a half would fire only about half of the time. A window during which lock is gained or lost starts again from zero, at most three times for one request, so the count of a clean code is not spoilt by the checker relocking at its start. The longest request then takes four windows, 4 x 1016 bits or 254 clk125 cycles, well inside the time-out of 512 cycles.
 
 ## Verification
 
 | Bench | Command | Figures |
 |---|---|---|
 | Verilator testbench closed on the C++ model through DPI | `make logic`, then `python3 benches/logic.py` | failures, cases |
-| Icarus reset test, every output bit at both clk250 edges for 2000 cycles from 8 cycles after release | `python3 benches/logic_reset.py` | unknown_outputs |
+| Icarus reset test with reset asserted from power-up, with the trainer busy at code 5 and with clk125_o high, every output bit at both clk250 edges from the first assertion to 2000 cycles after the last release, then rtl/ synthesised in Yosys | `python3 benches/logic_reset.py` | unknown_outputs, outputs_off_reset, flops_without_reset |
 | Stock OpenROAD flow from synthesis to routing, timed at the slow and fast corners | `make flow`, or `python3 benches/flow.py` under signoff | setup_slack_ns, hold_slack_ns, route_violations |
 
-The Verilator testbench runs seven cases: training on the 14 dB line against a noiseless model_clean sweep, the 40 dB line (fail), a silent back channel (timeout), a late reply (dropped), a dead forward path (fail), register reset values and read-back, and manual codes 15 and 31 (read back as 12, post all ones). With `+mode=train` it runs only the training, with the noise and jitter given by `+noise_mv`, `+rj_ps` and `+seed` (3 mV, 1 ps and 1 by default), and prints `trained_code` and `training`.
+The Verilator testbench runs sixteen cases, each printed with its verdict as it runs. The model is opened without noise, so the trainer and a plain sweep of the model agree.
+
+| Case | What it checks |
+|---|---|
+| 1 | Training on the 14 dB line ends done on the centre of the longest clean run of a noiseless model sweep |
+| 2 | The 40 dB line ends in fail with code 0 |
+| 3 | A silent back channel ends in timeout with code 0 |
+| 4 | A reply held back until the trainer has asked again is dropped, and training ends on the sweep centre |
+| 5 | A dead forward path ends in fail with code 0, and the checker never locks |
+| 6 | Reset value and read-back of every register, a refused pattern 3, pslverr low on mapped addresses |
+| 7 | Manual codes 13, 16, 0x105, 0xFFFFFFFF, 15 and 31 read back as 12 with all post lines set, 12 and 7 as written |
+| 8 to 11 | A scripted far end with fixed clean masks: two clean runs of equal length (the lower is taken), a clean run broken by one code, a clean code only at 0 and only at 12 |
+| 12 | A scripted reply that carries a wrong code with a clean count is dropped |
+| 13 | Manual mode written at code 6 of a sweep, after a training and from reset: done, fail and aborted, the code before start restored, the manual code on post, no further request |
+| 14 | Start and pattern written while busy are refused, the sweep ends on the same code with refused set, and the next start clears it; a start with manual set is refused |
+| 15 | A PRBS31 sweep on the 14 dB line whose checker starts from a wrong reference phase, slipped again inside the window of the trained code: two losses of lock and the same code as without slips |
+| 16 | Writes and reads of unmapped addresses raise pslverr, read 0 and change no register |
+
+With `+mode=train` the testbench runs only the training, on the pattern given by `+pattern` (0 PRBS7, 1 PRBS15, 2 PRBS31) with the noise and jitter given by `+noise_mv`, `+rj_ps` and `+seed` (3 mV, 1 ps and 1 by default), and prints `trained_code` and `training`.
+
+An output of the reset test that is X or Z at any checked edge counts in unknown_outputs. One that is known but differs from its reset value while reset is held counts in outputs_off_reset. Every output resets to 0 except pready_o, which resets to 1. The script then synthesises rtl/ in Yosys with SYNTHESIS defined, the kit cells as Liberty black boxes and FSM recoding off, and counts the flops without an asynchronous reset or set. It stops without figures if Yosys fails, if no flop is left, or if it meets a storage cell that it does not classify, such as a latch or a kit flop. The synthesis count is needed because Icarus cannot show such a flop: an unknown state falls to the default branch of its case statement.
+
+`tests/test_logic.py` checks the generator's three patterns against their polynomials and against bits stepped by hand from the all-ones state, and the checker's counts, lock, slips and dead line for each pattern in Icarus. It also builds the testbench on copies of rtl/ with four mutants applied (ties broken upward, a clean run never closed, the reply's code ignored, the manual code clamped on its low nibble) and checks that each fails the case aimed at it.
 
 ## OpenROAD flow
 
