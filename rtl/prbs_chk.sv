@@ -42,40 +42,40 @@ module prbs_chk (
     endcase
   endfunction
 
-  // Length of the run of ones that ends at bit 15
+  // Length of the run of ones that ends at bit 15, from its last zero
   function automatic logic [4:0] trailing_ones(input logic [15:0] bits);
     logic [4:0] count;
-    logic       open;
-    count = '0;
-    open  = 1'b1;
-    for (int i = 15; i >= 0; i--) begin
-      open  = open && bits[i];
-      count = count + {4'b0000, open};
+    count = 5'd16;
+    for (int i = 0; i < 16; i++) begin
+      if (!bits[i]) count = 5'(15 - i);
     end
     return count;
   endfunction
 
-  // Length of the run of ones that starts at bit 0
+  // Length of the run of ones that starts at bit 0, from its first zero
   function automatic logic [4:0] leading_ones(input logic [15:0] bits);
     logic [4:0] count;
-    logic       open;
-    count = '0;
-    open  = 1'b1;
-    for (int i = 0; i < 16; i++) begin
-      open  = open && bits[i];
-      count = count + {4'b0000, open};
+    count = 5'd16;
+    for (int i = 15; i >= 0; i--) begin
+      if (!bits[i]) count = 5'(i);
     end
     return count;
   endfunction
 
+  // Count the ones by an adder tree
   function automatic logic [4:0] ones(input logic [15:0] bits);
+    logic [2:0] quads[4];
     logic [4:0] count;
-    count = '0;
-    for (int i = 0; i < 16; i++) begin
-      count = count + {4'b0000, bits[i]};
+    for (int i = 0; i < 4; i++) begin
+      quads[i] = {2'b00, bits[4 * i]} + {2'b00, bits[4 * i + 1]} +
+                 {2'b00, bits[4 * i + 2]} + {2'b00, bits[4 * i + 3]};
     end
+    count = ({2'b00, quads[0]} + {2'b00, quads[1]}) + ({2'b00, quads[2]} + {2'b00, quads[3]});
     return count;
   endfunction
+
+  // Register the slicer bits, because they arrive late in the cycle
+  logic [15:0] hi_q, lo_q;
 
   logic [30:0] state_q, state_d;
   logic [1:0]  pattern_q;
@@ -91,8 +91,8 @@ module prbs_chk (
     state = state_q;
     for (int i = 0; i < 16; i++) begin
       expected = feedback(state, pattern_q);
-      match[i] = (hi_i[i] == expected) && (lo_i[i] == expected);
-      state    = {state[29:0], locked_q ? expected : hi_i[i]};
+      match[i] = (hi_q[i] == expected) && (lo_q[i] == expected);
+      state    = {state[29:0], locked_q ? expected : hi_q[i]};
     end
     state_d = state;
   end
@@ -101,48 +101,50 @@ module prbs_chk (
   assign wrong = locked_q ? ~match : 16'hffff;
 
   // Quarter-window monitor, in blocks of the window's length
-  logic [16:0] block_length;
+  logic [16:0] block_length, quarter;
   logic [16:0] block_bits_q, block_bits_d;
   logic [16:0] block_errors_q, block_errors_d;
   logic [16:0] block_sum;
   logic [4:0]  word_wrong;
 
   assign block_length = ({1'b0, window_i} < MinBlock) ? MinBlock : {1'b0, window_i};
+  assign quarter      = block_length >> 2;
   assign word_wrong   = ones(wrong);
   assign block_sum    = block_errors_q + {12'h000, word_wrong};
 
   // Lock and loss of lock
+  // The lock decision only reaches registers, and the window and the block follow it one
+  // word later, so the slicer bits have a whole cycle to reach it.
   logic [7:0] good_sum;
   logic [5:0] bad_sum;
-  logic       gain, loss, lock_change;
+  logic       gain, loss;
+  logic       lock_change_q;
 
   always_comb begin
     good_sum = {1'b0, good_run_q} + 8'd16;
     bad_sum  = {1'b0, bad_run_q} + {1'b0, leading_ones(wrong)};
 
-    good_run_d = (&match) ? ((good_sum > {1'b0, LockRun}) ? LockRun : good_sum[6:0])
-                          : {2'b00, trailing_ones(match)};
-    bad_run_d  = (&wrong) ? LossRun : trailing_ones(wrong);
+    good_run_d = '0;
+    bad_run_d  = '0;
+    if (locked_q) begin
+      bad_run_d = (&wrong) ? LossRun : trailing_ones(wrong);
+    end else begin
+      good_run_d = (&match) ? ((good_sum > {1'b0, LockRun}) ? LockRun : good_sum[6:0])
+                            : {2'b00, trailing_ones(match)};
+    end
 
     gain = !locked_q && (good_run_d >= LockRun) && live(state_d, pattern_q);
-    loss = locked_q && ((bad_sum >= {1'b0, LossRun}) || (block_sum >= (block_length >> 2)));
+    loss = locked_q && ((bad_sum >= {1'b0, LossRun}) || (block_sum >= quarter));
 
     locked_d = locked_q;
     if (gain) locked_d = 1'b1;
     if (loss) locked_d = 1'b0;
-    lock_change = gain || loss;
 
     block_bits_d   = block_bits_q + 17'd16;
     block_errors_d = block_sum;
-    if (!locked_d || lock_change || req_valid_i || (block_bits_d >= block_length)) begin
+    if (!locked_q || lock_change_q || req_valid_i || (block_bits_d >= block_length)) begin
       block_bits_d   = '0;
       block_errors_d = '0;
-    end
-    if (!locked_d) begin
-      good_run_d = loss ? '0 : good_run_d;
-      bad_run_d  = '0;
-    end else if (gain) begin
-      bad_run_d = '0;
     end
   end
 
@@ -187,7 +189,7 @@ module prbs_chk (
       repeats_d   = '0;
       code_d      = req_code_i;
       seq_d       = req_seq_i;
-    end else if (active_q && lock_change && repeats_q != MaxRepeats) begin
+    end else if (active_q && lock_change_q && repeats_q != MaxRepeats) begin
       remaining_d = window_i;
       count_d     = '0;
       repeats_d   = repeats_q + 2'd1;
@@ -203,9 +205,12 @@ module prbs_chk (
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
+      hi_q           <= '0;
+      lo_q           <= '0;
       state_q        <= '0;
       pattern_q      <= '0;
       locked_q       <= 1'b0;
+      lock_change_q  <= 1'b0;
       good_run_q     <= '0;
       bad_run_q      <= '0;
       block_bits_q   <= '0;
@@ -218,10 +223,13 @@ module prbs_chk (
       seq_q          <= 1'b0;
       rsp_valid_q    <= 1'b0;
     end else begin
+      hi_q           <= hi_i;
+      lo_q           <= lo_i;
       state_q        <= state_d;
       pattern_q      <= pattern_i;
       // A new pattern is hunted for from scratch
       locked_q       <= locked_d && (pattern_i == pattern_q);
+      lock_change_q  <= gain || loss;
       good_run_q     <= (pattern_i == pattern_q) ? good_run_d : '0;
       bad_run_q      <= bad_run_d;
       block_bits_q   <= block_bits_d;
