@@ -4,12 +4,29 @@ current_design raistep_logic
 
 set clk_period 4.0
 
+# Set the clock margins
+# Every clock gets 100 ps for setup, for the period jitter of the 250 MHz
+# clock and the routing that follows the last repair, and 50 ps for hold,
+# where launch and capture share one edge. Paths between opposite edges get
+# 200 ps more on top, because the 250 MHz clock's duty cycle is allowed to
+# lie anywhere from 45 % to 55 %, which moves its falling edge by 5 % of
+# the period.
+set setup_uncertainty 0.1
+set hold_uncertainty 0.05
+set duty_allowance [expr {0.05 * $clk_period}]
+
 # Create the logic's clocks
 # clk125 is defined on the root buffer after the divider, because the tree
 # builder cannot start a generated clock on the divider's own output.
 create_clock -name clk250 -period $clk_period [get_ports clk250_i]
 create_generated_clock -name clk125 -source [get_ports clk250_i] -divide_by 2 \
   [get_pins u_clk125_root/X]
+
+# Create clk125_o at its port
+# The APB master, the back channel and the far end are registers clocked by
+# clk125_o, so their port delays count from the clock's arrival at this port.
+create_generated_clock -name clk125_o -source [get_ports clk250_i] -divide_by 2 \
+  [get_ports clk125_o]
 
 # Create ck250 of ser8 as a virtual clock
 # It is assumed edge-aligned with clk250_i at the logic's clock port within
@@ -18,6 +35,32 @@ create_generated_clock -name clk125 -source [get_ports clk250_i] -divide_by 2 \
 create_clock -name ck250 -period $clk_period
 set_clock_latency -source -early -0.1 [get_clocks ck250]
 set_clock_latency -source -late 0.1 [get_clocks ck250]
+
+# Add the clock uncertainty
+set_clock_uncertainty -setup $setup_uncertainty [all_clocks]
+set_clock_uncertainty -hold $hold_uncertainty [all_clocks]
+
+# Add the duty allowance between opposite edges
+# An inter-clock uncertainty replaces the clock's own, so each one carries
+# both. clk125 and clk125_o follow the rising edges of clk250, so their own
+# duty cycle never enters.
+set half_cycle_setup [expr {$setup_uncertainty + $duty_allowance}]
+set half_cycle_hold [expr {$hold_uncertainty + $duty_allowance}]
+foreach from {clk250 clk125 clk125_o} {
+  foreach to {clk250 clk125 clk125_o} {
+    foreach {from_edge to_edge} {-rise_from -fall_to -fall_from -rise_to} {
+      set_clock_uncertainty $from_edge $from $to_edge $to -setup $half_cycle_setup
+      set_clock_uncertainty $from_edge $from $to_edge $to -hold $half_cycle_hold
+    }
+  }
+}
+
+# Add it to the late end of the d_o window
+# The late end belongs to ser8's clocks after the rising edge of ck250,
+# while d_o is launched on the falling edge of clk250. The early end is a
+# falling edge against a falling edge of the same 250 MHz clock, so its
+# hold check keeps the plain uncertainty.
+set_clock_uncertainty -fall_from clk250 -fall_to ck250 -setup $half_cycle_setup
 
 # Keep d_o within its window of the ck250 low half
 # The first mux rank of ser8 passes d[3:0] while ck250 is high and latches
@@ -29,27 +72,24 @@ set launch_late 1.6
 set_output_delay -clock ck250 -clock_fall -max [expr {$clk_period - $launch_late}] [get_ports {d_o[*]}]
 set_output_delay -clock ck250 -clock_fall -min [expr {-$launch_early}] [get_ports {d_o[*]}]
 
-# Group the clk125 ports
-# The APB master, the back channel and the far end are registers clocked by
-# clk125_o. OpenSTA counts these delays from clk125 at u_clk125_root, which
-# like clk125_o is one buffer after the divider.
+# Group the clk125_o ports
 set apb_inputs [get_ports {psel_i penable_i pwrite_i paddr_i[*] pwdata_i[*]}]
 set link_inputs [get_ports {rsp_* far_req_*}]
 set slicer_inputs [get_ports {far_hi_i[*] far_lo_i[*]}]
 set clk125_outputs [get_ports {prdata_o[*] pready_o pslverr_o post_o[*] req_* far_rsp_*}]
 
 # Leave half the cycle outside for the bus and back-channel wiring
-set_input_delay -clock clk125 -max 4.0 [concat $apb_inputs $link_inputs]
-set_output_delay -clock clk125 -max 4.0 $clk125_outputs
+set_input_delay -clock clk125_o -max 4.0 [concat $apb_inputs $link_inputs]
+set_output_delay -clock clk125_o -max 4.0 $clk125_outputs
 
 # Leave a quarter for the slicer bits
 # They come straight from the far-end deserialiser beside the checker, and
 # the error count behind them takes most of the cycle.
-set_input_delay -clock clk125 -max 2.0 $slicer_inputs
+set_input_delay -clock clk125_o -max 2.0 $slicer_inputs
 
 # Hold the inputs for one clock-to-output, and the receivers for 0.1 ns
-set_input_delay -clock clk125 -min 0.1 [concat $apb_inputs $link_inputs $slicer_inputs]
-set_output_delay -clock clk125 -min -0.1 $clk125_outputs
+set_input_delay -clock clk125_o -min 0.1 [concat $apb_inputs $link_inputs $slicer_inputs]
+set_output_delay -clock clk125_o -min -0.1 $clk125_outputs
 
 # Bound the asynchronous reset
 # rst_ni is released through a synchroniser in each domain, so it has a
@@ -68,5 +108,5 @@ set_load 0.01 [all_outputs]
 
 # Propagate the clocks once the tree is built
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
-  set_propagated_clock [get_clocks {clk250 clk125}]
+  set_propagated_clock [get_clocks {clk250 clk125 clk125_o}]
 }
