@@ -12,6 +12,9 @@ export SDC_FILE           = $(DESIGN_DIR)/raistep_logic.sdc
 # Name the constraints again for the clock tree hook, because SDC_FILE is unset by then
 export RAISTEP_SDC = $(DESIGN_DIR)/raistep_logic.sdc
 
+# Time each corner alone at the end
+export RAISTEP_CORNER_TCL = $(DESIGN_DIR)/corner_report.tcl
+
 # Size the core
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60

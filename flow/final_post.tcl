@@ -1,11 +1,10 @@
 # Final report hook
 
-# Write the worst setup and hold path of each path group at each corner
-set corner_report $::env(REPORTS_DIR)/6_corner_slack.rpt
-close [open $corner_report w]
+# Time each corner in a session of its own
+# With both corners loaded, OpenSTA takes a generated clock's source latency
+# from the fast corner on early paths and from the slow corner on late ones,
+# so the clk125_o ports read about 0.5 ns worse than at either corner alone.
 foreach corner {slow fast} {
-  foreach delay {max min} {
-    report_checks -path_delay $delay -corner $corner -digits 3 \
-      -format full_clock_expanded >> $corner_report
-  }
+  set ::env(RAISTEP_CORNER) $corner
+  exec {*}$::env(OPENROAD_CMD) $::env(RAISTEP_CORNER_TCL) >@ stdout 2>@ stderr
 }
