@@ -28,6 +28,7 @@ PATH_TYPE = re.compile(r"^Path Type: (max|min)$")
 STEP = re.compile(r"^\d_\w+\s+\d+\s+\d+\s+\S+$")
 DERATE = re.compile(r"^set_timing_derate -(early|late) (\S+)$")
 VIOLATION = re.compile(r"^violation type:")
+WORST = re.compile(r"^worst slack (max|min) (-?\d+\.\d+)$")
 
 
 class FlowError(RuntimeError):
@@ -48,24 +49,42 @@ def read_metrics(path):
         raise FlowError(f"{path} is not JSON: {error}") from error
 
 
-def corner_slacks(text):
-    """Return the worst slack of each corner and path type in report_checks output.
+def corner_slacks(text, corner):
+    """Return the worst setup ("max") and hold ("min") slack in one corner's report.
 
-    The keys are (corner, "max") for setup and (corner, "min") for hold. Every path must
-    give its type, its corner and one slack, or the report is refused.
+    The report holds report_checks paths from a session with that corner alone, then the
+    session's own worst slack of each type. Every path must give its type and one slack, a
+    corner line must name this corner, and the worst path of each type must repeat the
+    session's worst slack, or the report is refused.
     """
     if "No paths found" in text:
-        raise FlowError("the corner report has a corner with no paths")
-    blocks = re.split(r"^(?=Startpoint:)", text, flags=re.MULTILINE)
+        raise FlowError(f"the {corner} report has a path type with no paths")
+
+    # Take out the session's worst slacks
+    session = {}
+    lines = []
+    for line in text.splitlines(keepends=True):
+        if line.startswith("worst slack"):
+            match = WORST.match(line.strip())
+            if not match:
+                raise FlowError(f"unparsed worst slack line: {line.strip()!r}")
+            if match.group(1) in session:
+                raise FlowError(f"the {corner} report gives its worst {match.group(1)} slack twice")
+            session[match.group(1)] = float(match.group(2))
+        else:
+            lines.append(line)
+
+    blocks = re.split(r"^(?=Startpoint:)", "".join(lines), flags=re.MULTILINE)
     if blocks[0].strip():
-        raise FlowError(f"the corner report starts with an unknown line: {blocks[0].split()[0]}")
+        raise FlowError(f"the {corner} report starts with an unknown line: {blocks[0].split()[0]}")
     paths = blocks[1:]
     if not paths:
-        raise FlowError("the corner report has no paths")
+        raise FlowError(f"the {corner} report has no paths")
 
+    # Read each path
     worst = {}
     for block in paths:
-        kinds, corners, slacks = [], [], []
+        kinds, slacks = [], []
         for line in block.splitlines():
             if line.startswith("Path Type:"):
                 match = PATH_TYPE.match(line)
@@ -74,9 +93,8 @@ def corner_slacks(text):
                 kinds.append(match.group(1))
             elif line.startswith("Corner:"):
                 match = CORNER.match(line)
-                if not match:
-                    raise FlowError(f"unparsed corner line: {line!r}")
-                corners.append(match.group(1))
+                if not match or match.group(1) != corner:
+                    raise FlowError(f"the {corner} report holds the line {line!r}")
             elif "slack" in line:
                 match = SLACK.match(line)
                 if not match:
@@ -85,11 +103,20 @@ def corner_slacks(text):
                 if (value < 0) != (match.group(2) == "VIOLATED"):
                     raise FlowError(f"slack and verdict disagree: {line!r}")
                 slacks.append(value)
-        if len(kinds) != 1 or len(corners) != 1 or len(slacks) != 1:
+        if len(kinds) != 1 or len(slacks) != 1:
             start = block.splitlines()[0]
-            raise FlowError(f"path '{start}' needs one type, one corner and one slack")
-        key = (corners[0], kinds[0])
-        worst[key] = min(worst.get(key, slacks[0]), slacks[0])
+            raise FlowError(f"path '{start}' needs one type and one slack")
+        worst[kinds[0]] = min(worst.get(kinds[0], slacks[0]), slacks[0])
+
+    # Compare the worst paths with the session's worst slacks
+    for kind in ("max", "min"):
+        if kind not in worst:
+            raise FlowError(f"the {corner} report has no {kind} paths")
+        if kind not in session:
+            raise FlowError(f"the {corner} report has no worst {kind} slack")
+        if abs(worst[kind] - session[kind]) > 0.0015:
+            raise FlowError(f"the worst {kind} path at {corner} has {worst[kind]} of slack, "
+                            f"but the session's worst slack is {session[kind]}")
     return worst
 
 
@@ -118,14 +145,6 @@ def check_derates(sdc_text):
             raise FlowError(f"the {edge} derate is {found[edge]}, not {value}")
 
 
-def check_metric(metrics, key, value):
-    """Refuse a corner figure that the flow's own worst-slack metric does not repeat."""
-    if key not in metrics:
-        raise FlowError(f"the flow's metrics have no {key}")
-    if abs(float(metrics[key]) - value) > 0.0015:
-        raise FlowError(f"{key} is {metrics[key]}, but the corner report gives {value}")
-
-
 def route_violations(metrics, drc_text):
     """Detailed-routing violations, counted in the metrics and in the router's report alike."""
     key = "detailedroute__route__drc_errors"
@@ -148,15 +167,17 @@ def figures(work):
     results = work / "results" / DESIGN_FOLDER
 
     check_derates(read_text(results / "6_1_fill.sdc", "the final constraints"))
-    slacks = corner_slacks(read_text(reports / "6_corner_slack.rpt", "the corner report"))
-    final = read_metrics(logs / "6_report.json")
+    slacks = {}
+    for corner in CORNERS:
+        text = read_text(reports / f"6_{corner}_slack.rpt", f"the {corner} report")
+        for kind, slack in corner_slacks(text, corner).items():
+            slacks[(corner, kind)] = slack
     setup = worst_over_corners(slacks, "max")
     hold = worst_over_corners(slacks, "min")
-    check_metric(final, "finish__timing__setup__ws", setup)
-    check_metric(final, "finish__timing__hold__ws", hold)
 
     violations = route_violations(read_metrics(logs / "5_2_route.json"),
                                   read_text(reports / "5_route_drc.rpt", "the router's report"))
+    final = read_metrics(logs / "6_report.json")
     size = {}
     for name in ("count", "area"):
         key = f"finish__design__instance__{name}__stdcell"
