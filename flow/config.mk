@@ -24,7 +24,17 @@ export CORNERS            = slow fast
 export SLOW_LIB_FILES     = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES     = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export SETUP_SLACK_MARGIN = 0.05
-export HOLD_SLACK_MARGIN  = 0.1
+
+# Stop the hold repair 0.4 ns short of zero
+# The repair times both corners in one session, which reads every clk125_o
+# port about 0.5 ns worse than either corner alone. At a margin of 0.1 it
+# filled the APB inputs with delay cells that broke setup at the slow corner.
+# The corner sessions at the end still judge every hold check at zero.
+export HOLD_SLACK_MARGIN = -0.4
+
+# Repair setup without buffer moves, because they left 33 buffers in series
+# on a slicer path
+export SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap,clone,split
 
 # Keep the clock tree within the Liberty fan-out limit of 8
 export CTS_CLUSTER_SIZE = 8
@@ -32,6 +42,10 @@ export CTS_BUF_DISTANCE = 100
 
 # Leave the repair after clock tree synthesis to the hook
 export SKIP_CTS_REPAIR_TIMING = 1
+
+# Skip the repair after global routing, whose incremental reroute stops with
+# GRT-0183 (heap underflow in 3D maze routing) on this design
+export SKIP_INCREMENTAL_REPAIR = 1
 
 # Route on the cell grid
 export MAKE_TRACKS   = $(DESIGN_DIR)/make_tracks.tcl

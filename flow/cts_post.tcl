@@ -6,11 +6,11 @@ read_sdc $::env(RAISTEP_SDC)
 
 # Delay the clocks of ser16to8
 # The word from the clk125 registers reaches ser16to8's falling-edge flops in
-# half a cycle, and the clk125 leaves sit about 1.2 ns behind the clk250
-# leaves at the slow corner (the divider, its root buffer and a tree of their
-# own). One delay cell ahead of each ser16to8 clock pin gives that path the
-# time, and gives d_o the same time at the early end of its window, which
-# leaves 0.2 ns of late end at the slow corner.
+# half a cycle, and the clk125 leaves sit about 1 ns behind the clk250 leaves
+# at the slow corner, behind the divider, its root buffer and a tree of their
+# own. One delay cell ahead of each ser16to8 clock pin gives that path the
+# time, and moves d_o later for the early end of its window, at the cost of
+# the late end.
 set delay_index 0
 foreach flop [get_cells u_ser16to8.*] {
   set clock_pin [get_pins -quiet -of_objects $flop -filter "direction==input && is_clock==1"]
