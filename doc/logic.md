@@ -60,34 +60,58 @@ An output of the reset test that is X or Z at any checked edge counts in unknown
 
 ## OpenROAD flow
 
-The logic is placed and routed by the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2). Its design files are under flow/: config.mk, the constraints raistep_logic.sdc, the routing tracks and three hooks. `benches/flow.py` runs the flow from synthesis to its final report in the run folder and prints the three figures. You run it once by hand with `make flow`.
+The logic is placed and routed by the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2). Its design files are under flow/: config.mk, the constraints raistep_logic.sdc, the routing tracks, three hooks and the corner report corner_report.tcl. `benches/flow.py` runs the flow from synthesis to its final report in the run folder and prints the three figures. You run it once by hand with `make flow`.
 
-The flow loads the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners in one session and repairs both. The constraints derate every cell and net delay by 5 % (set_timing_derate, early 0.95 and late 1.05), and the final timing is on the RC extracted after routing. A hook writes the worst path of each path group at each corner, and the script takes the worst setup and hold slack over both corners. It stops with an error if a report or a corner is missing, a line can't be parsed, the derates differ, or the figures disagree with the flow's own worst-slack metrics.
+The flow loads the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners in one session and repairs both. The constraints derate every cell and net delay by 5 % (set_timing_derate, early 0.95 and late 1.05), and the final timing is on the RC extracted after routing.
+
+With both corners in one session, OpenSTA takes a generated clock's source latency from the fast corner on early paths and from the slow corner on late ones. Every path between clk125 and clk125_o then reads about 0.5 ns worse, in setup and in hold, than it does with either corner alone. The final report hook therefore times each corner in an openroad session of its own, on the routed database with its extracted parasitics and the flow's final constraints, and writes the worst path of each path group and the session's worst setup and hold slack. The script takes the worst setup and hold slack over both corners. It stops with an error if a report is missing, a line can't be parsed, a worst path differs from its session's worst slack, or the derates differ. The flow's own timing metrics come from the two-corner session and are not read.
+
+The repair still runs in the two-corner session. Its hold repair stops 0.4 ns short of zero (HOLD_SLACK_MARGIN = -0.4), because at a margin of 0.1 it filled the APB inputs with delay cells against hold misses that neither corner has, and those cells broke setup on the APB paths at the slow corner. Every hold check is still judged at zero in the corner reports. The setup repair runs without buffer moves, which left a long chain of buffers in series on a slicer path, and global routing runs without its own repair, whose incremental reroute stopped with GRT-0183 (heap underflow in 3D maze routing).
+
+### Clock tree
+
+clk125 is clk250 divided by two, and in the run below its leaves sit about 1 ns behind the clk250 leaves at the slow corner, behind the divider, its root buffer and a tree of their own. The word from prbs_gen reaches ser16to8's falling-edge flops in half a cycle, so the clock tree hook places one sg13g2_dlygate4sd2_1 ahead of each of ser16to8's nine clock pins. The delay cell adds 0.26 ns to 0.30 ns to that path's time at the slow corner in the run below, and it moves d_o later, which the early end of its window needs at the fast corner, at the cost of its late end.
 
 ### Constraints
 
-ck250 at ser8 is a virtual clock with the period of clk250_i (4 ns). It is assumed edge-aligned with clk250_i at the logic's clock port within 100 ps either way, which is given as a source latency of -0.1 ns early and +0.1 ns late on ck250. The logic's own clock tree latency is counted by the propagated clocks after clock tree synthesis. d_o may change only from 0.2 ns to 1.6 ns after the falling edge of ck250, the window that the lane bench drives, so both ends are timed against that edge.
+clk250 is the clock port (4 ns). clk125 is a generated clock at u_clk125_root, the root of its tree. The APB master, the back channel and the far-end slicers are registers clocked by clk125_o, so clk125_o is a generated clock at its own port and their port delays count from it. Once the tree is built, the propagated latency from clk250_i through the divider to that port is counted.
+
+ck250 at ser8 is a virtual clock with the period of clk250_i. It is assumed edge-aligned with clk250_i at the logic's clock port within 100 ps either way, which is given as a source latency of -0.1 ns early and +0.1 ns late on ck250. d_o may change only from 0.2 ns to 1.6 ns after the falling edge of ck250, the window that the lane bench drives, so both ends are timed against that edge.
+
+| Margin | Value | Checks | Reason |
+|---|---|---|---|
+| Setup uncertainty | 100 ps | Every setup check | Period jitter of the 250 MHz clock, and the routing that follows the last repair |
+| Hold uncertainty | 50 ps | Every hold check | The routing that follows the last repair, since launch and capture share one edge |
+| Duty-cycle allowance | 200 ps on top | Setup and hold between opposite edges of clk250, clk125 and clk125_o, and the setup of d_o | The 250 MHz clock's duty cycle may lie anywhere from 45 % to 55 %, which moves its falling edge by 5 % of the period |
+
+The clk125 registers into ser16to8 are the half-cycle paths that the duty-cycle allowance covers. d_o is launched on the falling edge of clk250, and the late end of its window belongs to ser8's clocks after the rising edge of ck250, so its setup check carries the allowance. Its early end is a falling edge against a falling edge of the same 250 MHz clock, so its hold check carries none. clk125 and clk125_o follow the rising edges of clk250, so their own duty cycle never enters.
 
 | Ports | Clock | Max delay | Min delay | Reason |
 |---|---|---|---|---|
 | d_o[7:0] | ck250, falling | 2.4 ns | -0.2 ns | Stable from 1.6 ns after the fall to 0.2 ns after the next fall |
-| APB inputs, rsp_*, far_req_* | clk125 | 4.0 ns | 0.1 ns | Half the cycle for wiring across the chip, one clock-to-output at least |
-| far_hi_i, far_lo_i | clk125 | 2.0 ns | 0.1 ns | The deserialiser sits beside the checker, whose error count needs most of the cycle |
-| prdata_o, pready_o, pslverr_o, post_o, req_*, far_rsp_* | clk125 | 4.0 ns | -0.1 ns | Half the cycle outside, 0.1 ns receiver hold |
+| APB inputs, rsp_*, far_req_* | clk125_o | 4.0 ns | 0.1 ns | Half the cycle for wiring across the chip, one clock-to-output at least |
+| far_hi_i, far_lo_i | clk125_o | 2.0 ns | 0.1 ns | The deserialiser sits beside the checker, whose error count needs most of the cycle |
+| prdata_o, pready_o, pslverr_o, post_o, req_*, far_rsp_* | clk125_o | 4.0 ns | -0.1 ns | Half the cycle outside, 0.1 ns receiver hold |
 | rst_ni | none | 4.0 ns | none | Released through the synchronisers, so it gets a bound instead of a clocked check |
 
-The clk125 delays count from clk125 at u_clk125_root, which like clk125_o is one buffer after the divider. Inputs are driven by sg13g2_buf_4 and every output carries 10 fF.
+Inputs are driven by sg13g2_buf_4 and every output carries 10 fF.
 
 ### Results
 
-These figures are from the bench `flow` run by `signoff sim signoff/raistep.toml flow --corner tt` on commit b071236, and the clean-clone CI run of revision e99ce7e read the same three slack and violation figures.
+These figures are from the bench `flow` run by `signoff sim signoff/raistep.toml flow --corner tt --out build/work/flow` on revision f3b15a7, which holds the logic with the pattern register and the locked checker. They come from the routed layout with the RC extracted after routing, timed with one corner loaded at a time.
 
-| Figure | Value | Worst path |
+| Figure | Slow corner | Fast corner | Worst path |
+|---|---|---|---|
+| Setup slack | -0.721 ns | 0.769 ns | far_hi_i[0] to u_prbs_chk.block_bits_q[10] at slow, d_o[1] at fast |
+| Hold slack | 0.236 ns | 0.024 ns | The rst125 synchroniser at slow, d_o[3] at fast |
+
+| Figure | Value | Note |
 |---|---|---|
-| setup_slack_ns | 0.174 | d_o[4] at the slow corner |
-| hold_slack_ns | 0.099 | far_req_valid_i to the checker's count at the fast corner |
+| setup_slack_ns | -0.721 | Not met (at least 0) |
+| hold_slack_ns | 0.024 | d_o[3] at the fast corner |
 | route_violations | 0 | |
-| d_o hold slack | 0.191 ns | d_o[0] at the fast corner |
-| Standard cells | 1836 | 227 registers, 55 clock buffers, 348 repair buffers |
-| Cell area | 28,517 µm² | 48 % of a 58,990 µm² core |
-| Run time | 198 s | NUM_CORES=2, of which detailed routing took 119 s (269 s on a busier machine) |
+| Standard cells | 3253 | 324 registers, 69 clock buffers, 770 repair buffers |
+| Cell area | 46,881 µm² | 47 % of a 98,790 µm² core |
+| Run time | 537 s | NUM_CORES=2, of which detailed routing took 311 s, and 1007 s of CPU for the whole bench |
+
+The setup row is missed by the checker alone. At the slow corner 70 endpoints fail, every one in prbs_chk and reached from the slicer inputs, whose 2.0 ns budget leaves about 6 ns for some 30 levels of logic (prediction, lock, block and window counts). 46 of them also fail from the checker's own registers, by up to 0.13 ns. The same layout timed at the slow corner with the constraints from before clk125_o was generated at its port, which carry no uncertainty, reads -0.623 ns, so the miss does not come from the new clocks. The slicer bits need a register in prbs_chk, or the lock and count logic a second cycle, before the row can be met. The APB, back-channel, clk250 and d_o paths meet their setup at both corners.
