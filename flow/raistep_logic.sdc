@@ -6,11 +6,11 @@ set clk_period 4.0
 
 # Set the clock margins
 # Every clock gets 100 ps for setup, for the period jitter of the 250 MHz
-# clock and the routing that follows the last repair, and 50 ps for hold,
-# where launch and capture share one edge. Paths between opposite edges get
-# 200 ps more on top, because the 250 MHz clock's duty cycle is allowed to
-# lie anywhere from 45 % to 55 %, which moves its falling edge by 5 % of
-# the period.
+# clock and the routing that follows the last repair, and 50 ps for hold, for
+# that routing alone, since launch and capture share one edge. Paths between
+# opposite edges get 200 ps more on top, because the 250 MHz clock's duty
+# cycle is allowed to lie anywhere from 45 % to 55 %, which moves its falling
+# edge by 5 % of the period.
 set setup_uncertainty 0.1
 set hold_uncertainty 0.05
 set duty_allowance [expr {0.05 * $clk_period}]
