@@ -8,17 +8,27 @@ module ser16to8 (
 );
 
   logic       low_q;
+  logic [15:0] word_q;
   logic [7:0] d_q, d_d;
 
   // low_q toggles on the falling edge from the reset of the clk250 divider,
-  // so at each falling edge it equals clk125 and picks the low byte in the
-  // first half of the clk125 cycle. It is kept apart from the divider so
-  // that the divider drives clocks only.
-  assign d_d = low_q ? word_i[7:0] : word_i[15:8];
+  // so it is low on the rising edge where clk125 falls. The word is taken on
+  // that edge, a whole clk250 cycle after clk125 launched it, because the
+  // clk125 registers sit behind the divider and a tree of their own.
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      word_q <= 16'h0000;
+    end else if (!low_q) begin
+      word_q <= word_i;
+    end
+  end
 
   // The first mux rank of ser8 passes d[3:0] while ck250 is high and
-  // latches d[7:4] as it falls, so the byte is launched on the falling
-  // edge to hold it stable for the whole high half.
+  // latches d[7:4] as it falls, so each byte is launched on the falling
+  // edge to hold it stable for the whole high half: the low byte half a
+  // cycle after the word is taken, the high byte one cycle later.
+  assign d_d = low_q ? word_q[15:8] : word_q[7:0];
+
   always_ff @(negedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       low_q <= 1'b0;
