@@ -57,7 +57,7 @@ All offsets are at the clock sources' mid-swing and scale with the unit interval
 
 Each window is the range over which one phase can move, with the others held, before the serializer bench's 64 PRBS7 bits show an error, found to 5 ps. The windows come from `make margins` on revision 48198ab, with the delay array extracted and the phases as in the table (doc/margins.md has every run). Every phase lies at least 143.75 ps inside both windows: ck500 253.1 ps (late side at slow), ck1g 146.9 ps (late side at slow and early side at fast) and ck2g 143.75 ps (late side at fast). The windows common to both corners are 321 to 843 ps for ck500, 753 to 1047 ps for ck1g and -127 to 164 ps for ck2g, whose middles are 582, 900 and 18 ps, so each phase sits within 8 ps of the middle of its common window. The scan carries no mismatch; the serializer bench's hold under mismatch is in the timing margins below.
 
-The logic launches d[7:0] on the falling edge of clk250. The flow's constraints assume that ck250 at the serializer is aligned with clk250 at the logic's clock port within 100 ps either way.
+The logic launches d[7:0] on the falling edge of clk250. The flow's constraints assume that ck250 at the serializer is aligned with clk250 at the logic's clock port within 100 ps either way. They also assume that the duty cycle of clk250 lies within 45 % to 55 %, and the external registers of the APB, back-channel and slicer ports are timed against clk125_o at its port.
 
 ## Logic ports
 
