@@ -123,7 +123,7 @@ The built lane, with every row met and txout drawn, was read again for what the 
      - low
      - The resync bench ran code 10 while every corner trains to 8, and the model's skew comes from code 0 alone.
      - The resync bench runs code 8 and says so. The model's characterisation still takes its skew at code 0.
-     - Bench ``resync`` of ``signoff/raistep.toml``, whose rows hold the worst Q/QB skew over ten mismatch samples at every corner: the worst of ten samples read RESYNC_FIGURES ps at tt, slow, fast, sf and fs in the clean-clone CI run of CI_REV, against the locked 20 ps. The project row ``resync_skew`` holds the same figure to 5 ps. It is not met and stands in ``signoff/pending``, with five attempts under its ``out_of_reach`` and in the design failure "Resync skew from the two edges of an E-TSPC latch". The skew at the codes that the model uses belongs with the model's crossing delays and is not yet characterised.
+     - Bench ``resync`` of ``signoff/raistep.toml``, whose rows hold the worst Q/QB skew over ten mismatch samples at every corner: the worst of ten samples read 5.68, 6.38, 3.37, 5.76 and 8.62 ps at tt, slow, fast, sf and fs in the clean-clone CI run of 51d37fa, against the locked 20 ps. The project row ``resync_skew`` holds the same figure to 5 ps. It is not met and stands in ``signoff/pending``, with five attempts under its ``out_of_reach`` and in the design failure "Resync skew from the two edges of an E-TSPC latch". The skew at the codes that the model uses belongs with the model's crossing delays and is not yet characterised.
    * - L6
      - low
      - The step from code 11 to 12 rests on a 2 % tail trim, and its mismatch samples ran at tt alone, although the tails are weakest at slow and the cross corner skews the pair at fs.
@@ -139,3 +139,38 @@ The built lane, with every row met and txout drawn, was read again for what the 
      - Ideal far-end resistors would break the rule that resistors are the kit's where it has one, and a fixed rppd moves the slow swing by about 5 %.
      - The kit's rppd is kept, with its length sized at each corner.
      - As for L2.
+   * - G1
+     - medium
+     - With a clean run of codes 4 to 12, manual mode written while the sweep was at code 6 let it finish done with code 4, the middle of the run it had seen before the switch, instead of 8. A start written while busy was dropped silently.
+     - Manual mode written while the trainer is busy aborts the sweep: busy clears, done, fail and aborted are set, the code applied before start is restored (0 after reset), and post[11:0] then carries the manual code. A start, or a pattern, written while busy is refused and sets status[4] (refused), as is a start written with manual set.
+     - Logic bench case 13 writes manual mode at code 6 of a sweep on the 14 dB line, once after a training and once from reset, and checks the status, the restored code, the manual post lines and that no request follows. Case 14 writes start and pattern while busy and checks that the sweep goes on to the same code with refused set, and that the next start clears it.
+   * - G2
+     - medium
+     - clk125_o had no generated clock, so every APB, back-channel and slicer port was timed against an internal pin whose skew to the port is unbounded, and the worst hold slack (0.099 ns) sat on those ports. No clock uncertainty or duty-cycle allowance was set.
+     - clk125_o is a generated clock at its port, and the APB, back-channel, post and slicer ports are timed against it with the propagated latency to the port. Every clock carries 100 ps of setup and 50 ps of hold uncertainty, and paths between opposite edges of the 250 MHz clock 200 ps more for a duty cycle of 45 % to 55 %. Each corner is timed in an openroad session of its own, because a session with both corners loaded takes a generated clock's source latency from different corners on early and late paths. The new margins and the checker's added logic first missed setup, so the checker registers its slicer bits, ser16to8 takes the word a whole clk250 cycle after its launch, and one delay cell ahead of each ser16to8 clock pin holds the early end of d_o at the fast corner.
+     - Rows ``flow_setup``, ``flow_hold`` and ``flow_routing`` (bench ``flow``), which ``benches/flow.py`` reads from the two corner reports, refusing a report whose worst path differs from its session's worst slack. ``tests/test_flow.py`` parses excerpts of both reports with known answers and garbled lines. In the run of revision e500876 (doc/logic.md) setup reads 0.165 ns at slow and hold 0.035 ns at fast, both on d_o, with no routing violation.
+   * - G3
+     - medium
+     - Trainer mutants that break ties upward or never close a run passed every logic bench case, as did a trainer that ignores the reply's code, and a clamp of the manual code's low nibble alone passed case 7.
+     - The logic bench trains against a scripted far end with fixed clean masks (two runs of equal length, a run broken by one code, a clean code only at 0 and only at 12), sends one reply with a wrong code, and writes 13, 16, 0x105 and 0xFFFFFFFF to the manual code. Unmapped addresses read 0, ignore writes and raise pslverr.
+     - Logic bench cases 7 to 12 and 16. ``tests/test_logic.py`` applies each of the four mutants to a copy of rtl/ (patches in tests/cases/), builds the bench and checks that it fails on the case aimed at it, and builds the unchanged logic the same way as a control that passes.
+   * - G4
+     - medium
+     - A trainer state register with no reset passed the reset test, because Icarus sends X to the default branch of its case statement. In silicon such a register can power up mid-sweep.
+     - Every flop of the synthesised logic has an asynchronous reset, and the reset test also resets in the middle of a sweep and while clk125_o is high.
+     - The bench ``logic_reset`` checks every output while reset is held and after each release (rows ``logic_reset`` and ``logic_reset_held``) and counts the flops of the Yosys netlist without an asynchronous reset (row ``logic_async_reset``). ``tests/test_logic_reset.py`` applies a state register without reset to a copy and checks that exactly its two bits are counted.
+   * - G5
+     - low
+     - The self-synchronising checker counted one wrong bit as up to three errors, which the documents called bit errors.
+     - The checker locks, then compares the received bits with a reference that runs free, so each wrong bit counts once.
+     - ``tests/test_logic.py`` flips one bit at either slicer, and one bit at both, in a window of each pattern and reads 1, 1 and 2 errors.
+   * - B2
+     - medium
+     - A free-running checker that declares loss of lock at half a window wrong almost never leaves a wrong lock, because a wrong phase disagrees on about half the bits. Trained with PRBS31 on the 14 dB line, it would mis-centre the code in about a quarter of sweeps and fail a good line in about one in 32.
+     - The checker locks after 64 correct predictions in a row on bits where both slicers agree, and never on an all-zero state. A quarter of a window wrong (in blocks of the window's length, at least 64 bits), or 16 errors in a row, is loss of lock. Every bit counts as an error while unlocked, and a window that sees a lock change starts again, at most three times for one request.
+     - Logic bench case 15 locks the checker on PRBS31, slips the received stream by 5 bits before the sweep and again inside the window of the code that the same sweep trains to without slips, and checks that it loses lock twice and trains to that code. On a copy with loss of lock at half a window, or without the repeat, case 15 fails. ``tests/test_logic.py`` checks the slip, the repeat count and the dead line for each pattern. The fault ``checker_locks_on_zeros`` drops the all-zero test from the lock condition and must fail the logic bench (case 5).
+   * - B5
+     - low
+     - Manual mode written mid-sweep would leave post[11:0] at the partial sweep's code while the registers read the manual code, and a pattern written mid-sweep would put up to 72 bad bits into one window and split a clean run.
+     - As for G1: the abort restores the code applied before start and then applies the manual code, and a pattern written while busy is refused.
+     - Logic bench cases 13 and 14.

@@ -70,7 +70,7 @@ The repair still runs in the two-corner session. Its hold repair stops 0.4 ns sh
 
 ### Clock tree
 
-clk125 is clk250 divided by two, and in the run below its leaves sit about 1 ns behind the clk250 leaves at the slow corner, behind the divider, its root buffer and a tree of their own. The word from prbs_gen reaches ser16to8's falling-edge flops in half a cycle, so the clock tree hook places one sg13g2_dlygate4sd2_1 ahead of each of ser16to8's nine clock pins. The delay cell adds 0.26 ns to 0.30 ns to that path's time at the slow corner in the run below, and it moves d_o later, which the early end of its window needs at the fast corner, at the cost of its late end.
+clk125 is clk250 divided by two, and in the run below its leaves sit about 1.1 ns behind the clk250 leaves at the slow corner, behind the divider, its root buffer and a tree of their own. ser16to8 therefore takes the word on the rising edge of clk250 at which clk125 falls, a whole clk250 cycle after clk125 launched it, and sends its low and high bytes on the next two falling edges. The clock tree hook places one sg13g2_dlygate4sd2_1 ahead of each of ser16to8's clock pins. It moves d_o later, which the early end of its window needs at the fast corner, at the cost of its late end.
 
 ### Constraints
 
@@ -84,7 +84,7 @@ ck250 at ser8 is a virtual clock with the period of clk250_i. It is assumed edge
 | Hold uncertainty | 50 ps | Every hold check | The routing that follows the last repair, since launch and capture share one edge |
 | Duty-cycle allowance | 200 ps on top | Setup and hold between opposite edges of clk250, clk125 and clk125_o, and the setup of d_o | The 250 MHz clock's duty cycle may lie anywhere from 45 % to 55 %, which moves its falling edge by 5 % of the period |
 
-The clk125 registers into ser16to8 are the half-cycle paths that the duty-cycle allowance covers. d_o is launched on the falling edge of clk250, and the late end of its window belongs to ser8's clocks after the rising edge of ck250, so its setup check carries the allowance. Its early end is a falling edge against a falling edge of the same 250 MHz clock, so its hold check carries none. clk125 and clk125_o follow the rising edges of clk250, so their own duty cycle never enters.
+The half-cycle paths that the duty-cycle allowance covers are those inside ser16to8, from its word register (rising edge) to its byte register (falling edge) and from its byte toggle to the word register's enable. d_o is launched on the falling edge of clk250, and the late end of its window belongs to ser8's clocks after the rising edge of ck250, so its setup check carries the allowance. Its early end is a falling edge against a falling edge of the same 250 MHz clock, so its hold check carries none. clk125 and clk125_o follow the rising edges of clk250, so their own duty cycle never enters.
 
 | Ports | Clock | Max delay | Min delay | Reason |
 |---|---|---|---|---|
@@ -98,20 +98,20 @@ Inputs are driven by sg13g2_buf_4 and every output carries 10 fF.
 
 ### Results
 
-These figures are from the bench `flow` run by `signoff sim signoff/raistep.toml flow --corner tt --out build/work/flow` on revision f3b15a7, which holds the logic with the pattern register and the locked checker. They come from the routed layout with the RC extracted after routing, timed with one corner loaded at a time.
+These figures are from the bench `flow` run by `signoff sim signoff/raistep.toml flow --corner tt --out build/work/flow2` on revision e500876. They come from the routed layout with the RC extracted after routing, timed with one corner loaded at a time.
 
 | Figure | Slow corner | Fast corner | Worst path |
 |---|---|---|---|
-| Setup slack | -0.721 ns | 0.769 ns | far_hi_i[0] to u_prbs_chk.block_bits_q[10] at slow, d_o[1] at fast |
-| Hold slack | 0.236 ns | 0.024 ns | The rst125 synchroniser at slow, d_o[3] at fast |
+| Setup slack | 0.165 ns | 0.752 ns | d_o[1] at both corners, next the checker's lock register at slow (0.172 ns) |
+| Hold slack | 0.236 ns | 0.035 ns | The rst125 synchroniser at slow, d_o[5] at fast |
 
 | Figure | Value | Note |
 |---|---|---|
-| setup_slack_ns | -0.721 | Not met (at least 0) |
-| hold_slack_ns | 0.024 | d_o[3] at the fast corner |
+| setup_slack_ns | 0.165 | d_o[1] at the slow corner |
+| hold_slack_ns | 0.035 | d_o[5] at the fast corner |
 | route_violations | 0 | |
-| Standard cells | 3253 | 324 registers, 69 clock buffers, 770 repair buffers |
-| Cell area | 46,881 µm² | 47 % of a 98,790 µm² core |
-| Run time | 537 s | NUM_CORES=2, of which detailed routing took 311 s, and 1007 s of CPU for the whole bench |
+| Standard cells | 3053 | 377 registers, 172 clock buffers and inverters, 563 repair buffers |
+| Cell area | 49,814 µm² | 49 % of a 101,352 µm² core |
+| Run time | 399 s | NUM_CORES=2, of which detailed routing took 273 s, and 658 s of CPU for the whole bench |
 
-The setup row is missed by the checker alone. At the slow corner 70 endpoints fail, every one in prbs_chk and reached from the slicer inputs, whose 2.0 ns budget leaves about 6 ns for some 30 levels of logic (prediction, lock, block and window counts). 46 of them also fail from the checker's own registers, by up to 0.13 ns. The same layout timed at the slow corner with the constraints from before clk125_o was generated at its port, which carry no uncertainty, reads -0.623 ns, so the miss does not come from the new clocks. The slicer bits need a register in prbs_chk, or the lock and count logic a second cycle, before the row can be met. The APB, back-channel, clk250 and d_o paths meet their setup at both corners.
+A run of the same flow files on revision f3b15a7, before the checker registered its slicer bits and before ser16to8 took the word a whole cycle after its launch, missed setup by 0.721 ns at the slow corner, on 70 endpoints in prbs_chk reached from the slicer inputs. A run on revision 00d0557, with the slicer bits registered, met setup by 0.002 ns on the half-cycle path from prbs_gen's word into ser16to8, which e500876 removed.
