@@ -22,6 +22,8 @@ POST_SLICES = 12
 LOAD_OHMS = 50
 UI = 500e-12
 WORKERS = 2
+LADDER_SECTIONS = 200
+LADDER_OHMS = 50
 
 # Ideal figures for 32 equal units
 IDEAL_PE_DB = [20 * math.log10(1 / (1 - code / 16)) for code in range(13)]
@@ -43,8 +45,8 @@ def standin(units=None, post_weight=1.0, crossed=True, swapped=False, dead=False
     The latches are left out, so m, mb, p and pb drive the slices directly. Each slice drives a
     voltage-controlled current source per output from one rail-to-rail input, units[slice] x 250 uA
     at full input, and post_weight scales the post pair of slices 0 to 11. offset_current is drawn
-    from outn outside the slices. A delay above zero passes all four inputs through matched ideal
-    lines of that delay, as a stand-in for a slow latch.
+    from outn outside the slices. A delay above zero passes all four inputs through matched LC
+    ladders of that delay, as a stand-in for a slow latch.
     """
     units = [1.0] * SLICES if units is None else units
     outp, outn = ("outn", "outp") if swapped else ("outp", "outn")
@@ -63,12 +65,20 @@ def standin(units=None, post_weight=1.0, crossed=True, swapped=False, dead=False
         ".model closelow sw vt=-0.6 vh=0.1 ron=1m roff=1e12",
     ]
 
-    # delay the inputs through buffered, terminated lines
+    # delay the inputs through buffered, terminated LC ladders
+    # ngspice's lossless line crashed in 7 of 20 runs of this deck, always in a later code's
+    # transient, so each line is a ladder of the same delay and impedance. 50 sections rang
+    # enough to move code 0 by 0.045 dB, and 200 put the cut-off near 160 GHz at 0.8 UI.
     if delay > 0:
+        inductance = LADDER_OHMS * delay / LADDER_SECTIONS
+        capacitance = delay / (LADDER_OHMS * LADDER_SECTIONS)
         for name in inputs:
-            lines.append(f"e{name} {name}_buffered vss {name}_in vss 1")
-            lines.append(f"t{name} {name}_buffered vss {name} vss z0=50 td={delay}")
-            lines.append(f"r{name} {name} vss 50")
+            lines.append(f"e{name} {name}_0 vss {name}_in vss 1")
+            for section in range(LADDER_SECTIONS):
+                end = name if section == LADDER_SECTIONS - 1 else f"{name}_{section + 1}"
+                lines.append(f"l{name}{section} {name}_{section} {end} {inductance}")
+                lines.append(f"c{name}{section} {end} vss {capacitance}")
+            lines.append(f"r{name} {name} vss {LADDER_OHMS}")
 
     for slice_index in range(SLICES):
         gain = 0.0 if dead else units[slice_index] * UNIT_CURRENT / VDD
