@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from raistep import budget_eye, channel
+from raistep import budget_eye, channel, prbs
 from raistep.prbs import prbs7
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -127,6 +127,51 @@ def test_sweep_closed_channel(tool, report):
     report("sweep at 40 dB, where no code is error-free")
     text = run(tool, "sweep", "--params", NOMINAL, "--loss-db", 40, "--bits", 400).stdout
     assert figures(text)["clean_centre"] == -1
+
+
+@pytest.mark.parametrize("pattern", ["prbs7", "prbs15", "prbs31"])
+def test_tool_patterns_match_python(tool, tmp_path, report, pattern):
+    report(f"{pattern} from the tool against raistep.prbs over 70000 bits")
+    out = tmp_path / "bits.txt"
+    text = run(tool, "prbs", "--pattern", pattern, "--bits", 70000, "--out", out).stdout
+    assert figures(text)["bits_written"] == 70000
+    written = np.array([int(bit) for bit in out.read_text() if bit in "01"], dtype=np.uint8)
+    assert np.array_equal(written, prbs.generate(pattern, 70000))
+
+
+@pytest.mark.parametrize("pattern", ["prbs15", "prbs31"])
+def test_sweep_on_longer_patterns(tool, report, pattern):
+    report(f"sweep of codes 0 to 12 on 4000 bits of {pattern} at 14 dB against PRBS7")
+    common = ["sweep", "--params", NOMINAL, "--loss-db", 14, "--bits", 4000]
+    text = run(tool, *common, "--pattern", pattern).stdout
+    assert f"sweep on 4000 bits of {pattern}" in text
+    rows = re.findall(r"^code = (\d+) eye_height_mv = (\S+) eye_width_ui = \S+ errors = (\d+) bits = (\d+)$",
+                      text, re.MULTILINE)
+    reference = re.findall(r"^code = (\d+) eye_height_mv = (\S+) eye_width_ui = \S+ errors = (\d+) bits = (\d+)$",
+                           run(tool, *common).stdout, re.MULTILINE)
+    assert [int(row[0]) for row in rows] == list(range(13))
+    heights = [float(row[1]) for row in rows]
+    prbs7_heights = [float(row[1]) for row in reference]
+    report(f"eye at code 8: {heights[8]:.2f} mV on {pattern}, {prbs7_heights[8]:.2f} mV on PRBS7")
+    # the longer runs of a longer pattern close the eye further at every code that opens it
+    assert all(height < prbs7 for height, prbs7 in zip(heights, prbs7_heights) if prbs7 > 0)
+    clean = [int(row[0]) for row in rows if int(row[2]) == 0]
+    assert clean and figures(text)["clean_centre"] == (clean[0] + clean[-1]) // 2
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (["sweep", "--params", NOMINAL, "--loss-db", 14, "--pattern", "prbs23"], "unknown pattern 'prbs23'"),
+    (["sweep", "--params", NOMINAL, "--loss-db", 14, "--pattern", "PRBS15"], "unknown pattern 'PRBS15'"),
+    (["prbs", "--pattern", "prbs31", "--bits", 0, "--out", "unused.txt"], "whole number from 1"),
+    (["prbs", "--pattern", "prbs31", "--bits", 10], "'--out' is required"),
+    (["prbs", "--pattern", "prbs31", "--bits", 10, "--out", "/no/such/folder/bits.txt"], "cannot write"),
+])
+def test_bad_pattern_options(tool, report, arguments, words):
+    report(f"{' '.join(map(str, arguments))} must fail")
+    result = run(tool, *arguments, check=False)
+    assert result.returncode != 0
+    assert words in result.stderr
+    assert "clean_centre" not in result.stdout and "bits_written" not in result.stdout
 
 
 @pytest.mark.parametrize("case, words", [

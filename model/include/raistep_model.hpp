@@ -182,6 +182,25 @@ int best_phase(const std::vector<double>& heights, double scale);
 double crossing_spread(std::vector<double> folded, double unit_interval);
 bool slicer_agrees(double sample, int bit);
 double slicer_error_probability(double sample, int bit, double sigma);
+
+// x^order + x^tap + 1, the new bit b(order-1) xor b(tap-1) shifted into b0 and sent
+struct Pattern {
+    const char* name;
+    int order;
+    int tap;
+    int number;  // value of the logic's pattern register
+
+    std::uint32_t all_ones() const { return (std::uint32_t{1} << order) - 1; }
+};
+
+constexpr Pattern prbs7_pattern{"prbs7", 7, 6, 0};
+constexpr Pattern prbs15_pattern{"prbs15", 15, 14, 1};
+constexpr Pattern prbs31_pattern{"prbs31", 31, 28, 2};
+constexpr Pattern patterns[] = {prbs7_pattern, prbs15_pattern, prbs31_pattern};
+
+const Pattern& pattern_named(const std::string& name);
+const Pattern& pattern_numbered(int number);
+std::vector<int> prbs(const Pattern& pattern, std::size_t count, std::uint32_t seed = 0);
 std::vector<int> prbs7(std::size_t count, int seed = 0x7F);
 
 struct EyeRun {
@@ -209,7 +228,7 @@ public:
     EyeRun eye(const std::vector<int>& bits, int code, int skip, double noise_sigma = 0,
                double jitter_sigma = 0, std::uint64_t seed = 1) const;
     double sample_offset(int code);
-    bool clean(int code, int bit_count);
+    bool clean(int code, int bit_count, const Pattern& pattern = prbs7_pattern);
 
 private:
     DriverParameters parameters_;
@@ -275,5 +294,6 @@ int model_open(const char* params, double loss_db, double noise_mv, double rj_ps
 int model_set_code(int handle, int code);
 int model_send_byte(int handle, int byte_value);
 int model_clean(int handle, int code, int bits);
+int model_clean_pattern(int handle, int code, int bits, int pattern);
 void model_close(int handle);
 }

@@ -97,6 +97,20 @@ extern "C" int model_clean(int handle, int code, int bits) {
     }
 }
 
+// model_clean on PRBS7 (0), PRBS15 (1) or PRBS31 (2), numbered as the pattern register
+extern "C" int model_clean_pattern(int handle, int code, int bits, int pattern) {
+    Handle* open = find(handle);
+    if (open == nullptr || !valid_code(code)) {
+        return -1;
+    }
+    try {
+        return open->model->clean(code, bits, raistep::pattern_numbered(pattern)) ? 1 : 0;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "raistep model: model_clean_pattern failed: %s\n", error.what());
+        return -1;
+    }
+}
+
 extern "C" void model_close(int handle) {
     if (find(handle) != nullptr) {
         handles[handle].reset();

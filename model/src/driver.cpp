@@ -107,18 +107,48 @@ double Driver::current() const {
     return parameters_.main_current[code_] * last_ - parameters_.post_current[code_] * before_last_;
 }
 
-// x^7 + x^6 + 1, the new bit b6 xor b5 shifted into b0 and sent
+const Pattern& pattern_named(const std::string& name) {
+    for (const Pattern& pattern : patterns) {
+        if (name == pattern.name) {
+            return pattern;
+        }
+    }
+    throw std::runtime_error("unknown pattern '" + name + "', expected prbs7, prbs15 or prbs31");
+}
+
+const Pattern& pattern_numbered(int number) {
+    for (const Pattern& pattern : patterns) {
+        if (number == pattern.number) {
+            return pattern;
+        }
+    }
+    throw std::runtime_error("unknown pattern number " + std::to_string(number) + ", expected 0, 1 or 2");
+}
+
+// A seed of 0 stands for the all-ones state.
+std::vector<int> prbs(const Pattern& pattern, std::size_t count, std::uint32_t seed) {
+    const std::uint32_t mask = pattern.all_ones();
+    if (seed == 0) {
+        seed = mask;
+    }
+    if (seed > mask) {
+        throw std::runtime_error(std::string(pattern.name) + " seed must be a nonzero " +
+                                 std::to_string(pattern.order) + "-bit state");
+    }
+    std::vector<int> bits(count);
+    std::uint32_t state = seed;
+    for (auto& bit : bits) {
+        bit = static_cast<int>(((state >> (pattern.order - 1)) ^ (state >> (pattern.tap - 1))) & 1U);
+        state = ((state << 1) | static_cast<std::uint32_t>(bit)) & mask;
+    }
+    return bits;
+}
+
 std::vector<int> prbs7(std::size_t count, int seed) {
     if (seed <= 0 || seed >= 0x80) {
         throw std::runtime_error("PRBS7 seed must be a nonzero 7-bit state");
     }
-    std::vector<int> bits(count);
-    int state = seed;
-    for (auto& bit : bits) {
-        bit = ((state >> 6) ^ (state >> 5)) & 1;
-        state = ((state << 1) | bit) & 0x7F;
-    }
-    return bits;
+    return prbs(prbs7_pattern, count, static_cast<std::uint32_t>(seed));
 }
 
 }  // namespace raistep

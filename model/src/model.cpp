@@ -110,15 +110,15 @@ double Model::sample_offset(int code) {
     return offset;
 }
 
-// noiseless slicers against bit_count bits of PRBS7
-// The waveform starts from a settled run of the first bit, a run that a repeating PRBS7 never
-// sends, so one whole period goes out before the bits that are checked.
-bool Model::clean(int code, int bit_count) {
+// noiseless slicers against bit_count bits of a pattern, sampled at the phase found on PRBS7
+// The waveform starts from a settled run of the first bit, a run that no pattern sends for long, so
+// 127 bits (one PRBS7 period) go out before the bits that are checked.
+bool Model::clean(int code, int bit_count, const Pattern& pattern) {
     if (bit_count < 1) {
         throw std::runtime_error("the bit count must be at least 1");
     }
     const double offset = sample_offset(code);
-    const auto bits = prbs7(static_cast<std::size_t>(prbs7_period + bit_count) + lag_bits() + 2);
+    const auto bits = prbs(pattern, static_cast<std::size_t>(prbs7_period + bit_count) + lag_bits() + 2);
     const Waveform wave = waveform(bits, code);
     for (int index = prbs7_period; index < prbs7_period + bit_count; ++index) {
         if (!slicer_agrees(wave.at(index * parameters_.unit_interval + offset), bits[index])) {

@@ -70,6 +70,74 @@ void test_prbs7() {
     }
 }
 
+// Bit-by-bit check of s[n] = s[n - order] xor s[n - tap]
+bool obeys(const std::vector<int>& bits, int order, int tap) {
+    for (std::size_t index = static_cast<std::size_t>(order); index < bits.size(); ++index) {
+        if (bits[index] != (bits[index - order] ^ bits[index - tap])) {
+            return false;
+        }
+    }
+    return true;
+}
+
+void test_patterns() {
+    // hand-stepped from the all-ones state
+    std::vector<int> expected15(14, 0);
+    expected15.push_back(1);
+    expected15.insert(expected15.end(), 13, 0);
+    expected15.insert(expected15.end(), {1, 1});
+    check(raistep::prbs(raistep::prbs15_pattern, 30) == expected15, "first 30 bits differ from x^15 + x^14 + 1");
+    std::vector<int> expected31(28, 0);
+    expected31.insert(expected31.end(), 3, 1);
+    expected31.insert(expected31.end(), 25, 0);
+    expected31.insert(expected31.end(), 6, 1);
+    expected31.push_back(0);
+    check(raistep::prbs(raistep::prbs31_pattern, 63) == expected31, "first 63 bits differ from x^31 + x^28 + 1");
+    check(raistep::prbs(raistep::prbs7_pattern, 500) == raistep::prbs7(500), "PRBS7 by pattern differs");
+
+    // recurrence over a long stretch, and none of the neighbouring tap pairs
+    const auto bits31 = raistep::prbs(raistep::prbs31_pattern, 400000);
+    const auto bits15 = raistep::prbs(raistep::prbs15_pattern, 70000);
+    check(obeys(bits31, 31, 28), "PRBS31 does not follow s[n] = s[n-31] xor s[n-28]");
+    check(obeys(bits15, 15, 14), "PRBS15 does not follow s[n] = s[n-15] xor s[n-14]");
+    for (int tap : {3, 27, 29, 30}) {
+        check(!obeys(bits31, 31, tap), "PRBS31 also follows tap " + std::to_string(tap));
+    }
+    for (int tap : {1, 13}) {
+        check(!obeys(bits15, 15, tap), "PRBS15 also follows tap " + std::to_string(tap));
+    }
+    check(!obeys(bits15, 31, 28) && !obeys(bits31, 15, 14), "one pattern follows the other's recurrence");
+
+    // PRBS15 repeats after 32767 bits and after no divisor of it (7 x 31 x 151)
+    for (int index = 0; index < 32767; ++index) {
+        check(bits15[index] == bits15[index + 32767], "PRBS15 does not repeat after 32767 bits");
+    }
+    for (int shorter : {4681, 1057, 217}) {
+        bool same = true;
+        for (int index = 0; index < 32767 && same; ++index) {
+            same = bits15[index] == bits15[index + shorter];
+        }
+        check(!same, "PRBS15 repeats after " + std::to_string(shorter) + " bits");
+    }
+
+    // names, numbers and seeds
+    check(raistep::pattern_named("prbs31").order == 31 && raistep::pattern_numbered(1).order == 15,
+          "patterns by name or number are wrong");
+    auto refused = [](const std::function<void()>& call, const std::string& what) {
+        try {
+            call();
+        } catch (const std::exception&) {
+            return;
+        }
+        throw std::runtime_error(what + " was accepted");
+    };
+    refused([] { raistep::pattern_named("prbs23"); }, "pattern prbs23");
+    refused([] { raistep::pattern_named("PRBS7 "); }, "pattern 'PRBS7 '");
+    refused([] { raistep::pattern_numbered(3); }, "pattern number 3");
+    refused([] { raistep::prbs(raistep::prbs15_pattern, 10, 0x8000); }, "a 16-bit PRBS15 seed");
+    refused([] { raistep::prbs7(10, 0); }, "PRBS7 seed 0");
+}
+
 void test_line() {
     const auto line = raistep::line_for_loss(14.0);
     check(std::abs(line.length - 2.0885) < 1e-3, "14 dB line is " + std::to_string(line.length) + " m, not 2.09 m");
@@ -330,6 +398,14 @@ void test_dpi() {
     // settled line rather than a running PRBS7 finds it unclean.
     check(model_clean(handle, 3, 1016) == 1, "code 3 is not clean");
     check(model_clean(handle, 14, 400) == -1, "model_clean accepted code 14");
+    for (int pattern : {0, 1, 2}) {
+        check(model_clean_pattern(handle, 10, 1016, pattern) == 1, "code 10 is not clean on pattern " +
+              std::to_string(pattern));
+        check(model_clean_pattern(handle, 0, 1016, pattern) == 0, "code 0 is clean on pattern " +
+              std::to_string(pattern));
+    }
+    check(model_clean_pattern(handle, 10, 400, 3) == -1, "model_clean_pattern accepted pattern 3");
+    check(model_clean_pattern(handle, 13, 400, 1) == -1, "model_clean_pattern accepted code 13");
 
     // throughput over 10^5 bytes
     const auto start = std::chrono::steady_clock::now();
@@ -491,6 +567,7 @@ int main(int argc, char** argv) {
     cases = argv[1];
     std::printf("model tests\n");
     run("PRBS7 sequence", test_prbs7);
+    run("PRBS15 and PRBS31 against their recurrences", test_patterns);
     run("line for 14 dB", test_line);
     run("parameter reader and refusals", test_reader);
     run("eye measure on known waveforms", test_eye_measure);

@@ -22,8 +22,9 @@ const char* usage =
     "                         [--rj-ps Y] [--seed S] [--wave OUT]\n"
     "       raistep_model long --params FILE --loss-db DB --code K --bits FILE [--skip N] [--noise-mv X]\n"
     "                          [--rj-ps Y] [--seed S] [--piece-bits N]\n"
-    "       raistep_model sweep --params FILE --loss-db DB [--bits N]\n"
-    "       raistep_model pulse --params FILE --loss-db DB [--out FILE]\n";
+    "       raistep_model sweep --params FILE --loss-db DB [--bits N] [--pattern prbs7|prbs15|prbs31]\n"
+    "       raistep_model pulse --params FILE --loss-db DB [--out FILE]\n"
+    "       raistep_model prbs --pattern prbs7|prbs15|prbs31 --bits N --out FILE\n";
 
 Options parse(int argc, char** argv, const std::set<std::string>& allowed, const std::set<std::string>& required) {
     Options options;
@@ -195,10 +196,15 @@ int long_run(int argc, char** argv) {
 
 // The clean centre is the middle of the longest run of error-free codes, the lowest run on a tie.
 int sweep(int argc, char** argv) {
-    const Options options = parse(argc, argv, {"params", "loss-db", "bits"}, {"params", "loss-db"});
+    const Options options = parse(argc, argv, {"params", "loss-db", "bits", "pattern"}, {"params", "loss-db"});
     const auto count = static_cast<std::size_t>(whole(options, "bits", 1016, 1));
+    const raistep::Pattern& pattern =
+        raistep::pattern_named(options.count("pattern") ? options.at("pattern") : std::string("prbs7"));
     raistep::Model model = open_model(options);
-    const std::vector<int> bits = raistep::prbs7(count);
+    const std::vector<int> bits = raistep::prbs(pattern, count);
+    if (options.count("pattern")) {
+        std::printf("sweep on %zu bits of %s\n", count, pattern.name);
+    }
 
     int best_first = -1;
     int best_length = 0;
@@ -273,6 +279,29 @@ int pulse(int argc, char** argv) {
     return 0;
 }
 
+// Bits of a pattern from the all-ones state, as 0 and 1 characters, 64 to a line
+int write_prbs(int argc, char** argv) {
+    const Options options = parse(argc, argv, {"pattern", "bits", "out"}, {"pattern", "bits", "out"});
+    const raistep::Pattern& pattern = raistep::pattern_named(options.at("pattern"));
+    const auto count = static_cast<std::size_t>(whole(options, "bits", 0, 1));
+    const std::vector<int> bits = raistep::prbs(pattern, count);
+    std::FILE* file = std::fopen(options.at("out").c_str(), "w");
+    if (file == nullptr) {
+        throw std::runtime_error(options.at("out") + ": cannot write the bits");
+    }
+    for (std::size_t index = 0; index < bits.size(); ++index) {
+        std::fputc('0' + bits[index], file);
+        if (index % 64 == 63 || index + 1 == bits.size()) {
+            std::fputc('\n', file);
+        }
+    }
+    if (std::fclose(file) != 0) {
+        throw std::runtime_error(options.at("out") + ": cannot write the bits");
+    }
+    std::printf("bits_written = %zu\n", bits.size());
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -293,6 +322,9 @@ int main(int argc, char** argv) {
         }
         if (command == "pulse") {
             return pulse(argc, argv);
+        }
+        if (command == "prbs") {
+            return write_prbs(argc, argv);
         }
         std::fprintf(stderr, "raistep_model: unknown command '%s'\n%s", command.c_str(), usage);
         return 2;

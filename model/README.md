@@ -89,10 +89,21 @@ Each line is `name = value [value ...]`. Blank lines and text after `#` are igno
 |---|---|
 | `eye --params FILE --loss-db DB --code K --bits FILE [--skip N] [--noise-mv X] [--rj-ps Y] [--seed S] [--wave OUT]` | eye_height_mv, eye_width_ui, dj_ui, bits_measured, slicer_errors |
 | `long --params FILE --loss-db DB --code K --bits FILE [--skip N] [--noise-mv X] [--rj-ps Y] [--seed S] [--piece-bits N]` | a line `phase = P height_mv = H errors = E expected_errors = X` for each of the 64 phases, then eye_height_mv, eye_width_ui, dj_ui, best_phase, bits_measured, slicer_errors, expected_errors |
-| `sweep --params FILE --loss-db DB [--bits N]` | for each code a line `code = K eye_height_mv = H eye_width_ui = W errors = E bits = B`, then clean_centre |
+| `sweep --params FILE --loss-db DB [--bits N] [--pattern P]` | for each code a line `code = K eye_height_mv = H eye_width_ui = W errors = E bits = B`, then clean_centre |
 | `pulse --params FILE --loss-db DB [--out FILE]` | length_m, flight_ps, pulse_peak_v_per_a, pulse_peak_ps, settled_v_per_a |
+| `prbs --pattern P --bits N --out FILE` | bits_written, with the bits in FILE, 64 to a line |
 
-The bits file holds 0 and 1 characters, and white space is ignored. The waveform starts from a settled run of the first bit, and the eye is measured over bits N onwards (32 by default) whose UI lies wholly within the time the bits are sent. `--wave` writes time_s and far-end volts, 64 points a UI. `sweep` runs N bits of PRBS7 (1016 by default) with noise and jitter off, and clean_centre is (first + last) / 2, rounded down, of the longest run of error-free codes (the lowest on a tie), or -1 when no code is error-free. `--out` of `pulse` writes time_s and volts per ampere for one UI of unit current.
+The bits file holds 0 and 1 characters, and white space is ignored. The waveform starts from a settled run of the first bit, and the eye is measured over bits N onwards (32 by default) whose UI lies wholly within the time the bits are sent. `--wave` writes time_s and far-end volts, 64 points a UI. `sweep` runs N bits (1016 by default) of the pattern P (prbs7, prbs15 or prbs31, prbs7 by default) with noise and jitter off, and clean_centre is (first + last) / 2, rounded down, of the longest run of error-free codes (the lowest on a tie), or -1 when no code is error-free. `--out` of `pulse` writes time_s and volts per ampere for one UI of unit current.
+
+## Patterns
+
+Every pattern starts from the all-ones state. The new bit is the xor of two state bits, it is sent, and it shifts into b0.
+
+| Pattern | Polynomial | New bit | Period (bits) |
+|---|---|---|---|
+| prbs7 | x^7 + x^6 + 1 | b6 xor b5 | 127 |
+| prbs15 | x^15 + x^14 + 1 | b14 xor b13 | 32767 |
+| prbs31 | x^31 + x^28 + 1 | b30 xor b27 | 2^31 - 1 |
 
 ## DPI functions
 
@@ -104,9 +115,10 @@ The library `build/model/libraistep_model.a` holds these with C linkage. Link it
 | `int model_set_code(int handle, int code)` | 0, or -1 for a bad handle or a code outside 0 to 12 |
 | `int model_send_byte(int handle, int byte_value)` | hi \| (lo << 8), bit i for received bit i, or -1 |
 | `int model_clean(int handle, int code, int bits)` | 1 if the noiseless slicers agree with all of the first `bits` bits of PRBS7, else 0, or -1 |
+| `int model_clean_pattern(int handle, int code, int bits, int pattern)` | the same on PRBS7, PRBS15 or PRBS31 (pattern 0, 1 or 2, as the logic's pattern register), or -1 for another pattern |
 | `void model_close(int handle)` | |
 
-Bit 0 of a byte goes first on the line. The received bits lag the sent ones by a whole number of bits, printed on stderr when the handle opens (29 bits on the 14 dB line). The link starts from a settled run of zeros at code 0, so the bits received before the line fills read as zeros. A new code takes effect from the next byte, and the sampling phase follows it.
+Bit 0 of a byte goes first on the line. The received bits lag the sent ones by a whole number of bits, printed on stderr when the handle opens (29 bits on the 14 dB line). The link starts from a settled run of zeros at code 0, so the bits received before the line fills read as zeros. A new code takes effect from the next byte, and the sampling phase follows it. The phase of each code is the best phase of the noiseless PRBS7 eye, whatever the pattern sent, and `model_clean_pattern` samples there too. The check of `model_clean` and `model_clean_pattern` starts after 127 bits, because the waveform starts from a settled run.
 
 ## Building and testing
 
