@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-PRBS7_PERIOD = 127
-PRBS7_ORDER = 7
+from raistep import prbs
+
 LATENCY_LIMIT_UI = 12.0
 
 
@@ -97,7 +97,7 @@ def sample(t, v, times):
     return float(values) if values.ndim == 0 else values
 
 
-def eye(t, v, ui, t_start, t_stop, phases=64, sent=None):
+def eye(t, v, ui, t_start, t_stop, phases=64, sent=None, pattern="prbs7"):
     """Fold a differential waveform over one UI and measure its eye.
 
     Every phase step samples each whole UI from t_start to t_stop, and the
@@ -108,6 +108,7 @@ def eye(t, v, ui, t_start, t_stop, phases=64, sent=None):
     negative height. Crossings of 0 V are folded into one UI, and the spread
     is one UI minus the largest gap between folded crossings, so a cluster
     that wraps over the UI boundary is measured around its own centre.
+    The sent stream must follow `pattern`, as for align.
     """
     t, v = _waveform(t, v)
     ui = _positive(ui, "ui")
@@ -120,7 +121,7 @@ def eye(t, v, ui, t_start, t_stop, phases=64, sent=None):
         raise ValueError(f"window of {(t_stop - t_start) / ui:.3g} UI holds fewer than two whole UI")
 
     # sample every phase
-    reference = None if sent is None else _extend_for(sent, count + PRBS7_PERIOD - 1)
+    reference = None if sent is None else _search_stream(count, sent, pattern)
     offsets = ui * np.arange(phases) / phases
     grid = t_start + offsets[:, None] + ui * np.arange(count)[None, :]
     values = np.interp(np.minimum(grid, t_stop), t, v)
@@ -160,34 +161,23 @@ def slice_bits(t, v, t_first, ui, count):
     return (values > 0).astype(np.uint8)
 
 
-def align(received, sent):
-    """Find the shift in 0 to 126 that gives the fewest errors between
-    received[k] and sent[k + shift], and return (shift, errors).
+def align(received, sent, pattern="prbs7"):
+    """Find the shift that gives the fewest errors between received[k]
+    and sent[k + shift], and return (shift, errors).
 
-    A sent stream too short for every shift is extended by x^7 + x^6 + 1,
-    after a check that it follows that recurrence. Ties go to the smaller
-    shift.
+    The sent stream must follow the pattern's recurrence. A run that sent
+    at least one whole period allows every shift of the pattern, so the
+    search covers one period and a short stream is extended by the
+    recurrence. A shorter run allows only the shifts that its sent bits
+    hold. Ties go to the smaller shift.
     """
     received = _bits(received, "received")
-    sent = _bits(sent, "sent")
-    if received.size < PRBS7_ORDER:
-        raise ValueError(f"{received.size} received bits cannot fix a PRBS7 alignment, at least 7 needed")
-
-    # extend a short reference
-    needed = received.size + PRBS7_PERIOD - 1
-    if sent.size < needed:
-        sent = _extend_prbs7(sent, needed)
-
-    # count errors at every shift
-    windows = np.lib.stride_tricks.sliding_window_view(sent[:needed], received.size)
-    errors = np.count_nonzero(windows != received, axis=1)
-    shift = int(np.argmin(errors))
-    return shift, int(errors[shift])
+    return _slide(received, *_search_stream(received.size, sent, pattern))
 
 
-def compare(received, sent, discard=32):
-    """Drop the first `discard` received bits, align the rest, and return
-    (bits compared, errors)."""
+def compare(received, sent, discard=32, pattern="prbs7"):
+    """Drop the first `discard` received bits, align the rest against the
+    sent pattern, and return (bits compared, errors)."""
     received = _bits(received, "received")
     if int(discard) != discard or discard < 0:
         raise ValueError(f"discard must be a whole number >= 0, got {discard!r}")
@@ -195,7 +185,7 @@ def compare(received, sent, discard=32):
         raise ValueError(f"{received.size} bits received, none left after discarding {discard}")
 
     kept = received[int(discard):]
-    _, errors = align(kept, sent)
+    _, errors = align(kept, sent, pattern)
     return int(kept.size), errors
 
 
@@ -331,22 +321,35 @@ def _is_number(text):
     return True
 
 
-def _extend_prbs7(sent, length):
-    # Extend only a stream that provably is PRBS7, because a wrong
-    # extension would count false errors at the true shift.
-    if sent.size < PRBS7_ORDER or not np.any(sent[:PRBS7_ORDER]):
-        raise ValueError(f"sent stream of {sent.size} bits is too short to align and cannot be extended as PRBS7")
-    follows = sent[7:] == (sent[:-7] ^ sent[1:-6])
-    if not np.all(follows):
-        raise ValueError(
-            f"sent stream of {sent.size} bits is shorter than the {length} needed and does not follow x^7 + x^6 + 1"
-        )
+def _search_stream(size, sent, pattern):
+    # Return the sent stream to slide `size` received bits along and the
+    # largest shift. A stream is extended only once it provably follows
+    # the pattern, because a wrong extension would count false errors at
+    # the true shift.
+    chosen = prbs.pattern(pattern)
+    sent = _bits(sent, "sent")
+    if size < chosen.order:
+        raise ValueError(f"{size} received bits cannot fix a {chosen.title} alignment, at least {chosen.order} needed")
+    if sent.size < chosen.order or not np.any(sent[: chosen.order]):
+        raise ValueError(f"sent stream of {sent.size} bits is too short or too sparse to align as {chosen.title}")
+    if not prbs.follows(sent, chosen):
+        raise ValueError(f"sent stream of {sent.size} bits does not follow {chosen.polynomial} ({chosen.title})")
 
-    extended = np.empty(length, dtype=np.uint8)
-    extended[: sent.size] = sent
-    for n in range(sent.size, length):
-        extended[n] = extended[n - 7] ^ extended[n - 6]
-    return extended
+    if sent.size >= chosen.period:
+        largest = chosen.period - 1
+        return prbs.extend(sent, chosen, size + largest), largest
+    largest = sent.size - size
+    if largest < 0:
+        raise ValueError(f"{size} received bits are more than the {sent.size} {chosen.title} bits sent")
+    return sent, largest
+
+
+def _slide(received, stream, largest):
+    # count errors at every shift
+    windows = np.lib.stride_tricks.sliding_window_view(stream[: received.size + largest], received.size)
+    errors = np.count_nonzero(windows != received, axis=1)
+    shift = int(np.argmin(errors))
+    return shift, int(errors[shift])
 
 
 def _crossings(t, v, t_start, t_stop):
@@ -363,19 +366,14 @@ def _opening(values, reference):
     if reference is None:
         expected = received
     else:
-        shift, _ = align(received, reference)
-        expected = reference[shift : shift + received.size]
+        shift, _ = _slide(received, *reference)
+        expected = reference[0][shift : shift + received.size]
 
     ones = values[expected == 1]
     zeros = values[expected == 0]
     if ones.size == 0 or zeros.size == 0:
         return np.nan
     return ones.min() - zeros.max()
-
-
-def _extend_for(sent, length):
-    sent = _bits(sent, "sent")
-    return sent if sent.size >= length else _extend_prbs7(sent, length)
 
 
 def _best_phase(heights, values):

@@ -5,7 +5,7 @@ import pytest
 
 from raistep.measure import align, compare, energy_pj_per_bit, eye, latency_ui, read_wrdata, sample, slice_bits
 from raistep.plot_eye import plot_eye
-from raistep.prbs import prbs7, to_words
+from raistep.prbs import prbs7, prbs15, prbs31, to_words
 
 UI = 500e-12
 SWING = 0.2
@@ -230,6 +230,86 @@ def test_compare_short_run_fails():
     sent = prbs7(400)
     with pytest.raises(ValueError):
         compare(sent[:32], sent)
+
+
+@pytest.mark.parametrize("pattern, function, shift", [
+    ("prbs15", prbs15, 23), ("prbs15", prbs15, 611), ("prbs31", prbs31, 5), ("prbs31", prbs31, 702),
+])
+def test_align_finds_shift_of_longer_patterns(pattern, function, shift):
+    sent = function(1000)
+    received = sent[shift : shift + 280].copy()
+    assert align(received, sent, pattern) == (shift, 0)
+    received[[0, 99, 279]] ^= 1
+    assert align(received, sent, pattern) == (shift, 3)
+
+
+def test_align_prbs15_over_one_period_of_a_long_run():
+    # a run that sent a whole period allows every shift, so bits past its end are found
+    sent = prbs15(32767 + 50)
+    received = prbs15(45000)[40000:40300]
+    assert align(received, sent, "prbs15") == (40000 - 32767, 0)
+
+
+def test_align_prbs31_searches_only_the_sent_bits():
+    sent = prbs31(400)
+    shift, errors = align(prbs31(1000)[500:700], sent, "prbs31")
+    assert shift <= 200 and errors > 30
+    with pytest.raises(ValueError, match="more than the 400"):
+        align(prbs31(1000)[:401], sent, "prbs31")
+
+
+def test_align_wrong_pattern_fails():
+    with pytest.raises(ValueError, match="does not follow x\\^31"):
+        align(prbs15(800)[40:300], prbs15(800), "prbs31")
+    with pytest.raises(ValueError, match="does not follow x\\^15"):
+        align(prbs31(800)[40:300], prbs31(800)[100:], "prbs15")
+    with pytest.raises(ValueError, match="does not follow x\\^7"):
+        align(prbs15(800)[140:400], prbs15(800)[100:])
+    with pytest.raises(ValueError, match="unknown pattern"):
+        align(prbs15(800)[40:300], prbs15(800), "prbs23")
+
+    # bits of another pattern against the right sent stream leave about half in error
+    _, errors = align(prbs7(300)[:260], prbs15(800), "prbs15")
+    assert errors > 80
+
+
+def test_align_garbled_input_fails():
+    sent = prbs31(600)
+    with pytest.raises(ValueError, match="only 0 and 1"):
+        align(np.array([0, 1, 1, 2] * 20), sent, "prbs31")
+    with pytest.raises(ValueError, match="1-D"):
+        align(sent[:300].reshape(2, 150), sent, "prbs31")
+    with pytest.raises(ValueError, match="at least 31"):
+        align(sent[200:230], sent, "prbs31")
+    with pytest.raises(ValueError):
+        align(sent[100:300], np.where(sent == 1, 1, 3), "prbs31")
+    garbled = prbs15(600)
+    garbled[321] ^= 1
+    with pytest.raises(ValueError, match="does not follow"):
+        align(prbs15(600)[40:300], garbled, "prbs15")
+
+
+def test_compare_prbs31():
+    sent = prbs31(900)
+    received = sent[60:700].copy()
+    received[[10, 200, 201, 639]] ^= 1
+    assert compare(received, sent, pattern="prbs31") == (608, 3)
+    with pytest.raises(ValueError):
+        compare(received, sent, pattern="prbs15")
+
+
+def test_eye_against_sent_prbs15():
+    bits = prbs15(320)
+    levels = np.where(bits == 1, SWING, -SWING)
+    lone = (bits[60:280] != bits[59:279]) & (bits[60:280] != bits[61:281])
+    ones = np.nonzero(lone & (bits[60:280] == 1))[0] + 60
+    levels[ones[2]] = -0.25 * SWING
+    t, v = nrz(bits, delay=0.3 * UI, levels=levels)
+    assert eye(t, v, UI, 20 * UI, 300 * UI, sent=bits, pattern="prbs15").height == pytest.approx(0.75 * SWING,
+                                                                                                abs=1e-6)
+    assert eye(t, v, UI, 20 * UI, 300 * UI).height == pytest.approx(1.25 * SWING, abs=1e-6)
+    with pytest.raises(ValueError):
+        eye(t, v, UI, 20 * UI, 300 * UI, sent=bits, pattern="prbs31")
 
 
 # latency
