@@ -89,6 +89,11 @@ margins: setup extract
 crossed: setup model logic extract
 	$(PYTHON) benches/crossed.py
 
+# PRBS15 lane at the slow corner, trained on PRBS15, outside CI; writes doc/lane_prbs15.md
+.PHONY: lane-prbs15
+lane-prbs15: setup model logic extract
+	$(PYTHON) benches/lane.py --pattern prbs15 --bits 640 --page doc/lane_prbs15.md
+
 # Long runs on the model, bathtub and loss sweep, two runs at a time, outside CI
 .PHONY: long-runs
 long-runs: setup model logic extract

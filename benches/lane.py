@@ -4,8 +4,12 @@
 import argparse
 import os
 import re
+import resource
+import shutil
 import subprocess
 import sys
+import time
+import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -25,6 +29,9 @@ LANE_LOSS_DB = 14.0
 # Supply domains of tx_lane and the bias reference, by the current of their bench source
 SUPPLIES = {"clock": "i(vddck)", "serializer": "i(vdddig)", "driver": "i(vddtx)", "bias": "i(vaux)"}
 WAVES = ["v(txp)", "v(txn)", "v(farp)", "v(farn)", "v(ck250)", *SUPPLIES.values()]
+DEFAULT_PATTERN = "prbs7"
+# `signoff sim ... --at pattern=15 --at bits=640` sets these for a run outside CI
+PATTERN_BY_ORDER = {"7": "prbs7", "15": "prbs15", "31": "prbs31"}
 
 
 @dataclass
@@ -243,7 +250,7 @@ def rising_edges(t, v, threshold):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
-def measure_lane(run_dir, sent, words, flight, timing, vdd, stop, plot=None, source="schematic"):
+def measure_lane(run_dir, sent, words, flight, timing, vdd, stop, plot=None, source="schematic", pattern="prbs7"):
     """Bits, eye, latency and energy from the lane's waveforms."""
     ui = timing.ui
     wave = measure.read_wrdata(run_dir / "lane.txt", WAVES)
@@ -261,11 +268,11 @@ def measure_lane(run_dir, sent, words, flight, timing, vdd, stop, plot=None, sou
     t_first = far_start + first_eye.phase
     count = int(np.floor((t_end - t_first) / ui)) + 1
     received = measure.slice_bits(t, far, t_first, ui, count)
-    bits, errors = measure.compare(received, sent)
+    bits, errors = measure.compare(received, sent, pattern=pattern)
 
     # Measure the far-end eye over the compared bits
     eye_start = far_start + 32 * ui
-    far_eye = measure.eye(t, far, ui, eye_start, t_end, sent=sent)
+    far_eye = measure.eye(t, far, ui, eye_start, t_end, sent=sent, pattern=pattern)
 
     # Measure latency at the near-end pads
     near_start = timing.start + latency_bound
@@ -273,7 +280,7 @@ def measure_lane(run_dir, sent, words, flight, timing, vdd, stop, plot=None, sou
     t_sample0 = near_start + near_eye.phase
     near_count = int(np.floor((t_end - t_sample0) / ui)) + 1
     near_bits = measure.slice_bits(t, near, t_sample0, ui, near_count)
-    shift, near_errors = measure.align(near_bits, sent)
+    shift, near_errors = measure.align(near_bits, sent, pattern)
     if near_errors:
         raise ValueError(f"{near_errors} near-end bits differ from the sent stream")
     load_edges = rising_edges(t, wave["v(ck250)"], vdd / 2)
@@ -287,9 +294,10 @@ def measure_lane(run_dir, sent, words, flight, timing, vdd, stop, plot=None, sou
 
     if plot:
         centre = eye_start + far_eye.phase - ui
+        named = "" if pattern == DEFAULT_PATTERN else f" of {prbs.pattern(pattern).title}"
         plot_eye(t, far, ui, centre, t_end - ui, plot,
                  f"Far-end eye, {os.environ.get('SIGNOFF_CORNER', 'tt')}, {timing.bit_rate / 1e9:g} Gb/s, "
-                 f"{bits} bits ({source})")
+                 f"{bits} bits{named} ({source})")
     return {
         "bits": bits,
         "errors": errors,
@@ -331,16 +339,20 @@ def printed_figures(text, names):
     return figures
 
 
-def train(params, run_dir, corner, loss_db=LANE_LOSS_DB):
+def train(params, run_dir, corner, loss_db=LANE_LOSS_DB, pattern=DEFAULT_PATTERN, log_name="training.log"):
     """Train the post code with the logic in Verilator, closed around the model at this corner."""
-    text = run_tool([LOGIC_BENCH, f"+params={params}", "+mode=train", f"+loss={loss_db:g}"],
-                    run_dir, "training.log")
+    chosen = prbs.pattern(pattern)
+    text = run_tool([LOGIC_BENCH, f"+params={params}", "+mode=train", f"+loss={loss_db:g}",
+                     f"+pattern={chosen.number}"], run_dir, log_name)
     if f"training on the {loss_db:.1f} dB line" not in text:
-        raise RuntimeError(f"the logic bench did not train on the {loss_db:g} dB line; see {run_dir / 'training.log'}")
+        raise RuntimeError(f"the logic bench did not train on the {loss_db:g} dB line; see {run_dir / log_name}")
+    check_training_pattern(text, chosen)
     result = training.parse(text)
-    training.write_trace(result, run_dir / "training_trace.txt")
-    training.plot(result, run_dir / "training_trace.png",
-                  f"Training on the model at {corner}, {loss_db:g} dB line")
+    stem = Path(log_name).stem
+    training.write_trace(result, run_dir / f"{stem}_trace.txt")
+    named = "" if chosen.name == DEFAULT_PATTERN else f", {chosen.title}"
+    training.plot(result, run_dir / f"{stem}_trace.png",
+                  f"Training on the model at {corner}, {loss_db:g} dB line{named}")
     for code, errors in sorted(result.errors.items()):
         print(f"  code {code:2d}: {errors} errors", flush=True)
     return result
@@ -356,10 +368,252 @@ def model_eye(params, code, sent, skip, run_dir, loss_db=LANE_LOSS_DB):
     return printed_figures(text, ["eye_height_mv", "eye_width_ui", "dj_ui"])
 
 
+def check_training_pattern(text, chosen):
+    """Fail unless the logic bench names the pattern that it trained on.
+
+    A logic bench without the plusarg ignores it and trains on PRBS7, the reset value of the
+    pattern register, so any other pattern must be confirmed by the bench's own output.
+    """
+    named = re.findall(r"^.*\bpattern\b.*$", text, re.MULTILINE | re.IGNORECASE)
+    if chosen.name == DEFAULT_PATTERN and not named:
+        return
+    said = [line for line in named
+            if re.search(rf"\b({chosen.name}|pattern\s*=?\s*{chosen.number})\b", line, re.IGNORECASE)]
+    if not said:
+        raise RuntimeError(f"the logic bench does not say that it trained on {chosen.title} (+pattern={chosen.number})")
+
+
+def environment_choice(name, read):
+    """A value that signoff sim's --at sets as SIGNOFF_<NAME>, or None."""
+    text = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if text is None or text == "":
+        return None
+    try:
+        return read(text)
+    except (ValueError, KeyError) as error:
+        raise SystemExit(f"lane.py: SIGNOFF_{name.upper()}={text!r} cannot be read ({error})") from error
+
+
+def pattern_from_order(text):
+    value = float(text)
+    if not value.is_integer() or f"{value:.0f}" not in PATTERN_BY_ORDER:
+        raise ValueError(f"the pattern must be one of {', '.join(PATTERN_BY_ORDER)}")
+    return PATTERN_BY_ORDER[f"{value:.0f}"]
+
+
+def whole_bits(text):
+    value = float(text)
+    if not value.is_integer() or value < 1:
+        raise ValueError("the bit count must be a whole number above 0")
+    return int(value)
+
+
 def error_pct(model, transistors):
     if transistors <= 0:
         raise ValueError(f"the transistor figure is {transistors:g}, so no relative error can be taken")
     return abs(model - transistors) / transistors * 100
+
+
+LIMITS = ROOT / "signoff" / "raistep.limits.toml"
+PAGE_FIGURES = ("bits", "errors", "eye_height_mv", "eye_width_ui", "dj_ui", "post_code", "latency_ui",
+                "energy_pj_per_bit", "model_eye_height_mv", "model_eye_width_ui", "model_height_error_pct",
+                "model_width_error_pct")
+
+
+def spec_limit(name, limits=LIMITS):
+    """(min, max, stretch) of a row of the locked limits."""
+    with open(limits, "rb") as file:
+        for spec in tomllib.load(file).get("spec", []):
+            if spec["name"] == name:
+                return spec.get("min"), spec.get("max"), bool(spec.get("stretch"))
+    raise KeyError(f"no row {name!r} in {limits}")
+
+
+def revision():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True)
+    if head.returncode != 0:
+        return "an unknown revision"
+    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def longest_run(bits):
+    edges = np.flatnonzero(np.diff(np.asarray(bits, dtype=np.int8)))
+    return int(np.diff(np.concatenate([[-1], edges, [len(bits) - 1]])).max())
+
+
+def sim_command(corner, pattern, least_bits, out):
+    chosen = prbs.pattern(pattern)
+    return ["signoff", "sim", "signoff/raistep.toml", "lane", "--corner", corner, "--samples", "0",
+            "--at", f"pattern={chosen.order}", "--at", f"bits={least_bits}", "--out", str(out)]
+
+
+def read_run(out):
+    """The lane's printed figures, its training trace and its run folder, from a signoff sim folder."""
+    folders = sorted(path.parent for path in (Path(out) / "spec" / "lane").glob("*/command.log"))
+    if len(folders) != 1:
+        raise RuntimeError(f"expected one lane run folder under {out}, found {len(folders)}")
+    folder = folders[0]
+    text = (folder / "command.log").read_text(errors="replace")
+    figures = {name: float(value) for name, value in
+               re.findall(r"^(\w+) = ([-+0-9.eE]+|nan)\s*$", text, re.MULTILINE)}
+    trace = {}
+    if (folder / "training_trace.txt").is_file():
+        for line in (folder / "training_trace.txt").read_text().splitlines():
+            if line.strip() and not line.startswith("#"):
+                code, errors = line.split()
+                trace[int(code)] = int(errors)
+    return folder, text, figures, trace
+
+
+def write_page(path, corner, pattern, least_bits, command, exit_code, out, seconds, cpu_seconds, made_by):
+    """Write the results page of one lane run outside CI, failures included, and return the failures."""
+    chosen = prbs.pattern(pattern)
+    path = Path(path)
+    failures = []
+    try:
+        folder, text, figures, trace = read_run(out)
+    except (OSError, RuntimeError, ValueError) as error:
+        folder, text, figures, trace = None, "", {}, {}
+        failures.append(str(error))
+    if exit_code != 0:
+        failures.append(f"signoff sim exited {exit_code}")
+    missing = [name for name in PAGE_FIGURES if name not in figures]
+    if missing:
+        failures.append("the lane printed no " + ", ".join(missing))
+    if figures.get("bits", 0) < least_bits:
+        failures.append(f"{figures.get('bits', 0):.0f} bits compared, fewer than {least_bits}")
+    if figures.get("errors", 1) != 0:
+        failures.append(f"{figures.get('errors', float('nan')):.0f} errors at the far end")
+    if folder is not None:
+        errors = [line for line in text.splitlines() if re.search(r"Error|Traceback|failed", line)]
+        failures += errors[-3:]
+
+    # copy the plots beside the page
+    plots = {}
+    for name, kind in (("far_end_eye.png", "eye"), ("training_trace.png", "training")):
+        if folder is not None and (folder / name).is_file():
+            target = path.parent / f"{path.stem}_{kind}.png"
+            shutil.copyfile(folder / name, target)
+            plots[kind] = target.name
+
+    def value(name, digits):
+        return f"{figures[name]:.{digits}f}" if name in figures else "not measured"
+
+    def limit_text(row, unit, where):
+        low, high, stretch = spec_limit(row)
+        bound = f"at least {low:g}" if low is not None else f"at most {high:g}"
+        return f"{bound} {unit}{where}" + (" (stretch)" if stretch else "")
+
+    def verdict(row, name):
+        if name not in figures:
+            return "not measured"
+        low, high, _ = spec_limit(row)
+        held = (low is None or figures[name] >= low) and (high is None or figures[name] <= high)
+        return "met" if held else "not met"
+
+    source = netlist_source(folder / "cells.spice") if folder is not None and (folder / "cells.spice").is_file() \
+        else "transistors"
+    sent_file = None if folder is None else folder / "sent_bits.txt"
+    if sent_file is not None and sent_file.is_file():
+        sent_bits = [int(bit) for bit in sent_file.read_text() if bit in "01"]
+        runs = f"The {len(sent_bits)} sent bits hold runs of up to {longest_run(sent_bits)} equal bits"
+    else:
+        runs = "The sent bits were not kept, so their longest run is not known"
+    lines = [
+        f"<!-- Generated by benches/lane.py --page ({made_by}). -->",
+        f"# {chosen.title} on the transistor lane at the {corner} corner",
+        "",
+        f"The whole transistor lane (every block of the data path as transistors, {source}) carries "
+        f"{chosen.title} ({chosen.polynomial}, from the all-ones state) through the 14 dB channel at "
+        f"{TIMING.bit_rate / 1e9:g} Gb/s at the {corner} corner. The lane bench characterises the driver blocks at that "
+        f"corner, trains the post code with the logic in Verilator on the C++ model with the pattern register set "
+        f"to {chosen.title} (+pattern={chosen.number}), runs the lane in ngspice at the trained code, compares at "
+        f"least {least_bits} far-end bits with those sent after 32 discarded bits, and runs the model on the same "
+        "bits with noise and jitter off. The run shows error-free operation over the bits compared only, and "
+        f"gives no error rate. {chosen.title} repeats after {chosen.period:,} bits, so the run holds a small part "
+        "of one period.",
+        "",
+        f"The page was written by `{made_by}` on revision {revision()}, which ran `{' '.join(command)}` in "
+        f"{seconds / 60:.1f} min and {cpu_seconds / 60:.1f} CPU-minutes.",
+        "",
+        "## Results",
+        "",
+        "| Figure | Source | Limit | Value |",
+        "|---|---|---|---|",
+        f"| Trained post code | model, Verilator, {chosen.title} | | {value('post_code', 0)} |",
+        f"| {chosen.title} errors (bits compared) | lane | 0 (at least {least_bits}) | "
+        f"{value('errors', 0)} ({value('bits', 0)}) |",
+        f"| Far-end eye height (mV) | lane | {limit_text('eye_height', 'mV', ' at slow')} | "
+        f"{value('eye_height_mv', 1)}, {verdict('eye_height', 'eye_height_mv')} |",
+        f"| Far-end eye width (UI) | lane | {limit_text('eye_width', 'UI', ' at slow')} | "
+        f"{value('eye_width_ui', 3)}, {verdict('eye_width', 'eye_width_ui')} |",
+        f"| Deterministic jitter (UI) | lane | {limit_text('jitter', 'UI', ' at slow')} | "
+        f"{value('dj_ui', 3)}, {verdict('jitter', 'dj_ui')} |",
+        f"| Latency (UI) | lane | {limit_text('latency', 'UI', ' at slow')} | {value('latency_ui', 2)} |",
+        f"| Energy (pJ/bit) | lane | | {value('energy_pj_per_bit', 2)} |",
+        f"| Far-end eye height on the lane's bits (mV) | model | | {value('model_eye_height_mv', 1)} |",
+        f"| Far-end eye width on the lane's bits (UI) | model | | {value('model_eye_width_ui', 3)} |",
+        f"| Model against lane, eye height (%) | model and lane | {limit_text('model_eye_height', '%', '')} | "
+        f"{value('model_height_error_pct', 1)} |",
+        f"| Model against lane, eye width (%) | model and lane | {limit_text('model_eye_width', '%', '')} | "
+        f"{value('model_width_error_pct', 1)} |",
+        "",
+        f"The limits are the specification's rows for PRBS7, which the same figures on {chosen.title} are set "
+        f"against here. {runs}, against {chosen.order} in a whole period.",
+    ]
+    if plots.get("eye"):
+        lines += ["", f"![Far-end eye, {chosen.title}, {corner}, transistor lane]({plots['eye']})"]
+
+    lines += ["", "## Training", ""]
+    if trace:
+        lines += [f"The logic counted these errors in each code's window of {chosen.title} bits, under the "
+                  "3 mV rms of slicer noise and 1 ps rms of random jitter that training assumes.", "",
+                  "| Code | " + " | ".join(str(code) for code in sorted(trace)) + " |",
+                  "|---|" + "---|" * len(trace),
+                  "| Errors | " + " | ".join(str(trace[code]) for code in sorted(trace)) + " |"]
+        if plots.get("training"):
+            lines += ["", f"![Training trace, {chosen.title}, {corner}]({plots['training']})"]
+    else:
+        lines.append("No training trace was written.")
+
+    lines += ["", "## Failures", ""]
+    lines += [f"- {failure}" for failure in failures] if failures else ["No part of the run failed."]
+    lines += [
+        "",
+        "## Running it",
+        "",
+        f"You run it with `make lane-prbs15`, which is not part of CI. It calls `signoff sim` on the lane bench of "
+        "signoff/raistep.toml, whose `--at` values reach the bench as SIGNOFF_PATTERN and SIGNOFF_BITS and stand "
+        "for its `--pattern` and `--bits` options, so no bench or row is added to the configuration. The run "
+        f"folder is `{Path(out).relative_to(ROOT) if Path(out).is_relative_to(ROOT) else out}`, and the page and "
+        "its two plots are rewritten on every run. The target exits non-zero when any part of the run fails.",
+    ]
+    path.write_text("\n".join(lines) + "\n")
+    return failures
+
+
+def run_page(args):
+    """Run the lane under signoff sim with a pattern and bit count, and write its page."""
+    out = (ROOT / "build" / Path(args.page).stem).resolve()
+    command = sim_command(args.page_corner, args.pattern, args.bits, out.relative_to(ROOT))
+    print(" ".join(command), flush=True)
+    began = time.monotonic()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(ROOT / "build" / f"{Path(args.page).stem}.log", "w") as log:
+        result = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    seconds = time.monotonic() - began
+    made_by = "python3 benches/lane.py " + " ".join(sys.argv[1:])
+    failures = write_page(args.page, args.page_corner, args.pattern, args.bits, command, result.returncode, out,
+                          seconds, cpu, made_by)
+    print(f"wrote {args.page}: signoff sim exited {result.returncode} after {seconds / 60:.1f} min, "
+          f"{cpu / 60:.1f} CPU-minutes", flush=True)
+    for failure in failures:
+        print(f"FAILED: {failure}", flush=True)
+    return 1 if failures else 0
 
 
 def main():
@@ -376,7 +630,22 @@ def main():
                         help="bit rate in bit/s; the clock phases scale with the unit interval")
     parser.add_argument("--budget", action="store_true",
                         help="print the latency budget of this deck's clock phases and stop")
+    parser.add_argument("--pattern", choices=sorted(prbs.PATTERNS, key=lambda name: prbs.PATTERNS[name].order),
+                        help=f"pattern sent and trained on (default {DEFAULT_PATTERN}, or SIGNOFF_PATTERN = 7, 15 or 31)")
+    parser.add_argument("--bits", type=int, metavar="N",
+                        help=f"least number of compared bits (default {budget_eye.COMPARED_BITS}, or SIGNOFF_BITS)")
+    parser.add_argument("--page", type=Path, metavar="FILE",
+                        help="run the lane under signoff sim with --pattern and --bits and write its results page")
+    parser.add_argument("--page-corner", default="slow", help="corner of the --page run (default slow)")
     args = parser.parse_args()
+    if args.pattern is None:
+        args.pattern = environment_choice("pattern", pattern_from_order) or DEFAULT_PATTERN
+    if args.bits is None:
+        args.bits = environment_choice("bits", whole_bits) or budget_eye.COMPARED_BITS
+    if args.bits < 1:
+        parser.error("--bits needs at least 1")
+    if args.page:
+        sys.exit(run_page(args))
 
     # Estimate latency from the deck's phases
     timing = TIMING.at_rate(args.bit_rate)
@@ -414,11 +683,14 @@ def main():
 
     # Size the run from the channel's flight time
     flight = budget_eye.flight_ps(channel_file) * 1e-12
-    bits = budget_eye.run_bits(flight * 1e12, unit_interval=ui)
+    bits = budget_eye.run_bits(flight * 1e12, unit_interval=ui) + args.bits - budget_eye.COMPARED_BITS
     bits = 8 * ((bits + 7) // 8)
     print(f"channel flight {flight * 1e9:.2f} ns, run of {bits} bits", flush=True)
+    chosen = prbs.pattern(args.pattern)
+    if chosen.name != DEFAULT_PATTERN or args.bits != budget_eye.COMPARED_BITS:
+        print(f"sending {chosen.title} ({chosen.polynomial}), at least {args.bits} bits compared", flush=True)
 
-    sent = prbs.prbs7(bits)
+    sent = prbs.generate(chosen.name, bits)
     words = prbs.to_words(sent)
 
     # Characterise the blocks at this corner
@@ -434,7 +706,7 @@ def main():
         if params is None:
             parser.error("the ideal stand-in needs --code")
         print("training with the logic on the model", flush=True)
-        result = train(params, run_dir, corner, args.loss_db)
+        result = train(params, run_dir, corner, args.loss_db, chosen.name)
         code = result.code
         print(f"training {result.status}, code {code}", flush=True)
     print(f"post code {code}", flush=True)
@@ -462,7 +734,9 @@ def main():
     # Measure and print the figures
     plot = args.plot or run_dir / "far_end_eye.png"
     source = netlist_source(netlist) if args.ideal is None else "ideal stand-in"
-    figures = measure_lane(run_dir, sent, words, flight, timing, vdd, stop, plot, source)
+    figures = measure_lane(run_dir, sent, words, flight, timing, vdd, stop, plot, source, chosen.name)
+    if figures["bits"] < args.bits:
+        raise RuntimeError(f"{figures['bits']} bits compared, fewer than {args.bits}")
     figures["post_code"] = code
     figures["far_leg_ohms"] = far_ohms
 
