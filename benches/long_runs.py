@@ -36,7 +36,7 @@ crossed = load_bench("crossed")
 lane = load_bench("lane")
 
 CORNERS = ("tt", "slow", "fast", "sf", "fs")
-PATTERNS = {"PRBS7": prbs.prbs7, "PRBS15": prbs.prbs15}
+PATTERNS = {"PRBS7": prbs.prbs7, "PRBS15": prbs.prbs15, "PRBS31": prbs.prbs31}
 TRAINING_LOSS_DB = 14.0
 LONG_BITS = 1_000_000
 SKIP = 512  # beyond the edge response's window, so the model's settled start leaves no trace
@@ -47,6 +47,9 @@ LOSSES_DB = tuple(12 + 0.5 * step for step in range(25))
 EYE_LIMIT_MV = 40.0
 TARGET_RATE = 1e-12
 SWEEP_PRBS7_BITS = 1016
+# PRBS15 is swept over one whole period, and PRBS31 over as many bits
+SWEEP_BITS = {"PRBS7": SWEEP_PRBS7_BITS, "PRBS15": prbs.PRBS15_PERIOD, "PRBS31": prbs.PRBS15_PERIOD}
+LINE_STYLES = {"PRBS7": "-", "PRBS15": "--", "PRBS31": ":"}
 BATHTUB_CORNER = "slow"
 LANE_CORNER = "slow"
 WORKERS = 2
@@ -102,27 +105,35 @@ def model_eye(params, code, loss_db, pattern, count, folder):
     return lane.printed_figures(text, ["eye_height_mv", "eye_width_ui", "dj_ui", "bits_measured", "slicer_errors"])
 
 
-def loss_point(params, corner, loss_db, folder):
-    """Train on the line of this loss with the logic, then measure the eye at the trained code."""
-    folder.mkdir(parents=True, exist_ok=True)
+def train_on(params, folder, corner, loss_db, pattern):
+    """Train with the logic's pattern register set to this pattern."""
     with TRAINING_LOCK:
-        result = lane.train(params, folder, corner, loss_db)
-    point = {"loss_db": loss_db, "code": result.code, "status": result.status}
+        return lane.train(params, folder, corner, loss_db, pattern.lower(), f"training_{pattern.lower()}.log")
+
+
+def loss_point(params, corner, loss_db, folder):
+    """Train on the line of this loss with the logic on each pattern, then measure each pattern's eye at
+    the code trained on it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    point = {"loss_db": loss_db}
     lag = 64  # above the line's lag at the highest loss swept
-    point["PRBS7"] = model_eye(params, result.code, loss_db, "PRBS7", SWEEP_PRBS7_BITS + SKIP + lag, folder)
-    point["PRBS15"] = model_eye(params, result.code, loss_db, "PRBS15", prbs.PRBS15_PERIOD + SKIP + lag, folder)
+    for pattern in PATTERNS:
+        result = train_on(params, folder, corner, loss_db, pattern)
+        point[pattern] = model_eye(params, result.code, loss_db, pattern, SWEEP_BITS[pattern] + SKIP + lag, folder)
+        point[pattern].update(code=result.code, status=result.status)
     return point
 
 
 def judged_eye(point, pattern):
     """Eye height that counts for the loss pick; a line on which training failed leaves no eye."""
-    return point[pattern]["eye_height_mv"] if point["status"] == "done" else float("nan")
+    return point[pattern]["eye_height_mv"] if point[pattern]["status"] == "done" else float("nan")
 
 
 def run_corner(corner, out, long_bits, losses):
     began = time.monotonic()
     folder = out / corner
-    result = {"corner": corner, "seconds": {}, "long": {}, "sweep": [], "failure": None}
+    result = {"corner": corner, "seconds": {}, "long": {}, "codes": {}, "training": {}, "sweep": [], "failure": None,
+              "misses": []}
     try:
         settings = corner_files(corner, folder)
         result["settings"] = settings
@@ -135,18 +146,19 @@ def run_corner(corner, out, long_bits, losses):
                                            report=lambda message: print(message, flush=True))
         result["seconds"]["characterise"] = time.monotonic() - step
 
-        # train on the 14 dB line
-        step = time.monotonic()
-        with TRAINING_LOCK:
-            training = lane.train(params, folder, corner, TRAINING_LOSS_DB)
-        result["code"], result["training"] = training.code, training.status
-        say(corner, f"training {training.status}, code {training.code}", began)
-        if training.status != "done":
-            raise RuntimeError(f"training on the {TRAINING_LOSS_DB:g} dB line ended {training.status}")
-        result["seconds"]["training"] = time.monotonic() - step
-
-        # run each pattern
+        # train on each pattern on the 14 dB line, then run that pattern at its code
+        result["seconds"]["training"] = 0.0
         for pattern in PATTERNS:
+            step = time.monotonic()
+            training = train_on(params, folder, corner, TRAINING_LOSS_DB, pattern)
+            result["codes"][pattern], result["training"][pattern] = training.code, training.status
+            result["seconds"]["training"] += time.monotonic() - step
+            say(corner, f"training on {pattern} {training.status}, code {training.code}", began)
+            if training.status != "done":
+                result["misses"].append(f"training on {pattern} on the {TRAINING_LOSS_DB:g} dB line ended "
+                                        f"{training.status}, so {pattern} was not run")
+                continue
+
             step = time.monotonic()
             run = long_run(params, training.code, pattern, long_bits, folder)
             result["long"][pattern] = run
@@ -159,9 +171,9 @@ def run_corner(corner, out, long_bits, losses):
         for loss_db in losses:
             point = loss_point(params, corner, loss_db, folder / "sweep" / f"loss_{loss_db:g}dB")
             result["sweep"].append(point)
-            say(corner, f"{loss_db:g} dB: training {point['status']}, code {point['code']}, eye "
-                        f"{point['PRBS7']['eye_height_mv']:.1f} mV (PRBS7) "
-                        f"{point['PRBS15']['eye_height_mv']:.1f} mV (PRBS15)", began)
+            say(corner, f"{loss_db:g} dB: " + ", ".join(
+                f"{pattern} training {point[pattern]['status']} code {point[pattern]['code']} eye "
+                f"{point[pattern]['eye_height_mv']:.1f} mV" for pattern in PATTERNS), began)
         result["seconds"]["sweep"] = time.monotonic() - step
     except Exception as error:  # noqa: BLE001
         result["failure"] = f"{type(error).__name__}: {error}"
@@ -237,19 +249,20 @@ def plot_loss_sweep(results, path):
         if not result["sweep"]:
             continue
         colour = f"C{index}"
-        trained = [point for point in result["sweep"] if point["status"] == "done"]
-        for pattern, style in (("PRBS7", "-"), ("PRBS15", "--")):
+        for pattern, style in LINE_STYLES.items():
+            trained = [point for point in result["sweep"] if point[pattern]["status"] == "done"]
             axes.plot([point["loss_db"] for point in trained], [point[pattern]["eye_height_mv"] for point in trained],
                       style, color=colour, linewidth=1.1, label=result["corner"] if pattern == "PRBS7" else None)
-        failed = [point["loss_db"] for point in result["sweep"] if point["status"] != "done"]
+        failed = [point["loss_db"] for point in result["sweep"]
+                  if any(point[pattern]["status"] != "done" for pattern in PATTERNS)]
         axes.plot(failed, [2.0 + index] * len(failed), "x", color=colour, markersize=4)
     axes.axhline(EYE_LIMIT_MV, color="black", linewidth=0.8, linestyle=":")
     axes.set_ylim(bottom=0)
     axes.set_xlabel("line loss at 1 GHz (dB)")
     axes.set_ylabel("far-end eye height (mV)")
-    axes.set_title("Loss sweep, model, code trained by the logic, noise and jitter off\n"
-                   f"solid PRBS7 ({SWEEP_PRBS7_BITS} bits), dashed PRBS15 ({prbs.PRBS15_PERIOD} bits), "
-                   "x where training fails", fontsize=9)
+    axes.set_title("Loss sweep, model, code trained by the logic on each pattern, noise and jitter off\n"
+                   f"solid PRBS7 ({SWEEP_BITS['PRBS7']} bits), dashed PRBS15 ({SWEEP_BITS['PRBS15']}), "
+                   f"dotted PRBS31 ({SWEEP_BITS['PRBS31']}), x where training on one fails", fontsize=8)
     axes.legend(fontsize=7, loc="upper right")
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
@@ -280,11 +293,13 @@ def write_doc(results, lane_check, command, path, long_bits, wall_seconds):
         f"<!-- {GENERATED}. -->",
         "# Long runs on the model",
         "",
-        "The long runs send at least " + f"{long_bits:,}" + " bits of PRBS7 and of PRBS15 (x^15 + x^14 + 1) "
-        "through the C++ model of the driver and the 14 dB line at each corner. At each corner the driver "
-        "blocks are characterised once in ngspice from the corner header and the lane's cells (txout from its "
-        "extraction), the post code is trained on the 14 dB line with the logic in Verilator as the lane bench "
-        "does, and both patterns are run at that code. Every figure on this page comes from the model, except "
+        "The long runs send at least " + f"{long_bits:,}" + " bits of each of PRBS7 (x^7 + x^6 + 1), PRBS15 "
+        "(x^15 + x^14 + 1) and PRBS31 (x^31 + x^28 + 1), each from the all-ones state, through the C++ model of "
+        "the driver and the 14 dB line at each corner. At each corner the driver blocks are characterised once "
+        "in ngspice from the corner header and the lane's cells (the delay array and txout from their "
+        "extractions). The post code is then trained on the 14 dB line with the logic in Verilator as the lane "
+        "bench does, once for each pattern with the logic's pattern register set to it, and each pattern is run "
+        "at the code trained on it. Every figure on this page comes from the model, except "
         "the transistor lane check at the end. The model is deterministic with noise and jitter off, so the "
         "error rates below are estimates under the noise and jitter stated here and prove nothing about the "
         "silicon.",
@@ -321,12 +336,15 @@ def write_doc(results, lane_check, command, path, long_bits, wall_seconds):
         for pattern in PATTERNS:
             run = result["long"].get(pattern) if result else None
             if run is None:
-                lines.append(f"| {corner} | {pattern} | | | not run | | | | | |")
+                status = result["training"].get(pattern) if result else None
+                why = f"not run, training {status}" if status and status != "done" else "not run"
+                code = result["codes"].get(pattern, "") if result else ""
+                lines.append(f"| {corner} | {pattern} | {code} | | {why} | | | | | |".replace("|  |", "| |"))
                 continue
             rate, kind = long_runs.counted_rate(run.errors, run.bits)
             counted = f"below {rate:.1e} (95 %)" if kind == "bound" else f"{rate:.2e}"
             estimate = rate_text(long_runs.extrapolated_rate(run.expected_errors, run.bits))
-            lines.append(f"| {corner} | {pattern} | {result['code']} | {run.bits:,} | {run.eye_height_mv:.2f} | "
+            lines.append(f"| {corner} | {pattern} | {result['codes'][pattern]} | {run.bits:,} | {run.eye_height_mv:.2f} | "
                          f"{run.eye_width_ui:.4f} | {run.dj_ui:.4f} | {run.errors} | {counted} | {estimate} |")
     above = [f"{corner} {pattern}" for corner in CORNERS for pattern in PATTERNS
              if by_corner.get(corner) and pattern in by_corner[corner]["long"]
@@ -341,7 +359,7 @@ def write_doc(results, lane_check, command, path, long_bits, wall_seconds):
         "",
         "The eye height, width and dj come from the pass with noise and jitter off, measured as the lane bench "
         "measures its eye (64 phases a UI, the width being one UI less the spread of the folded 0 V crossings). "
-        f"The model starts from a settled run of the first bit, which neither pattern ever sends, so the first "
+        f"The model starts from a settled run of the first bit, which no pattern sends, so the first "
         f"{SKIP} bits are sent but not measured. That is more than the edge response's window (the flight and "
         "at most 400 UI after it), so no measured sample depends on the start.",
     ]
@@ -376,21 +394,22 @@ def write_doc(results, lane_check, command, path, long_bits, wall_seconds):
         "## Loss sweep",
         "",
         f"The line's loss at 1 GHz is swept {grid} at each corner. On each line the post code is trained by the "
-        "logic in Verilator on the model (the lane bench's training, which assumes 3 mV and 1 ps rms), and the "
-        "eye at that code is measured with noise and "
-        f"jitter off on {SWEEP_PRBS7_BITS} bits of PRBS7 and on one whole period of PRBS15 "
-        f"({prbs.PRBS15_PERIOD} bits), each after {SKIP} skipped bits. The largest loss is the highest swept "
-        f"loss below the first one whose eye falls under {EYE_LIMIT_MV:g} mV, a line on which training fails "
-        "counting as short of it. The trained code is the middle of the longest run of clean codes rather than "
-        "the code of the largest eye, so the eye does not fall steadily with the loss.",
+        "logic in Verilator on the model once for each pattern (the lane bench's training, which assumes 3 mV "
+        "and 1 ps rms), and each pattern's eye is measured at the code trained on it with noise and jitter off, "
+        f"on {SWEEP_BITS['PRBS7']} bits of PRBS7, one whole period of PRBS15 ({SWEEP_BITS['PRBS15']} bits) and "
+        f"{SWEEP_BITS['PRBS31']} bits of PRBS31, each after {SKIP} skipped bits. The largest loss is the highest "
+        f"swept loss below the first one whose eye falls under {EYE_LIMIT_MV:g} mV, a line on which training "
+        "fails counting as short of it. The trained code is the middle of the longest run of clean codes rather "
+        "than the code of the largest eye, so the eye does not fall steadily with the loss.",
         "",
-        "| Corner | Largest loss, PRBS7 (dB) | Largest loss, PRBS15 (dB) | First loss where training fails (dB) |",
-        "|---|---|---|---|",
+        "| Corner | " + " | ".join(f"Largest loss, {pattern} (dB)" for pattern in PATTERNS)
+        + " | First loss where training fails (dB), " + " / ".join(PATTERNS) + " |",
+        "|---|" + "---|" * (len(PATTERNS) + 1),
     ]
     for corner in CORNERS:
         result = by_corner.get(corner)
         if not result or not result["sweep"]:
-            lines.append(f"| {corner} | not run | | | |")
+            lines.append(f"| {corner} | not run |" + " |" * len(PATTERNS))
             continue
         cells = []
         losses = [point["loss_db"] for point in result["sweep"]]
@@ -398,10 +417,14 @@ def write_doc(results, lane_check, command, path, long_bits, wall_seconds):
             largest = long_runs.largest_loss(losses, [judged_eye(point, pattern) for point in result["sweep"]],
                                              EYE_LIMIT_MV)
             cells.append("none" if largest is None else f"{largest:g}")
-        failing = sorted(point["loss_db"] for point in result["sweep"] if point["status"] != "done")
-        cells.append(f"{failing[0]:g}" if failing else "none")
+        firsts = []
+        for pattern in PATTERNS:
+            failing = sorted(point["loss_db"] for point in result["sweep"] if point[pattern]["status"] != "done")
+            firsts.append(f"{failing[0]:g}" if failing else "none")
+        cells.append(" / ".join(firsts))
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
-    lines += ["", "The trained code and the eye heights (mV, PRBS7 / PRBS15) at each loss are these.", "",
+    lines += ["", "The trained codes and the eye heights (mV) at each loss are these, each given as "
+              + " / ".join(PATTERNS) + ". A code of f marks a pattern on which training failed.", "",
               "| Loss (dB) | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for loss_db in swept:
         cells = []
@@ -411,8 +434,10 @@ def write_doc(results, lane_check, command, path, long_bits, wall_seconds):
                 cells.append("not run")
                 continue
             point = points[0]
-            code = f"code {point['code']}" if point["status"] == "done" else f"training {point['status']}"
-            cells.append(f"{code}, {point['PRBS7']['eye_height_mv']:.1f} / {point['PRBS15']['eye_height_mv']:.1f}")
+            codes = " / ".join(str(point[pattern]["code"]) if point[pattern]["status"] == "done" else "f"
+                               for pattern in PATTERNS)
+            heights = " / ".join(f"{point[pattern]['eye_height_mv']:.1f}" for pattern in PATTERNS)
+            cells.append(f"codes {codes}, {heights}")
         lines.append(f"| {loss_db:g} | " + " | ".join(cells) + " |")
     lines += ["", "![Loss sweep, model](loss_sweep.png)"]
 
@@ -425,7 +450,8 @@ def write_doc(results, lane_check, command, path, long_bits, wall_seconds):
     else:
         figures = lane_check["figures"]
         lines += [
-            f"The transistor lane (every block of the data path as transistors, txout from its extraction) was "
+            f"The transistor lane (every block of the data path as transistors, the delay array and txout from their "
+            f"extractions) was "
             f"run at the slow corner on the {lane_check['loss_db']:g} dB line, the slow corner's largest loss for "
             "PRBS7, by `benches/lane.py --loss-db` with the corner header, the lane's cells and the environment "
             "that `signoff sim` sets. It characterises the driver blocks, trains the code with the logic on the "
@@ -435,11 +461,11 @@ def write_doc(results, lane_check, command, path, long_bits, wall_seconds):
             "| Figure | Source | Value |",
             "|---|---|---|",
             f"| Trained post code | model, Verilator | {figures['post_code']:.0f} |",
-            f"| PRBS7 errors (bits compared) | lane, extracted txout | {figures['errors']:.0f} "
+            f"| PRBS7 errors (bits compared) | lane, extracted delay array and txout | {figures['errors']:.0f} "
             f"({figures['bits']:.0f}) |",
-            f"| Far-end eye height (mV) | lane, extracted txout | {figures['eye_height_mv']:.1f} |",
-            f"| Far-end eye width (UI) | lane, extracted txout | {figures['eye_width_ui']:.3f} |",
-            f"| Deterministic jitter (UI) | lane, extracted txout | {figures['dj_ui']:.3f} |",
+            f"| Far-end eye height (mV) | lane, extracted delay array and txout | {figures['eye_height_mv']:.1f} |",
+            f"| Far-end eye width (UI) | lane, extracted delay array and txout | {figures['eye_width_ui']:.3f} |",
+            f"| Deterministic jitter (UI) | lane, extracted delay array and txout | {figures['dj_ui']:.3f} |",
             f"| Far-end eye height on the lane's bits (mV) | model | {figures['model_eye_height_mv']:.1f} |",
             f"| Model against lane, eye height (%) | model and lane | {figures['model_height_error_pct']:.1f} |",
             f"| Model against lane, eye width (%) | model and lane | {figures['model_width_error_pct']:.1f} |",
@@ -452,20 +478,22 @@ def write_doc(results, lane_check, command, path, long_bits, wall_seconds):
     lines += ["", "## Run times", "",
               "Every run went on one CPU, with two corners at a time. Characterisation runs its three decks one "
               "after another here.", "",
-              "| Corner | Characterisation | Training | PRBS7 run | PRBS15 run | Loss sweep | Total |",
-              "|---|---|---|---|---|---|---|"]
+              "| Corner | Characterisation | Training | " + " | ".join(f"{pattern} run" for pattern in PATTERNS)
+              + " | Loss sweep | Total |",
+              "|---|---|---|" + "---|" * len(PATTERNS) + "---|---|"]
     for corner in CORNERS:
         result = by_corner.get(corner)
         if not result:
-            lines.append(f"| {corner} | not run | | | | | |")
+            lines.append(f"| {corner} | not run |" + " |" * (len(PATTERNS) + 3))
             continue
         cells = [duration(result["seconds"][key]) if key in result["seconds"] else ""
-                 for key in ("characterise", "training", "PRBS7", "PRBS15", "sweep", "total")]
+                 for key in ("characterise", "training", *PATTERNS, "sweep", "total")]
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     if lane_check is not None and "seconds" in lane_check:
         lines += ["", f"The transistor lane took {duration(lane_check['seconds'])} after the corners."]
     lines += ["", f"The whole run took {wall_seconds / 60:.1f} min."]
     failures = [f"{result['corner']}: {result['failure']}" for result in results if result["failure"]]
+    failures += [f"{result['corner']}: {miss}" for result in results for miss in result["misses"]]
     if lane_check is not None and lane_check["failure"]:
         failures.append(f"transistor lane: {lane_check['failure']}")
     lines += ["", "## Failures", ""]
@@ -530,7 +558,8 @@ def main():
 
     write_doc(results, lane_check, command, args.doc, args.bits, time.monotonic() - began)
     print(f"wrote {args.doc}", flush=True)
-    failed = [result for result in results if result["failure"]] or (lane_check and lane_check["failure"])
+    failed = [result for result in results if result["failure"] or result["misses"]] or \
+        (lane_check and lane_check["failure"])
     return 1 if failed else 0
 
 

@@ -221,3 +221,20 @@ def test_page_lists_failures(tmp_path):
     failures = lane.write_page(tmp_path / "empty.md", "slow", "prbs15", 640, ["signoff", "sim"], 0, empty, 1, 1,
                                "make lane-prbs15")
     assert any("found 0" in failure for failure in failures)
+
+
+def test_training_must_name_its_pattern():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import lane
+    from raistep import prbs
+
+    head = "training on the 14.0 dB line, noise 3.00 mV, jitter 1.00 ps rms, seed 1\n"
+    lane.check_training_pattern(head + "pattern PRBS15\n", prbs.pattern("prbs15"))
+    lane.check_training_pattern(head + "pattern PRBS31\n", prbs.pattern("prbs31"))
+    lane.check_training_pattern(head + "pattern PRBS7\n", prbs.pattern("prbs7"))
+    # a bench without the plusarg says nothing and trains on PRBS7
+    lane.check_training_pattern(head, prbs.pattern("prbs7"))
+    for text, pattern in ((head, "prbs15"), (head + "pattern PRBS7\n", "prbs31"),
+                          (head + "pattern PRBS31\n", "prbs7"), (head + "pattern PRBS15\n", "prbs31")):
+        with pytest.raises(RuntimeError, match="does not say"):
+            lane.check_training_pattern(text, prbs.pattern(pattern))
