@@ -372,15 +372,14 @@ def check_training_pattern(text, chosen):
     """Fail unless the logic bench names the pattern that it trained on.
 
     A logic bench without the plusarg ignores it and trains on PRBS7, the reset value of the
-    pattern register, so any other pattern must be confirmed by the bench's own output.
+    pattern register, so any other pattern must be confirmed by the bench's own line.
     """
-    named = re.findall(r"^.*\bpattern\b.*$", text, re.MULTILINE | re.IGNORECASE)
-    if chosen.name == DEFAULT_PATTERN and not named:
+    said = re.findall(r"^pattern (\S+)\s*$", text, re.MULTILINE)
+    if chosen.name == DEFAULT_PATTERN and not said:
         return
-    said = [line for line in named
-            if re.search(rf"\b({chosen.name}|pattern\s*=?\s*{chosen.number})\b", line, re.IGNORECASE)]
-    if not said:
-        raise RuntimeError(f"the logic bench does not say that it trained on {chosen.title} (+pattern={chosen.number})")
+    if said != [chosen.title]:
+        raise RuntimeError(f"the logic bench does not say that it trained on {chosen.title} (+pattern={chosen.number}); "
+                           f"its pattern lines name {said or 'nothing'}")
 
 
 def environment_choice(name, read):

@@ -235,6 +235,7 @@ def test_training_must_name_its_pattern():
     # a bench without the plusarg says nothing and trains on PRBS7
     lane.check_training_pattern(head, prbs.pattern("prbs7"))
     for text, pattern in ((head, "prbs15"), (head + "pattern PRBS7\n", "prbs31"),
-                          (head + "pattern PRBS31\n", "prbs7"), (head + "pattern PRBS15\n", "prbs31")):
+                          (head + "pattern PRBS31\n", "prbs7"), (head + "pattern PRBS15\n", "prbs31"),
+                          (head + "pattern PRBS15\npattern PRBS7\n", "prbs15")):
         with pytest.raises(RuntimeError, match="does not say"):
             lane.check_training_pattern(text, prbs.pattern(pattern))
