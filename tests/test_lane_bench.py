@@ -184,10 +184,12 @@ def test_page_records_figures_and_limits(tmp_path):
     text = page.read_text()
     print(text)
     assert failures == []
-    assert "| PRBS15 errors (bits compared) | lane | 0 (at least 640) | 0 (656) |" in text
-    assert "| Far-end eye height (mV) | lane | at least 40 mV at slow | 71.3, met |" in text
+    assert "| PRBS15 errors (bits compared) | lane, txout extracted | 0 (at least 640) | 0 (656) |" in text
+    assert "| Far-end eye height (mV) | lane, txout extracted | at least 40 mV at slow | 71.3, met |" in text
     # 0.16 UI misses the stretch row, and the page says so
-    assert "| Deterministic jitter (UI) | lane | at most 0.15 UI at slow (stretch) | 0.160, not met |" in text
+    assert "| Deterministic jitter (UI) | lane, txout extracted | at most 0.15 UI at slow (stretch) | 0.160, not met |" in text
+    assert ("On PRBS15 the lane misses the specification's stretch limit on the deterministic jitter, "
+            "0.160 UI against at most 0.15 UI.") in text
     assert "| Trained post code | model, Verilator, PRBS15 | | 8 |" in text
     assert "25.0 min and 40.0 CPU-minutes" in text
     assert "704 sent bits hold runs of up to 14 equal bits, against 15" in text
@@ -210,7 +212,9 @@ def test_page_lists_failures(tmp_path):
     assert "the lane printed no dj_ui" in failures
     assert "600 bits compared, fewer than 640" in failures
     assert "2 errors at the far end" in failures
-    assert "| Deterministic jitter (UI) | lane | at most 0.15 UI at slow (stretch) | not measured, not measured |" in text
+    assert ("| Deterministic jitter (UI) | lane, txout extracted | at most 0.15 UI at slow (stretch) "
+            "| not measured |") in text
+    assert "lane misses" not in text
     assert "No training trace was written." in text
     for failure in failures:
         assert f"- {failure}" in text
