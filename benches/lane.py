@@ -294,10 +294,11 @@ def measure_lane(run_dir, sent, words, flight, timing, vdd, stop, plot=None, sou
 
     if plot:
         centre = eye_start + far_eye.phase - ui
-        named = "" if pattern == DEFAULT_PATTERN else f" of {prbs.pattern(pattern).title}"
+        # a named pattern puts the source on a line of its own, so the title fits
+        named = " " if pattern == DEFAULT_PATTERN else f" of {prbs.pattern(pattern).title}\n"
         plot_eye(t, far, ui, centre, t_end - ui, plot,
                  f"Far-end eye, {os.environ.get('SIGNOFF_CORNER', 'tt')}, {timing.bit_rate / 1e9:g} Gb/s, "
-                 f"{bits} bits{named} ({source})")
+                 f"{bits} bits{named}({source})")
     return {
         "bits": bits,
         "errors": errors,
