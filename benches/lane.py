@@ -467,8 +467,9 @@ def read_run(out):
     return folder, text, figures, trace
 
 
-def write_page(path, corner, pattern, least_bits, command, exit_code, out, seconds, cpu_seconds, made_by):
-    """Write the results page of one lane run outside CI, failures included, and return the failures."""
+def write_page(path, corner, pattern, least_bits, command, exit_code, out, seconds, cpu_seconds, made_by, made_on):
+    """Write the results page of one lane run outside CI, failures included, and return the failures.
+    made_on is the revision that the run started on."""
     chosen = prbs.pattern(pattern)
     path = Path(path)
     failures = []
@@ -543,7 +544,7 @@ def write_page(path, corner, pattern, least_bits, command, exit_code, out, secon
         f"gives no error rate. {chosen.title} repeats after {chosen.period:,} bits, so the run holds a small part "
         "of one period.",
         "",
-        f"The page was written by `{made_by}` on revision {revision()}, which ran `{' '.join(command)}` in "
+        f"The page was written by `{made_by}` on revision {made_on}, which ran `{' '.join(command)}` in "
         f"{seconds / 60:.1f} min and {cpu_seconds / 60:.1f} CPU-minutes.",
         "",
         "## Results",
@@ -617,6 +618,8 @@ def run_page(args):
     """Run the lane under signoff sim with a pattern and bit count, and write its page."""
     out = (ROOT / "build" / Path(args.page).stem).resolve()
     command = sim_command(args.page_corner, args.pattern, args.bits, out.relative_to(ROOT))
+    # Take the revision before the run, because the run rewrites the page and its plots.
+    made_on = revision()
     print(" ".join(command), flush=True)
     began = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -627,7 +630,7 @@ def run_page(args):
     seconds = time.monotonic() - began
     made_by = "python3 benches/lane.py " + " ".join(sys.argv[1:])
     failures = write_page(args.page, args.page_corner, args.pattern, args.bits, command, result.returncode, out,
-                          seconds, cpu, made_by)
+                          seconds, cpu, made_by, made_on)
     print(f"wrote {args.page}: signoff sim exited {result.returncode} after {seconds / 60:.1f} min, "
           f"{cpu / 60:.1f} CPU-minutes", flush=True)
     for failure in failures:

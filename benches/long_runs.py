@@ -287,7 +287,7 @@ def duration(seconds):
     return f"{seconds:.0f} s"
 
 
-def write_doc(results, lane_check, command, path, long_bits, wall_seconds):
+def write_doc(results, lane_check, command, path, long_bits, wall_seconds, made_on):
     by_corner = {result["corner"]: result for result in results}
     lines = [
         f"<!-- {GENERATED}. -->",
@@ -304,7 +304,7 @@ def write_doc(results, lane_check, command, path, long_bits, wall_seconds):
         "error rates below are estimates under the noise and jitter stated here and prove nothing about the "
         "silicon.",
         "",
-        f"The page was written by `{command}` on revision {revision()}.",
+        f"The page was written by `{command}` on revision {made_on}.",
         "",
         "## Noise and jitter",
         "",
@@ -525,6 +525,8 @@ def main():
 
     args.out.mkdir(parents=True, exist_ok=True)
     began = time.monotonic()
+    # Take the revision before the run, because the run rewrites this page and its plots.
+    made_on = revision()
     command = "make long-runs" if sys.argv[1:] == [] else "benches/long_runs.py " + " ".join(sys.argv[1:])
     print(f"long runs at {', '.join(args.corners)}, {args.bits} bits a pattern, {NOISE_MV:g} mV and {RJ_PS:g} ps "
           f"rms, {WORKERS} corners at a time", flush=True)
@@ -556,7 +558,7 @@ def main():
             for name, value in lane_check["figures"].items():
                 print(f"  {name} = {value:g}", flush=True)
 
-    write_doc(results, lane_check, command, args.doc, args.bits, time.monotonic() - began)
+    write_doc(results, lane_check, command, args.doc, args.bits, time.monotonic() - began, made_on)
     print(f"wrote {args.doc}", flush=True)
     failed = [result for result in results if result["failure"] or result["misses"]] or \
         (lane_check and lane_check["failure"])

@@ -180,7 +180,7 @@ def test_page_records_figures_and_limits(tmp_path):
     page = tmp_path / "doc" / "lane_prbs15.md"
     page.parent.mkdir()
     failures = lane.write_page(page, "slow", "prbs15", 640, ["signoff", "sim"], 0, tmp_path / "out", 1500, 2400,
-                               "make lane-prbs15")
+                               "make lane-prbs15", "abc1234")
     text = page.read_text()
     print(text)
     assert failures == []
@@ -191,7 +191,7 @@ def test_page_records_figures_and_limits(tmp_path):
     assert ("On PRBS15 the lane misses the specification's stretch limit on the deterministic jitter, "
             "0.160 UI against at most 0.15 UI.") in text
     assert "| Trained post code | model, Verilator, PRBS15 | | 8 |" in text
-    assert "25.0 min and 40.0 CPU-minutes" in text
+    assert "on revision abc1234, which ran `signoff sim` in 25.0 min and 40.0 CPU-minutes" in text
     assert "704 sent bits hold runs of up to 14 equal bits, against 15" in text
     assert "| Errors | 900 | 840 | 780 | 720 | 0 |" in text
     assert "No part of the run failed." in text
@@ -206,7 +206,7 @@ def test_page_lists_failures(tmp_path):
     fake_run(tmp_path / "out", short, trace=False)
     page = tmp_path / "lane_prbs15.md"
     failures = lane.write_page(page, "slow", "prbs15", 640, ["signoff", "sim"], 1, tmp_path / "out", 60, 60,
-                               "make lane-prbs15")
+                               "make lane-prbs15", "abc1234")
     text = page.read_text()
     assert "signoff sim exited 1" in failures
     assert "the lane printed no dj_ui" in failures
@@ -223,7 +223,7 @@ def test_page_lists_failures(tmp_path):
     empty = tmp_path / "empty"
     empty.mkdir()
     failures = lane.write_page(tmp_path / "empty.md", "slow", "prbs15", 640, ["signoff", "sim"], 0, empty, 1, 1,
-                               "make lane-prbs15")
+                               "make lane-prbs15", "abc1234")
     assert any("found 0" in failure for failure in failures)
 
 
