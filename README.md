@@ -1,6 +1,6 @@
 # Raistep
 
-Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS (1.14 V to 1.26 V, -40 °C to 125 °C). It drives a long board stripline pair through a CML driver with one tap of post-cursor pre-emphasis, and it trains that tap itself. The data path runs at full rate. Synthesised logic sends PRBS7 bytes at 250 MHz, an 8:1 tree of TSPC multiplexers serialises each byte, an E-TSPC retiming latch and delay array (one drawn block) make the main and one-UI-late streams as Q and QB, and four E-TSPC latches beside the combiner resynchronise all four streams on one edge of the 2 GHz clock. Because every stream is retimed on that one edge just before the output stage, the Q/QB skew of the single-phase latches does not reach the combiner, so pre-emphasis does not turn latch skew into jitter. A C++ model of the driver and channel, characterised from the transistors at each corner, closes the training loop around the logic in Verilator, and the same model ships as an IBIS-AMI transmitter (ibis/) that carries the measured crossing skew. The datasheet is doc/datasheet.md.
+Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS (1.14 V to 1.26 V, -40 °C to 125 °C). It drives a long board stripline pair through a CML driver with one tap of post-cursor pre-emphasis, and it trains that tap itself. The data path runs at full rate. Synthesised logic sends PRBS7, PRBS15 or PRBS31 bytes at 250 MHz, an 8:1 tree of TSPC multiplexers serialises each byte, an E-TSPC retiming latch and delay array (one drawn block) make the main and one-UI-late streams as Q and QB, and four E-TSPC latches beside the combiner resynchronise all four streams on one edge of the 2 GHz clock. Because every stream is retimed on that one edge just before the output stage, the Q/QB skew of the single-phase latches does not reach the combiner, so pre-emphasis does not turn latch skew into jitter. A C++ model of the driver and channel, characterised from the transistors at each corner, closes the training loop around the logic in Verilator, and the same model ships as an IBIS-AMI transmitter (ibis/) that carries the measured crossing skew. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -47,7 +47,7 @@ The project row resync_skew, which holds the resync skew to 5 ps, is not met: it
 | Each load's inner head joined to its output bus by half its cuts, in the layout | wiring_density of signoff/txout.toml | the worst density rises to 0.836 to 0.839 of the limit, on the halved cuts |
 | L3 of the delay array clocked from ck instead of ckb, in the layout | LVS of the delay array | ck has the four clock gates of L3 that belong to ckb |
 
-The model's long runs (`make long-runs`, doc/long_runs.md) estimate the error rate at each corner from 1,000,099 bits of PRBS7 and of PRBS15 under 2 mV rms of slicer noise and 1 ps rms of random jitter, and sweep the line's loss. The serializer's clock-phase windows are in doc/margins.md and every bench at the crossed corners (ss at -40 °C, ff at 125 °C and 1.14 V, and each process against the opposite passive corner) is in doc/crossed_corners.md. The scan ran on revision 48198ab and the crossings on 7b8786d, both with the delay array and txout extracted. Every gating row holds at the crossed corners, and the pending row resync_skew is missed at ss_cold as at the locked corners.
+The model's long runs (`make long-runs`, doc/long_runs.md, revision 741b228) estimate the error rate at each corner from 1,000,099 bits each of PRBS7, PRBS15 and PRBS31, each at the code that the logic trained on that pattern, under 2 mV rms of slicer noise and 1 ps rms of random jitter, and sweep the line's loss. They counted no error, and every Gaussian-tail estimate lies below 1e-12. `make lane-prbs15` (doc/lane_prbs15.md, revision 741b228) runs the transistor lane at the slow corner on PRBS15, trained on PRBS15. It compares 664 bits with no error and reads a far-end eye of 79.1 mV and 0.828 UI, and its deterministic jitter of 0.172 UI misses the stretch limit of 0.15 UI, which PRBS7 meets at that corner. The serializer's clock-phase windows are in doc/margins.md and every bench at the crossed corners (ss at -40 °C, ff at 125 °C and 1.14 V, and each process against the opposite passive corner) is in doc/crossed_corners.md. The scan ran on revision 48198ab and the crossings on 7b8786d, both with the delay array and txout extracted. Every gating row holds at the crossed corners, and the pending row resync_skew is missed at ss_cold as at the locked corners.
 
 The trained code is the middle of the longest run of codes whose window of 1016 bits is error-free at both slicers, with the model adding 3 mV rms of slicer noise and 1 ps rms of jitter in training. The clean run is codes 4 to 12 at tt, slow and fs and codes 5 to 12 at fast and sf, so every corner trains to code 8. Every part of the specification that is not met or not built is listed with its reason in `signoff/pending`, which CI prints.
 
@@ -103,7 +103,7 @@ Pass the tests (the model tests, then the unit tests beside `signoff run` on eve
 make test
 ```
 
-`.ci/run` installs the system packages and calls `make test`, which runs the unit tests beside the sign-off of the three configurations. The run on revision 51d37fa took 72.7 minutes (4360 s) on 8 cores with nothing else running and used 539 CPU-minutes (32,336 s of user and system time), of which `signoff run signoff/raistep.toml` spent 3882 s on its rows and 366 s on its faults, while pytest (326 tests, 548 s), `signoff run signoff/txout.toml` and `signoff run signoff/delay_array.toml` ran beside it. That is longer than the 30 minutes that CI aims at. Most of the CPU goes to the thirty-five combiner runs (about 3.5 minutes each), the fifty resync samples, the fifty delay-array samples and the twenty-five serializer runs, ahead of the six lanes. `make flow` runs the logic once through the stock OpenROAD flow, which CI runs as the bench `flow`. `make budget` prints the eye and run-length budget and the latency budget of the lane's clock phases, and `make plots` writes the channel loss plot. `make margins` scans the serializer's clock phases at the slow and fast corners (doc/margins.md), and `make crossed` runs the benches at the crossed corners (doc/crossed_corners.md). `make long-runs` sends 10^6 bits of PRBS7 and of PRBS15 through the model at every corner under stated noise and jitter, draws the bathtub at the slow corner, sweeps the line's loss from 12 dB to 24 dB and runs one transistor lane at the slow corner's largest loss (doc/long_runs.md, about 35 minutes on two cores). None of these is part of CI.
+`.ci/run` installs the system packages and calls `make test`, which runs the unit tests beside the sign-off of the three configurations. The run on revision 51d37fa took 72.7 minutes (4360 s) on 8 cores with nothing else running and used 539 CPU-minutes (32,336 s of user and system time), of which `signoff run signoff/raistep.toml` spent 3882 s on its rows and 366 s on its faults, while pytest (326 tests, 548 s), `signoff run signoff/txout.toml` and `signoff run signoff/delay_array.toml` ran beside it. That is longer than the 30 minutes that CI aims at. Most of the CPU goes to the thirty-five combiner runs (about 3.5 minutes each), the fifty resync samples, the fifty delay-array samples and the twenty-five serializer runs, ahead of the six lanes. `make flow` runs the logic once through the stock OpenROAD flow, which CI runs as the bench `flow`. `make budget` prints the eye and run-length budget and the latency budget of the lane's clock phases, and `make plots` writes the channel loss plot. `make margins` scans the serializer's clock phases at the slow and fast corners (doc/margins.md), and `make crossed` runs the benches at the crossed corners (doc/crossed_corners.md). `make long-runs` sends 10^6 bits each of PRBS7, PRBS15 and PRBS31 through the model at every corner under stated noise and jitter, each trained on its own pattern, draws the bathtub at the slow corner, sweeps the line's loss from 12 dB to 24 dB and runs one transistor lane at the slow corner's largest loss (doc/long_runs.md, about 52 minutes on two cores). `make lane-prbs15` runs the transistor lane at the slow corner on PRBS15 for at least 640 compared bits, trained on PRBS15, and writes doc/lane_prbs15.md (about 18 minutes on one core). `signoff sim signoff/raistep.toml lane --corner CORNER --samples 0 --at pattern=31` runs the lane on PRBS31 (or 15) at any corner, because the bench reads the `--at` values as its `--pattern` and `--bits` options. None of these is part of CI.
 
 ## Layout of the repository
 
@@ -115,7 +115,7 @@ make test
 | flow/ | The logic's design files for the stock OpenROAD flow: config.mk, the constraints raistep_logic.sdc and its hooks (doc/logic.md). |
 | model/ | The C++ driver and channel model, its command-line tool, its DPI functions and its tests (model/README.md). |
 | ibis/ | The IBIS-AMI model: raistep.ibs, raistep_tx.ami, the AMI library source with its per-corner driver data, and the channel as a Touchstone file, with their generators (ibis/README.md). |
-| benches/ | lane.py (the lane and model benches), combiner.sp, serializer.sp, resync.sp, delay_array.sp (the drawn delay array alone), logic_tb.sv and logic.py (the logic testbench on the model), logic_reset_tb.sv and logic_reset.py (the reset test in Icarus), flow.py (the logic through the OpenROAD flow), txout_wiring.py (txout's wiring figures at each corner's currents), margins.py, crossed.py and long_runs.py. |
+| benches/ | lane.py (the lane and model benches, with `--pattern` and `--bits`, and the page of `make lane-prbs15`), combiner.sp, serializer.sp, resync.sp, delay_array.sp (the drawn delay array alone), logic_tb.sv and logic.py (the logic testbench on the model), logic_reset_tb.sv and logic_reset.py (the reset test in Icarus), flow.py (the logic through the OpenROAD flow), txout_wiring.py (txout's wiring figures at each corner's currents), margins.py, crossed.py and long_runs.py. |
 | raistep/ | Python measurement, channel model, characterisation, far-end termination sizing, eye and latency budgets, corner headers, plots. |
 | tests/ | pytest tests, test cases (tests/cases/) and the planted faults (tests/faults/). |
 | signoff/ | raistep.toml (cells, benches, project rows and faults), txout.toml and delay_array.toml (each drawn block alone), the locked limits and the pending list. |

@@ -214,36 +214,31 @@ The logic is timed by the stock OpenROAD flow at its slow (1.08 V, 125 °C) and 
 
 The eyes are the far-end differential voltage of the lane runs at the slow corner (2 Gb/s) and at tt (2.5 Gb/s) in the run above, folded over the compared bits.
 
-Error rates come from the C++ model, because a transistor run of a few hundred bits proves no low rate. `make long-runs` sends 1,000,099 bits of PRBS7 and of PRBS15 through the model at each corner, at the code that the logic trains there, with 2 mV rms of Gaussian noise at the slicers and 1 ps rms of random jitter on every edge. doc/long_runs.md gives the method and every figure. A rate below is an estimate under that noise and jitter, not a measured error rate.
+Error rates come from the C++ model, because a transistor run of a few hundred bits proves no low rate. `make long-runs` sends 1,000,099 bits each of PRBS7, PRBS15 and PRBS31 through the model at each corner, each at the code that the logic trains on that pattern, with 2 mV rms of Gaussian noise at the slicers and 1 ps rms of random jitter on every edge. doc/long_runs.md gives the method and every figure. A rate below is an estimate under that noise and jitter, not a measured error rate.
 
-The long runs on record were made on revision 916ff5b, before training assumed 3 mV rms, so every corner ran at code 7 rather than the code 8 that the lane now trains to. A complete rerun at code 8 has not been made. At code 7 no slicer error was counted in 1,000,099 bits of either pattern at any corner, which bounds the rate below 3.0e-6 at 95 % confidence. The Gaussian-tail estimates, at the best phase of each corner's noiseless eye, are these.
+The long runs on record were made on revision 741b228, which holds the pattern register and the locked checker but predates the checker's registered slicer bits and the one-word-later repeat of a window. Every pattern trained to code 8 at every corner. No slicer error was counted in 1,000,099 bits of any pattern at any corner, which bounds each rate below 3.0e-6 at 95 % confidence. The Gaussian-tail estimates, at the best phase of each corner's noiseless eye, are these.
 
-| Corner | PRBS7 eye (mV) | PRBS7 estimate | PRBS15 eye (mV) | PRBS15 estimate |
-|---|---|---|---|---|
-| tt | 78.7 | 1.1e-22 | 66.1 | 7.7e-14 |
-| slow | 83.1 | 3.2e-27 | 68.5 | 2.0e-15 |
-| fast | 72.3 | 1.8e-17 | 60.9 | 1.8e-11 |
-| sf | 76.6 | 1.0e-21 | 63.7 | 3.1e-13 |
-| fs | 78.0 | 4.0e-21 | 65.4 | 6.9e-13 |
+| Corner | PRBS7 eye (mV) | PRBS7 estimate | PRBS15 eye (mV) | PRBS15 estimate | PRBS31 eye (mV) | PRBS31 estimate |
+|---|---|---|---|---|---|---|
+| tt | 86.0 | 3.2e-31 | 75.3 | 2.0e-21 | 72.6 | 2.1e-19 |
+| slow | 87.2 | 2.6e-32 | 75.7 | 5.9e-22 | 73.0 | 1.4e-19 |
+| fast | 82.6 | 4.5e-28 | 72.3 | 1.9e-19 | 70.7 | 2.2e-18 |
+| sf | 83.6 | 2.6e-29 | 72.7 | 3.0e-20 | 70.6 | 7.7e-19 |
+| fs | 85.3 | 2.7e-29 | 74.6 | 4.6e-20 | 71.9 | 3.8e-18 |
 
-PRBS15 at the fast corner is the weakest case, above a 1e-12 target at code 7. A rerun at code 8 (`make long-runs` on revision c6ff84e) was stopped before it finished, and doc/long_runs.md was not rewritten by it. Its log gave these figures at code 8, again with no slicer error in 1,000,099 bits of each.
+Every estimate lies below a 1e-12 target. The longer patterns close the eye by 10 mV to 14 mV, because their longer runs of equal bits need more equalisation than one post tap at code 8 gives, and PRBS31 at the fast and fs corners is the weakest case.
 
-| Corner | PRBS7 eye (mV) | PRBS7 estimate | PRBS15 eye (mV) | PRBS15 estimate |
-|---|---|---|---|---|
-| tt | 86.5 | 1.9e-25 | 75.8 | 1.3e-15 |
-| slow | 91.7 | 6.7e-32 | 79.2 | 6.2e-19 |
-| fast | 79.5 | 2.7e-18 | 69.7 | 1.7e-11 |
-| sf | 84.5 | 2.2e-24 | not run | not run |
+![Bathtub at the slow corner, model, PRBS15, code 8](bathtub_slow.png)
 
-At code 8 the PRBS15 estimate at the fast corner is still 1.7e-11, so the fast corner with long patterns is the case to watch under this noise.
-
-![Bathtub at the slow corner, model, PRBS15, code 7](bathtub_slow.png)
-
-The bathtub is the slow corner's PRBS15 run at code 7. Where at least 10 errors were counted at a phase the rate is the count, and elsewhere it is extrapolated from the Gaussian noise and jitter. The extrapolated opening at 1e-12 is 0.172 UI.
+The bathtub is the slow corner's PRBS15 run at code 8. Where at least 10 errors were counted at a phase the rate is the count, and elsewhere it is extrapolated from the Gaussian noise and jitter. The extrapolated opening at 1e-12 is 0.281 UI.
 
 ![Loss sweep, model](loss_sweep.png)
 
-The loss sweep of the same run on revision 916ff5b trains the code on lines from 12 dB to 24 dB at 1 GHz, with the training noise of that time (0.5 mV rms), and measures the noiseless eye at that code. The largest loss that leaves a 40 mV PRBS7 eye is 20.5 dB at tt, 21 dB at slow, 20 dB at fast, 21 dB at sf and 20.5 dB at fs. At the slow corner's 21 dB the transistor lane (extracted txout) trained to code 12 and carried 154 bits with no error and a 44.4 mV eye, against 44.95 mV from the model on the same bits.
+The loss sweep of the same run trains the code on lines from 12 dB to 24 dB at 1 GHz for each pattern, with the training noise of the lane bench (3 mV rms and 1 ps rms), and measures the noiseless eye at that code. The largest loss that leaves a 40 mV eye is 19 dB at every corner for every pattern, except 18.5 dB for PRBS7 at fast, and training fails from 19.5 dB. An earlier sweep on revision 916ff5b reached 20 dB to 21 dB, but it trained with 0.5 mV rms of noise. The logic from before the locked checker (revision 6bb8642) also fails to train at 19.5 dB on the slow corner's parameters with 3 mV rms, so the shorter reach comes from the training noise, not from the checker. At the slow corner's 19 dB the transistor lane (delay array and txout extracted) trained to code 11 and carried 150 PRBS7 bits with no error and a 54.0 mV eye, against 53.9 mV from the model on the same bits.
+
+### PRBS15 on the transistor lane
+
+`make lane-prbs15` (doc/lane_prbs15.md, revision 741b228) runs the transistor lane at the slow corner on PRBS15, trained on PRBS15, with the delay array and txout extracted. It trained to code 8 and compared 664 bits with no error, with a far-end eye of 79.1 mV and 0.828 UI. Its deterministic jitter of 0.172 UI misses the stretch limit of 0.15 UI, which PRBS7 meets at the same corner. PRBS15's longer runs of equal bits (up to 14 in the bits sent, against 7 in PRBS7) leave more jitter at the code that one post tap allows. The model reads 75.1 mV and 0.786 UI on the same bits, within 5.1 % of the lane.
 
 ## Layout
 
