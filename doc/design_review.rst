@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the Raistep lane was read against the specification before any circuit was drawn, and a second reading of the plan added three cases (S1 to S3). Each finding below is phrased with its failing case, the change made to the plan, and the test or run that now covers it. Every part is now built. The rows, benches and faults named in the last column ran in the clean-clone CI run of revision 51d37fa, whose figures are in the datasheet (doc/datasheet.md), and the tests named there ran in its pytest stage.
+The plan of the Raistep lane was read against the specification before any circuit was drawn, and a second reading of the plan added three cases (S1 to S3). Each finding below is phrased with its failing case, the change made to the plan, and the test or run that now covers it. Every part is now built. The rows, benches and faults named in the last column ran in the clean-clone CI run of revision ee56f18, whose figures are in the datasheet (doc/datasheet.md), and the tests named there ran in its pytest stage. The figures that rows below credit to the earlier run of 51d37fa read the same to the printed digits in that run.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ The plan of the Raistep lane was read against the specification before any circu
      - medium
      - The first mux rank passes d[3:0] while ck250 is high and latches d[7:4] when it falls, so the byte must be stable for the whole high half. A logic designer who takes the rising edge as an ordinary capture edge may let d change 1.8 ns after it, and the line then carries a mixed byte.
      - The logic launches d[7:0] on the falling edge of clk250, and d must be stable while ck250 is high. The lane bench moves each byte at the early and the late end of the low half of ck250 in turn, so both limits of the window are simulated in every run.
-     - ``rtl/ser16to8.sv`` launches d[7:0] on the falling edge of clk250, and the lane bench drives both limits of the window. The flow times d_o against ck250 at both ends (bench ``flow``): hold slack 0.191 ns at fast, setup slack 0.174 ns at slow.
+     - ``rtl/ser16to8.sv`` launches d[7:0] on the falling edge of clk250, and the lane bench drives both limits of the window. The flow times d_o against ck250 at both ends (bench ``flow``): hold slack 0.035 ns at fast, setup slack 0.165 ns at slow, in the CI run of ee56f18.
    * - S2
      - medium
      - The step from code 11 to 12 has 0.06 dB of margin to the 2 dB limit, and one slice 3.2 % strong breaks it. The preemphasis rows run nominal devices only.
@@ -143,12 +143,12 @@ The built lane, with every row met and txout drawn, was read again for what the 
      - medium
      - With a clean run of codes 4 to 12, manual mode written while the sweep was at code 6 let it finish done with code 4, the middle of the run it had seen before the switch, instead of 8. A start written while busy was dropped silently.
      - Manual mode written while the trainer is busy aborts the sweep: busy clears, done, fail and aborted are set, the code applied before start is restored (0 after reset), and post[11:0] then carries the manual code. A start, or a pattern, written while busy is refused and sets status[4] (refused), as is a start written with manual set.
-     - Logic bench case 13 writes manual mode at code 6 of a sweep on the 14 dB line, once after a training and once from reset, and checks the status, the restored code, the manual post lines and that no request follows. Case 14 writes start and pattern while busy and checks that the sweep goes on to the same code with refused set, and that the next start clears it.
+     - In the CI run of ee56f18 the logic bench ran its sixteen cases with no failed check (rows ``logic_bench`` and ``logic_cases``). Case 13 writes manual mode at code 6 of a sweep on the 14 dB line, once after a training and once from reset, and checks the status, the restored code, the manual post lines and that no request follows. Case 14 writes start and pattern while busy and checks that the sweep goes on to the same code with refused set, and that the next start clears it.
    * - G2
      - medium
      - clk125_o had no generated clock, so every APB, back-channel and slicer port was timed against an internal pin whose skew to the port is unbounded, and the worst hold slack (0.099 ns) sat on those ports. No clock uncertainty or duty-cycle allowance was set.
      - clk125_o is a generated clock at its port, and the APB, back-channel, post and slicer ports are timed against it with the propagated latency to the port. Every clock carries 100 ps of setup and 50 ps of hold uncertainty, and paths between opposite edges of the 250 MHz clock 200 ps more for a duty cycle of 45 % to 55 %. Each corner is timed in an openroad session of its own, because a session with both corners loaded takes a generated clock's source latency from different corners on early and late paths. The new margins and the checker's added logic first missed setup, so the checker registers its slicer bits, ser16to8 takes the word a whole clk250 cycle after its launch, and one delay cell ahead of each ser16to8 clock pin holds the early end of d_o at the fast corner.
-     - Rows ``flow_setup``, ``flow_hold`` and ``flow_routing`` (bench ``flow``), which ``benches/flow.py`` reads from the two corner reports, refusing a report whose worst path differs from its session's worst slack. ``tests/test_flow.py`` parses excerpts of both reports with known answers and garbled lines. In the run of revision e500876 (doc/logic.md) setup reads 0.165 ns at slow and hold 0.035 ns at fast, both on d_o, with no routing violation.
+     - Rows ``flow_setup``, ``flow_hold`` and ``flow_routing`` (bench ``flow``), which ``benches/flow.py`` reads from the two corner reports, refusing a report whose worst path differs from its session's worst slack. ``tests/test_flow.py`` parses excerpts of both reports with known answers and garbled lines. In the CI run of ee56f18, as in the run of e500876 in doc/logic.md, setup reads 0.165 ns at slow and hold 0.035 ns at fast, both on d_o, with no routing violation.
    * - G3
      - medium
      - Trainer mutants that break ties upward or never close a run passed every logic bench case, as did a trainer that ignores the reply's code, and a clamp of the manual code's low nibble alone passed case 7.
@@ -168,7 +168,7 @@ The built lane, with every row met and txout drawn, was read again for what the 
      - medium
      - A free-running checker that declares loss of lock at half a window wrong almost never leaves a wrong lock, because a wrong phase disagrees on about half the bits. Trained with PRBS31 on the 14 dB line, it would mis-centre the code in about a quarter of sweeps and fail a good line in about one in 32.
      - The checker locks after 64 correct predictions in a row on bits where both slicers agree, and never on an all-zero state. A quarter of a window wrong (in blocks of the window's length, at least 64 bits), or 16 errors in a row, is loss of lock. Every bit counts as an error while unlocked, and a window that sees a lock change starts again, at most three times for one request.
-     - Logic bench case 15 locks the checker on PRBS31, slips the received stream by 5 bits before the sweep and again inside the window of the code that the same sweep trains to without slips, and checks that it loses lock twice and trains to that code. On a copy with loss of lock at half a window, or without the repeat, case 15 fails. ``tests/test_logic.py`` checks the slip, the repeat count and the dead line for each pattern. The fault ``checker_locks_on_zeros`` drops the all-zero test from the lock condition and must fail the logic bench (case 5).
+     - Logic bench case 15 locks the checker on PRBS31, slips the received stream by 5 bits before the sweep and again inside the window of the code that the same sweep trains to without slips, and checks that it loses lock twice and trains to that code. On a copy with loss of lock at half a window, or without the repeat, case 15 fails. ``tests/test_logic.py`` checks the slip, the repeat count and the dead line for each pattern. The fault ``checker_locks_on_zeros`` drops the all-zero test from the lock condition and failed the logic bench with 3 checks in the CI run of ee56f18, all in case 5.
    * - B5
      - low
      - Manual mode written mid-sweep would leave post[11:0] at the partial sweep's code while the registers read the manual code, and a pattern written mid-sweep would put up to 72 bad bits into one window and split a clean run.

@@ -130,7 +130,7 @@ For each code from 0 to 12 the far-end checker counts a bit as an error unless b
 
 You can set the code by hand instead: set control[1] and write manual_code. A code above 12 is held at 12. Setting control[1] during a sweep aborts it, as the table above gives.
 
-The lane bench trains on the C++ model in Verilator before it runs the transistors. The model adds 3 mV rms of noise at the slicers and 1 ps rms of clock jitter during training, so a code needs about three sigma of margin beyond the slicers to count as error-free. The clean run is then codes 4 to 12 at tt, slow and fs and codes 5 to 12 at fast and sf, and every corner trains to code 8.
+The lane bench trains on the C++ model in Verilator before it runs the transistors. The model adds 3 mV rms of noise at the slicers and 1 ps rms of clock jitter during training, so a code needs about three sigma of margin beyond the slicers to count as error-free. In the run below the clean run is codes 4 to 12 at tt, slow and fs and codes 6 to 12 at fast and sf, so tt, slow and fs train to code 8 and fast and sf to code 9. The codes at the low end of the run see one or two errors in a window, so the code can move by one between revisions as the training noise falls on other bits.
 
 ![Training trace at the slow corner](training_trace.png)
 
@@ -138,7 +138,7 @@ The trace is the error count of each code in training at the slow corner, from t
 
 ## Electrical characteristics
 
-Every figure in this section comes from the run of `.ci/run` on a clean clone of revision 51d37fa, whose `signoff run signoff/raistep.toml` ran every bench at each corner. The delay array (with the retiming latch) and txout (the resync latches, predrivers, output stage and bias) are simulated from their extracted layouts, with Magic's capacitance extraction and its parallel fingers merged, and every other block from its transistor schematic with junction areas and estimated wire loads. Model figures come from the C++ model characterised from the transistors in the same run. The lane runs send PRBS7 at 2 Gb/s through the pads and the 14 dB channel and compare 152 bits at the far end after 32 discarded bits, so they show error-free operation over those bits only.
+Every figure in this section comes from the run of `.ci/run` on a clean clone of revision ee56f18, whose `signoff run signoff/raistep.toml` ran every bench at each corner. The delay array (with the retiming latch) and txout (the resync latches, predrivers, output stage and bias) are simulated from their extracted layouts, with Magic's capacitance extraction and its parallel fingers merged, and every other block from its transistor schematic with junction areas and estimated wire loads. Model figures come from the C++ model characterised from the transistors in the same run. The lane runs send PRBS7 at 2 Gb/s through the pads and the 14 dB channel and compare 152 bits at the far end after 32 discarded bits, so they show error-free operation over those bits only.
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -152,18 +152,18 @@ Every figure in this section comes from the run of `.ci/run` on a clean clone of
 
 | Parameter | Source | Limit | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|---|
-| Trained post code | model, Verilator | | 8 | 8 | 8 | 8 | 8 |
+| Trained post code | model, Verilator | | 8 | 8 | 9 | 9 | 8 |
 | PRBS7 errors (bits compared) | lane, extracted delay array and txout | 0 (at least 127) | 0 (152) | 0 (152) | 0 (152) | 0 (152) | 0 (152) |
-| Far-end eye height (mV) | lane, extracted delay array and txout | at least 40 at slow | 89.3 | 90.5 | 86.0 | 86.9 | 89.2 |
-| Far-end eye width (UI) | lane, extracted delay array and txout | at least 0.5 at slow | 0.884 | 0.881 | 0.885 | 0.883 | 0.884 |
-| Far-end deterministic jitter (UI) | lane, extracted delay array and txout | at most 0.15 at slow (stretch) | 0.116 | 0.119 | 0.115 | 0.117 | 0.116 |
+| Far-end eye height (mV) | lane, extracted delay array and txout | at least 40 at slow | 89.3 | 90.5 | 92.5 | 94.0 | 89.2 |
+| Far-end eye width (UI) | lane, extracted delay array and txout | at least 0.5 at slow | 0.884 | 0.881 | 0.890 | 0.894 | 0.884 |
+| Far-end deterministic jitter (UI) | lane, extracted delay array and txout | at most 0.15 at slow (stretch) | 0.116 | 0.119 | 0.110 | 0.106 | 0.116 |
 | Latency, load edge to near-end pads (UI) | lane, extracted delay array and txout | at most 12 at slow | 3.48 | 3.59 | 3.41 | 3.52 | 3.50 |
 | Energy per bit (pJ) | lane, extracted delay array and txout | at most 27 at tt | 8.48 | 7.74 | 9.26 | 7.90 | 7.91 |
-| Far-end eye height on the lane's bits (mV) | model | at least 40 (project row) | 85.8 | 87.4 | 82.7 | 83.9 | 85.1 |
-| Model against lane, eye height (%) | model and lane | within 20 | 3.9 | 3.5 | 3.9 | 3.4 | 4.6 |
-| Model against lane, eye width (%) | model and lane | within 20 | 1.6 | 1.3 | 1.3 | 1.5 | 2.5 |
+| Far-end eye height on the lane's bits (mV) | model | at least 40 (project row) | 85.8 | 87.4 | 90.1 | 91.8 | 85.1 |
+| Model against lane, eye height (%) | model and lane | within 20 | 3.9 | 3.5 | 2.6 | 2.3 | 4.6 |
+| Model against lane, eye width (%) | model and lane | within 20 | 1.6 | 1.3 | 1.1 | 1.2 | 2.5 |
 
-At 2.5 Gb/s (the stretch row prbs_2g5, bench lane_2g5 at tt with every clock phase scaled by 0.8 and the driver characterised and trained at that rate), the lane trains to code 10 and carries 153 bits with no error, with a far-end eye of 68.1 mV and 0.882 UI, 0.118 UI of jitter, a latency of 3.58 UI and 7.01 pJ/bit. The model reads 65.9 mV on the same bits.
+At 2.5 Gb/s (the stretch row prbs_2g5, bench lane_2g5 at tt with every clock phase scaled by 0.8 and the driver characterised and trained at that rate), the lane trains to code 11 and carries 153 bits with no error, with a far-end eye of 69.4 mV and 0.877 UI, 0.123 UI of jitter, a latency of 3.58 UI and 7.01 pJ/bit. The model reads 69.2 mV on the same bits.
 
 ### Output stage and pre-emphasis
 
@@ -204,7 +204,7 @@ The output stage's 8 mA alone is 4.8 pJ/bit at 1.2 V. The logic is not included.
 
 The serializer bench's mismatch samples run at fast and tt, where its hold is smallest, and every sample there had no error.
 
-The logic is timed by the stock OpenROAD flow at its slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners in one session, with a 5 % derate on every delay and the RC extracted after routing. In the same run the bench flow read a worst setup slack of 0.174 ns, a worst hold slack of 0.099 ns and no detailed-routing violation. d_o is timed against the window of the clock and data timing table above, and doc/logic.md lists every constraint and its worst path. The serializer's margins against the clock phases are scanned in doc/margins.md.
+The logic is timed by the stock OpenROAD flow at its slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners, each in a session of its own, with a 5 % derate on every delay and the RC extracted after routing. In the same run the bench flow read a worst setup slack of 0.165 ns (d_o at slow), a worst hold slack of 0.035 ns (d_o at fast) and no detailed-routing violation. d_o is timed against the window of the clock and data timing table above, and doc/logic.md lists every constraint and its worst path. The serializer's margins against the clock phases are scanned in doc/margins.md.
 
 ## Eyes and error rate
 
