@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT))
 
 from raistep import budget_eye, budget_latency, characterise, measure, prbs, termination, training  # noqa: E402
 from raistep.plot_eye import plot_eye  # noqa: E402
+from raistep.revision import revision  # noqa: E402
 from raistep.spice import write_spiceinit  # noqa: E402
 
 LEVELS = ["ser8", "tx_lane"]
@@ -427,15 +428,6 @@ def spec_limit(name, limits=LIMITS):
             if spec["name"] == name:
                 return spec.get("min"), spec.get("max"), bool(spec.get("stretch"))
     raise KeyError(f"no row {name!r} in {limits}")
-
-
-def revision():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True)
-    if head.returncode != 0:
-        return "an unknown revision"
-    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
 def longest_run(bits):

@@ -22,6 +22,7 @@ sys.path.insert(0, str(ROOT))
 
 from raistep import characterise, long_runs, prbs  # noqa: E402
 from raistep.corners import locked_corner, write_header  # noqa: E402
+from raistep.revision import revision  # noqa: E402
 from raistep.spice import write_spiceinit  # noqa: E402
 
 
@@ -268,15 +269,6 @@ def plot_loss_sweep(results, path):
     figure.tight_layout()
     figure.savefig(path, metadata={"Description": GENERATED})
     plt.close(figure)
-
-
-def revision():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True)
-    if head.returncode != 0:
-        return "an unknown revision"
-    return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
 def rate_text(rate):
