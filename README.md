@@ -116,7 +116,7 @@ make test
 | flow/ | The logic's design files for the stock OpenROAD flow: config.mk, the constraints raistep_logic.sdc and its hooks (doc/logic.md). |
 | model/ | The C++ driver and channel model, its command-line tool, its DPI functions and its tests (model/README.md). |
 | ibis/ | The IBIS-AMI model: raistep.ibs, raistep_tx.ami, the AMI library source with its per-corner driver data, and the channel as a Touchstone file, with their generators (ibis/README.md). |
-| benches/ | lane.py (the lane and model benches, with `--pattern` and `--bits`, and the page of `make lane-prbs15`), combiner.sp, serializer.sp, resync.sp, delay_array.sp (the drawn delay array alone), logic_tb.sv and logic.py (the logic testbench on the model), logic_reset_tb.sv and logic_reset.py (the reset test in Icarus), flow.py (the logic through the OpenROAD flow), txout_wiring.py (txout's wiring figures at each corner's currents), margins.py, crossed.py and long_runs.py. |
+| benches/ | lane.py (the lane and model benches, with `--pattern` and `--bits`, and the page of `make lane-prbs15`), combiner.sp, serializer.sp, resync.sp, delay_array.sp (the drawn delay array alone), logic_tb.sv and logic.py (the logic testbench on the model), logic_reset_tb.sv and logic_reset.py (the reset test in Icarus and the Yosys check of every flop's reset), flow.py (the logic through the OpenROAD flow), txout_wiring.py (txout's wiring figures at each corner's currents), margins.py, crossed.py and long_runs.py. |
 | raistep/ | Python measurement, channel model, characterisation, far-end termination sizing, eye and latency budgets, corner headers, plots. |
 | tests/ | pytest tests, test cases (tests/cases/) and the planted faults (tests/faults/). |
 | signoff/ | raistep.toml (cells, benches, project rows and faults), txout.toml and delay_array.toml (each drawn block alone), the locked limits and the pending list. |
