@@ -95,14 +95,14 @@ module trainer (
           state_d      = StSettle;
           code_d       = '0;
           saved_code_d = code_q;
-          timer_d   = '0;
-          in_run_d  = 1'b0;
-          found_d   = 1'b0;
-          busy_d    = 1'b1;
-          done_d    = 1'b0;
-          fail_d    = 1'b0;
-          timeout_d = 1'b0;
-          aborted_d = 1'b0;
+          timer_d      = '0;
+          in_run_d     = 1'b0;
+          found_d      = 1'b0;
+          busy_d       = 1'b1;
+          done_d       = 1'b0;
+          fail_d       = 1'b0;
+          timeout_d    = 1'b0;
+          aborted_d    = 1'b0;
         end
       end
 
