@@ -5,7 +5,6 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
-#include <cstdlib>
 #include <memory>
 #include <set>
 #include <sstream>
@@ -77,6 +76,19 @@ std::string unquoted(const std::string& word) {
     return word;
 }
 
+// Read a code digit by digit, because strtol and stoi would bring in glibc 2.38's C23 strtol.
+int whole_code(const std::string& value) {
+    int code = value.empty() || value.size() > 2 ? -1 : 0;
+    for (const char character : value) {
+        code = character >= '0' && character <= '9' && code >= 0 ? 10 * code + (character - '0') : -1;
+    }
+    if (code < 0 || code > raistep::top_code) {
+        throw std::runtime_error("post_code must be a whole number from 0 to " + std::to_string(raistep::top_code) +
+                                 ", not '" + value + "'");
+    }
+    return code;
+}
+
 const std::string& only_value(const Node& node) {
     if (node.values.size() != 1 || !node.children.empty()) {
         throw std::runtime_error("parameter '" + node.name + "' needs exactly one value");
@@ -108,13 +120,7 @@ Settings read_settings(const Node& root) {
         }
         const std::string value = unquoted(only_value(node));
         if (node.name == "post_code") {
-            char* end = nullptr;
-            const long code = std::strtol(value.c_str(), &end, 10);
-            if (value.empty() || *end != '\0' || code < 0 || code > raistep::top_code) {
-                throw std::runtime_error("post_code must be a whole number from 0 to " +
-                                         std::to_string(raistep::top_code) + ", not '" + value + "'");
-            }
-            settings.code = static_cast<int>(code);
+            settings.code = whole_code(value);
         } else if (node.name == "corner") {
             settings.corner = value;
         } else if (node.name == "driver_step") {

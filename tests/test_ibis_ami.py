@@ -2,6 +2,7 @@
 
 import ctypes
 import re
+import shutil
 import subprocess
 import sys
 from ctypes import c_double
@@ -275,6 +276,66 @@ def test_skew_moves_the_crossings_of_its_own_direction(library, configurator, tm
     report(f"code {CODE}: crossing spread {np.ptp(plain) * 1e12:.2f} ps without skew, "
            f"{np.ptp(skewed) * 1e12:.2f} ps with 40 ps skews")
     assert np.ptp(skewed) > np.ptp(plain) + 30e-12
+
+
+# Library build
+
+NEWEST_GLIBC = (2, 17)
+NEEDED = {"libc.so.6", "libm.so.6", "ld-linux-x86-64.so.2"}
+
+
+def objdump(*options):
+    if shutil.which("objdump") is None:
+        pytest.fail("objdump is missing, so the library's symbols cannot be checked")
+    return subprocess.run(["objdump", *options, str(LIBRARY)], capture_output=True, text=True, check=True).stdout
+
+
+def library_faults(symbols, headers):
+    """What `objdump -T` and `objdump -p` show that a simulator on glibc 2.17 could not load or
+    that the library should not export."""
+    rows = []
+    for line in symbols.splitlines():
+        match = re.match(r"^[0-9a-f]{16} .{7} (\S+)\s+[0-9a-f]{16}\s+\(?([\w.]+)\)?\s+(\S+)$", line)
+        if match:
+            rows.append(match.groups())
+    needed = set(re.findall(r"^\s*NEEDED\s+(\S+)$", headers, re.M))
+    if not rows or not needed:
+        raise ValueError("objdump printed no symbol table or no NEEDED entry")
+
+    faults = []
+    for section, version, name in rows:
+        match = re.fullmatch(r"GLIBC_(\d+)\.(\d+)(?:\.\d+)?", version)
+        if version != "Base" and not (match and tuple(map(int, match.groups())) <= NEWEST_GLIBC):
+            faults.append(f"{name} needs {version}")
+        if section != "*UND*" and name not in ("AMI_Init", "AMI_GetWave", "AMI_Close"):
+            faults.append(f"{name} is exported")
+    faults += [f"{name} is needed" for name in sorted(needed - NEEDED)]
+    defined = {name for section, _, name in rows if section != "*UND*"}
+    faults += [f"{name} is not exported" for name in ("AMI_Init", "AMI_GetWave", "AMI_Close") if name not in defined]
+    return faults, sorted({version for _, version, _ in rows}), sorted(needed)
+
+
+def test_library_needs_no_glibc_after_2_17_and_exports_only_ami(library, report):
+    faults, versions, needed = library_faults(objdump("-T"), objdump("-p"))
+    report(f"symbol versions: {', '.join(versions)}; needed: {', '.join(needed)}")
+    assert faults == []
+
+
+def test_library_check_finds_new_versions_exports_and_libraries():
+    symbols = ("0000000000000000      DF *UND*\t0000000000000000 (GLIBC_2.38) __isoc23_strtol\n"
+               "0000000000000000      DF *UND*\t0000000000000000 (GLIBC_2.17) clock_gettime\n"
+               "0000000000000000      DF *UND*\t0000000000000000 (GLIBCXX_3.4.29) _ZNSt6chrono3_V212system_clock3nowEv\n"
+               "0000000000012500 g    DF .text\t00000000000001c6  Base        AMI_Close\n"
+               "0000000000012600 g    DF .text\t00000000000001c6  Base        AMI_Init\n"
+               "0000000000012700  w   DF .text\t0000000000000021  Base        _ZNSt12_Vector_baseIdSaIdEED1Ev\n"
+               "0000000000000000  w   D  *UND*\t0000000000000000  Base        __gmon_start__\n")
+    headers = "  NEEDED               libstdc++.so.6\n  NEEDED               libc.so.6\n"
+    faults, _, _ = library_faults(symbols, headers)
+    assert faults == ["__isoc23_strtol needs GLIBC_2.38", "_ZNSt6chrono3_V212system_clock3nowEv needs GLIBCXX_3.4.29",
+                      "_ZNSt12_Vector_baseIdSaIdEED1Ev is exported", "libstdc++.so.6 is needed",
+                      "AMI_GetWave is not exported"]
+    with pytest.raises(ValueError, match="no symbol table"):
+        library_faults("objdump: raistep_tx.so: file format not recognized\n", headers)
 
 
 # Failures
