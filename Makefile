@@ -123,15 +123,19 @@ build/model/test_model: model/test/test_model.cpp build/model/libraistep_model.a
 model-test: model
 	build/model/test_model tests/cases
 
-# AMI transmitter on the model's driver parameters, copied next to the .ibs that names it
-AMI_SOURCES := ibis/raistep_tx.cpp ibis/raistep_tx_corners.cpp
+# AMI transmitter on the model's driver, copied next to the .ibs that names it
+AMI_SOURCES := ibis/raistep_tx.cpp ibis/raistep_tx_corners.cpp ibis/glibc_compat.cpp
+# Symbols sent to their GLIBC_2.2.5 versions by ibis/glibc_compat.cpp
+AMI_WRAPPED := fstat64 pthread_once __pthread_key_create _dl_find_object __libc_single_threaded log
+AMI_LDFLAGS := -shared -static-libstdc++ -static-libgcc -Wl,--gc-sections -Wl,--no-undefined \
+  -Wl,--version-script=ibis/raistep_tx.map $(foreach symbol,$(AMI_WRAPPED),-Wl,--wrap=$(symbol))
 
 ami: build/ibis/raistep_tx.so ibis/raistep_tx.so
 
-build/ibis/raistep_tx.so: $(AMI_SOURCES) ibis/raistep_tx.hpp build/model/libraistep_model.a
+build/ibis/raistep_tx.so: $(AMI_SOURCES) ibis/raistep_tx.hpp ibis/raistep_tx.map build/model/libraistep_model.a
 	@mkdir -p $(@D)
-	$(CXX) $(MODEL_CXXFLAGS) -Iibis -fvisibility=hidden -shared $(AMI_SOURCES) build/model/libraistep_model.a \
-	  -Wl,--no-undefined -o $@
+	$(CXX) $(MODEL_CXXFLAGS) -Iibis -fvisibility=hidden -ffunction-sections -fdata-sections $(AMI_SOURCES) \
+	  build/model/libraistep_model.a $(AMI_LDFLAGS) -o $@
 
 ibis/raistep_tx.so: build/ibis/raistep_tx.so
 	cp $< $@
