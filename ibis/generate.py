@@ -36,7 +36,9 @@ MODEL = "raistep_tx"
 LIBRARY = "raistep_tx.so"
 AMI_FILE = "raistep_tx.ami"
 FIXTURE_OHMS = 50.0
+# Written into the .ami and the library alike
 DEFAULT_CODE = 8
+CHECKED_RATES_GBPS = (1.0, 2.0, 2.5)
 
 # I-V sweep and table axes (V)
 SWEEP = (-1.5, 2.7, 0.01)
@@ -393,15 +395,21 @@ def ibs_text(banner, source, corners, axis, grid):
     return "\n".join(lines) + "\n"
 
 
+def rate_list(rates):
+    words = [f"{rate:.1f}" for rate in rates]
+    return (", ".join(words[:-1]) + " and " + words[-1] if len(words) > 1 else words[0]) + " Gb/s"
+
+
 def ami_text(banner):
     corners = " ".join(f'"{name}"' for name in CORNERS)
+    characterised = 1e-9 / characterise.UI
     return f"""| {banner}
 ({MODEL}
-    (Description "Raistep 2 Gb/s CML transmitter: one post-cursor tap, the driver's measured step and Q/QB crossing skew")
+    (Description "Raistep CML transmitter with one post-cursor tap, the driver's measured step and the crossing delay of each stream and edge. The corners were characterised at {characterised:.1f} Gb/s and the lane was checked at {rate_list(CHECKED_RATES_GBPS)}. The bit time is taken from the simulator.")
     (Reserved_Parameters
         (AMI_Version (Usage Info) (Type String) (Value "7.1") (Description "AMI version of the interface"))
         (Init_Returns_Impulse (Usage Info) (Type Boolean) (Value True) (Description "AMI_Init returns the channel with the tap filter and step"))
-        (GetWave_Exists (Usage Info) (Type Boolean) (Value True) (Description "AMI_GetWave places every edge with its own skew"))
+        (GetWave_Exists (Usage Info) (Type Boolean) (Value True) (Description "AMI_GetWave places every edge with the crossing delay of its stream and direction"))
     )
     (Model_Specific
         (post_code (Usage In) (Type Integer) (Range {DEFAULT_CODE} 0 12) (Default {DEFAULT_CODE})
@@ -457,7 +465,10 @@ def cpp_text(banner, parameters):
         for key in ("skew_main_rise", "skew_main_fall", "skew_post_rise", "skew_post_fall"):
             lines.append(f"        data.{key} = {float(values[key + '_ps']):.6g}e-12;")
         lines += ["        corners.push_back(data);", "    }"]
-    lines += ["    return corners;", "}", "", "}  // namespace raistep_ami"]
+    lines += ["    return corners;", "}", "",
+              "int default_post_code() {", f"    return {DEFAULT_CODE};", "}", "",
+              "const char* checked_rates() {", f'    return "{rate_list(CHECKED_RATES_GBPS)}";', "}", "",
+              "}  // namespace raistep_ami"]
     return "\n".join(lines) + "\n"
 
 

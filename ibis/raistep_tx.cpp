@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <iomanip>
 #include <memory>
 #include <set>
 #include <sstream>
@@ -121,6 +122,7 @@ Settings read_settings(const Node& root) {
         const std::string value = unquoted(only_value(node));
         if (node.name == "post_code") {
             settings.code = whole_code(value);
+            settings.code_given = true;
         } else if (node.name == "corner") {
             settings.corner = value;
         } else if (node.name == "driver_step") {
@@ -138,44 +140,88 @@ Settings read_settings(const Node& root) {
     return settings;
 }
 
+double Offsets::earliest() const {
+    return std::min({main_rise, main_fall, post_rise, post_fall});
+}
+
+// Run the driver at the top code through one rising and one falling bit, so that each stream
+// steps once in each direction, and read back where it put each edge.
+Offsets probe_offsets(const raistep::DriverParameters& parameters) {
+    raistep::Driver driver(parameters, 0, 1);
+    driver.settle(0, raistep::top_code);
+    Offsets offsets;
+    const int bits[] = {1, 1, 0, 0};
+    double* slots[] = {&offsets.main_rise, &offsets.post_rise, &offsets.main_fall, &offsets.post_fall};
+    for (int index = 0; index < 4; ++index) {
+        std::vector<raistep::Edge> edges;
+        driver.send(bits[index], raistep::top_code, edges);
+        if (edges.size() != 1) {
+            throw std::runtime_error("the driver gave " + std::to_string(edges.size()) +
+                                     " edges where one was expected while its offsets were probed");
+        }
+        *slots[index] = edges.front().offset;
+    }
+    return offsets;
+}
+
+namespace {
+
+raistep::DriverParameters chosen_parameters(const Settings& settings) {
+    if (!settings.driver_file.empty()) {
+        return raistep::read_parameters(settings.driver_file);
+    }
+    std::string names;
+    for (auto& corner : embedded_corners()) {
+        if (corner.corner == settings.corner) {
+            return corner;
+        }
+        names += (names.empty() ? "" : ", ") + corner.corner;
+    }
+    throw std::runtime_error("unknown corner '" + settings.corner + "' (the model holds " + names + ")");
+}
+
+}  // namespace
+
 // Weights are fractions of the main current at code 0, so the output swings +-0.5 at code 0 as a
-// stock transmitter does. The output lags the stimulus by the largest advance that a skew asks
-// for, so that no edge comes before the stimulus edge that causes it.
+// stock transmitter does. A boundary where the stimulus keeps its bit is only known half a bit
+// time later, so the output lags the stimulus by half a bit time, plus the largest advance that an
+// edge offset asks for, and no edge comes before the stimulus that causes it.
 Transmitter::Transmitter(const Settings& settings, double sample_interval, double bit_time)
-    : settings_(settings), sample_interval_(sample_interval), bit_time_(bit_time) {
-    if (!(sample_interval > 0) || !(bit_time >= 2 * sample_interval)) {
-        throw std::runtime_error("the bit time must hold at least two samples, not " + std::to_string(bit_time) +
-                                 " s at " + std::to_string(sample_interval) + " s a sample");
+    : settings_(settings),
+      parameters_(chosen_parameters(settings)),
+      sample_interval_(sample_interval),
+      bit_time_(bit_time),
+      driver_(parameters_, 0, 1) {
+    if (!(bit_time >= 2 * sample_interval)) {
+        throw std::runtime_error("the bit time must hold at least two samples");
     }
     if (settings.code < 0 || settings.code > raistep::top_code) {
         throw std::runtime_error("post_code must be from 0 to " + std::to_string(raistep::top_code));
     }
 
-    // take the corner's data or the named file
-    if (settings.driver_file.empty()) {
-        std::string names;
-        bool found = false;
-        for (auto& corner : embedded_corners()) {
-            names += (names.empty() ? "" : ", ") + corner.corner;
-            if (corner.corner == settings.corner) {
-                parameters_ = corner;
-                found = true;
-            }
-        }
-        if (!found) {
-            throw std::runtime_error("unknown corner '" + settings.corner + "' (the model holds " + names + ")");
-        }
-    } else {
-        parameters_ = raistep::read_parameters(settings.driver_file);
-    }
-
-    const double reference = parameters_.main_current.front();
-    main_weight_ = parameters_.main_current[settings.code] / reference;
-    post_weight_ = parameters_.post_current[settings.code] / reference;
-    lag_ = std::max({0.0, -parameters_.skew_main_rise / 2, -parameters_.skew_main_fall / 2,
-                     -parameters_.skew_post_rise / 2, -parameters_.skew_post_fall / 2});
+    scale_ = 1 / (2 * parameters_.main_current.front());
+    offsets_ = probe_offsets(parameters_);
+    lag_ = bit_time_ / 2 + std::max(0.0, -offsets_.earliest());
     shape_length_ = settings.driver_step ? parameters_.step_length() : sample_interval_;
     shape_final_ = settings.driver_step ? parameters_.step.back() : 1.0;
+    rising_ = step_edges(0, 1);
+    falling_ = step_edges(1, 0);
+}
+
+// edges of a settled bit followed by a run of the other, boundary 0 at time 0
+std::vector<Transmitter::Placed> Transmitter::step_edges(int from, int to) const {
+    raistep::Driver driver(parameters_, 0, 1);
+    std::vector<raistep::Edge> edges;
+    driver.settle(from, settings_.code);
+    for (int boundary = 0; boundary < 3; ++boundary) {
+        driver.send(to, settings_.code, edges);
+    }
+    std::vector<Placed> placed;
+    for (const auto& edge : edges) {
+        placed.push_back({static_cast<double>(edge.boundary) * bit_time_ + edge.offset + lag_,
+                          edge.amplitude * scale_});
+    }
+    return placed;
 }
 
 // Without the driver's step an edge is a ramp over one sample, which places it exactly in time.
@@ -189,11 +235,17 @@ double Transmitter::shape(double time) const {
     return parameters_.step_at(time);
 }
 
-// response to a stimulus step from -0.5 to +0.5 at time 0, with each stream at its mean skew
+// Response to a stimulus step from -0.5 to +0.5 at time 0: the mean of the driver's rising step
+// and its falling step turned over, so each direction's offset counts half.
 double Transmitter::step_response(double time) const {
-    const double main_offset = lag_ + (parameters_.skew_main_rise + parameters_.skew_main_fall) / 4;
-    const double post_offset = lag_ + bit_time_ + (parameters_.skew_post_rise + parameters_.skew_post_fall) / 4;
-    return main_weight_ * shape(time - main_offset) - post_weight_ * shape(time - post_offset);
+    double value = 0;
+    for (const auto& edge : rising_) {
+        value += edge.amplitude * shape(time - edge.time) / 2;
+    }
+    for (const auto& edge : falling_) {
+        value -= edge.amplitude * shape(time - edge.time) / 2;
+    }
+    return value;
 }
 
 void Transmitter::filter_impulse(double* impulse_matrix, long row_size, long aggressors) const {
@@ -201,9 +253,24 @@ void Transmitter::filter_impulse(double* impulse_matrix, long row_size, long agg
         throw std::runtime_error("AMI_Init needs an impulse matrix of at least one row");
     }
 
+    // refuse a non-finite impulse before touching it
+    const auto rows = static_cast<std::size_t>(row_size);
+    const auto columns = static_cast<std::size_t>(aggressors) + 1;
+    for (std::size_t index = 0; index < rows * columns; ++index) {
+        if (!std::isfinite(impulse_matrix[index])) {
+            throw std::runtime_error("the impulse response is not finite at row " + std::to_string(index % rows + 1) +
+                                     " of column " + std::to_string(index / rows + 1));
+        }
+    }
+
     // build the tap filter kernel from the step response
-    const double reach = lag_ + bit_time_ + std::abs(parameters_.skew_post_rise) +
-                         std::abs(parameters_.skew_post_fall) + shape_length_;
+    double reach = shape_length_;
+    for (const auto& edge : rising_) {
+        reach = std::max(reach, edge.time + shape_length_);
+    }
+    for (const auto& edge : falling_) {
+        reach = std::max(reach, edge.time + shape_length_);
+    }
     const auto length = static_cast<std::size_t>(std::ceil(reach / sample_interval_)) + 2;
     std::vector<double> kernel(length);
     double previous = 0;
@@ -213,11 +280,10 @@ void Transmitter::filter_impulse(double* impulse_matrix, long row_size, long agg
         previous = value;
     }
 
-    // filter each row in place
-    const auto rows = static_cast<std::size_t>(row_size);
+    // filter each column in place
     std::vector<double> row(rows);
-    for (long column = 0; column <= aggressors; ++column) {
-        double* impulse = impulse_matrix + static_cast<std::size_t>(column) * rows;
+    for (std::size_t column = 0; column < columns; ++column) {
+        double* impulse = impulse_matrix + column * rows;
         std::copy(impulse, impulse + rows, row.begin());
         for (std::size_t index = 0; index < rows; ++index) {
             const std::size_t last = std::min(index + 1, length);
@@ -230,9 +296,18 @@ void Transmitter::filter_impulse(double* impulse_matrix, long row_size, long agg
     }
 }
 
+void Transmitter::send(int bit, double boundary) {
+    fresh_.clear();
+    driver_.send(bit, settings_.code, fresh_);
+    for (const auto& edge : fresh_) {
+        edges_.push_back({boundary + edge.offset + lag_, edge.amplitude * scale_});
+    }
+}
+
 // A stimulus edge is its 0 crossing, interpolated between samples, plus half a sample, so a
-// stimulus that steps between two samples changes bit on the later one. The main stream follows it
-// and the post stream follows one bit time later, the post current subtracted.
+// stimulus that steps between two samples changes bit on the later one. Each crossing is a
+// boundary, and so is every bit time after it until the next crossing, which is taken as a
+// repeated bit once half a bit time has passed without one.
 void Transmitter::get_wave(double* wave, long size) {
     if (wave == nullptr || size < 0) {
         throw std::runtime_error("AMI_GetWave needs a waveform");
@@ -243,29 +318,36 @@ void Transmitter::get_wave(double* wave, long size) {
             throw std::runtime_error("the stimulus holds a value that is not finite at sample " +
                                      std::to_string(sample_ + 1));
         }
-        const int sign = stimulus > 0 ? 1 : -1;
+        const int bit = stimulus > 0 ? 1 : 0;
+        const double time = static_cast<double>(sample_) * sample_interval_;
 
-        // start settled, or add the two edges of a new bit
+        // start settled on the first bit
         if (!started_) {
             started_ = true;
-            state_ = sign;
-            level_ = shape_final_ * (main_weight_ - post_weight_) * sign / 2;
-        } else if (sign != state_) {
-            const double fraction = previous_ / (previous_ - stimulus);
-            const double crossing = (static_cast<double>(sample_ - 1) + fraction + 0.5) * sample_interval_;
-            const bool rise = sign > 0;
-            const double main_skew = rise ? parameters_.skew_main_rise : parameters_.skew_main_fall;
-            const double post_skew = rise ? parameters_.skew_post_rise : parameters_.skew_post_fall;
-            edges_.push_back({crossing + lag_ + main_skew / 2, main_weight_ * sign});
-            if (post_weight_ != 0) {
-                edges_.push_back({crossing + lag_ + bit_time_ + post_skew / 2, -post_weight_ * sign});
-            }
-            state_ = sign;
+            bit_ = bit;
+            driver_.settle(bit, settings_.code);
+            level_ = shape_final_ * driver_.current() * scale_;
+        }
+
+        // send repeated bits up to the crossing or the present sample, then the crossing
+        const bool crossed = bit != bit_;
+        double crossing = time;
+        if (crossed) {
+            crossing = (static_cast<double>(sample_ - 1) + previous_ / (previous_ - stimulus) + 0.5) * sample_interval_;
+        }
+        while (clocked_ && boundary_ + 1.5 * bit_time_ <= crossing) {
+            boundary_ += bit_time_;
+            send(bit_, boundary_);
+        }
+        if (crossed) {
+            clocked_ = true;
+            boundary_ = crossing;
+            bit_ = bit;
+            send(bit_, boundary_);
         }
         previous_ = stimulus;
 
         // settle the finished edges and sum the others
-        const double time = static_cast<double>(sample_) * sample_interval_;
         double value = 0;
         for (auto edge = edges_.begin(); edge != edges_.end();) {
             const double since = time - edge->time;
@@ -283,19 +365,22 @@ void Transmitter::get_wave(double* wave, long size) {
 }
 
 std::string Transmitter::summary() const {
+    const double reference = parameters_.main_current.front();
     std::ostringstream text;
-    text.precision(4);
-    text << "raistep_tx: corner " << parameters_.corner << " from " << parameters_.source << ", post_code "
-         << settings_.code << ", main weight " << main_weight_ << " and post weight " << post_weight_
-         << " of the code-0 main current (" << parameters_.main_current.front() * 1e3 << " mA), skews main "
-         << parameters_.skew_main_rise * 1e12 << "/" << parameters_.skew_main_fall * 1e12 << " ps and post "
-         << parameters_.skew_post_rise * 1e12 << "/" << parameters_.skew_post_fall * 1e12
-         << " ps (rise/fall), edges " << (settings_.driver_step ? "shaped by the driver's step" : "unshaped")
-         << ", output lag " << lag_ * 1e12 << " ps";
+    text << std::setprecision(4) << "corner " << parameters_.corner << " from " << parameters_.source
+         << ", post_code " << settings_.code << (settings_.code_given ? "" : " (the .ami default)")
+         << ", main weight " << parameters_.main_current[settings_.code] / reference << " and post weight "
+         << parameters_.post_current[settings_.code] / reference << " of the code-0 main current ("
+         << reference * 1e3 << " mA), edge offsets main " << offsets_.main_rise * 1e12 << "/"
+         << offsets_.main_fall * 1e12 << " ps and post " << offsets_.post_rise * 1e12 << "/"
+         << offsets_.post_fall * 1e12 << " ps (rising/falling data), edges "
+         << (settings_.driver_step ? "shaped by the driver's step" : "unshaped") << ", characterised at "
+         << std::fixed << std::setprecision(1) << 1e-9 / parameters_.unit_interval << " Gb/s, lane checked at "
+         << checked_rates() << std::defaultfloat << std::setprecision(4);
     if (std::abs(bit_time_ - parameters_.unit_interval) > 1e-3 * parameters_.unit_interval) {
-        text << ", note that the driver was characterised at a bit time of " << parameters_.unit_interval * 1e12
-             << " ps";
+        text << ", note that this bit time is not the characterised one";
     }
+    text << ", output lag " << lag_ * 1e12 << " ps";
     return text.str();
 }
 
@@ -328,8 +413,15 @@ AMI_EXPORT long AMI_Init(double* impulse_matrix, long row_size, long aggressors,
         return 0;
     }
     *AMI_memory_handle = instance;
+    std::ostringstream timing;
+    timing << std::setprecision(6) << "sample interval " << sample_interval * 1e12 << " ps, bit time "
+           << bit_time * 1e12 << " ps";
     long status = 1;
     try {
+        if (!std::isfinite(sample_interval) || !(sample_interval > 0) || !std::isfinite(bit_time) ||
+            !(bit_time > 0)) {
+            throw std::runtime_error("the sample interval and bit time must be finite and above 0");
+        }
         const raistep_ami::Node root = raistep_ami::parse_tree(AMI_parameters_in ? AMI_parameters_in : "");
         if (!root.name.empty()) {
             instance->root = root.name;
@@ -337,10 +429,10 @@ AMI_EXPORT long AMI_Init(double* impulse_matrix, long row_size, long aggressors,
         instance->transmitter = std::make_unique<raistep_ami::Transmitter>(raistep_ami::read_settings(root),
                                                                           sample_interval, bit_time);
         instance->transmitter->filter_impulse(impulse_matrix, row_size, aggressors);
-        instance->message = instance->transmitter->summary();
+        instance->message = "raistep_tx: " + timing.str() + ", " + instance->transmitter->summary();
     } catch (const std::exception& error) {
         instance->transmitter.reset();
-        instance->message = std::string("raistep_tx: AMI_Init failed: ") + error.what();
+        instance->message = "raistep_tx: AMI_Init failed at " + timing.str() + ": " + error.what();
         status = 0;
     }
     instance->parameters_out = "(" + instance->root + ")";

@@ -344,4 +344,12 @@ std::vector<raistep::DriverParameters> embedded_corners() {
     return corners;
 }
 
+int default_post_code() {
+    return 8;
+}
+
+const char* checked_rates() {
+    return "1.0, 2.0 and 2.5 Gb/s";
+}
+
 }  // namespace raistep_ami

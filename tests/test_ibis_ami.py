@@ -212,8 +212,8 @@ def test_far_end_eye_agrees_with_the_model(library, configurator, tmp_path, repo
     assert eye.height * 1e3 == pytest.approx(figures["eye_height_mv"], rel=HEIGHT_TOLERANCE)
     assert eye.width_ui == pytest.approx(figures["eye_width_ui"], abs=WIDTH_TOLERANCE_UI)
 
-    # compare the waveforms once the line has filled
-    filled = model_wave[:, 0] > start
+    # compare the waveforms once the line has filled, up to the end of the lagged AMI output
+    filled = (model_wave[:, 0] > start) & (model_wave[:, 0] <= times[-1])
     difference = np.interp(model_wave[filled, 0], times, wave) - model_wave[filled, 1]
     swing = np.ptp(model_wave[filled, 1])
     report(f"largest waveform difference {np.max(np.abs(difference)) * 1e3:.3f} mV of {swing * 1e3:.1f} mV")
@@ -258,7 +258,7 @@ def test_skew_moves_the_crossings_of_its_own_direction(library, configurator, tm
     zero = skewed_params(tmp_path, "zero")
     folded, rising = crossings(zero, 0)
     assert np.ptp(folded) < 0.5e-12
-    assert np.mean(folded) == pytest.approx(half, abs=0.5e-12)
+    assert np.mean(folded) == pytest.approx(half + UI / 2, abs=0.5e-12)
 
     # rising main edges late and falling ones early, then the other way round
     for name, rise, fall in (("late_rise", 40.0, -40.0), ("early_rise", -20.0, 60.0)):
@@ -267,8 +267,8 @@ def test_skew_moves_the_crossings_of_its_own_direction(library, configurator, tm
         moved = np.mean(folded[rising]) - np.mean(folded[~rising])
         report(f"{name}: rising crossings {moved * 1e12:+.2f} ps from falling ones at code 0")
         assert moved == pytest.approx((rise - fall) / 2 * 1e-12, abs=0.5e-12)
-        lag = max(0.0, -rise / 2, -fall / 2) * 1e-12
-        assert np.mean(folded[rising]) == pytest.approx(half + lag + rise / 2 * 1e-12, abs=0.5e-12)
+        lag = UI / 2 + max(0.0, -rise / 2, -fall / 2) * 1e-12
+        assert np.mean(folded[rising]) == pytest.approx(np.mod(half + lag + rise / 2 * 1e-12, UI), abs=0.5e-12)
 
     # pre-emphasis spreads the crossings further when the streams are skewed
     plain, _ = crossings(zero, CODE)
@@ -338,10 +338,11 @@ def test_library_check_finds_new_versions_exports_and_libraries():
         library_faults("objdump: raistep_tx.so: file format not recognized\n", headers)
 
 
-# Failures
+# Direct calls
 
-def raw_init(library, parameters):
-    """Call AMI_Init directly, because pyibisami does not look at its return value."""
+def raw_init(library, parameters, impulse=None, sample=SAMPLE, bit_time=UI, stimulus=None):
+    """Call AMI_Init and AMI_GetWave directly, because pyibisami does not look at the return value
+    of AMI_Init, and return both statuses, the message and the output wave."""
     handle = ctypes.CDLL(str(library))
     handle.AMI_Init.restype = ctypes.c_long
     handle.AMI_Init.argtypes = [ctypes.POINTER(c_double), ctypes.c_long, ctypes.c_long, c_double, c_double,
@@ -351,22 +352,65 @@ def raw_init(library, parameters):
     handle.AMI_GetWave.argtypes = [ctypes.POINTER(c_double), ctypes.c_long, ctypes.POINTER(c_double),
                                    ctypes.POINTER(ctypes.c_char_p), ctypes.c_void_p]
     handle.AMI_Close.argtypes = [ctypes.c_void_p]
-    impulse = (c_double * 256)(*([0.0, 1.0 / SAMPLE] + [0.0] * 254))
+    if impulse is None:
+        impulse = np.r_[0.0, 1.0 / SAMPLE, np.zeros(254)]
+    matrix = (c_double * len(impulse))(*impulse)
     out, memory, message = ctypes.c_char_p(), ctypes.c_void_p(), ctypes.c_char_p()
-    status = handle.AMI_Init(impulse, 256, 0, SAMPLE, UI, parameters.encode(), ctypes.byref(out),
+    status = handle.AMI_Init(matrix, len(impulse), 0, sample, bit_time, parameters.encode(), ctypes.byref(out),
                              ctypes.byref(memory), ctypes.byref(message))
     text = message.value.decode() if message.value else ""
-    wave = (c_double * 64)(*([0.5] * 64))
-    clocks = (c_double * 16)()
-    wave_status = handle.AMI_GetWave(wave, 64, clocks, ctypes.byref(out), memory)
+    if stimulus is None:
+        stimulus = np.full(64, 0.5)
+    wave = (c_double * len(stimulus))(*stimulus)
+    clocks = (c_double * (len(stimulus) + 1))()
+    wave_status = handle.AMI_GetWave(wave, len(stimulus), clocks, ctypes.byref(out), memory)
     handle.AMI_Close(memory)
-    return status, wave_status, text
+    return status, wave_status, text, np.array(wave[:])
 
 
 def test_good_parameters_initialise(library):
-    status, wave_status, message = raw_init(library, '(raistep_tx (post_code 12) (corner "fast") (driver_step False))')
+    status, wave_status, message, _ = raw_init(library, '(raistep_tx (post_code 12) (corner "fast") (driver_step False))')
     assert (status, wave_status) == (1, 1), message
-    assert "corner fast" in message and "post_code 12" in message
+    assert "corner fast" in message and "post_code 12," in message
+    assert "sample interval 7.8125 ps, bit time 500 ps" in message
+    assert "characterised at 2.0 Gb/s, lane checked at 1.0, 2.0 and 2.5 Gb/s" in message
+
+
+def test_missing_post_code_runs_the_ami_default(library, configurator, report):
+    default = configurator.input_ami_params["post_code"]
+    stimulus = np.repeat(prbs.prbs7(40).astype(float), SAMPLES_PER_UI) - 0.5
+    status, _, message, missing = raw_init(library, '(raistep_tx (corner "tt"))', stimulus=stimulus)
+    assert status == 1, message
+    report(message)
+    assert f"post_code {default} (the .ami default)" in message
+
+    # the same wave as the default code given, and not that of its neighbours
+    _, _, _, given = raw_init(library, f'(raistep_tx (corner "tt") (post_code {default}))', stimulus=stimulus)
+    assert np.array_equal(missing, given)
+    for neighbour in (default - 1, default + 1):
+        _, _, _, other = raw_init(library, f'(raistep_tx (corner "tt") (post_code {neighbour}))', stimulus=stimulus)
+        assert np.max(np.abs(other - missing)) > 0.01
+
+
+# Failures
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf, -np.inf])
+def test_non_finite_impulse_is_refused(library, bad):
+    impulse = np.r_[0.0, 1.0 / SAMPLE, np.zeros(254)]
+    impulse[200] = bad
+    status, wave_status, message, _ = raw_init(library, "(raistep_tx)", impulse=impulse)
+    assert status == 0 and wave_status == 0
+    assert "not finite at row 201 of column 1" in message, message
+    assert "sample interval 7.8125 ps, bit time 500 ps" in message
+
+
+@pytest.mark.parametrize("sample,bit_time", [(np.nan, UI), (SAMPLE, np.inf), (0.0, UI), (SAMPLE, -UI),
+                                             (SAMPLE, 0.0)])
+def test_bad_timing_is_refused(library, sample, bit_time):
+    status, wave_status, message, _ = raw_init(library, "(raistep_tx)", sample=sample, bit_time=bit_time)
+    assert status == 0 and wave_status == 0
+    assert "must be finite and above 0" in message, message
+    assert f"sample interval {sample * 1e12:g} ps, bit time {bit_time * 1e12:g} ps" in message
 
 
 @pytest.mark.parametrize("parameters,complaint", [
@@ -383,6 +427,6 @@ def test_good_parameters_initialise(library):
     (f'(raistep_tx (driver_file "{ROOT}/tests/cases/model_garbled.params"))', "model_garbled.params:"),
 ])
 def test_bad_parameters_fail_init_with_a_message(library, parameters, complaint):
-    status, wave_status, message = raw_init(library, parameters)
+    status, wave_status, message, _ = raw_init(library, parameters)
     assert status == 0 and wave_status == 0
     assert "AMI_Init failed" in message and complaint in message, message
