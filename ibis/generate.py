@@ -40,16 +40,25 @@ FIXTURE_OHMS = 50.0
 DEFAULT_CODE = 8
 CHECKED_RATES_GBPS = (1.0, 2.0, 2.5)
 
-# I-V sweep and table axes (V)
+# I-V sweep and table axes (V). The pull-down table starts at 0.4 V, because below it the pin sits
+# under the switch pair's common source and the off switch conducts backwards in both states,
+# which bends the difference between them. The output never goes below about 0.8 V in use.
 SWEEP = (-1.5, 2.7, 0.01)
-TABLE = (-1.3, 2.6, 0.05)
+CLAMP_TABLE = (-1.3, 2.6, 0.05)
+PULLDOWN_TABLE = (0.4, 2.6, 0.05)
+# The switched leg adds at most its tail current, so more than this means a junction leaked in.
+SWITCHED_LIMIT = 0.05
 
-# Waveform pattern and table: runs of six bits, a table point every 2 ps for 1 ns
+# Waveform pattern and table: a table point every 2.5 ps for 2 ns, because the falling edge takes
+# well over 1 ns to settle
 WAVE_PATTERN = [0] * 9 + [1] * 6 + [0] * 8
 WAVE_RISE_BIT = 9
 WAVE_FALL_BIT = 15
-WAVE_STEP = 2e-12
-WAVE_LENGTH = 1000e-12
+WAVE_STEP = 2.5e-12
+WAVE_LENGTH = 2000e-12
+# The end of a table must lie within 1 mV of a 200 mV swing of its settled level, each taken as
+# the mean over one clock period to remove the clock's ripple
+WAVE_SETTLED = 0.005
 
 
 # Cells and corners
@@ -87,8 +96,8 @@ def _pin_sources(dm, vdd):
 
 
 def iv_deck(folder, header, netlist, vdd):
-    """DC sweeps of txp with txout and its pads driving high and low, of the pad's protection and the
-    load resistor alone, and the pin capacitance at the output common mode."""
+    """DC sweeps of txp with txout and its pads driving high and low and of the supply-side ESD diode
+    and load resistor alone, and the pin capacitance at the output common mode."""
     start, stop, step = SWEEP
     posts = " ".join(["0"] * 12)
     deck = f"""* Raistep output I-V tables
@@ -112,9 +121,7 @@ vpin txp 0 dc {vdd - 0.2:g} ac 0
 * The IBIS fixture is an ideal resistor by definition, so the kit's rppd is not used here.
 rfixn txn vdd {FIXTURE_OHMS:g}
 
-* ESD diodes as placed in txpad, and the output load resistor as placed in the combiner
-vgnd gpin 0 dc 0
-xdgnd vdd gpin 0 diodevss_2kv
+* supply-side ESD diode as placed in txpad, and the output load resistor as placed in the combiner
 vpower ppin 0 dc 0
 xdpower vdd ppin 0 diodevdd_2kv
 xrpower vdd ppin 0 {characterise.RPPD}
@@ -124,6 +131,9 @@ xrpower vdd ppin 0 {characterise.RPPD}
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
+* The pull-down table is the difference of two sweeps of up to 0.1 A, so the default reltol of
+* 1e-3 leaves steps of 10 uA in it that break its monotonicity.
+option reltol=1e-6 abstol=1e-13 vntol=1e-9
 op
 alter vpin ac = 1
 ac lin 1 {characterise.PAD_TEST_HZ} {characterise.PAD_TEST_HZ}
@@ -136,8 +146,6 @@ alter vmsrc dc = {vdd:g}
 alter vmbsrc dc = 0
 dc vpin {start} {stop} {step}
 wrdata {folder / 'iv_low.txt'} i(vpin)
-dc vgnd {start} {stop} {step}
-wrdata {folder / 'iv_gnd.txt'} i(vgnd)
 dc vpower {start} {stop} {step}
 wrdata {folder / 'iv_power.txt'} i(vpower)
 quit 0
@@ -209,8 +217,8 @@ quit 0
 
 # Readers
 
-def table_axis():
-    start, stop, step = TABLE
+def table_axis(table):
+    start, stop, step = table
     return np.round(np.arange(start, stop + step / 2, step), 6)
 
 
@@ -225,48 +233,71 @@ def read_iv(folder, name, vector):
     return sweep, current
 
 
-def iv_tables(folder, vdd):
-    """Return the four IBIS tables of one corner on the table axis, current into the pin (A).
+def monotonic_faults(volts, columns, rising=True):
+    """Points where a column of a table turns back, as 'column at volts' strings."""
+    faults = []
+    for name, current in columns.items():
+        steps = np.diff(np.asarray(current, float)) * (1 if rising else -1)
+        faults += [f"{name} at {volts[index + 1]:.3f} V" for index in np.nonzero(steps < 0)[0]]
+    return faults
 
-    A CML leg has no high-impedance state, so the clamps come from the parts that are always on. The
-    power clamp holds the load resistor and the supply-side ESD diode, the ground clamp the
-    ground-side ESD diode, and the pull-up and pull-down what the rest of the leg adds in each state.
+
+def iv_tables(folder, vdd, corner=""):
+    """Return the four IBIS tables of one corner, current into the pin (A), and their axes.
+
+    A CML leg has no high-impedance state, and its high state is the one with its own switch off.
+    The clamp tables therefore hold everything the leg draws in the high state: the power clamp the
+    load resistor and the supply-side ESD diode, swept alone, and the ground clamp the rest (the
+    ground-side ESD diode and the junctions of the switch pair). The pull-down holds what the leg
+    adds in the low state, and the pull-up, which adds nothing, is zero.
     """
     sweep, high = read_iv(folder, "iv_high.txt", "i(vpin)")
     _, low = read_iv(folder, "iv_low.txt", "i(vpin)")
-    _, ground = read_iv(folder, "iv_gnd.txt", "i(vgnd)")
     _, power = read_iv(folder, "iv_power.txt", "i(vpower)")
-    axis = table_axis()
-    below = vdd - axis
+    clamp_axis, pulldown_axis = table_axis(CLAMP_TABLE), table_axis(PULLDOWN_TABLE)
 
     def at(current, pin):
         if np.min(pin) < sweep[0] - 1e-9 or np.max(pin) > sweep[-1] + 1e-9:
             raise ValueError(f"the table reaches {np.min(pin):g} V to {np.max(pin):g} V, beyond the sweep")
         return np.interp(pin, sweep, current)
 
-    clamps = ground + power
-    return {
-        "pulldown": at(low - clamps, axis),
-        "pullup": at(high - clamps, below),
-        "gnd_clamp": at(ground, axis),
-        "power_clamp": at(power, below),
+    tables = {
+        "pulldown": at(low - high, pulldown_axis),
+        "pullup": np.zeros(clamp_axis.size),
+        "gnd_clamp": at(high - power, clamp_axis),
+        "power_clamp": at(power, vdd - clamp_axis),
     }
+
+    # check the switched tables
+    faults = monotonic_faults(pulldown_axis, {"pulldown": tables["pulldown"]})
+    if faults:
+        raise ValueError(f"the {corner} pull-down table is not monotonic: {', '.join(faults)}")
+    largest = np.max(np.abs(tables["pulldown"]))
+    if largest > SWITCHED_LIMIT:
+        raise ValueError(f"the {corner} pull-down table reaches {largest * 1e3:.1f} mA")
+    return tables, {"pulldown": pulldown_axis, "pullup": clamp_axis, "gnd_clamp": clamp_axis,
+                    "power_clamp": clamp_axis}
 
 
 def wave_edges(folder, vdd):
     """Return the rising and falling txp waveforms on the table grid from their launching clock edge,
-    and the 20-80 % time and swing of each."""
+    and the 20-80 % time and swing of each, after checking that each table ends settled."""
     wave = measure.read_wrdata(folder / "wave.txt", ["v(txp)", "v(txn)", "v(ck_buf)"])
     t, txp, clock = wave["time"], wave["v(txp)"], wave["v(ck_buf)"]
     clock_times, clock_rising = skew.crossings(t, clock, vdd / 2)
     clock_times = clock_times[clock_rising]
     grid = np.arange(0, WAVE_LENGTH + WAVE_STEP / 2, WAVE_STEP)
+    period = characterise.UI
+    middle = (np.max(txp) + np.min(txp)) / 2
+    times, directions = skew.crossings(t, txp, middle)
+
+    def period_mean(end):
+        return float(np.mean(np.interp(np.linspace(end - period, end, 201), t, txp)))
+
     edges = {}
     for name, bit, rising in (("rising", WAVE_RISE_BIT, True), ("falling", WAVE_FALL_BIT, False)):
         # find the output crossing in the bit's own UI and the clock edge that launched it
         nominal = characterise.CLOCK_START + bit * characterise.UI
-        middle = (np.max(txp) + np.min(txp)) / 2
-        times, directions = skew.crossings(t, txp, middle)
         inside = (times > nominal) & (times < nominal + 2 * characterise.UI) & (directions == rising)
         if np.count_nonzero(inside) != 1:
             raise ValueError(f"{np.count_nonzero(inside)} {name} crossings of txp near {nominal:.4e} s, one expected")
@@ -275,20 +306,26 @@ def wave_edges(folder, vdd):
         if launch.size == 0:
             raise ValueError(f"no clock edge before the {name} crossing at {crossing:.4e} s")
         origin = launch[-1]
-        if origin + WAVE_LENGTH > t[-1]:
-            raise ValueError(f"the transient ends before the {name} table does")
+
+        # settled level: the clock period before the next edge's own period, or the transient's last
+        later = times[times > crossing]
+        settled_end = later[0] - period if later.size else t[-1]
+        if origin + WAVE_LENGTH > settled_end - period:
+            raise ValueError(f"the {name} table runs into the next edge or past the transient")
         values = np.interp(origin + grid, t, txp)
-        start, end = values[0], values[-1]
-        swing = end - start
+        start, final, settled = values[0], period_mean(origin + WAVE_LENGTH), period_mean(settled_end)
+        swing = settled - start
         if abs(swing) < 0.05 or (swing > 0) != rising:
             raise ValueError(f"the {name} edge moves txp by {swing * 1e3:.1f} mV")
+        if abs(final - settled) > WAVE_SETTLED * abs(swing):
+            raise ValueError(f"the {name} edge has not settled within {WAVE_LENGTH * 1e12:.0f} ps: its table ends "
+                             f"{(final - settled) * 1e3:+.2f} mV from its settled level, "
+                             f"{abs(final - settled) / abs(swing) * 100:.2f} % of its swing")
         normal = (values - start) / swing
-        if np.max(np.abs(normal[-50:] - 1)) > 0.01:
-            raise ValueError(f"the {name} edge has not settled within {WAVE_LENGTH * 1e12:.0f} ps")
         twenty = _first_time(grid, normal, 0.2)
         eighty = _first_time(grid, normal, 0.8)
         edges[name] = {"values": values, "delay": crossing - origin, "ramp_v": 0.6 * abs(swing),
-                       "ramp_s": eighty - twenty}
+                       "ramp_s": eighty - twenty, "settled_error": (final - settled) / swing}
     return grid, edges
 
 
@@ -316,7 +353,7 @@ def _iv_block(keyword, axis, tables):
     return lines
 
 
-def ibs_text(banner, source, corners, axis, grid):
+def ibs_text(banner, source, corners, axes, grid):
     """Text of the .ibs file from the per-corner results."""
     tt, slow, fast = (corners[name] for name in CORNERS)
 
@@ -330,9 +367,11 @@ def ibs_text(banner, source, corners, axis, grid):
         "[File Rev]      1.0",
         f"[Source]        ngspice 45 runs of the delay array and txout ({source}) with its pads at the tt, slow and fast corners",
         "[Notes]         The output is a CML leg with a 50 ohm rppd load to vdd, which sits in the",
-        "                POWER Clamp table with the pad's supply-side ESD diode. The pull-down is the",
-        "                tail current at pre-emphasis code 0, and pre-emphasis, edge shape and Q/QB",
-        f"                crossing skew are in the algorithmic model {AMI_FILE}.",
+        "                POWER Clamp table with the pad's supply-side ESD diode. The GND Clamp holds",
+        "                the rest of the leg with its switch off, junctions included. The pull-down",
+        "                is what the tail current at pre-emphasis code 0 adds in the low state, and",
+        "                the pull-up is zero. Pre-emphasis, edge shape and the crossing delays of",
+        f"                each stream are in the algorithmic model {AMI_FILE}.",
         "|",
         f"[Component]     {COMPONENT}",
         "[Manufacturer]  Raistep",
@@ -366,7 +405,7 @@ def ibs_text(banner, source, corners, axis, grid):
     ]
     for keyword, key in (("Pulldown", "pulldown"), ("Pullup", "pullup"), ("GND Clamp", "gnd_clamp"),
                          ("POWER Clamp", "power_clamp")):
-        lines += _iv_block(keyword, axis, {name: corners[name]["tables"][key] for name in CORNERS})
+        lines += _iv_block(keyword, axes[key], {name: corners[name]["tables"][key] for name in CORNERS})
         lines.append("|")
 
     # ramp and waveforms
@@ -534,8 +573,8 @@ def main(argv=None):
         parameters[corner], rise = driver_parameters(folder, vdd, corner, temp)
         grid, edges = wave_edges(folder, vdd)
         pin_ff = characterise.echoed((folder / "iv.log").read_text(errors="replace"), "pin_ff")
-        corners[corner] = {"vdd": vdd, "temp": temp, "pin_ff": pin_ff, "tables": iv_tables(folder, vdd),
-                           "edges": edges}
+        tables, axes = iv_tables(folder, vdd, corner)
+        corners[corner] = {"vdd": vdd, "temp": temp, "pin_ff": pin_ff, "tables": tables, "edges": edges}
         values = parameters[corner]
         say(f"{corner}: main {values['main_ma'][0]:.3f} mA and post 0 mA at code 0, main "
             f"{values['main_ma'][DEFAULT_CODE]:.3f} mA and post {values['post_ma'][DEFAULT_CODE]:.3f} mA at code "
@@ -551,7 +590,7 @@ def main(argv=None):
         path = args.out / f"driver_{corner}.params"
         characterise.write_parameters(path, parameters[corner])
         written.append(write_generated(path, banner, path.read_text(), "#"))
-    ibs = ibs_text(banner, source, corners, table_axis(), grid)
+    ibs = ibs_text(banner, source, corners, axes, grid)
     written.append(write_generated(args.out / "raistep.ibs", banner, ibs, "|"))
     written.append(write_generated(args.out / AMI_FILE, banner, ami_text(banner), "|"))
     parameters = {corner: characterise.read_parameters(args.out / f"driver_{corner}.params") for corner in CORNERS}
