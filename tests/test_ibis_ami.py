@@ -63,20 +63,22 @@ def configurator():
 
 
 def channel(params, folder):
-    """Far-end volts per sample for one unit of AMI output, from the model's line with an ideal step.
+    """Far-end volts per sample for one unit of AMI output, from the model's line with an ideal step,
+    at 64 samples to the parameter file's unit interval.
 
     One unit is 2 I_m(0) of differential drive current. The model's pulse of one UI of current is
     summed into its edge response, whose increments are the impulse at the sample interval.
     """
     values = characterise.read_parameters(params)
+    sample = values["unit_interval_ps"] * 1e-12 / SAMPLES_PER_UI
     ideal = dict(values, step_ps=np.arange(301.0), step=np.r_[0.0, np.ones(300)])
     ideal_path = characterise.write_parameters(Path(folder) / "ideal_step.params", ideal)
     pulse_path = Path(folder) / "pulse.txt"
     subprocess.run([str(TOOL), "pulse", "--params", str(ideal_path), "--loss-db", str(LOSS_DB), "--out",
                     str(pulse_path)], check=True, capture_output=True, text=True)
     data = np.loadtxt(pulse_path)
-    if data.ndim != 2 or data.shape[0] < 1000 or abs(data[1, 0] - SAMPLE) > 1e-3 * SAMPLE:
-        pytest.fail(f"{pulse_path} is not a pulse at {SAMPLE:.4e} s a sample")
+    if data.ndim != 2 or data.shape[0] < 1000 or abs(data[1, 0] - sample) > 1e-3 * sample:
+        pytest.fail(f"{pulse_path} is not a pulse at {sample:.4e} s a sample")
     pulse = data[:, 1]
     edge = np.zeros_like(pulse)
     for start in range(0, pulse.size, SAMPLES_PER_UI):
@@ -85,25 +87,27 @@ def channel(params, folder):
     return np.diff(edge, prepend=0.0) * scale, edge[-1] * scale
 
 
-def open_model(library, configurator, impulse, **settings):
+def open_model(library, configurator, impulse, ui=UI, **settings):
     """Initialise the library through pyibisami and return it, its message and its Init output."""
     model = AMIModel(str(library))
     params = dict(configurator.input_ami_params, **settings)
-    initializer = configurator.get_init(UI, SAMPLE, impulse / SAMPLE, ami_params=params)
+    sample = ui / SAMPLES_PER_UI
+    initializer = configurator.get_init(ui, sample, impulse / sample, ami_params=params)
     model.initialize(initializer)
     message = model.msg.decode() if model.msg else ""
-    return model, message, np.array(model.initOut) * SAMPLE
+    return model, message, np.array(model.initOut) * sample
 
 
-def far_end(model, impulse, settled, bits, bits_per_call=64):
+def far_end(model, impulse, settled, bits, bits_per_call=64, ui=UI):
     """Run the stimulus through GetWave and the channel, and return times that allow for the
     output lag and the half sample that the discrete convolution adds."""
+    sample = ui / SAMPLES_PER_UI
     stimulus = np.repeat(np.asarray(bits, float), SAMPLES_PER_UI) - 0.5
     output, _, _ = model.getWave(stimulus, bits_per_call=bits_per_call)
     assert output.size == stimulus.size
     lag = float(re.search(r"output lag ([-+0-9.e]+) ps", model.msg.decode()).group(1)) * 1e-12
     wave = fftconvolve(output - output[0], impulse)[:output.size] + output[0] * settled
-    times = np.arange(output.size) * SAMPLE - SAMPLE / 2 - lag
+    times = np.arange(output.size) * sample - sample / 2 - lag
     return times, wave, output
 
 
@@ -192,22 +196,32 @@ def test_channel_file_loses_14_db_at_1_ghz(report):
 
 # Model
 
-@pytest.mark.parametrize("corner,code", [("tt", CODE), ("slow", CODE), ("fast", CODE), ("tt", 0), ("tt", 12)])
-def test_far_end_eye_agrees_with_the_model(library, configurator, tmp_path, report, corner, code):
+# Rates other than the characterised one run the embedded corner at the simulator's bit time,
+# against the model on a copy of the same parameter file at that unit interval.
+@pytest.mark.parametrize("corner,code,rate", [("tt", CODE, 2.0), ("slow", CODE, 2.0), ("fast", CODE, 2.0),
+                                              ("tt", 0, 2.0), ("tt", 12, 2.0), ("fast", CODE, 1.0),
+                                              ("tt", 11, 2.5)])
+def test_far_end_eye_agrees_with_the_model(library, configurator, tmp_path, report, corner, code, rate):
     params = generated(IBIS / f"driver_{corner}.params")
+    ui = 1e-9 / rate
+    if rate != 2.0:
+        values = characterise.read_parameters(params)
+        values["unit_interval_ps"] = ui * 1e12
+        params = characterise.write_parameters(tmp_path / f"driver_{corner}_{rate:g}.params", values)
     impulse, settled = channel(params, tmp_path)
-    model, message, _ = open_model(library, configurator, impulse, post_code=code, corner=corner)
+    model, message, _ = open_model(library, configurator, impulse, ui=ui, post_code=code, corner=corner)
     report(message)
     assert f"corner {corner} from embedded {corner}" in message
+    assert ("not the characterised one" in message) == (rate != 2.0)
 
     # run the same bits through both
     bits = prbs.prbs7(2 * 127 + 64)
-    times, wave, _ = far_end(model, impulse, settled, bits)
+    times, wave, _ = far_end(model, impulse, settled, bits, ui=ui)
     figures, model_wave = model_eye(params, bits, code, tmp_path)
-    start = SKIP * UI + figures["cursor"] - UI / 2
+    start = SKIP * ui + figures["cursor"] - ui / 2
     count = int(figures["bits_measured"])
-    eye = measure.eye(times, wave, UI, start, start + count * UI, SAMPLES_PER_UI, sent=bits[SKIP:])
-    report(f"{corner} code {code}: AMI eye {eye.height * 1e3:.3f} mV {eye.width_ui:.4f} UI, model "
+    eye = measure.eye(times, wave, ui, start, start + count * ui, SAMPLES_PER_UI, sent=bits[SKIP:])
+    report(f"{corner} code {code} at {rate:.1f} Gb/s: AMI eye {eye.height * 1e3:.3f} mV {eye.width_ui:.4f} UI, model "
            f"{figures['eye_height_mv']:.3f} mV {figures['eye_width_ui']:.4f} UI over {count} bits")
     assert eye.height * 1e3 == pytest.approx(figures["eye_height_mv"], rel=HEIGHT_TOLERANCE)
     assert eye.width_ui == pytest.approx(figures["eye_width_ui"], abs=WIDTH_TOLERANCE_UI)
