@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from raistep import measure, skew, termination
+from raistep import crossing, measure, skew, termination
 from raistep.spice import write_spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,25 +26,23 @@ DATA_DELAY = 80e-12        # data changes this long after each rising clock edge
 SOURCE_OHMS = 50.0
 RPPD = "rppd w=12u l=2.04u b=0"      # the near-end load as drawn in the combiner
 RPPD_TEST_CURRENT = 4e-3
-LANE_WIRE_FF = 20.0
-OUTPUT_BUS_FF = 40.0
+LANE_WIRE_FF = 20.0        # txp and txn from txout to the pads, as in tx_lane
 LATCH_INPUT_FF = 10.0      # a resync latch input, on delay-array outputs that txout does not load
 ROUTE_FF = 5.0             # each delay-array output's route to txout
 PAD_TEST_HZ = 100e6
+OUTPUT_CM_DROP = 0.2       # output common mode below vdd, half the 8 mA tail in a 50 ohm load
 LEVEL_CASES = ((1, 1), (1, 0), (0, 0), (0, 1))   # (dm, dp), one input changing at a time
 
 # Step run patterns
 # The main stream steps with the post stream held still, because the post predriver edge
 # couples into the output even at code 0. The post stream toggles once in the preamble to
-# measure that coupling, then both streams run the same mixed pattern, post one bit late.
+# measure that coupling.
 LEAD = 9
 STEP_RUN = 5
-MIXED = [1, 0] * 12 + [1, 1, 0, 0] * 3 + [1, 1, 1, 0, 0, 0]
-MAIN_PATTERN = [0] * LEAD + [1] * STEP_RUN + [0] * STEP_RUN + MIXED + [0] * 3
-POST_PATTERN = [0] * 2 + [1] * 2 + [0] * (LEAD + 2 * STEP_RUN - 3) + MIXED + [0] * 2
+MAIN_PATTERN = [0] * LEAD + [1] * STEP_RUN + [0] * STEP_RUN + [0] * 3
+POST_PATTERN = [0] * 2 + [1] * 2 + [0] * (LEAD + 2 * STEP_RUN - 1)
 SETTLED_UI = 3            # the latches hold power-up states for this many UI from the first clock edge
 STEP_EDGES = 2
-MIN_TRANSITIONS = 16
 TIME_STEP = 1e-12
 MAX_STEP = 10e-12
 STEP_LENGTH = 800e-12
@@ -54,6 +52,19 @@ STEP_START = 0.01          # the time origin is where the edge first leaves 1 % 
 # final level and fall back by this much before it counts as non-monotone.
 STEP_OVERSHOOT = 0.04
 
+# Timing run at a code with post current, the post stream one UI behind the main one as in the
+# lane. Each 0011 group holds one main-only and one post-only edge of each direction.
+TIMING_CODE = 12
+TIMING_PATTERN = [0] * 6 + [0, 0, 1, 1] * 17 + [1, 0] * 4 + [1, 1, 1, 0, 0, 0] + [0] * 2
+# Crossing windows from each rising edge of the resync clock, in UI. The resync outputs cross
+# about 60 ps after the clock and the pads about 100 ps later.
+RESYNC_WINDOW = (-0.25, 0.75)
+PAD_WINDOW = (0.0, 1.0)
+DELAY_KEYS = [f"{stage}_delay_{stream}_{direction}_ps" for stage in ("pad", "resync")
+              for stream in ("main", "post") for direction in ("rise", "fall")]
+# Keys of the format before the crossing delays and the output capacitance, refused by name
+RETIRED_KEYS = ("near_pad_ff", "skew_main_rise_ps", "skew_main_fall_ps", "skew_post_rise_ps", "skew_post_fall_ps")
+
 # Parameter file layout: key, value count (None for the step length), numeric
 PARAMETERS = [
     ("corner", 1, False),
@@ -62,16 +73,13 @@ PARAMETERS = [
     ("unit_interval_ps", 1, True),
     ("load_ohms", 1, True),
     ("termination_ohms", 1, True),
-    ("near_pad_ff", 1, True),
+    ("output_ff", 1, True),
     ("far_pad_ff", 1, True),
     ("main_ma", CODES, True),
     ("post_ma", CODES, True),
     ("step_ps", None, True),
     ("step", None, True),
-    ("skew_main_rise_ps", 1, True),
-    ("skew_main_fall_ps", 1, True),
-    ("skew_post_rise_ps", 1, True),
-    ("skew_post_fall_ps", 1, True),
+    *[(key, 1, True) for key in DELAY_KEYS],
 ]
 
 
@@ -113,6 +121,9 @@ def read_parameters(path):
         key = key.strip()
         if not equals or not key:
             raise ValueError(f"{path}:{number}: no 'name = value' in {stripped!r}")
+        if key in RETIRED_KEYS:
+            raise ValueError(f"{path}:{number}: key {key!r} is from the old format, which the model no longer "
+                             "reads; characterise the corner again to get output_ff and the crossing delays")
         if key not in layout:
             raise ValueError(f"{path}:{number}: unknown key {key!r}")
         if key in values:
@@ -180,7 +191,7 @@ def _check_parameters(values, name, where=None):
         fail("main_ma", "must be positive at every code")
     if np.asarray(values["post_ma"])[0] != 0:
         fail("post_ma", "must be 0 at code 0")
-    for key in ("vdd_v", "unit_interval_ps", "load_ohms", "termination_ohms", "near_pad_ff", "far_pad_ff"):
+    for key in ("vdd_v", "unit_interval_ps", "load_ohms", "termination_ohms", "output_ff", "far_pad_ff"):
         if float(values[key]) <= 0:
             fail(key, "must be positive")
 
@@ -229,7 +240,7 @@ def tap_currents(v11, v10, v00, v01, r_dc):
     return main, post
 
 
-# Step and skew
+# Step
 
 def normalised_step(t, v, crossing, ui, run_bits, time_step, length):
     """Cut one edge out of a differential waveform and normalise it from 0 to 1.
@@ -280,6 +291,14 @@ def check_step(step):
         raise ValueError(f"the step ends at {step[-1]:.4f}, not 1")
 
 
+def output_current(t, v, tau):
+    """Drive current, in volts across the DC load, that gives v through a load of time constant tau."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if not np.isfinite(tau) or tau < 0:
+        raise ValueError(f"the load time constant must be finite and not negative, got {tau!r}")
+    return v + tau * np.gradient(v, t)
+
+
 def rise_time(grid, step, low=0.2, high=0.8):
     """Time between the first crossings of low and high."""
     return _first_crossing(grid, step, high) - _first_crossing(grid, step, low)
@@ -327,7 +346,7 @@ def _load(near_p, near_n, far_length):
 
 
 def passive_deck(run_dir, header, netlist, far_length):
-    deck = f"""* Raistep rppd and pad capacitance
+    deck = f"""* Raistep rppd and far-end pad
 .include {header}
 .include {netlist}
 
@@ -336,14 +355,9 @@ irtest 0 rtest dc {RPPD_TEST_CURRENT}
 xrtest rtest 0 0 {RPPD}
 irfar 0 rfar dc {RPPD_TEST_CURRENT}
 {termination.leg("xrfar", "rfar", "0", far_length)}
-* pads at the output common mode
-vnear near 0 dc {{vdd-0.2}} ac 1
-xpadnear near vnearsupply 0 txpad
-xwire near 0 cparasitic c={LANE_WIRE_FF}f
-xbus near 0 cparasitic c={OUTPUT_BUS_FF}f
-vfar far 0 dc {{vdd-0.2}} ac 1
+* far-end pad at the output common mode
+vfar far 0 dc {{vdd-{OUTPUT_CM_DROP}}} ac 1
 xpadfar far vfarsupply 0 txpad
-vnearsupply vnearsupply 0 {{vdd}}
 vfarsupply vfarsupply 0 {{vdd}}
 
 .control
@@ -354,15 +368,69 @@ echo "rppd_ohms $&rppd_ohms"
 let far_ohms = v(rfar) / {RPPD_TEST_CURRENT}
 echo "far_ohms $&far_ohms"
 ac lin 1 {PAD_TEST_HZ} {PAD_TEST_HZ}
-let near_ff = abs(imag(i(vnear))) / (2 * pi * {PAD_TEST_HZ}) * 1e15
 let far_ff = abs(imag(i(vfar))) / (2 * pi * {PAD_TEST_HZ}) * 1e15
-echo "near_ff $&near_ff"
 echo "far_ff $&far_ff"
 quit 0
 .endc
 .end
 """
     path = run_dir / "passive.sp"
+    path.write_text(deck)
+    return path
+
+
+def output_deck(run_dir, header, netlist, vdd):
+    """AC run of each output leg, txout biased with its data static, in both data states.
+
+    The legs are driven in opposite phase at the output common mode, so a capacitance between
+    txp and txn counts as it does for a differential edge.
+    """
+    posts = " ".join(["0"] * 12)
+    sources = "".join(f"v{name}src {name}src 0 {{vdd}}\n" for name in ("m", "mb", "p", "pb"))
+    states = []
+    for state, high in (("one", ("m", "p")), ("zero", ("mb", "pb"))):
+        # The kit inverters between source and input invert the data.
+        for name in ("m", "mb", "p", "pb"):
+            states.append(f"alter v{name}src dc = {0.0 if name in high else vdd:.6g}")
+        states.append("op")
+        states.append(f"let {state}_dm = v(xdut.dm)")
+        states.append(f"echo \"{state}_dm $&{state}_dm\"")
+        states.append(f"ac lin 1 {PAD_TEST_HZ} {PAD_TEST_HZ}")
+        for leg in ("txp", "txn"):
+            states.append(f"let {state}_{leg}_ff = abs(imag(i(v{leg}))) / (2 * pi * {PAD_TEST_HZ} * 0.5) * 1e15")
+            states.append(f"echo \"{state}_{leg}_ff $&{state}_{leg}_ff\"")
+    control = "\n".join(states)
+    deck = f"""* Raistep output capacitance of txout with its pads
+.include {header}
+.include {netlist}
+
+* supplies and bias reference
+vsup vdd 0 {{vdd}}
+vlat vddlat 0 {{vdd}}
+vsupdrv vdrv 0 {{vdd}}
+iref vdd ibias dc 100u
+
+* static data through kit inverters, resync latches held transparent
+{sources}{_drivers()}vckhigh ck 0 {{vdd}}
+xdut m mb p pb ck {posts} ibias txp txn vddlat vdd 0 txout
+
+* pads and lane wires, legs held at the output common mode
+xpadp txp vdd 0 txpad
+xpadn txn vdd 0 txpad
+xcw_txp txp 0 cparasitic c={LANE_WIRE_FF}f
+xcw_txn txn 0 cparasitic c={LANE_WIRE_FF}f
+vtxp txp 0 dc {{vdd-{OUTPUT_CM_DROP}}} ac 0.5
+vtxn txn 0 dc {{vdd-{OUTPUT_CM_DROP}}} ac 0.5 180
+.nodeset v(ibias)=0.75
+
+.control
+option numdgt=8
+{control}
+quit 0
+.endc
+.end
+"""
+    path = run_dir / "output.sp"
     path.write_text(deck)
     return path
 
@@ -505,6 +573,58 @@ quit 0
     return path
 
 
+def timing_deck(run_dir, header, netlist, vdd, bits, far_length, code=TIMING_CODE, max_step=MAX_STEP, ui=UI):
+    """Transient at a code with post current, one delay array feeding txout as in the lane."""
+    posts = " ".join("vdd" if index < code else "0" for index in range(12))
+    levels = "".join(f".include {level}\n" for level in LEVELS)
+    vectors = "v(ck_buf) v(txp) v(txn) v(xdut.dm) v(xdut.dmb) v(xdut.dp) v(xdut.dpb)"
+    routes = "".join(f"xcw_{node} {node} 0 cparasitic c={ROUTE_FF}f\n" for node in ("m", "mb", "p", "pb"))
+    deck = f"""* Raistep driver crossing delays at code {code}
+.include {header}
+.include {netlist}
+{levels}
+* supplies and bias reference
+vdd vdd 0 {{vdd}}
+vlat vddlat 0 {{vdd}}
+vaux vaux 0 {{vdd}}
+ibias vaux ibias dc 100u
+
+* clock and data
+{clock_source("ck", "ck", vdd, ui)}{data_source("data", "data", bits, vdd, ui)}xbuf ck ck_buf vdd 0 clkbuf
+
+* delay array and output stage
+xdelay data ck_buf m mb p pb vdd 0 delay_array
+xdut m mb p pb ck_buf {posts} ibias txp txn vddlat vdd 0 txout
+
+* wires, pads and 100 ohm termination
+xcw_ck ck_buf 0 cparasitic c=10f
+{routes}xcw_txp txp 0 cparasitic c={LANE_WIRE_FF}f
+xcw_txn txn 0 cparasitic c={LANE_WIRE_FF}f
+{_load("txp", "txn", far_length)}
+.nodeset v(ibias)=0.75 v(txp)={{vdd-0.2}} v(txn)={{vdd-0.2}}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+option method=gear
+option klu
+* Tie every node to ground through 1 Tohm, because the dynamic nodes of the
+* E-TSPC latches float at DC and the operating point can fail without it.
+option rshunt=1e12
+save {vectors}
+tran {TIME_STEP:.3e} {stop_time(bits, ui):.6e} 0 {max_step:.3e}
+linearize
+wrdata {run_dir / 'timing.txt'} {vectors}
+quit 0
+.endc
+.end
+"""
+    path = run_dir / "timing.sp"
+    path.write_text(deck)
+    return path
+
+
 # Runs
 
 def run_ngspice(deck, run_dir):
@@ -571,9 +691,13 @@ def post_feedthrough(t, vdiff, post_crossings, ui):
     return largest
 
 
-def measure_step(run_dir, main_bits, post_bits, vdd, ui=UI):
-    """Return the step, the four skew figures and the post feedthrough from the transient."""
-    names = ["v(txp)", "v(txn)", "v(xdut.dm)", "v(xdut.dmb)", "v(xdut.dp)", "v(xdut.dpb)"]
+def measure_step(run_dir, main_bits, post_bits, vdd, tau, ui=UI):
+    """Return the driver's current step, its output voltage step and the post feedthrough.
+
+    The current is taken from the differential output voltage through the load's time constant
+    tau, so that the model, which applies the output capacitance itself, does not count it twice.
+    """
+    names = ["v(txp)", "v(txn)", "v(xdut.dp)"]
     wave = measure.read_wrdata(run_dir / "step.txt", names)
     t = wave["time"]
     settled_start = CLOCK_START + SETTLED_UI * ui
@@ -581,62 +705,107 @@ def measure_step(run_dir, main_bits, post_bits, vdd, ui=UI):
     if t[-1] < stop - ui / 10:
         raise ValueError(f"the transient ends at {t[-1]:.4e} s, short of {stop:.4e} s")
     vdiff = wave["v(txp)"] - wave["v(txn)"]
-    threshold = vdd / 2
+    current = output_current(t, vdiff, tau)
 
     # Cut the step edges
-    times, rising = skew.crossings(t, vdiff, 0.0)
-    times, rising = times[times > settled_start], rising[times > settled_start]
-    if times.size < STEP_EDGES:
-        raise ValueError(f"{times.size} differential crossings, at least {STEP_EDGES} needed")
-    spacing = np.diff(times[:STEP_EDGES]) / ui
-    if not rising[0] or np.any(rising[1:STEP_EDGES] == rising[:STEP_EDGES - 1]) or np.any(np.abs(spacing - STEP_RUN) > 0.5):
-        raise ValueError(f"the first differential crossings are {spacing} UI apart, not runs of {STEP_RUN}")
-    steps = [normalised_step(t, vdiff, crossing, ui, STEP_RUN, TIME_STEP, STEP_LENGTH)[1]
-             for crossing in times[:STEP_EDGES]]
-    grid = np.arange(steps[0].size) * TIME_STEP
-    step = np.mean(steps, axis=0)
-    step[0] = 0.0
-    check_step(step)
+    steps = {}
+    for name, signal in (("voltage", vdiff), ("current", current)):
+        times, rising = skew.crossings(t, signal, 0.0)
+        times, rising = times[times > settled_start], rising[times > settled_start]
+        if times.size != STEP_EDGES:
+            raise ValueError(f"{times.size} differential crossings of the output {name}, {STEP_EDGES} expected")
+        spacing = np.diff(times) / ui
+        if not rising[0] or np.any(rising[1:] == rising[:-1]) or np.any(np.abs(spacing - STEP_RUN) > 0.5):
+            raise ValueError(f"the crossings of the output {name} are {spacing} UI apart, not runs of {STEP_RUN}")
+        edges = [normalised_step(t, signal, crossing, ui, STEP_RUN, TIME_STEP, STEP_LENGTH)[1] for crossing in times]
+        step = np.mean(edges, axis=0)
+        step[0] = 0.0
+        check_step(step)
+        steps[name] = step
+    grid = np.arange(steps["current"].size) * TIME_STEP
 
     # Measure the post feedthrough in the preamble
-    post_times, _ = skew.crossings(t, wave["v(xdut.dp)"], threshold)
-    post_times = post_times[(post_times > settled_start) & (post_times < times[0] - 2 * ui)]
+    post_times, _ = skew.crossings(t, wave["v(xdut.dp)"], vdd / 2)
+    first_edge = skew.crossings(t, vdiff, 0.0)[0]
+    first_edge = first_edge[first_edge > settled_start][0]
+    post_times = post_times[(post_times > settled_start) & (post_times < first_edge - 2 * ui)]
     if post_times.size != 2:
         raise ValueError(f"{post_times.size} post crossings in the preamble, 2 expected")
     feedthrough = post_feedthrough(t, vdiff, post_times, ui)
+    return grid, steps["current"], steps["voltage"], feedthrough
 
-    # Measure the resync skew
-    window = (settled_start, t[-1] - ui / 4)
+
+def timing_streams(run_dir, vdd, bits=TIMING_PATTERN, ui=UI):
+    """Read the timing transient: clock edges, the pad waveform and the bits of both streams.
+
+    Each stream's bits come from its resync output and must match the sent pattern, the post
+    stream one UI behind the main one.
+    """
+    names = ["v(ck_buf)", "v(txp)", "v(txn)", "v(xdut.dm)", "v(xdut.dmb)", "v(xdut.dp)", "v(xdut.dpb)"]
+    wave = measure.read_wrdata(Path(run_dir) / "timing.txt", names)
+    t = wave["time"]
+    stop = stop_time(bits, ui)
+    if t[-1] < stop - ui / 10:
+        raise ValueError(f"the timing transient ends at {t[-1]:.4e} s, short of {stop:.4e} s")
+    early = min(RESYNC_WINDOW[0], PAD_WINDOW[0]) * ui
+    late = max(RESYNC_WINDOW[1], PAD_WINDOW[1]) * ui
+    clocks = crossing.clock_edges(t, wave["v(ck_buf)"], vdd / 2, CLOCK_START + SETTLED_UI * ui - early,
+                                  t[-1] - late)
+
+    # The source holds its last level after the pattern
+    held = np.concatenate([bits, np.full(8, bits[-1])])
+    streams = {}
+    for stream, q, qb in (("main", "v(xdut.dm)", "v(xdut.dmb)"), ("post", "v(xdut.dp)", "v(xdut.dpb)")):
+        resync = wave[q] - wave[qb]
+        window = np.array(RESYNC_WINDOW) * ui
+        streams[stream] = (resync, crossing.stream_bits(t, resync, clocks, window, held))
+    main_bits, post_bits = streams["main"][1], streams["post"][1]
+    if not np.array_equal(post_bits[1:], main_bits[:-1]):
+        raise ValueError("the post stream at the resync outputs is not the main stream one UI late")
+    return t, clocks, wave["v(txp)"] - wave["v(txn)"], streams
+
+
+def measure_timing(run_dir, vdd, bits=TIMING_PATTERN, ui=UI):
+    """Crossing delays at the resync outputs and the pads, in ps, with the count of each."""
+    t, clocks, pads, streams = timing_streams(run_dir, vdd, bits, ui)
     figures = {}
-    for stream, bits, q, qb in (("main", main_bits, "v(xdut.dm)", "v(xdut.dmb)"),
-                                ("post", post_bits, "v(xdut.dp)", "v(xdut.dpb)")):
-        # The source holds its last level after the pattern
-        held = np.concatenate([bits, np.full(8, bits[-1])])
-        result = skew.pair_skew(t, wave[q], wave[qb], threshold, ui, held, *window)
-        for direction, flag in (("rise", True), ("fall", False)):
-            count = int(np.count_nonzero(result.rising == flag))
-            if count < MIN_TRANSITIONS:
-                raise ValueError(f"{count} {direction} transitions on the {stream} stream, "
-                                 f"at least {MIN_TRANSITIONS} needed")
-            figures[f"skew_{stream}_{direction}_ps"] = skew.mean_skew(result, flag) * 1e12
-            figures[f"transitions_{stream}_{direction}"] = count
-    figures["post_feedthrough_mv"] = feedthrough * 1e3
-    return grid, step, figures
+    for stream, (resync, _) in streams.items():
+        delays, _, _ = crossing.stream_delays(t, resync, clocks, np.array(RESYNC_WINDOW) * ui)
+        for direction, values in delays.items():
+            figures[f"resync_delay_{stream}_{direction}_ps"] = float(np.mean(values)) * 1e12
+            figures[f"resync_edges_{stream}_{direction}"] = values.size
+    main, post, _ = crossing.pad_delays(t, pads, clocks, streams["main"][1], streams["post"][1],
+                                        np.array(PAD_WINDOW) * ui)
+    for stream, delays in (("main", main), ("post", post)):
+        for direction, values in delays.items():
+            figures[f"pad_delay_{stream}_{direction}_ps"] = float(np.mean(values)) * 1e12
+            figures[f"pad_edges_{stream}_{direction}"] = values.size
+    return figures
+
+
+def output_capacitance(text):
+    """Mean capacitance of the two legs over both data states, with the four values, in fF."""
+    values = {f"{state}_{leg}": echoed(text, f"{state}_{leg}_ff") for state in ("one", "zero") for leg in ("txp", "txn")}
+    for state in ("one", "zero"):
+        dm = echoed(text, f"{state}_dm")
+        if (dm > 0.5) != (state == "one"):
+            raise ValueError(f"dm reads {dm:.4g} V in the data state '{state}'")
+    return float(np.mean(list(values.values()))), values
 
 
 def read_runs(run_dir, vdd, corner, temp, ui=UI):
-    """Return the driver parameters, the step and its grid, and the step deck's figures from the
-    results of the passive, level and step decks in run_dir."""
+    """Return the driver parameters and the figures of the decks in run_dir, with the current and
+    voltage steps and their grid."""
     run_dir = Path(run_dir)
     text = (run_dir / "passive.log").read_text(errors="replace")
     main_bits = np.array(MAIN_PATTERN, dtype=np.uint8)
     post_bits = np.array(POST_PATTERN, dtype=np.uint8)
 
-    # Read the rppd legs and the pads
+    # Read the rppd legs, the far-end pad and the output capacitance
     rppd_ohms = echoed(text, "rppd_ohms")
     far_ohms = echoed(text, "far_ohms")
-    near_ff = echoed(text, "near_ff")
     far_ff = echoed(text, "far_ff")
+    output_ff, states = output_capacitance((run_dir / "output.log").read_text(errors="replace"))
 
     # Read the levels
     levels = read_levels(run_dir)
@@ -646,8 +815,16 @@ def read_runs(run_dir, vdd, corner, temp, ui=UI):
         raise ValueError(f"the post tap carries {post[0] * 1e3:.4g} mA at code 0")
     post[0] = 0.0
 
-    # Read the step and skew transient
-    grid, step, figures = measure_step(run_dir, main_bits, post_bits, vdd, ui)
+    # Read the step and the crossing delays
+    # The differential load is the DC load with the two legs' capacitances in series.
+    tau = r_dc * output_ff * 1e-15 / 2
+    grid, step, voltage_step, feedthrough = measure_step(run_dir, main_bits, post_bits, vdd, tau, ui)
+    figures = measure_timing(run_dir, vdd, np.array(TIMING_PATTERN, dtype=np.uint8), ui)
+    figures.update({f"output_{key}_ff": value for key, value in states.items()})
+    figures["load_tau_ps"] = tau * 1e12
+    figures["voltage_step_20_80_ps"] = rise_time(grid, voltage_step) * 1e12
+    figures["current_step_20_80_ps"] = rise_time(grid, step) * 1e12
+    figures["post_feedthrough_mv"] = feedthrough * 1e3
 
     parameters = {
         "corner": corner,
@@ -656,13 +833,13 @@ def read_runs(run_dir, vdd, corner, temp, ui=UI):
         "unit_interval_ps": ui * 1e12,
         "load_ohms": rppd_ohms,
         "termination_ohms": far_ohms,
-        "near_pad_ff": near_ff,
+        "output_ff": output_ff,
         "far_pad_ff": far_ff,
         "main_ma": main * 1e3,
         "post_ma": post * 1e3,
         "step_ps": np.round(grid * 1e12, 6),
         "step": step,
-        **{key: value for key, value in figures.items() if key.startswith("skew_")},
+        **{key: figures[key] for key in DELAY_KEYS},
     }
     return parameters, grid, step, figures
 
@@ -672,8 +849,8 @@ def characterise(run_dir, header, netlist, vdd, corner, temp=None, out=None, rep
     """Measure the driver parameters at one corner and write the parameter file.
 
     The header sets the corner. Without temp, $SIGNOFF_TEMP gives the temperature
-    that the file records. The step transient is clocked at one bit every ui, and
-    the three decks run side by side unless workers is smaller.
+    that the file records. The transients are clocked at one bit every ui, and
+    three decks run side by side unless workers is smaller.
     """
     if temp is None:
         if "SIGNOFF_TEMP" not in os.environ:
@@ -693,20 +870,23 @@ def characterise(run_dir, header, netlist, vdd, corner, temp=None, out=None, rep
     far_length, far_ohms = termination.size_far_leg(run_dir, header)
     progress(f"far-end leg {far_ohms:.3f} ohm at l = {far_length * 1e6:.4f} um")
 
-    # Run the passive, level and step decks side by side, one ngspice each
-    progress("rppd and pads, combiner levels at codes 0 to "
-             f"{CODES - 1}, and the step and resync skew transient")
+    # Run the decks, the longest first, at most three ngspice at once
+    progress(f"timing transient at code {TIMING_CODE}, step transient, combiner levels at codes 0 to {CODES - 1}, "
+             "rppd and pads, and output capacitance")
     main_bits = np.array(MAIN_PATTERN, dtype=np.uint8)
     post_bits = np.array(POST_PATTERN, dtype=np.uint8)
-    decks = [passive_deck(run_dir, header, netlist, far_length), level_deck(run_dir, header, netlist, far_length),
-             step_deck(run_dir, header, netlist, vdd, main_bits, post_bits, far_length, ui=ui)]
-    with ThreadPoolExecutor(max_workers=min(len(decks), workers or len(decks))) as pool:
+    decks = [timing_deck(run_dir, header, netlist, vdd, np.array(TIMING_PATTERN, dtype=np.uint8), far_length, ui=ui),
+             step_deck(run_dir, header, netlist, vdd, main_bits, post_bits, far_length, ui=ui),
+             level_deck(run_dir, header, netlist, far_length),
+             passive_deck(run_dir, header, netlist, far_length),
+             output_deck(run_dir, header, netlist, vdd)]
+    with ThreadPoolExecutor(max_workers=min(3, workers or 3)) as pool:
         list(pool.map(lambda deck: run_ngspice(deck, run_dir), decks))
 
     # Read the results and write the parameter file
     parameters, grid, step, figures = read_runs(run_dir, vdd, corner, temp, ui)
     write_parameters(out, parameters)
-    progress(f"20-80 % step {rise_time(grid, step) * 1e12:.1f} ps, "
+    progress(f"output_ff {parameters['output_ff']:.1f} fF, "
              + ", ".join(f"{key} {value:.4g}" for key, value in figures.items())
              + f", written to {out}")
     return out

@@ -27,16 +27,20 @@ def nominal_parameters():
         "unit_interval_ps": 500,
         "load_ohms": 50.0,
         "termination_ohms": 50.0,
-        "near_pad_ff": 260.0,
+        "output_ff": 1000.0,
         "far_pad_ff": 200.0,
         "main_ma": IDEAL_MAIN_MA,
         "post_ma": IDEAL_POST_MA,
         "step_ps": grid,
         "step": 1 - np.exp(-grid / 30.0),
-        "skew_main_rise_ps": 1.5,
-        "skew_main_fall_ps": -2.25,
-        "skew_post_rise_ps": 0.75,
-        "skew_post_fall_ps": -3.0,
+        "pad_delay_main_rise_ps": 138.5,
+        "pad_delay_main_fall_ps": 138.0,
+        "pad_delay_post_rise_ps": 131.25,
+        "pad_delay_post_fall_ps": 131.0,
+        "resync_delay_main_rise_ps": 52.25,
+        "resync_delay_main_fall_ps": 52.5,
+        "resync_delay_post_rise_ps": 51.75,
+        "resync_delay_post_fall_ps": 52.0,
     }
 
 
@@ -66,19 +70,26 @@ def test_round_trip(tmp_path, report):
     assert values["termination_ohms"] == 50.0
     assert np.allclose(values["main_ma"], IDEAL_MAIN_MA)
     assert np.allclose(values["post_ma"], IDEAL_POST_MA)
-    assert values["skew_main_fall_ps"] == -2.25
+    assert values["pad_delay_main_fall_ps"] == 138.0
+    assert values["resync_delay_post_rise_ps"] == 51.75
+    assert values["output_ff"] == 1000.0
+    keys = [line.split(" = ")[0] for line in lines[1:]]
+    assert keys == [key for key, _, _ in chz.PARAMETERS]
     assert values["step_ps"].size == values["step"].size == 201
 
 
 @pytest.mark.parametrize("old, new, message", [
     ("termination_ohms = 50", "termination_ohms = 5O", "termination_ohms"),
     ("far_pad_ff = 200\n", "", "far_pad_ff"),
-    ("near_pad_ff = 260\n", "near_pad_ff = 260\nbond_ff = 3\n", "unknown key 'bond_ff'"),
+    ("output_ff = 1000\n", "output_ff = 1000\nbond_ff = 3\n", "unknown key 'bond_ff'"),
+    ("output_ff = 1000\n", "near_pad_ff = 260\n", "key 'near_pad_ff' is from the old format"),
+    ("pad_delay_post_fall_ps = 131\n", "skew_post_fall_ps = -3\n", "key 'skew_post_fall_ps' is from the old format"),
+    ("pad_delay_main_rise_ps = 138.5\n", "", "key 'pad_delay_main_rise_ps' is missing"),
     ("load_ohms = 50\n", "load_ohms = 50\nload_ohms = 50\n", "repeats"),
     ("main_ma = 4 ", "main_ma = ", "main_ma"),
     ("step_ps = 0 2 ", "step_ps = 0 ", "step"),
     ("post_ma = 0 0.125", "post_ma = 0.125 0.125", "post_ma"),
-    ("skew_post_rise_ps = 0.75", "skew_post_rise_ps", "skew_post_rise_ps"),
+    ("resync_delay_post_rise_ps = 51.75", "resync_delay_post_rise_ps", "resync_delay_post_rise_ps"),
     ("vdd_v = 1.2", "vdd_v = nan", "vdd_v"),
 ])
 def test_reader_refuses(tmp_path, report, old, new, message):
@@ -178,6 +189,38 @@ def test_normalised_step_of_a_known_edge(report):
     assert step[-1] == pytest.approx(1, abs=1e-3)
     expected = tau * np.log(0.8 / 0.2)
     assert chz.rise_time(grid, step) == pytest.approx(expected, rel=0.03)
+
+
+def rc_response(t, current, resistance, capacitance):
+    """Voltage of a current into R parallel C, integrated exactly for a current linear between samples."""
+    tau = resistance * capacitance
+    v = np.zeros_like(current)
+    for index in range(1, t.size):
+        h = t[index] - t[index - 1]
+        decay = np.exp(-h / tau)
+        slope = (current[index] - current[index - 1]) / h
+        v[index] = (v[index - 1] * decay + resistance * current[index - 1] * (1 - decay)
+                    + resistance * slope * (h - tau * (1 - decay)))
+    return v
+
+
+def test_current_step_through_a_known_rc(report):
+    report("a 60 ps current step through 50 ohm and 500 fF is recovered, and twice the capacitance shows")
+    t = np.arange(0, 2e-9, 1e-12)
+    current = 8e-3 * np.clip((t - 0.5e-9) / 100e-12, 0, 1)
+    resistance, capacitance = 50.0, 500e-15
+    v = rc_response(t, current, resistance, capacitance)
+    tau = resistance * capacitance
+    recovered = chz.output_current(t, v, tau) / resistance
+    error = np.max(np.abs(recovered - current)) / 8e-3
+    doubled = np.max(np.abs(chz.output_current(t, v, 2 * tau) / resistance - current)) / 8e-3
+    report(f"largest error {error:.2%} of the step with tau = RC, {doubled:.2%} with 2 RC")
+    assert error < 0.005
+    assert doubled > 0.1
+    assert chz.rise_time(t, recovered / 8e-3) == pytest.approx(60e-12, abs=0.5e-12)
+    assert chz.rise_time(t, v / v[-1]) > 63e-12
+    with pytest.raises(ValueError):
+        chz.output_current(t, v, float("nan"))
 
 
 # One characterisation with the kit
