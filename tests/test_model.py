@@ -177,7 +177,8 @@ def test_bad_pattern_options(tool, report, arguments, words):
 @pytest.mark.parametrize("case, words", [
     ("model_no_such_file.params", "cannot open"),
     ("model_missing_key.params", "missing key 'far_pad_ff'"),
-    ("model_unknown_key.params", "unknown key 'near_pad_pf'"),
+    ("model_unknown_key.params", "unknown key 'output_pf'"),
+    ("model_old_format.params", "key 'near_pad_ff' is from the old format"),
     ("model_repeated_key.params", "key 'load_ohms' repeats"),
     ("model_wrong_count.params", "key 'main_ma' needs 13 values"),
     ("model_garbled.params", "key 'termination_ohms' has a value that is not a finite number"),
@@ -214,3 +215,38 @@ def test_loss_out_of_range(tool, report):
     result = run(tool, "pulse", "--params", NOMINAL, "--loss-db", 0.2, check=False)
     assert result.returncode != 0
     assert "loss must be" in result.stderr
+
+
+def near_end(tool, folder, params, bits, code=0):
+    bits_path = folder / "near_bits.txt"
+    bits_path.write_text("".join(map(str, bits)) + "\n")
+    out = folder / "near.txt"
+    result = run(tool, "near", "--params", params, "--code", code, "--bits", bits_path, "--out", out)
+    table = np.loadtxt(out)
+    return result.stdout, table[:, 0], table[:, 1]
+
+
+def mid_crossing(t, v):
+    level = (v[0] + v[-1]) / 2
+    index = int(np.nonzero(v >= level)[0][0])
+    return t[index - 1] + (level - v[index - 1]) / (v[index] - v[index - 1]) * (t[index] - t[index - 1])
+
+
+def test_near_end_lumped_load(tool, tmp_path, report):
+    report("near end into the lumped load: levels, offsets and the output capacitance's delay")
+    bits = [0] * 8 + [1] * 8
+    text, t, v = near_end(tool, tmp_path, NOMINAL, bits)
+    assert "post fall +1.000 ps" in text
+    assert figures(text)["samples_per_ui"] == 512
+    assert v[0] == pytest.approx(-0.2, abs=1e-6)
+    assert v[-1] == pytest.approx(0.2, abs=1e-4)
+    plain = mid_crossing(t, v)
+
+    # Ten times the nominal 200 fF a leg adds about tau ln 2 to the mid crossing of a slow ramp
+    heavy = tmp_path / "heavy.params"
+    heavy.write_text(NOMINAL.read_text().replace("output_ff = 200", "output_ff = 2000"))
+    _, t_heavy, v_heavy = near_end(tool, tmp_path, heavy, bits)
+    delay = mid_crossing(t_heavy, v_heavy) - plain
+    tau = 50 * 2000e-15 / 2 - 50 * 200e-15 / 2
+    report(f"mid crossing {delay * 1e12:.2f} ps later, tau {tau * 1e12:.1f} ps")
+    assert 0.5 * tau < delay < 1.1 * tau

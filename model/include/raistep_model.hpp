@@ -20,6 +20,8 @@ constexpr double slicer_threshold = 20e-3;
 constexpr double reference_frequency = 1e9;
 constexpr double differential_reference = 100.0;
 
+enum class Stream { main, post };
+
 // Driver parameters of one corner, in SI units
 struct DriverParameters {
     std::string source;
@@ -29,17 +31,23 @@ struct DriverParameters {
     double unit_interval = 0;
     double load = 0;
     double termination = 0;
-    double near_pad = 0;
+    double output_capacitance = 0;
     double far_pad = 0;
     std::vector<double> main_current;
     std::vector<double> post_current;
     double step_interval = 0;
     std::vector<double> step;
-    double skew_main_rise = 0;
-    double skew_main_fall = 0;
-    double skew_post_rise = 0;
-    double skew_post_fall = 0;
+    // differential crossing delays from the resync clock, a stream's rise being its own data rising
+    double pad_delay_main_rise = 0;
+    double pad_delay_main_fall = 0;
+    double pad_delay_post_rise = 0;
+    double pad_delay_post_fall = 0;
+    double resync_delay_main_rise = 0;
+    double resync_delay_main_fall = 0;
+    double resync_delay_post_rise = 0;
+    double resync_delay_post_fall = 0;
 
+    double edge_offset(Stream stream, bool rising) const;
     double step_at(double time) const;
     double step_length() const { return step_interval * static_cast<double>(step.size() - 1); }
     double dc_resistance() const;
@@ -136,7 +144,7 @@ public:
     long long bits_sent() const { return next_; }
 
 private:
-    void add_edge(double amplitude, int direction, double rise_skew, double fall_skew, std::vector<Edge>& edges);
+    void add_edge(double amplitude, Stream stream, int direction, std::vector<Edge>& edges);
 
     const DriverParameters& parameters_;
     double jitter_sigma_;
@@ -223,8 +231,8 @@ public:
     double cursor() const { return cursor_; }
     int lag_bits() const;
 
-    Waveform waveform(const std::vector<int>& bits, int code, double jitter_sigma = 0,
-                      std::uint64_t seed = 1) const;
+    Waveform waveform(const std::vector<int>& bits, int code, double jitter_sigma = 0, std::uint64_t seed = 1,
+                      int samples_per_ui = phases_per_ui) const;
     EyeRun eye(const std::vector<int>& bits, int code, int skip, double noise_sigma = 0,
                double jitter_sigma = 0, std::uint64_t seed = 1) const;
     double sample_offset(int code);

@@ -69,14 +69,12 @@ void Driver::send(int bit, int code, std::vector<Edge>& edges) {
     // step the main stream
     const double main_before = parameters_.main_current[code_] * last_;
     const double main_after = parameters_.main_current[code] * now;
-    add_edge(main_after - main_before, now - last_, parameters_.skew_main_rise, parameters_.skew_main_fall,
-             edges);
+    add_edge(main_after - main_before, Stream::main, now - last_, edges);
 
     // step the post stream, one UI late and subtracted
     const double post_before = -parameters_.post_current[code_] * before_last_;
     const double post_after = -parameters_.post_current[code] * last_;
-    add_edge(post_after - post_before, last_ - before_last_, parameters_.skew_post_rise,
-             parameters_.skew_post_fall, edges);
+    add_edge(post_after - post_before, Stream::post, last_ - before_last_, edges);
 
     before_last_ = last_;
     last_ = now;
@@ -84,19 +82,14 @@ void Driver::send(int bit, int code, std::vector<Edge>& edges) {
     ++next_;
 }
 
-// The skew direction follows the stream's own Q, not the sign of its current, so a post edge whose
-// Q rises moves by half the rising skew although its current falls. A change of code alone moves
-// neither stream's Q and gets no skew.
-void Driver::add_edge(double amplitude, int direction, double rise_skew, double fall_skew, std::vector<Edge>& edges) {
+// The direction is that of the stream's own data, not the sign of its current, so a post edge whose
+// data rises takes the post rising delay although it lowers the output. A change of code alone moves
+// no data and keeps the boundary.
+void Driver::add_edge(double amplitude, Stream stream, int direction, std::vector<Edge>& edges) {
     if (amplitude == 0) {
         return;
     }
-    double offset = 0;
-    if (direction > 0) {
-        offset = rise_skew / 2;
-    } else if (direction < 0) {
-        offset = fall_skew / 2;
-    }
+    double offset = direction == 0 ? 0.0 : parameters_.edge_offset(stream, direction > 0);
     if (jitter_sigma_ > 0) {
         offset += jitter_sigma_ * jitter_();
     }

@@ -98,7 +98,7 @@ StriplinePair line_for_loss(double loss_db) {
 Complex transimpedance(const StriplinePair& line, const DriverParameters& parameters, double frequency) {
     const double omega = 2 * pi * frequency;
     const StriplinePair::Chain chain = line.differential_chain(frequency);
-    const Complex near = 1.0 / (2 * parameters.load) + j * omega * parameters.near_pad / 2.0;
+    const Complex near = 1.0 / (2 * parameters.load) + j * omega * parameters.output_capacitance / 2.0;
     const Complex far = 1.0 / (2 * parameters.termination) + j * omega * parameters.far_pad / 2.0;
     return chain.factor / (near * (chain.a + chain.b * far) + chain.c + chain.d * far);
 }

@@ -53,10 +53,14 @@ int Model::lag_bits() const {
     return static_cast<int>(std::ceil((cursor_ + unit_interval / 2) / unit_interval - 1e-9)) - 1;
 }
 
-// far-end waveform from a settled run of the first bit, 64 samples a UI over the sent bits
-Waveform Model::waveform(const std::vector<int>& bits, int code, double jitter_sigma, std::uint64_t seed) const {
+// far-end waveform from a settled run of the first bit, sampled over the sent bits
+Waveform Model::waveform(const std::vector<int>& bits, int code, double jitter_sigma, std::uint64_t seed,
+                         int samples_per_ui) const {
     if (bits.empty()) {
         throw std::runtime_error("no bits to send");
+    }
+    if (samples_per_ui < 1) {
+        throw std::runtime_error("a waveform needs at least one sample a UI");
     }
     Driver driver(parameters_, jitter_sigma, seed);
     driver.settle(bits.front(), code);
@@ -65,8 +69,8 @@ Waveform Model::waveform(const std::vector<int>& bits, int code, double jitter_s
     for (int bit : bits) {
         driver.send(bit, code, edges);
     }
-    return superpose(response_, initial, edges, parameters_.unit_interval / phases_per_ui,
-                     bits.size() * phases_per_ui);
+    return superpose(response_, initial, edges, parameters_.unit_interval / samples_per_ui,
+                     bits.size() * static_cast<std::size_t>(samples_per_ui));
 }
 
 // eye over the bits from `skip` on whose UI lies wholly inside the waveform

@@ -7,6 +7,7 @@
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
+#include <utility>
 
 namespace raistep {
 
@@ -22,13 +23,31 @@ struct Key {
 };
 
 const Key keys[] = {
-    {"corner", 1},           {"vdd_v", 1},          {"temp_c", 1},
-    {"unit_interval_ps", 1}, {"load_ohms", 1},      {"termination_ohms", 1},
-    {"near_pad_ff", 1},      {"far_pad_ff", 1},     {"main_ma", code_count},
-    {"post_ma", code_count}, {"step_ps", 0},        {"step", 0},
-    {"skew_main_rise_ps", 1}, {"skew_main_fall_ps", 1}, {"skew_post_rise_ps", 1},
-    {"skew_post_fall_ps", 1},
+    {"corner", 1},
+    {"vdd_v", 1},
+    {"temp_c", 1},
+    {"unit_interval_ps", 1},
+    {"load_ohms", 1},
+    {"termination_ohms", 1},
+    {"output_ff", 1},
+    {"far_pad_ff", 1},
+    {"main_ma", code_count},
+    {"post_ma", code_count},
+    {"step_ps", 0},
+    {"step", 0},
+    {"pad_delay_main_rise_ps", 1},
+    {"pad_delay_main_fall_ps", 1},
+    {"pad_delay_post_rise_ps", 1},
+    {"pad_delay_post_fall_ps", 1},
+    {"resync_delay_main_rise_ps", 1},
+    {"resync_delay_main_fall_ps", 1},
+    {"resync_delay_post_rise_ps", 1},
+    {"resync_delay_post_fall_ps", 1},
 };
+
+// Keys of the format that took single-ended skews and the pad alone
+const char* const retired_keys[] = {"near_pad_ff", "skew_main_rise_ps", "skew_main_fall_ps", "skew_post_rise_ps",
+                                    "skew_post_fall_ps"};
 
 struct Entry {
     int line = 0;
@@ -74,6 +93,12 @@ DriverParameters read_parameters(const std::string& path) {
             fail(where, "expected 'name = value', got '" + line + "'");
         }
         const std::string name = trim(line.substr(0, equals));
+        for (const char* retired : retired_keys) {
+            if (name == retired) {
+                fail(where, "key '" + name + "' is from the old format, which the model no longer reads; " +
+                                "characterise the corner again to get output_ff and the crossing delays");
+            }
+        }
         const Key* key = nullptr;
         for (const auto& candidate : keys) {
             if (name == candidate.name) {
@@ -139,7 +164,7 @@ DriverParameters read_parameters(const std::string& path) {
     parameters.unit_interval = positive("unit_interval_ps") * 1e-12;
     parameters.load = positive("load_ohms");
     parameters.termination = positive("termination_ohms");
-    parameters.near_pad = positive("near_pad_ff") * 1e-15;
+    parameters.output_capacitance = positive("output_ff") * 1e-15;
     parameters.far_pad = positive("far_pad_ff") * 1e-15;
 
     for (double value : entries["main_ma"].values) {
@@ -183,16 +208,37 @@ DriverParameters read_parameters(const std::string& path) {
     parameters.step_interval = spacing * 1e-12;
     parameters.step = step;
 
-    parameters.skew_main_rise = scalar("skew_main_rise_ps") * 1e-12;
-    parameters.skew_main_fall = scalar("skew_main_fall_ps") * 1e-12;
-    parameters.skew_post_rise = scalar("skew_post_rise_ps") * 1e-12;
-    parameters.skew_post_fall = scalar("skew_post_fall_ps") * 1e-12;
-    for (const char* name : {"skew_main_rise_ps", "skew_main_fall_ps", "skew_post_rise_ps", "skew_post_fall_ps"}) {
-        if (std::abs(scalar(name)) * 1e-12 >= parameters.unit_interval) {
+    // read the crossing delays, which must lie within one unit interval
+    const std::pair<const char*, double DriverParameters::*> delays[] = {
+        {"pad_delay_main_rise_ps", &DriverParameters::pad_delay_main_rise},
+        {"pad_delay_main_fall_ps", &DriverParameters::pad_delay_main_fall},
+        {"pad_delay_post_rise_ps", &DriverParameters::pad_delay_post_rise},
+        {"pad_delay_post_fall_ps", &DriverParameters::pad_delay_post_fall},
+        {"resync_delay_main_rise_ps", &DriverParameters::resync_delay_main_rise},
+        {"resync_delay_main_fall_ps", &DriverParameters::resync_delay_main_fall},
+        {"resync_delay_post_rise_ps", &DriverParameters::resync_delay_post_rise},
+        {"resync_delay_post_fall_ps", &DriverParameters::resync_delay_post_fall},
+    };
+    for (const auto& [name, member] : delays) {
+        const double delay = scalar(name) * 1e-12;
+        if (std::abs(delay) >= parameters.unit_interval) {
             fail(where(name), "key '" + std::string(name) + "' must be shorter than one unit interval");
         }
+        parameters.*member = delay;
     }
     return parameters;
+}
+
+// Only the spread of the pad delays moves edges, so they are taken from the mean of the main stream's
+// two, which keeps the main edges centred on their boundaries.
+double DriverParameters::edge_offset(Stream stream, bool rising) const {
+    double delay = 0;
+    if (stream == Stream::main) {
+        delay = rising ? pad_delay_main_rise : pad_delay_main_fall;
+    } else {
+        delay = rising ? pad_delay_post_rise : pad_delay_post_fall;
+    }
+    return delay - (pad_delay_main_rise + pad_delay_main_fall) / 2;
 }
 
 double DriverParameters::step_at(double time) const {

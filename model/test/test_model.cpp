@@ -157,7 +157,7 @@ void test_line() {
 // and a long run R (I_m - I_p).
 void test_driver_levels() {
     DriverParameters parameters = nominal();
-    parameters.near_pad = parameters.far_pad = 1e-18;
+    parameters.output_capacitance = parameters.far_pad = 1e-18;
     const double unit_interval = parameters.unit_interval;
     const auto bits = runs_of(0, 40, 6);
 
@@ -229,35 +229,151 @@ double first_rise(const raistep::Waveform& wave) {
     throw std::runtime_error("no rising crossing");
 }
 
-// Half of each stream's skew moves its edges in the direction of its own Q.
-void test_skew() {
+// Each edge of a driver with one delay set, against the same bits with every delay at 0
+std::vector<double> edge_shifts(const DriverParameters& parameters, const std::vector<int>& bits,
+                                std::vector<raistep::Edge>& plain_edges) {
+    DriverParameters plain = parameters;
+    plain.pad_delay_main_rise = plain.pad_delay_main_fall = 0;
+    plain.pad_delay_post_rise = plain.pad_delay_post_fall = 0;
+    raistep::Driver moved(parameters, 0, 1);
+    raistep::Driver reference(plain, 0, 1);
+    moved.settle(bits.front(), 10);
+    reference.settle(bits.front(), 10);
+    std::vector<raistep::Edge> moved_edges;
+    plain_edges.clear();
+    for (int bit : bits) {
+        moved.send(bit, 10, moved_edges);
+        reference.send(bit, 10, plain_edges);
+    }
+    check(moved_edges.size() == plain_edges.size(), "the delays changed the count of edges");
+    std::vector<double> shifts;
+    for (std::size_t index = 0; index < moved_edges.size(); ++index) {
+        check(moved_edges[index].amplitude == plain_edges[index].amplitude, "the delays changed an amplitude");
+        shifts.push_back(moved_edges[index].time - plain_edges[index].time);
+    }
+    return shifts;
+}
+
+// A main edge raises the output when its data rises. A post edge lowers it when its own data rises,
+// which is the data of the bit before.
+struct EdgeKind {
+    raistep::Stream stream;
+    bool rising;
+};
+
+EdgeKind kind_of(const raistep::Edge& edge, const std::vector<int>& bits, double main_step) {
+    const bool main = std::abs(std::abs(edge.amplitude) - main_step) < 1e-12;
+    if (main) {
+        return {raistep::Stream::main, edge.amplitude > 0};
+    }
+    return {raistep::Stream::post, bits[static_cast<std::size_t>(edge.boundary) - 1] == 1};
+}
+
+// A known offset moves exactly the edges of its own stream and direction.
+void test_edge_offsets() {
+    const auto bits = raistep::prbs7(300);
+    const DriverParameters parameters = nominal();
+    const double main_step = 2 * parameters.main_current[10];
+    check(std::abs(main_step - 2 * parameters.post_current[10]) > 1e-4, "main and post steps cannot be told apart");
+
+    struct Case {
+        const char* name;
+        double main_rise, main_fall, post_rise, post_fall;
+        double expected_main_rise, expected_main_fall, expected_post_rise, expected_post_fall;
+    };
+    const Case cases_to_run[] = {
+        {"post rise alone", 0, 0, 30e-12, 0, 0, 0, 30e-12, 0},
+        {"post fall alone", 0, 0, 0, -17e-12, 0, 0, 0, -17e-12},
+        {"main rise against fall", 20e-12, -20e-12, 0, 0, 20e-12, -20e-12, 0, 0},
+        {"main rise alone", 12e-12, 0, 0, 0, 6e-12, -6e-12, -6e-12, -6e-12},
+        {"common delay", 150e-12, 150e-12, 150e-12, 154e-12, 0, 0, 0, 4e-12},
+    };
+    for (const Case& item : cases_to_run) {
+        DriverParameters moved = parameters;
+        moved.pad_delay_main_rise = item.main_rise;
+        moved.pad_delay_main_fall = item.main_fall;
+        moved.pad_delay_post_rise = item.post_rise;
+        moved.pad_delay_post_fall = item.post_fall;
+        std::vector<raistep::Edge> plain_edges;
+        const auto shifts = edge_shifts(moved, bits, plain_edges);
+        int counts[4] = {0, 0, 0, 0};
+        for (std::size_t index = 0; index < shifts.size(); ++index) {
+            const EdgeKind kind = kind_of(plain_edges[index], bits, main_step);
+            const int slot = (kind.stream == raistep::Stream::main ? 0 : 2) + (kind.rising ? 0 : 1);
+            const double expected[4] = {item.expected_main_rise, item.expected_main_fall, item.expected_post_rise,
+                                        item.expected_post_fall};
+            check(std::abs(shifts[index] - expected[slot]) < 1e-18,
+                  std::string(item.name) + ": an edge of kind " + std::to_string(slot) + " moved " +
+                      std::to_string(shifts[index] * 1e12) + " ps, not " + std::to_string(expected[slot] * 1e12));
+            check(std::abs(moved.edge_offset(kind.stream, kind.rising) - expected[slot]) < 1e-18,
+                  std::string(item.name) + ": edge_offset disagrees with the edge");
+            ++counts[slot];
+        }
+        for (int count : counts) {
+            check(count >= 30, std::string(item.name) + ": only " + std::to_string(count) + " edges of one kind");
+        }
+    }
+}
+
+// Pad delays reach the far end as edge offsets from the mean main delay.
+void test_delays_reach_the_far_end() {
     const auto runs = runs_of(0, 40, 4);
     const double plain_rise = first_rise(Model(nominal(), 14).waveform(runs, 0));
     DriverParameters rising = nominal();
-    rising.skew_main_rise = 40e-12;
+    rising.pad_delay_main_rise += 40e-12;
     const double moved = first_rise(Model(rising, 14).waveform(runs, 0)) - plain_rise;
-    check(std::abs(moved - 20e-12) < 0.5e-12, "a 40 ps rising main skew moved the rise by " +
+    check(std::abs(moved - 20e-12) < 0.5e-12, "a 40 ps rising main delay moved the rise by " +
                                                   std::to_string(moved * 1e12) + " ps, not 20 ps");
 
-    // opposite main skews widen the crossings of a line without ISI by the whole skew
+    // opposite main offsets widen the crossings of a line without ISI by their difference
     const auto bits = raistep::prbs7(400);
     raistep::StriplinePair line;
     line.length = 0.01;
     const double clean_dj = Model(nominal(), line).eye(bits, 0, 32).eye.dj_ui;
     DriverParameters main = nominal();
-    main.skew_main_rise = 20e-12;
-    main.skew_main_fall = -20e-12;
+    main.pad_delay_main_rise += 10e-12;
+    main.pad_delay_main_fall -= 10e-12;
     const double main_dj = Model(main, line).eye(bits, 0, 32).eye.dj_ui;
-    check(std::abs(main_dj - clean_dj - 0.04) < 0.002, "opposite main skews of 20 ps moved dj from " +
+    check(std::abs(main_dj - clean_dj - 0.04) < 0.002, "main delays 20 ps apart moved dj from " +
                                                            std::to_string(clean_dj) + " to " + std::to_string(main_dj));
 
-    // on the 14 dB line, post skew adds to the spread at code 10
+    // on the 14 dB line, post offsets add to the spread at code 10
     const double plain = Model(nominal(), 14).eye(bits, 10, 32).eye.dj_ui;
     DriverParameters post = nominal();
-    post.skew_post_rise = 30e-12;
-    post.skew_post_fall = -30e-12;
+    post.pad_delay_post_rise += 15e-12;
+    post.pad_delay_post_fall -= 15e-12;
     const double post_dj = Model(post, 14).eye(bits, 10, 32).eye.dj_ui;
-    check(post_dj > plain + 0.005, "opposite post skews of 30 ps left dj at " + std::to_string(post_dj));
+    check(post_dj > plain + 0.005, "post delays 30 ps apart left dj at " + std::to_string(post_dj));
+}
+
+// With no line the transimpedance is the lumped near and far load, the output capacitance of the two
+// legs in series once.
+void test_output_capacitance() {
+    DriverParameters parameters = nominal();
+    parameters.output_capacitance = 1e-12;
+    parameters.far_pad = 0;
+    raistep::StriplinePair line;
+    line.length = 0;
+    const double pi = 3.14159265358979323846;
+    for (double frequency : {1e8, 1e9, 5e9}) {
+        const raistep::Complex admittance(1 / (2 * parameters.load) + 1 / (2 * parameters.termination),
+                                          2 * pi * frequency * parameters.output_capacitance / 2);
+        const raistep::Complex expected = 1.0 / admittance;
+        const raistep::Complex found = raistep::transimpedance(line, parameters, frequency);
+        check(std::abs(found / expected - 1.0) < 1e-9, "lumped transimpedance at " + std::to_string(frequency) +
+                                                         " Hz is off by " + std::to_string(std::abs(found / expected - 1.0)));
+    }
+
+    // the pole of R_dc and C / 2 sits where the magnitude falls by 3 dB
+    const double resistance = parameters.dc_resistance();
+    const double pole = 1 / (2 * pi * resistance * parameters.output_capacitance / 2);
+    const double ratio = std::abs(raistep::transimpedance(line, parameters, pole)) / resistance;
+    check(std::abs(ratio - 1 / std::sqrt(2.0)) < 1e-6, "the load pole is not at R C / 2: |Z| / R is " +
+                                                          std::to_string(ratio));
+    DriverParameters doubled = parameters;
+    doubled.output_capacitance *= 2;
+    const double doubled_ratio = std::abs(raistep::transimpedance(line, doubled, pole)) / resistance;
+    check(doubled_ratio < 0.5, "twice the output capacitance leaves |Z| / R at " + std::to_string(doubled_ratio));
 }
 
 void test_noise() {
@@ -347,11 +463,15 @@ void test_reader() {
     const auto parameters = nominal();
     check(parameters.corner == "tt" && parameters.main_current.size() == 13, "nominal file read wrongly");
     check(std::abs(parameters.main_current[12] - 2.5e-3) < 1e-12, "main_ma is not read in mA");
-    check(std::abs(parameters.near_pad - 200e-15) < 1e-20, "near_pad_ff is not read in fF");
+    check(std::abs(parameters.output_capacitance - 200e-15) < 1e-20, "output_ff is not read in fF");
+    check(std::abs(parameters.pad_delay_post_fall - 151e-12) < 1e-20, "pad delays are not read in ps");
+    check(std::abs(parameters.edge_offset(raistep::Stream::post, false) - 1e-12) < 1e-20,
+          "edge offset is not the post fall delay less the mean main delay");
     check(std::abs(parameters.step_at(33.3333e-12) - 0.5) < 0.01, "step does not cross half way at 33 ps");
     expect_refusal("model_no_such_file.params", "cannot open");
     expect_refusal("model_missing_key.params", "missing key 'far_pad_ff'");
-    expect_refusal("model_unknown_key.params", "unknown key 'near_pad_pf'");
+    expect_refusal("model_unknown_key.params", "unknown key 'output_pf'");
+    expect_refusal("model_old_format.params", "key 'near_pad_ff' is from the old format");
     expect_refusal("model_repeated_key.params", "key 'load_ohms' repeats");
     expect_refusal("model_wrong_count.params", "key 'main_ma' needs 13 values");
     expect_refusal("model_garbled.params", "key 'termination_ohms' has a value that is not a finite number");
@@ -574,7 +694,9 @@ int main(int argc, char** argv) {
     run("driver levels on a short line", test_driver_levels);
     run("pulse at 14 dB against its closed form", test_pulse_peak);
     run("negated post tap changes the eye", test_post_sign);
-    run("post skew becomes jitter", test_skew);
+    run("edge offsets by stream and direction", test_edge_offsets);
+    run("pad delays reach the far end", test_delays_reach_the_far_end);
+    run("output capacitance in the transimpedance", test_output_capacitance);
     run("noise and jitter seeds", test_noise);
     run("DPI link against PRBS7", test_dpi);
     run("DPI code changes against the waveform", [] { test_dpi_code_changes(0); });

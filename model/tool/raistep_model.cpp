@@ -24,6 +24,7 @@ const char* usage =
     "                          [--rj-ps Y] [--seed S] [--piece-bits N]\n"
     "       raistep_model sweep --params FILE --loss-db DB [--bits N] [--pattern prbs7|prbs15|prbs31]\n"
     "       raistep_model pulse --params FILE --loss-db DB [--out FILE]\n"
+    "       raistep_model near --params FILE --code K --bits FILE --out FILE\n"
     "       raistep_model prbs --pattern prbs7|prbs15|prbs31 --bits N --out FILE\n";
 
 Options parse(int argc, char** argv, const std::set<std::string>& allowed, const std::set<std::string>& required) {
@@ -92,12 +93,21 @@ std::vector<int> read_bits(const std::string& path) {
     return bits;
 }
 
+void print_offsets(const raistep::DriverParameters& parameters) {
+    using raistep::Stream;
+    std::printf("edge offsets from the mean main pad delay: main rise %+.3f ps, main fall %+.3f ps, "
+                "post rise %+.3f ps, post fall %+.3f ps\n",
+                parameters.edge_offset(Stream::main, true) * 1e12, parameters.edge_offset(Stream::main, false) * 1e12,
+                parameters.edge_offset(Stream::post, true) * 1e12, parameters.edge_offset(Stream::post, false) * 1e12);
+}
+
 raistep::Model open_model(const Options& options) {
     const double loss_db = number(options, "loss-db", 0);
     raistep::Model model(raistep::read_parameters(options.at("params")), loss_db);
     std::printf("line of %.4f m for %.2f dB at 1 GHz, flight %.1f ps, cursor %.1f ps, corner %s\n",
                 model.line().length, loss_db, model.line().delay() * 1e12, model.cursor() * 1e12,
                 model.parameters().corner.c_str());
+    print_offsets(model.parameters());
     std::fflush(stdout);
     return model;
 }
@@ -279,6 +289,41 @@ int pulse(int argc, char** argv) {
     return 0;
 }
 
+// Near-end waveform into the characterisation's lumped load: the two near loads and the output
+// capacitance against the two far legs, with no line and no far pad.
+int near(int argc, char** argv) {
+    const Options options = parse(argc, argv, {"params", "code", "bits", "out"}, {"params", "code", "bits", "out"});
+    const int code = static_cast<int>(whole(options, "code", 0, 0));
+    if (code > raistep::top_code) {
+        throw std::runtime_error("option '--code' must be from 0 to " + std::to_string(raistep::top_code));
+    }
+    const std::vector<int> bits = read_bits(options.at("bits"));
+    raistep::DriverParameters parameters = raistep::read_parameters(options.at("params"));
+    parameters.far_pad = 0;
+    raistep::StriplinePair line;
+    line.length = 0;
+    const raistep::Model model(parameters, line);
+    std::printf("near end at code %d into %.2f ohm and %.1f fF a leg, corner %s\n", code,
+                parameters.dc_resistance(), parameters.output_capacitance * 1e15, parameters.corner.c_str());
+    print_offsets(parameters);
+
+    const raistep::Waveform wave = model.waveform(bits, code, 0, 1, raistep::fine_steps_per_ui);
+    std::FILE* file = std::fopen(options.at("out").c_str(), "w");
+    if (file == nullptr) {
+        throw std::runtime_error(options.at("out") + ": cannot write the waveform");
+    }
+    std::fprintf(file, "# time_s near_end_v\n");
+    for (std::size_t index = 0; index < wave.values.size(); ++index) {
+        std::fprintf(file, "%.9e %.9e\n", wave.start + wave.interval * static_cast<double>(index), wave.values[index]);
+    }
+    if (std::fclose(file) != 0) {
+        throw std::runtime_error(options.at("out") + ": cannot write the waveform");
+    }
+    std::printf("bits_sent = %zu\n", bits.size());
+    std::printf("samples_per_ui = %d\n", raistep::fine_steps_per_ui);
+    return 0;
+}
+
 // Bits of a pattern from the all-ones state, as 0 and 1 characters, 64 to a line
 int write_prbs(int argc, char** argv) {
     const Options options = parse(argc, argv, {"pattern", "bits", "out"}, {"pattern", "bits", "out"});
@@ -322,6 +367,9 @@ int main(int argc, char** argv) {
         }
         if (command == "pulse") {
             return pulse(argc, argv);
+        }
+        if (command == "near") {
+            return near(argc, argv);
         }
         if (command == "prbs") {
             return write_prbs(argc, argv);

@@ -1,6 +1,6 @@
 # Raistep driver and channel model
 
-The model gives the far-end differential voltage of the lane for a stream of bits at one pre-emphasis code. It superposes one far-end edge response for every change of a tap current, so skew and random jitter only move edges in time and never need a new FFT. The driver figures come from a parameter file written at one corner, and the channel is the coupled RLGC stripline of `raistep.channel`, solved in the frequency domain with the pads and terminations.
+The model gives the far-end differential voltage of the lane for a stream of bits at one pre-emphasis code. It superposes one far-end edge response for every change of a tap current, so crossing delays and random jitter only move edges in time and never need a new FFT. The driver figures come from a parameter file written at one corner, and the channel is the coupled RLGC stripline of `raistep.channel`, solved in the frequency domain with the pads and terminations.
 
 ## Driver
 
@@ -13,11 +13,20 @@ i_d = I_m(c) s[n] - I_p(c) s[n-1]
 so a settled run gives R_dc (I_m - I_p) at the near end and the first bit after a transition gives R_dc (I_m + I_p). At boundary n each stream steps from its old level to its new one:
 
 ```
-main:  dI = I_m(c[n]) s[n]   - I_m(c[n-1]) s[n-1]     at  t = n T + skew_main(dir) / 2
-post:  dI = -I_p(c[n]) s[n-1] + I_p(c[n-1]) s[n-2]    at  t = n T + skew_post(dir) / 2
+main:  dI = I_m(c[n]) s[n]   - I_m(c[n-1]) s[n-1]     at  t = n T + offset(main, dir)
+post:  dI = -I_p(c[n]) s[n-1] + I_p(c[n-1]) s[n-2]    at  t = n T + offset(post, dir)
+offset(stream, dir) = pad_delay(stream, dir) - (pad_delay(main, rise) + pad_delay(main, fall)) / 2
 ```
 
-The direction is that of the stream's own Q (rise when its bit goes from 0 to 1), so a post edge whose Q rises takes half the rising skew although its current falls. A change of code alone gets no skew. With random jitter on, each edge time also gets its own Gaussian draw of sigma rj. Every step has the shape g(t) of the parameter file, starting at the edge time.
+The direction is that of the stream's own data, so a post edge whose data rises takes the post rising delay although it lowers the output. `DriverParameters::edge_offset` gives the offset, and `Driver::send` places every edge by it. Only the spread of the four pad delays matters, because a delay common to every edge moves the whole waveform. A change of code alone moves no data and gets no offset. With random jitter on, each edge time also gets its own Gaussian draw of sigma rj.
+
+Every step has the shape g(t) of the parameter file, starting at the edge time. g is the driver's output current, not its output voltage. The characterisation takes it from the differential voltage step v(t) at the pads of a lumped load as
+
+```
+i(t) ~ v(t) + tau dv/dt        tau = R_dc output_ff / 2
+```
+
+normalised to end at 1, with R_dc the differential DC load of that deck. The output capacitance is then applied once, by the transimpedance below.
 
 ## Channel
 
@@ -25,8 +34,8 @@ The far-end voltage per ampere of i_d is
 
 ```
 Z_T = exp(-gamma l) / (Y_near (A + B Y_far) + C + D Y_far)
-Y_near = 1 / (2 load) + j w C_near / 2
-Y_far  = 1 / (2 termination) + j w C_far / 2
+Y_near = 1 / (2 load) + j w output_ff / 2
+Y_far  = 1 / (2 termination) + j w far_pad_ff / 2
 ```
 
 where A to D form the chain matrix of (v_d, i_d) through the line, each scaled by exp(gamma l) so that long lines do not overflow. The differential (odd) mode of the symmetric pair gives
@@ -75,11 +84,31 @@ Each line is `name = value [value ...]`. Blank lines and text after `#` are igno
 | vdd_v, temp_c | 1 each | supply (V) and temperature (°C) |
 | unit_interval_ps | 1 | T |
 | load_ohms, termination_ohms | 1 each | each near-end load and each far-end leg |
-| near_pad_ff, far_pad_ff | 1 each | each near-end and far-end pad with its wires |
+| output_ff | 1 | capacitance of each output leg at the pad, differential mode, mean of both data states |
+| far_pad_ff | 1 | each far-end pad |
 | main_ma, post_ma | 13 each | I_m and I_p at codes 0 to 12 (post_ma 0 at code 0, any sign) |
 | step_ps | N | uniform axis from 0, at most 2 ps apart, at least 300 ps long |
-| step | N | g, from 0 to 1 |
-| skew_main_rise_ps, skew_main_fall_ps, skew_post_rise_ps, skew_post_fall_ps | 1 each | t(Q) - t(QB) at vdd/2 |
+| step | N | g, the output current step, from 0 to 1 |
+| pad_delay_main_rise_ps, pad_delay_main_fall_ps, pad_delay_post_rise_ps, pad_delay_post_fall_ps | 1 each | differential crossing delay at the pads from the rising edge of the resync clock, by the stream's data direction |
+| resync_delay_main_rise_ps, resync_delay_main_fall_ps, resync_delay_post_rise_ps, resync_delay_post_fall_ps | 1 each | the same at the resync outputs (dm - dmb, dp - dpb) |
+
+A file with near_pad_ff or a skew_* key is of the older format, which took the pad alone and single-ended Q/QB skews, and the reader refuses it by name. The model uses the pad delays only. The resync delays are kept beside them so that the two stages can be compared.
+
+### How the characterisation measures them
+
+`raistep.characterise` runs five decks at one corner, three at a time, in about two minutes at tt.
+
+| Deck | Gives |
+|---|---|
+| passive | rppd near-end and far-end legs at 4 mA, the far-end pad by AC at vdd - 0.2 V |
+| output | output_ff: AC at 100 MHz into txp and txn driven in opposite phase at vdd - 0.2 V, txout extracted and biased with its pads and 20 fF of lane wire on each leg, data static in each state |
+| levels | main_ma and post_ma from the DC levels of every code and input case |
+| step | g at code 0: main runs of 5 bits with the post stream held, and the post feedthrough |
+| timing | the eight delays at code 12, through one delay array as in the lane, the post stream one UI behind the main one |
+
+The two data states give different leg capacitances (878 fF and 1125 fF at tt), and output_ff is their mean over both legs. A pad and the lane wire are counted once, inside output_ff, because the extraction of txout holds the output bus.
+
+The delays are taken at code 12, where both streams carry current. Each edge is timed where the output passes the middle of its levels at the start and end of a window after its clock edge (-0.25 to 0.75 UI at the resync outputs, 0 to 1 UI at the pads). A pad edge counts for a stream only where that stream alone changes: a main-only edge follows a run of two or more bits, and a post-only edge is the bit after it. The pattern holds 17 or 18 such edges of each stream and direction. A delay fails, rather than reads, when fewer than 16 edges of its kind are found, when an edge crosses its mid level other than once in its window, or when the output moves by half the smallest edge where no edge is expected.
 
 ## Command-line tool
 
@@ -91,9 +120,10 @@ Each line is `name = value [value ...]`. Blank lines and text after `#` are igno
 | `long --params FILE --loss-db DB --code K --bits FILE [--skip N] [--noise-mv X] [--rj-ps Y] [--seed S] [--piece-bits N]` | a line `phase = P height_mv = H errors = E expected_errors = X` for each of the 64 phases, then eye_height_mv, eye_width_ui, dj_ui, best_phase, bits_measured, slicer_errors, expected_errors |
 | `sweep --params FILE --loss-db DB [--bits N] [--pattern P]` | for each code a line `code = K eye_height_mv = H eye_width_ui = W errors = E bits = B`, then clean_centre |
 | `pulse --params FILE --loss-db DB [--out FILE]` | length_m, flight_ps, pulse_peak_v_per_a, pulse_peak_ps, settled_v_per_a |
+| `near --params FILE --code K --bits FILE --out FILE` | bits_sent, samples_per_ui, with the near-end waveform in FILE |
 | `prbs --pattern P --bits N --out FILE` | bits_written, with the bits in FILE, 64 to a line |
 
-The bits file holds 0 and 1 characters, and white space is ignored. The waveform starts from a settled run of the first bit, and the eye is measured over bits N onwards (32 by default) whose UI lies wholly within the time the bits are sent. `--wave` writes time_s and far-end volts, 64 points a UI. `sweep` runs N bits (1016 by default) of the pattern P (prbs7, prbs15 or prbs31, prbs7 by default) with noise and jitter off, and clean_centre is (first + last) / 2, rounded down, of the longest run of error-free codes (the lowest on a tie), or -1 when no code is error-free. `--out` of `pulse` writes time_s and volts per ampere for one UI of unit current.
+The bits file holds 0 and 1 characters, and white space is ignored. The waveform starts from a settled run of the first bit, and the eye is measured over bits N onwards (32 by default) whose UI lies wholly within the time the bits are sent. `--wave` writes time_s and far-end volts, 64 points a UI. `sweep` runs N bits (1016 by default) of the pattern P (prbs7, prbs15 or prbs31, prbs7 by default) with noise and jitter off, and clean_centre is (first + last) / 2, rounded down, of the longest run of error-free codes (the lowest on a tie), or -1 when no code is error-free. `--out` of `pulse` writes time_s and volts per ampere for one UI of unit current. `near` writes the near-end differential waveform into the characterisation's lumped load (the two near loads and output_ff against the two far legs, with no line and no far pad), 512 points a UI, for the model timing check of the model bench. Every command prints the four edge offsets when it opens the parameter file.
 
 ## Patterns
 
