@@ -17,6 +17,13 @@ namespace raistep_ami {
 
 namespace {
 
+constexpr auto main_stream = raistep::Stream::main;
+constexpr auto post_stream = raistep::Stream::post;
+
+double offset(const raistep::DriverParameters& parameters, raistep::Stream stream, bool rising) {
+    return parameters.edge_offset(stream, rising);
+}
+
 // Split an AMI parameter string into parentheses, quoted strings and bare words.
 std::vector<std::string> tokens(const std::string& text) {
     std::vector<std::string> result;
@@ -166,8 +173,10 @@ Transmitter::Transmitter(const Settings& settings, double sample_interval, doubl
     const double reference = parameters_.main_current.front();
     main_weight_ = parameters_.main_current[settings.code] / reference;
     post_weight_ = parameters_.post_current[settings.code] / reference;
-    lag_ = std::max({0.0, -parameters_.skew_main_rise / 2, -parameters_.skew_main_fall / 2,
-                     -parameters_.skew_post_rise / 2, -parameters_.skew_post_fall / 2});
+    lag_ = std::max({0.0, -offset(parameters_, main_stream, true),
+                     -offset(parameters_, main_stream, false),
+                     -offset(parameters_, post_stream, true),
+                     -offset(parameters_, post_stream, false)});
     shape_length_ = settings.driver_step ? parameters_.step_length() : sample_interval_;
     shape_final_ = settings.driver_step ? parameters_.step.back() : 1.0;
 }
@@ -185,8 +194,10 @@ double Transmitter::shape(double time) const {
 
 // response to a stimulus step from -0.5 to +0.5 at time 0, with each stream at its mean skew
 double Transmitter::step_response(double time) const {
-    const double main_offset = lag_ + (parameters_.skew_main_rise + parameters_.skew_main_fall) / 4;
-    const double post_offset = lag_ + bit_time_ + (parameters_.skew_post_rise + parameters_.skew_post_fall) / 4;
+    const double main_offset =
+        lag_ + (offset(parameters_, main_stream, true) + offset(parameters_, main_stream, false)) / 2;
+    const double post_offset = lag_ + bit_time_ +
+        (offset(parameters_, post_stream, true) + offset(parameters_, post_stream, false)) / 2;
     return main_weight_ * shape(time - main_offset) - post_weight_ * shape(time - post_offset);
 }
 
@@ -196,8 +207,8 @@ void Transmitter::filter_impulse(double* impulse_matrix, long row_size, long agg
     }
 
     // build the tap filter kernel from the step response
-    const double reach = lag_ + bit_time_ + std::abs(parameters_.skew_post_rise) +
-                         std::abs(parameters_.skew_post_fall) + shape_length_;
+    const double reach = lag_ + bit_time_ + std::abs(offset(parameters_, post_stream, true)) +
+                         std::abs(offset(parameters_, post_stream, false)) + shape_length_;
     const auto length = static_cast<std::size_t>(std::ceil(reach / sample_interval_)) + 2;
     std::vector<double> kernel(length);
     double previous = 0;
@@ -248,11 +259,10 @@ void Transmitter::get_wave(double* wave, long size) {
             const double fraction = previous_ / (previous_ - stimulus);
             const double crossing = (static_cast<double>(sample_ - 1) + fraction + 0.5) * sample_interval_;
             const bool rise = sign > 0;
-            const double main_skew = rise ? parameters_.skew_main_rise : parameters_.skew_main_fall;
-            const double post_skew = rise ? parameters_.skew_post_rise : parameters_.skew_post_fall;
-            edges_.push_back({crossing + lag_ + main_skew / 2, main_weight_ * sign});
+            edges_.push_back({crossing + lag_ + offset(parameters_, main_stream, rise), main_weight_ * sign});
             if (post_weight_ != 0) {
-                edges_.push_back({crossing + lag_ + bit_time_ + post_skew / 2, -post_weight_ * sign});
+                const double post_time = crossing + lag_ + bit_time_ + offset(parameters_, post_stream, rise);
+                edges_.push_back({post_time, -post_weight_ * sign});
             }
             state_ = sign;
         }
@@ -281,9 +291,10 @@ std::string Transmitter::summary() const {
     text.precision(4);
     text << "raistep_tx: corner " << parameters_.corner << " from " << parameters_.source << ", post_code "
          << settings_.code << ", main weight " << main_weight_ << " and post weight " << post_weight_
-         << " of the code-0 main current (" << parameters_.main_current.front() * 1e3 << " mA), skews main "
-         << parameters_.skew_main_rise * 1e12 << "/" << parameters_.skew_main_fall * 1e12 << " ps and post "
-         << parameters_.skew_post_rise * 1e12 << "/" << parameters_.skew_post_fall * 1e12
+         << " of the code-0 main current (" << parameters_.main_current.front() * 1e3 << " mA), edge offsets main "
+         << offset(parameters_, main_stream, true) * 1e12 << "/" << offset(parameters_, main_stream, false) * 1e12
+         << " ps and post " << offset(parameters_, post_stream, true) * 1e12 << "/"
+         << offset(parameters_, post_stream, false) * 1e12
          << " ps (rise/fall), edges " << (settings_.driver_step ? "shaped by the driver's step" : "unshaped")
          << ", output lag " << lag_ * 1e12 << " ps";
     if (std::abs(bit_time_ - parameters_.unit_interval) > 1e-3 * parameters_.unit_interval) {

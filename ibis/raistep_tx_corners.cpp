@@ -28,7 +28,7 @@ std::vector<raistep::DriverParameters> embedded_corners() {
         data.unit_interval = 500e-12;
         data.load = 49.9896;
         data.termination = 49.9991;
-        data.near_pad = 260.106e-15;
+        data.output_capacitance = 260.106e-15;
         data.far_pad = 200.106e-15;
         data.main_current = scaled({
         4.00438, 3.88129, 3.75819, 3.63509, 3.51199, 3.38889, 3.26578, 3.14268,
@@ -119,10 +119,6 @@ std::vector<raistep::DriverParameters> embedded_corners() {
         1.00102, 1.00103, 1.00103, 1.00103, 1.00103, 1.00103, 1.00103, 1.00103, 1.00104, 1.00104,
         1.00104, 1.00104, 1.00104, 1.00104, 1.00104, 1.00104, 1.00104, 1.00104, 1.00104, 1.00104,
         1.00104};
-        data.skew_main_rise = 4.67833e-12;
-        data.skew_main_fall = -4.21485e-12;
-        data.skew_post_rise = 4.7138e-12;
-        data.skew_post_fall = -4.41214e-12;
         corners.push_back(data);
     }
 
@@ -136,7 +132,7 @@ std::vector<raistep::DriverParameters> embedded_corners() {
         data.unit_interval = 500e-12;
         data.load = 54.8581;
         data.termination = 50.0004;
-        data.near_pad = 283.984e-15;
+        data.output_capacitance = 283.984e-15;
         data.far_pad = 217.984e-15;
         data.main_current = scaled({
         3.99247, 3.86967, 3.74686, 3.62405, 3.50122, 3.37839, 3.25556, 3.13272,
@@ -227,10 +223,6 @@ std::vector<raistep::DriverParameters> embedded_corners() {
         1.00072, 1.00072, 1.00072, 1.00072, 1.00072, 1.00072, 1.00072, 1.00071, 1.00071, 1.00071,
         1.00071, 1.00071, 1.00071, 1.00071, 1.00071, 1.00071, 1.0007, 1.0007, 1.0007, 1.0007,
         1.0007};
-        data.skew_main_rise = 4.43506e-12;
-        data.skew_main_fall = -2.87898e-12;
-        data.skew_post_rise = 4.71009e-12;
-        data.skew_post_fall = -3.87719e-12;
         corners.push_back(data);
     }
 
@@ -244,7 +236,7 @@ std::vector<raistep::DriverParameters> embedded_corners() {
         data.unit_interval = 500e-12;
         data.load = 45.5639;
         data.termination = 50.0003;
-        data.near_pad = 236.585e-15;
+        data.output_capacitance = 236.585e-15;
         data.far_pad = 182.585e-15;
         data.main_current = scaled({
         4.01891, 3.89542, 3.77194, 3.64846, 3.52497, 3.40148, 3.27799, 3.1545,
@@ -335,10 +327,6 @@ std::vector<raistep::DriverParameters> embedded_corners() {
         1.00104, 1.00105, 1.00105, 1.00105, 1.00106, 1.00106, 1.00106, 1.00106, 1.00107, 1.00107,
         1.00107, 1.00107, 1.00108, 1.00108, 1.00108, 1.00108, 1.00108, 1.00108, 1.00108, 1.00108,
         1.00108};
-        data.skew_main_rise = 1.63615e-12;
-        data.skew_main_fall = -1.50762e-12;
-        data.skew_post_rise = 1.73526e-12;
-        data.skew_post_fall = -1.55092e-12;
         corners.push_back(data);
     }
     return corners;
