@@ -844,6 +844,17 @@ def read_runs(run_dir, vdd, corner, temp, ui=UI):
     return parameters, grid, step, figures
 
 
+def all_decks(run_dir, header, netlist, vdd, far_length, ui=UI):
+    """Write every deck that read_runs needs into run_dir, the longest first."""
+    main_bits = np.array(MAIN_PATTERN, dtype=np.uint8)
+    post_bits = np.array(POST_PATTERN, dtype=np.uint8)
+    return [timing_deck(run_dir, header, netlist, vdd, np.array(TIMING_PATTERN, dtype=np.uint8), far_length, ui=ui),
+            step_deck(run_dir, header, netlist, vdd, main_bits, post_bits, far_length, ui=ui),
+            level_deck(run_dir, header, netlist, far_length),
+            passive_deck(run_dir, header, netlist, far_length),
+            output_deck(run_dir, header, netlist, vdd)]
+
+
 def characterise(run_dir, header, netlist, vdd, corner, temp=None, out=None, report=print, ui=UI,
                  workers=None):
     """Measure the driver parameters at one corner and write the parameter file.
@@ -873,13 +884,7 @@ def characterise(run_dir, header, netlist, vdd, corner, temp=None, out=None, rep
     # Run the decks, the longest first, at most three ngspice at once
     progress(f"timing transient at code {TIMING_CODE}, step transient, combiner levels at codes 0 to {CODES - 1}, "
              "rppd and pads, and output capacitance")
-    main_bits = np.array(MAIN_PATTERN, dtype=np.uint8)
-    post_bits = np.array(POST_PATTERN, dtype=np.uint8)
-    decks = [timing_deck(run_dir, header, netlist, vdd, np.array(TIMING_PATTERN, dtype=np.uint8), far_length, ui=ui),
-             step_deck(run_dir, header, netlist, vdd, main_bits, post_bits, far_length, ui=ui),
-             level_deck(run_dir, header, netlist, far_length),
-             passive_deck(run_dir, header, netlist, far_length),
-             output_deck(run_dir, header, netlist, vdd)]
+    decks = all_decks(run_dir, header, netlist, vdd, far_length, ui)
     with ThreadPoolExecutor(max_workers=min(3, workers or 3)) as pool:
         list(pool.map(lambda deck: run_ngspice(deck, run_dir), decks))
 
