@@ -18,7 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from raistep import budget_eye, budget_latency, characterise, measure, prbs, termination, training  # noqa: E402
+from raistep import budget_eye, budget_latency, characterise, crossing, measure, prbs, termination, training  # noqa: E402
 from raistep.plot_eye import plot_eye  # noqa: E402
 from raistep.revision import revision  # noqa: E402
 from raistep.spice import write_spiceinit  # noqa: E402
@@ -368,6 +368,29 @@ def model_eye(params, code, sent, skip, run_dir, loss_db=LANE_LOSS_DB):
                      "--code", code, "--bits", bits_file, "--skip", skip, "--wave", run_dir / "model_far_end.txt"],
                     run_dir, "model.log")
     return printed_figures(text, ["eye_height_mv", "eye_width_ui", "dj_ui"])
+
+
+def model_timing(params, run_dir, vdd, ui):
+    """Largest difference between the edge times of the model's near end and of the characterisation's
+    timing transient, on the same bits into the same lumped load."""
+    t, clocks, pads, streams = characterise.timing_streams(Path(params).parent, vdd, ui=ui)
+    main_bits, post_bits = streams["main"][1], streams["post"][1]
+    bits_file = run_dir / "timing_bits.txt"
+    bits_file.write_text("".join(str(int(bit)) for bit in main_bits) + "\n")
+    wave_file = run_dir / "model_near_end.txt"
+    text = run_tool([MODEL_TOOL, "near", "--params", params, "--code", characterise.TIMING_CODE, "--bits", bits_file,
+                     "--out", wave_file], run_dir, "model_near.log")
+    printed_figures(text, ["bits_sent"])
+    table = np.loadtxt(wave_file, ndmin=2)
+    if table.shape[1] != 2 or table.shape[0] < main_bits.size:
+        raise RuntimeError(f"{wave_file} holds a table of shape {table.shape}, not a waveform of the sent bits")
+
+    # The model sends bit k + 1 of the stream at boundary k + 1, the one that clock edge k launches.
+    boundaries = (np.arange(clocks.size) + 1) * ui
+    error, differences, edges = crossing.timing_error((t, pads, clocks, main_bits, post_bits),
+                                                      (table[:, 0], table[:, 1], boundaries),
+                                                      np.array(characterise.PAD_WINDOW) * ui)
+    return {"model_timing_error_ps": error * 1e12, "model_timing_edges": differences.size}
 
 
 def check_training_pattern(text, chosen):
@@ -728,6 +751,8 @@ def main():
     # Report the model's eye at that code
     if args.model_only:
         figures = model_eye(params, code, sent, 32, run_dir, args.loss_db)
+        print("timing the model's near end against the characterisation's transient", flush=True)
+        figures.update(model_timing(params, run_dir, vdd, ui))
         print(f"trained_code = {code}")
         print(f"far_leg_ohms = {far_ohms:.6g}")
         for name, value in figures.items():
@@ -764,6 +789,8 @@ def main():
         figures["model_eye_width_ui"] = model["eye_width_ui"]
         figures["model_height_error_pct"] = error_pct(model["eye_height_mv"], figures["eye_height_mv"])
         figures["model_width_error_pct"] = error_pct(model["eye_width_ui"], figures["eye_width_ui"])
+        figures["model_dj_ui"] = model["dj_ui"]
+        figures["model_dj_error_pct"] = error_pct(model["dj_ui"], figures["dj_ui"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
