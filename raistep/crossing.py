@@ -173,7 +173,7 @@ def timing_error(reference, model, window, min_count=MIN_CROSSINGS):
     (t, v, boundaries), boundaries[k] being the model's time of the bit boundary that clock
     edge k launches. Each edge is timed at its own mid level in both. A common delay is no
     error, so the model's windows are first placed where its edges sit as the reference's do,
-    and the mean difference is taken out.
+    and the mean difference over the main-only edges is taken out.
     """
     t, v, clocks, main_bits, post_bits = reference
     model_t, model_v, boundaries = model
@@ -191,6 +191,10 @@ def timing_error(reference, model, window, min_count=MIN_CROSSINGS):
     if not np.array_equal(found.clock, edges.clock):
         raise ValueError("the model and the reference launch edges at different clock edges")
 
+    # Take the common delay from the main-only edges, which set the zero of the model's offsets
+    main_bits = np.asarray(main_bits)
+    post_bits = np.asarray(post_bits)
+    main_only = ((main_bits[1:] != main_bits[:-1]) & (post_bits[1:] == post_bits[:-1]))[edges.clock]
     differences = (found.delays + offset) - edges.delays
-    differences = differences - np.mean(differences)
+    differences = differences - np.mean(differences[main_only])
     return float(np.max(np.abs(differences))), differences, edges

@@ -246,16 +246,22 @@ def test_typical_levels(typical, report):
     assert np.allclose(typical["post_ma"][1:], IDEAL_POST_MA[1:], rtol=0.1)
     assert typical["load_ohms"] == pytest.approx(50, rel=0.1)
     assert typical["termination_ohms"] == pytest.approx(50, rel=0.01)
-    assert typical["near_pad_ff"] == pytest.approx(260, rel=0.1)
+    assert 700 < typical["output_ff"] < 1300
     assert typical["far_pad_ff"] == pytest.approx(200, rel=0.1)
 
 
-def test_typical_step_and_skew(typical, report):
+def test_typical_step_and_delays(typical, report):
     grid = typical["step_ps"] * 1e-12
     rise = chz.rise_time(grid, typical["step"])
-    report(f"20-80 % step {rise * 1e12:.1f} ps, skews "
-           + ", ".join(f"{key} {typical[key]:.2f}" for key in typical if key.startswith("skew_")))
+    report(f"20-80 % current step {rise * 1e12:.1f} ps, output_ff {typical['output_ff']:.1f} fF, delays "
+           + ", ".join(f"{key} {typical[key]:.2f}" for key in chz.DELAY_KEYS))
     assert 15e-12 < rise < 80e-12
     assert grid[-1] >= 300e-12
-    for key in ("skew_main_rise_ps", "skew_main_fall_ps", "skew_post_rise_ps", "skew_post_fall_ps"):
-        assert abs(typical[key]) < 20
+    for stream in ("main", "post"):
+        for direction in ("rise", "fall"):
+            pad = typical[f"pad_delay_{stream}_{direction}_ps"]
+            resync = typical[f"resync_delay_{stream}_{direction}_ps"]
+            assert 20 < resync < pad < 300
+    main = (typical["pad_delay_main_rise_ps"] + typical["pad_delay_main_fall_ps"]) / 2
+    assert all(abs(typical[f"pad_delay_{stream}_{direction}_ps"] - main) < 20
+               for stream in ("main", "post") for direction in ("rise", "fall"))

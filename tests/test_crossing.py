@@ -196,15 +196,12 @@ def test_timing_error_of_moved_post_edges(report, post):
         error, differences, edges = crossing.timing_error(reference, model, PAD_WINDOW)
     finally:
         PATTERN = saved
-    # Every edge is main-only or post-only, so the mean difference is the post share of the shift.
     main_bits, post_bits = reference[3], reference[4]
     post_only = ((np.diff(post_bits) != 0) & (np.diff(main_bits) == 0))[edges.clock]
-    share = np.count_nonzero(post_only) / post_only.size
-    report(f"largest difference {error * 1e12:.3f} ps over {differences.size} edges, {share:.3f} of them post-only")
-    assert 0.4 < share < 0.6
-    assert error == pytest.approx(abs(post - 131e-12) * max(share, 1 - share), abs=0.02e-12)
-    assert np.ptp(differences[post_only]) < 0.02e-12 and np.ptp(differences[~post_only]) < 0.02e-12
-    assert differences[post_only][0] - differences[~post_only][0] == pytest.approx(post - 131e-12, abs=0.02e-12)
+    report(f"largest difference {error * 1e12:.3f} ps over {differences.size} edges")
+    assert error == pytest.approx(abs(post - 131e-12), abs=0.02e-12)
+    assert np.allclose(differences[post_only], post - 131e-12, atol=0.02e-12)
+    assert np.allclose(differences[~post_only], 0, atol=0.02e-12)
 
 
 def test_timing_error_with_a_missing_model_edge(report):
