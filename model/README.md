@@ -110,6 +110,29 @@ The two data states give different leg capacitances (878 fF and 1125 fF at tt), 
 
 The delays are taken at code 12, where both streams carry current. Each edge is timed where the output passes the middle of its levels at the start and end of a window after its clock edge (-0.25 to 0.75 UI at the resync outputs, 0 to 1 UI at the pads). A pad edge counts for a stream only where that stream alone changes: a main-only edge follows a run of two or more bits, and a post-only edge is the bit after it. The pattern holds 17 or 18 such edges of each stream and direction. A delay fails, rather than reads, when fewer than 16 edges of its kind are found, when an edge crosses its mid level other than once in its window, or when the output moves by half the smallest edge where no edge is expected.
 
+### Characterised values
+
+These come from `signoff sim signoff/raistep.toml model --corner C` at each corner on revision 251a056, with txout and the delay array simulated from their extracted layouts and every other block from its schematic. The step's 20-80 % time is given for the voltage step at the pads, which the model took before, and for the current step that it takes now.
+
+| Figure | tt | slow | fast | sf | fs |
+|---|---|---|---|---|---|
+| output_ff (fF) | 1000.7 | 1033.2 | 978.5 | 1024.9 | 1001.7 |
+| Leg capacitance, the two data states (fF) | 873 to 1127 | 903 to 1162 | 849 to 1106 | 892 to 1157 | 870 to 1133 |
+| Pad delay, main rise and fall (ps) | 138.6, 138.0 | 169.9, 170.3 | 119.3, 119.0 | 149.2, 149.3 | 144.7, 144.8 |
+| Pad delay, post rise and fall (ps) | 131.4, 131.1 | 162.4, 163.0 | 113.6, 113.4 | 141.8, 142.3 | 137.5, 138.0 |
+| Resync delay, main rise and fall (ps) | 52.2, 52.5 | 73.3, 74.0 | 38.2, 38.4 | 60.1, 60.5 | 58.8, 59.2 |
+| Resync delay, post rise and fall (ps) | 51.9, 52.2 | 73.4, 74.0 | 38.1, 38.4 | 59.7, 60.2 | 58.4, 58.9 |
+| Step 20-80 %, voltage at the pads (ps) | 81.5 | 92.4 | 77.4 | 89.7 | 80.4 |
+| Step 20-80 %, output current (ps) | 70.1 | 79.7 | 69.1 | 79.4 | 69.1 |
+
+The post stream reaches the pads 5.6 ps to 7.4 ps before the main one at every corner, while the two leave the resync latches within 0.5 ps of each other. At tt its post-only edge at code 12 (3 mA) is steeper than the main-only one (5 mA) and leaves 20 % of its swing only 1.9 ps earlier, so the post predriver, which drives 12 pairs against 32, sets most of that offset. Rise and fall of one stream differ by 0.6 ps at most.
+
+## Checking the edge placement
+
+The model bench (`benches/lane.py --model-only`) checks where the model puts the driver's edges. The `near` command sends the bits of the characterisation's code-12 transient into the same lumped load, and every edge of both waveforms is timed at its own mid level in the windows of the pad delays. The common delay is taken from the main-only edges, which set the zero of the offsets, and the largest difference that remains is printed as model_timing_error_ps. The project row model_timing holds it at 8 ps at every corner.
+
+The model gives every edge the same step g and moves each stream by one delay. A transistor edge where both streams switch (8 mA at code 12) is about 4.5 ps slower than its main and post parts added, which no linear model with one step shape can follow. With the parameters above the figure is therefore 4.9, 5.1, 5.7, 4.9 and 5.4 ps at tt, slow, fast, sf and fs, all of it on those 7 double edges, while the 70 single-stream edges agree within 1.6 ps. The planted fault pad_delays_swapped (tests/faults/), which unpacks the two streams' pad delays in the wrong order, raises the figure to 14.0, 14.8, 11.4, 14.0 and 13.9 ps. These figures were computed by `raistep.crossing.timing_error` at revision 0fd81ef from the run folders of the table above.
+
 ## Command-line tool
 
 `build/model/raistep_model` prints each figure on a line of its own as `name = number`, and exits non-zero with a message on stderr on any error.
