@@ -516,11 +516,11 @@ def stop_time(bits, ui=UI):
 def step_deck(run_dir, header, netlist, vdd, main_bits, post_bits, far_length, max_step=MAX_STEP, ui=UI):
     posts = " ".join(["0"] * 12)
     levels = "".join(f".include {level}\n" for level in LEVELS)
-    vectors = "v(txp) v(txn) v(xdut.dm) v(xdut.dmb) v(xdut.dp) v(xdut.dpb)"
+    vectors = "v(txp) v(txn) v(xdut.dp)"
     unused = "".join(f"xcw_{node} {node} 0 cparasitic c={LATCH_INPUT_FF}f\n"
                      for node in ("main_p", "main_pb", "post_m", "post_mb"))
     routes = "".join(f"xcw_{node} {node} 0 cparasitic c={ROUTE_FF}f\n" for node in ("m", "mb", "p", "pb"))
-    deck = f"""* Raistep driver step and resync skew
+    deck = f"""* Raistep driver step
 .include {header}
 .include {netlist}
 {levels}
