@@ -96,8 +96,8 @@ def _pin_sources(dm, vdd):
 
 
 def iv_deck(folder, header, netlist, vdd):
-    """DC sweeps of txp with txout and its pads driving high and low and of the supply-side ESD diode
-    and load resistor alone, and the pin capacitance at the output common mode."""
+    """DC sweeps of txp with txout and its pads driving high and low, and of the supply-side ESD
+    diode and load resistor alone."""
     start, stop, step = SWEEP
     posts = " ".join(["0"] * 12)
     deck = f"""* Raistep output I-V tables
@@ -117,7 +117,7 @@ xpadp txp vdd 0 txpad
 xpadn txn vdd 0 txpad
 xcw_txp txp 0 cparasitic c={characterise.LANE_WIRE_FF}f
 xcw_txn txn 0 cparasitic c={characterise.LANE_WIRE_FF}f
-vpin txp 0 dc {vdd - 0.2:g} ac 0
+vpin txp 0 dc {vdd - 0.2:g}
 * The IBIS fixture is an ideal resistor by definition, so the kit's rppd is not used here.
 rfixn txn vdd {FIXTURE_OHMS:g}
 
@@ -134,12 +134,6 @@ option numdgt=8
 * The pull-down table is the difference of two sweeps of up to 0.1 A, so the default reltol of
 * 1e-3 leaves steps of 10 uA in it that break its monotonicity.
 option reltol=1e-6 abstol=1e-13 vntol=1e-9
-op
-alter vpin ac = 1
-ac lin 1 {characterise.PAD_TEST_HZ} {characterise.PAD_TEST_HZ}
-let pin_ff = -imag(i(vpin)) / (2 * pi * {characterise.PAD_TEST_HZ}) * 1e15
-echo "pin_ff $&pin_ff"
-alter vpin ac = 0
 dc vpin {start} {stop} {step}
 wrdata {folder / 'iv_high.txt'} i(vpin)
 alter vmsrc dc = {vdd:g}
@@ -338,7 +332,7 @@ def _first_time(grid, normal, level):
 
 
 def driver_parameters(folder, vdd, corner, temp):
-    """Driver parameters of the model from the three characterisation decks, and the step's rise time."""
+    """Driver parameters of the model from the characterisation decks, and the current step's rise time."""
     parameters, grid, step, _ = characterise.read_runs(folder, vdd, corner, temp)
     return parameters, characterise.rise_time(grid, step)
 
@@ -357,8 +351,8 @@ def ibs_text(banner, source, corners, axes, grid):
     """Text of the .ibs file from the per-corner results."""
     tt, slow, fast = (corners[name] for name in CORNERS)
 
-    def triple(key, scale=1.0, unit=""):
-        return "  ".join(f"{corners[name][key] * scale:.4g}{unit}" for name in CORNERS)
+    def triple(key, unit=""):
+        return "  ".join(f"{corners[name][key]:.6g}{unit}" for name in CORNERS)
 
     lines = [
         f"| {banner}",
@@ -397,7 +391,7 @@ def ibs_text(banner, source, corners, axes, grid):
         f"Vref = {tt['vdd']:.3f}",
         f"Rref = {FIXTURE_OHMS:g}",
         "Cref = 0",
-        f"C_comp          {triple('pin_ff', 1.0, 'f')}",
+        f"C_comp          {triple('output_ff', 'f')}",
         "|",
         f"[Voltage Range]      {tt['vdd']:.3f}  {slow['vdd']:.3f}  {fast['vdd']:.3f}",
         f"[Temperature Range]  {tt['temp']:g}  {slow['temp']:g}  {fast['temp']:g}",
@@ -494,15 +488,15 @@ def cpp_text(banner, parameters):
             f"        data.unit_interval = {float(values['unit_interval_ps']):.6g}e-12;",
             f"        data.load = {float(values['load_ohms']):.6g};",
             f"        data.termination = {float(values['termination_ohms']):.6g};",
-            f"        data.near_pad = {float(values['near_pad_ff']):.6g}e-15;",
+            f"        data.output_capacitance = {float(values['output_ff']):.6g}e-15;",
             f"        data.far_pad = {float(values['far_pad_ff']):.6g}e-15;",
             f"        data.main_current = scaled({numbers(values['main_ma'])}, 1e-3);",
             f"        data.post_current = scaled({numbers(values['post_ma'])}, 1e-3);",
             f"        data.step_interval = {spacing:.6g}e-12;",
             f"        data.step = {numbers(values['step'], 10)};",
         ]
-        for key in ("skew_main_rise", "skew_main_fall", "skew_post_rise", "skew_post_fall"):
-            lines.append(f"        data.{key} = {float(values[key + '_ps']):.6g}e-12;")
+        for key in characterise.DELAY_KEYS:
+            lines.append(f"        data.{key.removesuffix('_ps')} = {float(values[key]):.6g}e-12;")
         lines += ["        corners.push_back(data);", "    }"]
     lines += ["    return corners;", "}", "",
               "int default_post_code() {", f"    return {DEFAULT_CODE};", "}", "",
@@ -545,17 +539,13 @@ def main(argv=None):
         header, vdd = folder / "header.spice", settings[corner]["vdd"]
         far_length, far_ohms = termination.size_far_leg(folder, header)
         say(f"{corner}: far-end leg {far_ohms:.3f} ohm at l = {far_length * 1e6:.4f} um")
-        jobs += [(corner, characterise.step_deck(folder, header, netlist, vdd,
-                                                 np.array(characterise.MAIN_PATTERN, dtype=np.uint8),
-                                                 np.array(characterise.POST_PATTERN, dtype=np.uint8), far_length)),
-                 (corner, wave_deck(folder, header, netlist, vdd)),
-                 (corner, characterise.level_deck(folder, header, netlist, far_length)),
-                 (corner, iv_deck(folder, header, netlist, vdd)),
-                 (corner, characterise.passive_deck(folder, header, netlist, far_length))]
+        decks = characterise.all_decks(folder, header, netlist, vdd, far_length)
+        jobs += [(corner, deck) for deck in [wave_deck(folder, header, netlist, vdd), *decks,
+                                             iv_deck(folder, header, netlist, vdd)]]
 
     # run the decks, longest first, two at a time
-    order = ("step", "wave", "levels", "iv", "passive")
-    jobs.sort(key=lambda job: order.index(job[1].stem))
+    order = ["timing", "step", "wave", "levels", "iv", "output", "passive"]
+    jobs.sort(key=lambda job: order.index(job[1].stem) if job[1].stem in order else len(order))
 
     def run(job):
         corner, deck = job
@@ -572,16 +562,20 @@ def main(argv=None):
         folder, vdd, temp = args.runs / corner, settings[corner]["vdd"], settings[corner]["temp"]
         parameters[corner], rise = driver_parameters(folder, vdd, corner, temp)
         grid, edges = wave_edges(folder, vdd)
-        pin_ff = characterise.echoed((folder / "iv.log").read_text(errors="replace"), "pin_ff")
         tables, axes = iv_tables(folder, vdd, corner)
-        corners[corner] = {"vdd": vdd, "temp": temp, "pin_ff": pin_ff, "tables": tables, "edges": edges}
         values = parameters[corner]
+        corners[corner] = {"vdd": vdd, "temp": temp, "output_ff": values["output_ff"], "tables": tables,
+                           "edges": edges}
+        delays = " and ".join(f"{stream} {values[f'pad_delay_{stream}_rise_ps']:.2f}/"
+                              f"{values[f'pad_delay_{stream}_fall_ps']:.2f} ps" for stream in ("main", "post"))
         say(f"{corner}: main {values['main_ma'][0]:.3f} mA and post 0 mA at code 0, main "
             f"{values['main_ma'][DEFAULT_CODE]:.3f} mA and post {values['post_ma'][DEFAULT_CODE]:.3f} mA at code "
-            f"{DEFAULT_CODE}, step 20-80 % {rise * 1e12:.1f} ps, skews main {values['skew_main_rise_ps']:.2f}/"
-            f"{values['skew_main_fall_ps']:.2f} ps and post {values['skew_post_rise_ps']:.2f}/"
-            f"{values['skew_post_fall_ps']:.2f} ps (rise/fall), C_comp {pin_ff:.1f} fF, clock to txp "
-            f"{edges['rising']['delay'] * 1e12:.1f} ps rising and {edges['falling']['delay'] * 1e12:.1f} ps falling")
+            f"{DEFAULT_CODE}, current step 20-80 % {rise * 1e12:.1f} ps, pad delays {delays} (rising/falling data), "
+            f"C_comp {values['output_ff']:.1f} fF, pull-down {tables['pulldown'][0] * 1e3:.3f} to "
+            f"{tables['pulldown'][-1] * 1e3:.3f} mA, clock to txp {edges['rising']['delay'] * 1e12:.1f} ps rising "
+            f"and {edges['falling']['delay'] * 1e12:.1f} ps falling, table ends "
+            f"{edges['rising']['settled_error'] * 100:+.2f} % and {edges['falling']['settled_error'] * 100:+.2f} % "
+            f"of the swing from settled")
 
     # write the files
     args.out.mkdir(parents=True, exist_ok=True)

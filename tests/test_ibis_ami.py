@@ -135,10 +135,11 @@ def folded_crossings(output):
     return np.mod(crossing, UI), positive[index + 1]
 
 
-def skewed_params(folder, name, main=(0.0, 0.0), post=(0.0, 0.0)):
+def delay_params(folder, name, main=(150.0, 150.0), post=(150.0, 150.0)):
+    """The nominal parameter file with the pad crossing delays (ps) of each stream, rise then fall."""
     values = characterise.read_parameters(NOMINAL)
-    values.update(skew_main_rise_ps=main[0], skew_main_fall_ps=main[1], skew_post_rise_ps=post[0],
-                  skew_post_fall_ps=post[1])
+    values.update(pad_delay_main_rise_ps=main[0], pad_delay_main_fall_ps=main[1], pad_delay_post_rise_ps=post[0],
+                  pad_delay_post_fall_ps=post[1])
     return characterise.write_parameters(Path(folder) / f"{name}.params", values)
 
 
@@ -238,12 +239,16 @@ def test_init_impulse_matches_getwave(library, configurator, tmp_path):
     impulse, settled = channel(NOMINAL, tmp_path)
     model, _, init = open_model(library, configurator, impulse, post_code=CODE, driver_file=str(NOMINAL))
 
-    # one step through GetWave and the channel against the running sum of the Init output
-    bits = np.r_[np.zeros(8), np.ones(impulse.size // SAMPLES_PER_UI - 8)]
-    _, wave, output = far_end(model, impulse, settled, bits, bits_per_call=32)
-    step = np.cumsum(init)[:wave.size - 8 * SAMPLES_PER_UI]
-    from_getwave = wave[8 * SAMPLES_PER_UI:] - wave[0]
-    assert np.max(np.abs(from_getwave[:step.size] - step)) < 1e-6 * np.max(np.abs(step))
+    # The Init impulse is the mean of the rising step and the falling one turned over, because the
+    # nominal file delays the post stream's falling edges by 1 ps more than its rising ones.
+    length = impulse.size // SAMPLES_PER_UI - 8
+    _, rise, output = far_end(model, impulse, settled, np.r_[np.zeros(8), np.ones(length)], bits_per_call=32)
+    model, _, _ = open_model(library, configurator, impulse, post_code=CODE, driver_file=str(NOMINAL))
+    _, fall, _ = far_end(model, impulse, settled, np.r_[np.ones(8), np.zeros(length)], bits_per_call=32)
+    mean = ((rise - rise[0]) - (fall - fall[0]))[8 * SAMPLES_PER_UI:] / 2
+    step = np.cumsum(init)[:mean.size]
+    assert np.max(np.abs(mean - step)) < 1e-6 * np.max(np.abs(step))
+    assert np.max(np.abs((rise - rise[0])[8 * SAMPLES_PER_UI:] - step)) > 1e-4 * np.max(np.abs(step))
 
     # at code 7 the nominal driver keeps 0.78125 of the main current and subtracts 0.21875
     values = characterise.read_parameters(NOMINAL)
@@ -257,39 +262,58 @@ def test_init_impulse_matches_getwave(library, configurator, tmp_path):
     assert step[-1] == pytest.approx((main - post) * settled, rel=3e-3)
 
 
-def test_skew_moves_the_crossings_of_its_own_direction(library, configurator, tmp_path, report):
+def test_each_edge_takes_the_offset_of_its_stream_and_direction(library, configurator, tmp_path, report):
     impulse, _ = channel(NOMINAL, tmp_path)
-    bits = prbs.prbs7(254)
-    stimulus = np.repeat(bits.astype(float), SAMPLES_PER_UI) - 0.5
 
-    def crossings(params, code):
-        model, _, _ = open_model(library, configurator, impulse, post_code=code, driver_file=str(params))
-        output, _, _ = model.getWave(stimulus, bits_per_call=50)
-        return folded_crossings(output)
+    # one long pulse at code 12 puts the four edges 500 ps or more apart
+    bits = np.r_[np.zeros(8), np.ones(8), np.zeros(8)]
+    stimulus = np.repeat(bits, SAMPLES_PER_UI) - 0.5
+    values = characterise.read_parameters(NOMINAL)
+    main = values["main_ma"][12] / values["main_ma"][0]
+    post = values["post_ma"][12] / values["main_ma"][0]
+    levels = [-(main - post) / 2, (main + post) / 2, (main - post) / 2, -(main + post) / 2, -(main - post) / 2]
 
-    # The nominal step rises linearly by 0.015 a picosecond, so a lone main edge crosses 33.3 ps late.
+    # The nominal step rises linearly by 0.015 a picosecond, so a lone edge crosses its middle 33.3 ps late.
     half = 0.5 / 0.015e12
-    zero = skewed_params(tmp_path, "zero")
-    folded, rising = crossings(zero, 0)
-    assert np.ptp(folded) < 0.5e-12
-    assert np.mean(folded) == pytest.approx(half + UI / 2, abs=0.5e-12)
+    for name, main_delays, post_delays in (("spread", (170.0, 110.0), (185.0, 125.0)),
+                                           ("reversed", (110.0, 170.0), (95.0, 160.0))):
+        params = delay_params(tmp_path, name, main=main_delays, post=post_delays)
+        model, message, _ = open_model(library, configurator, impulse, post_code=12, driver_file=str(params))
+        output, _, _ = model.getWave(stimulus, bits_per_call=8)
 
-    # rising main edges late and falling ones early, then the other way round
-    for name, rise, fall in (("late_rise", 40.0, -40.0), ("early_rise", -20.0, 60.0)):
-        params = skewed_params(tmp_path, name, main=(rise, fall), post=(rise, fall))
-        folded, rising = crossings(params, 0)
-        moved = np.mean(folded[rising]) - np.mean(folded[~rising])
-        report(f"{name}: rising crossings {moved * 1e12:+.2f} ps from falling ones at code 0")
-        assert moved == pytest.approx((rise - fall) / 2 * 1e-12, abs=0.5e-12)
-        lag = UI / 2 + max(0.0, -rise / 2, -fall / 2) * 1e-12
-        assert np.mean(folded[rising]) == pytest.approx(np.mod(half + lag + rise / 2 * 1e-12, UI), abs=0.5e-12)
+        # offsets from the mean main delay, and the lag that keeps every edge after its stimulus
+        centre = sum(main_delays) / 2
+        offsets = [main_delays[0] - centre, post_delays[0] - centre, main_delays[1] - centre, post_delays[1] - centre]
+        lag = UI / 2 + max(0.0, -min(offsets) * 1e-12)
+        assert f"output lag {lag * 1e12:.4g} ps" in message, message
 
-    # pre-emphasis spreads the crossings further when the streams are skewed
-    plain, _ = crossings(zero, CODE)
-    skewed, _ = crossings(skewed_params(tmp_path, "skewed", main=(40.0, -40.0), post=(-40.0, 40.0)), CODE)
-    report(f"code {CODE}: crossing spread {np.ptp(plain) * 1e12:.2f} ps without skew, "
-           f"{np.ptp(skewed) * 1e12:.2f} ps with 40 ps skews")
-    assert np.ptp(skewed) > np.ptp(plain) + 30e-12
+        # main rises at 8 UI, post data rises at 9 UI, main falls at 16 UI, post data falls at 17 UI
+        times = np.arange(output.size) * SAMPLE
+        found = []
+        for index, boundary in enumerate((8, 9, 16, 17)):
+            middle = (levels[index] + levels[index + 1]) / 2
+            window = (times > boundary * UI) & (times < (boundary + 1) * UI + lag)
+            above = output[window] > middle
+            crossing = np.nonzero(above[1:] != above[:-1])[0]
+            assert crossing.size == 1, f"{name}: {crossing.size} crossings near boundary {boundary}"
+            k = np.nonzero(window)[0][0] + crossing[0]
+            found.append(times[k] + (middle - output[k]) / (output[k + 1] - output[k]) * SAMPLE)
+        expected = [(boundary * UI + lag + offset * 1e-12 + half) for boundary, offset in zip((8, 9, 16, 17), offsets)]
+        report(f"{name}: edges at {', '.join(f'{(f - e) * 1e12:+.3f}' for f, e in zip(found, expected))} ps "
+               f"from main rise, post rise, main fall and post fall as placed")
+        assert found == pytest.approx(expected, abs=0.2e-12)
+
+    # pre-emphasis spreads the crossings further when the streams' delays differ
+    prbs_stimulus = np.repeat(prbs.prbs7(254).astype(float), SAMPLES_PER_UI) - 0.5
+    spreads = []
+    for name, post_delays in (("plain", (150.0, 150.0)), ("late_post", (190.0, 190.0))):
+        model, _, _ = open_model(library, configurator, impulse, post_code=CODE,
+                                 driver_file=str(delay_params(tmp_path, name, post=post_delays)))
+        output, _, _ = model.getWave(prbs_stimulus, bits_per_call=50)
+        spreads.append(np.ptp(folded_crossings(output)[0]))
+    report(f"code {CODE}: crossing spread {spreads[0] * 1e12:.2f} ps with the post stream on time, "
+           f"{spreads[1] * 1e12:.2f} ps with it 40 ps late")
+    assert spreads[1] > spreads[0] + 5e-12
 
 
 # Library build

@@ -214,3 +214,27 @@ def test_switched_check_finds_a_turn_and_a_junction():
 
     with pytest.raises(ValueError, match="does not parse"):
         switched_faults(text.replace("[Pulldown]", "[Pulldwn]"))
+
+
+def test_c_comp_is_the_characterised_output_capacitance(report):
+    status, contents = parse_ibis_file((ROOT / "ibis" / "raistep.ibs").read_text())
+    assert status == "Success!", status
+    c_comp = contents["models"][generate.MODEL].ccomp
+    output = [characterise.read_parameters(ROOT / "ibis" / f"driver_{corner}.params")["output_ff"] * 1e-15
+              for corner in generate.CORNERS]
+    report(f"C_comp {', '.join(f'{value * 1e15:.2f}' for value in c_comp)} fF, output_ff "
+           f"{', '.join(f'{value * 1e15:.2f}' for value in output)} fF (typ, min, max)")
+    assert list(c_comp) == pytest.approx(output, rel=1e-9)
+
+
+def test_c_comp_is_written_from_each_corner():
+    axes = {"pulldown": generate.table_axis(generate.PULLDOWN_TABLE)}
+    axes.update(dict.fromkeys(("pullup", "gnd_clamp", "power_clamp"), generate.table_axis(generate.CLAMP_TABLE)))
+    grid = np.arange(0, 100e-12, generate.WAVE_STEP)
+    edge = {"values": np.linspace(1.0, 1.2, grid.size), "ramp_v": 0.12, "ramp_s": 60e-12}
+    corners = {name: {"vdd": VDD, "temp": 27, "output_ff": value, "edges": {"rising": edge, "falling": edge},
+                      "tables": {key: np.zeros(axis.size) for key, axis in axes.items()}}
+               for name, value in zip(generate.CORNERS, (251.234, 262.5, 240.001))}
+    text = generate.ibs_text("banner", "schematic", corners, axes, grid)
+    line = next(line for line in text.splitlines() if line.startswith("C_comp"))
+    assert line.split()[1:] == ["251.234f", "262.5f", "240.001f"]
