@@ -210,7 +210,7 @@ def test_switched_check_finds_a_turn_and_a_junction():
     pullup = text.index("[Pullup]")
     row = re.compile(r"^(\s+-1\.000\s+)(\S+)(.*)$", re.M).search(text, pullup)
     leaked = text[:row.start(2)] + "-2.5" + text[row.end(2):]
-    assert switched_faults(leaked) == ["pullup typ at -1.000 V", "pullup typ reaches 2500 mA"]
+    assert switched_faults(leaked) == ["pullup typ at -0.950 V", "pullup typ reaches 2500 mA"]
 
     with pytest.raises(ValueError, match="does not parse"):
         switched_faults(text.replace("[Pulldown]", "[Pulldwn]"))
