@@ -1,6 +1,6 @@
 # IBIS falling waveform cut before it settled
 
-The waveform tables ran for 1 ns from the launching clock edge. The rising edge of txp settles within about 300 ps, but the falling one undershoots by about 10 mV and recovers over more than 1 ns. The generator checked only that the last 100 ps of each table lay within 1 % of the table's own last point, which a slow recovery passes.
+The waveform tables ran for 1 ns from the launching clock edge. The rising edge of txp settles to 0.5 % of its swing about 500 ps after the clock edge, but the falling one undershoots by about 10 mV and recovers over more than 1 ns. The generator checked only that the last 100 ps of each table lay within 1 % of the table's own last point, which a slow recovery passes.
 
 The check now compares the mean over the table's last clock period with the mean over a clock period of the same level later in the transient (before the next edge, or at its end), and refuses a difference above 0.5 % of the swing. On the runs of `make ibis` on revision 9869004, 1 ns tables would fail it by 0.80 % (tt), 0.91 % (slow) and 0.65 % (fast). The tables now run for 2 ns in 2.5 ps steps (801 points, within the 1000 that IBIS allows), and their falling edges end 0.19 %, 0.11 % and 0.14 % of the swing from their settled level.
 
