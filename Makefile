@@ -99,6 +99,11 @@ lane-prbs15: setup model logic extract
 long-runs: setup model logic extract
 	$(PYTHON) benches/long_runs.py
 
+# Lane at 1.0, 2.0 and 2.5 Gb/s at every corner, three runs at a time, outside CI; writes doc/rates.md
+.PHONY: rates
+rates: setup model logic extract
+	$(PYTHON) benches/rates.py
+
 # C++ driver and channel model
 MODEL_CXXFLAGS := -O2 -std=c++17 -Wall -Wextra -Wpedantic -fPIC -Imodel/include
 MODEL_LIBS := -lfftw3 -lm
