@@ -9,12 +9,14 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from raistep.corners import LIMITS, locked_corner  # noqa: E402
 from raistep.revision import revision  # noqa: E402
 
 CONFIG = "signoff/raistep.toml"
@@ -41,8 +43,24 @@ def run_name(bench, corner):
     return f"{bench}_{corner}"
 
 
-def sim_command(bench, corner, out):
-    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
+def row_conditions(bench, files=(ROOT / CONFIG, LIMITS)):
+    """The conditions (temp, vdd) that any row on this bench sets with `at`."""
+    names = set()
+    for path in files:
+        with open(path, "rb") as file:
+            for spec in tomllib.load(file).get("spec", []):
+                if spec.get("figure", "").partition(".")[0] == bench:
+                    names |= {name.lower() for name in spec.get("at", {})}
+    return sorted(names)
+
+
+def sim_command(bench, corner, out, pinned=()):
+    """signoff sim of one bench at one corner. signoff sim applies a row's `at` at every corner it is
+    given, so each condition in pinned is set back to the corner's own value."""
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
+    for name in pinned:
+        command += ["--at", f"{name}={locked_corner(corner)[name]:g}"]
+    return command + ["--out", str(out)]
 
 
 def sweep_cpus(count=WORKERS):
@@ -67,7 +85,8 @@ def run_measured(command, log, cwd=ROOT, cpus=None):
 
 def run_one(bench, corner, out, cpus):
     folder = out / run_name(bench, corner)
-    command = sim_command(bench, corner, folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder)
+    command = sim_command(bench, corner, folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder,
+                          row_conditions(bench))
     print(f"{bench} at {corner}: {' '.join(command)}", flush=True)
     code, seconds, cpu = run_measured(command, out / f"{run_name(bench, corner)}.log", cpus=cpus)
     print(f"{bench} at {corner}: exit {code} after {seconds / 60:.1f} min, {cpu / 60:.1f} CPU-minutes", flush=True)
@@ -91,17 +110,24 @@ def read_figures(text):
     return figures
 
 
+def header_temp(path):
+    """The temperature that a corner header sets, or None."""
+    found = re.findall(r"^\.temp\s+(\S+)", Path(path).read_text(), re.MULTILINE) if Path(path).is_file() else []
+    return float(found[0]) if len(found) == 1 else None
+
+
 def read_run(out, bench, corner):
-    """The lane's printed figures and its output, from the run folder that signoff sim wrote."""
+    """The lane's printed figures, its output and the temperature of its header, from the run folder
+    that signoff sim wrote."""
     folders = sorted(path.parent for path in (Path(out) / run_name(bench, corner) / "spec" / bench).glob(
         "*/command.log"))
     if len(folders) != 1:
         raise RuntimeError(f"expected one {bench} run folder at {corner}, found {len(folders)}")
     text = folders[0].joinpath("command.log").read_text(errors="replace")
-    return read_figures(text), text
+    return read_figures(text), text, header_temp(folders[0] / "header.spice")
 
 
-def run_failures(run, figures, text, required):
+def run_failures(run, figures, text, required, temp=None, corner_temp=None):
     """What failed in one run, as sentences. An empty list means that the run holds."""
     failures = []
     if run is None:
@@ -111,6 +137,10 @@ def run_failures(run, figures, text, required):
     if run.get("folder_error"):
         failures.append(run["folder_error"])
         return failures
+    if temp is None:
+        failures.append("the run folder holds no corner header with one .temp line")
+    elif corner_temp is not None and temp != corner_temp:
+        failures.append(f"the run was simulated at {temp:g} °C, not at the corner's {corner_temp:g} °C")
     missing = [name for name in required if name not in figures]
     if missing:
         failures.append("the lane printed no " + ", ".join(missing))
@@ -131,14 +161,16 @@ def collect(runs, out, required):
     for rate, bench in RATES:
         for corner in CORNERS:
             run = by_key.get((bench, corner))
-            figures, text = {}, ""
+            figures, text, temp = {}, "", None
             if run is not None:
                 try:
-                    figures, text = read_run(out, bench, corner)
+                    figures, text, temp = read_run(out, bench, corner)
                 except (OSError, RuntimeError) as error:
                     run = dict(run, folder_error=str(error))
-            table.append({"rate": rate, "bench": bench, "corner": corner, "run": run, "figures": figures,
-                          "failures": run_failures(run, figures, text, required)})
+            corner_temp = float(locked_corner(corner)["temp"])
+            table.append({"rate": rate, "bench": bench, "corner": corner, "temp": temp, "run": run,
+                          "figures": figures,
+                          "failures": run_failures(run, figures, text, required, temp, corner_temp)})
     return table
 
 
@@ -177,16 +209,18 @@ def write_page(table, path, made_by, made_on, wall_seconds):
         "",
         "## Results",
         "",
-        "| Rate (Gb/s) | Corner | " + " | ".join(heading for _, heading, _ in LANE_FIGURES + MODEL_FIGURES)
-        + " | Wall (min) | CPU (min) | Result |",
-        "|---|---|" + "---|" * (len(LANE_FIGURES) + len(MODEL_FIGURES) + 3),
+        "| Rate (Gb/s) | Corner | Temperature (°C) | "
+        + " | ".join(heading for _, heading, _ in LANE_FIGURES + MODEL_FIGURES) + " | Wall (min) | CPU (min) | Result |",
+        "|---|---|---|" + "---|" * (len(LANE_FIGURES) + len(MODEL_FIGURES) + 3),
     ]
     for entry in table:
         figures, run = entry["figures"], entry["run"]
         values = [cell(figures, name, digits) for name, _, digits in LANE_FIGURES + MODEL_FIGURES]
         times = [minutes(run["seconds"]), minutes(run["cpu_seconds"])] if run else ["not run", "not run"]
         result = "failed" if entry["failures"] else "ok"
-        lines.append(f"| {entry['rate']} | {entry['corner']} | " + " | ".join(values + times) + f" | {result} |")
+        temp = "missing" if entry["temp"] is None else f"{entry['temp']:g}"
+        lines.append(f"| {entry['rate']} | {entry['corner']} | {temp} | " + " | ".join(values + times)
+                     + f" | {result} |")
     lines += [
         "",
         "Code is the post code that the logic trained on the model. Bits is the count of far-end bits compared, "
@@ -213,8 +247,17 @@ def write_page(table, path, made_by, made_on, wall_seconds):
         "| Rate (Gb/s) | Bench | Command |",
         "|---|---|---|",
     ]
+    pinned = {bench: row_conditions(bench) for _, bench in RATES}
     for rate, bench in RATES:
-        lines.append(f"| {rate} | {bench} | `{' '.join(sim_command(bench, 'CORNER', 'build/rates/' + run_name(bench, 'CORNER')))}` |")
+        conditions = "".join(f" --at {name}={name.upper()}" for name in pinned[bench])
+        lines.append(f"| {rate} | {bench} | `signoff sim {CONFIG} {bench} --corner CORNER --samples 0{conditions} "
+                     f"--out build/rates/{run_name(bench, 'CORNER')}` |")
+    for rate, bench in RATES:
+        if pinned[bench]:
+            names = " and ".join(f"`--at {name}`" for name in pinned[bench])
+            lines += ["", f"At {rate} Gb/s each run sets {names} to the corner's own value, because signoff sim "
+                      f"applies the `at` of a row on {bench} at every corner that it is given. The table gives "
+                      "the temperature of each run's corner header, and a run at any other temperature fails."]
     lines += [
         "",
         "The runs at 2.0 Gb/s repeat the lane runs of CI. The sweep is held to three CPUs, because the "
@@ -249,7 +292,9 @@ def main():
     # Run every rate at every corner
     made_on = revision()
     cpus = sweep_cpus()
-    jobs = [(bench, corner) for _, bench in RATES for corner in CORNERS]
+    # Start the new rates first, where a failure is most likely, and 2.0 Gb/s, which CI runs, last
+    order = sorted(RATES, key=lambda rate: rate[1] == "lane")
+    jobs = [(bench, corner) for _, bench in order for corner in CORNERS]
     print(f"{len(jobs)} lane runs on revision {made_on}, {WORKERS} at a time on CPUs "
           f"{', '.join(map(str, sorted(cpus)))}", flush=True)
     began = time.monotonic()

@@ -14,10 +14,14 @@ FIGURES = {"post_code": 11, "bits": 153, "errors": 0, "eye_height_mv": 69.43, "e
 REQUIRED = [name for name, _, _ in rates.LANE_FIGURES + rates.MODEL_FIGURES]
 
 
-def fake_run(out, bench, corner, figures, exit_code=0, extra=""):
+TEMPS = {"tt": 27, "slow": 125, "fast": -40, "sf": 125, "fs": -40}
+
+
+def fake_run(out, bench, corner, figures, exit_code=0, extra="", temp=None):
     """A signoff sim run folder whose command.log prints these figures."""
     folder = out / rates.run_name(bench, corner) / "spec" / bench / corner
     folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(f"* {corner}\n.temp {TEMPS[corner] if temp is None else temp}\n")
     printed = "".join(f"{name} = {value}\n" for name, value in figures.items())
     (folder / "command.log").write_text(f"lane at {corner}\ntraining done, code 11\n{extra}{printed}")
     return {"bench": bench, "corner": corner, "command": "signoff sim", "exit": exit_code, "seconds": 600.0,
@@ -47,7 +51,8 @@ def test_figures_come_from_printed_lines(tmp_path):
     text = page.read_text()
     assert failed == []
     assert len(page_rows(page)) == 15
-    assert "| 2.5 | slow | 11 | 153 | 0 | 69.4 | 0.841 | 0.159 | 6.91 | 71.2 | 0.853 | 10.0 | 12.0 | ok |" in text
+    assert "| 2.5 | slow | 125 | 11 | 153 | 0 | 69.4 | 0.841 | 0.159 | 6.91 | 71.2 | 0.853 | 10.0 | 12.0 | ok |" in text
+    assert "| 1.0 | fs | -40 | 11 |" in text
     assert "on revision abc1234. The 15 runs took 60.0 min and 180.0 CPU-minutes in all" in text
     assert "No run failed." in text
 
@@ -64,6 +69,7 @@ def test_missing_run_reads_as_failed(tmp_path):
     failed = rates.write_page(table, page, "make rates", "abc1234", 60.0)
     rows = page_rows(page)
     assert {(entry["rate"], entry["corner"]) for entry in failed} == {("1.0", "fast"), ("2.5", "sf")}
+    assert rows[("| 1.0", "fast")].startswith("| 1.0 | fast | missing | missing |")
     assert rows[("| 1.0", "fast")].endswith("| missing | not run | not run | failed |")
     assert "| 0 |" not in rows[("| 1.0", "fast")]
     assert rows[("| 2.5", "sf")].endswith("| missing | 10.0 | 12.0 | failed |")
@@ -85,8 +91,8 @@ def test_errors_short_runs_and_garbled_lines_fail(tmp_path):
         corner = rates.CORNERS[index % len(rates.CORNERS)]
         out = tmp_path / case
         run = fake_run(out, "lane", corner, figures, extra=extra)
-        figures_read, text = rates.read_run(out, "lane", corner)
-        failures[case] = rates.run_failures(run, figures_read, text, REQUIRED)
+        figures_read, text, temp = rates.read_run(out, "lane", corner)
+        failures[case] = rates.run_failures(run, figures_read, text, REQUIRED, temp, TEMPS[corner])
         print(f"  {case}: {failures[case]}", flush=True)
     assert failures["errors"] == ["3 errors at the far end"]
     assert failures["short"] == ["120 bits compared, fewer than 127"]
@@ -98,9 +104,32 @@ def test_errors_short_runs_and_garbled_lines_fail(tmp_path):
 
 def test_exit_code_alone_fails(tmp_path):
     run = fake_run(tmp_path, "lane_1g", "tt", FIGURES, exit_code=1)
-    figures, text = rates.read_run(tmp_path, "lane_1g", "tt")
+    figures, text, temp = rates.read_run(tmp_path, "lane_1g", "tt")
     assert figures["eye_height_mv"] == 69.43
-    assert rates.run_failures(run, figures, text, REQUIRED) == ["signoff sim exited 1"]
+    assert rates.run_failures(run, figures, text, REQUIRED, temp, 27.0) == ["signoff sim exited 1"]
+
+
+def test_run_at_another_temperature_fails(tmp_path):
+    print("a tt run moved to 125 °C by a row's at, and one with no header", flush=True)
+    run = fake_run(tmp_path, "lane_1g", "tt", FIGURES, temp=125)
+    figures, text, temp = rates.read_run(tmp_path, "lane_1g", "tt")
+    assert rates.run_failures(run, figures, text, REQUIRED, temp, 27.0) == [
+        "the run was simulated at 125 °C, not at the corner's 27 °C"]
+    (tmp_path / "lane_1g_tt" / "spec" / "lane_1g" / "tt" / "header.spice").unlink()
+    figures, text, temp = rates.read_run(tmp_path, "lane_1g", "tt")
+    assert rates.run_failures(run, figures, text, REQUIRED, temp, 27.0) == [
+        "the run folder holds no corner header with one .temp line"]
+
+
+def test_row_conditions_are_pinned_to_the_corner():
+    print("commands of the sweep", flush=True)
+    assert rates.row_conditions("lane_1g") == ["temp"]
+    assert rates.row_conditions("lane_2g5") == []
+    assert rates.sim_command("lane_1g", "fs", "out", ["temp"]) == [
+        "signoff", "sim", "signoff/raistep.toml", "lane_1g", "--corner", "fs", "--samples", "0",
+        "--at", "temp=-40", "--out", "out"]
+    assert rates.sim_command("lane_1g", "tt", "out", ["temp"])[-3] == "temp=27"
+    assert "--at" not in rates.sim_command("lane_2g5", "slow", "out", rates.row_conditions("lane_2g5"))
 
 
 def test_cpu_time_counts_the_run_alone(tmp_path):
