@@ -35,7 +35,7 @@ LANE_FIGURES = (("post_code", "Code", 0), ("bits", "Bits", 0), ("errors", "Error
                 ("eye_height_mv", "Lane eye height (mV)", 1), ("eye_width_ui", "Lane eye width (UI)", 3),
                 ("dj_ui", "Lane DJ (UI)", 3), ("energy_pj_per_bit", "Energy (pJ/bit)", 2))
 MODEL_FIGURES = (("model_eye_height_mv", "Model eye height (mV)", 1),
-                 ("model_eye_width_ui", "Model eye width (UI)", 3))
+                 ("model_eye_width_ui", "Model eye width (UI)", 3), ("model_dj_ui", "Model DJ (UI)", 3))
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
 

@@ -10,7 +10,7 @@ import rates  # noqa: E402
 
 FIGURES = {"post_code": 11, "bits": 153, "errors": 0, "eye_height_mv": 69.43, "eye_width_ui": 0.8412,
            "dj_ui": 0.1588, "energy_pj_per_bit": 6.912, "model_eye_height_mv": 71.25,
-           "model_eye_width_ui": 0.8533}
+           "model_eye_width_ui": 0.8533, "model_dj_ui": 0.1467}
 REQUIRED = [name for name, _, _ in rates.LANE_FIGURES + rates.MODEL_FIGURES]
 
 
@@ -51,7 +51,8 @@ def test_figures_come_from_printed_lines(tmp_path):
     text = page.read_text()
     assert failed == []
     assert len(page_rows(page)) == 15
-    assert "| 2.5 | slow | 125 | 11 | 153 | 0 | 69.4 | 0.841 | 0.159 | 6.91 | 71.2 | 0.853 | 10.0 | 12.0 | ok |" in text
+    assert ("| 2.5 | slow | 125 | 11 | 153 | 0 | 69.4 | 0.841 | 0.159 | 6.91 | 71.2 | 0.853 | 0.147 | 10.0 | 12.0 | ok |"
+            in text)
     assert "| 1.0 | fs | -40 | 11 |" in text
     assert "on revision abc1234. The 15 runs took 60.0 min and 180.0 CPU-minutes in all" in text
     assert "No run failed." in text
@@ -85,7 +86,7 @@ def test_errors_short_runs_and_garbled_lines_fail(tmp_path):
             ("errors", dict(FIGURES, errors=3), ""),
             ("short", dict(FIGURES, bits=120), ""),
             ("garbled", {name: ("0.8x" if name == "eye_width_ui" else value) for name, value in FIGURES.items()}, ""),
-            ("nan", dict(FIGURES, model_eye_width_ui="nan"), ""),
+            ("nan", dict(FIGURES, model_dj_ui="nan"), ""),
             ("repeated", FIGURES, "dj_ui = 0.01\n"),
             ("crashed", FIGURES, "Traceback (most recent call last):\n"))):
         corner = rates.CORNERS[index % len(rates.CORNERS)]
@@ -97,7 +98,7 @@ def test_errors_short_runs_and_garbled_lines_fail(tmp_path):
     assert failures["errors"] == ["3 errors at the far end"]
     assert failures["short"] == ["120 bits compared, fewer than 127"]
     assert failures["garbled"] == ["the lane printed no eye_width_ui"]
-    assert failures["nan"] == ["the lane printed no model_eye_width_ui"]
+    assert failures["nan"] == ["the lane printed no model_dj_ui"]
     assert failures["repeated"] == ["the lane printed no dj_ui"]
     assert failures["crashed"] == ["Traceback (most recent call last):"]
 
