@@ -54,6 +54,24 @@ def row_conditions(bench, files=(ROOT / CONFIG, LIMITS)):
     return sorted(names)
 
 
+def stretch_rows(files=(ROOT / CONFIG, LIMITS)):
+    names = set()
+    for path in files:
+        with open(path, "rb") as file:
+            names |= {spec["name"] for spec in tomllib.load(file).get("spec", []) if spec.get("stretch")}
+    return names
+
+
+def missed_rows(sim_log, stretch):
+    """The lines of signoff sim's output on rows that are missed or not measured, stretch rows left out."""
+    lines = []
+    for line in sim_log.splitlines():
+        found = re.match(r"^row (\S+), (missed|not measured)", line)
+        if found and found.group(1) not in stretch:
+            lines.append(line.strip())
+    return lines
+
+
 def sim_command(bench, corner, out, pinned=()):
     """signoff sim of one bench at one corner. signoff sim applies a row's `at` at every corner it is
     given, so each condition in pinned is set back to the corner's own value."""
@@ -127,13 +145,14 @@ def read_run(out, bench, corner):
     return read_figures(text), text, header_temp(folders[0] / "header.spice")
 
 
-def run_failures(run, figures, text, required, temp=None, corner_temp=None):
+def run_failures(run, figures, text, required, temp=None, corner_temp=None, sim_log="", stretch=()):
     """What failed in one run, as sentences. An empty list means that the run holds."""
     failures = []
     if run is None:
         return ["the run was not made"]
     if run["exit"] != 0:
         failures.append(f"signoff sim exited {run['exit']}")
+    failures += missed_rows(sim_log, stretch)
     if run.get("folder_error"):
         failures.append(run["folder_error"])
         return failures
@@ -157,11 +176,14 @@ def run_failures(run, figures, text, required, temp=None, corner_temp=None):
 def collect(runs, out, required):
     """Attach the figures and failures of every run of the sweep, made or not."""
     by_key = {(run["bench"], run["corner"]): run for run in runs}
+    stretch = stretch_rows()
     table = []
     for rate, bench in RATES:
         for corner in CORNERS:
             run = by_key.get((bench, corner))
             figures, text, temp = {}, "", None
+            log = Path(out) / f"{run_name(bench, corner)}.log"
+            sim_log = log.read_text(errors="replace") if log.is_file() else ""
             if run is not None:
                 try:
                     figures, text, temp = read_run(out, bench, corner)
@@ -170,7 +192,8 @@ def collect(runs, out, required):
             corner_temp = float(locked_corner(corner)["temp"])
             table.append({"rate": rate, "bench": bench, "corner": corner, "temp": temp, "run": run,
                           "figures": figures,
-                          "failures": run_failures(run, figures, text, required, temp, corner_temp)})
+                          "failures": run_failures(run, figures, text, required, temp, corner_temp, sim_log,
+                                                   stretch)})
     return table
 
 

@@ -110,6 +110,27 @@ def test_exit_code_alone_fails(tmp_path):
     assert rates.run_failures(run, figures, text, REQUIRED, temp, 27.0) == ["signoff sim exited 1"]
 
 
+def test_missed_rows_are_named(tmp_path):
+    print("a missed project row, a missed stretch row and a row not measured", flush=True)
+    run = fake_run(tmp_path, "lane", "fs", FIGURES, exit_code=1)
+    figures, text, temp = rates.read_run(tmp_path, "lane", "fs")
+    sim_log = ("lane fs: bits=153, errors=0\n"
+               "row model_dj, missed on the schematic: 23.4 % (at most 20) at fs\n"
+               "row jitter, missed on the schematic: 0.161 UI (at most 0.15) at fs\n"
+               "row prbs_every_corner, met on the schematic: 0 bits (at most 0) at fs\n"
+               "row latency, not measured: the bench printed no latency_ui\n")
+    failures = rates.run_failures(run, figures, text, REQUIRED, temp, -40.0, sim_log, rates.stretch_rows())
+    assert "jitter" in rates.stretch_rows() and "model_dj" not in rates.stretch_rows()
+    assert failures == ["signoff sim exited 1", "row model_dj, missed on the schematic: 23.4 % (at most 20) at fs",
+                        "row latency, not measured: the bench printed no latency_ui"]
+
+    # the page reads the sim log that sits beside the run folder
+    (tmp_path / "lane_fs.log").write_text(sim_log)
+    table = rates.collect([run], tmp_path, REQUIRED)
+    entry = next(entry for entry in table if (entry["bench"], entry["corner"]) == ("lane", "fs"))
+    assert entry["failures"] == failures
+
+
 def test_run_at_another_temperature_fails(tmp_path):
     print("a tt run moved to 125 °C by a row's at, and one with no header", flush=True)
     run = fake_run(tmp_path, "lane_1g", "tt", FIGURES, temp=125)
