@@ -164,3 +164,26 @@ def test_cpu_time_counts_the_run_alone(tmp_path):
     assert code == 3
     assert 0.55 < cpu < 1.0
     assert seconds > cpu + 0.35
+
+
+def test_page_from_kept_runs(tmp_path):
+    print("page written again from results.json", flush=True)
+    import json
+    import subprocess
+
+    runs = every_run(tmp_path)
+    (tmp_path / "results.json").write_text(json.dumps({"revision": "abc1234", "command": "make rates",
+                                                       "seconds": 1800.0, "runs": runs}))
+    page = tmp_path / "rates.md"
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "rates.py"), "--page", "--out", str(tmp_path),
+                             "--doc", str(page)], capture_output=True, text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    assert "The runs were made by `make rates` on revision abc1234. The 15 runs took 30.0 min" in page.read_text()
+
+    # a run whose folder is gone fails the rewrite
+    (tmp_path / "lane_tt" / "spec" / "lane" / "tt" / "command.log").unlink()
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "rates.py"), "--page", "--out", str(tmp_path),
+                             "--doc", str(page)], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "- 2.0 Gb/s at tt: expected one lane run folder at tt, found 0" in page.read_text()
