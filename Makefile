@@ -152,8 +152,10 @@ LOGIC_SOURCES := $(wildcard rtl/*.sv)
 .PHONY: logic
 logic: build/logic/logic_tb
 
+# Verilator's own makefile does not track the model library, so the old binary is removed to make it link again.
 build/logic/logic_tb: benches/logic_tb.sv $(LOGIC_SOURCES) build/model/libraistep_model.a
 	@mkdir -p $(@D)
+	rm -f $@
 	verilator --binary --timing -j 2 --top-module logic_tb -Mdir build/logic/obj -o $(CURDIR)/$@ \
 	  benches/logic_tb.sv $(LOGIC_SOURCES) $(CURDIR)/build/model/libraistep_model.a -LDFLAGS "$(MODEL_LIBS)"
 
