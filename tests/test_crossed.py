@@ -28,6 +28,8 @@ model_eye_height_mv = 85.379
 model_eye_width_ui = 0.8171
 model_height_error_pct = 4.53111
 model_width_error_pct = 1.80606
+model_dj_ui = 0.1829
+model_dj_error_pct = 8.95414
 """
 
 
@@ -44,7 +46,7 @@ def test_lane_rows_read_from_the_limits(report):
     rows = {row["figure"]: row for row in lane_rows()}
     report(f"lane rows: {', '.join(rows)}")
     assert set(rows) == {"errors", "bits", "eye_height_mv", "eye_width_ui", "latency_ui", "energy_pj_per_bit",
-                         "model_height_error_pct", "model_width_error_pct", "dj_ui"}
+                         "model_height_error_pct", "model_width_error_pct", "model_dj_error_pct", "dj_ui"}
     assert [row["figure"] for row in lane_rows()].count("errors") == 1
     assert rows["errors"]["name"] == "prbs_every_corner"
     assert rows["dj_ui"]["stretch"] and rows["dj_ui"]["max"] == 0.15
