@@ -187,23 +187,8 @@ rfixp txp vdd {FIXTURE_OHMS:g}
 rfixn txn vdd {FIXTURE_OHMS:g}
 .nodeset v(ibias)=0.75 v(txp)={{vdd-0.2}} v(txn)={{vdd-0.2}}
 
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-option method=gear
-option klu
-* Tie every node to ground through 1 Tohm, because the dynamic nodes of the
-* E-TSPC latches float at DC and the operating point can fail without it.
-option rshunt=1e12
-save v(txp) v(txn) v(ck_buf)
-tran {characterise.TIME_STEP:.3e} {characterise.stop_time(bits):.6e} 0 {characterise.MAX_STEP / 5:.3e}
-linearize
-wrdata {folder / 'wave.txt'} v(txp) v(txn) v(ck_buf)
-quit 0
-.endc
-.end
-"""
+{characterise.transient_control("v(txp) v(txn) v(ck_buf)", characterise.stop_time(bits), characterise.MAX_STEP / 5,
+                                folder / 'wave.txt')}"""
     path = folder / "wave.sp"
     path.write_text(deck)
     return path

@@ -513,6 +513,27 @@ def stop_time(bits, ui=UI):
     return CLOCK_START + (len(bits) + 3) * ui
 
 
+def transient_control(vectors, stop, max_step, out):
+    """Control block of a clocked transient that writes the vectors to out on a 1 ps grid."""
+    return f""".control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+option method=gear
+option klu
+* Tie every node to ground through 1 Tohm, because the dynamic nodes of the
+* E-TSPC latches float at DC and the operating point can fail without it.
+option rshunt=1e12
+save {vectors}
+tran {TIME_STEP:.3e} {stop:.6e} 0 {max_step:.3e}
+linearize
+wrdata {out} {vectors}
+quit 0
+.endc
+.end
+"""
+
+
 def step_deck(run_dir, header, netlist, vdd, main_bits, post_bits, far_length, max_step=MAX_STEP, ui=UI):
     posts = " ".join(["0"] * 12)
     levels = "".join(f".include {level}\n" for level in LEVELS)
@@ -551,23 +572,7 @@ xcw_txn txn 0 cparasitic c={LANE_WIRE_FF}f
 {_load("txp", "txn", far_length)}
 .nodeset v(ibias)=0.75 v(txp)={{vdd-0.2}} v(txn)={{vdd-0.2}}
 
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-option method=gear
-option klu
-* Tie every node to ground through 1 Tohm, because the dynamic nodes of the
-* E-TSPC latches float at DC and the operating point can fail without it.
-option rshunt=1e12
-save {vectors}
-tran {TIME_STEP:.3e} {stop_time(main_bits, ui):.6e} 0 {max_step:.3e}
-linearize
-wrdata {run_dir / 'step.txt'} {vectors}
-quit 0
-.endc
-.end
-"""
+{transient_control(vectors, stop_time(main_bits, ui), max_step, run_dir / 'step.txt')}"""
     path = run_dir / "step.sp"
     path.write_text(deck)
     return path
@@ -603,23 +608,7 @@ xcw_txn txn 0 cparasitic c={LANE_WIRE_FF}f
 {_load("txp", "txn", far_length)}
 .nodeset v(ibias)=0.75 v(txp)={{vdd-0.2}} v(txn)={{vdd-0.2}}
 
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-option method=gear
-option klu
-* Tie every node to ground through 1 Tohm, because the dynamic nodes of the
-* E-TSPC latches float at DC and the operating point can fail without it.
-option rshunt=1e12
-save {vectors}
-tran {TIME_STEP:.3e} {stop_time(bits, ui):.6e} 0 {max_step:.3e}
-linearize
-wrdata {run_dir / 'timing.txt'} {vectors}
-quit 0
-.endc
-.end
-"""
+{transient_control(vectors, stop_time(bits, ui), max_step, run_dir / 'timing.txt')}"""
     path = run_dir / "timing.sp"
     path.write_text(deck)
     return path
