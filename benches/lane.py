@@ -387,9 +387,11 @@ def model_timing(params, run_dir, vdd, ui):
 
     # The model sends bit k + 1 of the stream at boundary k + 1, the one that clock edge k launches.
     boundaries = (np.arange(clocks.size) + 1) * ui
+    post_subtracted = characterise.read_parameters(params)["post_ma"][characterise.TIMING_CODE] >= 0
     error, differences, edges = crossing.timing_error((t, pads, clocks, main_bits, post_bits),
                                                       (table[:, 0], table[:, 1], boundaries),
-                                                      np.array(characterise.PAD_WINDOW) * ui)
+                                                      np.array(characterise.PAD_WINDOW) * ui,
+                                                      post_subtracted=post_subtracted)
     return {"model_timing_error_ps": error * 1e12, "model_timing_edges": differences.size}
 
 

@@ -754,7 +754,7 @@ def timing_streams(run_dir, vdd, bits=TIMING_PATTERN, ui=UI):
     return t, clocks, wave["v(txp)"] - wave["v(txn)"], streams
 
 
-def measure_timing(run_dir, vdd, bits=TIMING_PATTERN, ui=UI):
+def measure_timing(run_dir, vdd, bits=TIMING_PATTERN, ui=UI, post_subtracted=True):
     """Crossing delays at the resync outputs and the pads, in ps, with the count of each."""
     t, clocks, pads, streams = timing_streams(run_dir, vdd, bits, ui)
     figures = {}
@@ -764,7 +764,7 @@ def measure_timing(run_dir, vdd, bits=TIMING_PATTERN, ui=UI):
             figures[f"resync_delay_{stream}_{direction}_ps"] = float(np.mean(values)) * 1e12
             figures[f"resync_edges_{stream}_{direction}"] = values.size
     main, post, _ = crossing.pad_delays(t, pads, clocks, streams["main"][1], streams["post"][1],
-                                        np.array(PAD_WINDOW) * ui)
+                                        np.array(PAD_WINDOW) * ui, post_subtracted=post_subtracted)
     for stream, delays in (("main", main), ("post", post)):
         for direction, values in delays.items():
             figures[f"pad_delay_{stream}_{direction}_ps"] = float(np.mean(values)) * 1e12
@@ -808,7 +808,9 @@ def read_runs(run_dir, vdd, corner, temp, ui=UI):
     # The differential load is the DC load with the two legs' capacitances in series.
     tau = r_dc * output_ff * 1e-15 / 2
     grid, step, voltage_step, feedthrough = measure_step(run_dir, main_bits, post_bits, vdd, tau, ui)
-    figures = measure_timing(run_dir, vdd, np.array(TIMING_PATTERN, dtype=np.uint8), ui)
+    # A post tap with the main tap's sign is kept, as in tap_currents, and its edges are timed as they fall.
+    figures = measure_timing(run_dir, vdd, np.array(TIMING_PATTERN, dtype=np.uint8), ui,
+                             post_subtracted=post[TIMING_CODE] >= 0)
     figures.update({f"output_{key}_ff": value for key, value in states.items()})
     figures["load_tau_ps"] = tau * 1e12
     figures["voltage_step_20_80_ps"] = rise_time(grid, voltage_step) * 1e12

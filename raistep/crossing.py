@@ -113,14 +113,15 @@ def stream_delays(t, v, clocks, window, sent=None, min_count=MIN_CROSSINGS):
     return _by_direction(edges, edges.rising, "stream", min_count), edges, bits
 
 
-def pad_delays(t, v, clocks, main_bits, post_bits, window, min_count=MIN_CROSSINGS):
+def pad_delays(t, v, clocks, main_bits, post_bits, window, min_count=MIN_CROSSINGS, post_subtracted=True):
     """Crossing delays at the pads of the edges where only one stream changes.
 
     main_bits and post_bits hold, as stream_bits returns them, the data of each
     stream around every clock edge. The post stream is subtracted at the pads,
     so its rising data lowers the output, and its rise and fall are named by
     its data. Edges where both streams change are timed as well and returned
-    with the others.
+    with the others. post_subtracted is False for a post tap whose levels came
+    out with the main tap's sign, whose rising data then raises the output.
     """
     main_bits = np.asarray(main_bits, dtype=np.uint8)
     post_bits = np.asarray(post_bits, dtype=np.uint8)
@@ -138,14 +139,15 @@ def pad_delays(t, v, clocks, main_bits, post_bits, window, min_count=MIN_CROSSIN
         if main_step[k] and post_step[k] == main_step[k]:
             raise ValueError(f"main and post data change the same way at clock edge {k}, which is not one stream "
                              "carrying the other one UI late")
-        expected = main_step[k] > 0 if main_step[k] else post_step[k] < 0
+        expected = main_step[k] > 0 if main_step[k] else (post_step[k] < 0) == post_subtracted
         if rising != expected:
             raise ValueError(f"the output at clock edge {k} moves against its data")
 
     main_only = main_changes[edges.clock] & ~post_changes[edges.clock]
     post_only = post_changes[edges.clock] & ~main_changes[edges.clock]
     main = _by_direction(edges.select(main_only), edges.rising[main_only], "main", min_count)
-    post = _by_direction(edges.select(post_only), ~edges.rising[post_only], "post", min_count)
+    post_rising = edges.rising[post_only] != post_subtracted
+    post = _by_direction(edges.select(post_only), post_rising, "post", min_count)
     return main, post, edges
 
 
@@ -166,7 +168,7 @@ def _check_window(window):
     return early, late
 
 
-def timing_error(reference, model, window, min_count=MIN_CROSSINGS):
+def timing_error(reference, model, window, min_count=MIN_CROSSINGS, post_subtracted=True):
     """Largest difference between the edge times of two pad waveforms of the same bits.
 
     reference is (t, v, clocks, main_bits, post_bits) as pad_delays takes them, and model is
@@ -181,13 +183,15 @@ def timing_error(reference, model, window, min_count=MIN_CROSSINGS):
     if boundaries.size != np.asarray(clocks).size:
         raise ValueError(f"{boundaries.size} model boundaries for {np.asarray(clocks).size} clock edges")
     early, late = _check_window(window)
-    _, _, edges = pad_delays(t, v, clocks, main_bits, post_bits, window, min_count)
+    _, _, edges = pad_delays(t, v, clocks, main_bits, post_bits, window, min_count, post_subtracted)
 
     # Place the model's windows, first a quarter window ahead of its boundaries
     lead = (late - early) / 4
-    _, _, first = pad_delays(model_t, model_v, boundaries - lead, main_bits, post_bits, window, min_count)
+    _, _, first = pad_delays(model_t, model_v, boundaries - lead, main_bits, post_bits, window, min_count,
+                             post_subtracted)
     offset = np.mean(first.delays) - lead - np.mean(edges.delays)
-    _, _, found = pad_delays(model_t, model_v, boundaries + offset, main_bits, post_bits, window, min_count)
+    _, _, found = pad_delays(model_t, model_v, boundaries + offset, main_bits, post_bits, window, min_count,
+                             post_subtracted)
     if not np.array_equal(found.clock, edges.clock):
         raise ValueError("the model and the reference launch edges at different clock edges")
 

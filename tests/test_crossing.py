@@ -86,6 +86,22 @@ def test_post_directions_follow_its_data(report):
     assert figures["post"]["fall"] == pytest.approx(65e-12, abs=0.05e-12)
 
 
+def test_post_tap_with_the_main_sign(report):
+    report("post pairs wired with the main tap's sign: post rising at 125 ps and falling at 135 ps raises the output")
+    t, clocks, resync_main, resync_post, pads = waveforms(pad_post=(125e-12, 135e-12), post_ma=-1.5)
+    _, _, main_bits = crossing.stream_delays(t, resync_main, clocks, RESYNC_WINDOW, PATTERN)
+    _, _, post_bits = crossing.stream_delays(t, resync_post, clocks, RESYNC_WINDOW, PATTERN)
+    main, post, _ = crossing.pad_delays(t, pads, clocks, main_bits, post_bits, PAD_WINDOW, post_subtracted=False)
+    assert float(np.mean(post["rise"])) == pytest.approx(125e-12, abs=0.05e-12)
+    assert float(np.mean(post["fall"])) == pytest.approx(135e-12, abs=0.05e-12)
+    assert float(np.mean(main["rise"])) == pytest.approx(140e-12, abs=0.05e-12)
+    with pytest.raises(ValueError, match="moves against its data"):
+        crossing.pad_delays(t, pads, clocks, main_bits, post_bits, PAD_WINDOW)
+    t, clocks, resync_main, resync_post, pads = waveforms()
+    with pytest.raises(ValueError, match="moves against its data"):
+        crossing.pad_delays(t, pads, clocks, main_bits, post_bits, PAD_WINDOW, post_subtracted=False)
+
+
 def test_counts(report):
     report("17 or more pad edges of each stream and direction, and a count of 40 refused")
     t, clocks, resync_main, resync_post, pads = waveforms()
