@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the Raistep lane was read against the specification before any circuit was drawn, and a second reading of the plan added three cases (S1 to S3). Each finding below is phrased with its failing case, the change made to the plan, and the test or run that now covers it. Every part is now built. The rows, benches and faults named in the last column ran in the clean-clone CI run of revision ee56f18, whose figures are in the datasheet (doc/datasheet.md), and the tests named there ran in its pytest stage. The figures that rows below credit to the earlier run of 51d37fa read the same to the printed digits in that run.
+The plan of the Raistep lane was read against the specification before any circuit was drawn, and a second reading of the plan added three cases (S1 to S3). Each finding below is phrased with its failing case, the change made to the plan, and the test or run that now covers it. Every part is now built. The rows, benches and faults named in the last column ran in the clean-clone CI run of revision 51497bb, whose figures are in the datasheet (doc/datasheet.md), and the tests named there ran in its pytest stage. The figures that rows below credit to the earlier runs of 51d37fa and ee56f18 read the same to the printed digits in that run.
 
 .. list-table::
    :header-rows: 1
@@ -174,3 +174,28 @@ The built lane, with every row met and txout drawn, was read again for what the 
      - Manual mode written mid-sweep would leave post[11:0] at the partial sweep's code while the registers read the manual code, and a pattern written mid-sweep would put up to 72 bad bits into one window and split a clean run.
      - As for G1: the abort restores the code applied before start and then applies the manual code, and a pattern written while busy is refused.
      - Logic bench cases 13 and 14.
+   * - A1
+     - medium
+     - The AMI library ran code 7 when post_code was missing, while the .ami file and the README said 8.
+     - One constant of ``ibis/generate.py`` writes the .ami file's Default and the library's default code into the generated corner data, so a missing post_code runs the .ami file's default.
+     - ``tests/test_ibis_ami.py`` initialises the library without post_code and checks that its output matches post_code 8 and differs from 7 and 9.
+   * - A2
+     - medium
+     - The model shifted rising and falling edges by plus and minus half the single-ended Q/QB skew, a 4.6 ps duty-cycle distortion at tt, while matched Q and QB cores put the differential crossing near the same point in both directions. The AMI library copied the model's edge logic instead of calling it.
+     - The characterisation times the differential crossing of each stream and data direction from the resync clock's rising edge, at the resync outputs and at the pads, at code 12 on at least 16 edges of each kind, and the model places every edge by the pad delays (``DriverParameters::edge_offset``). Rising and falling data of one stream differ by 0.6 ps at most, and the post stream reaches the pads 5.6 ps to 7.7 ps before the main one at every corner, although the two leave the resync latches within 0.6 ps of each other. The AMI library links the model and drives its ``Driver`` bit by bit.
+     - Row ``model_dj`` holds the model's far-end deterministic jitter within 20 % of the transistor lane's at every corner: 13.6, 13.1, 11.8, 9.0 and 9.5 % at tt, slow, fast, sf and fs. Row ``model_timing`` on the model bench holds the model's near-end edge times against the characterisation's own code-12 transient at 8 ps: 4.9, 5.1, 5.7, 4.9 and 5.4 ps, most of it on the edges where both streams switch, which the transistors make about 4.5 ps slower than the sum of their parts. The fault ``pad_delays_swapped`` writes the main and post pad delays in each other's place and is caught by ``model_timing`` (11.4 ps to 14.8 ps). ``tests/test_crossing.py`` feeds the delay measurement known delays, a known distortion and offset, swapped directions and a missing crossing, ``model/test/test_model.cpp`` checks that an offset moves only the edges of its stream and direction, and ``tests/test_ibis_ami.py`` places the four edges of a single pulse against a parameter file's offsets within 0.2 ps.
+   * - A3
+     - medium
+     - C_comp was 727 fF in the .ibs file while the model's near end used 260 fF, and the step was measured at the padded output before the pad was applied again.
+     - output_ff, the capacitance of each output leg of the extracted txout with its pad and lane wire (differential-mode AC at the output common mode, mean of both legs in both data states, about 1.0 pF), is the model's near-end capacitance and the .ibs file's C_comp. The step of the parameter file is the driver's output current, taken from the padded voltage step with the deck's load and output_ff removed, so output_ff is applied once.
+     - ``tests/test_ibis_generate.py`` holds C_comp equal to output_ff at tt, slow and fast (1000.7, 1033.2 and 978.5 fF in the committed files), ``tests/test_characterise.py`` recovers a known current step from its voltage through a known RC and fails with twice the capacitance, and ``model/test/test_model.cpp`` checks that output_ff enters the transimpedance once.
+   * - A4
+     - low
+     - The pull-up and pull-down tables reached several amperes beyond the rails with a junction in both, and three points were not monotonic. A NaN impulse was accepted, the library needed glibc 2.38 and it exported internal symbols.
+     - The clamp tables hold the whole high state, junctions included, the pull-down holds what the low state adds from 0.4 V and the pull-up is zero, with the DC sweeps at reltol 1e-6. The falling waveform table runs 2 ns and must end within 0.5 % of its settled level. AMI_Init refuses a non-finite impulse, sample interval or bit time. The library links libstdc++ and libgcc statically, exports only the three AMI functions, and sends the few references that need a newer glibc to GLIBC_2.2.5 symbols that behave the same.
+     - ``tests/test_ibis_generate.py`` checks every column of the written pull-down and pull-up for monotonicity and range, and synthetic tables that must fail. ``tests/test_ibis_ami.py`` reads ``objdump -T`` and ``-p`` of the library (no version newer than GLIBC_2.17, only AMI_ exports, only libc and libm needed) and refuses a NaN impulse. The library has been loaded on glibc 2.41 only. Design failures "IBIS pull-down table not monotonic" and "IBIS falling waveform cut before it settled".
+   * - B4
+     - medium
+     - With the same Q/QB skew in both streams, a differential crossing measure shifts nothing while the model shifted the post edges, and no row checked the parameters that the AMI model ships with.
+     - One parameter file, written by the characterisation, holds the differential crossing delays that the model and the AMI library read, and the library calls the model's driver. The .ibs and .ami data of tt, slow and fast are generated from those files by ``make ibis``.
+     - As for A2. ``tests/test_ibis_ami.py`` compares the AMI output through the channel with the model's eye on the same bits at tt, slow and fast at 2.0 Gb/s, at fast at 1.0 Gb/s and at tt at 2.5 Gb/s, within 1 % in height and 0.01 UI in width.

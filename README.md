@@ -1,6 +1,6 @@
 # Raistep
 
-Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS (1.14 V to 1.26 V, -40 °C to 125 °C). It drives a long board stripline pair through a CML driver with one tap of post-cursor pre-emphasis, and it trains that tap itself. The data path runs at full rate. Synthesised logic sends PRBS7, PRBS15 or PRBS31 bytes at 250 MHz, an 8:1 tree of TSPC multiplexers serialises each byte, an E-TSPC retiming latch and delay array (one drawn block) make the main and one-UI-late streams as Q and QB, and four E-TSPC latches beside the combiner resynchronise all four streams on one edge of the 2 GHz clock. Because every stream is retimed on that one edge just before the output stage, the Q/QB skew of the single-phase latches does not reach the combiner, so pre-emphasis does not turn latch skew into jitter. A C++ model of the driver and channel, characterised from the transistors at each corner, closes the training loop around the logic in Verilator, and the same model ships as an IBIS-AMI transmitter (ibis/) that carries the measured crossing skew. The datasheet is doc/datasheet.md.
+Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS (1.14 V to 1.26 V, -40 °C to 125 °C). It drives a long board stripline pair through a CML driver with one tap of post-cursor pre-emphasis, and it trains that tap itself. The data path runs at full rate. Synthesised logic sends PRBS7, PRBS15 or PRBS31 bytes at 250 MHz, an 8:1 tree of TSPC multiplexers serialises each byte, an E-TSPC retiming latch and delay array (one drawn block) make the main and one-UI-late streams as Q and QB, and four E-TSPC latches beside the combiner resynchronise all four streams on one edge of the 2 GHz clock. Because every stream is retimed on that one edge just before the output stage, the Q/QB skew of the single-phase latches does not reach the combiner, so pre-emphasis does not turn latch skew into jitter. A C++ model of the driver and channel, characterised from the transistors at each corner, closes the training loop around the logic in Verilator, and the same model ships as an IBIS-AMI transmitter (ibis/) that places the edges of each stream by their measured differential crossing delays. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -17,40 +17,43 @@ Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS (1.14 V to 1.2
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of revision ee56f18 (its `signoff run` on signoff/raistep.toml, signoff/txout.toml and signoff/delay_array.toml), simulated in ngspice 45. The two drawn blocks, the delay array with the retiming latch and txout (the resync latches and the combiner), are simulated from their extracted layouts (Magic's capacitance extraction, with the parallel fingers merged), and every other block from its transistor schematic with junction areas and estimated wire loads. At each corner the lane bench characterises the driver blocks, trains the post code with the logic in Verilator on the C++ model, runs the transistor lane at that code, and runs the model on the same bits with noise and jitter off. The far end of every bench is the kit's rppd in two legs whose length is set at each corner so that each reads 50 Ω, because a receiver on another die does not follow the transmitter's corner. Each lane run compares 152 PRBS7 bits at the far end after 32 discarded bits, so it shows error-free operation over those bits only and gives no error rate. The datasheet (doc/datasheet.md) has every figure of the run, the energy of each supply domain and the timing margins.
+Every figure below comes from the run of `.ci/run` on a clean clone of revision 51497bb (its `signoff run` on signoff/raistep.toml, signoff/txout.toml and signoff/delay_array.toml), simulated in ngspice 45. The two drawn blocks, the delay array with the retiming latch and txout (the resync latches and the combiner), are simulated from their extracted layouts (Magic's capacitance extraction, with the parallel fingers merged), and every other block from its transistor schematic with junction areas and estimated wire loads. At each corner the lane bench characterises the driver blocks, trains the post code with the logic in Verilator on the C++ model, runs the transistor lane at that code, and runs the model on the same bits with noise and jitter off. The far end of every bench is the kit's rppd in two legs whose length is set at each corner so that each reads 50 Ω, because a receiver on another die does not follow the transmitter's corner. Each lane run compares 152 PRBS7 bits at the far end after 32 discarded bits, so it shows error-free operation over those bits only and gives no error rate. The datasheet (doc/datasheet.md) has every figure of the run, the energy of each supply domain and the timing margins.
 
 | Figure | Source | Limit | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|---|
-| Trained post code | model, Verilator | | 8 | 8 | 9 | 9 | 8 |
+| Trained post code | model, Verilator | | 8 | 8 | 9 | 9 | 9 |
 | PRBS7 errors (bits compared) | lane, extracted delay array and txout | 0 (at least 127) | 0 (152) | 0 (152) | 0 (152) | 0 (152) | 0 (152) |
-| Far-end eye height (mV) | lane, extracted delay array and txout | at least 40 at slow | 89.3 | 90.5 | 92.5 | 94.0 | 89.2 |
-| Far-end eye width (UI) | lane, extracted delay array and txout | at least 0.5 at slow | 0.884 | 0.881 | 0.890 | 0.894 | 0.884 |
-| Deterministic jitter (UI) | lane, extracted delay array and txout | at most 0.15 at slow (stretch) | 0.116 | 0.119 | 0.110 | 0.106 | 0.116 |
+| Far-end eye height (mV) | lane, extracted delay array and txout | at least 40 at slow | 89.3 | 90.5 | 92.5 | 94.0 | 96.2 |
+| Far-end eye width (UI) | lane, extracted delay array and txout | at least 0.5 at slow | 0.884 | 0.881 | 0.890 | 0.894 | 0.893 |
+| Deterministic jitter (UI) | lane, extracted delay array and txout | at most 0.15 at slow (stretch) | 0.116 | 0.119 | 0.110 | 0.106 | 0.107 |
 | Latency (UI) | lane, extracted delay array and txout | at most 12 at slow | 3.48 | 3.59 | 3.41 | 3.52 | 3.50 |
 | Energy (pJ/bit) | lane, extracted delay array and txout | at most 27 at tt | 8.48 | 7.74 | 9.26 | 7.90 | 7.91 |
-| Model against lane, eye height (%) | model and lane | within 20 | 3.9 | 3.5 | 2.6 | 2.3 | 4.6 |
-| Model against lane, eye width (%) | model and lane | within 20 | 1.6 | 1.3 | 1.1 | 1.2 | 2.5 |
+| Model against lane, eye height (%) | model and lane | within 20 | 4.7 | 4.2 | 3.2 | 3.1 | 4.2 |
+| Model against lane, eye width (%) | model and lane | within 20 | 1.8 | 1.8 | 1.5 | 1.1 | 1.1 |
+| Model against lane, deterministic jitter (%) | model and lane | within 20 (project row) | 13.6 | 13.1 | 11.8 | 9.0 | 9.5 |
+| Model's near-end edge times against the code-12 transient (ps) | model and characterisation, extracted delay array and txout | at most 8 (project row) | 4.9 | 5.1 | 5.7 | 4.9 | 5.4 |
 | Q/QB skew at the resync outputs, worst of ten mismatch samples (ps) | resync bench, extracted delay array and txout | at most 20; project row at most 5, not met | 5.68 | 6.38 | 3.37 | 5.76 | 8.62 |
 | Smallest hold in the delay array, worst of ten mismatch samples (ps) | delay array bench, extracted delay array | at least 30 (project row) | 50.4 | 68.2 | 35.7 | 51.7 | 59.7 |
 | Pre-emphasis at code 12 (dB) | combiner bench, extracted txout | at least 10 | 11.98 | 11.86 | 11.96 | 11.85 | 11.92 |
 | Largest step between codes (dB) | combiner bench, extracted txout | at most 2 | 1.863 | 1.840 | 1.860 | 1.852 | 1.862 |
 | Near-end swing at code 0 (mVppd) | combiner bench, extracted txout | at least 350 at slow | 402 | 422 | 383 | 403 | 396 |
 
-The project row resync_skew, which holds the resync skew to 5 ps, is not met: it stands in `signoff/pending` with five recorded attempts (doc/failures/resync_skew_latch_edges.md), and the specification's 20 ps row holds at every corner. At 2.5 Gb/s (stretch row prbs_2g5, bench lane_2g5 at tt) the lane trains to code 11 and carries 153 bits with no error and a 69.4 mV far-end eye. The logic's stock OpenROAD flow (bench flow) routes with no violation and reads a worst setup slack of 0.165 ns and a worst hold slack of 0.035 ns over its slow and fast corners with a 5 % derate, each corner timed alone with clk125_o as a generated clock at its port (doc/logic.md). The logic bench (Verilator, closed on the model characterised at tt) passes its sixteen cases with no failed check. The reset test in Icarus, which also resets mid-sweep and while clk125_o is high, sees no unknown output and no output off its reset value while reset is held, and Yosys finds an asynchronous reset on every one of the logic's flops. `signoff run signoff/txout.toml` finds no DRC violation in txout, matches its layout to circuits/txout.sp, reads 421.7 mVppd of swing and a largest step of 1.840 dB at slow for its own rows, and meets its three wiring rows at tt, slow and fast. `signoff run signoff/delay_array.toml` finds no DRC violation in the delay array, matches it to circuits/delay_array.sp and reads its smallest hold at fast as 35.7 ps to 38.2 ps over ten mismatch samples (see the layout section below). Each of the seven planted faults fails its check in the same run:
+The project row resync_skew, which holds the resync skew to 5 ps, is not met: it stands in `signoff/pending` with five recorded attempts (doc/failures/resync_skew_latch_edges.md), and the specification's 20 ps row holds at every corner. The lane also runs at 1.0 and 2.5 Gb/s, with every bench clock phase scaled with the unit interval and the driver characterised and trained at that rate. At 1.0 Gb/s (row prbs_1g, bench lane_1g at the fast corner moved to 125 °C, where the TSPC muxes' dynamic nodes leak most over their 4 ns) it trains to code 6 and carries 143 bits with no error and a 178.3 mV far-end eye. At 2.5 Gb/s it trains to code 11 and carries 153 bits with no error, with a 68.7 mV eye at slow (row prbs_2g5_slow) and 69.4 mV at tt (stretch row prbs_2g5). `make rates` (doc/rates.md, revision d14c778) runs all three rates at the five corners, and every one of its fifteen runs carries its bits with no error. The model's far-end jitter agrees with the lane's within 13.6 % (row model_dj), and the model places the driver's edges within 5.7 ps of the transistors' at code 12 (row model_timing), where its one step shape misses the edge on which both streams switch by about 4.5 ps. The logic's stock OpenROAD flow (bench flow) routes with no violation and reads a worst setup slack of 0.165 ns and a worst hold slack of 0.035 ns over its slow and fast corners with a 5 % derate, each corner timed alone with clk125_o as a generated clock at its port (doc/logic.md). The logic bench (Verilator, closed on the model characterised at tt) passes its sixteen cases with no failed check. The reset test in Icarus, which also resets mid-sweep and while clk125_o is high, sees no unknown output and no output off its reset value while reset is held, and Yosys finds an asynchronous reset on every one of the logic's flops. `signoff run signoff/txout.toml` finds no DRC violation in txout, matches its layout to circuits/txout.sp, reads 421.7 mVppd of swing and a largest step of 1.840 dB at slow for its own rows, and meets its three wiring rows at tt, slow and fast. `signoff run signoff/delay_array.toml` finds no DRC violation in the delay array, matches it to circuits/delay_array.sp and reads its smallest hold at fast as 35.7 ps to 38.2 ps over ten mismatch samples (see the layout section below). Each of the eight planted faults fails its check in the same run:
 
 | Fault | Check | Result |
 |---|---|---|
-| Post pairs left uncrossed, in the schematic and the layout | model_eye_trained | the model's eye falls to 22.1 mV to 24.6 mV |
+| Post pairs left uncrossed, in the schematic and the layout | model_eye_trained | the model's eye falls to 22.0 mV to 24.5 mV |
 | Slice 11's select copied from slice 10, in the schematic and the layout | step_code_drawn of signoff/txout.toml | the largest step at slow rises to 3.354 dB |
 | A trainer that takes the first clean code | logic_bench | the logic bench counts 12 failed checks |
 | A checker whose lock condition leaves out its all-zero test | logic_bench | the logic bench counts 3 failed checks, in the dead forward path case |
 | One resync latch left off the ck H-tree in the layout | LVS of txout | the layout's ck misses the four gates of that latch |
 | Each load's inner head joined to its output bus by half its cuts, in the layout | wiring_density of signoff/txout.toml | the worst density rises to 0.836 to 0.839 of the limit, on the halved cuts |
 | L3 of the delay array clocked from ck instead of ckb, in the layout | LVS of the delay array | ck has the four clock gates of L3 that belong to ckb |
+| The main and post pad delays written in each other's place by the characterisation | model_timing | the model's edge times move 11.4 ps to 14.8 ps from the transistors' against 8 ps |
 
-The model's long runs (`make long-runs`, doc/long_runs.md, revision 741b228) estimate the error rate at each corner from 1,000,099 bits each of PRBS7, PRBS15 and PRBS31, each at the code that the logic trained on that pattern, under 2 mV rms of slicer noise and 1 ps rms of random jitter, and sweep the line's loss. They counted no error, and every Gaussian-tail estimate lies below 1e-12. `make lane-prbs15` (doc/lane_prbs15.md, revision 741b228) runs the transistor lane at the slow corner on PRBS15, trained on PRBS15. It compares 664 bits with no error and reads a far-end eye of 79.1 mV and 0.828 UI, and its deterministic jitter of 0.172 UI misses the stretch limit of 0.15 UI, which PRBS7 meets at that corner. The serializer's clock-phase windows are in doc/margins.md and every bench at the crossed corners (ss at -40 °C, ff at 125 °C and 1.14 V, and each process against the opposite passive corner) is in doc/crossed_corners.md. The scan ran on revision 48198ab and the crossings on 7b8786d, both with the delay array and txout extracted. Every gating row holds at the crossed corners, and the pending row resync_skew is missed at ss_cold as at the locked corners.
+The model's long runs (`make long-runs`, doc/long_runs.md, revision 741b228, on the driver model from before the crossing delays and the characterised output capacitance) estimate the error rate at each corner from 1,000,099 bits each of PRBS7, PRBS15 and PRBS31, each at the code that the logic trained on that pattern, under 2 mV rms of slicer noise and 1 ps rms of random jitter, and sweep the line's loss. They counted no error, and every Gaussian-tail estimate lies below 1e-12. `make lane-prbs15` (doc/lane_prbs15.md, revision 741b228) runs the transistor lane at the slow corner on PRBS15, trained on PRBS15. It compares 664 bits with no error and reads a far-end eye of 79.1 mV and 0.828 UI, and its deterministic jitter of 0.172 UI misses the stretch limit of 0.15 UI, which PRBS7 meets at that corner. The serializer's clock-phase windows are in doc/margins.md and every bench at the crossed corners (ss at -40 °C, ff at 125 °C and 1.14 V, and each process against the opposite passive corner) is in doc/crossed_corners.md. The scan ran on revision 48198ab and the crossings on 7b8786d, both with the delay array and txout extracted. Every gating row holds at the crossed corners, and the pending row resync_skew is missed at ss_cold as at the locked corners.
 
-The trained code is the middle of the longest run of codes whose window of 1016 bits is error-free at both slicers, with the model adding 3 mV rms of slicer noise and 1 ps rms of jitter in training. The clean run is codes 4 to 12 at tt, slow and fs and codes 6 to 12 at fast and sf, so tt, slow and fs train to code 8 and fast and sf to code 9. A code at the end of the clean run sees only one or two errors in its window, so where the training noise falls can move it by one code between revisions: in runs of the model bench under `signoff sim` on revision 3ba5f66, whose checker restarted a window in the same word as a lock change, every corner trained to code 8. Every part of the specification that is not met or not built is listed with its reason in `signoff/pending`, which CI prints.
+The trained code is the middle of the longest run of codes whose window of 1016 bits is error-free at both slicers, with the model adding 3 mV rms of slicer noise and 1 ps rms of jitter in training. The clean run is codes 4 to 12 at tt and slow and codes 6 to 12 at fast, sf and fs (where code 4 is clean as well but code 5 is not), so tt and slow train to code 8 and fast, sf and fs to code 9. A code at the end of the clean run sees only one or two errors in its window, so where the training noise falls can move it by one code between revisions: in runs of the model bench under `signoff sim` on revision 3ba5f66, whose checker restarted a window in the same word as a lock change, every corner trained to code 8. Every part of the specification that is not met or not built is listed with its reason in `signoff/pending`, which CI prints.
 
 ![Far-end eye at the slow corner](doc/far_end_eye.png)
 
@@ -104,7 +107,7 @@ Pass the tests (the model tests, then the unit tests beside `signoff run` on eve
 make test
 ```
 
-`.ci/run` installs the system packages and calls `make test`, which runs the unit tests beside the sign-off of the three configurations. The run on revision ee56f18 took 42.8 minutes (2566 s) on 8 cores and used 311 CPU-minutes (18,676 s of user and system time), of which `signoff run signoff/raistep.toml` spent 2201 s on its rows and 294 s on its faults, while pytest (392 tests, 685 s), `signoff run signoff/txout.toml` and `signoff run signoff/delay_array.toml` ran beside it. One ngspice run of another job shared the machine for about its first 7 minutes. That is longer than the 30 minutes that CI aims at. Most of the CPU goes to the thirty-five combiner runs (about 3.5 minutes each), the fifty resync samples, the fifty delay-array samples and the twenty-five serializer runs, ahead of the six lanes. `make flow` runs the logic once through the stock OpenROAD flow, which CI runs as the bench `flow`. `make budget` prints the eye and run-length budget and the latency budget of the lane's clock phases, and `make plots` writes the channel loss plot. `make margins` scans the serializer's clock phases at the slow and fast corners (doc/margins.md), and `make crossed` runs the benches at the crossed corners (doc/crossed_corners.md). `make long-runs` sends 10^6 bits each of PRBS7, PRBS15 and PRBS31 through the model at every corner under stated noise and jitter, each trained on its own pattern, draws the bathtub at the slow corner, sweeps the line's loss from 12 dB to 24 dB and runs one transistor lane at the slow corner's largest loss (doc/long_runs.md, about 52 minutes on two cores). `make lane-prbs15` runs the transistor lane at the slow corner on PRBS15 for at least 640 compared bits, trained on PRBS15, and writes doc/lane_prbs15.md (about 18 minutes on one core). `signoff sim signoff/raistep.toml lane --corner CORNER --samples 0 --at pattern=31` runs the lane on PRBS31 (or 15) at any corner, because the bench reads the `--at` values as its `--pattern` and `--bits` options. None of these is part of CI.
+`.ci/run` installs the system packages and calls `make test`, which runs the unit tests beside the sign-off of the three configurations. The run on revision 51497bb took 33.8 minutes (2026 s) on 8 cores, with nothing else running, and used 251 CPU-minutes (15,049 s of user and system time), of which `signoff run signoff/raistep.toml` spent 1653 s on its rows and 310 s on its faults, while pytest (448 tests, 524 s), `signoff run signoff/txout.toml` and `signoff run signoff/delay_array.toml` ran beside it. That is longer than the 30 minutes that CI aims at. Most of the CPU goes to the thirty-five combiner runs (about 3.5 minutes each), the fifty resync samples, the fifty delay-array samples and the twenty-five serializer runs, ahead of the eight lanes. The lane at 1.0 Gb/s (row prbs_1g) is the longest single run (17.9 minutes under `signoff sim` on revision 74c2902), because the characterisation's DC sweep falls back to gmin stepping at the fast corner at 125 °C. `make flow` runs the logic once through the stock OpenROAD flow, which CI runs as the bench `flow`. `make budget` prints the eye and run-length budget and the latency budget of the lane's clock phases, and `make plots` writes the channel loss plot. `make margins` scans the serializer's clock phases at the slow and fast corners (doc/margins.md), and `make crossed` runs the benches at the crossed corners (doc/crossed_corners.md). `make long-runs` sends 10^6 bits each of PRBS7, PRBS15 and PRBS31 through the model at every corner under stated noise and jitter, each trained on its own pattern, draws the bathtub at the slow corner, sweeps the line's loss from 12 dB to 24 dB and runs one transistor lane at the slow corner's largest loss (doc/long_runs.md, about 52 minutes on two cores). `make lane-prbs15` runs the transistor lane at the slow corner on PRBS15 for at least 640 compared bits, trained on PRBS15, and writes doc/lane_prbs15.md (about 18 minutes on one core). `make rates` runs the lane at 1.0, 2.0 and 2.5 Gb/s at the five corners, three runs at a time, and writes doc/rates.md (62 minutes on three cores on revision d14c778), and `make ibis` writes the IBIS-AMI files again from ngspice runs at tt, slow and fast (ibis/README.md). `signoff sim signoff/raistep.toml lane --corner CORNER --samples 0 --at pattern=31` runs the lane on PRBS31 (or 15) at any corner, because the bench reads the `--at` values as its `--pattern` and `--bits` options. None of these is part of CI.
 
 ## Layout of the repository
 
@@ -116,8 +119,8 @@ make test
 | flow/ | The logic's design files for the stock OpenROAD flow: config.mk, the constraints raistep_logic.sdc and its hooks (doc/logic.md). |
 | model/ | The C++ driver and channel model, its command-line tool, its DPI functions and its tests (model/README.md). |
 | ibis/ | The IBIS-AMI model: raistep.ibs, raistep_tx.ami, the AMI library source with its per-corner driver data, and the channel as a Touchstone file, with their generators (ibis/README.md). |
-| benches/ | lane.py (the lane and model benches, with `--pattern` and `--bits`, and the page of `make lane-prbs15`), combiner.sp, serializer.sp, resync.sp, delay_array.sp (the drawn delay array alone), logic_tb.sv and logic.py (the logic testbench on the model), logic_reset_tb.sv and logic_reset.py (the reset test in Icarus and the Yosys check of every flop's reset), flow.py (the logic through the OpenROAD flow), txout_wiring.py (txout's wiring figures at each corner's currents), margins.py, crossed.py and long_runs.py. |
-| raistep/ | Python measurement, channel model, characterisation, far-end termination sizing, eye and latency budgets, corner headers, plots. |
+| benches/ | lane.py (the lane and model benches, with `--pattern` and `--bits`, and the page of `make lane-prbs15`), combiner.sp, serializer.sp, resync.sp, delay_array.sp (the drawn delay array alone), logic_tb.sv and logic.py (the logic testbench on the model), logic_reset_tb.sv and logic_reset.py (the reset test in Icarus and the Yosys check of every flop's reset), flow.py (the logic through the OpenROAD flow), txout_wiring.py (txout's wiring figures at each corner's currents), margins.py, crossed.py, long_runs.py and rates.py (`make rates`). |
+| raistep/ | Python measurement, channel model, characterisation (with the differential crossing delays of `raistep.crossing`), far-end termination sizing, eye and latency budgets, corner headers, plots. |
 | tests/ | pytest tests, test cases (tests/cases/) and the planted faults (tests/faults/). |
 | signoff/ | raistep.toml (cells, benches, project rows and faults), txout.toml and delay_array.toml (each drawn block alone), the locked limits and the pending list. |
 | doc/ | Design review table, logic, margins, crossed corners, long runs, design failures, plots. |

@@ -1,6 +1,6 @@
 # Raistep 2 Gb/s NRZ transmitter lane
 
-Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS for 1.14 V to 1.26 V and -40 °C to 125 °C. It drives a long board stripline pair through a CML output stage with one tap of post-cursor pre-emphasis, and it trains that tap itself over a back channel. Synthesised logic sends bytes at 250 MHz. An 8:1 tree of TSPC multiplexers serialises them, an E-TSPC retiming latch and a delay array make the main stream and the one-UI-late post stream as Q and QB, and four E-TSPC latches beside the combiner resynchronise all four streams on one edge of the 2 GHz clock. Because the Q/QB skew of single-phase latches is removed just before the output stage, pre-emphasis does not turn that skew into jitter. The lane ships with an IBIS-AMI model that carries the measured crossing skew.
+Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS for 1.14 V to 1.26 V and -40 °C to 125 °C. It drives a long board stripline pair through a CML output stage with one tap of post-cursor pre-emphasis, and it trains that tap itself over a back channel. Synthesised logic sends bytes at 250 MHz. An 8:1 tree of TSPC multiplexers serialises them, an E-TSPC retiming latch and a delay array make the main stream and the one-UI-late post stream as Q and QB, and four E-TSPC latches beside the combiner resynchronise all four streams on one edge of the 2 GHz clock. Because the Q/QB skew of single-phase latches is removed just before the output stage, pre-emphasis does not turn that skew into jitter. The lane ships with an IBIS-AMI model that places the edges of each stream by their measured differential crossing delays.
 
 ## Block diagram
 
@@ -130,7 +130,7 @@ For each code from 0 to 12 the far-end checker counts a bit as an error unless b
 
 You can set the code by hand instead: set control[1] and write manual_code. A code above 12 is held at 12. Setting control[1] during a sweep aborts it, as the table above gives.
 
-The lane bench trains on the C++ model in Verilator before it runs the transistors. The model adds 3 mV rms of noise at the slicers and 1 ps rms of clock jitter during training, so a code needs about three sigma of margin beyond the slicers to count as error-free. In the run below the clean run is codes 4 to 12 at tt, slow and fs and codes 6 to 12 at fast and sf, so tt, slow and fs train to code 8 and fast and sf to code 9. The codes at the low end of the run see one or two errors in a window, so the code can move by one between revisions as the training noise falls on other bits.
+The lane bench trains on the C++ model in Verilator before it runs the transistors. The model adds 3 mV rms of noise at the slicers and 1 ps rms of clock jitter during training, so a code needs about three sigma of margin beyond the slicers to count as error-free. In the run below the clean run is codes 4 to 12 at tt and slow and codes 6 to 12 at fast, sf and fs (where code 4 is clean as well but code 5 is not), so tt and slow train to code 8 and fast, sf and fs to code 9. The codes at the low end of the run see one or two errors in a window, so the code can move by one between revisions as the training noise falls on other bits.
 
 ![Training trace at the slow corner](training_trace.png)
 
@@ -138,7 +138,7 @@ The trace is the error count of each code in training at the slow corner, from t
 
 ## Electrical characteristics
 
-Every figure in this section comes from the run of `.ci/run` on a clean clone of revision ee56f18, whose `signoff run signoff/raistep.toml` ran every bench at each corner. The delay array (with the retiming latch) and txout (the resync latches, predrivers, output stage and bias) are simulated from their extracted layouts, with Magic's capacitance extraction and its parallel fingers merged, and every other block from its transistor schematic with junction areas and estimated wire loads. Model figures come from the C++ model characterised from the transistors in the same run. The lane runs send PRBS7 at 2 Gb/s through the pads and the 14 dB channel and compare 152 bits at the far end after 32 discarded bits, so they show error-free operation over those bits only.
+Every figure in this section comes from the run of `.ci/run` on a clean clone of revision 51497bb, whose `signoff run signoff/raistep.toml` ran every bench at each corner. The delay array (with the retiming latch) and txout (the resync latches, predrivers, output stage and bias) are simulated from their extracted layouts, with Magic's capacitance extraction and its parallel fingers merged, and every other block from its transistor schematic with junction areas and estimated wire loads. Model figures come from the C++ model characterised from the transistors in the same run. The lane runs send PRBS7 at 2 Gb/s through the pads and the 14 dB channel and compare 152 bits at the far end after 32 discarded bits, so they show error-free operation over those bits only.
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -152,18 +152,44 @@ Every figure in this section comes from the run of `.ci/run` on a clean clone of
 
 | Parameter | Source | Limit | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|---|
-| Trained post code | model, Verilator | | 8 | 8 | 9 | 9 | 8 |
+| Trained post code | model, Verilator | | 8 | 8 | 9 | 9 | 9 |
 | PRBS7 errors (bits compared) | lane, extracted delay array and txout | 0 (at least 127) | 0 (152) | 0 (152) | 0 (152) | 0 (152) | 0 (152) |
-| Far-end eye height (mV) | lane, extracted delay array and txout | at least 40 at slow | 89.3 | 90.5 | 92.5 | 94.0 | 89.2 |
-| Far-end eye width (UI) | lane, extracted delay array and txout | at least 0.5 at slow | 0.884 | 0.881 | 0.890 | 0.894 | 0.884 |
-| Far-end deterministic jitter (UI) | lane, extracted delay array and txout | at most 0.15 at slow (stretch) | 0.116 | 0.119 | 0.110 | 0.106 | 0.116 |
+| Far-end eye height (mV) | lane, extracted delay array and txout | at least 40 at slow | 89.3 | 90.5 | 92.5 | 94.0 | 96.2 |
+| Far-end eye width (UI) | lane, extracted delay array and txout | at least 0.5 at slow | 0.884 | 0.881 | 0.890 | 0.894 | 0.893 |
+| Far-end deterministic jitter (UI) | lane, extracted delay array and txout | at most 0.15 at slow (stretch) | 0.116 | 0.119 | 0.110 | 0.106 | 0.107 |
 | Latency, load edge to near-end pads (UI) | lane, extracted delay array and txout | at most 12 at slow | 3.48 | 3.59 | 3.41 | 3.52 | 3.50 |
 | Energy per bit (pJ) | lane, extracted delay array and txout | at most 27 at tt | 8.48 | 7.74 | 9.26 | 7.90 | 7.91 |
-| Far-end eye height on the lane's bits (mV) | model | at least 40 (project row) | 85.8 | 87.4 | 90.1 | 91.8 | 85.1 |
-| Model against lane, eye height (%) | model and lane | within 20 | 3.9 | 3.5 | 2.6 | 2.3 | 4.6 |
-| Model against lane, eye width (%) | model and lane | within 20 | 1.6 | 1.3 | 1.1 | 1.2 | 2.5 |
+| Far-end eye height on the lane's bits (mV) | model | at least 40 (project row) | 85.1 | 86.7 | 89.6 | 91.1 | 92.2 |
+| Far-end deterministic jitter on the lane's bits (UI) | model | | 0.132 | 0.135 | 0.097 | 0.096 | 0.097 |
+| Model against lane, eye height (%) | model and lane | within 20 | 4.7 | 4.2 | 3.2 | 3.1 | 4.2 |
+| Model against lane, eye width (%) | model and lane | within 20 | 1.8 | 1.8 | 1.5 | 1.1 | 1.1 |
+| Model against lane, deterministic jitter (%) | model and lane | within 20 (project row) | 13.6 | 13.1 | 11.8 | 9.0 | 9.5 |
+| Model's near-end edge times against the code-12 transient (ps) | model and characterisation, extracted delay array and txout | at most 8 (project row) | 4.9 | 5.1 | 5.7 | 4.9 | 5.4 |
 
-At 2.5 Gb/s (the stretch row prbs_2g5, bench lane_2g5 at tt with every clock phase scaled by 0.8 and the driver characterised and trained at that rate), the lane trains to code 11 and carries 153 bits with no error, with a far-end eye of 69.4 mV and 0.877 UI, 0.123 UI of jitter, a latency of 3.58 UI and 7.01 pJ/bit. The model reads 69.2 mV on the same bits.
+The model's jitter is the peak-to-peak spread of its folded 0 V crossings on the lane's own bits, measured as the lane's is. The model places each edge by the differential crossing delay of its stream and data direction at the pads, measured at code 12 by the characterisation in each run (table below), and its one step shape misses the edge on which both streams switch by about 4.5 ps, which sets most of the edge-time figure. The fault pad_delays_swapped, which writes the main and post delays in each other's place, moves that figure to 11.4 ps to 14.8 ps.
+
+| Differential crossing delay from the resync clock edge (ps) | Source | tt | slow | fast | sf | fs |
+|---|---|---|---|---|---|---|
+| Resync outputs, main stream, rising and falling | characterisation, extracted delay array and txout | 52.2, 52.5 | 73.3, 73.9 | 38.2, 38.4 | 60.1, 60.5 | 58.8, 59.2 |
+| Resync outputs, post stream, rising and falling | characterisation, extracted delay array and txout | 51.8, 52.2 | 73.4, 74.0 | 38.1, 38.4 | 59.7, 60.2 | 58.4, 58.9 |
+| Pads, main stream, rising and falling | characterisation, extracted delay array and txout | 138.6, 138.0 | 169.9, 170.3 | 119.3, 119.0 | 149.2, 149.3 | 144.7, 144.8 |
+| Pads, post stream, rising and falling data | characterisation, extracted delay array and txout | 131.4, 131.1 | 162.4, 163.0 | 113.6, 113.4 | 141.8, 142.3 | 137.5, 138.0 |
+| Output capacitance of each leg with its pad (fF) | characterisation, extracted txout | 1000.7 | 1033.2 | 978.5 | 1024.9 | 1001.7 |
+
+The main and post streams leave the resync latches within 0.5 ps of each other, and rising and falling data of one stream differ by 0.6 ps at most, so the resynchronisation leaves almost no duty-cycle distortion. The post stream reaches the pads 5.7 ps to 7.4 ps before the main one. Its predriver drives twelve pairs against the main one's thirty-two, and the offset comes mostly from the extracted wiring, since txout's schematic gives 1.4 ps at tt.
+
+### Bit rates
+
+The lane also runs at 1.0 and 2.5 Gb/s on the same circuits. Only the clocks change: every clock period, clock phase and data launch window of the lane deck scales with the unit interval, and the driver is characterised and the code trained at that rate. At 1.0 Gb/s the dynamic nodes of the TSPC multiplexers in the serializer hold for up to 4 ns, so CI runs that rate at the fast corner moved to 125 °C, where they leak most (row prbs_1g). At 2.5 Gb/s the half period shrinks to 200 ps, so CI runs it at the slow corner (row prbs_2g5_slow) beside the stretch row prbs_2g5 at tt.
+
+| Rate, corner | Row | Code | PRBS7 errors (bits) | Eye height (mV) | Eye width (UI) | Jitter (UI) | Energy (pJ/bit) | Model eye height (mV) |
+|---|---|---|---|---|---|---|---|---|
+| 1.0 Gb/s, fast at 125 °C | prbs_1g | 6 | 0 (143) | 178.3 | 0.944 | 0.056 | 17.54 | 177.6 |
+| 2.0 Gb/s, slow | prbs_every_corner | 8 | 0 (152) | 90.5 | 0.881 | 0.119 | 7.74 | 86.7 |
+| 2.5 Gb/s, slow | prbs_2g5_slow | 11 | 0 (153) | 68.7 | 0.869 | 0.131 | 6.39 | 69.2 |
+| 2.5 Gb/s, tt | prbs_2g5 (stretch) | 11 | 0 (153) | 69.4 | 0.877 | 0.123 | 7.01 | 69.1 |
+
+`make rates` (doc/rates.md, revision d14c778, 62 minutes on three cores) runs all three rates at the five corners. Every one of its fifteen runs trained (code 6 at 1.0 Gb/s, 8 or 9 at 2.0 Gb/s and 11 at 2.5 Gb/s) and carried its 142 to 153 compared bits with no error, and the smallest far-end eye was 173.6 mV at 1.0 Gb/s (fast), 89.3 mV at 2.0 Gb/s (tt) and 67.0 mV at 2.5 Gb/s (sf). Energy per bit falls with the rate, from 14.5 to 17.2 pJ at 1.0 Gb/s to 6.4 to 7.7 pJ at 2.5 Gb/s, because the CML output stage draws its current at every rate.
 
 ### Output stage and pre-emphasis
 
@@ -216,7 +242,7 @@ The eyes are the far-end differential voltage of the lane runs at the slow corne
 
 Error rates come from the C++ model, because a transistor run of a few hundred bits proves no low rate. `make long-runs` sends 1,000,099 bits each of PRBS7, PRBS15 and PRBS31 through the model at each corner, each at the code that the logic trains on that pattern, with 2 mV rms of Gaussian noise at the slicers and 1 ps rms of random jitter on every edge. doc/long_runs.md gives the method and every figure. A rate below is an estimate under that noise and jitter, not a measured error rate.
 
-The long runs on record were made on revision 741b228, which holds the pattern register and the locked checker but predates the checker's registered slicer bits and the one-word-later repeat of a window. Every pattern trained to code 8 at every corner. No slicer error was counted in 1,000,099 bits of any pattern at any corner, which bounds each rate below 3.0e-6 at 95 % confidence. The Gaussian-tail estimates, at the best phase of each corner's noiseless eye, are these.
+The long runs on record were made on revision 741b228, which holds the pattern register and the locked checker but predates the checker's registered slicer bits, the one-word-later repeat of a window, and the model's differential crossing delays, characterised output capacitance and current step, so its driver moved edges by half the single-ended skew and counted the pad twice. Every pattern trained to code 8 at every corner. No slicer error was counted in 1,000,099 bits of any pattern at any corner, which bounds each rate below 3.0e-6 at 95 % confidence. The Gaussian-tail estimates, at the best phase of each corner's noiseless eye, are these.
 
 | Corner | PRBS7 eye (mV) | PRBS7 estimate | PRBS15 eye (mV) | PRBS15 estimate | PRBS31 eye (mV) | PRBS31 estimate |
 |---|---|---|---|---|---|---|
@@ -273,9 +299,9 @@ The model is in ibis/: raistep.ibs with component raistep (pins txp and txn as a
 | post_code | 0 to 12 | 8 | Pre-emphasis code, the code that training picks on the 14 dB line |
 | corner | tt, slow, fast | tt | Driver data of the corner, to match the .ibs column (typ, min, max) |
 
-The AMI transmitter is the driver part of the C++ model. It weights the main and post streams with the tap currents of the code, shapes each edge with the driver's measured step, and moves each stream's edges by the measured Q/QB crossing skew of their own direction, so the jitter that skew makes under pre-emphasis shows in your simulation. The [Model] tables are from ngspice runs of txout (extracted) with its pads at code 0. ibis/README.md describes the output scaling, the timing, the tables and their runs, and how to load the model in pyibis-ami. The channel of this datasheet is in ibis/raistep_channel_14db.s4p as a Touchstone four-port (ports 1 and 2 at the near end, 3 and 4 at the far end).
+The AMI transmitter calls the driver of the C++ model, linked into the library. It weights the main and post streams with the tap currents of the code, shapes each edge with the driver's output current step, and places each edge by the pad crossing delay of its own stream and data direction, so the jitter that unequal crossings make under pre-emphasis shows in your simulation. The output capacitance of each leg (C_comp, about 1.0 pF with the pad) is the same number that the model's near end uses. The bit time comes from your simulator. The corners were characterised at 2.0 Gb/s, and the lane was run at 1.0, 2.0 and 2.5 Gb/s (below). The [Model] tables come from ngspice runs of the extracted delay array and txout with their pads at code 0. The library needs glibc 2.17 or later and links nothing but libc and libm. ibis/README.md describes what the model carries and leaves out, the output scaling, the timing, the tables and their runs, and how to load the model in pyibis-ami. The channel of this datasheet is in ibis/raistep_channel_14db.s4p as a Touchstone four-port (ports 1 and 2 at the near end, 3 and 4 at the far end).
 
-In the tests, the AMI output convolved with the channel agrees with the C++ model's far-end eye within 1 % in height and 0.01 UI in width at tt, slow and fast. The .ibs file has been read with the parser of pyibis-ami only.
+In the tests, the AMI output convolved with the channel agrees with the C++ model's far-end eye within 1 % in height and 0.01 UI in width at tt, slow and fast at 2.0 Gb/s, at fast at 1.0 Gb/s and at tt at 2.5 Gb/s. The .ibs file has been read with the parser of pyibis-ami only, and the library has been loaded on glibc 2.41 only.
 
 ## What is not covered
 
@@ -286,4 +312,7 @@ In the tests, the AMI output convolved with the channel agrees with the C++ mode
 - The Q/QB skew at the resync outputs meets the specification's 20 ps but not the project's own 5 ps row (worst of ten samples 8.62 ps at fs), which stands in signoff/pending after five recorded attempts (doc/failures/resync_skew_latch_edges.md).
 - Only the delay array and txout are drawn and extracted. The serializer, clock buffers and pads are simulated from their schematics with estimated wire loads, as is the route from the delay array to txout (5 fF on each of m, mb, p and pb). The extractions are capacitance only, so wire resistance enters no simulation. txout's supply and ground drops are computed statically by its wiring bench, and in the lane every supply is ideal at its pin.
 - The package, supply noise and simultaneous switching are not modelled in the lane or in the IBIS-AMI model.
+- The model gives every edge one step shape and adds the streams linearly, so the edge on which both streams switch comes about 4.5 ps early in the model at code 12. Its far-end jitter is checked against the lane only at 2 Gb/s (row model_dj). In the rate sweep it reads 0.047 UI against the lane's 0.057 UI to 0.059 UI at 1.0 Gb/s, up to 19 % short.
+- At 1.0 Gb/s the leakage margin of the TSPC multiplexers' dynamic nodes is shown only by error-free lane runs (143 bits at the fast corner at 125 °C, and the five corners of the rate sweep), not by a scan of how long the nodes hold.
+- The IBIS-AMI library has been loaded on glibc 2.41 only, and its corners were characterised at 2.0 Gb/s.
 - The logic is placed and routed by the stock OpenROAD flow, but its layout is not merged with the drawn blocks, and the flow's LVS step is not run.
