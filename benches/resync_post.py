@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-# Resync skew figures
+# Resync timing figures
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -9,70 +10,222 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from raistep import measure, prbs, skew  # noqa: E402
+import resync_stimulus as stimulus  # noqa: E402
+from raistep import measure, skew  # noqa: E402
+from raistep import resync_timing as timing  # noqa: E402
 
-UI = 500e-12
-CLOCK_START = 1e-9          # tck in benches/resync.sp
-SETTLED_START = CLOCK_START + 3 * UI
-LEAD = 3
-SEED = 0x1C
-PRBS_BITS = 55
-TRAIL = 3
-MIN_TRANSITIONS = 32
+# The first resync clock edge whose main and post bits both follow a checked bit
+FIRST_EDGE = stimulus.LATENCY_EDGES + 3
+SAMPLE_UI = 0.8
+MIN_SKEW_TRANSITIONS = 24
 
+NAMES = ["v(vdddig)", "v(ck2g_da_buf)", "v(ck2g_tx_buf)", "v(xdelay.ckt)", "v(xdelay.ckb)", "v(serial)",
+         "v(xdelay.ret)", "v(xdelay.l2q)", "v(m)", "v(mb)", "v(p)", "v(pb)",
+         "v(xout.dm)", "v(xout.dmb)", "v(xout.dp)", "v(xout.dpb)"]
 STAGES = {
-    "resync": (("main", "v(xdut.dm)", "v(xdut.dmb)"), ("post", "v(xdut.dp)", "v(xdut.dpb)")),
-    "delay_array": (("main", "v(m)", "v(mb)"), ("post", "v(p)", "v(pb)")),
+    "resync": {"main": ("v(xout.dm)", "v(xout.dmb)"), "post": ("v(xout.dp)", "v(xout.dpb)")},
+    "delay_array": {"main": ("v(m)", "v(mb)"), "post": ("v(p)", "v(pb)")},
 }
+# Latch inputs with the clock node on whose falling edge each latch closes
+LATCH_INPUTS = {"retime": ("v(serial)", "v(xdelay.ckt)"), "l1": ("v(xdelay.ret)", "v(xdelay.ckb)"),
+                "l2": ("v(m)", "v(xdelay.ckt)"), "l3": ("v(xdelay.l2q)", "v(xdelay.ckb)")}
 
 
-def sent_bits():
-    # The source holds its last level after the pattern, so the outputs carry zeros to the end.
-    return np.concatenate([np.zeros(LEAD, np.uint8), prbs.prbs7(PRBS_BITS, SEED), np.zeros(TRAIL + 8, np.uint8)])
+def read_settings(log):
+    """Unit interval and window step that the deck printed."""
+    text = Path(log).read_text(errors="replace")
+    settings = {}
+    for name in ("ui_ps", "window_ps"):
+        found = re.findall(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise ValueError(f"{log} prints {name} {len(found)} times, once is expected")
+        settings[name] = float(found[0]) * 1e-12
+    return settings["ui_ps"], settings["window_ps"]
 
 
-def measure_stages(path):
-    """Return every stream's transitions at both stages, each checked against the sent bits."""
-    names = ["v(vdd)"] + [name for streams in STAGES.values() for _, q, qb in streams for name in (q, qb)]
-    wave = measure.read_wrdata(path, names)
+def edges(t, v, threshold, rising, count=None):
+    times, direction = skew.crossings(t, v, threshold)
+    times = times[direction == rising]
+    if count is not None and times.size < count:
+        raise ValueError(f"{times.size} clock edges, at least {count} expected")
+    return times
+
+
+def clock_steps(resync_clocks, array_clocks, sections):
+    """Resync clock edge minus delay-array clock edge, averaged over each section."""
+    steps = {}
+    for name, (first, last) in sections.items():
+        steps[name] = float(np.mean(resync_clocks[first:last + 1] - array_clocks[first:last + 1]))
+    return steps
+
+
+def expected_bits(sent, first, last, shift):
+    return sent[np.arange(first, last + 1) - shift]
+
+
+def aligned_errors(values, sent, shift_range):
+    """Fewest mismatches of sliced values against the sent bits over a range of shifts."""
+    best = None
+    for shift in shift_range:
+        index = np.arange(values.size) - shift
+        chosen = (index >= 0) & (index < sent.size)
+        if np.count_nonzero(chosen) < values.size // 2:
+            continue
+        errors = int(np.count_nonzero(values[chosen] != sent[index[chosen]]))
+        best = errors if best is None else min(best, errors)
+    if best is None:
+        raise ValueError("no shift lines the values up with the sent bits")
+    return best
+
+
+def attempt(what, function, figures, *args):
+    """Add a group of figures, or leave them out with the reason, so that their rows fail."""
+    try:
+        figures.update(function(*args))
+    except ValueError as error:
+        print(f"no figures for the {what}: {error}", flush=True)
+
+
+def single_ended(t, wave, stage, pairs, vdd, ui, sent, clocks, sections):
+    suffix = "" if stage == "resync" else f"_{stage}"
+    start = clocks[FIRST_EDGE]
+    stop = clocks[sections[stimulus.LANE][1] + 1]
+    results = [skew.pair_skew(t, wave[q], wave[qb], vdd / 2, ui, sent, start, stop,
+                              min_transitions=MIN_SKEW_TRANSITIONS) for q, qb in pairs.values()]
+    figures = {f"skew{suffix}_ps": skew.largest_skew(*results) * 1e12}
+    for stream, result in zip(pairs, results):
+        figures[f"skew{suffix}_{stream}_ps"] = skew.largest_skew(result) * 1e12
+    return figures
+
+
+def differential(t, wave, stage, pairs, streams, expected, lane):
+    suffix = "" if stage == "resync" else f"_{stage}"
+    figures = {}
+    worst_distortion = worst_spread = 0.0
+    for stream, (q, qb) in pairs.items():
+        sliced = streams[stage, stream]
+        bits = expected[stage, stream]
+        distortion, spread = timing.duty_and_spread(sliced, lane, bits)
+        level = timing.zero_crossing_error(t, wave[q] - wave[qb], sliced, lane, bits)
+        _, delays, rising = sliced.delays(lane)
+        figures[f"dcd{suffix}_{stream}_ps"] = distortion * 1e12
+        figures[f"spread{suffix}_{stream}_ps"] = spread * 1e12
+        figures[f"zero_crossing{suffix}_{stream}_mv"] = level * 1e3
+        figures[f"delay{suffix}_{stream}_rise_ps"] = float(np.mean(delays[rising])) * 1e12
+        figures[f"delay{suffix}_{stream}_fall_ps"] = float(np.mean(delays[~rising])) * 1e12
+        worst_distortion = max(worst_distortion, abs(distortion))
+        worst_spread = max(worst_spread, spread)
+    largest, mean = timing.main_post_offset(streams[stage, "main"], streams[stage, "post"], lane,
+                                            expected[stage, "main"], expected[stage, "post"])
+    figures[f"dcd{suffix}_ps"] = worst_distortion * 1e12
+    figures[f"spread{suffix}_ps"] = worst_spread * 1e12
+    figures[f"offset{suffix}_ps"] = abs(largest) * 1e12
+    figures[f"offset{suffix}_mean_ps"] = mean * 1e12
+    return figures
+
+
+def window_side(side, streams, reference, stepped):
+    movement = max(timing.window_movement(streams["resync", stream], reference, stepped)
+                   for stream in STAGES["resync"])
+    return {f"window_{side}_ps": movement * 1e12}
+
+
+def measure_run(folder):
+    folder = Path(folder)
+    ui, window = read_settings(folder / "run.log")
+    wave = measure.read_wrdata(folder / "resync.txt", NAMES)
     t = wave["time"]
-    vdd = float(np.median(wave["v(vdd)"]))
+    vdd = float(np.median(wave["v(vdddig)"]))
     if not 0.9 < vdd < 1.5:
-        raise ValueError(f"v(vdd) reads {vdd:.4g} V")
-    sent = sent_bits()
-    expected = int(np.count_nonzero(np.diff(sent.astype(int))))
+        raise ValueError(f"v(vdddig) reads {vdd:.4g} V")
+    sent = stimulus.sent_bits()
+    sections = stimulus.section_edges()
+    last_edge = stimulus.stop_edge() + 1
+    figures, errors = {}, 0
 
-    results = {}
-    for stage, streams in STAGES.items():
-        for stream, q, qb in streams:
-            print(f"measuring {q} against {qb}", flush=True)
-            result = skew.pair_skew(t, wave[q], wave[qb], vdd / 2, UI, sent, SETTLED_START, t[-1] - UI / 4,
-                                    min_transitions=MIN_TRANSITIONS)
-            if result.count != expected:
-                raise ValueError(f"{q} makes {result.count} transitions, the sent bits make {expected}")
-            results[stage, stream] = result
-    return results
+    # Find the clock edges
+    resync_clocks = edges(t, wave["v(ck2g_tx_buf)"], vdd / 2, True, last_edge + 1)[:last_edge + 1]
+    array_rising = edges(t, wave["v(ck2g_da_buf)"], vdd / 2, True, last_edge + 1)[:last_edge + 1]
+    array_falling = edges(t, wave["v(ck2g_da_buf)"], vdd / 2, False, sections[stimulus.LANE][1] + 2)
+    steps = clock_steps(resync_clocks, array_rising, sections)
+    figures["clock_offset_lane_ps"] = steps[stimulus.LANE] * 1e12
+    figures["clock_step_setup_ps"] = (steps[stimulus.LANE] - steps[stimulus.SETUP]) * 1e12
+    figures["clock_step_hold_ps"] = (steps[stimulus.HOLD] - steps[stimulus.LANE]) * 1e12
+    for side in ("setup", "hold"):
+        step = figures[f"clock_step_{side}_ps"] * 1e-12
+        if abs(step - window) > 1e-12:
+            raise ValueError(f"the resync clock steps {step * 1e12:.2f} ps on the {side} side, not "
+                             f"{window * 1e12:.2f} ps")
+
+    # Slice every stream and count its errors where the lane's phase holds
+    lane = np.arange(FIRST_EDGE, sections[stimulus.LANE][1] + 1)
+    streams, expected = {}, {}
+    for stage, pairs in STAGES.items():
+        clocks = resync_clocks if stage == "resync" else array_falling
+        for number, (stream, (q, qb)) in enumerate(pairs.items()):
+            sliced = timing.slice_stream(t, wave[q] - wave[qb], clocks, SAMPLE_UI * ui)
+            streams[stage, stream] = sliced
+            shift = stimulus.LATENCY_EDGES + number - (1 if stage == "delay_array" else 0)
+            expected[stage, stream] = expected_bits(sent, lane[0], lane[-1], shift)
+            stream_errors = timing.bit_errors(sliced, lane, expected[stage, stream])
+            figures[f"errors_{stage}_{stream}"] = stream_errors
+            errors += stream_errors
+
+    # Time the latch inputs against their closing edges
+    holds = {}
+    for latch, (node, clock) in LATCH_INPUTS.items():
+        closing = edges(t, wave[clock], vdd / 2, False)
+        closing = closing[(closing > resync_clocks[FIRST_EDGE - 2]) & (closing < resync_clocks[last_edge])]
+        try:
+            hold, setup, values = timing.holds(t, wave[node], closing, vdd / 2)
+        except ValueError as error:
+            print(f"{latch}: {error}")
+            errors += 1
+            continue
+        input_errors = aligned_errors(values, sent, range(-16, 17))
+        figures[f"errors_{latch}_input"] = input_errors
+        errors += input_errors
+        holds[latch] = hold
+        figures[f"hold_{latch}_ps"] = hold * 1e12
+        if latch == "retime":
+            figures["setup_retime_ps"] = setup * 1e12
+    figures["errors"] = errors
+    figures["bits_checked"] = lane.size
+    if len(holds) == len(LATCH_INPUTS) and errors == 0:
+        figures["hold_min_ps"] = min(holds.values()) * 1e12
+
+    # Time the single-ended Q and QB crossings at the lane's phase
+    for stage, pairs in STAGES.items():
+        attempt(f"single-ended skew at the {stage} outputs", single_ended, figures, t, wave, stage, pairs, vdd, ui,
+                sent, array_falling if stage == "delay_array" else resync_clocks, sections)
+
+    # Time the differential crossings at the lane's phase
+    for stage, pairs in STAGES.items():
+        attempt(f"differential crossings at the {stage} outputs", differential, figures, t, wave, stage, pairs,
+                streams, expected, lane)
+
+    # Compare the stepped repeats with the repeat at the lane's phase
+    reference = np.arange(sections[stimulus.LANE][0], sections[stimulus.LANE][1] + 1)
+    for side in (stimulus.SETUP, stimulus.HOLD):
+        stepped = np.arange(sections[side][0], sections[side][1] + 1)
+        attempt(f"window on the {side} side", window_side, figures, side, streams, reference, stepped)
+    return figures
 
 
 def main():
     try:
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
     except KeyError:
         sys.exit("resync_post: SIGNOFF_DIR is not set")
     try:
-        results = measure_stages(run_dir / "resync.txt")
+        figures = measure_run(folder)
     except ValueError as error:
         sys.exit(f"resync_post: {error}")
-
-    # Print the figures
-    for stage in STAGES:
-        suffix = "" if stage == "resync" else f"_{stage}"
-        streams = [results[stage, stream] for stream, _, _ in STAGES[stage]]
-        print(f"skew{suffix}_ps = {skew.largest_skew(*streams) * 1e12:.4f}")
-        for (stream, _, _), result in zip(STAGES[stage], streams):
-            print(f"skew{suffix}_{stream}_ps = {skew.largest_skew(result) * 1e12:.4f}")
-            print(f"transitions{suffix}_{stream} = {result.count}")
+    for name, value in figures.items():
+        text = f"{value:d}" if isinstance(value, int) else f"{value:.4f}"
+        print(f"{name} = {text}")
 
 
 if __name__ == "__main__":

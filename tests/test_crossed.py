@@ -154,8 +154,10 @@ def test_resync_deck_includes_resolve():
     assert includes[0] == "/run/header.spice"
     assert includes[1:3] == [str(extracted["delay_array"]), str(extracted["txout"])]
     assert not any(path.endswith("/delay_array.sp") for path in includes)
-    # etspc_latch is defined by no extraction, so its file stays, unused
-    assert sorted(Path(path).name for path in includes[3:]) == ["clkbuf.sp", "etspc_latch.sp", "txpad.sp"]
+    # etspc_latch and etspc_resync are defined by no extraction, so their files stay; the resync latch
+    # is placed on its own as a dummy clock load
+    assert sorted(Path(path).name for path in includes[3:]) == ["clkbuf.sp", "etspc_latch.sp", "etspc_resync.sp",
+                                                               "ser8.sp", "tspc_mux2.sp", "txpad.sp"]
     assert all(Path(path).is_file() for path in includes[3:])
 
 

@@ -160,21 +160,3 @@ def test_garbled_input_fails(report):
         pair_skew(t, q, qb, VDD / 2, UI, BITS, WINDOW[0], t[-1] + UI)
     with pytest.raises(ValueError):
         read_wrdata(CASES / "resync_garbled.txt", ["v(xdut.dm)", "v(xdut.dmb)"])
-
-
-def test_resync_deck_sends_the_post_script_bits(report):
-    report("the PWL data of benches/resync.sp carries the bits that resync_post expects")
-    import re
-    import sys
-    sys.path.insert(0, str(CASES.parent.parent / "benches"))
-    import resync_post
-
-    text = (CASES.parent.parent / "benches" / "resync.sp").read_text()
-    source = re.search(r"^vdata .*?pwl\((.*?)\)", text, re.M | re.S).group(1)
-    fields = source.replace("\n+", " ").split()
-    times = np.array([float(value.rstrip("p")) * 1e-12 for value in fields[0::2]])
-    levels = np.array([0.0 if value == "0" else 1.0 for value in fields[1::2]])
-    sent = resync_post.sent_bits()
-    bits = sent.size - 8
-    middles = resync_post.CLOCK_START + np.arange(bits) * UI + 80e-12 + UI / 2
-    assert np.array_equal(np.interp(middles, times, levels) > 0.5, sent[:bits] == 1)
