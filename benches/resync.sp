@@ -90,7 +90,8 @@ xcw_txn txn 0 cparasitic c=20f
 
 * Each 2 GHz buffer carries the whole of the lane's ck2g net: its own block, the other block's
 * clock load as a dummy and the net's 10 fF. The dummy of txout's clock is its four resync
-* latches with the 17.5 fF of wire that the extraction puts on txout's ck.
+* latches and 2.5 fF, which a clock buffer drives within 0.1 ps of the extracted txout at tt
+* and slow.
 xcw_ck2g_da ck2g_da_buf 0 cparasitic c=10f
 xcw_ck2g_tx ck2g_tx_buf 0 cparasitic c=10f
 xdummy_da 0 ck2g_tx_buf dummy_m dummy_mb dummy_p dummy_pb vdddig 0 delay_array
@@ -102,7 +103,7 @@ xdummy_resm 0 ck2g_da_buf dummy_q1 dummy_qb1 vdddig 0 etspc_resync
 xdummy_resmb vdddig ck2g_da_buf dummy_q2 dummy_qb2 vdddig 0 etspc_resync
 xdummy_resp 0 ck2g_da_buf dummy_q3 dummy_qb3 vdddig 0 etspc_resync
 xdummy_respb vdddig ck2g_da_buf dummy_q4 dummy_qb4 vdddig 0 etspc_resync
-xcw_dummy_ck ck2g_da_buf 0 cparasitic c=17.5f
+xcw_dummy_ck ck2g_da_buf 0 cparasitic c=2.5f
 xcw_dummy_q1 dummy_q1 0 cparasitic c=15f
 xcw_dummy_q2 dummy_q2 0 cparasitic c=15f
 xcw_dummy_q3 dummy_q3 0 cparasitic c=15f
