@@ -104,6 +104,11 @@ long-runs: setup model logic extract
 rates: setup model logic extract
 	$(PYTHON) benches/rates.py
 
+# Resync window at every corner and at 2.5 Gb/s at slow, three runs at a time, outside CI; writes doc/resync_window.md
+.PHONY: window
+window: setup extract
+	$(PYTHON) benches/window_scan.py --jobs 3
+
 # C++ driver and channel model
 MODEL_CXXFLAGS := -O2 -std=c++17 -Wall -Wextra -Wpedantic -fPIC -Imodel/include
 MODEL_LIBS := -lfftw3 -lm

@@ -35,7 +35,10 @@ LATCH_INPUTS = {"retime": ("v(serial)", "v(xdelay.ckt)"), "l1": ("v(xdelay.ret)"
 
 def read_settings(log):
     """Unit interval and window step that the deck printed."""
-    text = Path(log).read_text(errors="replace")
+    try:
+        text = Path(log).read_text(errors="replace")
+    except OSError as error:
+        raise ValueError(f"cannot read {log}: {error}") from error
     settings = {}
     for name in ("ui_ps", "window_ps"):
         found = re.findall(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
@@ -132,23 +135,62 @@ def window_side(side, streams, reference, stepped):
     return {f"window_{side}_ps": movement * 1e12}
 
 
+class Run:
+    """Waveforms and clock edges of one run of the resync deck."""
+
+    def __init__(self, folder):
+        folder = Path(folder)
+        self.ui, self.window = read_settings(folder / "run.log")
+        self.wave = measure.read_wrdata(folder / "resync.txt", NAMES)
+        self.t = self.wave["time"]
+        self.vdd = float(np.median(self.wave["v(vdddig)"]))
+        if not 0.9 < self.vdd < 1.5:
+            raise ValueError(f"v(vdddig) reads {self.vdd:.4g} V")
+        self.sent = stimulus.sent_bits()
+        self.sections = stimulus.section_edges()
+        last_edge = stimulus.stop_edge() + 1
+
+        # find the clock edges
+        self.resync_clocks = edges(self.t, self.wave["v(ck2g_tx_buf)"], self.vdd / 2, True,
+                                   last_edge + 1)[:last_edge + 1]
+        self.array_rising = edges(self.t, self.wave["v(ck2g_da_buf)"], self.vdd / 2, True,
+                                  last_edge + 1)[:last_edge + 1]
+        self.array_falling = edges(self.t, self.wave["v(ck2g_da_buf)"], self.vdd / 2, False,
+                                   self.sections[stimulus.LANE][1] + 2)
+
+    def resync_stream(self, stream):
+        q, qb = STAGES["resync"][stream]
+        return timing.slice_stream(self.t, self.wave[q] - self.wave[qb], self.resync_clocks, SAMPLE_UI * self.ui)
+
+    def section(self, name):
+        first, last = self.sections[name]
+        return np.arange(first, last + 1)
+
+
+def repeat_delays(run):
+    """Crossing delays of each resync stream in each repeat, by bit of the repeat and direction.
+
+    A missing or extra crossing in any repeat fails.
+    """
+    delays = {}
+    for stream in STAGES["resync"]:
+        sliced = run.resync_stream(stream)
+        for name in stimulus.SECTIONS:
+            intervals = run.section(name)
+            found, delay, rising = sliced.delays(intervals)
+            delays[name, stream] = (found - intervals[0], rising, delay)
+    return delays
+
+
 def measure_run(folder):
-    folder = Path(folder)
-    ui, window = read_settings(folder / "run.log")
-    wave = measure.read_wrdata(folder / "resync.txt", NAMES)
-    t = wave["time"]
-    vdd = float(np.median(wave["v(vdddig)"]))
-    if not 0.9 < vdd < 1.5:
-        raise ValueError(f"v(vdddig) reads {vdd:.4g} V")
-    sent = stimulus.sent_bits()
-    sections = stimulus.section_edges()
-    last_edge = stimulus.stop_edge() + 1
+    run = Run(folder)
+    t, wave, vdd, ui, window = run.t, run.wave, run.vdd, run.ui, run.window
+    sent, sections = run.sent, run.sections
+    resync_clocks, array_rising, array_falling = run.resync_clocks, run.array_rising, run.array_falling
+    last_edge = resync_clocks.size - 1
     figures, errors = {}, 0
 
-    # Find the clock edges
-    resync_clocks = edges(t, wave["v(ck2g_tx_buf)"], vdd / 2, True, last_edge + 1)[:last_edge + 1]
-    array_rising = edges(t, wave["v(ck2g_da_buf)"], vdd / 2, True, last_edge + 1)[:last_edge + 1]
-    array_falling = edges(t, wave["v(ck2g_da_buf)"], vdd / 2, False, sections[stimulus.LANE][1] + 2)
+    # Check the resync clock's steps
     steps = clock_steps(resync_clocks, array_rising, sections)
     figures["clock_offset_lane_ps"] = steps[stimulus.LANE] * 1e12
     figures["clock_step_setup_ps"] = (steps[stimulus.LANE] - steps[stimulus.SETUP]) * 1e12
