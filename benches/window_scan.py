@@ -142,18 +142,26 @@ def write_page(results, steps):
 def main():
     parser = argparse.ArgumentParser(description="Scan the resync window at every corner")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
+    parser.add_argument("--point", action="append", help="CORNER:RATE_GBPS, one point of the scan alone "
+                        "(the page is then not written)")
     args = parser.parse_args()
     if args.jobs < 1:
         sys.exit("window_scan: --jobs must be at least 1")
+    points = POINTS
+    if args.point:
+        try:
+            points = [(text.split(":")[0], float(text.split(":")[1]) * 1e9) for text in args.point]
+        except (IndexError, ValueError):
+            sys.exit(f"window_scan: --point takes CORNER:RATE_GBPS, got {args.point}")
 
     # Run every point and step
-    jobs = [(corner, rate, step) for corner, rate in POINTS for step in STEPS_PS]
+    jobs = [(corner, rate, step) for corner, rate in points for step in STEPS_PS]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         folders = list(pool.map(lambda job: (job, simulate(*job)), jobs))
 
     # Find each point's window
     results = {}
-    for corner, rate in POINTS:
+    for corner, rate in points:
         chosen = {step: folder for (c, r, step), folder in folders if (c, r) == (corner, rate)}
         try:
             table = offsets(chosen)
@@ -164,7 +172,8 @@ def main():
         except ValueError as error:
             results[corner, rate] = str(error)
             print(f"{corner} at {rate / 1e9:g} Gb/s: {error}", flush=True)
-    write_page(results, STEPS_PS)
+    if points == POINTS:
+        write_page(results, STEPS_PS)
     if any(isinstance(result, str) for result in results.values()):
         sys.exit(1)
 
