@@ -101,6 +101,9 @@ let t0 = time[0]
 let tport = t250 + off2g + 3 * ui
 compose sent values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0
 let nbit = length(sent)
+
+* Report a failed check as FAIL rather than ERROR. signoff voids a run that prints ERROR, so its
+* rows would read nothing of it, the error count included.
 let failures = 0
 echo "Checking 64 PRBS7 bits at the retiming, L1, L3 and resync outputs"
 let plan_off500 = off500 * 1e12
@@ -118,6 +121,7 @@ let job_base = vector(length(job_rise)) * 0 + tport
 let job_base[12] = t250 + off1g
 let job_base[13] = t250 + off1g + ui
 let edge_time = vector(length(job_rise))
+let clock_complete = 1
 let k = 0
 foreach sig ck2g_buf ck2g_buf xdelay.ckb xdelay.ckb ck2g_buf ck2g_buf ck2g_buf ck2g_buf xdelay.ckb xdelay.ckb xdelay.ckb xdelay.ckb ck1g_buf ck1g_buf xdelay.ckt xdelay.ckt
   let lv = job_level[k] * vsup
@@ -128,8 +132,9 @@ foreach sig ck2g_buf ck2g_buf xdelay.ckb xdelay.ckb ck2g_buf ck2g_buf ck2g_buf c
   let hit = ((above[1,nseg-1] - above[0,nseg-2]) * (2 * job_rise[k] - 1)) gt 0.5
   let nhit = floor(mean(hit) * length(hit) + 0.5)
   if nhit ne 1
-    echo "ERROR: clock edge $&k of $sig not found once"
+    echo "FAIL: clock edge $&k of $sig not found once"
     let failures = failures + 1
+    let clock_complete = 0
     let j = ja
   else
     let j = ja + floor(mean(hit * vector(length(hit))) * length(hit) + 0.5)
@@ -157,6 +162,7 @@ let stream_errors = vector(4) * 0
 let stream_tcq_rise = vector(4) * 0
 let stream_tcq_fall = vector(4) * 0
 let stream_skew = vector(4) * 0
+let stream_complete = vector(4) * 0 + 1
 let s = 0
 foreach name dm dp m p
   let shift = stream_shift[s]
@@ -186,6 +192,7 @@ foreach name dm dp m p
         let nhit = floor(mean(hit) * length(hit) + 0.5)
         if nhit ne change
           let stream_errors[s] = stream_errors[s] + 1
+          let stream_complete[s] = 0
         end
         if nhit eq 1
           let j = ja + floor(mean(hit * vector(length(hit))) * length(hit) + 0.5)
@@ -223,6 +230,7 @@ let margin_hold = vector(4) * 0 + ui
 let margin_ref = vector(4) * 0 + ckt_fall0
 let margin_ref[1] = ckb_fall0
 let margin_ref[3] = ckb_fall0
+let margin_complete = vector(4) * 0 + 1
 let s = 0
 foreach node ser xdelay.ret m xdelay.l2q
   let n = 1
@@ -236,8 +244,9 @@ foreach node ser xdelay.ret m xdelay.l2q
     let hit = abs(above[1,nseg-1] - above[0,nseg-2])
     let nhit = floor(mean(hit) * length(hit) + 0.5)
     if nhit ne change
-      echo "ERROR: $node crossing count wrong near bit $&n"
+      echo "FAIL: $node crossing count wrong near bit $&n"
       let failures = failures + 1
+      let margin_complete[s] = 0
     end
     if nhit eq 1
       let j = ja + floor(mean(hit * vector(length(hit))) * length(hit) + 0.5)
@@ -256,6 +265,7 @@ end
 
 * rank 3 mux ck-to-q, even bits follow rising ck1g and odd bits falling ck1g
 let tcq_mux = 0
+let mux_complete = 1
 let n = 1
 while n < nbit
   let change = sent[n] ne sent[n - 1]
@@ -271,8 +281,9 @@ while n < nbit
     let hit = abs(above[1,nseg-1] - above[0,nseg-2])
     let nhit = floor(mean(hit) * length(hit) + 0.5)
     if nhit ne 1
-      echo "ERROR: ser crossing not found after ck1g edge near bit $&n"
+      echo "FAIL: ser crossing not found after ck1g edge near bit $&n"
       let failures = failures + 1
+      let mux_complete = 0
     else
       let j = ja + floor(mean(hit * vector(length(hit))) * length(hit) + 0.5)
       let tx = time[j] + (vth - v(ser)[j]) / (v(ser)[j+1] - v(ser)[j]) * dt
@@ -297,66 +308,103 @@ let errors_dm = stream_errors[0]
 let errors_dp = stream_errors[1]
 let errors_m = stream_errors[2]
 let errors_p = stream_errors[3]
-let tcq_resync_rise_ps = max(stream_tcq_rise[0], stream_tcq_rise[1]) * 1e12
-let tcq_resync_fall_ps = max(stream_tcq_fall[0], stream_tcq_fall[1]) * 1e12
-let tcq_l1_rise_ps = stream_tcq_rise[2] * 1e12
-let tcq_l1_fall_ps = stream_tcq_fall[2] * 1e12
-let tcq_l3_rise_ps = stream_tcq_rise[3] * 1e12
-let tcq_l3_fall_ps = stream_tcq_fall[3] * 1e12
-let tcq_mux_out_ps = tcq_mux * 1e12
-let skew_m_ps = stream_skew[0] * 1e12
-let skew_p_ps = stream_skew[1] * 1e12
-let skew_l1_ps = stream_skew[2] * 1e12
-let edge_ck2g_rise_ps = (edge_time[5] - edge_time[4]) * 1e12
-let edge_ck2g_fall_ps = (edge_time[7] - edge_time[6]) * 1e12
-let edge_ckb_rise_ps = (edge_time[9] - edge_time[8]) * 1e12
-let edge_ckb_fall_ps = (edge_time[11] - edge_time[10]) * 1e12
-let high_ck2g_ps = (ck_fall0 - ck_rise0) * 1e12
-let delay_ckt_rise_ps = (ckt_rise0 - ck_rise0) * 1e12
-let delay_ckb_fall_ps = (ckb_fall0 - ck_rise0) * 1e12
-let delay_ckt_fall_ps = (ckt_fall0 - ck_fall0) * 1e12
-let delay_ckb_rise_ps = (ckb_rise0 - ck_fall0) * 1e12
-let setup_retime_ps = margin_setup[0] * 1e12
-let hold_retime_ps = margin_hold[0] * 1e12
-let hold_l1_ps = margin_hold[1] * 1e12
-let hold_l2_ps = margin_hold[2] * 1e12
-let hold_l3_ps = margin_hold[3] * 1e12
 echo "bits_checked = $&bits_checked"
 echo "errors_dm = $&errors_dm"
 echo "errors_dp = $&errors_dp"
 echo "errors_m = $&errors_m"
 echo "errors_p = $&errors_p"
-echo "tcq_resync_rise_ps = $&tcq_resync_rise_ps"
-echo "tcq_resync_fall_ps = $&tcq_resync_fall_ps"
-echo "tcq_l1_rise_ps = $&tcq_l1_rise_ps"
-echo "tcq_l1_fall_ps = $&tcq_l1_fall_ps"
-echo "tcq_l3_rise_ps = $&tcq_l3_rise_ps"
-echo "tcq_l3_fall_ps = $&tcq_l3_fall_ps"
-echo "tcq_mux_out_ps = $&tcq_mux_out_ps"
-echo "skew_m_ps = $&skew_m_ps"
-echo "skew_p_ps = $&skew_p_ps"
-echo "skew_l1_ps = $&skew_l1_ps"
-echo "edge_ck2g_rise_ps = $&edge_ck2g_rise_ps"
-echo "edge_ck2g_fall_ps = $&edge_ck2g_fall_ps"
-echo "edge_ckb_rise_ps = $&edge_ckb_rise_ps"
-echo "edge_ckb_fall_ps = $&edge_ckb_fall_ps"
-echo "high_ck2g_ps = $&high_ck2g_ps"
-echo "delay_ckt_rise_ps = $&delay_ckt_rise_ps"
-echo "delay_ckb_fall_ps = $&delay_ckb_fall_ps"
-echo "delay_ckt_fall_ps = $&delay_ckt_fall_ps"
-echo "delay_ckb_rise_ps = $&delay_ckb_rise_ps"
-echo "setup_retime_ps = $&setup_retime_ps"
-echo "hold_retime_ps = $&hold_retime_ps"
-echo "hold_l1_ps = $&hold_l1_ps"
-echo "hold_l2_ps = $&hold_l2_ps"
-echo "hold_l3_ps = $&hold_l3_ps"
+
+* Print a timing figure only when every crossing and clock edge that it reads was found exactly
+* where expected. A missing figure then fails its row, where the starting value would pass it.
+let resync_complete = clock_complete * stream_complete[0] * stream_complete[1]
+if resync_complete
+  let tcq_resync_rise_ps = max(stream_tcq_rise[0], stream_tcq_rise[1]) * 1e12
+  let tcq_resync_fall_ps = max(stream_tcq_fall[0], stream_tcq_fall[1]) * 1e12
+  echo "tcq_resync_rise_ps = $&tcq_resync_rise_ps"
+  echo "tcq_resync_fall_ps = $&tcq_resync_fall_ps"
+end
+if clock_complete * stream_complete[2]
+  let tcq_l1_rise_ps = stream_tcq_rise[2] * 1e12
+  let tcq_l1_fall_ps = stream_tcq_fall[2] * 1e12
+  echo "tcq_l1_rise_ps = $&tcq_l1_rise_ps"
+  echo "tcq_l1_fall_ps = $&tcq_l1_fall_ps"
+end
+if clock_complete * stream_complete[3]
+  let tcq_l3_rise_ps = stream_tcq_rise[3] * 1e12
+  let tcq_l3_fall_ps = stream_tcq_fall[3] * 1e12
+  echo "tcq_l3_rise_ps = $&tcq_l3_rise_ps"
+  echo "tcq_l3_fall_ps = $&tcq_l3_fall_ps"
+end
+if clock_complete * mux_complete * margin_complete[0]
+  let tcq_mux_out_ps = tcq_mux * 1e12
+  echo "tcq_mux_out_ps = $&tcq_mux_out_ps"
+end
+if clock_complete * stream_complete[0]
+  let skew_m_ps = stream_skew[0] * 1e12
+  echo "skew_m_ps = $&skew_m_ps"
+end
+if clock_complete * stream_complete[1]
+  let skew_p_ps = stream_skew[1] * 1e12
+  echo "skew_p_ps = $&skew_p_ps"
+end
+if clock_complete * stream_complete[2]
+  let skew_l1_ps = stream_skew[2] * 1e12
+  echo "skew_l1_ps = $&skew_l1_ps"
+end
+if clock_complete
+  let edge_ck2g_rise_ps = (edge_time[5] - edge_time[4]) * 1e12
+  let edge_ck2g_fall_ps = (edge_time[7] - edge_time[6]) * 1e12
+  let edge_ckb_rise_ps = (edge_time[9] - edge_time[8]) * 1e12
+  let edge_ckb_fall_ps = (edge_time[11] - edge_time[10]) * 1e12
+  let high_ck2g_ps = (ck_fall0 - ck_rise0) * 1e12
+  let delay_ckt_rise_ps = (ckt_rise0 - ck_rise0) * 1e12
+  let delay_ckb_fall_ps = (ckb_fall0 - ck_rise0) * 1e12
+  let delay_ckt_fall_ps = (ckt_fall0 - ck_fall0) * 1e12
+  let delay_ckb_rise_ps = (ckb_rise0 - ck_fall0) * 1e12
+  echo "edge_ck2g_rise_ps = $&edge_ck2g_rise_ps"
+  echo "edge_ck2g_fall_ps = $&edge_ck2g_fall_ps"
+  echo "edge_ckb_rise_ps = $&edge_ckb_rise_ps"
+  echo "edge_ckb_fall_ps = $&edge_ckb_fall_ps"
+  echo "high_ck2g_ps = $&high_ck2g_ps"
+  echo "delay_ckt_rise_ps = $&delay_ckt_rise_ps"
+  echo "delay_ckb_fall_ps = $&delay_ckb_fall_ps"
+  echo "delay_ckt_fall_ps = $&delay_ckt_fall_ps"
+  echo "delay_ckb_rise_ps = $&delay_ckb_rise_ps"
+end
+let margin_found = margin_complete * clock_complete
+if margin_found[0]
+  let setup_retime_ps = margin_setup[0] * 1e12
+  let hold_retime_ps = margin_hold[0] * 1e12
+  echo "setup_retime_ps = $&setup_retime_ps"
+  echo "hold_retime_ps = $&hold_retime_ps"
+end
+if margin_found[1]
+  let hold_l1_ps = margin_hold[1] * 1e12
+  echo "hold_l1_ps = $&hold_l1_ps"
+end
+if margin_found[2]
+  let hold_l2_ps = margin_hold[2] * 1e12
+  echo "hold_l2_ps = $&hold_l2_ps"
+end
+if margin_found[3]
+  let hold_l3_ps = margin_hold[3] * 1e12
+  echo "hold_l3_ps = $&hold_l3_ps"
+end
 echo "i_latches_ma = $&i_latches_ma"
 echo "i_muxes_ma = $&i_muxes_ma"
 echo "i_clkbufs_ma = $&i_clkbufs_ma"
-let setup_min_ps = setup_retime_ps
-let hold_min_ps = vecmin(margin_hold) * 1e12
-echo "setup_min_ps = $&setup_min_ps"
-echo "hold_min_ps = $&hold_min_ps"
+if margin_found[0]
+  let setup_min_ps = margin_setup[0] * 1e12
+  echo "setup_min_ps = $&setup_min_ps"
+end
+if vecmin(margin_found) gt 0
+  let hold_min_ps = vecmin(margin_hold) * 1e12
+  echo "hold_min_ps = $&hold_min_ps"
+end
+let all_complete = clock_complete * vecmin(stream_complete) * vecmin(margin_complete) * mux_complete
+if all_complete eq 0
+  echo "FAIL: a crossing or clock edge is missing or extra, so the figures that read it are not printed"
+end
 
 * count every stream error and every failed check, and let the rows judge them
 let errors = failures + errors_dm + errors_dp + errors_m + errors_p
