@@ -23,7 +23,14 @@ xbuf2g ck2g ck2g_buf vdd_clock 0 clkbuf
 
 * data through 50 ohm
 * Four zeros, then 64 bits of PRBS7 (x^7 + x^6 + 1) from all ones as in the serializer bench.
-* Bit n changes 80 ps after clock edge lead + n, where the serializer's output changes in the lane.
+* Bit n changes 80 ps after the source's clock edge lead + n. d then crosses while the retiming
+* latch is closed, from about 65 ps before it opens at slow to just before it opens at fast
+* (hold_retime_ps 186 to 246 ps of the 250 ps half period). ret therefore leaves on the latch's
+* clock-to-output delay, and the holds of L1 to L3 depend on the latches alone and not on where d
+* falls in that half period. On the lane's clock plan ser8 puts each change 23 to 101 ps earlier
+* (hold_retime_ps of the serializer bench at slow and fast), still while the latch is closed. This
+* bench keeps the block alone, so the lane's own phase is measured in the resync bench, which
+* holds ser8.
 vdata sdata 0 pwl(0.0p 0 3046.7p 0 3113.3p {vdd} 6546.7p {vdd} 6613.3p 0 9546.7p 0 9613.3p {vdd}
 + 10046.7p {vdd} 10113.3p 0 12546.7p 0 12613.3p {vdd} 13546.7p {vdd} 13613.3p 0 15546.7p 0
 + 15613.3p {vdd} 16046.7p {vdd} 16113.3p 0 16546.7p 0 16613.3p {vdd} 17046.7p {vdd} 17113.3p 0
@@ -73,6 +80,9 @@ let vsup = v(vdd_block)[0]
 let vth = vsup / 2
 let dt = time[1] - time[0]
 let t0 = time[0]
+
+* Report a failed check as FAIL rather than ERROR. signoff voids a run that prints ERROR, so its
+* rows would read nothing of it, the error count included.
 let failures = 0
 compose sent values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0
 let nbit = length(sent)
@@ -85,6 +95,7 @@ echo "Checking $&nbit PRBS7 bits at m, mb, p and pb, and the hold of the retimin
 compose edge_rise values 1 0 0 1
 compose edge_from values -0.25 0.25 0 0.25
 let edge_time = vector(4)
+let clock_complete = 1
 let k = 0
 foreach sig ck2g_buf xdelay.ckt xdelay.ckb xdelay.ckb
   let start = edge_time[0] + edge_from[k] * ui
@@ -98,8 +109,9 @@ foreach sig ck2g_buf xdelay.ckt xdelay.ckb xdelay.ckb
   let hit = ((above[1,nseg-1] - above[0,nseg-2]) * (2 * edge_rise[k] - 1)) gt 0.5
   let nhit = floor(mean(hit) * length(hit) + 0.5)
   if nhit ne 1
-    echo "ERROR: clock edge $&k of $sig not found once"
+    echo "FAIL: clock edge $&k of $sig not found once"
     let failures = failures + 1
+    let clock_complete = 0
     let j = ja
   else
     let j = ja + floor(mean(hit * vector(length(hit))) * length(hit) + 0.5)
@@ -184,7 +196,7 @@ foreach node d xdelay.ret m xdelay.l2q
     let hit = (above[0,nseg-2] - above[1,nseg-1]) gt 0.5
     let nhit = floor(mean(hit) * length(hit) + 0.5)
     if nhit ne 1
-      echo "ERROR: closing edge of $node not found once near bit $&n"
+      echo "FAIL: closing edge of $node not found once near bit $&n"
       let failures = failures + 1
       let tclose = hold_ref[s] + (n + hold_edge[s]) * ui
     else
@@ -200,7 +212,7 @@ foreach node d xdelay.ret m xdelay.l2q
     let hit = abs(above[1,nseg-1] - above[0,nseg-2])
     let nhit = floor(mean(hit) * length(hit) + 0.5)
     if nhit ne change
-      echo "ERROR: $node crossing count wrong near bit $&n"
+      echo "FAIL: $node crossing count wrong near bit $&n"
       let failures = failures + 1
     end
     if nhit eq 1
@@ -225,13 +237,17 @@ let i_block_ua = -mean(i(vblock)[ja,jb]) * 1e6
 let bits_checked = nbit
 let errors_m = stream_errors[0]
 let errors_p = stream_errors[1]
-let delay_ckt_ps = (ckt_fall0 - ck_rise0 - ui / 2) * 1e12
-let delay_ckb_ps = (ckb_fall0 - ck_rise0) * 1e12
 echo "bits_checked = $&bits_checked"
 echo "errors_m = $&errors_m"
 echo "errors_p = $&errors_p"
-echo "delay_ckt_ps = $&delay_ckt_ps"
-echo "delay_ckb_ps = $&delay_ckb_ps"
+
+* print the clock delays only when every edge of bit 0 was found once
+if clock_complete
+  let delay_ckt_ps = (ckt_fall0 - ck_rise0 - ui / 2) * 1e12
+  let delay_ckb_ps = (ckb_fall0 - ck_rise0) * 1e12
+  echo "delay_ckt_ps = $&delay_ckt_ps"
+  echo "delay_ckb_ps = $&delay_ckb_ps"
+end
 echo "i_block_ua = $&i_block_ua"
 let errors = failures + errors_m + errors_p
 echo "errors = $&errors"
@@ -250,7 +266,7 @@ if complete
   echo "hold_l3_ps = $&hold_l3_ps"
   echo "hold_min_ps = $&hold_min_ps"
 else
-  echo "ERROR: a hold crossing is missing, so no hold is printed"
+  echo "FAIL: a crossing or closing edge is missing or extra, so no hold is printed"
 end
 .endc
 
