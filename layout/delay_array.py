@@ -7,21 +7,11 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw  # noqa: E402
-import wiring as solver  # noqa: E402
 from draw import device, ly, new_cell, pin, place, rect, terminal, via, wiring  # noqa: E402
 from etspc import draw_etspc  # noqa: E402
 
 OUTPUTS = ("m", "mb", "p", "pb")
 draw.wired_pins.update(("vdd", "vss") + OUTPUTS)
-
-LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
-MARGIN = 1.5
-
-# Average currents (A) that the wiring is sized for. At the fast corner with PRBS7 the block draws
-# 473 uA on the schematic (delay_array bench), of which the clock inverter takes 155 uA and a
-# latch 45 to 83 uA. Each is taken at about twice that, for data that toggles on every bit. An
-# output carries the charging current of its resync latch and route, rectified.
-CURRENTS = {"clock_inverter": 300e-6, "latch": 170e-6, "output": 100e-6}
 
 # Clock trunks left of the column, ckt next to it
 CKT_X = -1.0
@@ -97,11 +87,11 @@ def draw_driver(cell, bottom):
     for k in range(0, 9, 2):
         x = x_p + 0.15 + 0.51 * k
         vline(cell, "Metal1", x, y_p, top, 0.16)
-        terminal(cell, "vdd", "Metal1", x, top, "clock_inverter", 1 / 5)
+        terminal(cell, "vdd", "Metal1", x, top, "clock_inverter.vdd", 1 / 5)
     for k in range(0, 5, 2):
         x = x_n + 0.15 + 0.51 * k
         vline(cell, "Metal1", x, bottom, y_n + 2.0, 0.16)
-        terminal(cell, "vss", "Metal1", x, bottom, "clock_inverter", -1 / 3)
+        terminal(cell, "vss", "Metal1", x, bottom, "clock_inverter.vss", -1 / 3)
 
     # join the inverter's drains, the NMOS ones straight up to the PMOS ones above them
     for k in (1, 3):
@@ -179,14 +169,14 @@ def draw_delay_array():
     for source, stream in (("l1", "m"), ("l3", "p")):
         q = y(source, "q")
         track = q + 0.7
-        terminal(cell, stream, "Metal2", RIGHT_RISER, q, "output", -1)
+        terminal(cell, stream, "Metal2", RIGHT_RISER, q, "output." + stream, -1)
         hline(cell, "Metal2", RIGHT_RISER - 0.145, width, q, 0.3, net=stream)
         via(cell, RIGHT_RISER, track, "Metal3", "Metal4", net=stream)
 
         hline(cell, "Metal2", 0, 0.5, q, 0.3, net=stream + "b")
         via(cell, 0.25, q, "Metal2", "Metal4", net=stream + "b")
         patches(cell, 0.25, q, ("Metal3",))
-        terminal(cell, stream + "b", "Metal2", 0.25, q, "output", -1)
+        terminal(cell, stream + "b", "Metal2", 0.25, q, "output." + stream + "b", -1)
 
         for net, level in ((stream, track), (stream + "b", q)):
             hline(cell, "Metal4", 0.1, right, level, 0.3, net=net)
@@ -252,22 +242,8 @@ def draw_delay_array():
         vss, vdd = (high, low) if index % 2 else (low, high)
         for net, level, scale in (("vss", vss, -1 / 3), ("vdd", vdd, 1 / 3)):
             for fraction in (1 / 6, 1 / 2, 5 / 6):
-                terminal(cell, net, "Metal1", round(width * fraction * 200) / 200, level, "latch", scale)
+                terminal(cell, net, "Metal1", round(width * fraction * 200) / 200, level, f"{name}.{net}", scale)
     return cell
-
-
-def check_wiring(path):
-    # Solve every recorded net at the budget currents, and stop the build past the margin. Raise an
-    # error rather than exit, because `klayout -r` returns 0 after SystemExit.
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise RuntimeError("delay_array: PDK_ROOT is not set, so the kit's tech LEF cannot be read")
-    tech = solver.read_lef(os.path.join(pdk, LEF))
-    worst = solver.density(solver.read_flat(path), tech, {"budget": CURRENTS})
-    print(f"delay_array wiring: worst path {worst['where']}")
-    print(f"delay_array wiring: density_fraction = {worst['fraction']:.4f}")
-    if not worst["fraction"] <= 1 / MARGIN:
-        raise RuntimeError(f"delay_array: wiring at {worst['fraction']:.3f} of the kit's limit, above 1/{MARGIN:g}")
 
 
 def main():
@@ -278,7 +254,6 @@ def main():
     print("wrote build/gds/delay_array.gds")
     wiring.write("build/gds/delay_array_wiring.json", "delay_array")
     print("wrote build/gds/delay_array_wiring.json")
-    check_wiring("build/gds/delay_array_wiring.json")
 
 
 main()
