@@ -42,7 +42,7 @@ With mismatch on one group of devices at a time (six samples at slow), the latch
 
 ### Result of attempt 2
 
-Figures from `signoff sim -j 3 signoff/raistep.toml resync --samples 10` on 73844b0, extracted txout, with the delay array still a schematic with estimated wire loads.
+Figures from `signoff sim -j 3 signoff/raistep.toml resync --samples 10` on 73844b0, extracted txout, with the delay array still a schematic with estimated wire loads. Every corner met 5 ps with ten samples, but only before the delay array was drawn.
 
 | Corner | Worst of ten samples (ps) | Delay array, worst of ten (ps) |
 |---|---|---|
@@ -66,8 +66,10 @@ The output inverters were then dropped, with their pull-downs. A q of an E-TSPC 
 
 ## Attempt 5: the wider precharge alone
 
-Without the inverters, the wider x node of the 5 um device slowed the rising q, which already came late, so the skew grew although the setup got better. Ten samples read at worst 6.76 ps at tt and 8.25 ps at slow, four samples at fast 4.10 ps, and the nominal run at fs 7.98 ps (`signoff sim -j 6 signoff/raistep.toml resync --samples 10` and `--corner fs --samples 0` on the tree of this note, with txout's latches widened; the run was stopped after the fourth fast sample). That is worse than the lane without any change, which read 5.67, 6.36, 3.36, 5.76 and 8.62 ps at tt, slow, fast, sf and fs in the clean-clone CI run of f13cd25, so the 3 um latch was kept.
+Without the inverters, the wider x node of the 5 um device slowed the rising q, which already came late, so the skew grew although the setup got better. Ten samples read at worst 6.76 ps at tt and 8.25 ps at slow, four samples at fast 4.10 ps, and the nominal run at fs 7.98 ps (`signoff sim -j 6 signoff/raistep.toml resync --samples 10` and `--corner fs --samples 0` on the tree of this note, with txout's latches widened, a tree that was not committed; the run was stopped after the fourth fast sample, and no run at sf is recorded). That is worse than the lane without any change, which read 5.67, 6.36, 3.36, 5.76 and 8.62 ps at tt, slow, fast, sf and fs in the clean-clone CI run of f13cd25, so the 3 um latch was kept.
 
 ## Where it stands
 
-The shipped txout is the one before these attempts: the resync latches' q drive the predrivers directly, with 3 um precharge devices. The project row resync_skew (5 ps, ten samples at every corner) is listed in signoff/pending with out_of_reach set, and the locked 20 ps row holds. Every attempt that balanced the two edges of a single-phase latch added a stage or a load that the driver or the operating point paid for. The lowest figure came from attempt 4 (5.61 ps at slow), whose output inverters were dropped for the step and the operating point, so an output stage with a static q (a keeper on the floating level, or a latch type whose output is driven in both clock phases) is the next thing to try.
+The shipped txout is the one before these attempts: the resync latches' q drive the predrivers directly, with 3 um precharge devices. The project row resync_skew (5 ps, ten samples at every corner) stays in signoff/pending, and the locked 20 ps row holds. Each attempt is kept as a record of its own (Resync skew attempts 1 to 5), with the change, the tree it ran on, the corners and samples as run, whether it was partial and its best figure, and the row's out_of_reach names those records. Only attempt 2 met 5 ps at every corner, and it ran before the delay array was drawn. Attempt 1 ran nominal trials at three corners, and attempts 3 to 5 are partial: attempt 3 lost samples at fast and fs, attempt 4 ran on an uncommitted tree without fs, and attempt 5 ran on an uncommitted tree without sf and with four samples at fast.
+
+Every attempt that balanced the two edges of a single-phase latch added a stage or a load that the driver or the operating point paid for. With the drawn delay array the lowest figure came from attempt 4 (5.61 ps at slow, fs not run), whose output inverters were dropped for the step and the operating point, so an output stage with a static q (a keeper on the floating level, or a latch type whose output is driven in both clock phases) is the next thing to try.
