@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the Raistep lane was read against the specification before any circuit was drawn, and a second reading of the plan added three cases (S1 to S3). Each finding below is phrased with its failing case, the change made to the plan, and the test or run that now covers it. Every part is now built. The rows, benches and faults named in the last column ran in the clean-clone CI run of revision 51497bb, whose figures are in the datasheet (doc/datasheet.md), and the tests named there ran in its pytest stage. The figures that rows below credit to the earlier runs of 51d37fa and ee56f18 read the same to the printed digits in that run.
+The plan of the Raistep lane was read against the specification before any circuit was drawn, and a second reading of the plan added three cases (S1 to S3). Each finding below is phrased with its failing case, the change made to the plan, and the test or run that now covers it. Every part is now built. The rows, benches and faults named in the last column ran in the clean-clone CI run of revision 51497bb, whose figures are in the datasheet (doc/datasheet.md), and the tests named there ran in its pytest stage. The figures that rows below credit to the earlier runs of 51d37fa and ee56f18 read the same to the printed digits in that run. Where the last column cites a run outside CI (``signoff sim``, ``make margins``, ``make crossed`` or ``make ibis``), that run was not repeated by CI, and its revision is given where it was recorded.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +88,7 @@ Two questions were left open for simulation by the same reading. The rise and fa
 Review of the built lane
 ------------------------
 
-The built lane, with every row met and txout drawn, was read again for what the sign-off cannot see. The findings answered so far are below. Each row names the test or run that now covers it, and the figures come from the same clean-clone CI run as above.
+The built lane, with every row of the specification met and txout drawn, was read again for what the sign-off cannot see. The findings answered so far are below. Each row names the test or run that now covers it, and the figures come from the same clean-clone CI run as above.
 
 .. list-table::
    :header-rows: 1
@@ -123,7 +123,7 @@ The built lane, with every row met and txout drawn, was read again for what the 
      - low
      - The resync bench ran code 10 while every corner trains to 8, and the model's skew comes from code 0 alone.
      - The resync bench runs code 8 and says so. The model's characterisation still takes its skew at code 0.
-     - Bench ``resync`` of ``signoff/raistep.toml``, whose rows hold the worst Q/QB skew over ten mismatch samples at every corner: the worst of ten samples read 5.68, 6.38, 3.37, 5.76 and 8.62 ps at tt, slow, fast, sf and fs in the clean-clone CI run of 51d37fa, against the locked 20 ps. The project row ``resync_skew`` holds the same figure to 5 ps. It is not met and stands in ``signoff/pending``, with five attempts under its ``out_of_reach`` and in the design failure "Resync skew from the two edges of an E-TSPC latch". The skew at the codes that the model uses belongs with the model's crossing delays and is not yet characterised.
+     - Bench ``resync`` of ``signoff/raistep.toml``, whose rows hold the worst Q/QB skew over ten mismatch samples at every corner: the worst of ten samples read 5.68, 6.38, 3.37, 5.76 and 8.62 ps at tt, slow, fast, sf and fs in the clean-clone CI run of 51d37fa, against the locked 20 ps. The project row ``resync_skew`` holds the same figure to 5 ps. It is not met and stands in ``signoff/pending``. Its ``out_of_reach`` names the records of five attempts (doc/attempts/), each with the change, the tree that it ran on, the corners and samples that ran and its best figure, and the design failure "Resync skew from the two edges of an E-TSPC latch" gives their causes. Only attempt 2 met 5 ps at every corner, and it ran before the delay array was drawn. Attempt 1 ran nominal trials at three corners, and attempts 3 to 5 are partial. The skew at the codes that the model uses belongs with the model's crossing delays and is not yet characterised.
    * - L6
      - low
      - The step from code 11 to 12 rests on a 2 % tail trim, and its mismatch samples ran at tt alone, although the tails are weakest at slow and the cross corner skews the pair at fs.
