@@ -1,6 +1,6 @@
 # Raistep
 
-Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS (1.14 V to 1.26 V, -40 °C to 125 °C). It drives a long board stripline pair through a CML driver with one tap of post-cursor pre-emphasis, and it trains that tap itself. The data path runs at full rate. Synthesised logic sends PRBS7, PRBS15 or PRBS31 bytes at 250 MHz, an 8:1 tree of TSPC multiplexers serialises each byte, an E-TSPC retiming latch and delay array (one drawn block) make the main and one-UI-late streams as Q and QB, and four E-TSPC latches beside the combiner resynchronise all four streams on one edge of the 2 GHz clock. Because every stream is retimed on that one edge just before the output stage, the Q/QB skew of the single-phase latches does not reach the combiner, so pre-emphasis does not turn latch skew into jitter. A C++ model of the driver and channel, characterised from the transistors at each corner, closes the training loop around the logic in Verilator, and the same model ships as an IBIS-AMI transmitter (ibis/) that places the edges of each stream by their measured differential crossing delays. The datasheet is doc/datasheet.md.
+Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS (1.14 V to 1.26 V, -40 °C to 125 °C). It drives a long board stripline pair through a CML driver with one tap of post-cursor pre-emphasis, and it trains that tap itself. The data path runs at full rate. Synthesised logic sends PRBS7, PRBS15 or PRBS31 bytes at 250 MHz, an 8:1 tree of TSPC multiplexers serialises each byte, an E-TSPC retiming latch and delay array (one drawn block) make the main and one-UI-late streams as Q and QB, and four E-TSPC latches beside the combiner resynchronise all four streams on one edge of the 2 GHz clock. Because every stream is retimed on that one edge just before the output stage, the Q/QB skew that the serializer and delay array build up does not reach the combiner. The resync latches are single-phase latches too, and their own Q/QB skew does reach it: at worst 8.62 ps at fs over ten mismatch samples in the CI run below, within the specification's 20 ps. A C++ model of the driver and channel, characterised from the transistors at each corner, closes the training loop around the logic in Verilator, and the same model ships as an IBIS-AMI transmitter (ibis/) that places the edges of each stream by their measured differential crossing delays. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -51,7 +51,7 @@ The project row resync_skew, which holds the resync skew to 5 ps, is not met: it
 | L3 of the delay array clocked from ck instead of ckb, in the layout | LVS of the delay array | ck has the four clock gates of L3 that belong to ckb |
 | The main and post pad delays written in each other's place by the characterisation | model_timing | the model's edge times move 11.4 ps to 14.8 ps from the transistors' against 8 ps |
 
-The model's long runs (`make long-runs`, doc/long_runs.md, revision 741b228, on the driver model from before the crossing delays and the characterised output capacitance) estimate the error rate at each corner from 1,000,099 bits each of PRBS7, PRBS15 and PRBS31, each at the code that the logic trained on that pattern, under 2 mV rms of slicer noise and 1 ps rms of random jitter, and sweep the line's loss. They counted no error, and every Gaussian-tail estimate lies below 1e-12. `make lane-prbs15` (doc/lane_prbs15.md, revision 741b228) runs the transistor lane at the slow corner on PRBS15, trained on PRBS15. It compares 664 bits with no error and reads a far-end eye of 79.1 mV and 0.828 UI, and its deterministic jitter of 0.172 UI misses the stretch limit of 0.15 UI, which PRBS7 meets at that corner. The serializer's clock-phase windows are in doc/margins.md and every bench at the crossed corners (ss at -40 °C, ff at 125 °C and 1.14 V, and each process against the opposite passive corner) is in doc/crossed_corners.md. The scan ran on revision 48198ab and the crossings on 7b8786d, both with the delay array and txout extracted. Every gating row holds at the crossed corners, and the pending row resync_skew is missed at ss_cold as at the locked corners.
+The model's long runs (`make long-runs`, doc/long_runs.md, revision 741b228, on the driver model from before the crossing delays and the characterised output capacitance) estimate the error rate at each corner from 1,000,099 bits each of PRBS7, PRBS15 and PRBS31, each at the code that the logic trained on that pattern, under 2 mV rms of slicer noise and 1 ps rms of random jitter, and sweep the line's loss. They counted no error, and every Gaussian-tail estimate lies below 1e-12. `make lane-prbs15` (doc/lane_prbs15.md, revision 741b228) runs the transistor lane at the slow corner on PRBS15, trained on PRBS15. It compares 664 bits with no error and reads a far-end eye of 79.1 mV and 0.828 UI, and its deterministic jitter of 0.172 UI misses the stretch limit of 0.15 UI, which PRBS7 meets at that corner. The serializer's clock-phase windows are in doc/margins.md, and the combiner, serializer, lane and resync benches at the crossed corners (ss at -40 °C, ff at 125 °C and 1.14 V, and each process against the opposite passive corner) are in doc/crossed_corners.md. No other bench ran there: the delay array bench, the model and logic benches, the lanes at 1.0 and 2.5 Gb/s and txout's wiring bench were not run at those points. The resync bench ran ten mismatch samples at ss_cold and ff_hot, and every other run there is nominal. The scan ran on revision 48198ab and the crossings on 7b8786d, both with the delay array and txout extracted. Every gating row of those four benches holds at the crossed corners, and the pending row resync_skew is missed at ss_cold as at the locked corners.
 
 The trained code is the middle of the longest run of codes whose window of 1016 bits is error-free at both slicers, with the model adding 3 mV rms of slicer noise and 1 ps rms of jitter in training. The clean run is codes 4 to 12 at tt and slow and codes 6 to 12 at fast, sf and fs (where code 4 is clean as well but code 5 is not), so tt and slow train to code 8 and fast, sf and fs to code 9. A code at the end of the clean run sees only one or two errors in its window, so where the training noise falls can move it by one code between revisions: in runs of the model bench under `signoff sim` on revision 3ba5f66, whose checker restarted a window in the same word as a lock change, every corner trained to code 8. Every part of the specification that is not met or not built is listed with its reason in `signoff/pending`, which CI prints.
 
@@ -65,7 +65,7 @@ Two blocks are drawn: the delay array, whose latches hold the lane's thinnest ti
 
 ### Delay array
 
-`layout/delay_array.py` places the retiming latch and L1 to L4 in one column, every second latch flipped so that neighbours share their rails. The clock driver sits beside L2 in a well of its own: the 16/8 µm inverter that makes ckb and, beside it, the always-on transmission gate (4 µm NMOS, 8 µm PMOS) that makes ckt with a matching delay. The two ckb branches to L1 and L3 have the same length, as have the ckt branches to the retiming latch and L4. Each latch's q reaches the next latch over the column on Metal3, and m, mb, p and pb leave on the right edge, towards txout's resync latches, on Metal4 tracks of the same length. The layout script records the supply and output wiring as txout's does, and its worst path, the 0.6 µm Metal1 vss rail between L1 and L2, carries 0.567 of the kit's average current-density limit at about twice each part's current at the fast corner (`make gds` fails above 0.67). `signoff/delay_array.toml` checks the block alone: DRC, LVS against circuits/delay_array.sp and circuits/etspc_latch.sp, the extraction, and its smallest hold at the fast corner with ten mismatch samples.
+`layout/delay_array.py` places the retiming latch and L1 to L4 in one column, every second latch flipped so that neighbours share their rails. The clock driver sits beside L2 in a well of its own: the 16/8 µm inverter that makes ckb and, beside it, the always-on transmission gate (4 µm NMOS, 8 µm PMOS) that makes ckt with a matching delay. The two ckb branches to L1 and L3 have the same length, as have the ckt branches to the retiming latch and L4. Each latch's q reaches the next latch over the column on Metal3, and m, mb, p and pb leave on the right edge, towards txout's resync latches, on Metal4 tracks of the same length. The layout script records the supply and output wiring as txout's does, and the bench `wiring` of `signoff/delay_array.toml` (`benches/delay_array_wiring.py`) solves it at each corner with the currents of each latch, the clock inverter and each output, measured on the extraction for data that toggles on every bit. `signoff/delay_array.toml` checks the block alone: DRC, LVS against circuits/delay_array.sp and circuits/etspc_latch.sp, the extraction, and its smallest hold at the fast corner with ten mismatch samples.
 
 The block is 30.3 µm by 47.0 µm (1,423 µm² as signoff measures it). Magic's extraction finds 119.7 fF of wiring in it, of which 13.5 fF is on ckb, 16.0 fF on ckt, 8.2 fF on each of m and p and 4.3 fF on each of mb and pb, and LVS matches its 74 merged devices and 8 ports. In the CI run above, `signoff run signoff/delay_array.toml` read its smallest hold at the fast corner as 35.7 ps to 38.2 ps over ten mismatch samples (at least 30 ps), and the fault that clocks L3 from ck in the layout failed its LVS.
 
