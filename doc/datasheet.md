@@ -1,6 +1,6 @@
 # Raistep 2 Gb/s NRZ transmitter lane
 
-Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS for 1.14 V to 1.26 V and -40 °C to 125 °C. It drives a long board stripline pair through a CML output stage with one tap of post-cursor pre-emphasis, and it trains that tap itself over a back channel. Synthesised logic sends bytes at 250 MHz. An 8:1 tree of TSPC multiplexers serialises them, an E-TSPC retiming latch and a delay array make the main stream and the one-UI-late post stream as Q and QB, and four E-TSPC latches beside the combiner resynchronise all four streams on one edge of the 2 GHz clock. Because the Q/QB skew of single-phase latches is removed just before the output stage, pre-emphasis does not turn that skew into jitter. The lane ships with an IBIS-AMI model that places the edges of each stream by their measured differential crossing delays.
+Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS for 1.14 V to 1.26 V and -40 °C to 125 °C. It drives a long board stripline pair through a CML output stage with one tap of post-cursor pre-emphasis, and it trains that tap itself over a back channel. Synthesised logic sends bytes at 250 MHz. An 8:1 tree of TSPC multiplexers serialises them, an E-TSPC retiming latch and a delay array make the main stream and the one-UI-late post stream as Q and QB, and four E-TSPC latches beside the combiner resynchronise all four streams on one edge of the 2 GHz clock. Because every stream is retimed on that one edge just before the output stage, the Q/QB skew that the serializer and delay array build up does not reach the combiner. The resync latches add a Q/QB skew of their own, which does reach it (at worst 8.62 ps at fs over ten mismatch samples, within the specification's 20 ps). The lane ships with an IBIS-AMI model that places the edges of each stream by their measured differential crossing delays.
 
 ## Block diagram
 
@@ -270,7 +270,7 @@ The loss sweep of the same run trains the code on lines from 12 dB to 24 dB at 1
 
 Two blocks are drawn and extracted: the delay array, with the retiming latch, and txout. Every bench that holds either simulates its extraction.
 
-The delay array is drawn by layout/delay_array.py. The retiming latch and L1 to L4 sit in one column, with the ckb inverter and the ckt transmission gate side by side beside L2, equal branches of each local clock, and m, mb, p and pb leaving towards txout on Metal4 tracks of the same length. It passes the kit's DRC with no violation and LVS against circuits/delay_array.sp. It measures 30.3 µm by 47.0 µm (1,423 µm²), and its extraction finds 119.7 fF of wiring, with 13.5 fF on ckb and 16.0 fF on ckt. Its worst wire carries 0.567 of the kit's average current-density limit, computed by the layout script from its own shapes at about twice each part's current at the fast corner. These figures come from `signoff run signoff/delay_array.toml` in the clean-clone CI run of 51d37fa.
+The delay array is drawn by layout/delay_array.py. The retiming latch and L1 to L4 sit in one column, with the ckb inverter and the ckt transmission gate side by side beside L2, equal branches of each local clock, and m, mb, p and pb leaving towards txout on Metal4 tracks of the same length. It passes the kit's DRC with no violation and LVS against circuits/delay_array.sp. It measures 30.3 µm by 47.0 µm (1,423 µm²), and its extraction finds 119.7 fF of wiring, with 13.5 fF on ckb and 16.0 fF on ckt. These figures come from `signoff run signoff/delay_array.toml` in the clean-clone CI run of 51d37fa. The current density of its supply, ground and output wiring is computed by the bench `wiring` of signoff/delay_array.toml from the layout script's recorded shapes and the currents measured on the extraction at each corner.
 
 ![Delay array layout](delay_array_layout.png)
 
