@@ -77,12 +77,12 @@ def failure_summary(log):
     parts = [f"{stream} stream {figures[f'errors_{stream}']:g}" for stream in ("dm", "dp", "m", "p")
              if figures.get(f"errors_{stream}", 0) > 0]
     checks = Counter()
-    for line in re.findall(r"^ERROR: (.*)$", log, re.MULTILINE):
-        if "clock edge" in line:
+    for line in re.findall(r"^(?:ERROR|FAIL): (.*)$", log, re.MULTILINE):
+        if line.startswith("clock edge"):
             checks["clock edge"] += 1
         elif "after ck1g" in line:
             checks["ser after ck1g"] += 1
-        else:
+        elif "crossing count wrong" in line:
             checks[line.split()[0] + " crossings"] += 1
     parts += [f"{check} {count}" for check, count in sorted(checks.items())]
     return ", ".join(parts) or "none"

@@ -129,4 +129,9 @@ def test_failure_summary_names_streams_and_checks():
     assert margins.failure_summary(log) == ("dp stream 18, p stream 5, clock edge 1, ser crossings 2, "
                                             "xdelay.l2q crossings 1")
     assert margins.failure_summary("errors_dm = 0\nerrors = 0\n") == "none"
+
+    # checks reported as FAIL, with the deck's closing lines, which name no check
+    failed = log.replace("ERROR: ", "FAIL: ") + ("FAIL: a crossing or clock edge is missing or extra, so the figures "
+                                                 "that read it are not printed\nFAIL: 27 errors\n")
+    assert margins.failure_summary(failed) == margins.failure_summary(log)
     assert margins.failure_summary("errors_dm = 4\n") == "no figures"
