@@ -12,8 +12,8 @@ xmp2 ckt vss ck vdd sg13_lv_pmos w=8u l=0.13u ng=2    $ twice the NMOS width
 
 * retiming latch and latches on alternate phases
 xl0 d ckt ret ret_b vdd vss etspc_latch
-xl1 ret ckb m mb vdd vss etspc_latch
+xl1 ret ckb m mb vdd vss etspc_launch
 xl2 m ckt l2q l2qb vdd vss etspc_latch
-xl3 l2q ckb p pb vdd vss etspc_latch
+xl3 l2q ckb p pb vdd vss etspc_launch
 xl4 p ckt l4q l4qb vdd vss etspc_latch
 .ends

@@ -23,6 +23,11 @@ MARGIN = 1.5
 # output carries the charging current of its resync latch and route, rectified.
 CURRENTS = {"clock_inverter": 300e-6, "latch": 170e-6, "output": 100e-6}
 
+# Latch cells, and the finger width of each output stack of L1 and L3 (q core, qb core)
+LATCH_WIDTH = 12.7
+LAUNCH_STACK = ("1.5u", "2u")
+LAUNCH_INVERTER = ("2u", "1u")
+
 # Clock trunks left of the column, ckt next to it
 CKT_X = -1.0
 CKB_X = -1.6
@@ -137,7 +142,10 @@ def draw_driver(cell, bottom):
 
 def draw_delay_array():
     cell = new_cell("delay_array")
-    latch, latch_ports = draw_etspc("etspc_latch", "2.1u")
+    # L1 and L3 launch the outputs to txout through two output stacks on each side. Every latch
+    # is drawn as wide as they are, so that the wells of the column line up.
+    latch, latch_ports = draw_etspc("etspc_latch", "2.1u", width=LATCH_WIDTH)
+    launch, _ = draw_etspc("etspc_launch", LAUNCH_STACK, width=LATCH_WIDTH, stacks=2, inverter=LAUNCH_INVERTER)
     width = latch_ports["vdd"][1].right
     height = latch_ports["vdd"][1].center().y
     names = ("l0", "l1", "l2", "l3", "l4")
@@ -147,7 +155,8 @@ def draw_delay_array():
     for index, name in enumerate(names):
         flipped = index % 2 == 1
         placements[name] = db.DTrans(0, flipped, 0, (index + flipped) * height)
-        cell.insert(db.DCellInstArray(latch.cell_index(), placements[name]))
+        drawn = launch if name in ("l1", "l3") else latch
+        cell.insert(db.DCellInstArray(drawn.cell_index(), placements[name]))
 
     def port(name, net):
         return placements[name] * latch_ports[net][1]

@@ -5,8 +5,14 @@ import klayout.db as db
 from draw import device, new_cell, place, rect, via
 
 
-def draw_etspc(name, output_nmos_width):
-    width = 11.9
+def um(text):
+    return float(text.rstrip("u"))
+
+
+def draw_etspc(name, output_nmos_width, width=11.9, stacks=1, inverter=("1u", "0.5u"), precharge=("3u", 1)):
+    # output_nmos_width is one width, or a pair for the q core and the qb core
+    if isinstance(output_nmos_width, str):
+        output_nmos_width = (output_nmos_width, output_nmos_width)
     height = 8.2
 
     # device columns, from the axis outwards
@@ -16,8 +22,10 @@ def draw_etspc(name, output_nmos_width):
 
     # device rows, every NMOS drain ending at nmos_top
     nmos_top = 3.0
-    output_bottom = nmos_top - float(output_nmos_width.rstrip("u"))
     pmos_bottom = 4.55
+    precharge_width, precharge_fingers = precharge
+    precharge_top = pmos_bottom + um(precharge_width) / precharge_fingers
+    inverter_pmos, inverter_nmos = inverter
     nwell_bottom = 3.7
 
     # wiring tracks
@@ -36,8 +44,7 @@ def draw_etspc(name, output_nmos_width):
     # pick the device variants
     nmos_input = device("nmos", w="4u", l="0.13u", ng="2")
     nmos_clock = device("nmos", w="4u", l="0.13u", ng="2")
-    nmos_output = device("nmos", w=output_nmos_width, l="0.13u", ng="1")
-    pmos_input = device("pmos", w="3u", l="0.13u", ng="1")
+    pmos_input = device("pmos", w=precharge_width, l="0.13u", ng=str(precharge_fingers))
     pmos_output = device("pmos", w="6u", l="0.13u", ng="2")
 
     # centre rails and ties on the cell edges, so a neighbour flipped in y shares them
@@ -51,12 +58,12 @@ def draw_etspc(name, output_nmos_width):
     rect(cell, "NWell", 0, nwell_bottom, width, height + 0.54)
 
     # place the inverter on the axis
-    place(cell, device("nmos", w="0.5u", l="0.13u", ng="1"), axis - 0.405, nmos_top - 0.5)
-    place(cell, device("pmos", w="1u", l="0.13u", ng="1"), axis - 0.405, pmos_bottom)
+    place(cell, device("nmos", w=inverter_nmos, l="0.13u", ng="1"), axis - 0.405, nmos_top - um(inverter_nmos))
+    place(cell, device("pmos", w=inverter_pmos, l="0.13u", ng="1"), axis - 0.405, pmos_bottom)
     rect(cell, "GatPoly", axis - 0.065, nmos_top, axis + 0.065, pmos_bottom)
     rect(cell, "Metal1", axis - 0.335, nmos_top, axis - 0.175, pmos_bottom)
-    rect(cell, "Metal1", axis + 0.175, 0, axis + 0.335, nmos_top - 0.5)
-    rect(cell, "Metal1", axis + 0.175, pmos_bottom + 1, axis + 0.335, height)
+    rect(cell, "Metal1", axis + 0.175, 0, axis + 0.335, nmos_top - um(inverter_nmos))
+    rect(cell, "Metal1", axis + 0.175, pmos_bottom + um(inverter_pmos), axis + 0.335, height)
 
     # bring d to the inverter gate
     rect(cell, "GatPoly", axis, d_track - 0.15, axis + 0.45, d_track + 0.15)
@@ -74,7 +81,8 @@ def draw_etspc(name, output_nmos_width):
     rect(cell, "Metal2", 0, ck_trunk - 0.1, axis + 0.1, ck_trunk + 0.1)
     rect(cell, "Metal2", axis - 0.1, ck_trunk - 0.1, axis + 0.1, ck_track + 0.1)
     clock_tap = clock_x + 1.32
-    rect(cell, "Metal2", axis - clock_tap - 0.145, ck_track - 0.1, axis + clock_tap + 0.145, ck_track + 0.1)
+    clock_reach = output_x + 1.935 if stacks == 2 else clock_tap
+    rect(cell, "Metal2", axis - clock_reach - 0.145, ck_track - 0.1, axis + clock_reach + 0.145, ck_track + 0.1)
 
     # draw the x/q half on the right and its mirror image, xb/qb, on the left
     for side in (1, -1):
@@ -87,22 +95,34 @@ def draw_etspc(name, output_nmos_width):
         def hole(u, y, bottom, top):
             via(cell, axis + side * u, y, bottom, top)
 
+        output_width = output_nmos_width[0 if side > 0 else 1]
+        nmos_output = device("nmos", w=output_width, l="0.13u", ng="1")
+        output_bottom = nmos_top - um(output_width)
+
         # place the input stage
         put(nmos_input, input_x, nmos_top - 2, 1.32)
         put(nmos_clock, clock_x, nmos_top - 2, 1.32)
-        put(pmos_input, input_x + 0.51, pmos_bottom, 0.81)
+        if precharge_fingers == 1:
+            put(pmos_input, input_x + 0.51, pmos_bottom, 0.81)
+        else:
+            put(pmos_input, input_x, pmos_bottom, 1.32)
 
         # place the output stage. xmn7 and xmn6 overlap by one diffusion strip, which is n3,
-        # so the stack needs no wire.
-        put(nmos_output, output_x, output_bottom, 0.81)
-        put(nmos_output, output_x + 0.51, output_bottom, 0.81)
+        # so the stack needs no wire. A second stack continues the strip beyond q, mirrored.
+        for index in range(2 * stacks):
+            put(nmos_output, output_x + 0.51 * index, output_bottom, 0.81)
         put(pmos_output, output_x + 0.51, pmos_bottom, 1.32)
 
         # tie sources to the rails
         for u in (clock_x + 0.07, clock_x + 1.09):
             box("Metal1", u, 0, u + 0.16, nmos_top - 2)
         box("Metal1", output_x + 0.07, 0, output_x + 0.23, output_bottom)
-        for u in (input_x + 1.09, output_x + 0.58, output_x + 1.6):
+        if stacks == 2:
+            box("Metal1", output_x + 2.11, 0, output_x + 2.27, output_bottom)
+        box("Metal1", input_x + 1.09, precharge_top, input_x + 1.25, height)
+        if precharge_fingers == 2:
+            box("Metal1", input_x + 0.07, precharge_top, input_x + 0.23, height)
+        for u in (output_x + 0.58, output_x + 1.6):
             box("Metal1", u, pmos_bottom + 3, u + 0.16, height)
 
         # join n1
@@ -114,6 +134,8 @@ def draw_etspc(name, output_nmos_width):
         box("GatPoly", input_x + 0.85, nmos_top, input_x + 0.98, pmos_bottom)
         box("GatPoly", input_x + 0.34, nmos_top - 2.38, input_x + 0.98, nmos_top - 2.16)
         box("GatPoly", input_x + 0.915, d_track - 0.15, input_x + 1.2, d_track + 0.15)
+        if precharge_fingers == 2:
+            box("GatPoly", input_x + 0.34, precharge_top + 0.16, input_x + 0.98, precharge_top + 0.38)
         hole(input_x + 1.2, d_track, "GatPoly", "Metal2")
         box("Metal1", input_x + 0.97, d_track - 0.105, input_x + 1.43, d_track + 0.105)
 
@@ -130,6 +152,8 @@ def draw_etspc(name, output_nmos_width):
         box("GatPoly", output_x + 0.66, x_track - 0.15, output_x + 0.915, x_track + 0.15)
         hole(output_x + 0.66, x_track, "GatPoly", "Metal2")
         box("Metal1", output_x + 0.43, x_track - 0.105, output_x + 0.89, x_track + 0.105)
+        if stacks == 2:
+            box("GatPoly", output_x + 1.36, nmos_top, output_x + 1.49, pmos_bottom - 0.16)
 
         # strap the clock gates
         box("GatPoly", clock_x + 0.34, ck_track - 0.15, clock_x + 0.98, ck_track + 0.15)
@@ -137,6 +161,11 @@ def draw_etspc(name, output_nmos_width):
         hole(output_x + 0.405, ck_track, "GatPoly", "Metal1")
         box("Metal1", clock_x + 0.53, ck_track - 0.105, output_x + 0.535, ck_track + 0.105)
         hole(clock_tap, ck_track, "Metal1", "Metal2")
+
+        # The second stack's clock gate sits beyond q, so it takes ck on Metal2 to stay clear
+        # of the q strap on Metal1.
+        if stacks == 2:
+            hole(output_x + 1.935, ck_track, "GatPoly", "Metal2")
 
         # route q to the edge
         box("Metal1", output_x + 1.09, nmos_top, output_x + 1.25, pmos_bottom)
