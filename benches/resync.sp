@@ -69,7 +69,7 @@ vck2g_lane s2g_tx s2g_tx1 pulse(0 {vdd} {t250+off2g-edge_fast/2} {edge_fast} {ed
 vck2g_setup s2g_tx1 s2g_tx2 pulse(0 {vdd} {t250+off2g+75*ui-window-edge_fast/2} {edge_fast} {edge_fast} {ui/2-edge_fast} {ui} 8)
 vck2g_hold s2g_tx2 0 pulse(0 {vdd} {t250+off2g+83*ui+window-edge_fast/2} {edge_fast} {edge_fast} {ui/2-edge_fast} {ui})
 r2g_tx s2g_tx ck2g_tx 50
-.csparam stop={t250+off2g+92*ui+ui/2}
+.csparam stop={t250+off2g+92*ui+ui/2+window}
 * end stimulus
 xbuf2g_tx ck2g_tx ck2g_tx_buf vddck 0 clkbuf
 

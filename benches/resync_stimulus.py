@@ -97,7 +97,7 @@ def stimulus():
             + data_lines()
             + "\n* resync clock through 50 ohm, stepped between the window's repeats\n"
             + resync_clock()
-            + f".csparam stop={{t250+off2g+{stop_edge() + 1}*ui+ui/2}}\n"
+            + f".csparam stop={{t250+off2g+{stop_edge() + 1}*ui+ui/2+window}}\n"
             + END)
 
 

@@ -17,7 +17,7 @@ import resync_post  # noqa: E402
 import resync_stimulus as stimulus  # noqa: E402
 from raistep import revision  # noqa: E402
 
-STEPS_PS = (10, 20, 30, 45, 60, 80, 100, 130, 160)
+STEPS_PS = (10, 20, 30, 45, 60, 80, 100, 130)
 POINTS = (("tt", 2.0e9), ("slow", 2.0e9), ("fast", 2.0e9), ("sf", 2.0e9), ("fs", 2.0e9), ("slow", 2.5e9))
 EDGE_PS = 2.0
 RUNS = ROOT / "build" / "window"
@@ -31,10 +31,9 @@ def run_name(corner, rate, step):
 def simulate(corner, rate, step):
     """One nominal run of the resync bench with the resync clock stepped by `step` ps."""
     out = RUNS / run_name(corner, rate, step)
+    # Name the unit interval too, because signoff sim would otherwise add the 2.5 Gb/s rows' own point.
     command = ["signoff", "sim", "signoff/raistep.toml", "resync", "--corner", corner, "--samples", "0",
-               "--at", f"window={step}p", "--out", str(out)]
-    if rate != 2.0e9:
-        command += ["--at", f"ui={1e12 / rate:g}p"]
+               "--at", f"window={step}p", "--at", f"ui={1e12 / rate:g}p", "--out", str(out)]
     print(f"running {run_name(corner, rate, step)}", flush=True)
     log = out.with_suffix(".log")
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -50,7 +49,12 @@ def offsets(folders):
     """Crossing delays by data offset (ps, positive where the data comes later), None where a crossing is lost."""
     table = {}
     for step, folder in folders.items():
-        run = resync_post.Run(folder)
+        try:
+            run = resync_post.Run(folder)
+        except ValueError as error:
+            print(f"step {step} ps: {error}", flush=True)
+            table[step] = table[-step] = None
+            continue
         delays = {}
         for side, sign in ((stimulus.LANE, 0), (stimulus.SETUP, 1), (stimulus.HOLD, -1)):
             try:
@@ -102,7 +106,7 @@ def window_edges(table, edge=EDGE_PS * 1e-12):
     return plateau, first_edge(1), first_edge(-1), lane_distance
 
 
-def write_page(results, steps):
+def write_page(results, steps, tree):
     lines = [
         "# Resync window",
         "",
@@ -119,7 +123,7 @@ def write_page(results, steps):
         f"by {EDGE_PS:g} ps or more, or is lost. The project rows hold the movement at +30 ps and -30 ps "
         "(+20 ps and -20 ps at 2.5 Gb/s) to 2 ps.",
         "",
-        f"Made by `make window` (benches/window_scan.py) at revision {revision.revision()}, nominal runs on the "
+        f"Made by `make window` (benches/window_scan.py) at revision {tree}, nominal runs on the "
         f"extracted delay array and txout, steps of {', '.join(str(step) for step in steps)} ps.",
         "",
         "| Corner | Rate (Gb/s) | Plateau (ps) | Setup edge (ps) | Hold edge (ps) | Lane's phase from the plateau (ps) |",
@@ -155,6 +159,7 @@ def main():
             sys.exit(f"window_scan: --point takes CORNER:RATE_GBPS, got {args.point}")
 
     # Run every point and step
+    tree = revision.revision()
     jobs = [(corner, rate, step) for corner, rate in points for step in STEPS_PS]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         folders = list(pool.map(lambda job: (job, simulate(*job)), jobs))
@@ -173,7 +178,7 @@ def main():
             results[corner, rate] = str(error)
             print(f"{corner} at {rate / 1e9:g} Gb/s: {error}", flush=True)
     if points == POINTS:
-        write_page(results, STEPS_PS)
+        write_page(results, STEPS_PS, tree)
     if any(isinstance(result, str) for result in results.values()):
         sys.exit(1)
 
