@@ -129,6 +129,22 @@ def differential(t, wave, stage, pairs, streams, expected, lane):
     return figures
 
 
+def data_lead(streams, resync_clocks, expected, lane):
+    """Time from each differential crossing at the delay array's outputs to the next resync opening edge."""
+    leads = []
+    for stream in STAGES["delay_array"]:
+        found, delays, _ = streams["delay_array", stream].delays(lane, expected["delay_array", stream])
+        crossing = streams["delay_array", stream].clocks[found] + delays
+
+        # the last interval's opening edge belongs to the stepped repeat
+        kept = found < lane[-1]
+        leads.append(resync_clocks[found[kept] + 1] - crossing[kept])
+    leads = np.concatenate(leads)
+    if np.any(leads <= 0):
+        raise ValueError("a delay-array crossing comes after the opening edge that should take it")
+    return {"data_lead_ps": float(np.mean(leads)) * 1e12, "data_lead_min_ps": float(np.min(leads)) * 1e12}
+
+
 def window_side(side, streams, reference, stepped):
     movement = max(timing.window_movement(streams["resync", stream], reference, stepped)
                    for stream in STAGES["resync"])
@@ -247,6 +263,9 @@ def measure_run(folder):
     for stage, pairs in STAGES.items():
         attempt(f"differential crossings at the {stage} outputs", differential, figures, t, wave, stage, pairs,
                 streams, expected, lane)
+
+    # Time the data at the resync inputs from the opening edge that takes it
+    attempt("data lead", data_lead, figures, streams, resync_clocks, expected, lane)
 
     # Compare the stepped repeats with the repeat at the lane's phase
     reference = np.arange(sections[stimulus.LANE][0], sections[stimulus.LANE][1] + 1)
