@@ -18,7 +18,7 @@ from raistep import resync_timing as timing  # noqa: E402
 
 # The first resync clock edge whose main and post bits both follow a checked bit
 FIRST_EDGE = stimulus.LATENCY_EDGES + 3
-SAMPLE_UI = 0.8
+SAMPLE_FRACTION = 0.8
 MIN_SKEW_TRANSITIONS = 24
 
 NAMES = ["v(vdddig)", "v(ck2g_da_buf)", "v(ck2g_tx_buf)", "v(xdelay.ckt)", "v(xdelay.ckb)", "v(serial)",
@@ -176,7 +176,7 @@ class Run:
 
     def resync_stream(self, stream):
         q, qb = STAGES["resync"][stream]
-        return timing.slice_stream(self.t, self.wave[q] - self.wave[qb], self.resync_clocks, SAMPLE_UI * self.ui)
+        return timing.slice_stream(self.t, self.wave[q] - self.wave[qb], self.resync_clocks, SAMPLE_FRACTION)
 
     def section(self, name):
         first, last = self.sections[name]
@@ -223,7 +223,7 @@ def measure_run(folder):
     for stage, pairs in STAGES.items():
         clocks = resync_clocks if stage == "resync" else array_falling
         for number, (stream, (q, qb)) in enumerate(pairs.items()):
-            sliced = timing.slice_stream(t, wave[q] - wave[qb], clocks, SAMPLE_UI * ui)
+            sliced = timing.slice_stream(t, wave[q] - wave[qb], clocks, SAMPLE_FRACTION)
             streams[stage, stream] = sliced
             shift = stimulus.LATENCY_EDGES + number - (1 if stage == "delay_array" else 0)
             expected[stage, stream] = expected_bits(sent, lane[0], lane[-1], shift)

@@ -28,9 +28,13 @@ def run_name(corner, rate, step):
     return f"{corner}_{rate / 1e9:g}g_{step}ps"
 
 
-def simulate(corner, rate, step):
+def simulate(corner, rate, step, reuse=False):
     """One nominal run of the resync bench with the resync clock stepped by `step` ps."""
     out = RUNS / run_name(corner, rate, step)
+    found = sorted(out.glob("spec/resync/*/resync.txt"))
+    if reuse and len(found) == 1:
+        print(f"reusing {run_name(corner, rate, step)}", flush=True)
+        return found[0].parent
     # Name the unit interval too, because signoff sim would otherwise add the 2.5 Gb/s rows' own point.
     command = ["signoff", "sim", "signoff/raistep.toml", "resync", "--corner", corner, "--samples", "0",
                "--at", f"window={step}p", "--at", f"ui={1e12 / rate:g}p", "--out", str(out)]
@@ -146,6 +150,7 @@ def write_page(results, steps, tree):
 def main():
     parser = argparse.ArgumentParser(description="Scan the resync window at every corner")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
+    parser.add_argument("--reuse", action="store_true", help="measure the runs left by an earlier scan again")
     parser.add_argument("--point", action="append", help="CORNER:RATE_GBPS, one point of the scan alone "
                         "(the page is then not written)")
     args = parser.parse_args()
@@ -162,7 +167,7 @@ def main():
     tree = revision.revision()
     jobs = [(corner, rate, step) for corner, rate in points for step in STEPS_PS]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        folders = list(pool.map(lambda job: (job, simulate(*job)), jobs))
+        folders = list(pool.map(lambda job: (job, simulate(*job, reuse=args.reuse)), jobs))
 
     # Find each point's window
     results = {}

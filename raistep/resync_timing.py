@@ -56,8 +56,8 @@ class Stream:
         return chosen, self.times[chosen] - self.clocks[chosen], self.rising[chosen]
 
 
-def slice_stream(t, v, clocks, sample, threshold=0.0):
-    """Slice v at clocks[k] + sample and count its threshold crossings between clock edges.
+def slice_stream(t, v, clocks, fraction, threshold=0.0):
+    """Slice v at the given fraction of each clock interval and count its threshold crossings there.
 
     The last clock edge only closes the interval before it, so the stream has one
     interval fewer than there are edges.
@@ -66,12 +66,12 @@ def slice_stream(t, v, clocks, sample, threshold=0.0):
     clocks = np.asarray(clocks, dtype=float)
     if clocks.ndim != 1 or clocks.size < 3 or np.any(np.diff(clocks) <= 0):
         raise ValueError("at least three increasing clock edges are needed")
-    if not 0 < sample < np.min(np.diff(clocks)):
-        raise ValueError(f"the sampling point {sample!r} s does not lie inside every interval")
+    if not 0 < fraction < 1:
+        raise ValueError(f"the sampling point must lie inside each interval, got a fraction of {fraction!r}")
     if clocks[0] < t[0] or clocks[-1] > t[-1]:
         raise ValueError(f"clock edges {clocks[0]:.6e} to {clocks[-1]:.6e} s leave the waveform")
 
-    bits = (np.interp(clocks[:-1] + sample, t, v) > threshold).astype(np.uint8)
+    bits = (np.interp(clocks[:-1] + fraction * np.diff(clocks), t, v) > threshold).astype(np.uint8)
     found, rising = crossings(t, v, threshold)
     slot = np.searchsorted(clocks, found, side="right") - 1
     inside = (slot >= 0) & (slot < clocks.size - 1)

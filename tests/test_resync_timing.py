@@ -45,7 +45,7 @@ def intervals():
 
 def test_equal_delays_read_no_distortion_spread_or_offset():
     t, v = waveform()
-    stream = timing.slice_stream(t, v, clocks(), 0.8 * UI)
+    stream = timing.slice_stream(t, v, clocks(), 0.8)
     distortion, spread = timing.duty_and_spread(stream, intervals())
     assert abs(distortion) < 0.05e-12
     assert spread < 0.05e-12
@@ -56,11 +56,11 @@ def test_equal_delays_read_no_distortion_spread_or_offset():
 
 def test_known_distortion_has_its_sign():
     t, v = waveform(rise_delay=63e-12, fall_delay=60e-12)
-    stream = timing.slice_stream(t, v, clocks(), 0.8 * UI)
+    stream = timing.slice_stream(t, v, clocks(), 0.8)
     distortion, _ = timing.duty_and_spread(stream, intervals())
     assert distortion == pytest.approx(3e-12, abs=0.05e-12)
     t, v = waveform(rise_delay=60e-12, fall_delay=63e-12)
-    distortion, _ = timing.duty_and_spread(timing.slice_stream(t, v, clocks(), 0.8 * UI), intervals())
+    distortion, _ = timing.duty_and_spread(timing.slice_stream(t, v, clocks(), 0.8), intervals())
     assert distortion == pytest.approx(-3e-12, abs=0.05e-12)
 
 
@@ -70,15 +70,15 @@ def test_spread_takes_the_worse_direction():
     falling = [k for k in changes if not BITS[k]]
     for late, early in ((rising[3], falling[2]), (falling[2], rising[3])):
         t, v = waveform(moved={late: 1.5e-12, early: -0.5e-12})
-        _, spread = timing.duty_and_spread(timing.slice_stream(t, v, clocks(), 0.8 * UI), intervals())
+        _, spread = timing.duty_and_spread(timing.slice_stream(t, v, clocks(), 0.8), intervals())
         assert spread == pytest.approx(1.5e-12, abs=0.05e-12)
 
 
 def test_offset_is_post_minus_main():
     t, main_v = waveform()
     _, post_v = waveform(rise_delay=62e-12, fall_delay=62e-12)
-    main = timing.slice_stream(t, main_v, clocks(), 0.8 * UI)
-    post = timing.slice_stream(t, post_v, clocks(), 0.8 * UI)
+    main = timing.slice_stream(t, main_v, clocks(), 0.8)
+    post = timing.slice_stream(t, post_v, clocks(), 0.8)
     largest, mean = timing.main_post_offset(main, post, intervals())
     assert largest == pytest.approx(2e-12, abs=0.05e-12)
     assert mean == pytest.approx(2e-12, abs=0.05e-12)
@@ -89,23 +89,23 @@ def test_offset_is_post_minus_main():
 def test_zero_crossing_error_follows_the_distortion():
     # Rising edges 4 ps late meet the falling ones half of 4 ps of slope below zero.
     t, v = waveform(rise_delay=64e-12, fall_delay=60e-12)
-    stream = timing.slice_stream(t, v, clocks(), 0.8 * UI)
+    stream = timing.slice_stream(t, v, clocks(), 0.8)
     level = timing.zero_crossing_error(t, v, stream, intervals())
     assert level == pytest.approx(-2 * SWING / RAMP * 2e-12, abs=1e-3)
     t, v = waveform()
-    level = timing.zero_crossing_error(t, v, timing.slice_stream(t, v, clocks(), 0.8 * UI), intervals())
+    level = timing.zero_crossing_error(t, v, timing.slice_stream(t, v, clocks(), 0.8), intervals())
     assert abs(level) < 1e-3
 
 
 def test_missing_crossing_fails():
     bits = BITS.copy()
     t, v = waveform()
-    stream = timing.slice_stream(t, v, clocks(), 0.8 * UI)
+    stream = timing.slice_stream(t, v, clocks(), 0.8)
 
     # A crossing after the sampling point leaves its interval without a crossing for its bit.
     k = int(np.nonzero(bits[1:] != bits[:-1])[0][4]) + 1
     t, v = waveform(moved={k: 0.75 * UI})
-    late = timing.slice_stream(t, v, clocks(), 0.8 * UI)
+    late = timing.slice_stream(t, v, clocks(), 0.8)
     assert k in late.faults(intervals())
     with pytest.raises(ValueError, match="missing or extra"):
         timing.duty_and_spread(late, intervals())
@@ -113,7 +113,7 @@ def test_missing_crossing_fails():
 
     # A crossing a whole interval late shifts the bit, which only the sent bits show.
     t, v = waveform(moved={k: 0.9 * UI})
-    shifted = timing.slice_stream(t, v, clocks(), 0.8 * UI)
+    shifted = timing.slice_stream(t, v, clocks(), 0.8)
     with pytest.raises(ValueError, match="differ from the sent"):
         timing.duty_and_spread(shifted, intervals(), BITS[1:])
     with pytest.raises(ValueError, match="differ from the sent"):
@@ -124,7 +124,7 @@ def test_missing_crossing_fails():
 def test_extra_crossing_fails():
     quiet = int(np.nonzero(BITS[1:] == BITS[:-1])[0][2]) + 1
     t, v = waveform(extra=clocks()[quiet] + 250e-12)
-    stream = timing.slice_stream(t, v, clocks(), 0.8 * UI)
+    stream = timing.slice_stream(t, v, clocks(), 0.8)
     assert quiet in stream.faults(intervals())
     with pytest.raises(ValueError):
         timing.main_post_offset(stream, stream, intervals())
@@ -135,18 +135,18 @@ def test_window_movement_both_orders():
     first = np.arange(8, 16)
     second = np.arange(16, 24)
     t, v = waveform(bits, moved={18: 1.5e-12})
-    stream = timing.slice_stream(t, v, clocks(bits.size + 1), 0.8 * UI)
+    stream = timing.slice_stream(t, v, clocks(bits.size + 1), 0.8)
     assert timing.window_movement(stream, first, second) == pytest.approx(1.5e-12, abs=0.05e-12)
     assert timing.window_movement(stream, second, first) == pytest.approx(1.5e-12, abs=0.05e-12)
     t, v = waveform(bits, moved={18: -0.7e-12, 20: 2.5e-12})
-    stream = timing.slice_stream(t, v, clocks(bits.size + 1), 0.8 * UI)
+    stream = timing.slice_stream(t, v, clocks(bits.size + 1), 0.8)
     assert timing.window_movement(stream, first, second) == pytest.approx(2.5e-12, abs=0.05e-12)
 
 
 def test_window_movement_fails_on_a_lost_crossing():
     bits = np.tile(np.array([1, 0, 1, 0, 1, 1, 1, 0], dtype=np.uint8), 4)
     t, v = waveform(bits, moved={18: 0.9 * UI})
-    stream = timing.slice_stream(t, v, clocks(bits.size + 1), 0.8 * UI)
+    stream = timing.slice_stream(t, v, clocks(bits.size + 1), 0.8)
     with pytest.raises(ValueError, match="other bits"):
         timing.window_movement(stream, np.arange(8, 16), np.arange(16, 24))
     with pytest.raises(ValueError):
@@ -178,11 +178,11 @@ def test_holds_fail_on_two_crossings_in_one_interval():
 def test_garbled_input_fails():
     t, v = waveform()
     with pytest.raises(ValueError):
-        timing.slice_stream(t, v, clocks()[::-1], 0.8 * UI)
+        timing.slice_stream(t, v, clocks()[::-1], 0.8)
     with pytest.raises(ValueError):
-        timing.slice_stream(t, v, clocks(), 1.2 * UI)
+        timing.slice_stream(t, v, clocks(), 1.2)
     with pytest.raises(ValueError):
-        timing.slice_stream(t[:10], v, clocks(), 0.8 * UI)
+        timing.slice_stream(t[:10], v, clocks(), 0.8)
 
 
 def test_deck_stimulus_is_the_generators():
@@ -213,3 +213,13 @@ def test_window_repeats_carry_the_same_history():
         assert np.array_equal(sent[first[name] - 4:first[name] + 8], lane)
     main = lane[4:]
     assert np.any(np.diff(main.astype(int)) > 0) and np.any(np.diff(main.astype(int)) < 0)
+
+
+def test_a_shortened_interval_is_still_sliced_inside():
+    t, v = waveform()
+    edges = clocks().copy()
+    edges[20:] -= 0.3 * UI
+    stream = timing.slice_stream(t, v, edges, 0.8)
+    assert stream.bits.size == edges.size - 1
+    with pytest.raises(ValueError):
+        timing.slice_stream(t, v, edges, 0.0)
