@@ -20,12 +20,23 @@ test: setup tools model-test
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Cores of each configuration's run, 8 in all, because the three run at once
+# raistep holds the lanes, the combiner codes and every sampled row, and the other two finish
+# in a fraction of its time on one core each.
+SIGNOFF_CORES := raistep=6 txout=1 delay_array=1
+
 # Every configuration at once; each log is printed when its run ends
 signoff: model logic extract | build
 	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  ( signoff run $$config > build/signoff.$$(basename $$config .toml).log 2>&1; \
-	    echo $$? > build/signoff.$$(basename $$config .toml).code ) & \
+	  name=$$(basename $$config .toml); \
+	  cores=$$(echo "$(SIGNOFF_CORES)" | tr ' ' '\n' | sed -n "s/^$$name=//p"); \
+	  if [ -z "$$cores" ]; then \
+	    echo "no share of the cores for $$config in SIGNOFF_CORES" > build/signoff.$$name.log; \
+	    echo 1 > build/signoff.$$name.code; continue; \
+	  fi; \
+	  echo "signoff run $$config -j $$cores"; \
+	  ( signoff run $$config -j $$cores > build/signoff.$$name.log 2>&1; \
+	    echo $$? > build/signoff.$$name.code ) & \
 	done; \
 	wait; \
 	status=0; \
