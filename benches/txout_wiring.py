@@ -17,7 +17,7 @@ WIRING = ROOT / "build" / "gds" / "txout_wiring.json"
 LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 MAIN_SLICES, POST_SLICES = 20, 12
 REFERENCE_AMPS = 100e-6
-# The steered side's load keeps 50 / (50 + 150) of the slice current against the far end and the other load.
+# The steered side's load keeps 150 / (50 + 150) of the slice current against the far end and the other load.
 FAR_SHARE_KEPT = 0.75
 UI = 500e-12
 DATA_START = 1.1e-9
