@@ -513,6 +513,15 @@ def stop_time(bits, ui=UI):
     return CLOCK_START + (len(bits) + 3) * ui
 
 
+def step_stop_time(main_bits, ui=UI):
+    """End of the step transient, at the end of the pattern's trailing zeros.
+
+    The last step is read until STEP_RUN - 1 UI after its crossing, which comes about 1.5 UI
+    after its data edge (2.1 UI at slow and 2.5 Gb/s), so the three trailing zeros cover it.
+    """
+    return CLOCK_START + len(main_bits) * ui
+
+
 def transient_control(vectors, stop, max_step, out):
     """Control block of a clocked transient that writes the vectors to out on a 1 ps grid."""
     return f""".control
@@ -572,7 +581,7 @@ xcw_txn txn 0 cparasitic c={LANE_WIRE_FF}f
 {_load("txp", "txn", far_length)}
 .nodeset v(ibias)=0.75 v(txp)={{vdd-0.2}} v(txn)={{vdd-0.2}}
 
-{transient_control(vectors, stop_time(main_bits, ui), max_step, run_dir / 'step.txt')}"""
+{transient_control(vectors, step_stop_time(main_bits, ui), max_step, run_dir / 'step.txt')}"""
     path = run_dir / "step.sp"
     path.write_text(deck)
     return path
@@ -690,7 +699,7 @@ def measure_step(run_dir, main_bits, post_bits, vdd, tau, ui=UI):
     wave = measure.read_wrdata(run_dir / "step.txt", names)
     t = wave["time"]
     settled_start = CLOCK_START + SETTLED_UI * ui
-    stop = stop_time(main_bits, ui)
+    stop = step_stop_time(main_bits, ui)
     if t[-1] < stop - ui / 10:
         raise ValueError(f"the transient ends at {t[-1]:.4e} s, short of {stop:.4e} s")
     vdiff = wave["v(txp)"] - wave["v(txn)"]
@@ -847,17 +856,21 @@ def all_decks(run_dir, header, netlist, vdd, far_length, ui=UI):
 
 
 def characterise(run_dir, header, netlist, vdd, corner, temp=None, out=None, report=print, ui=UI,
-                 workers=None):
+                 workers=None, far_leg=None):
     """Measure the driver parameters at one corner and write the parameter file.
 
     The header sets the corner. Without temp, $SIGNOFF_TEMP gives the temperature
-    that the file records. The transients are clocked at one bit every ui, and
-    three decks run side by side unless workers is smaller.
+    that the file records. The transients are clocked at one bit every ui. Under
+    signoff ($SIGNOFF_DIR set) the decks run one at a time, and otherwise three run
+    side by side unless workers is smaller. far_leg is the (length, ohms) of a far-end
+    leg already sized at this corner.
     """
     if temp is None:
         if "SIGNOFF_TEMP" not in os.environ:
             raise ValueError("no temperature given and SIGNOFF_TEMP is not set")
         temp = float(os.environ["SIGNOFF_TEMP"])
+    if workers is None:
+        workers = 1 if os.environ.get("SIGNOFF_DIR") else 3
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
@@ -869,15 +882,29 @@ def characterise(run_dir, header, netlist, vdd, corner, temp=None, out=None, rep
         report(f"characterise {corner}: {message} ({time.monotonic() - began:.0f} s)")
 
     # Size the far-end legs
-    far_length, far_ohms = termination.size_far_leg(run_dir, header)
-    progress(f"far-end leg {far_ohms:.3f} ohm at l = {far_length * 1e6:.4f} um")
+    if far_leg is None:
+        far_length, far_ohms = termination.size_far_leg(run_dir, header)
+        progress(f"far-end leg {far_ohms:.3f} ohm at l = {far_length * 1e6:.4f} um")
+    else:
+        far_length, far_ohms = far_leg
+        progress(f"far-end leg {far_ohms:.3f} ohm at l = {far_length * 1e6:.4f} um, as sized by the caller")
 
-    # Run the decks, the longest first, at most three ngspice at once
-    progress(f"timing transient at code {TIMING_CODE}, step transient, combiner levels at codes 0 to {CODES - 1}, "
-             "rppd and pads, and output capacitance")
+    # Run the decks, the longest first
+    # signoff counts one core for each bench run, so under signoff the decks go one at a time.
     decks = all_decks(run_dir, header, netlist, vdd, far_length, ui)
-    with ThreadPoolExecutor(max_workers=min(3, workers or 3)) as pool:
-        list(pool.map(lambda deck: run_ngspice(deck, run_dir), decks))
+    titles = {"timing": f"timing transient at code {TIMING_CODE}", "step": "step transient",
+              "levels": f"combiner levels at codes 0 to {CODES - 1}", "passive": "rppd and pads",
+              "output": "output capacitance"}
+
+    def run(deck):
+        progress(f"{titles[deck.stem]} started")
+        text = run_ngspice(deck, run_dir)
+        progress(f"{titles[deck.stem]} done")
+        return text
+
+    progress(f"{len(decks)} decks, {min(3, workers)} at a time")
+    with ThreadPoolExecutor(max_workers=min(3, workers)) as pool:
+        list(pool.map(run, decks))
 
     # Read the results and write the parameter file
     parameters, grid, step, figures = read_runs(run_dir, vdd, corner, temp, ui)

@@ -1,5 +1,6 @@
 # Driver characterisation tests
 
+import threading
 import time
 from pathlib import Path
 
@@ -231,9 +232,10 @@ def typical(tmp_path_factory):
     header = corners.write_header(folder / "header.spice", process="tt", temp=27, vdd=1.2)
     netlist = folder / "cells.spice"
     netlist.write_text("".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in CELLS))
-    print("\n    characterising the driver at tt with the kit, about two and a half minutes", flush=True)
+    print("\n    characterising the driver at tt with the kit, about two minutes", flush=True)
     began = time.monotonic()
-    path = chz.characterise(folder / "run", header, netlist, 1.2, "tt", 27,
+    # One deck at a time, because pytest runs beside the sign-off, which holds every core.
+    path = chz.characterise(folder / "run", header, netlist, 1.2, "tt", 27, workers=1,
                             report=lambda message: print(f"    {message}", flush=True))
     print(f"    characterised in {time.monotonic() - began:.0f} s", flush=True)
     return chz.read_parameters(path)
@@ -265,3 +267,50 @@ def test_typical_step_and_delays(typical, report):
     main = (typical["pad_delay_main_rise_ps"] + typical["pad_delay_main_fall_ps"]) / 2
     assert all(abs(typical[f"pad_delay_{stream}_{direction}_ps"] - main) < 20
                for stream in ("main", "post") for direction in ("rise", "fall"))
+
+
+def run_counted(tmp_path, monkeypatch, signoff_dir):
+    """Run characterise on stand-in decks and return the most that ran at once and the far-end length used."""
+    lock = threading.Lock()
+    running, peak, lengths = [], [0], []
+
+    def fake_run(deck, run_dir):
+        with lock:
+            running.append(deck)
+            peak[0] = max(peak[0], len(running))
+        time.sleep(0.2)
+        with lock:
+            running.remove(deck)
+        return ""
+
+    def fake_decks(run_dir, header, netlist, vdd, far_length, ui):
+        lengths.append(far_length)
+        return [tmp_path / f"{name}.sp" for name in ("timing", "step", "levels", "passive", "output")]
+
+    monkeypatch.setattr(chz, "run_ngspice", fake_run)
+    monkeypatch.setattr(chz, "all_decks", fake_decks)
+    monkeypatch.setattr(chz, "read_runs", lambda *args: ({"output_ff": 1000.0}, None, None, {}))
+    monkeypatch.setattr(chz, "write_parameters", lambda out, parameters: out)
+    monkeypatch.setattr(chz, "write_spiceinit", lambda folder: None)
+    if signoff_dir:
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    else:
+        monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    lines = []
+    chz.characterise(tmp_path / "characterise", tmp_path / "header.spice", tmp_path / "cells.spice", 1.2,
+                              "tt", temp=27, report=lines.append, far_leg=(2.0404e-6, 49.999))
+    print("\n".join(lines), flush=True)
+    return peak[0], lengths, lines
+
+
+def test_decks_one_at_a_time_under_signoff(tmp_path, monkeypatch):
+    peak, lengths, lines = run_counted(tmp_path, monkeypatch, signoff_dir=True)
+    assert peak == 1
+    assert lengths == [2.0404e-6]
+    assert sum("started" in line for line in lines) == 5 and sum(" done" in line for line in lines) == 5
+
+
+def test_decks_side_by_side_outside_signoff(tmp_path, monkeypatch):
+    peak, lengths, lines = run_counted(tmp_path, monkeypatch, signoff_dir=False)
+    assert peak == 3
+    assert lengths == [2.0404e-6]
