@@ -18,7 +18,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from raistep import budget_eye, budget_latency, characterise, crossing, measure, prbs, termination, training  # noqa: E402
+from raistep import (budget_eye, budget_latency, channel, characterise, crossing, measure, prbs,  # noqa: E402
+                     termination, training)
 from raistep.plot_eye import plot_eye  # noqa: E402
 from raistep.revision import revision  # noqa: E402
 from raistep.spice import write_spiceinit  # noqa: E402
@@ -31,6 +32,7 @@ LANE_LOSS_DB = 14.0
 SUPPLIES = {"clock": "i(vddck)", "serializer": "i(vdddig)", "driver": "i(vddtx)", "bias": "i(vaux)"}
 WAVES = ["v(txp)", "v(txn)", "v(farp)", "v(farn)", "v(ck250)", *SUPPLIES.values()]
 DEFAULT_PATTERN = "prbs7"
+PROGRESS_SECONDS = 30
 # `signoff sim ... --at pattern=15 --at bits=640` sets these for a run outside CI
 PATTERN_BY_ORDER = {"7": "prbs7", "15": "prbs15", "31": "prbs31"}
 
@@ -117,7 +119,8 @@ def post_lines(code):
     return " ".join("vdddig" if index < code else "0" for index in range(12))
 
 
-def write_deck(run_dir, header, netlist, levels, channel_file, words, code, stop, timing, vdd, far_length):
+def write_deck(run_dir, header, netlist, levels, channel_file, words, code, stop, timing, vdd, far_length,
+               channel_ohms=None, nodeset=None):
     clocks = "".join([
         clock_source("ck250", "ck250", timing.period(8), timing.start, timing.slow_edge),
         clock_source("ck500", "ck500", timing.period(4), timing.start + timing.ck500_delay,
@@ -131,11 +134,27 @@ def write_deck(run_dir, header, netlist, levels, channel_file, words, code, stop
     data_pins = " ".join(f"d{bit}" for bit in range(8))
     far_legs = (termination.leg("xtermp", "farp", "farcm", far_length)
                 + termination.leg("xtermn", "farn", "farcm", far_length))
+    if channel_ohms is None:
+        name = "lane"
+        channel_include = f".include {channel_file}\n"
+        line = "xchannel txp txn farp farn channel\n"
+        analysis = f"""save {' '.join(WAVES)}
+tran 1p {stop:.6e} 0 20p
+linearize
+wrdata {run_dir / 'lane.txt'} {' '.join(WAVES)}"""
+    else:
+        name = "lane_dc"
+        channel_include = ""
+        line = f"rchannelp txp farp {channel_ohms:.9g}\nrchanneln txn farn {channel_ohms:.9g}\n"
+        analysis = f"""op
+set filetype=ascii
+write {run_dir / 'lane_dc.raw'}"""
+    if nodeset:
+        channel_include += f".include {nodeset}\n"
     deck = f"""* Raistep lane
 .include {header}
 .include {netlist}
-{levels}.include {channel_file}
-
+{levels}{channel_include}
 * supplies, one for each domain of the lane
 vddck vddck 0 {{vdd}}
 vdddig vdddig 0 {{vdd}}
@@ -152,8 +171,7 @@ ibias vaux ibias dc 100u
 xlane {data_pins} ck250 ck500 ck1g ck2g {post_lines(code)} ibias txp txn vddck vdddig vddtx 0 tx_lane
 
 * channel and far end
-xchannel txp txn farp farn channel
-xfarpadp farp vfar 0 txpad
+{line}xfarpadp farp vfar 0 txpad
 xfarpadn farn vfar 0 txpad
 {far_legs}xdecap farcm 0 cap_cmim w=36u l=36u
 
@@ -166,15 +184,12 @@ option klu
 * Tie every node to ground through 1 Tohm, because the dynamic nodes of the
 * TSPC latches float at DC and the operating point can fail without it.
 option rshunt=1e12
-save {' '.join(WAVES)}
-tran 1p {stop:.6e} 0 20p
-linearize
-wrdata {run_dir / 'lane.txt'} {' '.join(WAVES)}
+{analysis}
 quit 0
 .endc
 .end
 """
-    path = run_dir / "lane.sp"
+    path = run_dir / f"{name}.sp"
     path.write_text(deck)
     return path
 
@@ -228,20 +243,112 @@ xpadn txn vddtx vss txpad
     return path
 
 
-def run_ngspice(deck, run_dir, log_name):
+def run_ngspice(deck, run_dir, log_name, stop=None):
     log = run_dir / log_name
+    began = time.monotonic()
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir,
-                                stdout=handle, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=run_dir,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        while True:
+            try:
+                returncode = process.wait(timeout=PROGRESS_SECONDS)
+                break
+            except subprocess.TimeoutExpired:
+                if stop is not None:
+                    print(transient_progress(log, stop, time.monotonic() - began), flush=True)
     text = log.read_text(errors="replace")
     # A transient operating point leaves the channel's T lines out of step with the lane.
     failed = [line for line in text.splitlines()
               if line.startswith("Error") or "Simulation interrupted" in line or "doAnalyses" in line
               or "Transient op started" in line]
-    if result.returncode != 0 or failed:
-        reason = failed[0] if failed else f"exit {result.returncode}"
+    if returncode != 0 or failed:
+        reason = failed[0] if failed else f"exit {returncode}"
         raise RuntimeError(f"ngspice failed on {deck}: {reason}; see {log}")
     return text
+
+
+def transient_progress(log, stop, seconds):
+    """One line on how far a running transient has got, from ngspice's progress in its log."""
+    with open(log, "rb") as handle:
+        handle.seek(0, os.SEEK_END)
+        handle.seek(max(0, handle.tell() - 4096))
+        tail = handle.read().decode(errors="replace")
+    reached = re.findall(r"Reference value\s*:\s*([-+0-9.eE]+)", tail)
+    if not reached:
+        return f"lane transient: operating point ({seconds:.0f} s)"
+    simulated = float(reached[-1])
+    return (f"lane transient: {simulated * 1e9:.1f} ns of {stop * 1e9:.1f} ns simulated "
+            f"({simulated / stop:.0%}, {seconds:.0f} s)")
+
+
+# ngspice's notes on each fallback of the operating point, in the order that it tries them
+OP_METHODS = (("dynamic gmin stepping", "Starting dynamic gmin stepping", "Dynamic gmin stepping completed"),
+              ("spice3 gmin stepping", "Starting spice3 gmin stepping", "spice3 gmin stepping completed"),
+              ("true gmin stepping", "Starting true gmin stepping", "True gmin stepping completed"),
+              ("source stepping", "Starting source stepping", "Source stepping completed"))
+
+
+def operating_point_method(text):
+    """Name the method by which ngspice reached the one operating point in its log."""
+    if "Transient op started" in text:
+        return "transient operating point"
+    method = "Newton iteration"
+    for name, started, completed in OP_METHODS:
+        if started in text:
+            if completed not in text:
+                method = f"{name}, not completed"
+                continue
+            return name
+    if method != "Newton iteration":
+        raise RuntimeError(f"the operating point log holds {method} and no completed method")
+    return method
+
+
+def channel_dc_ohms(channel_file, run_dir):
+    """Series resistance of each line at DC for a differential current, from the written channel."""
+    deck = run_dir / "channel_dc.sp"
+    deck.write_text(f"""* Raistep channel at DC
+.include {channel_file}
+xchannel inp inn outp outn channel
+iinp 0 inp dc 1m
+iinn inn 0 dc 1m
+voutp outp 0 0
+voutn outn 0 0
+.control
+op
+let line_ohms = (v(inp) - v(inn)) / 2e-3
+echo "line_ohms $&line_ohms"
+quit 0
+.endc
+.end
+""")
+    text = run_ngspice(deck, run_dir, "channel_dc.log")
+    found = re.findall(r"^line_ohms (\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1 or not float(found[0]) > 0:
+        raise RuntimeError(f"the channel's DC resistance cannot be read; see {run_dir / 'channel_dc.log'}")
+    return float(found[0])
+
+
+def write_nodeset(raw_file, path):
+    """A .nodeset line for every circuit node of an ASCII operating-point file, and the count.
+
+    Device-internal nodes (named with #) are left out, because .nodeset cannot name them.
+    """
+    text = Path(raw_file).read_text(errors="replace")
+    head, separator, values = text.partition("Values:\n")
+    if not separator or "Variables:\n" not in head:
+        raise RuntimeError(f"{raw_file} is not an ASCII operating-point file")
+    variables = [line.split() for line in head.split("Variables:\n", 1)[1].splitlines() if line.strip()]
+    numbers = values.split()[1:]
+    if len(numbers) != len(variables):
+        raise RuntimeError(f"{raw_file} holds {len(numbers)} values for {len(variables)} variables")
+    lines = [f".nodeset {name}={float(value):.9g}" for (_, name, kind, *_), value in zip(variables, numbers)
+             if kind == "voltage" and "#" not in name]
+    if not lines:
+        raise RuntimeError(f"{raw_file} holds no node voltage")
+    Path(path).write_text("* Node set from the lane's DC solution with the channel as its DC resistance\n"
+                          + "\n".join(lines) + "\n")
+    return len(lines)
 
 
 def rising_edges(t, v, threshold):
@@ -655,6 +762,44 @@ def run_page(args):
     return 1 if failures else 0
 
 
+def new_lines(log, shown, since):
+    """Lines of a growing log after the first `shown`, once the log is newer than `since`."""
+    try:
+        if log.stat().st_mtime < since:
+            return []
+        text = log.read_text(errors="replace")
+    except FileNotFoundError:
+        return []
+    complete = text[:text.rfind("\n") + 1].splitlines()
+    return complete[shown:]
+
+
+def follow(corner):
+    """Run the lane under signoff sim at one corner and print the bench's lines as it writes them."""
+    out = Path("build") / "signoff" / "raistep.sim.lane"
+    command = ["signoff", "sim", "signoff/raistep.toml", "lane", "--corner", corner, "--samples", "0",
+               "--out", str(out)]
+    print(" ".join(command), flush=True)
+    began = time.time()
+    # signoff sim prints the bench's output only when the bench ends, so the bench's own log is read as it grows.
+    log = ROOT / out / "spec" / "lane" / corner / "command.log"
+    summary = ROOT / "build" / f"lane.{corner}.log"
+    summary.parent.mkdir(parents=True, exist_ok=True)
+    shown = 0
+    with open(summary, "w") as handle:
+        process = subprocess.Popen(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+        while process.poll() is None:
+            time.sleep(2)
+            for line in new_lines(log, shown, began):
+                print(f"  {line}", flush=True)
+                shown += 1
+    for line in new_lines(log, shown, began):
+        print(f"  {line}", flush=True)
+    print(summary.read_text(errors="replace"), end="", flush=True)
+    print(f"signoff sim exited {process.returncode} after {(time.time() - began) / 60:.1f} min", flush=True)
+    return process.returncode
+
+
 def main():
     parser = argparse.ArgumentParser(description="Raistep lane and model bench")
     parser.add_argument("--model-only", action="store_true",
@@ -676,7 +821,11 @@ def main():
     parser.add_argument("--page", type=Path, metavar="FILE",
                         help="run the lane under signoff sim with --pattern and --bits and write its results page")
     parser.add_argument("--page-corner", default="slow", help="corner of the --page run (default slow)")
+    parser.add_argument("--follow", metavar="CORNER",
+                        help="run the lane under signoff sim at CORNER and print its progress as it runs")
     args = parser.parse_args()
+    if args.follow:
+        sys.exit(follow(args.follow))
     if args.pattern is None:
         args.pattern = environment_choice("pattern", pattern_from_order) or DEFAULT_PATTERN
     if args.bits is None:
@@ -721,7 +870,9 @@ def main():
     print(f"far-end legs {far_ohms:.3f} ohm at l = {far_length * 1e6:.4f} um", flush=True)
 
     # Size the run from the channel's flight time
-    flight = budget_eye.flight_ps(channel_file) * 1e-12
+    # The step run stops at twice the line's delay, well past its 50 % point.
+    flight_stop = 2 * channel.line_for_loss(args.loss_db).delay()
+    flight = budget_eye.flight_ps(channel_file, stop=flight_stop) * 1e-12
     bits = budget_eye.run_bits(flight * 1e12, unit_interval=ui) + args.bits - budget_eye.COMPARED_BITS
     bits = 8 * ((bits + 7) // 8)
     print(f"channel flight {flight * 1e9:.2f} ns, run of {bits} bits", flush=True)
@@ -736,7 +887,8 @@ def main():
     params = None
     if args.ideal is None:
         print("characterising the driver blocks", flush=True)
-        params = characterise.characterise(run_dir / "characterise", header, netlist, vdd, corner, ui=ui)
+        params = characterise.characterise(run_dir / "characterise", header, netlist, vdd, corner, ui=ui,
+                                           far_leg=(far_length, far_ohms))
         print(f"model parameters in {params}", flush=True)
 
     # Train the post code on the model
@@ -769,8 +921,27 @@ def main():
     else:
         levels = [behavioural_lane(run_dir, sent, code, args.ideal, timing)]
         print(f"running an ideal stand-in for tx_lane with {args.ideal} UI latency", flush=True)
-    deck = write_deck(run_dir, header, netlist, levels, channel_file, words, code, stop, timing, vdd, far_length)
-    run_ngspice(deck, run_dir, "lane.log")
+
+    # Solve the lane at DC with the channel as its DC resistance
+    # Without this node set, Newton iteration and both gmin methods fail on the channel's mode split
+    # and wave sources at most corners, and only source stepping reaches the operating point.
+    channel_ohms = channel_dc_ohms(channel_file, run_dir)
+    deck = write_deck(run_dir, header, netlist, levels, channel_file, words, code, stop, timing, vdd, far_length,
+                      channel_ohms=channel_ohms)
+    text = run_ngspice(deck, run_dir, "lane_dc.log")
+    print(f"lane DC solution with the channel as {channel_ohms:.4f} ohm a line: {operating_point_method(text)}",
+          flush=True)
+    nodes = write_nodeset(run_dir / "lane_dc.raw", run_dir / "lane_nodeset.sp")
+
+    # Run the lane transient from that node set
+    deck = write_deck(run_dir, header, netlist, levels, channel_file, words, code, stop, timing, vdd, far_length,
+                      nodeset=run_dir / "lane_nodeset.sp")
+    print(f"lane transient to {stop * 1e9:.1f} ns from a node set of {nodes} nodes", flush=True)
+    text = run_ngspice(deck, run_dir, "lane.log", stop=stop)
+    method = operating_point_method(text)
+    print(f"lane operating point: {method}", flush=True)
+    if method not in ("Newton iteration", "dynamic gmin stepping", "spice3 gmin stepping", "true gmin stepping"):
+        raise RuntimeError(f"the lane's operating point came from {method}; see {run_dir / 'lane.log'}")
 
     # Measure and print the figures
     plot = args.plot or run_dir / "far_end_eye.png"

@@ -119,11 +119,11 @@ def best_code(main_unit=UNIT_CURRENT, post_unit=UNIT_CURRENT, swing=None, rise_t
 
 
 # 50 % point of the far-end step on the written subcircuit, from the source's own 50 % point
-def flight_ps(subckt_file, folder=None):
+def flight_ps(subckt_file, folder=None, stop=100e-9):
     subckt_file = Path(subckt_file)
     if not subckt_file.is_file():
         raise FileNotFoundError(f"no channel subcircuit at {subckt_file}")
-    start, edge, stop = 100e-12, 40e-12, 100e-9
+    start, edge = 100e-12, 40e-12
     with tempfile.TemporaryDirectory() as scratch:
         time, voltage, final = channel.simulate_transient(
             subckt_file, folder or scratch, f"pulse(0 0.5 {start:g} {edge:g} {edge:g} 1 2)", stop, step=2e-12)
