@@ -50,9 +50,9 @@ signoff: model logic extract | build
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
-# Lane at one corner, not a sign-off
+# Lane at one corner, not a sign-off; the bench's progress is printed while it runs
 lane: setup model logic extract
-	signoff sim signoff/raistep.toml lane --corner $(CORNER) --samples 0
+	$(PYTHON) benches/lane.py --follow $(CORNER)
 
 # Logic through the stock OpenROAD flow once, not a sign-off
 .PHONY: flow

@@ -100,9 +100,8 @@ option rshunt=1e12
 * Go straight to gmin stepping. Direct Newton iteration diverges on txout, so every operating
 * point ended in gmin stepping anyway, after 100 wasted iterations.
 option noopiter
-* Both options hold for the sizing operating point alone, because reset clears them. The
-* transients run without them, as they did in every recorded run: set again after reset,
-* 1 Gohm moved the swing at tt from 402.3 to 397.6 mVppd.
+* reset clears both. noopiter is set again after it and rshunt is not, because 1 Gohm set
+* again after reset moved the swing at tt from 402.3 to 397.6 mVppd.
 
 * size the far-end legs
 * The far end stands for a receiver on another die, so its legs are held at 50 ohm at every
@@ -119,6 +118,9 @@ alterparam far_length = $&leg_length
 reset
 * save after reset, which clears the list
 save v(outp) v(outn) v(farleg)
+
+* go straight to gmin stepping at every code
+option noopiter
 
 * set the stop time of code 0
 * Code 0 runs to the latest sample that its crossing check allows. Later codes stop 0.1 ns after
