@@ -516,8 +516,8 @@ def stop_time(bits, ui=UI):
 def step_stop_time(main_bits, ui=UI):
     """End of the step transient, at the end of the pattern's trailing zeros.
 
-    The last step is read until STEP_RUN - 1 UI after its crossing, which comes about 1.5 UI
-    after its data edge (2.1 UI at slow and 2.5 Gb/s), so the three trailing zeros cover it.
+    The last step is read until STEP_RUN - 1 UI after its crossing, which comes 1.4 to 1.7 UI
+    after its data edge (1.7 UI at slow and 2.5 Gb/s), so the three trailing zeros cover it.
     """
     return CLOCK_START + len(main_bits) * ui
 
