@@ -436,12 +436,12 @@ quit 0
 
 
 def level_deck(run_dir, header, netlist, far_length):
-    """One DC sweep of a control voltage s from 0 to 51: code s // 4 and input case s % 4."""
+    """One DC sweep of a control voltage s from 0 to 51: input case s // 13 and code s % 13."""
     posts = " ".join(f"post{index}" for index in range(12))
-    cases = len(LEVEL_CASES)
-    thermometer = "".join(f"bpost{index} post{index} 0 v = v(sweep) > {cases * (index + 1) - 0.5} ? {{vdd}} : 0\n"
+    code = f"(v(sweep) - {CODES} * floor(v(sweep) / {CODES} + 0.01))"
+    thermometer = "".join(f"bpost{index} post{index} 0 v = {code} > {index + 0.5} ? {{vdd}} : 0\n"
                           for index in range(12))
-    case = f"(v(sweep) - {cases} * floor(v(sweep) / {cases} + 0.1))"
+    case = f"floor(v(sweep) / {CODES} + 0.01)"
     inputs = []
     for position, name in ((0, "m"), (1, "p")):
         ones = [index for index, levels in enumerate(LEVEL_CASES) if levels[position]]
@@ -460,9 +460,9 @@ vsupdrv vdrv 0 {{vdd}}
 iref vdd ibias dc 100u
 
 * static inputs through kit inverters, code and inputs from one swept control
-* One DC sweep starts each point from the last solution. An alterparam and reset loop
-* would solve every point from scratch, and those fall back to gmin stepping at about
-* 2 s a point.
+* One DC sweep starts each point from the last solution. The code steps inside each input
+* case, because a step of the code converges by Newton iteration from the last point and a
+* change of the inputs needs gmin stepping.
 vsweep sweep 0 0
 {"".join(inputs)}{_drivers()}{thermometer}
 * resync latches held transparent
@@ -479,7 +479,10 @@ xdut m mb p pb ck {posts} ibias outp outn vddlat vdd 0 txout
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-dc vsweep 0 {CODES * cases - 1} 1
+* Newton iteration from the last point stops within the default reltol of 1e-3, about 1 uV
+* off the solution that gmin stepping reaches, so every point converges to 1e-6 and 1 nV.
+option reltol=1e-6 vntol=1e-9
+dc vsweep 0 {CODES * len(LEVEL_CASES) - 1} 1
 wrdata {run_dir / 'levels.txt'} v(outp) v(outn) v(xdut.dm) v(xdut.dp) v(post0) v(post11)
 quit 0
 .endc
@@ -667,16 +670,16 @@ def read_levels(run_dir):
     vdd = max(np.max(dm_wave), np.max(dp_wave))
 
     # Check that the inputs and code were applied
-    codes = np.arange(sweep.size) // cases
+    codes = np.arange(sweep.size) % CODES
     for index, (dm, dp) in enumerate(LEVEL_CASES):
-        rows = np.arange(index, sweep.size, cases)
+        rows = np.arange(index * CODES, (index + 1) * CODES)
         if np.any((dm_wave[rows] > vdd / 2) != bool(dm)) or np.any((dp_wave[rows] > vdd / 2) != bool(dp)):
             raise ValueError(f"the combiner inputs do not read dm={dm} dp={dp} at every code")
     if np.any((wave["v(post0)"] > vdd / 2) != (codes > 0)) or np.any((wave["v(post11)"] > vdd / 2) != (codes > 11)):
         raise ValueError("post[0] and post[11] do not follow the code")
 
     vdiff = wave["v(outp)"] - wave["v(outn)"]
-    return {case: vdiff[index::cases] for index, case in enumerate(LEVEL_CASES)}
+    return {case: vdiff[index * CODES:(index + 1) * CODES] for index, case in enumerate(LEVEL_CASES)}
 
 
 def post_feedthrough(t, vdiff, post_crossings, ui):
