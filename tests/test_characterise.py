@@ -314,3 +314,32 @@ def test_decks_side_by_side_outside_signoff(tmp_path, monkeypatch):
     peak, lengths, lines = run_counted(tmp_path, monkeypatch, signoff_dir=False)
     assert peak == 3
     assert lengths == [2.0404e-6]
+
+
+def write_levels(path, order):
+    """A levels.txt whose differential level names its input case and code, rows in the given order."""
+    rows = []
+    for sweep, (case, code) in enumerate(order):
+        dm, dp = chz.LEVEL_CASES[case]
+        level = (1 if case in (0, 1) else -1) * (0.1 + 0.01 * code + 0.001 * case)
+        rows.append([sweep, 1.0 + level / 2, 1.0 - level / 2, 1.2 * dm, 1.2 * dp,
+                     1.2 * (code > 0), 1.2 * (code > 11)])
+    header = " v-sweep v(outp) v(outn) v(xdut.dm) v(xdut.dp) v(post0) v(post11)\n"
+    path.write_text(header + "".join(" " + " ".join(f"{value: .8e}" for value in row) + "\n" for row in rows))
+
+
+def test_levels_read_case_by_case(tmp_path):
+    cases = range(len(chz.LEVEL_CASES))
+    write_levels(tmp_path / "levels.txt", [(case, code) for case in cases for code in range(chz.CODES)])
+    levels = chz.read_levels(tmp_path)
+    for case, inputs in enumerate(chz.LEVEL_CASES):
+        sign = 1 if case in (0, 1) else -1
+        expected = sign * (0.1 + 0.01 * np.arange(chz.CODES) + 0.001 * case)
+        assert np.allclose(levels[inputs], expected, atol=1e-9), inputs
+
+
+def test_levels_in_the_old_order_fail(tmp_path):
+    cases = range(len(chz.LEVEL_CASES))
+    write_levels(tmp_path / "levels.txt", [(case, code) for code in range(chz.CODES) for case in cases])
+    with pytest.raises(ValueError, match="do not read"):
+        chz.read_levels(tmp_path)
