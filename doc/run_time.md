@@ -36,7 +36,7 @@ The bench prints each deck as it starts and ends, and `make lane` prints the ben
 
 The lane deck's operating point used to fail Newton iteration and both gmin methods because of the channel's controlled sources, as the failure note "Lane operating point reached only by source stepping" describes. The lane bench now solves the lane at DC with the channel as its DC resistance and starts the transient from that solution as a node set. The bench prints the method of both operating points, and a lane whose operating point came from source stepping or a transient start fails.
 
-| Corner | Method before (CI run of 51497bb) | Method after (`signoff sim`) |
+| Lane bench and corner | Method before (CI run of 51497bb) | Method after (`signoff sim`) |
 |---|---|---|
 | tt | source stepping | Newton iteration |
 | slow | source stepping | Newton iteration |
@@ -44,6 +44,8 @@ The lane deck's operating point used to fail Newton iteration and both gmin meth
 | sf | source stepping | Newton iteration |
 | fs | dynamic gmin stepping | Newton iteration |
 | slow at -40 °C | dynamic gmin stepping (eee2d54) | Newton iteration |
+| lane_2g5 bench at slow | source stepping | Newton iteration |
+| lane_1g bench at fast and 125 °C | source stepping | Newton iteration |
 
 The DC solution itself converges by dynamic gmin stepping at every corner above. Where the old operating point came from gmin stepping, every figure of the lane is the same to its last printed digit. Where it came from source stepping, the new start moves the operating point within ngspice's tolerance, and the last of six printed digits moves in some figures:
 
@@ -58,7 +60,7 @@ The DC solution itself converges by dynamic gmin stepping at every corner above.
 | model_width_error_pct | 1.7805, 1.78043 | 1.76428, 1.76427 | 1.4519, 1.45197 | 1.07244, same |
 | model_dj_error_pct | 13.601, 13.6004 | 13.0671, 13.067 | 11.7565, 11.7569 | 9.04608, same |
 
-Each cell gives the figure before and after. The bit count, errors, trained code, latency and the model's own eye moved at no corner, and at fs and at slow at -40 °C no figure moved. At tt the far-end waveform written by the lane (7 digits) differs by at most one step of its last digit (0.1 uV) after 40 ns.
+Each cell gives the figure before and after. The bit count, errors, trained code, latency and the model's own eye moved at no corner, and at fs and at slow at -40 °C no figure moved. The lane_2g5 bench at slow moved in the eye height (68.6754 mV to 68.6755 mV) and the model's height and width errors (0.811923 % to 0.811834 %, 2.20259 % to 2.20258 %). The lane_1g bench at fast and 125 °C, which also takes the new level sweep, moved in the jitter (0.0562142 UI to 0.0562139 UI), the clock energy (0.855061 pJ/bit to 0.85506 pJ/bit) and the model's three errors, and now runs in 8.4 min and 8.4 CPU-minutes under `signoff sim`. At tt the far-end waveform written by the lane (7 digits) differs by at most one step of its last digit (0.1 uV) after 40 ns.
 
 ## Trims
 
