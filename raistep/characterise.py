@@ -436,12 +436,12 @@ quit 0
 
 
 def level_deck(run_dir, header, netlist, far_length):
-    """One DC sweep of a control voltage s from 0 to 51: code s // 4 and input case s % 4."""
+    """One DC sweep of a control voltage s from 0 to 51: input case s // 13 and code s % 13."""
     posts = " ".join(f"post{index}" for index in range(12))
-    cases = len(LEVEL_CASES)
-    thermometer = "".join(f"bpost{index} post{index} 0 v = v(sweep) > {cases * (index + 1) - 0.5} ? {{vdd}} : 0\n"
+    code = f"(v(sweep) - {CODES} * floor(v(sweep) / {CODES} + 0.01))"
+    thermometer = "".join(f"bpost{index} post{index} 0 v = {code} > {index + 0.5} ? {{vdd}} : 0\n"
                           for index in range(12))
-    case = f"(v(sweep) - {cases} * floor(v(sweep) / {cases} + 0.1))"
+    case = f"floor(v(sweep) / {CODES} + 0.01)"
     inputs = []
     for position, name in ((0, "m"), (1, "p")):
         ones = [index for index, levels in enumerate(LEVEL_CASES) if levels[position]]
@@ -460,9 +460,9 @@ vsupdrv vdrv 0 {{vdd}}
 iref vdd ibias dc 100u
 
 * static inputs through kit inverters, code and inputs from one swept control
-* One DC sweep starts each point from the last solution. An alterparam and reset loop
-* would solve every point from scratch, and those fall back to gmin stepping at about
-* 2 s a point.
+* One DC sweep starts each point from the last solution. The code steps inside each input
+* case, because a step of the code converges by Newton iteration from the last point and a
+* change of the inputs needs gmin stepping.
 vsweep sweep 0 0
 {"".join(inputs)}{_drivers()}{thermometer}
 * resync latches held transparent
@@ -479,7 +479,10 @@ xdut m mb p pb ck {posts} ibias outp outn vddlat vdd 0 txout
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-dc vsweep 0 {CODES * cases - 1} 1
+* Newton iteration from the last point stops within the default reltol of 1e-3, about 1 uV
+* off the solution that gmin stepping reaches, so every point converges to 1e-6 and 1 nV.
+option reltol=1e-6 vntol=1e-9
+dc vsweep 0 {CODES * len(LEVEL_CASES) - 1} 1
 wrdata {run_dir / 'levels.txt'} v(outp) v(outn) v(xdut.dm) v(xdut.dp) v(post0) v(post11)
 quit 0
 .endc
@@ -511,6 +514,15 @@ def data_source(name, node, bits, vdd, ui=UI):
 
 def stop_time(bits, ui=UI):
     return CLOCK_START + (len(bits) + 3) * ui
+
+
+def step_stop_time(main_bits, ui=UI):
+    """End of the step transient, at the end of the pattern's trailing zeros.
+
+    The last step is read until STEP_RUN - 1 UI after its crossing, which comes 1.4 to 1.7 UI
+    after its data edge (1.7 UI at slow and 2.5 Gb/s), so the three trailing zeros cover it.
+    """
+    return CLOCK_START + len(main_bits) * ui
 
 
 def transient_control(vectors, stop, max_step, out):
@@ -572,7 +584,7 @@ xcw_txn txn 0 cparasitic c={LANE_WIRE_FF}f
 {_load("txp", "txn", far_length)}
 .nodeset v(ibias)=0.75 v(txp)={{vdd-0.2}} v(txn)={{vdd-0.2}}
 
-{transient_control(vectors, stop_time(main_bits, ui), max_step, run_dir / 'step.txt')}"""
+{transient_control(vectors, step_stop_time(main_bits, ui), max_step, run_dir / 'step.txt')}"""
     path = run_dir / "step.sp"
     path.write_text(deck)
     return path
@@ -658,16 +670,16 @@ def read_levels(run_dir):
     vdd = max(np.max(dm_wave), np.max(dp_wave))
 
     # Check that the inputs and code were applied
-    codes = np.arange(sweep.size) // cases
+    codes = np.arange(sweep.size) % CODES
     for index, (dm, dp) in enumerate(LEVEL_CASES):
-        rows = np.arange(index, sweep.size, cases)
+        rows = np.arange(index * CODES, (index + 1) * CODES)
         if np.any((dm_wave[rows] > vdd / 2) != bool(dm)) or np.any((dp_wave[rows] > vdd / 2) != bool(dp)):
             raise ValueError(f"the combiner inputs do not read dm={dm} dp={dp} at every code")
     if np.any((wave["v(post0)"] > vdd / 2) != (codes > 0)) or np.any((wave["v(post11)"] > vdd / 2) != (codes > 11)):
         raise ValueError("post[0] and post[11] do not follow the code")
 
     vdiff = wave["v(outp)"] - wave["v(outn)"]
-    return {case: vdiff[index::cases] for index, case in enumerate(LEVEL_CASES)}
+    return {case: vdiff[index * CODES:(index + 1) * CODES] for index, case in enumerate(LEVEL_CASES)}
 
 
 def post_feedthrough(t, vdiff, post_crossings, ui):
@@ -690,7 +702,7 @@ def measure_step(run_dir, main_bits, post_bits, vdd, tau, ui=UI):
     wave = measure.read_wrdata(run_dir / "step.txt", names)
     t = wave["time"]
     settled_start = CLOCK_START + SETTLED_UI * ui
-    stop = stop_time(main_bits, ui)
+    stop = step_stop_time(main_bits, ui)
     if t[-1] < stop - ui / 10:
         raise ValueError(f"the transient ends at {t[-1]:.4e} s, short of {stop:.4e} s")
     vdiff = wave["v(txp)"] - wave["v(txn)"]
@@ -847,17 +859,21 @@ def all_decks(run_dir, header, netlist, vdd, far_length, ui=UI):
 
 
 def characterise(run_dir, header, netlist, vdd, corner, temp=None, out=None, report=print, ui=UI,
-                 workers=None):
+                 workers=None, far_leg=None):
     """Measure the driver parameters at one corner and write the parameter file.
 
     The header sets the corner. Without temp, $SIGNOFF_TEMP gives the temperature
-    that the file records. The transients are clocked at one bit every ui, and
-    three decks run side by side unless workers is smaller.
+    that the file records. The transients are clocked at one bit every ui. Under
+    signoff ($SIGNOFF_DIR set) the decks run one at a time, and otherwise three run
+    side by side unless workers is smaller. far_leg is the (length, ohms) of a far-end
+    leg already sized at this corner.
     """
     if temp is None:
         if "SIGNOFF_TEMP" not in os.environ:
             raise ValueError("no temperature given and SIGNOFF_TEMP is not set")
         temp = float(os.environ["SIGNOFF_TEMP"])
+    if workers is None:
+        workers = 1 if os.environ.get("SIGNOFF_DIR") else 3
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
@@ -869,15 +885,29 @@ def characterise(run_dir, header, netlist, vdd, corner, temp=None, out=None, rep
         report(f"characterise {corner}: {message} ({time.monotonic() - began:.0f} s)")
 
     # Size the far-end legs
-    far_length, far_ohms = termination.size_far_leg(run_dir, header)
-    progress(f"far-end leg {far_ohms:.3f} ohm at l = {far_length * 1e6:.4f} um")
+    if far_leg is None:
+        far_length, far_ohms = termination.size_far_leg(run_dir, header)
+        progress(f"far-end leg {far_ohms:.3f} ohm at l = {far_length * 1e6:.4f} um")
+    else:
+        far_length, far_ohms = far_leg
+        progress(f"far-end leg {far_ohms:.3f} ohm at l = {far_length * 1e6:.4f} um, as sized by the caller")
 
-    # Run the decks, the longest first, at most three ngspice at once
-    progress(f"timing transient at code {TIMING_CODE}, step transient, combiner levels at codes 0 to {CODES - 1}, "
-             "rppd and pads, and output capacitance")
+    # Run the decks, the longest first
+    # signoff counts one core for each bench run, so under signoff the decks go one at a time.
     decks = all_decks(run_dir, header, netlist, vdd, far_length, ui)
-    with ThreadPoolExecutor(max_workers=min(3, workers or 3)) as pool:
-        list(pool.map(lambda deck: run_ngspice(deck, run_dir), decks))
+    titles = {"timing": f"timing transient at code {TIMING_CODE}", "step": "step transient",
+              "levels": f"combiner levels at codes 0 to {CODES - 1}", "passive": "rppd and pads",
+              "output": "output capacitance"}
+
+    def run(deck):
+        progress(f"{titles[deck.stem]} started")
+        text = run_ngspice(deck, run_dir)
+        progress(f"{titles[deck.stem]} done")
+        return text
+
+    progress(f"{len(decks)} decks, {min(3, workers)} at a time")
+    with ThreadPoolExecutor(max_workers=min(3, workers)) as pool:
+        list(pool.map(run, decks))
 
     # Read the results and write the parameter file
     parameters, grid, step, figures = read_runs(run_dir, vdd, corner, temp, ui)
