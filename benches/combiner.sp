@@ -117,7 +117,7 @@ let leg_length = 2.04e-6 + (50 - short_ohms) / ohms_per_metre
 alterparam far_length = $&leg_length
 reset
 * save after reset, which clears the list
-save v(outp) v(outn) v(farleg)
+save v(outp) v(outn) v(farleg) v(m) v(mb) v(ck2g_buf)
 
 * go straight to gmin stepping at every code
 option noopiter
@@ -164,6 +164,20 @@ while code le 12
     end
     set tcr0 = "$&tcr"
     set tcf0 = "$&tcf"
+
+    * time the data from its crossing at the resync inputs to the opening edge that takes it
+    let din = v(m) - v(mb)
+    let vmid = $post_level / 2
+    let tdata = -1e30
+    let topen = -1e30
+    meas tran tdata when din=0 rise=1 > /dev/null
+    meas tran topen when v(ck2g_buf)=vmid rise=1 from=$&tdata > /dev/null
+    if (tdata lt 0) + (topen lt 0) gt 0
+      echo "error: the data's crossing or the opening edge after it is missing"
+      quit 1
+    end
+    let data_lead_ps = (topen - tdata) * 1e12
+    echo "data_lead_ps = $&data_lead_ps"
     let stop = tcf + 7.5*unit + 100e-12
     set stop_time = "$&stop"
   end

@@ -163,8 +163,17 @@ def main():
         except (IndexError, ValueError):
             sys.exit(f"window_scan: --point takes CORNER:RATE_GBPS, got {args.point}")
 
-    # Run every point and step
-    tree = revision.revision()
+    # Run every point and step, noting the revision that the runs are made on
+    stamp = RUNS / "revision.txt"
+    if args.reuse:
+        try:
+            tree = stamp.read_text().strip()
+        except OSError:
+            sys.exit(f"window_scan: {stamp} is missing, so the runs cannot be measured again")
+    else:
+        tree = revision.revision()
+        RUNS.mkdir(parents=True, exist_ok=True)
+        stamp.write_text(tree + "\n")
     jobs = [(corner, rate, step) for corner, rate in points for step in STEPS_PS]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         folders = list(pool.map(lambda job: (job, simulate(*job, reuse=args.reuse)), jobs))
