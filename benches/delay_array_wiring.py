@@ -60,10 +60,15 @@ def read_devices(text, cell="delay_array"):
     return devices
 
 
-def part_of(device):
-    """The part whose supply terminals carry this device's current: a latch, the clock inverter, or None."""
+def part_of(device, inner=None):
+    """The part whose supply terminals carry this device's current: a latch, the clock inverter, or None.
+
+    inner maps an unlabelled net inside a latch (the middle of a second output stack, which has no
+    metal to carry a label) to that latch's number.
+    """
     name, _, drain, gate, source, _ = device
     latches = {int(match.group(1)) for net in (drain, gate, source) if (match := LATCH_NET.match(net))}
+    latches |= {inner[net] for net in (drain, source) if inner and net in inner}
     if len(latches) > 1:
         raise ValueError(f"device {name} joins latches {sorted(latches)}")
     if latches:
@@ -75,11 +80,30 @@ def part_of(device):
     return None
 
 
+def inner_nets(devices):
+    """Unlabelled nets that join a supply device to a device of one latch, by that latch's number."""
+    ports = set(PORTS) | {"ckb", "ckt"}
+    inner = {}
+    for name, _, drain, gate, source, _ in devices:
+        latches = {int(match.group(1)) for net in (drain, gate, source) if (match := LATCH_NET.match(net))}
+        if len(latches) != 1:
+            continue
+        for net in (drain, source):
+            if net in ports or LATCH_NET.match(net):
+                continue
+            latch = latches.pop()
+            latches.add(latch)
+            if inner.setdefault(net, latch) != latch:
+                raise ValueError(f"net {net} joins latches {inner[net]} and {latch}")
+    return inner
+
+
 def supply_terminals(devices):
     """Every (part, supply, device name, other net) whose drain or source lies on vdd or vss."""
     terminals = []
+    inner = inner_nets(devices)
     for device in devices:
-        part = part_of(device)
+        part = part_of(device, inner)
         if part is None:
             continue
         name, _, drain, _, source, _ = device

@@ -60,6 +60,19 @@ def test_unknown_supply_device_fails():
         bench.part_of(("xm9", "sg13_lv_nmos", "xl1_x", "xl2_x", "vss", "vss"))
 
 
+def test_second_stack_middle_node_belongs_to_its_latch():
+    print("attributing a clock device on an unlabelled stack node to the latch above it")
+    stack = [("xm50", "sg13_lv_nmos", "m", "xl1_x", "net_1_2", "vss"),
+             ("xm51", "sg13_lv_nmos", "net_1_2", "ckb", "vss", "vss")]
+    devices = bench.read_devices(NETLIST) + stack
+    assert ("l1", "vss", "xm51", "net_1_2") in bench.supply_terminals(devices)
+    with pytest.raises(ValueError, match="no known part"):
+        bench.supply_terminals(bench.read_devices(NETLIST) + stack[1:])
+    crossed = stack + [("xm52", "sg13_lv_nmos", "p", "xl3_x", "net_1_2", "vss")]
+    with pytest.raises(ValueError, match="joins latches"):
+        bench.supply_terminals(bench.read_devices(NETLIST) + crossed)
+
+
 def test_supply_terminals_in_both_orders():
     terminals = bench.supply_terminals(bench.read_devices(NETLIST))
     assert ("clock_inverter", "vdd", "xm0", "ckb") in terminals
