@@ -98,7 +98,7 @@ def test_failed_or_silent_run_fails_every_row():
 
 
 def test_worst_mismatch_sample_judges_the_row(report):
-    resync = [row for row in crossed.bench_rows() if row["bench"] == "resync"]
+    resync = [row for row in crossed.bench_rows() if row["bench"] == "resync" and row["figure"] == "skew_ps"]
     # the locked 20 ps row and the project's 5 ps row both judge the skew
     assert sorted(row["max"] for row in resync) == [5, 20]
     rows = [row for row in resync if row["max"] == 20]
@@ -187,7 +187,8 @@ def test_doc_names_sampled_nominal_and_stretch_runs(tmp_path):
         "combiner": "pe_max_db = 12\npe_step_max_db = 1.9\npe_step_min_db = 0.5\nswing_mvppd = 400\n",
         "serializer": "errors = 0\nsetup_min_ps = 260\nhold_min_ps = 20\n",
         "lane": LANE_LOG,
-        "resync": "skew_ps = 4.5\nskew_delay_array_ps = 8\n",
+        "resync": ("skew_ps = 4.5\nskew_delay_array_ps = 8\nhold_min_ps = 50\nerrors = 0\ndcd_ps = 0.4\n"
+                   "spread_ps = 0.8\noffset_ps = 0.5\nwindow_setup_ps = 0.6\nwindow_hold_ps = 0.3\n"),
     }
     results = {}
     for point in crossed.POINTS:
@@ -201,7 +202,8 @@ def test_doc_names_sampled_nominal_and_stretch_runs(tmp_path):
     assert "so their runs are nominal" in text
     assert "jitter (dj_ui, at most 0.15 UI)" in text
     assert "0.1679 UI (missed, stretch)" in text
-    assert "| 10 | 4.5 ps | 8 ps | 4.5 ps | 8 ps |" in text
+    sample = [line for line in text.splitlines() if line.startswith("| 10 | 4.5 ps |")]
+    assert len(sample) == 1 and sample[0].count("| 8 ps |") == 2 and sample[0].count("| 0.4 ps |") == 2
     assert "Every gating row holds at every crossed point." in text
 
 
@@ -214,7 +216,7 @@ def test_pending_rows_read_only_spec_keys(tmp_path):
 
 def test_pending_row_is_missed_but_does_not_fail(tmp_path):
     rows = crossed.bench_rows(pending={"resync_skew"})
-    resync = [row for row in rows if row["bench"] == "resync"]
+    resync = [row for row in rows if row["bench"] == "resync" and row["figure"] == "skew_ps"]
     assert {row["name"]: row["pending"] for row in resync} == {"skew": False, "resync_skew": True}
     results = {("ss_cold", "resync"): run("skew_ps = 7.5\n", "skew_ps = 8.5\n", mismatch=2)}
     failed, broken = crossed.failures(results, resync)

@@ -101,6 +101,8 @@ Run the lane at typical (it installs the Python packages and builds the model an
 make lane
 ```
 
+It prints each step of the characterisation, the training and the lane transient's simulated time while it runs, which takes about six minutes.
+
 Pass the tests (the model tests, then the unit tests beside `signoff run` on every configuration in `signoff/`, then the pending list):
 
 ```
@@ -119,7 +121,7 @@ make test
 | flow/ | The logic's design files for the stock OpenROAD flow: config.mk, the constraints raistep_logic.sdc and its hooks (doc/logic.md). |
 | model/ | The C++ driver and channel model, its command-line tool, its DPI functions and its tests (model/README.md). |
 | ibis/ | The IBIS-AMI model: raistep.ibs, raistep_tx.ami, the AMI library source with its per-corner driver data, and the channel as a Touchstone file, with their generators (ibis/README.md). |
-| benches/ | lane.py (the lane and model benches, with `--pattern` and `--bits`, and the page of `make lane-prbs15`), combiner.sp, serializer.sp, resync.sp, delay_array.sp (the drawn delay array alone), logic_tb.sv and logic.py (the logic testbench on the model), logic_reset_tb.sv and logic_reset.py (the reset test in Icarus and the Yosys check of every flop's reset), flow.py (the logic through the OpenROAD flow), txout_wiring.py (txout's wiring figures at each corner's currents), margins.py, crossed.py, long_runs.py and rates.py (`make rates`). |
+| benches/ | lane.py (the lane and model benches, with `--pattern` and `--bits`, and the page of `make lane-prbs15`), combiner.sp, serializer.sp, resync.sp (ser8, the delay array and txout on the lane's phases, with its stimulus written by resync_stimulus.py and its figures by resync_post.py), window_scan.py (`make window`), delay_array.sp (the drawn delay array alone), delay_array_wiring.py (its wiring figure at each corner's currents), logic_tb.sv and logic.py (the logic testbench on the model), logic_reset_tb.sv and logic_reset.py (the reset test in Icarus and the Yosys check of every flop's reset), flow.py (the logic through the OpenROAD flow), txout_wiring.py (txout's wiring figures at each corner's currents), margins.py, crossed.py, long_runs.py and rates.py (`make rates`). |
 | raistep/ | Python measurement, channel model, characterisation (with the differential crossing delays of `raistep.crossing`), far-end termination sizing, eye and latency budgets, corner headers, plots. |
 | tests/ | pytest tests, test cases (tests/cases/) and the planted faults (tests/faults/). |
 | signoff/ | raistep.toml (cells, benches, project rows and faults), txout.toml and delay_array.toml (each drawn block alone), the locked limits and the pending list. |
