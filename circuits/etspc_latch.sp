@@ -46,10 +46,10 @@ xmn5 n2 ck vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 * q also feeds the next latch, whose hold at ff is q's falling clock-to-output delay, so its
 * stacks are narrower than those of qb, which feeds a resync latch alone.
 xmp4 q x vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xmn6 q x n3 vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xmn7 n3 ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xmn10 q x n5 vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xmn11 n5 ck vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xmn6 q x n3 vss sg13_lv_nmos w=1.75u l=0.13u ng=1
+xmn7 n3 ck vss vss sg13_lv_nmos w=1.75u l=0.13u ng=1
+xmn10 q x n5 vss sg13_lv_nmos w=1.75u l=0.13u ng=1
+xmn11 n5 ck vss vss sg13_lv_nmos w=1.75u l=0.13u ng=1
 xmp5 qb xb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
 xmn8 qb xb n4 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmn9 n4 ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1

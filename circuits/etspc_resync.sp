@@ -9,10 +9,10 @@ xmp1 db d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       $ as in etspc_latch, db h
 xmn1 db d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1     $ half the PMOS width
 
 * input stages, x follows not d and xb follows d while ck is high
-xmp2 x d vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2      $ 3 um left x rising after the opening edge when d fell late in the 2.5 Gb/s half period at ss
+xmp2 x d vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1        $ as in etspc_latch, precharges x before the opening edge at ss
 xmn2 x d n1 vss sg13_lv_nmos w=4u l=0.13u ng=2         $ as in etspc_latch, x falls fast to start the rising q
 xmn3 n1 ck vss vss sg13_lv_nmos w=4u l=0.13u ng=2      $ same width as xmn2 in the stack
-xmp3 xb db vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2    $ same as xmp2
+xmp3 xb db vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1      $ same as xmp2
 xmn4 xb db n2 vss sg13_lv_nmos w=4u l=0.13u ng=2       $ same as xmn2
 xmn5 n2 ck vss vss sg13_lv_nmos w=4u l=0.13u ng=2      $ same as xmn3
 

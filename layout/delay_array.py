@@ -25,7 +25,7 @@ CURRENTS = {"clock_inverter": 300e-6, "latch": 170e-6, "output": 100e-6}
 
 # Latch cells, and the finger width of each output stack of L1 and L3 (q core, qb core)
 LATCH_WIDTH = 12.7
-LAUNCH_STACK = ("1.5u", "2u")
+LAUNCH_STACK = ("1.75u", "2u")
 LAUNCH_INVERTER = ("2u", "1u")
 
 # Clock trunks left of the column, ckt next to it
