@@ -65,9 +65,9 @@ Two blocks are drawn: the delay array, whose latches hold the lane's thinnest ti
 
 ### Delay array
 
-`layout/delay_array.py` places the retiming latch and L1 to L4 in one column, every second latch flipped so that neighbours share their rails. The clock driver sits beside L2 in a well of its own: the 16/8 µm inverter that makes ckb and, beside it, the always-on transmission gate (4 µm NMOS, 8 µm PMOS) that makes ckt with a matching delay. The two ckb branches to L1 and L3 have the same length, as have the ckt branches to the retiming latch and L4. Each latch's q reaches the next latch over the column on Metal3, and m, mb, p and pb leave on the right edge, towards txout's resync latches, on Metal4 tracks of the same length. The layout script records the supply and output wiring as txout's does, and its worst path, the 0.6 µm Metal1 vss rail between L1 and L2, carries 0.567 of the kit's average current-density limit at about twice each part's current at the fast corner (`make gds` fails above 0.67). `signoff/delay_array.toml` checks the block alone: DRC, LVS against circuits/delay_array.sp and circuits/etspc_latch.sp, the extraction, and its smallest hold at the fast corner with ten mismatch samples.
+`layout/delay_array.py` places the retiming latch and L1 to L4 in one column, every second latch flipped so that neighbours share their rails. L1 and L3, which launch m, mb, p and pb towards txout, are etspc_launch latches with two pull-down stacks on each output, and every latch of the column is drawn 12.7 µm wide so that their wells line up. The clock driver sits beside L2 in a well of its own: the 16/8 µm inverter that makes ckb and, beside it, the always-on transmission gate (4 µm NMOS, 8 µm PMOS) that makes ckt with a matching delay. The two ckb branches to L1 and L3 have the same length, as have the ckt branches to the retiming latch and L4. Each latch's q reaches the next latch over the column on Metal3, and m, mb, p and pb leave on the right edge, towards txout's resync latches, on Metal4 tracks of the same length. The layout script records the supply and output wiring as txout's does, and its worst path, the 0.6 µm Metal1 vss rail between L1 and L2, carries 0.567 of the kit's average current-density limit at about twice each part's current at the fast corner (`make gds` fails above 0.67). `signoff/delay_array.toml` checks the block alone: DRC, LVS against circuits/delay_array.sp and circuits/etspc_latch.sp, the extraction, and its smallest hold at the fast corner with ten mismatch samples.
 
-The block is 30.3 µm by 47.0 µm (1,423 µm² as signoff measures it). Magic's extraction finds 119.7 fF of wiring in it, of which 13.5 fF is on ckb, 16.0 fF on ckt, 8.2 fF on each of m and p and 4.3 fF on each of mb and pb, and LVS matches its 74 merged devices and 8 ports. In the CI run above, `signoff run signoff/delay_array.toml` read its smallest hold at the fast corner as 35.7 ps to 38.2 ps over ten mismatch samples (at least 30 ps), and the fault that clocks L3 from ck in the layout failed its LVS.
+On 0a655eb the block is 31.1 µm by 47.0 µm (1,460 µm² as signoff measures it). Magic's extraction finds 123.8 fF of wiring in it, of which 15.2 fF is on ckb, 16.1 fF on ckt, 8.5 fF on each of m and p and 4.6 fF on each of mb and pb, and LVS matches its 82 merged devices and 8 ports. `signoff sim -j 3 signoff/delay_array.toml delay_array --corner fast` on that revision read its smallest hold at the fast corner as 32.7 ps to 34.8 ps over ten mismatch samples (at least 30 ps). In the CI run above, on the block before L1 and L3 changed, the fault that clocks L3 from ck in the layout failed its LVS.
 
 ![Delay array layout](doc/delay_array_layout.png)
 
@@ -113,7 +113,7 @@ make test
 
 | Folder | Contents |
 |---|---|
-| circuits/ | One subcircuit a file. Leaf cells: clkbuf, tspc_mux2, delay_array (drawn, holding five etspc_latch), txout (drawn, holding etspc_resync and combiner, whose one slice subcircuit is placed 32 times), txpad. Levels: ser8, tx_lane. |
+| circuits/ | One subcircuit a file. Leaf cells: clkbuf, tspc_mux2, delay_array (drawn, holding three etspc_latch and two etspc_launch, both defined in etspc_latch.sp), txout (drawn, holding etspc_resync and combiner, whose one slice subcircuit is placed 32 times), txpad. Levels: ser8, tx_lane. |
 | layout/ | txout.py and delay_array.py (the klayout.db layout scripts of the two drawn blocks), draw.py and etspc.py (their drawing primitives and the E-TSPC latch), wiring.py (the resistance and current-density solver of their recorded supply, ground and output wiring), merge_fingers.py (finger merge of the extractions) and plot.py (the layout plots). |
 | rtl/ | The logic: prbs_gen, ser16to8, prbs_chk, regs, trainer, post_decoder, rst_sync and the top raistep_logic. Ports and registers are in doc/datasheet.md. |
 | flow/ | The logic's design files for the stock OpenROAD flow: config.mk, the constraints raistep_logic.sdc and its hooks (doc/logic.md). |
