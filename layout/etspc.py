@@ -82,6 +82,11 @@ def draw_etspc(name, output_nmos_width, width=11.9, stacks=1, inverter=("1u", "0
     clock_reach = output_x + 1.935 if stacks == 2 else clock_tap
     rect(cell, "Metal2", axis - clock_reach - 0.145, ck_track - 0.1, axis + clock_reach + 0.145, ck_track + 0.1)
 
+    # Join the long track to the ck riser on the cell's edge, because the 0.18 um between them is a
+    # notch under the Metal2 space rule.
+    if stacks == 2:
+        rect(cell, "Metal2", 0, ck_track - 0.1, axis - clock_reach + 0.145, ck_track + 0.1)
+
     # draw the x/q half on the right and its mirror image, xb/qb, on the left
     for side in (1, -1):
         def box(name, u1, y1, u2, y2):
@@ -156,6 +161,9 @@ def draw_etspc(name, output_nmos_width, width=11.9, stacks=1, inverter=("1u", "0
         # of the q strap on Metal1.
         if stacks == 2:
             hole(output_x + 1.935, ck_track, "GatPoly", "Metal2")
+
+            # widen the via's lone Metal1 landing to the minimum area
+            box("Metal1", output_x + 1.715, ck_track - 0.105, output_x + 2.155, ck_track + 0.105)
 
         # route q to the edge
         box("Metal1", output_x + 1.09, nmos_top, output_x + 1.25, pmos_bottom)
