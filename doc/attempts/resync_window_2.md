@@ -1,15 +1,15 @@
 # Resync window attempt 2: launch latches with two output stacks, wider resync precharge
 
-L1 and L3 of the delay array became their own cell, etspc_launch. Each output stage pulls down through two stacks in parallel, 2 x 1.5 um on the q core and 2 x 2 um on the qb core, and the latch's inverter is 2/1 um. The precharge devices of the four resync latches went from 3 um to 4.5 um in two fingers. This is trial 13 of attempt 1, drawn, and it was kept.
+L1 and L3 of the delay array became their own cell, etspc_launch. Each output stage pulls down through two stacks in parallel, 2 x 1.5 um on the q core and 2 x 2 um on the qb core, and the latch's inverter is 2/1 um. The precharge devices of the four resync latches went from 3 um to 4.5 um in two fingers. This is trial 13 of attempt 1, drawn. It met every window figure, but it was not kept, because its wider precharge devices failed the driver characterisation test at tt (see the last section).
 
 The falling launch edge had to come earlier at ss without making m fall sooner at ff, where L2 holds by m's falling clock-to-output delay. The qb core feeds a resync latch alone, so it takes the wider stacks, and the larger inverter precharges its xb node before the latch opens. The wider precharge devices let a resync latch's x node rise sooner once its input has fallen. The second stack continues the output strip of each side beyond q, so the latch cells of the delay array are 12.7 um wide instead of 11.9 um, and etspc_latch keeps its devices.
 
 | Item | Record |
 |---|---|
 | Tree | 88c26c2, built with `make extract` |
-| Bench | `signoff sim signoff/raistep.toml resync --corner C --samples 0` for the five corners, and `--corner slow --samples 0 --at ui=400p --at window=20p` |
-| Corners and samples | tt, slow, fast, sf and fs at 2 Gb/s and slow at 2.5 Gb/s, nominal only. No mismatch sample of the resync bench was run. |
-| Partial | Yes: no mismatch samples of the resync bench. |
+| Bench | `signoff sim signoff/raistep.toml resync --corner C --samples 0` for the five corners, `--corner slow --samples 0 --at ui=400p --at window=20p`, and `signoff sim -j 3 signoff/raistep.toml resync --corner C` for the samples |
+| Corners and samples | tt, slow, fast, sf and fs at 2 Gb/s and slow at 2.5 Gb/s, nominal. Ten mismatch samples at slow, sf and fs at 2 Gb/s. The samples at fast were stopped before the first one finished, to free the cores for the samples of f0177c9, and tt and 2.5 Gb/s had none. |
+| Partial | Yes: no resync samples at tt, fast or at 2.5 Gb/s. |
 | Best figure | Every window figure at 1.00 ps or less. The largest is window_setup_ps at slow at 2.5 Gb/s. |
 
 ## Resync bench
@@ -36,14 +36,16 @@ The single-ended skew at the delay array's outputs changed sign and grew, from 2
 
 ## Mismatch samples
 
-Ten fixed-seed samples of the resync bench ran at slow at 2 Gb/s on 88c26c2, and the same ten on f0177c9 (`signoff sim -j 3 signoff/raistep.toml resync --corner slow`). The table gives the worst sample of each figure.
+Ten fixed-seed samples of the resync bench ran at slow, sf and fs at 2 Gb/s on 88c26c2, and the same ten at slow on f0177c9. The table gives the worst sample of each figure.
 
 | Tree | window_setup_ps | window_hold_ps | spread_ps | dcd_ps | offset_ps | hold_min_ps | errors | skew_ps |
 |---|---|---|---|---|---|---|---|---|
-| 88c26c2 | 0.21 | 0.90 | 0.93 | 1.31 | 1.75 | 71.0 | 0 | 8.24 |
-| f0177c9 | 3.23 | 0.84 | 0.84 | 2.23 | 3.92 | 69.4 | 0 | 6.34 |
+| 88c26c2, slow | 0.21 | 0.90 | 0.93 | 1.31 | 1.75 | 71.0 | 0 | 8.24 |
+| 88c26c2, sf | 0.43 | 0.49 | 1.08 | 1.35 | 1.89 | 52.7 | 0 | 4.34 |
+| 88c26c2, fs | 0.35 | 0.53 | 1.02 | 1.23 | 1.60 | 55.2 | 0 | 10.15 |
+| f0177c9, slow | 3.23 | 0.84 | 0.84 | 2.23 | 3.92 | 69.4 | 0 | 6.34 |
 
-The window holds in every sample, but dcd_ps exceeds 1 ps in two samples of ten (1.31 ps and 1.06 ps), against eight of ten before the change. The distortion comes from the mismatch between the two resync latches of a pair, which moves each single-ended edge by up to about 3 ps.
+The window holds in every sample, but dcd_ps exceeds 1 ps in two samples of ten at slow (1.31 ps and 1.06 ps), four at sf and one at fs. At slow eight of the same ten samples were above it before the change. The distortion comes from the mismatch between the two resync latches of a pair, which moves each single-ended edge by up to about 3 ps.
 
 ## Other benches and LVS
 
@@ -65,3 +67,19 @@ The lane ran with the model characterised from the same tree.
 | 2.5 Gb/s, slow | `signoff sim signoff/raistep.toml lane_2g5 --corner slow` | 153 | 0 | 70.21 | 0.882 | 0.118 | 8.64 | 11 |
 
 The delay array is 31.05 um by 47.02 um as drawn (1,460 um² as signoff measures it, against 1,423 um² before), and its extraction merges 124 fingers into 82 devices.
+
+## Driver characterisation
+
+`python3 -m pytest tests/test_characterise.py -k typical` failed on 88c26c2 with "the level before the edge at 6.196643e-09 s has not settled", and passed on f0177c9. The characterisation's step deck drives txout (schematics, tt) from two delay arrays, and it requires the differential output current to stay within 0.5 % of the step before each edge. The largest deviation lies about 260 ps before the crossing, when the delay array launches the edge and the resync latches are still closed. This points at the latch whose input falls, which precharges its x node while closed, and x couples into its floating q. Rerunning the step deck of that test with one change at a time read the following.
+
+| Step deck variant | Voltage, worst edge | Current, worst edge |
+|---|---|---|
+| 88c26c2 | 0.45 % | 0.65 % |
+| precharge devices 4 um in two fingers | 0.42 % | 0.61 % |
+| precharge devices 3.5 um in two fingers | 0.38 % | 0.54 % |
+| precharge devices 3 um in two fingers | 0.34 % | 0.46 % |
+| precharge devices 3 um, one finger, as on f0177c9 | 0.32 % | 0.43 % |
+| qb-core stacks of etspc_launch at 2 x 1.5 um | 0.42 % | 0.59 % |
+| inverter of etspc_launch at 1/0.5 um | 0.45 % | 0.65 % |
+
+The delay array alone passed the test, and so did the wider precharge devices with the delay array of f0177c9, so the two together took the faster x edge over the limit.

@@ -12,4 +12,6 @@ Making the falling launch edge faster is limited at the fast corner, because L2 
 
 ## Fix
 
-L1 and L3 became etspc_launch, which has two output stacks in parallel on each side and a 2/1 um inverter. The q core, which also feeds L2 or L4, takes two stacks of 1.5 um, and the qb core, which feeds a resync latch alone, takes two of 2 um. The precharge devices of the resync latches went from 3 um to 4.5 um in two fingers. The other latches of the delay array are unchanged but are drawn as wide as etspc_launch (12.7 um), so that the wells of the column line up. The records "Resync window attempt 1" and "Resync window attempt 2" give the trials and the figures of the drawn blocks.
+L1 and L3 became etspc_launch, which has two output stacks in parallel on each side and a 2/1 um inverter. The q core, which also feeds L2 or L4, takes two stacks of 1.75 um, and the qb core, which feeds a resync latch alone, takes two of 2 um. The other latches of the delay array are unchanged but are drawn as wide as etspc_launch (12.7 um), so that the wells of the column line up.
+
+Wider precharge devices in the resync latches (4.5 um) also helped the window, but their faster x edge put the driver characterisation's step 0.65 % off its settled level before the edge, against 0.5 %, so the resync latches keep 3 um. The records "Resync window attempt 1" to "Resync window attempt 3" give the trials and the figures of the drawn blocks.
