@@ -270,7 +270,7 @@ The loss sweep of the same run trains the code on lines from 12 dB to 24 dB at 1
 
 Two blocks are drawn and extracted: the delay array, with the retiming latch, and txout. Every bench that holds either simulates its extraction.
 
-The delay array is drawn by layout/delay_array.py. The retiming latch and L1 to L4 sit in one column, with the ckb inverter and the ckt transmission gate side by side beside L2, equal branches of each local clock, and m, mb, p and pb leaving towards txout on Metal4 tracks of the same length. It passes the kit's DRC with no violation and LVS against circuits/delay_array.sp. It measures 30.3 µm by 47.0 µm (1,423 µm²), and its extraction finds 119.7 fF of wiring, with 13.5 fF on ckb and 16.0 fF on ckt. These figures come from `signoff run signoff/delay_array.toml` in the clean-clone CI run of 51d37fa. The current density of its supply, ground and output wiring is computed by the bench `wiring` of signoff/delay_array.toml from the layout script's recorded shapes and the currents measured on the extraction at each corner.
+The delay array is drawn by layout/delay_array.py. The retiming latch and L1 to L4 sit in one column, with the ckb inverter and the ckt transmission gate side by side beside L2, equal branches of each local clock, and m, mb, p and pb leaving towards txout on Metal4 tracks of the same length. L1 and L3, which launch m, mb, p and pb, are etspc_launch latches: each output pulls down through two stacks in parallel (2 x 1.75 µm on the q core, 2 x 2 µm on the qb core) behind a 2/1 µm inverter, so that the falling launch edge at ss reaches the resync latches on the plateau of their window (doc/attempts/resync_window_3.md). Every latch of the column is drawn 12.7 µm wide. The block passes the kit's DRC with no violation and LVS against circuits/delay_array.sp (`signoff run signoff/delay_array.toml --only drc,lvs` on 9d554e6), measures 31.1 µm by 47.0 µm (1,460 µm²), and its extraction finds 123.9 fF of wiring. The current density of its supply, ground and output wiring is computed by the bench `wiring` of signoff/delay_array.toml from the layout script's recorded shapes and the currents measured on the extraction at each corner (0.496, 0.460 and 0.527 of the kit's limit at tt, slow and fast under `signoff sim` on 9d554e6).
 
 ![Delay array layout](delay_array_layout.png)
 
