@@ -199,3 +199,101 @@ The built lane, with every row of the specification met and txout drawn, was rea
      - With the same Q/QB skew in both streams, a differential crossing measure shifts nothing while the model shifted the post edges, and no row checked the parameters that the AMI model ships with.
      - One parameter file, written by the characterisation, holds the differential crossing delays that the model and the AMI library read, and the library calls the model's driver. The .ibs and .ami data of tt, slow and fast are generated from those files by ``make ibis``.
      - As for A2. ``tests/test_ibis_ami.py`` compares the AMI output through the channel with the model's eye on the same bits at tt, slow and fast at 2.0 Gb/s, at fast at 1.0 Gb/s and at tt at 2.5 Gb/s, within 1 % in height and 0.01 UI in width.
+
+Review of the drawn delay array and txout
+-----------------------------------------
+
+The lane with both blocks drawn was read again by an analog reader, who also post-processed the resync waveforms of a clean-clone CI run, by a reader of the results against the project's rules and by a reader of what each CI run simulates. The plan's sections on resync timing, benches on the lane's phases and run time answer these cases, and a reading of that plan added P1 to P5 below. The figures in the last column come from the clean-clone CI run of revision e3011f2 unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 28 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - high
+     - No row gated the resync latches' setup. At slow the delay array's outputs settled about 118 ps before the opening edge, where the latch's output still followed a later arrival, and at 2.5 Gb/s the half period loses 50 ps.
+     - The resync bench measures the window by stepping the resync clock between three repeats of one byte, and the launch latches L1 and L3 of the delay array pull their outputs down through two stacks, so the falling launch edge at ss comes early enough without shortening L2's hold at ff.
+     - Rows ``resync_window_setup`` and ``resync_window_hold`` (2 ps at a 30 ps step, every corner, ten samples) and ``resync_window_setup_2g5`` and ``resync_window_hold_2g5`` (20 ps at 2.5 Gb/s at slow): worst of ten samples 0.19 to 0.55 ps on the setup side and 0.38 to 0.75 ps on the hold side at the five corners, and 1.48 ps and 0.50 ps at 2.5 Gb/s at slow. The window at every corner is in doc/resync_window.md (``make window``). The attempts are recorded in doc/attempts/resync_window_1.md to resync_window_3.md, and the design failure "Resync window lost to the launch edges at ss" gives their cause.
+   * - D2
+     - high
+     - The skew row compared the vdd/2 crossings of Q and QB, which a matched predriver sees as a shift of its crossing level, while the differential crossings that pre-emphasis turns into jitter and the offset between main and post were gated by nothing.
+     - The resync bench times the differential crossings (dm - dmb, dp - dpb, and m - mb, p - pb before resync) against the resync clock and prints the duty-cycle distortion, the spread over the pattern, the main-to-post offset at shared edges and the zero-crossing error of the differential eye. The model places its edges by the differential crossing delays.
+     - Rows ``resync_dcd`` (1 ps), ``resync_spread`` (2 ps) and ``resync_offset`` (3 ps) at every corner with ten samples: the spread reads 0.75 to 1.04 ps and the offset 1.27 to 2.28 ps at worst, and the distortion 0.98 ps at fast but 1.25 to 1.64 ps at tt, slow, sf and fs, so ``resync_dcd`` stands in ``signoff/pending`` (design failure "Resync duty-cycle distortion under mismatch"). ``tests/test_resync_timing.py`` feeds the measurement waveforms with equal delays, a known distortion, a known offset and missing or extra crossings. At tt two samples run at a 5 ps largest step moved the distortion by 0.09 ps at most against the 10 ps step, so the 1 ps row is not set by the step (``signoff sim ... resync --corner tt --samples 2 --at max_step=5p`` on e090cd7). The single-ended rows ``skew`` and ``resync_skew`` stay.
+   * - D3
+     - medium
+     - The delay-array and resync benches placed each bit 80 ps after its clock edge, about 95 ps from where ser8 puts it, so L1's hold as the lane clocks it was checked only at tt and fast against 10 ps.
+     - The resync bench drives ser8, the delay array and txout with the lane's clock buffers, clock phases and data launch, and it measures the holds of the retiming latch and L1 to L3. The delay array's own bench keeps an ideal source with its offset stated.
+     - Row ``delay_array_hold`` (30 ps, every corner, ten samples) now reads the resync bench: worst of ten samples 44.3, 63.1, 32.5, 52.2 and 48.9 ps at tt, slow, fast, sf and fs. ``serializer_hold_mismatch`` reads the same runs at fast and tt.
+   * - D4
+     - medium
+     - The serializer bench started every hold at one UI and printed it whatever it counted, and nothing judged the errors of sampled runs.
+     - Every figure that the serializer, delay-array and resync benches read from crossings is printed only when each crossing in its window was found where expected. Each sampled bench's error count has a row at the same samples.
+     - Rows ``resync_errors`` (every corner, ten samples) and ``errors_drawn`` of ``signoff/delay_array.toml`` (fast, ten samples). Scratch copies of the serializer and delay-array decks with a stuck node printed errors and no timing figure (design failure "Bench figures that kept their starting value").
+   * - D5
+     - low
+     - The resync bench's far-end legs drew their own mismatch.
+     - The far end and its sizing copies take ``mm_ok=0`` in the resync bench, as in the combiner bench.
+     - The resync bench prints the sized leg (``far_leg_ohms``), which must read 50 ohm within 0.5 ohm or the run fails.
+   * - D6
+     - medium
+     - resync_skew's out_of_reach listed five attempts without saying which were partial or on which tree they ran.
+     - One record a file for each attempt, with its change, tree, corners and samples, and best figure. The row stays pending.
+     - doc/attempts/resync_skew_1.md to resync_skew_5.md, named by the row's ``out_of_reach``.
+   * - D7
+     - medium
+     - The IBIS-AMI data predated the drawn delay array, and its banner named txout alone.
+     - Regenerated with the model's crossing delays, the banner written by the generator.
+     - ``make ibis`` on 9869004; ``tests/test_ibis_generate.py`` and ``tests/test_ibis_ami.py``.
+   * - D8
+     - low
+     - The documents said more than was run: template tokens in row L5, "every row met", the resync latches' skew said not to reach the combiner, every bench said to run at the crossed corners, and the delay array's density figure from typed-in currents.
+     - The documents say what was run. The delay array's density uses currents measured on its extraction, as txout's does, and the comment of ``benches/txout_wiring.py`` that stated the steered load's share upside down is corrected.
+     - Row ``wiring_density`` of ``signoff/delay_array.toml`` (bench ``benches/delay_array_wiring.py``): 0.496, 0.460 and 0.527 of the kit's limit at tt, slow and fast under ``signoff sim`` on 9d554e6.
+   * - C1
+     - medium
+     - CI took 72.7 minutes and 539 CPU-minutes, three signoff runs of eight jobs each ran beside pytest, and lane runs came within 10 minutes of their limit.
+     - Each configuration runs with its own share of the cores, the lane bench's characterisation runs its decks one at a time under signoff, and trims that keep every printed digit are made and shown in doc/run_time.md.
+     - The clean-clone CI run of e3011f2: it took 59.6 minutes and 332 CPU-minutes (19,749 s user and 160 s system), with signoff/raistep.toml on six cores beside pytest and the other two configurations on one core each. It ended red, because the planted fault post_pairs_uncrossed was voided at fast by the characterisation's settle check instead of failing its row (design failure "Planted fault post_pairs_uncrossed voided at fast by the step's settle check"). The check now judges the levels over whole clock periods, and a full clean-clone run of CI after that change has not been made.
+
+Review of the plan for resync timing and the drawn serializer
+-------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 28 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - high
+     - The resync window's two sides sum to a fixed amount set by the half period and the latch's needs, so moving txout's clock only trades one side for the other.
+     - The launch edge at ss comes earlier through the launch latches' second output stack txout's clock is not moved.
+     - The window rows of D1, and ``delay_array_hold`` and ``latency`` still met.
+   * - P2
+     - high
+     - Sliding the data bit by bit in PRBS7 would measure movement from a crossing that is itself off its plateau, and a slide past an edge loses crossings.
+     - A short pattern holding both directions of every stream is repeated at the lane's phase and at each step, with the same four bits of history before each repeat. A missing or extra crossing fails the row, and the repeats at the steps are left out of the error row.
+     - ``tests/test_resync_timing.py`` (window movement in both orders and with a lost crossing) and ``tests/test_window_scan.py``; doc/resync_window.md.
+   * - P3
+     - high
+     - The new sampled figures in decks of their own would not fit CI's time.
+     - One deck a sample measures the skew, the differential figures, the window, the holds and the errors. The combiner bench keeps its ideal data.
+     - The cost of each new row and the CI time are in doc/run_time.md and the closing figures of the CI run.
+   * - P4
+     - medium
+     - A duty-cycle scan at 2 Gb/s alone cannot support a datasheet range of 45 % to 55 %.
+     - The duty-cycle scan runs at 2.5 Gb/s at slow as well, and CI runs both duty ends.
+     - Not built yet. It belongs with the drawn serializer and clock buffers.
+   * - P5
+     - medium
+     - A rule that every bench holding the delay array or txout is fed from ser8 would reach the combiner and the block-alone benches.
+     - The rule names the resync bench alone. The block-alone benches keep an ideal source with a stated offset.
+     - ``benches/delay_array.sp`` states its data offset and its reason. The combiner bench's data offset against the window is given in doc/resync_window.md.

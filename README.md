@@ -17,28 +17,32 @@ Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS (1.14 V to 1.2
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of revision 51497bb (its `signoff run` on signoff/raistep.toml, signoff/txout.toml and signoff/delay_array.toml), simulated in ngspice 45. The two drawn blocks, the delay array with the retiming latch and txout (the resync latches and the combiner), are simulated from their extracted layouts (Magic's capacitance extraction, with the parallel fingers merged), and every other block from its transistor schematic with junction areas and estimated wire loads. At each corner the lane bench characterises the driver blocks, trains the post code with the logic in Verilator on the C++ model, runs the transistor lane at that code, and runs the model on the same bits with noise and jitter off. The far end of every bench is the kit's rppd in two legs whose length is set at each corner so that each reads 50 Ω, because a receiver on another die does not follow the transmitter's corner. Each lane run compares 152 PRBS7 bits at the far end after 32 discarded bits, so it shows error-free operation over those bits only and gives no error rate. The datasheet (doc/datasheet.md) has every figure of the run, the energy of each supply domain and the timing margins.
+Every figure below comes from the run of `.ci/run` on a clean clone of revision e3011f2 (its `signoff run` on signoff/raistep.toml, signoff/txout.toml and signoff/delay_array.toml), simulated in ngspice 45. That run ended red: every row was met except the two pending ones below, but the planted fault post_pairs_uncrossed was voided at fast instead of caught (doc/failures/fault_step_settle_check.md). The two drawn blocks, the delay array with the retiming latch and txout (the resync latches and the combiner), are simulated from their extracted layouts (Magic's capacitance extraction, with the parallel fingers merged), and every other block from its transistor schematic with junction areas and estimated wire loads. At each corner the lane bench characterises the driver blocks, trains the post code with the logic in Verilator on the C++ model, runs the transistor lane at that code, and runs the model on the same bits with noise and jitter off. The far end of every bench is the kit's rppd in two legs whose length is set at each corner so that each reads 50 Ω, because a receiver on another die does not follow the transmitter's corner. Each lane run compares 152 PRBS7 bits at the far end after 32 discarded bits, so it shows error-free operation over those bits only and gives no error rate. The datasheet (doc/datasheet.md) has every figure of the run, the energy of each supply domain and the timing margins.
 
 | Figure | Source | Limit | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|---|
 | Trained post code | model, Verilator | | 8 | 8 | 9 | 9 | 9 |
 | PRBS7 errors (bits compared) | lane, extracted delay array and txout | 0 (at least 127) | 0 (152) | 0 (152) | 0 (152) | 0 (152) | 0 (152) |
-| Far-end eye height (mV) | lane, extracted delay array and txout | at least 40 at slow | 89.3 | 90.5 | 92.5 | 94.0 | 96.2 |
-| Far-end eye width (UI) | lane, extracted delay array and txout | at least 0.5 at slow | 0.884 | 0.881 | 0.890 | 0.894 | 0.893 |
-| Deterministic jitter (UI) | lane, extracted delay array and txout | at most 0.15 at slow (stretch) | 0.116 | 0.119 | 0.110 | 0.106 | 0.107 |
+| Far-end eye height (mV) | lane, extracted delay array and txout | at least 40 at slow | 89.5 | 90.8 | 92.6 | 94.1 | 96.4 |
+| Far-end eye width (UI) | lane, extracted delay array and txout | at least 0.5 at slow | 0.885 | 0.882 | 0.891 | 0.891 | 0.891 |
+| Deterministic jitter (UI) | lane, extracted delay array and txout | at most 0.15 at slow (stretch) | 0.115 | 0.118 | 0.109 | 0.109 | 0.109 |
 | Latency (UI) | lane, extracted delay array and txout | at most 12 at slow | 3.48 | 3.59 | 3.41 | 3.52 | 3.50 |
-| Energy (pJ/bit) | lane, extracted delay array and txout | at most 27 at tt | 8.48 | 7.74 | 9.26 | 7.90 | 7.91 |
-| Model against lane, eye height (%) | model and lane | within 20 | 4.7 | 4.2 | 3.2 | 3.1 | 4.2 |
-| Model against lane, eye width (%) | model and lane | within 20 | 1.8 | 1.8 | 1.5 | 1.1 | 1.1 |
-| Model against lane, deterministic jitter (%) | model and lane | within 20 (project row) | 13.6 | 13.1 | 11.8 | 9.0 | 9.5 |
-| Model's near-end edge times against the code-12 transient (ps) | model and characterisation, extracted delay array and txout | at most 8 (project row) | 4.9 | 5.1 | 5.7 | 4.9 | 5.4 |
-| Q/QB skew at the resync outputs, worst of ten mismatch samples (ps) | resync bench, extracted delay array and txout | at most 20; project row at most 5, not met | 5.68 | 6.38 | 3.37 | 5.76 | 8.62 |
-| Smallest hold in the delay array, worst of ten mismatch samples (ps) | delay array bench, extracted delay array | at least 30 (project row) | 50.4 | 68.2 | 35.7 | 51.7 | 59.7 |
+| Energy (pJ/bit) | lane, extracted delay array and txout | at most 27 at tt | 8.51 | 7.76 | 9.30 | 7.93 | 7.93 |
+| Model against lane, eye height (%) | model and lane | within 20 | 5.0 | 4.6 | 3.3 | 3.2 | 4.4 |
+| Model against lane, eye width (%) | model and lane | within 20 | 1.9 | 1.9 | 1.4 | 1.2 | 1.2 |
+| Model against lane, deterministic jitter (%) | model and lane | within 20 (project row) | 14.9 | 14.3 | 11.6 | 10.1 | 10.2 |
+| Model's near-end edge times against the code-12 transient (ps) | model and characterisation, extracted delay array and txout | at most 8 (project row) | 4.8 | 5.3 | 5.6 | 4.8 | 5.4 |
+| Q/QB skew at the resync outputs, worst of ten mismatch samples (ps) | resync bench fed from ser8, extracted delay array and txout | at most 20; project row at most 5, not met | 4.92 | 5.53 | 2.75 | 4.68 | 7.97 |
+| Differential duty-cycle distortion at the resync outputs, worst of ten samples (ps) | resync bench | project row at most 1, not met | 1.25 | 1.64 | 0.98 | 1.63 | 1.50 |
+| Spread of the differential crossings at the resync outputs, worst of ten samples (ps) | resync bench | at most 2 (project row) | 0.99 | 0.82 | 0.75 | 1.04 | 0.99 |
+| Offset of the post crossings from the main ones, worst of ten samples (ps) | resync bench | at most 3 (project row) | 1.59 | 2.28 | 1.27 | 1.84 | 1.87 |
+| Largest crossing movement with the data 30 ps later or earlier, worst of ten samples (ps) | resync bench | at most 2 (project rows) | 0.55 | 0.75 | 0.55 | 0.55 | 0.59 |
+| Smallest hold in the delay array, worst of ten mismatch samples (ps) | resync bench | at least 30 (project row) | 44.3 | 63.1 | 32.5 | 52.2 | 48.9 |
 | Pre-emphasis at code 12 (dB) | combiner bench, extracted txout | at least 10 | 11.98 | 11.86 | 11.96 | 11.85 | 11.92 |
 | Largest step between codes (dB) | combiner bench, extracted txout | at most 2 | 1.863 | 1.840 | 1.860 | 1.852 | 1.862 |
 | Near-end swing at code 0 (mVppd) | combiner bench, extracted txout | at least 350 at slow | 402 | 422 | 383 | 403 | 396 |
 
-The project row resync_skew, which holds the resync skew to 5 ps, is not met: it stands in `signoff/pending` with five recorded attempts (doc/failures/resync_skew_latch_edges.md), and the specification's 20 ps row holds at every corner. The lane also runs at 1.0 and 2.5 Gb/s, with every bench clock phase scaled with the unit interval and the driver characterised and trained at that rate. At 1.0 Gb/s (row prbs_1g, bench lane_1g at the fast corner moved to 125 °C, where the TSPC muxes' dynamic nodes leak most over their 4 ns) it trains to code 6 and carries 143 bits with no error and a 178.3 mV far-end eye. At 2.5 Gb/s it trains to code 11 and carries 153 bits with no error, with a 68.7 mV eye at slow (row prbs_2g5_slow) and 69.4 mV at tt (stretch row prbs_2g5). `make rates` (doc/rates.md, revision d14c778) runs all three rates at the five corners, and every one of its fifteen runs carries its bits with no error. The model's far-end jitter agrees with the lane's within 13.6 % (row model_dj), and the model places the driver's edges within 5.7 ps of the transistors' at code 12 (row model_timing), where its one step shape misses the edge on which both streams switch by about 4.5 ps. The logic's stock OpenROAD flow (bench flow) routes with no violation and reads a worst setup slack of 0.165 ns and a worst hold slack of 0.035 ns over its slow and fast corners with a 5 % derate, each corner timed alone with clk125_o as a generated clock at its port (doc/logic.md). The logic bench (Verilator, closed on the model characterised at tt) passes its sixteen cases with no failed check. The reset test in Icarus, which also resets mid-sweep and while clk125_o is high, sees no unknown output and no output off its reset value while reset is held, and Yosys finds an asynchronous reset on every one of the logic's flops. `signoff run signoff/txout.toml` finds no DRC violation in txout, matches its layout to circuits/txout.sp, reads 421.7 mVppd of swing and a largest step of 1.840 dB at slow for its own rows, and meets its three wiring rows at tt, slow and fast. `signoff run signoff/delay_array.toml` finds no DRC violation in the delay array, matches it to circuits/delay_array.sp and reads its smallest hold at fast as 35.7 ps to 38.2 ps over ten mismatch samples (see the layout section below). Each of the eight planted faults fails its check in the same run:
+The project row resync_skew, which holds the resync skew to 5 ps, is not met: it stands in `signoff/pending` with five recorded attempts (doc/attempts/), and the specification's 20 ps row holds at every corner. The project row resync_dcd, which holds the differential duty-cycle distortion at the resync outputs to 1 ps, is met by every nominal run but not under mismatch, and stands in `signoff/pending` too. The resync bench drives ser8, the delay array and txout on the lane's phases, and its window rows, the scan of doc/resync_window.md and the datasheet's section on resync timing give the differential and single-ended figures before and after resynchronisation. At 2.5 Gb/s at slow the window rows read 1.48 ps and 0.50 ps against 2 ps. The lane also runs at 1.0 and 2.5 Gb/s, with every bench clock phase scaled with the unit interval and the driver characterised and trained at that rate. At 1.0 Gb/s (row prbs_1g, bench lane_1g at the fast corner moved to 125 °C, where the TSPC muxes' dynamic nodes leak most over their 4 ns) it trains to code 6 and carries 143 bits with no error and a 178.3 mV far-end eye. At 2.5 Gb/s it trains to code 11 and carries 153 bits with no error, with a 70.2 mV eye at slow (row prbs_2g5_slow) and 69.3 mV at tt (stretch row prbs_2g5). `make rates` (doc/rates.md, revision d14c778) runs all three rates at the five corners, and every one of its fifteen runs carries its bits with no error. The model's far-end jitter agrees with the lane's within 14.9 % (row model_dj), and the model places the driver's edges within 5.6 ps of the transistors' at code 12 (row model_timing), where its one step shape misses the edge on which both streams switch by about 4.5 ps. The logic's stock OpenROAD flow (bench flow) routes with no violation and reads a worst setup slack of 0.165 ns and a worst hold slack of 0.035 ns over its slow and fast corners with a 5 % derate, each corner timed alone with clk125_o as a generated clock at its port (doc/logic.md). The logic bench (Verilator, closed on the model characterised at tt) passes its sixteen cases with no failed check. The reset test in Icarus, which also resets mid-sweep and while clk125_o is high, sees no unknown output and no output off its reset value while reset is held, and Yosys finds an asynchronous reset on every one of the logic's flops. `signoff run signoff/txout.toml` finds no DRC violation in txout, matches its layout to circuits/txout.sp, reads 421.7 mVppd of swing and a largest step of 1.840 dB at slow for its own rows, and meets its three wiring rows at tt, slow and fast. `signoff run signoff/delay_array.toml` finds no DRC violation in the delay array, matches it to circuits/delay_array.sp and reads its smallest hold at fast over ten mismatch samples at 30 ps or more (see the layout section below). Seven of the eight planted faults failed their checks in the same run, and post_pairs_uncrossed was voided at fast, so its line below comes from the run of 51497bb:
 
 | Fault | Check | Result |
 |---|---|---|
@@ -109,7 +113,7 @@ Pass the tests (the model tests, then the unit tests beside `signoff run` on eve
 make test
 ```
 
-`.ci/run` installs the system packages and calls `make test`, which runs the unit tests beside the sign-off of the three configurations. The run on revision 51497bb took 33.8 minutes (2026 s) on 8 cores, with nothing else running, and used 251 CPU-minutes (15,049 s of user and system time), of which `signoff run signoff/raistep.toml` spent 1653 s on its rows and 310 s on its faults, while pytest (448 tests, 524 s), `signoff run signoff/txout.toml` and `signoff run signoff/delay_array.toml` ran beside it. That is longer than the 30 minutes that CI aims at. Most of the CPU goes to the thirty-five combiner runs (about 3.5 minutes each), the fifty resync samples, the fifty delay-array samples and the twenty-five serializer runs, ahead of the eight lanes. The lane at 1.0 Gb/s (row prbs_1g) is the longest single run (17.9 minutes under `signoff sim` on revision 74c2902), because the characterisation's DC sweep falls back to gmin stepping at the fast corner at 125 °C. `make flow` runs the logic once through the stock OpenROAD flow, which CI runs as the bench `flow`. `make budget` prints the eye and run-length budget and the latency budget of the lane's clock phases, and `make plots` writes the channel loss plot. `make margins` scans the serializer's clock phases at the slow and fast corners (doc/margins.md), and `make crossed` runs the benches at the crossed corners (doc/crossed_corners.md). `make long-runs` sends 10^6 bits each of PRBS7, PRBS15 and PRBS31 through the model at every corner under stated noise and jitter, each trained on its own pattern, draws the bathtub at the slow corner, sweeps the line's loss from 12 dB to 24 dB and runs one transistor lane at the slow corner's largest loss (doc/long_runs.md, about 52 minutes on two cores). `make lane-prbs15` runs the transistor lane at the slow corner on PRBS15 for at least 640 compared bits, trained on PRBS15, and writes doc/lane_prbs15.md (about 18 minutes on one core). `make rates` runs the lane at 1.0, 2.0 and 2.5 Gb/s at the five corners, three runs at a time, and writes doc/rates.md (62 minutes on three cores on revision d14c778), and `make ibis` writes the IBIS-AMI files again from ngspice runs at tt, slow and fast (ibis/README.md). `signoff sim signoff/raistep.toml lane --corner CORNER --samples 0 --at pattern=31` runs the lane on PRBS31 (or 15) at any corner, because the bench reads the `--at` values as its `--pattern` and `--bits` options. None of these is part of CI.
+`.ci/run` installs the system packages and calls `make test`, which runs the unit tests beside the sign-off of the three configurations, each on its own share of the cores (six for signoff/raistep.toml, one each for the two drawn blocks). The run on revision e3011f2 took 59.6 minutes (3574 s) on 8 cores, with nothing else running, and used 332 CPU-minutes (19,909 s of user and system time), of which `signoff run signoff/raistep.toml` spent 2952 s on its rows and 556 s on its faults, while pytest (508 tests, 472 s), `signoff run signoff/txout.toml` and `signoff run signoff/delay_array.toml` ran beside it. It ended red on the voided fault named above. Most of the CPU goes to the fifty samples of the resync bench (about 2.5 minutes each), the thirty-five combiner runs and the eight lanes. The lane at 1.0 Gb/s (row prbs_1g) took 17.9 minutes under `signoff sim` on revision 74c2902, when the characterisation's level sweep fell back to gmin stepping at most points, and 8.4 minutes on revision 01d7fd1, whose sweep steps the code inside each input case (doc/run_time.md). `make flow` runs the logic once through the stock OpenROAD flow, which CI runs as the bench `flow`. `make budget` prints the eye and run-length budget and the latency budget of the lane's clock phases, and `make plots` writes the channel loss plot. `make window` scans the resync window at every corner and at 2.5 Gb/s at slow (doc/resync_window.md, about 2.4 minutes a run, 48 runs, four at a time), `make margins` scans the serializer's clock phases at the slow and fast corners (doc/margins.md), and `make crossed` runs the benches at the crossed corners (doc/crossed_corners.md). `make long-runs` sends 10^6 bits each of PRBS7, PRBS15 and PRBS31 through the model at every corner under stated noise and jitter, each trained on its own pattern, draws the bathtub at the slow corner, sweeps the line's loss from 12 dB to 24 dB and runs one transistor lane at the slow corner's largest loss (doc/long_runs.md, about 52 minutes on two cores). `make lane-prbs15` runs the transistor lane at the slow corner on PRBS15 for at least 640 compared bits, trained on PRBS15, and writes doc/lane_prbs15.md (about 18 minutes on one core). `make rates` runs the lane at 1.0, 2.0 and 2.5 Gb/s at the five corners, three runs at a time, and writes doc/rates.md (62 minutes on three cores on revision d14c778), and `make ibis` writes the IBIS-AMI files again from ngspice runs at tt, slow and fast (ibis/README.md). `signoff sim signoff/raistep.toml lane --corner CORNER --samples 0 --at pattern=31` runs the lane on PRBS31 (or 15) at any corner, because the bench reads the `--at` values as its `--pattern` and `--bits` options. None of these is part of CI.
 
 ## Layout of the repository
 

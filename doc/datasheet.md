@@ -138,7 +138,7 @@ The trace is the error count of each code in training at the slow corner, from t
 
 ## Electrical characteristics
 
-Every figure in this section comes from the run of `.ci/run` on a clean clone of revision 51497bb, whose `signoff run signoff/raistep.toml` ran every bench at each corner. The delay array (with the retiming latch) and txout (the resync latches, predrivers, output stage and bias) are simulated from their extracted layouts, with Magic's capacitance extraction and its parallel fingers merged, and every other block from its transistor schematic with junction areas and estimated wire loads. Model figures come from the C++ model characterised from the transistors in the same run. The lane runs send PRBS7 at 2 Gb/s through the pads and the 14 dB channel and compare 152 bits at the far end after 32 discarded bits, so they show error-free operation over those bits only.
+Every figure in this section comes from the run of `.ci/run` on a clean clone of revision e3011f2, unless a table names another run. Its `signoff run signoff/raistep.toml` ran each bench at the corners that its rows name: the lane, model, combiner, serializer and resync benches at all five corners, lane_2g5 at tt and slow, and lane_1g at the fast corner at 125 °C. The delay array (with the retiming latch) and txout (the resync latches, predrivers, output stage and bias) are simulated from their extracted layouts, with Magic's capacitance extraction and its parallel fingers merged, and every other block from its transistor schematic with junction areas and estimated wire loads. Model figures come from the C++ model characterised from the transistors in the same run. The lane runs send PRBS7 at 2 Gb/s through the pads and the 14 dB channel and compare 152 bits at the far end after 32 discarded bits, so they show error-free operation over those bits only.
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -154,29 +154,29 @@ Every figure in this section comes from the run of `.ci/run` on a clean clone of
 |---|---|---|---|---|---|---|---|
 | Trained post code | model, Verilator | | 8 | 8 | 9 | 9 | 9 |
 | PRBS7 errors (bits compared) | lane, extracted delay array and txout | 0 (at least 127) | 0 (152) | 0 (152) | 0 (152) | 0 (152) | 0 (152) |
-| Far-end eye height (mV) | lane, extracted delay array and txout | at least 40 at slow | 89.3 | 90.5 | 92.5 | 94.0 | 96.2 |
-| Far-end eye width (UI) | lane, extracted delay array and txout | at least 0.5 at slow | 0.884 | 0.881 | 0.890 | 0.894 | 0.893 |
-| Far-end deterministic jitter (UI) | lane, extracted delay array and txout | at most 0.15 at slow (stretch) | 0.116 | 0.119 | 0.110 | 0.106 | 0.107 |
+| Far-end eye height (mV) | lane, extracted delay array and txout | at least 40 at slow | 89.5 | 90.8 | 92.6 | 94.1 | 96.4 |
+| Far-end eye width (UI) | lane, extracted delay array and txout | at least 0.5 at slow | 0.885 | 0.882 | 0.891 | 0.891 | 0.891 |
+| Far-end deterministic jitter (UI) | lane, extracted delay array and txout | at most 0.15 at slow (stretch) | 0.115 | 0.118 | 0.109 | 0.109 | 0.109 |
 | Latency, load edge to near-end pads (UI) | lane, extracted delay array and txout | at most 12 at slow | 3.48 | 3.59 | 3.41 | 3.52 | 3.50 |
-| Energy per bit (pJ) | lane, extracted delay array and txout | at most 27 at tt | 8.48 | 7.74 | 9.26 | 7.90 | 7.91 |
-| Far-end eye height on the lane's bits (mV) | model | at least 40 (project row) | 85.1 | 86.7 | 89.6 | 91.1 | 92.2 |
-| Far-end deterministic jitter on the lane's bits (UI) | model | | 0.132 | 0.135 | 0.097 | 0.096 | 0.097 |
-| Model against lane, eye height (%) | model and lane | within 20 | 4.7 | 4.2 | 3.2 | 3.1 | 4.2 |
-| Model against lane, eye width (%) | model and lane | within 20 | 1.8 | 1.8 | 1.5 | 1.1 | 1.1 |
-| Model against lane, deterministic jitter (%) | model and lane | within 20 (project row) | 13.6 | 13.1 | 11.8 | 9.0 | 9.5 |
-| Model's near-end edge times against the code-12 transient (ps) | model and characterisation, extracted delay array and txout | at most 8 (project row) | 4.9 | 5.1 | 5.7 | 4.9 | 5.4 |
+| Energy per bit (pJ) | lane, extracted delay array and txout | at most 27 at tt | 8.51 | 7.76 | 9.30 | 7.93 | 7.93 |
+| Far-end eye height on the lane's bits (mV) | model | at least 40 (project row) | 85.1 | 86.6 | 89.6 | 91.1 | 92.2 |
+| Far-end deterministic jitter on the lane's bits (UI) | model | | 0.132 | 0.135 | 0.097 | 0.098 | 0.098 |
+| Model against lane, eye height (%) | model and lane | within 20 | 5.0 | 4.6 | 3.3 | 3.2 | 4.4 |
+| Model against lane, eye width (%) | model and lane | within 20 | 1.9 | 1.9 | 1.4 | 1.2 | 1.2 |
+| Model against lane, deterministic jitter (%) | model and lane | within 20 (project row) | 14.9 | 14.3 | 11.6 | 10.1 | 10.2 |
+| Model's near-end edge times against the code-12 transient (ps) | model and characterisation, extracted delay array and txout | at most 8 (project row) | 4.8 | 5.3 | 5.6 | 4.8 | 5.4 |
 
 The model's jitter is the peak-to-peak spread of its folded 0 V crossings on the lane's own bits, measured as the lane's is. The model places each edge by the differential crossing delay of its stream and data direction at the pads, measured at code 12 by the characterisation in each run (table below), and its one step shape misses the edge on which both streams switch by about 4.5 ps, which sets most of the edge-time figure. The fault pad_delays_swapped, which writes the main and post delays in each other's place, moves that figure to 11.4 ps to 14.8 ps.
 
 | Differential crossing delay from the resync clock edge (ps) | Source | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|
-| Resync outputs, main stream, rising and falling | characterisation, extracted delay array and txout | 52.2, 52.5 | 73.3, 73.9 | 38.2, 38.4 | 60.1, 60.5 | 58.8, 59.2 |
-| Resync outputs, post stream, rising and falling | characterisation, extracted delay array and txout | 51.8, 52.2 | 73.4, 74.0 | 38.1, 38.4 | 59.7, 60.2 | 58.4, 58.9 |
-| Pads, main stream, rising and falling | characterisation, extracted delay array and txout | 138.6, 138.0 | 169.9, 170.3 | 119.3, 119.0 | 149.2, 149.3 | 144.7, 144.8 |
-| Pads, post stream, rising and falling data | characterisation, extracted delay array and txout | 131.4, 131.1 | 162.4, 163.0 | 113.6, 113.4 | 141.8, 142.3 | 137.5, 138.0 |
+| Resync outputs, main stream, rising and falling | characterisation, extracted delay array and txout | 52.0, 52.4 | 73.1, 73.7 | 38.2, 38.4 | 59.9, 60.3 | 58.6, 59.0 |
+| Resync outputs, post stream, rising and falling | characterisation, extracted delay array and txout | 51.6, 52.1 | 73.2, 73.7 | 38.1, 38.3 | 59.4, 59.9 | 58.2, 58.7 |
+| Pads, main stream, rising and falling | characterisation, extracted delay array and txout | 138.7, 138.6 | 170.0, 170.0 | 119.7, 119.5 | 149.7, 149.1 | 145.4, 144.7 |
+| Pads, post stream, rising and falling data | characterisation, extracted delay array and txout | 131.2, 131.3 | 161.7, 162.2 | 113.8, 113.5 | 142.0, 141.7 | 137.7, 137.3 |
 | Output capacitance of each leg with its pad (fF) | characterisation, extracted txout | 1000.7 | 1033.2 | 978.5 | 1024.9 | 1001.7 |
 
-The main and post streams leave the resync latches within 0.5 ps of each other, and rising and falling data of one stream differ by 0.6 ps at most, so the resynchronisation leaves almost no duty-cycle distortion. The post stream reaches the pads 5.7 ps to 7.4 ps before the main one. Its predriver drives twelve pairs against the main one's thirty-two, and the offset comes mostly from the extracted wiring, since txout's schematic gives 1.4 ps at tt.
+These delays come from the characterisation's code-12 transient at each corner, on nominal devices. The main and post streams leave the resync latches within 0.5 ps of each other, and rising and falling data of one stream differ by 0.6 ps at most, so on nominal devices the resynchronisation leaves almost no duty-cycle distortion (under mismatch see Resync timing below). The post stream reaches the pads 5.9 ps to 8.3 ps before the main one. Its predriver drives twelve pairs against the main one's thirty-two, and the offset comes mostly from the extracted wiring, since txout's schematic gives 1.4 ps at tt.
 
 ### Bit rates
 
@@ -184,12 +184,12 @@ The lane also runs at 1.0 and 2.5 Gb/s on the same circuits. Only the clocks cha
 
 | Rate, corner | Row | Code | PRBS7 errors (bits) | Eye height (mV) | Eye width (UI) | Jitter (UI) | Energy (pJ/bit) | Model eye height (mV) |
 |---|---|---|---|---|---|---|---|---|
-| 1.0 Gb/s, fast at 125 °C | prbs_1g | 6 | 0 (143) | 178.3 | 0.944 | 0.056 | 17.54 | 177.6 |
-| 2.0 Gb/s, slow | prbs_every_corner | 8 | 0 (152) | 90.5 | 0.881 | 0.119 | 7.74 | 86.7 |
-| 2.5 Gb/s, slow | prbs_2g5_slow | 11 | 0 (153) | 68.7 | 0.869 | 0.131 | 6.39 | 69.2 |
-| 2.5 Gb/s, tt | prbs_2g5 (stretch) | 11 | 0 (153) | 69.4 | 0.877 | 0.123 | 7.01 | 69.1 |
+| 1.0 Gb/s, fast at 125 °C | prbs_1g | 6 | 0 (143) | 178.3 | 0.944 | 0.056 | 17.57 | 177.6 |
+| 2.0 Gb/s, slow | prbs_every_corner | 8 | 0 (152) | 90.8 | 0.882 | 0.118 | 7.76 | 86.6 |
+| 2.5 Gb/s, slow | prbs_2g5_slow | 11 | 0 (153) | 70.2 | 0.882 | 0.118 | 6.40 | 69.9 |
+| 2.5 Gb/s, tt | prbs_2g5 (stretch) | 11 | 0 (153) | 69.3 | 0.877 | 0.123 | 7.05 | 69.1 |
 
-`make rates` (doc/rates.md, revision d14c778, 62 minutes on three cores) runs all three rates at the five corners. Every one of its fifteen runs trained (code 6 at 1.0 Gb/s, 8 or 9 at 2.0 Gb/s and 11 at 2.5 Gb/s) and carried its 142 to 153 compared bits with no error, and the smallest far-end eye was 173.6 mV at 1.0 Gb/s (fast), 89.3 mV at 2.0 Gb/s (tt) and 67.0 mV at 2.5 Gb/s (sf). Energy per bit falls with the rate, from 14.5 to 17.2 pJ at 1.0 Gb/s to 6.4 to 7.7 pJ at 2.5 Gb/s, because the CML output stage draws its current at every rate.
+`make rates` (doc/rates.md, revision d14c778, 62 minutes on three cores, before the launch latches of the delay array changed) runs all three rates at the five corners. Every one of its fifteen runs trained (code 6 at 1.0 Gb/s, 8 or 9 at 2.0 Gb/s and 11 at 2.5 Gb/s) and carried its 142 to 153 compared bits with no error, and the smallest far-end eye was 173.6 mV at 1.0 Gb/s (fast), 89.3 mV at 2.0 Gb/s (tt) and 67.0 mV at 2.5 Gb/s (sf). Energy per bit falls with the rate, from 14.5 to 17.2 pJ at 1.0 Gb/s to 6.4 to 7.7 pJ at 2.5 Gb/s, because the CML output stage draws its current at every rate.
 
 ### Output stage and pre-emphasis
 
@@ -199,8 +199,8 @@ The lane also runs at 1.0 and 2.5 Gb/s on the same circuits. Only the clocks cha
 | Pre-emphasis at code 12 (dB) | combiner bench, extracted txout | at least 10 | 11.98 | 11.86 | 11.96 | 11.85 | 11.92 |
 | Largest step between codes (dB) | combiner bench, extracted txout | at most 2 | 1.863 | 1.840 | 1.860 | 1.852 | 1.862 |
 | Smallest step between codes (dB) | combiner bench, extracted txout | at least 0 | 0.542 | 0.542 | 0.541 | 0.545 | 0.542 |
-| Q/QB crossing skew at the resync outputs, worst of ten mismatch samples (ps) | resync bench, extracted delay array and txout | at most 20; project row at most 5, not met | 5.68 | 6.38 | 3.37 | 5.76 | 8.62 |
-| The same at the delay-array outputs, before resynchronisation, over the ten samples (ps) | resync bench, extracted delay array | | 12.8 to 16.9 | 19.3 to 25.1 | 11.3 to 14.1 | 26.5 to 32.3 | 9.8 to 14.6 |
+| Q/QB crossing skew at the resync outputs, worst of ten mismatch samples (ps) | resync bench, extracted delay array and txout | at most 20; project row at most 5, not met | 4.92 | 5.53 | 2.75 | 4.68 | 7.97 |
+| The same at the delay-array outputs, before resynchronisation, over the ten samples (ps) | resync bench, extracted delay array | | 26.8 to 29.2 | 37.0 to 40.2 | 19.5 to 21.0 | 25.7 to 28.1 | 32.7 to 34.9 |
 
 The swing and steps are measured at the near-end pads into a 100 Ω differential termination, with the data clocked through the resync latches. The step from code 11 to 12 rests on the 2 % narrower tails of the post-capable slices, so its mismatch row runs ten fixed-seed samples at tt, slow and fs. In the samples of commit 1f43ad3, whose runs were read step by step, the largest step was always the one from 11 to 12. In the CI run the largest step ranges from 1.832 dB to 1.893 dB at tt, from 1.814 dB to 1.863 dB at slow and from 1.826 dB to 1.893 dB at fs, so the worst sample leaves 0.107 dB to the limit. The far end is two rppd legs whose length is set at each corner so that each reads 50 Ω (50.00 Ω to two decimals in every one of these runs), because a receiver on another die does not follow the transmitter's corner. The near-end loads are drawn in txout and follow the corner (54.9 Ω at slow, 45.6 Ω at fast), so the fast corner has the smallest swing.
 
@@ -210,11 +210,11 @@ The lane bench feeds each supply domain of tx_lane from its own source, and the 
 
 | Domain | Blocks | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|
-| vddtx | Predrivers, output stage (32 x 250 µA), bias mirror | 7.21 | 6.63 | 7.82 | 6.76 | 6.77 |
+| vddtx | Predrivers, output stage (32 x 250 µA), bias mirror | 7.22 | 6.63 | 7.83 | 6.76 | 6.77 |
 | vddck | Four clock buffers | 0.72 | 0.62 | 0.82 | 0.65 | 0.64 |
-| vdddig | Serializer, retiming latch, delay array, resync latches | 0.49 | 0.43 | 0.55 | 0.44 | 0.44 |
+| vdddig | Serializer, retiming latch, delay array, resync latches | 0.51 | 0.45 | 0.58 | 0.46 | 0.46 |
 | Reference | 100 µA into ibias, from 1.2 V | 0.06 | 0.06 | 0.06 | 0.06 | 0.06 |
-| Total | | 8.48 | 7.74 | 9.26 | 7.90 | 7.91 |
+| Total | | 8.51 | 7.76 | 9.30 | 7.93 | 7.93 |
 
 The output stage's 8 mA alone is 4.8 pJ/bit at 1.2 V. The logic is not included.
 
@@ -222,13 +222,46 @@ The output stage's 8 mA alone is 4.8 pJ/bit at 1.2 V. The logic is not included.
 
 | Margin | Source | Limit | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|---|
-| Setup of the retiming latch, smallest (ps) | serializer bench, extracted delay array | at least 60 (project row) | 338 | 325 | 349 | 329 | 334 |
-| Hold of the retiming latch, L1, L2 and L3, smallest (ps) | serializer bench, extracted delay array | at least 10 (project row) | 52.1 | 70.8 | 37.1 | 55.1 | 60.4 |
-| The same, worst of ten mismatch samples (ps) | serializer bench, extracted delay array | at least 10 (project row) | 49.6 | | 35.4 | | |
-| Hold of the retiming latch, L1, L2 and L3 with 64 PRBS7 bits into the resync latches, worst of ten mismatch samples (ps) | delay array bench, extracted delay array | at least 30 (project row) | 50.4 | 68.2 | 35.7 | 51.7 | 59.7 |
+| Setup of the retiming latch, smallest (ps) | serializer bench, extracted delay array | at least 60 (project row) | 339 | 325 | 349 | 328 | 334 |
+| Hold of the retiming latch, L1, L2 and L3, smallest (ps) | serializer bench, extracted delay array | at least 10 (project row) | 46.8 | 64.5 | 33.7 | 54.6 | 50.8 |
+| Hold of the retiming latch, L1, L2 and L3 on the lane's phases, fed from ser8, worst of ten mismatch samples (ps) | resync bench, extracted delay array and txout | at least 30 (project row delay_array_hold; serializer_hold_mismatch holds 10 at tt and fast on the same runs) | 44.3 | 63.1 | 32.5 | 52.2 | 48.9 |
 | Errors over 64 PRBS7 bits through the serializer and resync latches | serializer bench, extracted delay array | 0 (project row) | 0 | 0 | 0 | 0 | 0 |
 
-The serializer bench's mismatch samples run at fast and tt, where its hold is smallest, and every sample there had no error.
+The serializer bench runs nominal at each corner. The mismatch samples of the data path run on the resync bench, where ser8 feeds the delay array on the lane's phases, and every one of its fifty samples had no stream error (row resync_errors).
+
+### Resync timing
+
+The resync bench (benches/resync.sp) drives ser8, the delay array and txout from the lane's clock buffers, clock phases and data launch, so the data reaches the resync latches where the lane puts it at each corner. One transient of each mismatch sample gives the single-ended and differential crossings before and after resynchronisation, the holds of the retiming latch and L1 to L3, the stream errors, and the resync window. The differential figures time the zero crossings of dm - dmb and dp - dpb (and m - mb and p - pb before resynchronisation) from the resync clock over 69 bits at the lane's phase. The distortion is the mean rising delay minus the mean falling delay, the spread is the peak-to-peak range of one edge direction, and the offset is the post crossing minus the main one at the clock edges where both streams change. The zero-crossing error is the level at which the mean rising and mean falling edges of the differential eye meet, the figure by which "Pre-emphasis transmitter (0.007 mm², 8 Gbit/s, 0–14 dB) with improved data zero-crossing accuracy in 65 nm CMOS" (Electronics Letters, 2013) judges its resynchronisation in its section "Pre-emphasis transmitter with improved data zero-crossing accuracy". A missing or extra crossing fails each figure.
+
+| Worst of ten mismatch samples | Source | Limit | tt | slow | fast | sf | fs |
+|---|---|---|---|---|---|---|---|
+| Differential duty-cycle distortion at the resync outputs (ps) | resync bench, extracted delay array and txout | at most 1 (project row, not met) | 1.25 | 1.64 | 0.98 | 1.63 | 1.50 |
+| The same at the delay-array outputs, before resynchronisation (ps) | resync bench | | 6.56 | 9.11 | 4.91 | 7.17 | 7.53 |
+| Spread of the differential crossings at the resync outputs (ps) | resync bench | at most 2 (project row) | 0.99 | 0.82 | 0.75 | 1.04 | 0.99 |
+| The same at the delay-array outputs (ps) | resync bench | | 0.67 | 0.81 | 0.53 | 0.71 | 0.79 |
+| Offset of the post crossings from the main ones at the resync outputs (ps) | resync bench | at most 3 (project row) | 1.59 | 2.28 | 1.27 | 1.84 | 1.87 |
+| The same at the delay-array outputs (ps) | resync bench | | 6.38 | 8.91 | 4.77 | 7.01 | 7.42 |
+| Zero-crossing error of the differential eye at the resync outputs, largest magnitude (mV) | resync bench | | 38.6 | 34.4 | 41.2 | 39.8 | 39.1 |
+| The same at the delay-array outputs (mV) | resync bench | | 144.6 | 136.2 | 143.1 | 133.5 | 137.4 |
+| Q/QB crossing skew at vdd/2 at the resync outputs (ps) | resync bench | at most 20; project row at most 5, not met | 4.92 | 5.53 | 2.75 | 4.68 | 7.97 |
+| The same at the delay-array outputs (ps) | resync bench | | 29.2 | 40.2 | 21.0 | 28.1 | 34.9 |
+| Largest crossing movement with the data 30 ps later (ps) | resync bench | at most 2 (project row) | 0.54 | 0.19 | 0.55 | 0.35 | 0.33 |
+| Largest crossing movement with the data 30 ps earlier (ps) | resync bench | at most 2 (project row) | 0.55 | 0.75 | 0.38 | 0.55 | 0.59 |
+| Stream errors over 69 bits at the lane's phase, with missing or extra crossings | resync bench | 0 (project row) | 0 | 0 | 0 | 0 | 0 |
+
+Every figure in this table comes from the fifty mismatch samples of the resync bench in the clean-clone CI run of e3011f2, on the extracted delay array and txout. The zero-crossing error is taken from each stream's own eye and is signed, positive where the mean edges meet above 0 V. The samples' data reached the resync inputs 164.7 ps to 171.8 ps before the opening edge at tt, 133.7 ps to 141.7 ps at slow and 189.2 ps to 194.4 ps at fast. Note that the bench gives the delay array and txout their 2 GHz clocks from two buffers, so that it can step the resync clock, and the two buffers draw their own mismatch: the resync clock moved by up to 5.1 ps against the delay array's in the samples, where the lane has one net. The window rows show that no crossing moves by more than 0.75 ps over a 30 ps step, so this moves the figures by much less than their limits.
+
+The resync latches remove the distortion that the delay array's E-TSPC latches put between rising and falling data, while their own single-ended skew is larger than the differential distortion that it leaves, because the two latches of a pair shift the crossing level rather than the crossing time. Under mismatch the two latches of a pair move their edges independently, so the distortion reaches 1.5 ps to 1.6 ps in some samples at slow, sf and fs against the project's 1 ps row, which stands in signoff/pending (doc/failures/resync_dcd_mismatch.md). At tt two samples run again with a 5 ps largest time step moved the distortion by at most 0.09 ps against the 10 ps step (`signoff sim ... resync --corner tt --samples 2 --at max_step=5p` on e090cd7, before the launch latches changed), so the 1 ps row is not set by the step.
+
+The window is measured in the same transient by sending one byte three times, at the lane's phase, with the resync clock 30 ps earlier (the data 30 ps later) and 30 ps later, and comparing each crossing with the same bit at the lane's phase. `make window` (doc/resync_window.md) scans the whole window at every corner:
+
+| Window of the data at the resync inputs, from the lane's phase (ps) | Source | tt | slow | fast | sf | fs | slow, 2.5 Gb/s |
+|---|---|---|---|---|---|---|---|
+| Setup side, first step at which a crossing moves 2 ps from the plateau | `make window` on c257820, nominal | +130 | +80 | beyond +130 | +130 | +130 | +20 |
+| Hold side, the same | `make window` on c257820, nominal | -100 | -130 | -80 | -100 | -100 | -130 |
+| Lane's phase from the plateau | `make window` on c257820, nominal | 0.24 | 0.22 | 0.14 | 0.11 | 0.10 | 0.74 |
+
+The steps of the scan are 10, 20, 30, 45, 60, 80, 100 and 130 ps, so each edge is known to that step, and the page's runs came before a layout fix that added 0.1 fF of wiring to the delay array. At 2.5 Gb/s at slow the setup side leaves about 20 ps, the project row's whole step: in the clean-clone CI run of e3011f2 the rows read 1.48 ps on the setup side and 0.50 ps on the hold side there against 2 ps. The combiner bench keeps its own ideal data. In the same CI run it crossed 178.2 ps to 180.5 ps before the opening edge at tt, 193.3 ps to 196.8 ps at slow and 168.3 ps at fast (data_lead_ps), against 164.7 ps to 171.8 ps, 133.7 ps to 141.7 ps and 189.2 ps to 194.4 ps in the resync bench. Its data therefore sits 6 ps to 16 ps earlier than the lane's at tt, 52 ps to 63 ps earlier at slow and 21 ps to 26 ps later at fast, inside the window at each of those corners.
 
 The logic is timed by the stock OpenROAD flow at its slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners, each in a session of its own, with a 5 % derate on every delay and the RC extracted after routing. In the same run the bench flow read a worst setup slack of 0.165 ns (d_o at slow), a worst hold slack of 0.035 ns (d_o at fast) and no detailed-routing violation. d_o is timed against the window of the clock and data timing table above, and doc/logic.md lists every constraint and its worst path. The serializer's margins against the clock phases are scanned in doc/margins.md.
 
@@ -308,8 +341,9 @@ In the tests, the AMI output convolved with the channel agrees with the C++ mode
 - No compliance with any standard is claimed. The channel is the project's own RLGC model of a stripline pair, not a measured board.
 - The transistor lane runs compare about 150 bits at each corner. They show error-free operation over those bits and prove no low error rate. Error rates come from the C++ model and are estimates under the noise and jitter stated with them.
 - ngspice's devices are silent in a transient, so the transistor runs contain no device noise. Random jitter and noise enter only through the model.
-- Mismatch is simulated with ten fixed-seed samples for the resync skew and the delay array's hold at every corner, for the serializer's hold at fast and tt, and for the pre-emphasis step at tt, slow and fs. No Monte Carlo yield is given.
-- The Q/QB skew at the resync outputs meets the specification's 20 ps but not the project's own 5 ps row (worst of ten samples 8.62 ps at fs), which stands in signoff/pending after five recorded attempts (doc/failures/resync_skew_latch_edges.md).
+- Mismatch is simulated with ten fixed-seed samples of the resync bench at every corner (its skew, differential figures, window, holds and errors), of the delay array alone at fast, and of the pre-emphasis step at tt, slow and fs. No Monte Carlo yield is given. The resync window at 2.5 Gb/s and the window scan run nominal only.
+- The Q/QB skew at the resync outputs meets the specification's 20 ps but not the project's own 5 ps row (worst of ten samples 7.97 ps at fs in the clean-clone CI run of e3011f2), which stands in signoff/pending after five recorded attempts (doc/attempts/resync_skew_1.md to resync_skew_5.md). The differential duty-cycle distortion at the resync outputs misses the project's 1 ps row under mismatch (worst of ten samples 1.25, 1.64, 0.98, 1.63 and 1.50 ps at tt, slow, fast, sf and fs in the same run), which stands in signoff/pending with fewer than three attempts aimed at it.
+- The duty cycle of the 2 GHz clock is held at the bench sources' 50 %. No scan of the window against the clock's duty has been run.
 - Only the delay array and txout are drawn and extracted. The serializer, clock buffers and pads are simulated from their schematics with estimated wire loads, as is the route from the delay array to txout (5 fF on each of m, mb, p and pb). The extractions are capacitance only, so wire resistance enters no simulation. txout's supply and ground drops are computed statically by its wiring bench, and in the lane every supply is ideal at its pin.
 - The package, supply noise and simultaneous switching are not modelled in the lane or in the IBIS-AMI model.
 - The model gives every edge one step shape and adds the streams linearly, so the edge on which both streams switch comes about 4.5 ps early in the model at code 12. Its far-end jitter is checked against the lane only at 2 Gb/s (row model_dj). In the rate sweep it reads 0.047 UI against the lane's 0.057 UI to 0.059 UI at 1.0 Gb/s, up to 19 % short.

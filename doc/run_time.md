@@ -93,3 +93,7 @@ The old runs were made on revision eee2d54 and the new ones on the branch (the l
 | wiring | 28.8 | not run again (deck unchanged) | 29.0 | not run again |
 
 The lane and model benches take longer on the wall clock because their characterisation runs one deck at a time, and less CPU because of the trims. The model bench's figures (trained_code 8, eye_height_mv 85.137, eye_width_ui 0.8685, dj_ui 0.1315, model_timing_error_ps 4.8966, model_timing_edges 77, far_leg_ohms 49.9987) are the same before and after.
+
+## Clean-clone run of e3011f2
+
+With the core shares above, the resync bench fed from ser8 and its new rows, `.ci/run` on a clean clone of e3011f2 took 59.6 minutes (3574 s) and 332 CPU-minutes (19,749 s user and 160 s system, 556 % of a core). `signoff run signoff/raistep.toml` spent 2952 s on its rows and 556 s on its faults, pytest ran 508 tests in 472 s beside it, and signoff/txout.toml and signoff/delay_array.toml each passed on one core well before it. The fifty samples of the resync bench lead the CPU, at about 2.5 minutes each against about 1 minute for the resync deck before ser8 and the window joined it, and the fifty runs of the delay array's own bench that delay_array_hold read before are gone. The run ended red on one planted fault (doc/failures/fault_step_settle_check.md), so its time is that of a full run.
