@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Delay array wiring bench
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -15,7 +14,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 import wiring  # noqa: E402
 from raistep.characterise import run_ngspice  # noqa: E402
 from raistep.measure import read_wrdata  # noqa: E402
-from raistep.spice import read_signoff_netlist, write_spiceinit  # noqa: E402
+from raistep.spice import write_spiceinit  # noqa: E402
 
 WIRING = ROOT / "build" / "gds" / "delay_array_wiring.json"
 LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
@@ -256,17 +255,9 @@ def check_names(flat, currents):
 
 
 def main():
-    run_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "delay_array_wiring")).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(read_signoff_netlist("delay_array_wiring")).resolve()
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        sys.exit("delay_array_wiring: PDK_ROOT is not set, so the kit's tech LEF cannot be read")
-
     # Read the kit's figures, the drawn wiring and the extracted devices
-    tech = wiring.read_lef(Path(pdk) / LEF)
-    flat = wiring.read_flat(WIRING)
+    run_dir, header, netlist, tech, flat = wiring.bench_inputs("delay_array_wiring",
+                                                               ROOT / "build" / "delay_array_wiring", WIRING, LEF)
     devices = read_devices(netlist.read_text())
     terminals = supply_terminals(devices)
     models = {device[0]: device[1] for device in devices}

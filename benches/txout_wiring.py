@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # txout wiring bench
 
-import os
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 import wiring  # noqa: E402
 from raistep.characterise import echoed, run_ngspice  # noqa: E402
-from raistep.spice import read_signoff_netlist, write_spiceinit  # noqa: E402
+from raistep.spice import write_spiceinit  # noqa: E402
 
 WIRING = ROOT / "build" / "gds" / "txout_wiring.json"
 LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
@@ -129,17 +128,9 @@ def static_states(units):
 
 
 def main():
-    run_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "txout_wiring")).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(read_signoff_netlist("txout_wiring")).resolve()
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        sys.exit("txout_wiring: PDK_ROOT is not set, so the kit's tech LEF cannot be read")
-
     # Read the kit's figures and the drawn wiring
-    tech = wiring.read_lef(Path(pdk) / LEF)
-    flat = wiring.read_flat(WIRING)
+    run_dir, header, netlist, tech, flat = wiring.bench_inputs("txout_wiring", ROOT / "build" / "txout_wiring",
+                                                               WIRING, LEF)
     print(f"txout_wiring: {len(flat['straps'])} straps, {len(flat['stacks'])} via stacks, "
           f"{len(flat['terminals'])} terminals from {WIRING.relative_to(ROOT)}", flush=True)
 

@@ -385,3 +385,21 @@ def density(flat, tech, scenarios):
                 if fraction > worst["fraction"]:
                     worst = {"fraction": fraction, "where": where, "scenario": scenario}
     return worst
+
+
+def bench_inputs(bench, default_folder, drawing, lef):
+    """Run folder, corner header, cell netlist, the kit's layer figures and the drawn wiring of a wiring bench."""
+    import os
+    import sys
+    from pathlib import Path
+
+    from raistep.spice import read_signoff_netlist
+
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", default_folder)).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(read_signoff_netlist(bench)).resolve()
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        sys.exit(f"{bench}: PDK_ROOT is not set, so the kit's tech LEF cannot be read")
+    return run_dir, header, netlist, read_lef(Path(pdk) / lef), read_flat(drawing)
