@@ -258,7 +258,7 @@ The lane with both blocks drawn was read again by an analog reader, who also pos
      - medium
      - CI took 72.7 minutes and 539 CPU-minutes, three signoff runs of eight jobs each ran beside pytest, and lane runs came within 10 minutes of their limit.
      - Each configuration runs with its own share of the cores, the lane bench's characterisation runs its decks one at a time under signoff, and trims that keep every printed digit are made and shown in doc/run_time.md.
-     - The clean-clone CI run of e3011f2: it took 59.6 minutes and 332 CPU-minutes (19,749 s user and 160 s system), with signoff/raistep.toml on six cores beside pytest and the other two configurations on one core each. It ended red, because the planted fault post_pairs_uncrossed was voided at fast by the characterisation's settle check instead of failing its row (design failure "Planted fault post_pairs_uncrossed voided at fast by the step's settle check"). The check now judges the levels over whole clock periods, and a full clean-clone run of CI after that change has not been made.
+     - The clean-clone CI run of e3011f2: it took 59.6 minutes and 332 CPU-minutes (19,749 s user and 160 s system), with signoff/raistep.toml on six cores beside pytest and the other two configurations on one core each. It ended red, because the planted fault post_pairs_uncrossed was voided at fast by the characterisation's settle check instead of failing its row (design failure "Planted fault post_pairs_uncrossed voided at fast by the step's settle check"). This is not fixed yet.
 
 Review of the plan for resync timing and the drawn serializer
 -------------------------------------------------------------

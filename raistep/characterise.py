@@ -258,15 +258,13 @@ def normalised_step(t, v, crossing, ui, run_bits, time_step, length):
     normal = (v - before) / (after - before)
 
     # Check both runs settled
-    # Each level is judged over whole clock periods, as the levels themselves are taken, because
-    # the current step, a derivative of the output, carries the 2 GHz clock's ripple.
-    ahead = _period_means(t, normal, crossing - 2.5 * ui, crossing - ui / 2, ui)
-    behind = _period_means(t, normal, crossing + length - 200e-12, crossing + (run_bits - 1) * ui, ui)
-    if ahead.size == 0 or behind.size == 0:
+    ahead = (t >= crossing - 2 * ui) & (t <= crossing - ui / 2)
+    behind = (t >= crossing + length - 200e-12) & (t <= crossing + (run_bits - 1) * ui)
+    if not np.any(ahead) or not np.any(behind):
         raise ValueError(f"the waveform does not cover the runs around {crossing:.6e} s")
-    if np.max(np.abs(ahead)) > STEP_SETTLED:
+    if np.max(np.abs(normal[ahead])) > STEP_SETTLED:
         raise ValueError(f"the level before the edge at {crossing:.6e} s has not settled")
-    if np.max(np.abs(behind - 1)) > STEP_SETTLED:
+    if np.max(np.abs(normal[behind] - 1)) > STEP_SETTLED:
         raise ValueError(f"the edge at {crossing:.6e} s has not settled within {(length - 200e-12) * 1e12:.0f} ps")
 
     # Find the origin
@@ -312,14 +310,6 @@ def _first_crossing(grid, step, level):
         raise ValueError(f"the step does not cross {level:g} after its start")
     j = above[0] - 1
     return grid[j] + (level - step[j]) * (grid[j + 1] - grid[j]) / (step[j + 1] - step[j])
-
-
-def _period_means(t, v, start, stop, period, points=20):
-    """Means of v over every window of one period that lies between start and stop, slid in steps."""
-    if stop - start < period or start < t[0] or stop > t[-1]:
-        return np.array([])
-    starts = np.linspace(start, stop - period, points)
-    return np.array([_mean(t, v, begin, begin + period) for begin in starts])
 
 
 def _mean(t, v, start, stop):

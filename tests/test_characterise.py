@@ -344,19 +344,3 @@ def test_levels_in_the_old_order_fail(tmp_path):
     with pytest.raises(ValueError, match="do not read"):
         chz.read_levels(tmp_path)
 
-
-def test_step_settling_is_judged_over_clock_periods(report):
-    report("clock ripple before an edge passes the settle check, a slow tail does not")
-    t = np.arange(0, 6e-9, 1e-12)
-    start = 3e-9
-    tau = 30e-12
-    edge = np.where(t < start, -0.2, 0.2 - 0.4 * np.exp(-(t - start) / tau))
-    crossing = start + tau * np.log(2)
-    ripple = 0.4 * 0.008 * np.sin(2 * np.pi * t / 500e-12)
-    chz.normalised_step(t, edge + ripple, crossing, 500e-12, 5, 1e-12, 800e-12)
-    tail = np.where(t < start, 0.4 * 0.02 * np.exp(-(start - t) / 400e-12), 0.0)
-    with pytest.raises(ValueError, match="before the edge"):
-        chz.normalised_step(t, edge + tail, crossing, 500e-12, 5, 1e-12, 800e-12)
-    late = np.where(t > start, -0.4 * 0.05 * np.exp(-(t - start) / 600e-12), 0.0)
-    with pytest.raises(ValueError, match="has not settled within"):
-        chz.normalised_step(t, edge + late, crossing, 500e-12, 5, 1e-12, 800e-12)
