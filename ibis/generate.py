@@ -479,6 +479,7 @@ def cpp_text(banner, parameters):
             f"        data.post_current = scaled({numbers(values['post_ma'])}, 1e-3);",
             f"        data.step_interval = {spacing:.6g}e-12;",
             f"        data.step = {numbers(values['step'], 10)};",
+            f"        data.step_lead = {-float(values['step_ps'][0]):.6g}e-12;",
         ]
         for key in characterise.DELAY_KEYS:
             lines.append(f"        data.{key.removesuffix('_ps')} = {float(values[key]):.6g}e-12;")

@@ -145,7 +145,7 @@ double Offsets::earliest() const {
 }
 
 // Run the driver at the top code through one rising and one falling bit, so that each stream
-// steps once in each direction, and read back where it put each edge.
+// steps once in each direction, and read back where it put each edge's crossing.
 Offsets probe_offsets(const raistep::DriverParameters& parameters) {
     raistep::Driver driver(parameters, 0, 1);
     driver.settle(0, raistep::top_code);
@@ -159,7 +159,7 @@ Offsets probe_offsets(const raistep::DriverParameters& parameters) {
             throw std::runtime_error("the driver gave " + std::to_string(edges.size()) +
                                      " edges where one was expected while its offsets were probed");
         }
-        *slots[index] = edges.front().offset;
+        *slots[index] = edges.front().offset + parameters.step_lead;
     }
     return offsets;
 }
@@ -185,7 +185,7 @@ raistep::DriverParameters chosen_parameters(const Settings& settings) {
 // Weights are fractions of the main current at code 0, so the output swings +-0.5 at code 0 as a
 // stock transmitter does. A boundary where the stimulus keeps its bit is only known half a bit
 // time later, so the output lags the stimulus by half a bit time, plus the largest advance that an
-// edge offset asks for, and no edge comes before the stimulus that causes it.
+// edge offset and the step's lead ask for, and no edge comes before the stimulus that causes it.
 Transmitter::Transmitter(const Settings& settings, double sample_interval, double bit_time)
     : settings_(settings),
       parameters_(chosen_parameters(settings)),
@@ -200,8 +200,11 @@ Transmitter::Transmitter(const Settings& settings, double sample_interval, doubl
     }
 
     scale_ = 1 / (2 * parameters_.main_current.front());
+    // the driver's step starts its lead ahead of the crossing, a ramp starts at it
     offsets_ = probe_offsets(parameters_);
-    lag_ = bit_time_ / 2 + std::max(0.0, -offsets_.earliest());
+    const double lead = settings.driver_step ? parameters_.step_lead : 0.0;
+    start_shift_ = parameters_.step_lead - lead;
+    lag_ = bit_time_ / 2 + std::max(0.0, lead - offsets_.earliest());
     shape_length_ = settings.driver_step ? parameters_.step_length() : sample_interval_;
     shape_final_ = settings.driver_step ? parameters_.step.back() : 1.0;
     rising_ = step_edges(0, 1);
@@ -218,7 +221,7 @@ std::vector<Transmitter::Placed> Transmitter::step_edges(int from, int to) const
     }
     std::vector<Placed> placed;
     for (const auto& edge : edges) {
-        placed.push_back({static_cast<double>(edge.boundary) * bit_time_ + edge.offset + lag_,
+        placed.push_back({static_cast<double>(edge.boundary) * bit_time_ + edge.offset + start_shift_ + lag_,
                           edge.amplitude * scale_});
     }
     return placed;
@@ -300,7 +303,7 @@ void Transmitter::send(int bit, double boundary) {
     fresh_.clear();
     driver_.send(bit, settings_.code, fresh_);
     for (const auto& edge : fresh_) {
-        edges_.push_back({boundary + edge.offset + lag_, edge.amplitude * scale_});
+        edges_.push_back({boundary + edge.offset + start_shift_ + lag_, edge.amplitude * scale_});
     }
 }
 

@@ -78,6 +78,7 @@ private:
     double scale_ = 0;
     Offsets offsets_;
     double lag_ = 0;
+    double start_shift_ = 0;
     double shape_length_ = 0;
     double shape_final_ = 1;
     std::vector<Placed> rising_;

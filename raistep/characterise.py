@@ -45,9 +45,14 @@ SETTLED_UI = 3            # the latches hold power-up states for this many UI fr
 STEP_EDGES = 2
 TIME_STEP = 1e-12
 MAX_STEP = 10e-12
-STEP_LENGTH = 800e-12
-STEP_SETTLED = 0.005       # of the swing, before the edge and at the end of the step
-STEP_START = 0.01          # the time origin is where the edge first leaves 1 % of its swing
+STEP_LENGTH = 800e-12      # after the zero crossing
+# The step starts one UI before its zero crossing. Half a UI before the launch the delay array
+# hands the data to the resync latches, and at the launch the latch outputs kick the output
+# switches through their gate-drain capacitance before the current steers, so the output moves
+# against the edge by 2 % to 4 % of its swing in the last 150 ps. The model must carry that.
+STEP_LEAD_UI = 1
+STEP_SETTLED = 0.005       # of the swing, before the step starts and at its end
+STEP_START = 0.01          # the edge proper begins where it last leaves 1 % of its swing
 # The combiner's output overshoots by about 2.5 % at tt, so a step may rise above its
 # final level and fall back by this much before it counts as non-monotone.
 STEP_OVERSHOOT = 0.04
@@ -178,13 +183,15 @@ def _check_parameters(values, name, where=None):
     step = np.asarray(values["step"], dtype=float)
     if step.size != step_ps.size:
         fail("step", f"has {step.size} values where step_ps has {step_ps.size}")
-    if step_ps.size < 2 or step_ps[0] != 0:
-        fail("step_ps", "must start at 0 with at least two values")
+    if step_ps.size < 2 or step_ps[0] > 0:
+        fail("step_ps", "must start at or before 0 with at least two values")
     spacing = np.diff(step_ps)
     if np.any(spacing <= 0) or np.ptp(spacing) > 1e-6 * spacing[0] + 1e-9 or spacing[0] > 2:
         fail("step_ps", "must be uniform, increasing and at most 2 ps apart")
+    if np.min(np.abs(step_ps)) > 1e-6 * spacing[0]:
+        fail("step_ps", "must hold 0, the edge's crossing, on its grid")
     if step_ps[-1] < 300:
-        fail("step_ps", f"spans {step_ps[-1]:g} ps, at least 300 ps needed")
+        fail("step_ps", f"spans {step_ps[-1]:g} ps after 0, at least 300 ps needed")
     if abs(step[0]) > 1e-6 or abs(step[-1] - 1) > STEP_SETTLED:
         fail("step", "must start at 0 and end at 1")
     if np.any(np.asarray(values["main_ma"]) <= 0):
@@ -242,48 +249,57 @@ def tap_currents(v11, v10, v00, v01, r_dc):
 
 # Step
 
-def normalised_step(t, v, crossing, ui, run_bits, time_step, length):
+def normalised_step(t, v, crossing, ui, run_bits, time_step, lead, length):
     """Cut one edge out of a differential waveform and normalise it from 0 to 1.
 
     The edge crosses 0 V at `crossing` after a run that settled and before one of
-    run_bits bits. The levels are the means over the last half UI before the
-    edge and the last half UI of the run after it. The time origin is where the
-    edge first leaves STEP_START of its swing, and the result is scaled so that
-    it starts at 0 there.
+    run_bits bits. The step runs from lead before the crossing to length after
+    it, on a grid of time_step whose 0 is the crossing. The levels are the means
+    over the half UI before the step starts and over the last half UI of the run
+    after the edge, and the result is scaled so that it starts at exactly 0.
     """
-    before = _mean(t, v, crossing - ui, crossing - ui / 2)
+    start = crossing - lead
+    before = _mean(t, v, start - ui / 2, start)
     after = _mean(t, v, crossing + (run_bits - 1.5) * ui, crossing + (run_bits - 1) * ui)
     if abs(after - before) < 1e-3:
         raise ValueError(f"the edge near {crossing:.6e} s moves only {abs(after - before) * 1e3:.3g} mV")
     normal = (v - before) / (after - before)
 
     # Check both runs settled
-    ahead = (t >= crossing - 2 * ui) & (t <= crossing - ui / 2)
+    ahead = (t >= start - 1.5 * ui) & (t <= start)
     behind = (t >= crossing + length - 200e-12) & (t <= crossing + (run_bits - 1) * ui)
-    if not np.any(ahead) or not np.any(behind):
+    if not np.any(ahead) or not np.any(behind) or t[0] > start - 1.5 * ui:
         raise ValueError(f"the waveform does not cover the runs around {crossing:.6e} s")
     if np.max(np.abs(normal[ahead])) > STEP_SETTLED:
-        raise ValueError(f"the level before the edge at {crossing:.6e} s has not settled")
+        raise ValueError(f"the level before the step of the edge at {crossing:.6e} s has not settled")
     if np.max(np.abs(normal[behind] - 1)) > STEP_SETTLED:
         raise ValueError(f"the edge at {crossing:.6e} s has not settled within {(length - 200e-12) * 1e12:.0f} ps")
 
-    # Find the origin
-    low = np.nonzero((t < crossing) & (normal <= STEP_START))[0]
-    if low.size == 0:
-        raise ValueError(f"the edge at {crossing:.6e} s never sits below {STEP_START:.0%} of its swing")
-    j = low[-1]
-    origin = t[j] + (STEP_START - normal[j]) * (t[j + 1] - t[j]) / (normal[j + 1] - normal[j])
-
-    grid = np.arange(0, length + time_step / 2, time_step)
-    return grid, (np.interp(origin + grid, t, normal) - STEP_START) / (1 - STEP_START)
+    # Cut the step on a grid through the crossing
+    lead_points = int(round(lead / time_step))
+    grid = np.arange(-lead_points, int(round(length / time_step)) + 1) * time_step
+    step = np.interp(crossing + grid, t, normal)
+    return grid, (step - step[0]) / (1 - step[0])
 
 
 def check_step(step):
-    """Reject a step that overshoots or falls back by more than STEP_OVERSHOOT, or ends away from 1."""
+    """Reject a step whose edge falls back or overshoots by more than STEP_OVERSHOOT, or that
+    ends away from 1.
+
+    The edge proper begins where the step last leaves STEP_START before it first reaches half its
+    swing. What comes before is the precursor that the driver puts out ahead of the edge.
+    """
     step = np.asarray(step, dtype=float)
-    drop = np.maximum.accumulate(step) - step
+    half = np.nonzero(step >= 0.5)[0]
+    if half.size == 0:
+        raise ValueError("the step never reaches half its swing")
+    low = np.nonzero(step[:half[0]] <= STEP_START)[0]
+    if low.size == 0:
+        raise ValueError(f"the step never sits below {STEP_START:.0%} of its swing before its edge")
+    edge = step[low[-1]:]
+    drop = np.maximum.accumulate(edge) - edge
     if np.max(drop) > STEP_OVERSHOOT:
-        index = int(np.argmax(drop))
+        index = int(np.argmax(drop)) + low[-1]
         raise ValueError(f"the step is not monotone: it falls back by {np.max(drop):.3g} of its swing at sample {index}")
     if np.max(step) > 1 + STEP_OVERSHOOT:
         raise ValueError(f"the step overshoots to {np.max(step):.4f}")
@@ -718,12 +734,12 @@ def measure_step(run_dir, main_bits, post_bits, vdd, tau, ui=UI):
         spacing = np.diff(times) / ui
         if not rising[0] or np.any(rising[1:] == rising[:-1]) or np.any(np.abs(spacing - STEP_RUN) > 0.5):
             raise ValueError(f"the crossings of the output {name} are {spacing} UI apart, not runs of {STEP_RUN}")
-        edges = [normalised_step(t, signal, crossing, ui, STEP_RUN, TIME_STEP, STEP_LENGTH)[1] for crossing in times]
-        step = np.mean(edges, axis=0)
-        step[0] = 0.0
+        cuts = [normalised_step(t, signal, crossing, ui, STEP_RUN, TIME_STEP, STEP_LEAD_UI * ui, STEP_LENGTH)
+                for crossing in times]
+        grid = cuts[0][0]
+        step = np.mean([cut[1] for cut in cuts], axis=0)
         check_step(step)
         steps[name] = step
-    grid = np.arange(steps["current"].size) * TIME_STEP
 
     # Measure the post feedthrough in the preamble
     post_times, _ = skew.crossings(t, wave["v(xdut.dp)"], vdd / 2)

@@ -119,6 +119,19 @@ def test_writer_refuses_a_bad_step(tmp_path, report):
     with pytest.raises(ValueError, match="step_ps"):
         chz.write_parameters(tmp_path / "bad.params", parameters)
 
+    # a lead ahead of the crossing is kept, a grid that starts late or misses 0 is not
+    for start, accepted in ((-500, True), (2, False), (-501, False)):
+        parameters = nominal_parameters()
+        parameters["step_ps"] = np.arange(start, 801, 2.0)
+        parameters["step"] = np.clip(1 - np.exp(-(parameters["step_ps"] - start) / 30.0), 0, 1)
+        parameters["step"] = parameters["step"] / parameters["step"][-1]
+        if accepted:
+            values = chz.read_parameters(chz.write_parameters(tmp_path / "lead.params", parameters))
+            assert values["step_ps"][0] == -500
+        else:
+            with pytest.raises(ValueError, match="step_ps"):
+                chz.write_parameters(tmp_path / "bad.params", parameters)
+
 
 # Level arithmetic
 
@@ -179,17 +192,69 @@ def test_step_checks(report):
 
 
 def test_normalised_step_of_a_known_edge(report):
-    report("an exponential edge cut from a waveform starts at 0 and ends at 1")
+    report("an exponential edge cut from a waveform starts at 0 one UI ahead, crosses half at 0 and ends at 1")
     t = np.arange(0, 6e-9, 1e-12)
     crossing_start = 2e-9
     tau = 30e-12
     v = np.where(t < crossing_start, -0.2, 0.2 - 0.4 * np.exp(-(t - crossing_start) / tau))
     crossing = crossing_start + tau * np.log(2)
-    grid, step = chz.normalised_step(t, v, crossing, 500e-12, 5, 1e-12, 800e-12)
-    assert step[0] == pytest.approx(0, abs=1e-3)
+    grid, step = chz.normalised_step(t, v, crossing, 500e-12, 5, 1e-12, 500e-12, 800e-12)
+    assert grid[0] == pytest.approx(-500e-12, abs=1e-18)
+    assert grid[-1] == pytest.approx(800e-12, abs=1e-18)
+    assert step[0] == 0
     assert step[-1] == pytest.approx(1, abs=1e-3)
+    assert np.interp(0.0, grid, step) == pytest.approx(0.5, abs=1e-3)
+    assert np.max(np.abs(step[grid < -30e-12])) < 1e-9
     expected = tau * np.log(0.8 / 0.2)
     assert chz.rise_time(grid, step) == pytest.approx(expected, rel=0.03)
+    chz.check_step(step)
+
+
+def precursor_edge(t, crossing, depth, centre, width=30e-12):
+    """A 60 ps ramp from -0.2 V to 0.2 V through 0 V at crossing, with a Gaussian dip of depth
+    (of the swing) centred at centre."""
+    ramp = 0.4 * np.clip((t - crossing) / 60e-12 + 0.5, 0, 1) - 0.2
+    return ramp - 0.4 * depth * np.exp(-0.5 * ((t - centre) / width) ** 2)
+
+
+def test_step_keeps_its_precursor(report):
+    report("a 3 % dip 120 ps ahead of the crossing stays in the step, one 600 ps ahead fails the settle check")
+    t = np.arange(0, 6e-9, 1e-12)
+    crossing = 2e-9
+    v = precursor_edge(t, crossing, 0.03, crossing - 120e-12)
+    grid, step = chz.normalised_step(t, v, crossing, 500e-12, 5, 1e-12, 500e-12, 800e-12)
+    lowest = int(np.argmin(step))
+    report(f"step low point {step[lowest]:.4f} at {grid[lowest] * 1e12:.0f} ps")
+    assert step[lowest] == pytest.approx(-0.03, abs=1e-3)
+    assert grid[lowest] == pytest.approx(-120e-12, abs=2e-12)
+    chz.check_step(step)
+
+    # the same dip before the step starts
+    early = precursor_edge(t, crossing, 0.03, crossing - 600e-12)
+    with pytest.raises(ValueError, match="has not settled"):
+        chz.normalised_step(t, early, crossing, 500e-12, 5, 1e-12, 500e-12, 800e-12)
+    faint = precursor_edge(t, crossing, 0.003, crossing - 600e-12)
+    chz.normalised_step(t, faint, crossing, 500e-12, 5, 1e-12, 500e-12, 800e-12)
+
+    # a waveform that starts inside the settle window
+    with pytest.raises(ValueError, match="does not cover"):
+        chz.normalised_step(t[t > crossing - 1.1e-9], v[t > crossing - 1.1e-9], crossing, 500e-12, 5, 1e-12,
+                            500e-12, 800e-12)
+
+
+def test_check_step_judges_the_edge_after_its_precursor(report):
+    report("a 5 % dip ahead of the edge passes, the same dip after the edge's top fails")
+    grid = np.arange(-500, 801) * 1e-12
+    ramp = np.clip(grid / 100e-12 + 0.5, 0, 1)
+    dip = 0.05 * np.exp(-0.5 * ((grid + 150e-12) / 30e-12) ** 2)
+    chz.check_step(ramp - dip)
+    late = 0.05 * np.exp(-0.5 * ((grid - 300e-12) / 30e-12) ** 2)
+    with pytest.raises(ValueError, match="not monotone"):
+        chz.check_step(ramp - late)
+    with pytest.raises(ValueError, match="half its swing"):
+        chz.check_step(ramp * 0.4)
+    with pytest.raises(ValueError, match="below"):
+        chz.check_step(np.full(grid.size, 1.0))
 
 
 def rc_response(t, current, resistance, capacitance):
@@ -257,8 +322,13 @@ def test_typical_step_and_delays(typical, report):
     rise = chz.rise_time(grid, typical["step"])
     report(f"20-80 % current step {rise * 1e12:.1f} ps, output_ff {typical['output_ff']:.1f} fF, delays "
            + ", ".join(f"{key} {typical[key]:.2f}" for key in chz.DELAY_KEYS))
+    lowest = int(np.argmin(typical["step"]))
+    report(f"the step starts at {grid[0] * 1e12:.0f} ps, crosses {np.interp(0, grid, typical['step']):.3f} at 0 "
+           f"and dips to {typical['step'][lowest]:.4f} at {grid[lowest] * 1e12:.0f} ps")
     assert 15e-12 < rise < 80e-12
+    assert grid[0] == pytest.approx(-chz.STEP_LEAD_UI * chz.UI, abs=1e-15)
     assert grid[-1] >= 300e-12
+    assert 0.4 < np.interp(0, grid, typical["step"]) < 0.6
     for stream in ("main", "post"):
         for direction in ("rise", "fall"):
             pad = typical[f"pad_delay_{stream}_{direction}_ps"]

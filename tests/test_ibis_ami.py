@@ -316,6 +316,42 @@ def test_each_edge_takes_the_offset_of_its_stream_and_direction(library, configu
     assert spreads[1] > spreads[0] + 5e-12
 
 
+def crossing_times(output):
+    """Times of the output's 0 crossings, interpolated between samples."""
+    sign = output > 0
+    index = np.nonzero(sign[1:] != sign[:-1])[0]
+    return (index + output[index] / (output[index] - output[index + 1])) * SAMPLE
+
+
+def test_step_lead_keeps_the_edges_in_time(library, configurator, tmp_path, report):
+    impulse, _ = channel(NOMINAL, tmp_path)
+    led = ROOT / "tests" / "cases" / "model_step_lead.params"
+    assert characterise.read_parameters(led)["step_ps"][0] == -3
+    stimulus = np.repeat(prbs.prbs7(127).astype(float), SAMPLES_PER_UI) - 0.5
+
+    # With the driver's step, a 3 ps lead of zeros moves the output 3 ps later and adds 3 ps of lag.
+    runs = {}
+    for name, path in (("plain", NOMINAL), ("led", led)):
+        model, message, _ = open_model(library, configurator, impulse, post_code=CODE, driver_file=str(path))
+        output, _, _ = model.getWave(stimulus, bits_per_call=16)
+        lag = float(re.search(r"output lag ([-+0-9.e]+) ps", message).group(1)) * 1e-12
+        runs[name] = (crossing_times(output), lag)
+    (plain, plain_lag), (moved, moved_lag) = runs["plain"], runs["led"]
+    assert plain.size == moved.size > 50
+    report(f"lag {plain_lag * 1e12:.3f} ps plain, {moved_lag * 1e12:.3f} ps with the lead; crossings moved "
+           f"{np.min(moved - plain) * 1e12:.3f} to {np.max(moved - plain) * 1e12:.3f} ps")
+    assert moved_lag - plain_lag == pytest.approx(3e-12, abs=1e-15)
+    assert moved - plain == pytest.approx(np.full(plain.size, 3e-12), abs=0.05e-12)
+
+    # Without it every edge is a ramp at its crossing, so the lead changes nothing.
+    outputs = []
+    for path in (NOMINAL, led):
+        model, message, _ = open_model(library, configurator, impulse, post_code=CODE, driver_file=str(path),
+                                       driver_step=False)
+        outputs.append((model.getWave(stimulus, bits_per_call=16)[0], message.split("output lag")[1]))
+    assert np.max(np.abs(outputs[0][0] - outputs[1][0])) < 1e-9 and outputs[0][1] == outputs[1][1]
+
+
 # Library build
 
 NEWEST_GLIBC = (2, 17)

@@ -37,6 +37,8 @@ struct DriverParameters {
     std::vector<double> post_current;
     double step_interval = 0;
     std::vector<double> step;
+    // the step's first sample lies this long before its zero crossing
+    double step_lead = 0;
     // differential crossing delays from the resync clock, a stream's rise being its own data rising
     double pad_delay_main_rise = 0;
     double pad_delay_main_fall = 0;
@@ -272,6 +274,7 @@ public:
 
     void set_code(int code) { code_ = code; }
     int code() const { return code_; }
+    long long lag() const { return lag_; }
     int send_byte(int byte_value);
 
 private:

@@ -51,9 +51,9 @@ extern "C" int model_open(const char* params, double loss_db, double noise_mv, d
         handles.push_back(std::move(handle));
         const int index = static_cast<int>(handles.size()) - 1;
         std::fprintf(stderr,
-                     "raistep model: handle %d, %s at %s, %.1f dB line, received bits lag the sent ones by %d bits\n",
+                     "raistep model: handle %d, %s at %s, %.1f dB line, received bits lag the sent ones by %lld bits\n",
                      index, params, handles[index]->model->parameters().corner.c_str(), loss_db,
-                     handles[index]->model->lag_bits());
+                     handles[index]->link->lag());
         return index;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "raistep model: model_open failed: %s\n", error.what());

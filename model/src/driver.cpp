@@ -84,12 +84,13 @@ void Driver::send(int bit, int code, std::vector<Edge>& edges) {
 
 // The direction is that of the stream's own data, not the sign of its current, so a post edge whose
 // data rises takes the post rising delay although it lowers the output. A change of code alone moves
-// no data and keeps the boundary.
+// no data and keeps the boundary. An edge's time is where its step starts, the step's lead ahead of
+// its crossing.
 void Driver::add_edge(double amplitude, Stream stream, int direction, std::vector<Edge>& edges) {
     if (amplitude == 0) {
         return;
     }
-    double offset = direction == 0 ? 0.0 : parameters_.edge_offset(stream, direction > 0);
+    double offset = (direction == 0 ? 0.0 : parameters_.edge_offset(stream, direction > 0)) - parameters_.step_lead;
     if (jitter_sigma_ > 0) {
         offset += jitter_sigma_ * jitter_();
     }

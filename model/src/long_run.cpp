@@ -28,9 +28,11 @@ public:
         const double last_time = static_cast<double>(first + count - 1) * interval;
 
         // send the bits whose edges can fall within the piece
-        // Skew and jitter move an edge by far less than a UI, so a bit sent one UI after the end of
-        // the piece cannot reach back into it. An edge that does would be lost, which is refused.
-        while (sent_ < bits_.size() && static_cast<double>(sent_) * unit_interval <= last_time + unit_interval) {
+        // Skew and jitter move an edge by far less than a UI, so a bit sent one UI and the step's lead
+        // after the end of the piece cannot reach back into it. An edge that does would be lost, which
+        // is refused.
+        const double reach = last_time + unit_interval + model_.parameters().step_lead;
+        while (sent_ < bits_.size() && static_cast<double>(sent_) * unit_interval <= reach) {
             const std::size_t before = edges_.size();
             driver_.send(bits_[sent_], code_, edges_);
             for (std::size_t index = before; index < edges_.size(); ++index) {

@@ -43,7 +43,8 @@ Model::Model(DriverParameters parameters, const StriplinePair& line)
     while (last + 1 < count && pulse[last + 1] >= top) {
         ++last;
     }
-    cursor_ = static_cast<double>(first + last) / 2 * fine;
+    // an edge's time is its step's start, so the cursor counts from the step's crossing
+    cursor_ = static_cast<double>(first + last) / 2 * fine - parameters_.step_lead;
 }
 
 // Whole bits from a sent bit to its received sample, the same at every code because every
@@ -135,10 +136,12 @@ bool Model::clean(int code, int bit_count, const Pattern& pattern) {
 // The link starts from a settled run of zeros at code 0. Received bit m is sampled at m T + phase,
 // so an edge at boundary n plus offset d adds e((m - n) T + phase - d). Each edge adds its settled
 // value to one level at once, and the difference from it to a ring of the bits still to be sampled,
-// from bit n - lag (sampled just after n is sent) to the end of its window.
+// from bit n - lag (sampled just after n is sent) to the end of its window. The step's lead starts
+// an edge up to that much ahead of its boundary, so the link holds back as many more bits.
 Link::Link(Model& model, double noise_sigma, double jitter_sigma, std::uint64_t seed)
     : model_(model), driver_(model.parameters(), jitter_sigma, seed), noise_(seed, 2), noise_sigma_(noise_sigma),
-      lag_(model.lag_bits()) {
+      lag_(model.lag_bits() + static_cast<long long>(std::ceil(model.parameters().step_lead /
+                                                                model.parameters().unit_interval - 1e-9))) {
     const double unit_interval = model.parameters().unit_interval;
     reach_ = static_cast<long long>(std::ceil(model.response().window() / unit_interval)) + 2;
     std::size_t size = 1;

@@ -191,22 +191,27 @@ DriverParameters read_parameters(const std::string& path) {
                                 std::to_string(times.size()));
     }
     const double spacing = (times.back() - times.front()) / static_cast<double>(times.size() - 1);
-    if (times.front() != 0 || !(spacing > 0) || spacing > longest_step_spacing * 1e12 * (1 + 1e-9)) {
-        fail(where("step_ps"), "key 'step_ps' must start at 0 and rise at most 2 ps a point");
+    if (times.front() > 0 || !(spacing > 0) || spacing > longest_step_spacing * 1e12 * (1 + 1e-9)) {
+        fail(where("step_ps"), "key 'step_ps' must start at or before 0 and rise at most 2 ps a point");
     }
     for (std::size_t index = 0; index < times.size(); ++index) {
-        if (std::abs(times[index] - spacing * static_cast<double>(index)) > 1e-2 * spacing) {
+        if (std::abs(times[index] - times.front() - spacing * static_cast<double>(index)) > 1e-2 * spacing) {
             fail(where("step_ps"), "key 'step_ps' is not uniform at value " + std::to_string(index + 1));
         }
     }
+    const double lead_points = -times.front() / spacing;
+    if (std::abs(lead_points - std::round(lead_points)) > 1e-2) {
+        fail(where("step_ps"), "key 'step_ps' must hold 0, the edge's crossing, on its grid");
+    }
     if (times.back() < shortest_step * 1e12 * (1 - 1e-9)) {
-        fail(where("step_ps"), "key 'step_ps' must span at least 300 ps");
+        fail(where("step_ps"), "key 'step_ps' must reach at least 300 ps after 0");
     }
     if (std::abs(step.front()) > 0.02 || std::abs(step.back() - 1) > 0.02) {
         fail(where("step"), "key 'step' must run from 0 to 1");
     }
     parameters.step_interval = spacing * 1e-12;
     parameters.step = step;
+    parameters.step_lead = std::round(lead_points) * parameters.step_interval;
 
     // read the crossing delays, which must lie within one unit interval
     const std::pair<const char*, double DriverParameters::*> delays[] = {

@@ -476,6 +476,99 @@ void test_reader() {
     expect_refusal("model_wrong_count.params", "key 'main_ma' needs 13 values");
     expect_refusal("model_garbled.params", "key 'termination_ohms' has a value that is not a finite number");
     expect_refusal("model_step_count.params", "key 'step' has 300 values");
+    expect_refusal("model_step_off_grid.params", "must hold 0");
+    const auto led = raistep::read_parameters(cases + "/model_step_lead.params");
+    check(std::abs(led.step_lead - 3e-12) < 1e-20, "a step from -3 ps is not read as a 3 ps lead");
+    check(std::abs(led.step_at(3e-12 + 33.3333e-12) - 0.5) < 0.01, "a led step does not cross half way at 33 ps");
+}
+
+// The same step with a lead of zeros ahead of it gives the same far end at the same times, and the
+// link holds back three more bits for a lead of 2.25 UI (1152 fine samples exactly).
+void test_step_lead() {
+    const DriverParameters plain = nominal();
+    DriverParameters led = plain;
+    const std::size_t lead_points = 1125;
+    led.step.insert(led.step.begin(), lead_points, 0.0);
+    led.step_lead = static_cast<double>(lead_points) * led.step_interval;
+    Model plain_model(plain, 14);
+    Model led_model(led, 14);
+    const auto bits = raistep::prbs7(400);
+
+    // edge response and edge times
+    const auto& plain_samples = plain_model.response().samples();
+    const auto& led_samples = led_model.response().samples();
+    const auto shift = static_cast<std::size_t>(std::lround(led.step_lead / led_model.response().interval()));
+    const std::size_t common = std::min(plain_samples.size(), led_samples.size() - shift);
+    double largest = 0;
+    for (std::size_t index = 0; index < common; ++index) {
+        largest = std::max(largest, std::abs(led_samples[index + shift] - plain_samples[index]));
+    }
+    check(largest < 1e-6 * plain_model.response().settled(),
+          "the led edge response differs by " + std::to_string(largest) + " V/A");
+    raistep::Driver plain_driver(plain, 0, 1);
+    raistep::Driver led_driver(led, 0, 1);
+    std::vector<raistep::Edge> plain_edges;
+    std::vector<raistep::Edge> led_edges;
+    plain_driver.settle(bits.front(), 10);
+    led_driver.settle(bits.front(), 10);
+    for (int bit : bits) {
+        plain_driver.send(bit, 10, plain_edges);
+        led_driver.send(bit, 10, led_edges);
+    }
+    check(led_edges.size() == plain_edges.size(), "the lead changed the count of edges");
+    double largest_edge = 0;
+    for (std::size_t index = 0; index < plain_edges.size(); ++index) {
+        check(std::abs(led_edges[index].time + led.step_lead - plain_edges[index].time) < 1e-18,
+              "edge " + std::to_string(index) + " does not start the step's lead earlier");
+        largest_edge = std::max(largest_edge, std::abs(plain_edges[index].amplitude));
+    }
+
+    // far end, where an edge's window may end a few fine samples apart, each within 1e-3 of settled
+    const double tolerance = 2e-3 * plain_model.response().settled() * largest_edge;
+    const auto plain_wave = plain_model.waveform(bits, 10);
+    const auto led_wave = led_model.waveform(bits, 10);
+    double moved = 0;
+    for (std::size_t index = 0; index < plain_wave.values.size(); ++index) {
+        moved = std::max(moved, std::abs(plain_wave.values[index] - led_wave.values[index]));
+    }
+    check(moved < tolerance, "the lead moved the far end by " + std::to_string(moved * 1e3) + " mV");
+    check(std::abs(led_model.cursor() - plain_model.cursor()) < 1e-15, "the lead moved the cursor");
+    const auto plain_eye = plain_model.eye(bits, 10, 32);
+    const auto led_eye = led_model.eye(bits, 10, 32);
+    check(std::abs(led_eye.eye.height - plain_eye.eye.height) < tolerance && led_eye.eye.phase == plain_eye.eye.phase,
+          "the lead changed the eye");
+
+    // long run in pieces
+    const auto long_bits = raistep::prbs7(2000);
+    const auto plain_run = raistep::long_run(plain_model, long_bits, 7, 32, 0, 0, 1, 97);
+    const auto led_run = raistep::long_run(led_model, long_bits, 7, 32, 0, 0, 1, 97);
+    check(std::abs(led_run.eye.height - plain_run.eye.height) < tolerance, "the lead changed the long run's eye");
+
+    // link, three bits later
+    raistep::Link plain_link(plain_model, 0, 0, 1);
+    raistep::Link led_link(led_model, 0, 0, 1);
+    check(led_link.lag() == plain_link.lag() + 3, "the link holds back " + std::to_string(led_link.lag()) +
+                                                      " bits against " + std::to_string(plain_link.lag()));
+    plain_link.set_code(10);
+    led_link.set_code(10);
+    std::vector<int> plain_bits;
+    std::vector<int> led_bits;
+    for (int byte = 0; byte < 60; ++byte) {
+        int value = 0;
+        for (int bit = 0; bit < 8; ++bit) {
+            value |= long_bits[8 * byte + bit] << bit;
+        }
+        const int plain_slicers = plain_link.send_byte(value);
+        const int led_slicers = led_link.send_byte(value);
+        for (int bit = 0; bit < 8; ++bit) {
+            plain_bits.push_back((plain_slicers >> bit) & 0x101);
+            led_bits.push_back((led_slicers >> bit) & 0x101);
+        }
+    }
+    for (std::size_t index = 0; index + 3 < plain_bits.size(); ++index) {
+        check(led_bits[index + 3] == plain_bits[index], "the led link's bit " + std::to_string(index + 3) +
+                                                            " is not the plain link's bit three before it");
+    }
 }
 
 // Received bits follow the sent PRBS7 after a fixed lag and match model_clean.
@@ -696,6 +789,7 @@ int main(int argc, char** argv) {
     run("negated post tap changes the eye", test_post_sign);
     run("edge offsets by stream and direction", test_edge_offsets);
     run("pad delays reach the far end", test_delays_reach_the_far_end);
+    run("step lead keeps the far end in time", test_step_lead);
     run("output capacitance in the transimpedance", test_output_capacitance);
     run("noise and jitter seeds", test_noise);
     run("DPI link against PRBS7", test_dpi);

@@ -20,7 +20,7 @@ offset(stream, dir) = pad_delay(stream, dir) - (pad_delay(main, rise) + pad_dela
 
 The direction is that of the stream's own data, so a post edge whose data rises takes the post rising delay although it lowers the output. `DriverParameters::edge_offset` gives the offset, and `Driver::send` places every edge by it. Only the spread of the four pad delays matters, because a delay common to every edge moves the whole waveform. A change of code alone moves no data and gets no offset. With random jitter on, each edge time also gets its own Gaussian draw of sigma rj.
 
-Every step has the shape g(t) of the parameter file, starting at the edge time. g is the driver's output current, not its output voltage. The characterisation takes it from the differential voltage step v(t) at the pads of a lumped load as
+Every step has the shape g(t) of the parameter file, whose time 0 is the step's zero crossing, placed at the edge time. g starts one UI earlier, so it holds what the driver puts out ahead of the edge: half a UI before the launch the delay array hands the data to the resync latches, and at the launch the latch outputs kick the output switches through their gate-drain capacitance before the current steers, which moves the output against the edge by 2 % to 4 % of its swing in the last 150 ps. The model therefore starts each edge's response one lead ahead of its edge time, and the DPI link holds back one more bit for it. g is the driver's output current, not its output voltage. The characterisation takes it from the differential voltage step v(t) at the pads of a lumped load as
 
 ```
 i(t) ~ v(t) + tau dv/dt        tau = R_dc output_ff / 2
@@ -87,7 +87,7 @@ Each line is `name = value [value ...]`. Blank lines and text after `#` are igno
 | output_ff | 1 | capacitance of each output leg at the pad, differential mode, mean of both data states |
 | far_pad_ff | 1 | each far-end pad |
 | main_ma, post_ma | 13 each | I_m and I_p at codes 0 to 12 (post_ma 0 at code 0, any sign) |
-| step_ps | N | uniform axis from 0, at most 2 ps apart, at least 300 ps long |
+| step_ps | N | uniform axis, at most 2 ps apart, from the lead (0 or less) through 0, the step's zero crossing, to 300 ps or more |
 | step | N | g, the output current step, from 0 to 1 |
 | pad_delay_main_rise_ps, pad_delay_main_fall_ps, pad_delay_post_rise_ps, pad_delay_post_fall_ps | 1 each | differential crossing delay at the pads from the rising edge of the resync clock, by the stream's data direction |
 | resync_delay_main_rise_ps, resync_delay_main_fall_ps, resync_delay_post_rise_ps, resync_delay_post_fall_ps | 1 each | the same at the resync outputs (dm - dmb, dp - dpb) |
@@ -103,7 +103,7 @@ A file with near_pad_ff or a skew_* key is of the older format, which took the p
 | passive | rppd near-end and far-end legs at 4 mA, the far-end pad by AC at vdd - 0.2 V |
 | output | output_ff: AC at 100 MHz into txp and txn driven in opposite phase at vdd - 0.2 V, txout extracted and biased with its pads and 20 fF of lane wire on each leg, data static in each state |
 | levels | main_ma and post_ma from the DC levels of every code and input case |
-| step | g at code 0: main runs of 5 bits with the post stream held, and the post feedthrough |
+| step | g at code 0: main runs of 5 bits with the post stream held, each edge cut from one UI before its crossing to 800 ps after it, and the post feedthrough |
 | timing | the eight delays at code 12, through one delay array as in the lane, the post stream one UI behind the main one |
 
 The two data states give different leg capacitances (878 fF and 1125 fF at tt), and output_ff is their mean over both legs. A pad and the lane wire are counted once, inside output_ff, because the extraction of txout holds the output bus.
@@ -171,7 +171,7 @@ The library `build/model/libraistep_model.a` holds these with C linkage. Link it
 | `int model_clean_pattern(int handle, int code, int bits, int pattern)` | the same on PRBS7, PRBS15 or PRBS31 (pattern 0, 1 or 2, as the logic's pattern register), or -1 for another pattern |
 | `void model_close(int handle)` | |
 
-Bit 0 of a byte goes first on the line. The received bits lag the sent ones by a whole number of bits, printed on stderr when the handle opens (29 bits on the 14 dB line). The link starts from a settled run of zeros at code 0, so the bits received before the line fills read as zeros. A new code takes effect from the next byte, and the sampling phase follows it. The phase of each code is the best phase of the noiseless PRBS7 eye, whatever the pattern sent, and `model_clean_pattern` samples there too. The check of `model_clean` and `model_clean_pattern` starts after 127 bits, because the waveform starts from a settled run.
+Bit 0 of a byte goes first on the line. The received bits lag the sent ones by a whole number of bits, printed on stderr when the handle opens (29 bits on the 14 dB line with the nominal test file, and one more with a characterised step, whose lead is one UI). The link starts from a settled run of zeros at code 0, so the bits received before the line fills read as zeros. A new code takes effect from the next byte, and the sampling phase follows it. The phase of each code is the best phase of the noiseless PRBS7 eye, whatever the pattern sent, and `model_clean_pattern` samples there too. The check of `model_clean` and `model_clean_pattern` starts after 127 bits, because the waveform starts from a settled run.
 
 ## Building and testing
 
