@@ -67,7 +67,7 @@ The output is normalised to the main current at code 0, so it swings ±0.5 at co
 
 The bit time is taken from the simulator. The corners were characterised at 2.0 Gb/s, and at another bit time the driver's step and crossing delays are used as characterised. The Init message states the characterised rate and the rates at which the lane was checked (1.0, 2.0 and 2.5 Gb/s), and notes when the simulator's bit time differs from the characterised one.
 
-GetWave drives the model's driver with one bit per bit time. Each stimulus crossing of 0, interpolated between samples, plus half a sample is a bit boundary, so a stimulus that steps between two samples changes bit on the later one. Every bit time after a crossing is a boundary too, and such a boundary is taken as a repeated bit once half a bit time has passed without a crossing. Each edge that the driver returns is placed at the time of its boundary plus its offset. The whole output therefore lags the stimulus by half a bit time, plus the largest advance that an offset asks for, and AMI_Init reports that lag in its message.
+GetWave drives the model's driver with one bit per bit time. Each stimulus crossing of 0, interpolated between samples, plus half a sample is a bit boundary, so a stimulus that steps between two samples changes bit on the later one. Every bit time after a crossing is a boundary too, and such a boundary is taken as a repeated bit once half a bit time has passed without a crossing. Each edge that the driver returns is placed at the time of its boundary plus its offset. The driver's step starts one characterised UI ahead of its zero crossing, because it holds what the driver puts out before an edge (the resync latches kick the output switches before the current steers). The whole output therefore lags the stimulus by half a bit time, plus the step's lead where edges take the step's shape, and the largest advance that an offset asks for, and AMI_Init reports that lag in its message.
 
 AMI_Init returns the impulse with the mean of the driver's rising and falling steps, so each direction's offset counts half there. Only GetWave shows the difference between rising and falling edges and between the streams.
 
@@ -137,7 +137,7 @@ C_comp is the mean of four AC runs: each leg with its switch on and off. At tt a
 
 ## Tests
 
-tests/test_ibis_ami.py parses both files with the parsers of pyibis-ami, checks the channel file's Sdd21 at 1 GHz, reads the library's symbols with objdump, loads the library through `AMIModel` and runs 318 bits of PRBS7 through GetWave. The output is convolved with the model's own channel impulse at 64 samples a bit and compared with `raistep_model eye` on the same bits, code and corner, with noise and jitter off. The eye height must agree within 1 % and the width within 0.01 UI, which leaves room for the discrete convolution but not for a wrong weight, delay or step. Further tests place the four edges of a single pulse against the offsets of a parameter file within 0.2 ps, check that Init returns the mean of the rising and falling steps, that a missing post_code runs the .ami's default, and that bad parameters, a non-finite impulse and bad timing make AMI_Init fail. tests/test_ibis_generate.py checks the table readers and the settling check on synthetic sweeps and transients, every column of the written pull-down and pull-up tables, and that C_comp equals output_ff at each corner.
+tests/test_ibis_ami.py parses both files with the parsers of pyibis-ami, checks the channel file's Sdd21 at 1 GHz, reads the library's symbols with objdump, loads the library through `AMIModel` and runs 318 bits of PRBS7 through GetWave. The output is convolved with the model's own channel impulse at 64 samples a bit and compared with `raistep_model eye` on the same bits, code and corner, with noise and jitter off. The eye height must agree within 1 % and the width within 0.01 UI, which leaves room for the discrete convolution but not for a wrong weight, delay or step. Further tests place the four edges of a single pulse against the offsets of a parameter file within 0.2 ps, check that a step led by zeros moves the output by its lead and no more, check that Init returns the mean of the rising and falling steps, that a missing post_code runs the .ami's default, and that bad parameters, a non-finite impulse and bad timing make AMI_Init fail. tests/test_ibis_generate.py checks the table readers and the settling check on synthetic sweeps and transients, every column of the written pull-down and pull-up tables, and that C_comp equals output_ff at each corner.
 
 At 1.0 and 2.5 Gb/s the AMI model runs the embedded corner at the simulator's bit time, and the model runs a copy of the same parameter file with that unit interval. These eyes over the 14 dB channel come from `python3 -m pytest -q tests/test_ibis_ami.py` on revision c596824, after `make model ami`. They compare the AMI model with the C++ model and are not transistor results.
 
