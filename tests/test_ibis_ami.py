@@ -215,9 +215,11 @@ def test_far_end_eye_agrees_with_the_model(library, configurator, tmp_path, repo
     assert f"corner {corner} from embedded {corner}" in message
     assert ("not the characterised one" in message) == (rate != 2.0)
 
-    # run the same bits through both
+    # run the same bits through both, the AMI stimulus a few bits longer to cover its output lag
     bits = prbs.prbs7(2 * 127 + 64)
-    times, wave, _ = far_end(model, impulse, settled, bits, ui=ui)
+    stimulus = prbs.prbs7(bits.size + 4)
+    assert np.array_equal(stimulus[:bits.size], bits)
+    times, wave, _ = far_end(model, impulse, settled, stimulus, ui=ui)
     figures, model_wave = model_eye(params, bits, code, tmp_path)
     start = SKIP * ui + figures["cursor"] - ui / 2
     count = int(figures["bits_measured"])
