@@ -110,26 +110,26 @@ Here impulse is the channel impulse in V/s at the sample interval, and stimulus 
 
 The DC sweeps run from -1.5 V to 2.7 V in 10 mV steps with reltol 1e-6, because the pull-down is the difference of two currents of up to 0.1 A. The clamp tables run from -1.3 V to 2.6 V in 50 mV steps and hold the junctions, which reach 3.5 A to 3.8 A at -1.3 V. The pull-down table starts at 0.4 V. Below about 0.35 V the pin sits under the switch pair's common source, the off switch conducts backwards in both states, and the difference between the states bends back by up to 0.5 mA. The output stays above about 0.8 V in use. The generator refuses a pull-down that is not monotonic or that reaches 50 mA, and the tests check every column of the written tables.
 
-The waveform tables run for 2 ns in 2.5 ps steps (801 points), because the falling edge takes more than 1 ns to settle. The generator refuses a table whose last clock period lies more than 0.5 % of the swing from the same edge's settled level, taken over a clock period before the next edge or at the end of the transient. Cut at 1 ns, as they were before, the falling tables of the committed runs would miss this by 0.80 % (tt), 0.91 % (slow) and 0.65 % (fast).
+The waveform tables run for 2 ns in 2.5 ps steps (801 points), because the falling edge takes more than 1 ns to settle. The generator refuses a table whose last clock period lies more than 0.5 % of the swing from the same edge's settled level, taken over a clock period before the next edge or at the end of the transient. Cut at 1 ns, as they were before, the falling tables of the runs of revision 9869004 would have missed this by 0.80 % (tt), 0.91 % (slow) and 0.65 % (fast).
 
-These are the figures of the committed files, written by `make ibis` on revision 9869004 in 499 s on two cores beside other runs (992 s of ngspice time in 21 decks). The currents are those of the model (i_d = (i_p - i_n) / 2), and the delays are for rising and falling data.
+These are the figures of the committed files, written by `make ibis` on revision f5bb4a6, whose generator took 295 s on two cores beside other runs. The currents are those of the model (i_d = (i_p - i_n) / 2), and the delays are for rising and falling data. Every step starts 500 ps (one UI) ahead of its zero crossing.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | I_m at code 0 | 4.004 mA | 3.992 mA | 4.019 mA |
 | I_m and I_p at code 8 | 3.020 mA, 0.985 mA | 3.010 mA, 0.983 mA | 3.031 mA, 0.988 mA |
 | I_m and I_p at code 12 | 2.527 mA, 1.477 mA | 2.518 mA, 1.474 mA | 2.537 mA, 1.482 mA |
-| Pad delay of the main stream | 138.60 ps, 137.98 ps | 169.90 ps, 170.28 ps | 119.31 ps, 118.97 ps |
-| Pad delay of the post stream | 131.36 ps, 131.06 ps | 162.42 ps, 163.04 ps | 113.58 ps, 113.35 ps |
-| Edge offsets, main | +0.31 ps, -0.31 ps | -0.19 ps, +0.19 ps | +0.17 ps, -0.17 ps |
-| Edge offsets, post | -6.94 ps, -7.23 ps | -7.67 ps, -7.05 ps | -5.56 ps, -5.79 ps |
-| Current step, 20 % to 80 % | 70.1 ps | 79.7 ps | 69.1 ps |
+| Pad delay of the main stream | 138.74 ps, 138.58 ps | 170.00 ps, 170.02 ps | 119.68 ps, 119.49 ps |
+| Pad delay of the post stream | 131.25 ps, 131.33 ps | 161.66 ps, 162.22 ps | 113.76 ps, 113.54 ps |
+| Edge offsets, main | +0.08 ps, -0.08 ps | -0.01 ps, +0.01 ps | +0.09 ps, -0.09 ps |
+| Edge offsets, post | -7.41 ps, -7.33 ps | -8.35 ps, -7.79 ps | -5.82 ps, -6.04 ps |
+| Current step, 20 % to 80 % | 70.4 ps | 80.6 ps | 69.4 ps |
 | C_comp (output_ff) | 1000.7 fF | 1033.2 fF | 978.5 fF |
 | [Pulldown] at 1.0 V | 8.013 mA | 7.997 mA | 8.038 mA |
-| [Ramp] rising | 0.1225 V in 79.5 ps | 0.1270 V in 86.8 ps | 0.1169 V in 78.1 ps |
-| [Ramp] falling | 0.1212 V in 72.8 ps | 0.1259 V in 85.6 ps | 0.1155 V in 67.0 ps |
+| [Ramp] rising | 0.1227 V in 79.8 ps | 0.1273 V in 86.7 ps | 0.1170 V in 78.5 ps |
+| [Ramp] falling | 0.1212 V in 72.9 ps | 0.1264 V in 85.9 ps | 0.1155 V in 67.1 ps |
 | Falling table's end from its settled level | +0.19 % | +0.11 % | +0.14 % |
-| Falling table's end from the I-V tables' low level | -2.20 mV | -2.28 mV | -1.33 mV |
+| Falling table's end from the I-V tables' low level | -2.19 mV | -2.27 mV | -1.31 mV |
 
 C_comp is the mean of four AC runs: each leg with its switch on and off. At tt a leg reads about 1126 fF with its switch on and 876 fF with it off. The rising table ends within 0.2 mV of the high level that the I-V tables give into the same fixture, but the falling table ends about 2 mV (1.1 % of the swing at tt) below their low level. The waveform comes from a clocked transient and the tables from DC sweeps with the clock held, and in the transient the low level is still rising towards the DC level by about 0.1 mV a nanosecond (tt, 3 ns to 5.4 ns of the run).
 
@@ -139,16 +139,16 @@ C_comp is the mean of four AC runs: each leg with its switch on and off. At tt a
 
 tests/test_ibis_ami.py parses both files with the parsers of pyibis-ami, checks the channel file's Sdd21 at 1 GHz, reads the library's symbols with objdump, loads the library through `AMIModel` and runs 318 bits of PRBS7 through GetWave. The output is convolved with the model's own channel impulse at 64 samples a bit and compared with `raistep_model eye` on the same bits, code and corner, with noise and jitter off. The eye height must agree within 1 % and the width within 0.01 UI, which leaves room for the discrete convolution but not for a wrong weight, delay or step. Further tests place the four edges of a single pulse against the offsets of a parameter file within 0.2 ps, check that a step led by zeros moves the output by its lead and no more, check that Init returns the mean of the rising and falling steps, that a missing post_code runs the .ami's default, and that bad parameters, a non-finite impulse and bad timing make AMI_Init fail. tests/test_ibis_generate.py checks the table readers and the settling check on synthetic sweeps and transients, every column of the written pull-down and pull-up tables, and that C_comp equals output_ff at each corner.
 
-At 1.0 and 2.5 Gb/s the AMI model runs the embedded corner at the simulator's bit time, and the model runs a copy of the same parameter file with that unit interval. These eyes over the 14 dB channel come from `python3 -m pytest -q tests/test_ibis_ami.py` on revision c596824, after `make model ami`. They compare the AMI model with the C++ model and are not transistor results.
+At 1.0 and 2.5 Gb/s the AMI model runs the embedded corner at the simulator's bit time, and the model runs a copy of the same parameter file with that unit interval. These eyes over the 14 dB channel come from `python3 -m pytest -q -s tests/test_ibis_ami.py` on revision 92fbd78 with the README of the next commit, after `make model ami`. They compare the AMI model with the C++ model and are not transistor results.
 
 | Rate, corner, code | Bits | AMI and channel | raistep_model eye |
 |---|---|---|---|
-| 2.0 Gb/s, tt, 7 | 257 | 77.308 mV, 0.8051 UI | 77.269 mV, 0.8051 UI |
-| 2.0 Gb/s, slow, 7 | 257 | 78.462 mV, 0.8010 UI | 78.394 mV, 0.8011 UI |
-| 2.0 Gb/s, fast, 7 | 257 | 74.471 mV, 0.8075 UI | 74.483 mV, 0.8073 UI |
-| 2.0 Gb/s, tt, 0 | 257 | 24.238 mV, 0.3723 UI | 24.190 mV, 0.3723 UI |
-| 2.0 Gb/s, tt, 12 | 257 | 80.211 mV, 0.8297 UI | 80.443 mV, 0.8299 UI |
-| 1.0 Gb/s, fast, 7 | 271 | 161.627 mV, 0.9427 UI | 161.598 mV, 0.9428 UI |
-| 2.5 Gb/s, tt, 11 | 250 | 69.008 mV, 0.8895 UI | 69.010 mV, 0.8895 UI |
+| 2.0 Gb/s, tt, 7 | 257 | 77.682 mV, 0.8055 UI | 77.690 mV, 0.8054 UI |
+| 2.0 Gb/s, slow, 7 | 257 | 78.817 mV, 0.8009 UI | 78.772 mV, 0.8009 UI |
+| 2.0 Gb/s, fast, 7 | 257 | 74.949 mV, 0.8076 UI | 74.958 mV, 0.8077 UI |
+| 2.0 Gb/s, tt, 0 | 257 | 24.620 mV, 0.3741 UI | 24.623 mV, 0.3742 UI |
+| 2.0 Gb/s, tt, 12 | 257 | 80.487 mV, 0.8310 UI | 80.577 mV, 0.8309 UI |
+| 1.0 Gb/s, fast, 7 | 271 | 161.562 mV, 0.9431 UI | 161.556 mV, 0.9430 UI |
+| 2.5 Gb/s, tt, 11 | 250 | 69.423 mV, 0.8911 UI | 69.416 mV, 0.8911 UI |
 
 The .ibs file has been read with the parser of pyibis-ami only, and no compliance with a standard is claimed.
