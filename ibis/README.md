@@ -139,7 +139,7 @@ C_comp is the mean of four AC runs: each leg with its switch on and off. At tt a
 
 tests/test_ibis_ami.py parses both files with the parsers of pyibis-ami, checks the channel file's Sdd21 at 1 GHz, reads the library's symbols with objdump, loads the library through `AMIModel` and runs 318 bits of PRBS7 through GetWave. The output is convolved with the model's own channel impulse at 64 samples a bit and compared with `raistep_model eye` on the same bits, code and corner, with noise and jitter off. The eye height must agree within 1 % and the width within 0.01 UI, which leaves room for the discrete convolution but not for a wrong weight, delay or step. Further tests place the four edges of a single pulse against the offsets of a parameter file within 0.2 ps, check that a step led by zeros moves the output by its lead and no more, check that Init returns the mean of the rising and falling steps, that a missing post_code runs the .ami's default, and that bad parameters, a non-finite impulse and bad timing make AMI_Init fail. tests/test_ibis_generate.py checks the table readers and the settling check on synthetic sweeps and transients, every column of the written pull-down and pull-up tables, and that C_comp equals output_ff at each corner.
 
-At 1.0 and 2.5 Gb/s the AMI model runs the embedded corner at the simulator's bit time, and the model runs a copy of the same parameter file with that unit interval. These eyes over the 14 dB channel come from `python3 -m pytest -q -s tests/test_ibis_ami.py` on revision 92fbd78 with the README of the next commit, after `make model ami`. They compare the AMI model with the C++ model and are not transistor results.
+At 1.0 and 2.5 Gb/s the AMI model runs the embedded corner at the simulator's bit time, and the model runs a copy of the same parameter file with that unit interval. These eyes over the 14 dB channel come from `python3 -m pytest -q -s tests/test_ibis_ami.py` on revision 92fbd78, after `make model ami`. They compare the AMI model with the C++ model and are not transistor results.
 
 | Rate, corner, code | Bits | AMI and channel | raistep_model eye |
 |---|---|---|---|
