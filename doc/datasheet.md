@@ -332,7 +332,7 @@ The model is in ibis/: raistep.ibs with component raistep (pins txp and txn as a
 | post_code | 0 to 12 | 8 | Pre-emphasis code, the code that training picks on the 14 dB line |
 | corner | tt, slow, fast | tt | Driver data of the corner, to match the .ibs column (typ, min, max) |
 
-The AMI transmitter calls the driver of the C++ model, linked into the library. It weights the main and post streams with the tap currents of the code, shapes each edge with the driver's output current step, and places each edge by the pad crossing delay of its own stream and data direction, so the jitter that unequal crossings make under pre-emphasis shows in your simulation. The output capacitance of each leg (C_comp, about 1.0 pF with the pad) is the same number that the model's near end uses. The bit time comes from your simulator. The corners were characterised at 2.0 Gb/s, and the lane was run at 1.0, 2.0 and 2.5 Gb/s (below). The [Model] tables come from ngspice runs of the extracted delay array and txout with their pads at code 0. The library needs glibc 2.17 or later and links nothing but libc and libm. ibis/README.md describes what the model carries and leaves out, the output scaling, the timing, the tables and their runs, and how to load the model in pyibis-ami. The channel of this datasheet is in ibis/raistep_channel_14db.s4p as a Touchstone four-port (ports 1 and 2 at the near end, 3 and 4 at the far end).
+The AMI transmitter calls the driver of the C++ model, linked into the library. It weights the main and post streams with the tap currents of the code, shapes each edge with the driver's output current step (which starts one UI ahead of its zero crossing, so it holds the small kick that the resync latches put on the output before the edge, and the reported output lag grows by that UI), and places each edge by the pad crossing delay of its own stream and data direction, so the jitter that unequal crossings make under pre-emphasis shows in your simulation. The output capacitance of each leg (C_comp, about 1.0 pF with the pad) is the same number that the model's near end uses. The bit time comes from your simulator. The corners were characterised at 2.0 Gb/s, and the lane was run at 1.0, 2.0 and 2.5 Gb/s (below). The [Model] tables come from ngspice runs of the extracted delay array and txout with their pads at code 0. The library needs glibc 2.17 or later and links nothing but libc and libm. ibis/README.md describes what the model carries and leaves out, the output scaling, the timing, the tables and their runs, and how to load the model in pyibis-ami. The channel of this datasheet is in ibis/raistep_channel_14db.s4p as a Touchstone four-port (ports 1 and 2 at the near end, 3 and 4 at the far end).
 
 In the tests, the AMI output convolved with the channel agrees with the C++ model's far-end eye within 1 % in height and 0.01 UI in width at tt, slow and fast at 2.0 Gb/s, at fast at 1.0 Gb/s and at tt at 2.5 Gb/s. The .ibs file has been read with the parser of pyibis-ami only, and the library has been loaded on glibc 2.41 only.
 
