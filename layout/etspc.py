@@ -9,8 +9,9 @@ def um(text):
     return float(text.rstrip("u"))
 
 
-def draw_etspc(name, output_nmos_width, width=11.9, stacks=1, inverter=("1u", "0.5u")):
+def draw_etspc(name, output_nmos_width, width=11.9, stacks=1, inverter=("1u", "0.5u"), twin=False):
     # output_nmos_width is one width, or a pair for the q core and the qb core
+    # A twin has no inverter: its left core takes an input of its own, dn, and drives qb.
     if isinstance(output_nmos_width, str):
         output_nmos_width = (output_nmos_width, output_nmos_width)
     height = 8.2
@@ -56,22 +57,30 @@ def draw_etspc(name, output_nmos_width, width=11.9, stacks=1, inverter=("1u", "0
     rect(cell, "NWell", 0, nwell_bottom, width, height + 0.54)
 
     # place the inverter on the axis
-    place(cell, device("nmos", w=inverter_nmos, l="0.13u", ng="1"), axis - 0.405, nmos_top - um(inverter_nmos))
-    place(cell, device("pmos", w=inverter_pmos, l="0.13u", ng="1"), axis - 0.405, pmos_bottom)
-    rect(cell, "GatPoly", axis - 0.065, nmos_top, axis + 0.065, pmos_bottom)
-    rect(cell, "Metal1", axis - 0.335, nmos_top, axis - 0.175, pmos_bottom)
-    rect(cell, "Metal1", axis + 0.175, 0, axis + 0.335, nmos_top - um(inverter_nmos))
-    rect(cell, "Metal1", axis + 0.175, pmos_bottom + um(inverter_pmos), axis + 0.335, height)
+    if not twin:
+        place(cell, device("nmos", w=inverter_nmos, l="0.13u", ng="1"), axis - 0.405, nmos_top - um(inverter_nmos))
+        place(cell, device("pmos", w=inverter_pmos, l="0.13u", ng="1"), axis - 0.405, pmos_bottom)
+        rect(cell, "GatPoly", axis - 0.065, nmos_top, axis + 0.065, pmos_bottom)
+        rect(cell, "Metal1", axis - 0.335, nmos_top, axis - 0.175, pmos_bottom)
+        rect(cell, "Metal1", axis + 0.175, 0, axis + 0.335, nmos_top - um(inverter_nmos))
+        rect(cell, "Metal1", axis + 0.175, pmos_bottom + um(inverter_pmos), axis + 0.335, height)
 
     # bring d to the inverter gate
-    rect(cell, "GatPoly", axis, d_track - 0.15, axis + 0.45, d_track + 0.15)
-    via(cell, axis + 0.45, d_track, "GatPoly", "Metal2")
-    rect(cell, "Metal1", axis + 0.22, d_track - 0.105, axis + 0.68, d_track + 0.105)
+    if not twin:
+        rect(cell, "GatPoly", axis, d_track - 0.15, axis + 0.45, d_track + 0.15)
+        via(cell, axis + 0.45, d_track, "GatPoly", "Metal2")
+        rect(cell, "Metal1", axis + 0.22, d_track - 0.105, axis + 0.68, d_track + 0.105)
     rect(cell, "Metal2", 0, d_trunk - 0.1, axis + 0.55, d_trunk + 0.1)
     rect(cell, "Metal2", axis + 0.35, d_track, axis + 0.55, d_trunk + 0.1)
 
-    # lift db onto Metal2
-    via(cell, axis - 0.255, d_track, "Metal1", "Metal2")
+    # lift db onto Metal2, or bring dn down from Metal3 for a twin
+    dn_x = axis - 0.8
+    if twin:
+        rect(cell, "Metal2", axis + 0.35, d_track - 0.1, axis + 0.55, d_track + 0.1)
+        via(cell, dn_x, d_track, "Metal2", "Metal3")
+        rect(cell, "Metal3", 0, d_track - 0.15, dn_x + 0.15, d_track + 0.15)
+    else:
+        via(cell, axis - 0.255, d_track, "Metal1", "Metal2")
 
     # run ck to the axis, then one branch each way. The port sits at mid height so that it
     # stays in place when the cell is flipped.
@@ -179,6 +188,9 @@ def draw_etspc(name, output_nmos_width, width=11.9, stacks=1, inverter=("1u", "0
         "vdd": ("Metal1", db.DBox(0, height - 0.3, width, height + 0.3)),
         "vss": ("Metal1", db.DBox(0, -0.3, width, 0.3)),
     }
+
+    if twin:
+        ports["dn"] = ("Metal3", db.DBox(0, d_track - 0.15, 0.5, d_track + 0.15))
 
     # widen the port ends
     for metal, area in ports.values():

@@ -591,7 +591,7 @@ def vline(cell, metal, x, y1, y2, width):
 
 def draw_txout():
     cell = new_cell("txout")
-    latch, latch_ports = draw_etspc("etspc_resync", "2.4u")
+    latch, latch_ports = draw_etspc("etspc_resync", "2.4u", twin=True)
     front, front_ports = draw_predrivers()
     array, array_ports, array_taps = draw_slice_array()
     pitch = latch_ports["vdd"][1].center().y
@@ -657,11 +657,51 @@ def draw_txout():
         end = q + direction * longest
         vline(cell, "Metal3", jog_x, min(q, end) - 0.1, max(q, end) + 0.1, 0.3)
 
+    # tie each latch's qb to the q of its partner
+    # Within a pair the two outputs swap tracks, so one tie runs on Metal3 and the other on
+    # Metal4. Both leave qb on the latch's left edge and land on the partner's q route just
+    # outside the column.
+    land_x = LATCH_X + width + 0.4
+    for first, second in ((0, 1), (2, 3)):
+        lower = port(placements[first], "qb").center().y
+        upper = port(placements[second], "qb").center().y
+        metal3_x, metal4_x = left + 0.85, left + 0.25
+        via(cell, metal3_x, lower, "Metal2", "Metal3")
+        vline(cell, "Metal3", metal3_x, lower - 0.15, upper + 0.15, 0.3)
+        hline(cell, "Metal3", metal3_x - 0.15, land_x + 0.15, upper, 0.3)
+        via(cell, land_x, upper, "Metal2", "Metal3")
+        via(cell, metal4_x, upper, "Metal2", "Metal4")
+        vline(cell, "Metal4", metal4_x, lower - 0.15, upper + 0.15, 0.3)
+        hline(cell, "Metal4", metal4_x - 0.15, land_x + 0.15, lower, 0.3)
+        via(cell, land_x, lower, "Metal2", "Metal4")
+
+        # widen the lone Metal3 landings of the Metal4 tie to the minimum area
+        vline(cell, "Metal3", metal4_x, upper - 0.3, upper + 0.3, 0.3)
+        vline(cell, "Metal3", land_x, lower - 0.3, lower + 0.3, 0.3)
+
     # bring the latch inputs to the left edge
     for trans, (stream, _) in zip(placements, streams):
         d = port(trans, "d")
         hline(cell, "Metal2", LEFT, d.right, d.center().y, 0.3)
         pin(cell, "Metal2", stream, LEFT, d.center().y - 0.15, LEFT + 0.5, d.center().y + 0.15)
+
+    # feed each latch's dn from its partner's input
+    # The lower latch's input rises on Metal3 to the upper latch's dn, and the upper one's drops on
+    # Metal4 to the lower latch's dn, both between the clock tree and the column.
+    metal3_x, metal4_x = left - 1.3, left - 0.6
+    for first, second in ((0, 1), (2, 3)):
+        lower_d = port(placements[first], "d").center().y
+        upper_d = port(placements[second], "d").center().y
+        lower_dn = port(placements[first], "dn").center().y
+        upper_dn = port(placements[second], "dn").center().y
+        via(cell, metal3_x, lower_d, "Metal2", "Metal3")
+        vline(cell, "Metal3", metal3_x, lower_d - 0.15, upper_dn + 0.15, 0.3)
+        hline(cell, "Metal3", metal3_x - 0.15, left + 0.5, upper_dn, 0.3)
+        via(cell, metal4_x, upper_d, "Metal2", "Metal4")
+        vline(cell, "Metal3", metal4_x, upper_d - 0.3, upper_d + 0.3, 0.3)
+        vline(cell, "Metal4", metal4_x, lower_dn - 0.15, upper_d + 0.15, 0.3)
+        via(cell, metal4_x, lower_dn, "Metal3", "Metal4")
+        hline(cell, "Metal3", metal4_x - 0.15, left + 0.5, lower_dn, 0.3)
 
     # clock the latches through a balanced H-tree
     # ck enters at the column's centre, splits on Metal4 to the centres of the two latch pairs,
