@@ -10,10 +10,10 @@
 * at the cross corners and not at tt.
 
 * input stages, x follows not d and xn follows not dn while ck is high
-xmp2 x d vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1        $ as in etspc_latch, precharges x before the opening edge at ss
+xmp2 x d vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2      $ precharges x before the opening edge at ss, although each input drives two cores
 xmn2 x d n1 vss sg13_lv_nmos w=4u l=0.13u ng=2         $ as in etspc_latch, x falls fast to start the rising q
 xmn3 n1 ck vss vss sg13_lv_nmos w=4u l=0.13u ng=2      $ same width as xmn2 in the stack
-xmp3 xn dn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1      $ same as xmp2
+xmp3 xn dn vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2    $ same as xmp2
 xmn4 xn dn n2 vss sg13_lv_nmos w=4u l=0.13u ng=2       $ same as xmn2
 xmn5 n2 ck vss vss sg13_lv_nmos w=4u l=0.13u ng=2      $ same as xmn3
 

@@ -9,7 +9,8 @@ def um(text):
     return float(text.rstrip("u"))
 
 
-def draw_etspc(name, output_nmos_width, width=11.9, stacks=1, inverter=("1u", "0.5u"), twin=False):
+def draw_etspc(name, output_nmos_width, width=11.9, stacks=1, inverter=("1u", "0.5u"), twin=False,
+                precharge=("3u", 1)):
     # output_nmos_width is one width, or a pair for the q core and the qb core
     # A twin has no inverter: its left core takes an input of its own, dn, and drives qb.
     if isinstance(output_nmos_width, str):
@@ -25,6 +26,8 @@ def draw_etspc(name, output_nmos_width, width=11.9, stacks=1, inverter=("1u", "0
     nmos_top = 3.0
     pmos_bottom = 4.55
     inverter_pmos, inverter_nmos = inverter
+    precharge_width, precharge_fingers = precharge
+    precharge_top = pmos_bottom + um(precharge_width) / precharge_fingers
     nwell_bottom = 3.7
 
     # wiring tracks
@@ -43,7 +46,7 @@ def draw_etspc(name, output_nmos_width, width=11.9, stacks=1, inverter=("1u", "0
     # pick the device variants
     nmos_input = device("nmos", w="4u", l="0.13u", ng="2")
     nmos_clock = device("nmos", w="4u", l="0.13u", ng="2")
-    pmos_input = device("pmos", w="3u", l="0.13u", ng="1")
+    pmos_input = device("pmos", w=precharge_width, l="0.13u", ng=str(precharge_fingers))
     pmos_output = device("pmos", w="6u", l="0.13u", ng="2")
 
     # centre rails and ties on the cell edges, so a neighbour flipped in y shares them
@@ -114,7 +117,10 @@ def draw_etspc(name, output_nmos_width, width=11.9, stacks=1, inverter=("1u", "0
         # place the input stage
         put(nmos_input, input_x, nmos_top - 2, 1.32)
         put(nmos_clock, clock_x, nmos_top - 2, 1.32)
-        put(pmos_input, input_x + 0.51, pmos_bottom, 0.81)
+        if precharge_fingers == 1:
+            put(pmos_input, input_x + 0.51, pmos_bottom, 0.81)
+        else:
+            put(pmos_input, input_x, pmos_bottom, 1.32)
 
         # place the output stage. xmn7 and xmn6 overlap by one diffusion strip, which is n3,
         # so the stack needs no wire. A second stack continues the strip beyond q, mirrored.
@@ -128,7 +134,10 @@ def draw_etspc(name, output_nmos_width, width=11.9, stacks=1, inverter=("1u", "0
         box("Metal1", output_x + 0.07, 0, output_x + 0.23, output_bottom)
         if stacks == 2:
             box("Metal1", output_x + 2.11, 0, output_x + 2.27, output_bottom)
-        for u in (input_x + 1.09, output_x + 0.58, output_x + 1.6):
+        box("Metal1", input_x + 1.09, precharge_top, input_x + 1.25, height)
+        if precharge_fingers == 2:
+            box("Metal1", input_x + 0.07, precharge_top, input_x + 0.23, height)
+        for u in (output_x + 0.58, output_x + 1.6):
             box("Metal1", u, pmos_bottom + 3, u + 0.16, height)
 
         # join n1
@@ -140,6 +149,8 @@ def draw_etspc(name, output_nmos_width, width=11.9, stacks=1, inverter=("1u", "0
         box("GatPoly", input_x + 0.85, nmos_top, input_x + 0.98, pmos_bottom)
         box("GatPoly", input_x + 0.34, nmos_top - 2.38, input_x + 0.98, nmos_top - 2.16)
         box("GatPoly", input_x + 0.915, d_track - 0.15, input_x + 1.2, d_track + 0.15)
+        if precharge_fingers == 2:
+            box("GatPoly", input_x + 0.34, precharge_top + 0.16, input_x + 0.98, precharge_top + 0.38)
         hole(input_x + 1.2, d_track, "GatPoly", "Metal2")
         box("Metal1", input_x + 0.97, d_track - 0.105, input_x + 1.43, d_track + 0.105)
 

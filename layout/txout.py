@@ -591,7 +591,7 @@ def vline(cell, metal, x, y1, y2, width):
 
 def draw_txout():
     cell = new_cell("txout")
-    latch, latch_ports = draw_etspc("etspc_resync", "2.4u", twin=True)
+    latch, latch_ports = draw_etspc("etspc_resync", "2.4u", twin=True, precharge=("4.5u", 2))
     front, front_ports = draw_predrivers()
     array, array_ports, array_taps = draw_slice_array()
     pitch = latch_ports["vdd"][1].center().y
