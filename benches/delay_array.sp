@@ -46,10 +46,10 @@ rdata sdata d 50
 xdelay d ck2g_buf m mb p pb vdd_block 0 delay_array
 
 * resync latches of txout on the same clock
-xsync_m m mb ck2g_buf dm dmb vdd_latch 0 etspc_resync
-xsync_mb mb m ck2g_buf dmb dm vdd_latch 0 etspc_resync
-xsync_p p pb ck2g_buf dp dpb vdd_latch 0 etspc_resync
-xsync_pb pb p ck2g_buf dpb dp vdd_latch 0 etspc_resync
+xsync_m m ck2g_buf dm dm_spare vdd_latch 0 etspc_resync
+xsync_mb mb ck2g_buf dmb dmb_spare vdd_latch 0 etspc_resync
+xsync_p p ck2g_buf dp dp_spare vdd_latch 0 etspc_resync
+xsync_pb pb ck2g_buf dpb dpb_spare vdd_latch 0 etspc_resync
 
 * Load each output with the route to txout and txout's own input wire, and each resync latch
 * output with a predriver input and its route.
@@ -62,6 +62,10 @@ xcin_dm dm 0 cparasitic c=15f
 xcin_dmb dmb 0 cparasitic c=15f
 xcin_dp dp 0 cparasitic c=15f
 xcin_dpb dpb 0 cparasitic c=15f
+xcw_dm_spare dm_spare 0 cparasitic c=15f
+xcw_dmb_spare dmb_spare 0 cparasitic c=15f
+xcw_dp_spare dp_spare 0 cparasitic c=15f
+xcw_dpb_spare dpb_spare 0 cparasitic c=15f
 
 .control
 option klu

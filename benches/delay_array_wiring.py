@@ -180,12 +180,11 @@ def vectors(terminals, models):
 def currents_deck(run_dir, header, netlist, terminals, models):
     """The block clocked at 2 GHz with data that toggles on every bit, into its resync latches."""
     probes = " ".join(vectors(terminals, models))
-    partners = {"m": "mb", "mb": "m", "p": "pb", "pb": "p"}
     outputs = "".join(f"vout_{stream} {stream} {stream}_load 0\n"
-                      f"xsync_{stream} {stream}_load {partners[stream]}_load ck2g_buf {stream}_q {partners[stream]}_q "
-                      f"vdd_latch 0 etspc_resync\n"
+                      f"xsync_{stream} {stream}_load ck2g_buf {stream}_q {stream}_spare vdd_latch 0 etspc_resync\n"
                       f"xcw_{stream} {stream}_load 0 cparasitic c=5f\n"
-                      f"xcin_{stream} {stream}_q 0 cparasitic c=15f\n" for stream in OUTPUTS)
+                      f"xcin_{stream} {stream}_q 0 cparasitic c=15f\n"
+                      f"xcw_{stream}_spare {stream}_spare 0 cparasitic c=15f\n" for stream in OUTPUTS)
     edge = 40e-12 / 0.6
     data_start = CLOCK_START + 4 * UI + DATA_DELAY - edge / 2
     deck = f"""* delay array supply currents

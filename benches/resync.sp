@@ -99,10 +99,10 @@ xcw_dummy_m dummy_m 0 cparasitic c=5f
 xcw_dummy_mb dummy_mb 0 cparasitic c=5f
 xcw_dummy_p dummy_p 0 cparasitic c=5f
 xcw_dummy_pb dummy_pb 0 cparasitic c=5f
-xdummy_resm 0 vdddig ck2g_da_buf dummy_q1 dummy_q2 vdddig 0 etspc_resync
-xdummy_resmb vdddig 0 ck2g_da_buf dummy_q2 dummy_q1 vdddig 0 etspc_resync
-xdummy_resp 0 vdddig ck2g_da_buf dummy_q3 dummy_q4 vdddig 0 etspc_resync
-xdummy_respb vdddig 0 ck2g_da_buf dummy_q4 dummy_q3 vdddig 0 etspc_resync
+xdummy_resm 0 ck2g_da_buf dummy_q1 dummy_qb1 vdddig 0 etspc_resync
+xdummy_resmb vdddig ck2g_da_buf dummy_q2 dummy_qb2 vdddig 0 etspc_resync
+xdummy_resp 0 ck2g_da_buf dummy_q3 dummy_qb3 vdddig 0 etspc_resync
+xdummy_respb vdddig ck2g_da_buf dummy_q4 dummy_qb4 vdddig 0 etspc_resync
 xcw_dummy_ck ck2g_da_buf 0 cparasitic c=2.5f
 xcw_dummy_q1 dummy_q1 0 cparasitic c=15f
 xcw_dummy_q2 dummy_q2 0 cparasitic c=15f

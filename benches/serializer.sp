@@ -64,16 +64,20 @@ rd7 sd7 d7 50
 * serializer, retiming latch, delay array and resync latches
 xser d0 d1 d2 d3 d4 d5 d6 d7 ck250_buf ck500_buf ck1g_buf ser vdd_mux 0 ser8
 xdelay ser ck2g_buf m mb p pb vdd_latch 0 delay_array
-xsync_m m mb ck2g_buf dm dmb vdd_latch 0 etspc_resync
-xsync_mb mb m ck2g_buf dmb dm vdd_latch 0 etspc_resync
-xsync_p p pb ck2g_buf dp dpb vdd_latch 0 etspc_resync
-xsync_pb pb p ck2g_buf dpb dp vdd_latch 0 etspc_resync
+xsync_m m ck2g_buf dm dm_spare vdd_latch 0 etspc_resync
+xsync_mb mb ck2g_buf dmb dmb_spare vdd_latch 0 etspc_resync
+xsync_p p ck2g_buf dp dp_spare vdd_latch 0 etspc_resync
+xsync_pb pb ck2g_buf dpb dpb_spare vdd_latch 0 etspc_resync
 
 * combiner inputs and lane wiring
 xcin_dm dm 0 cparasitic c=15f
 xcin_dmb dmb 0 cparasitic c=15f
 xcin_dp dp 0 cparasitic c=15f
 xcin_dpb dpb 0 cparasitic c=15f
+xcw_dm_spare dm_spare 0 cparasitic c=15f
+xcw_dmb_spare dmb_spare 0 cparasitic c=15f
+xcw_dp_spare dp_spare 0 cparasitic c=15f
+xcw_dpb_spare dpb_spare 0 cparasitic c=15f
 xcw_ck2g ck2g_buf 0 cparasitic c=20f
 xcw_m m 0 cparasitic c=5f
 xcw_mb mb 0 cparasitic c=5f

@@ -9,10 +9,8 @@ def um(text):
     return float(text.rstrip("u"))
 
 
-def draw_etspc(name, output_nmos_width, width=11.9, stacks=1, inverter=("1u", "0.5u"), twin=False,
-                precharge=("3u", 1)):
+def draw_etspc(name, output_nmos_width, width=11.9, stacks=1, inverter=("1u", "0.5u")):
     # output_nmos_width is one width, or a pair for the q core and the qb core
-    # A twin has no inverter: its left core takes an input of its own, dn, and drives qb.
     if isinstance(output_nmos_width, str):
         output_nmos_width = (output_nmos_width, output_nmos_width)
     height = 8.2
@@ -26,8 +24,6 @@ def draw_etspc(name, output_nmos_width, width=11.9, stacks=1, inverter=("1u", "0
     nmos_top = 3.0
     pmos_bottom = 4.55
     inverter_pmos, inverter_nmos = inverter
-    precharge_width, precharge_fingers = precharge
-    precharge_top = pmos_bottom + um(precharge_width) / precharge_fingers
     nwell_bottom = 3.7
 
     # wiring tracks
@@ -46,7 +42,7 @@ def draw_etspc(name, output_nmos_width, width=11.9, stacks=1, inverter=("1u", "0
     # pick the device variants
     nmos_input = device("nmos", w="4u", l="0.13u", ng="2")
     nmos_clock = device("nmos", w="4u", l="0.13u", ng="2")
-    pmos_input = device("pmos", w=precharge_width, l="0.13u", ng=str(precharge_fingers))
+    pmos_input = device("pmos", w="3u", l="0.13u", ng="1")
     pmos_output = device("pmos", w="6u", l="0.13u", ng="2")
 
     # centre rails and ties on the cell edges, so a neighbour flipped in y shares them
@@ -60,30 +56,22 @@ def draw_etspc(name, output_nmos_width, width=11.9, stacks=1, inverter=("1u", "0
     rect(cell, "NWell", 0, nwell_bottom, width, height + 0.54)
 
     # place the inverter on the axis
-    if not twin:
-        place(cell, device("nmos", w=inverter_nmos, l="0.13u", ng="1"), axis - 0.405, nmos_top - um(inverter_nmos))
-        place(cell, device("pmos", w=inverter_pmos, l="0.13u", ng="1"), axis - 0.405, pmos_bottom)
-        rect(cell, "GatPoly", axis - 0.065, nmos_top, axis + 0.065, pmos_bottom)
-        rect(cell, "Metal1", axis - 0.335, nmos_top, axis - 0.175, pmos_bottom)
-        rect(cell, "Metal1", axis + 0.175, 0, axis + 0.335, nmos_top - um(inverter_nmos))
-        rect(cell, "Metal1", axis + 0.175, pmos_bottom + um(inverter_pmos), axis + 0.335, height)
+    place(cell, device("nmos", w=inverter_nmos, l="0.13u", ng="1"), axis - 0.405, nmos_top - um(inverter_nmos))
+    place(cell, device("pmos", w=inverter_pmos, l="0.13u", ng="1"), axis - 0.405, pmos_bottom)
+    rect(cell, "GatPoly", axis - 0.065, nmos_top, axis + 0.065, pmos_bottom)
+    rect(cell, "Metal1", axis - 0.335, nmos_top, axis - 0.175, pmos_bottom)
+    rect(cell, "Metal1", axis + 0.175, 0, axis + 0.335, nmos_top - um(inverter_nmos))
+    rect(cell, "Metal1", axis + 0.175, pmos_bottom + um(inverter_pmos), axis + 0.335, height)
 
     # bring d to the inverter gate
-    if not twin:
-        rect(cell, "GatPoly", axis, d_track - 0.15, axis + 0.45, d_track + 0.15)
-        via(cell, axis + 0.45, d_track, "GatPoly", "Metal2")
-        rect(cell, "Metal1", axis + 0.22, d_track - 0.105, axis + 0.68, d_track + 0.105)
+    rect(cell, "GatPoly", axis, d_track - 0.15, axis + 0.45, d_track + 0.15)
+    via(cell, axis + 0.45, d_track, "GatPoly", "Metal2")
+    rect(cell, "Metal1", axis + 0.22, d_track - 0.105, axis + 0.68, d_track + 0.105)
     rect(cell, "Metal2", 0, d_trunk - 0.1, axis + 0.55, d_trunk + 0.1)
     rect(cell, "Metal2", axis + 0.35, d_track, axis + 0.55, d_trunk + 0.1)
 
-    # lift db onto Metal2, or bring dn down from Metal3 for a twin
-    dn_x = axis - 0.8
-    if twin:
-        rect(cell, "Metal2", axis + 0.35, d_track - 0.1, axis + 0.55, d_track + 0.1)
-        via(cell, dn_x, d_track, "Metal2", "Metal3")
-        rect(cell, "Metal3", 0, d_track - 0.15, dn_x + 0.15, d_track + 0.15)
-    else:
-        via(cell, axis - 0.255, d_track, "Metal1", "Metal2")
+    # lift db onto Metal2
+    via(cell, axis - 0.255, d_track, "Metal1", "Metal2")
 
     # run ck to the axis, then one branch each way. The port sits at mid height so that it
     # stays in place when the cell is flipped.
@@ -117,10 +105,7 @@ def draw_etspc(name, output_nmos_width, width=11.9, stacks=1, inverter=("1u", "0
         # place the input stage
         put(nmos_input, input_x, nmos_top - 2, 1.32)
         put(nmos_clock, clock_x, nmos_top - 2, 1.32)
-        if precharge_fingers == 1:
-            put(pmos_input, input_x + 0.51, pmos_bottom, 0.81)
-        else:
-            put(pmos_input, input_x, pmos_bottom, 1.32)
+        put(pmos_input, input_x + 0.51, pmos_bottom, 0.81)
 
         # place the output stage. xmn7 and xmn6 overlap by one diffusion strip, which is n3,
         # so the stack needs no wire. A second stack continues the strip beyond q, mirrored.
@@ -134,10 +119,7 @@ def draw_etspc(name, output_nmos_width, width=11.9, stacks=1, inverter=("1u", "0
         box("Metal1", output_x + 0.07, 0, output_x + 0.23, output_bottom)
         if stacks == 2:
             box("Metal1", output_x + 2.11, 0, output_x + 2.27, output_bottom)
-        box("Metal1", input_x + 1.09, precharge_top, input_x + 1.25, height)
-        if precharge_fingers == 2:
-            box("Metal1", input_x + 0.07, precharge_top, input_x + 0.23, height)
-        for u in (output_x + 0.58, output_x + 1.6):
+        for u in (input_x + 1.09, output_x + 0.58, output_x + 1.6):
             box("Metal1", u, pmos_bottom + 3, u + 0.16, height)
 
         # join n1
@@ -149,8 +131,6 @@ def draw_etspc(name, output_nmos_width, width=11.9, stacks=1, inverter=("1u", "0
         box("GatPoly", input_x + 0.85, nmos_top, input_x + 0.98, pmos_bottom)
         box("GatPoly", input_x + 0.34, nmos_top - 2.38, input_x + 0.98, nmos_top - 2.16)
         box("GatPoly", input_x + 0.915, d_track - 0.15, input_x + 1.2, d_track + 0.15)
-        if precharge_fingers == 2:
-            box("GatPoly", input_x + 0.34, precharge_top + 0.16, input_x + 0.98, precharge_top + 0.38)
         hole(input_x + 1.2, d_track, "GatPoly", "Metal2")
         box("Metal1", input_x + 0.97, d_track - 0.105, input_x + 1.43, d_track + 0.105)
 
@@ -199,9 +179,6 @@ def draw_etspc(name, output_nmos_width, width=11.9, stacks=1, inverter=("1u", "0
         "vdd": ("Metal1", db.DBox(0, height - 0.3, width, height + 0.3)),
         "vss": ("Metal1", db.DBox(0, -0.3, width, 0.3)),
     }
-
-    if twin:
-        ports["dn"] = ("Metal3", db.DBox(0, d_track - 0.15, 0.5, d_track + 0.15))
 
     # widen the port ends
     for metal, area in ports.values():

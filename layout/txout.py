@@ -563,72 +563,6 @@ def draw_slice_array():
     return cell, ports, taps
 
 
-# Resync clock buffer
-
-def draw_resync_clock(width=12.5, stages=((6, "2u", "3u"), (14, "2u", "3u"))):
-    # Two inverters in a row as tall as a latch, vss on the bottom rail and vdd on the top one.
-    # Each stage has its NMOS and PMOS fingers on one column of gates, joined in the gap
-    # between them, where its drains are joined as well.
-    cell = new_cell("resync_clock")
-    height = 8.2
-    nmos_top, pmos_bottom = 3.0, 4.55
-    gate_y, drain_y, out_y = 3.55, 4.075, 5.0
-
-    # Draw rails, ties and well as in the latch cell. The ptap is the latch's own, because the
-    # two share the vss rail and contact bars of two lengths would not line up.
-    rect(cell, "Metal1", 0, -0.3, width, 0.3)
-    rect(cell, "Metal1", 0, height - 0.3, width, height + 0.3)
-    place(cell, device("ptap1", w="11.3u", l="0.5u"), 0.3, -0.25)
-    place(cell, device("ntap1", w="%gu" % (width - 0.6), l="0.6u"), 0.3, height - 0.3)
-    rect(cell, "NWell", 0, 3.7, width, height + 0.54)
-
-    x = 0.6
-    ports = {}
-    previous_drain = None
-    for fingers, nmos_width, pmos_width in stages:
-        wn, wp = float(nmos_width.rstrip("u")), float(pmos_width.rstrip("u"))
-        place(cell, device("nmos", w="%gu" % (wn * fingers), l="0.13u", ng=str(fingers)), x, nmos_top - wn)
-        place(cell, device("pmos", w="%gu" % (wp * fingers), l="0.13u", ng=str(fingers)), x, pmos_bottom)
-        last = 0.51 * fingers
-
-        # join the gates and contact them left of the first finger
-        contact = x - 0.25
-        for k in range(fingers):
-            rect(cell, "GatPoly", x + 0.34 + 0.51 * k, nmos_top, x + 0.47 + 0.51 * k, pmos_bottom)
-        rect(cell, "GatPoly", contact, gate_y - 0.18, x + 0.47 + 0.51 * (fingers - 1), gate_y + 0.18)
-        via(cell, contact, gate_y, "GatPoly", "Metal1")
-        rect(cell, "Metal1", contact - 0.13, gate_y - 0.2, contact + 0.13, gate_y + 0.2)
-
-        # tie the sources to the rails and join the drains
-        for k in range(0, fingers + 1, 2):
-            u = x + 0.07 + 0.51 * k
-            rect(cell, "Metal1", u, 0, u + 0.16, nmos_top - wn)
-            rect(cell, "Metal1", u, pmos_bottom + wp, u + 0.16, height)
-        for k in range(1, fingers, 2):
-            u = x + 0.07 + 0.51 * k
-            rect(cell, "Metal1", u, nmos_top, u + 0.16, pmos_bottom)
-        rect(cell, "Metal1", x + 0.58, drain_y - 0.125, x + 0.23 + 0.51 * (fingers - 1), drain_y + 0.125)
-
-        # take the input from the stage before, or from Metal3
-        if previous_drain is None:
-            via(cell, contact, gate_y, "Metal1", "Metal3")
-            rect(cell, "Metal2", contact - 0.15, gate_y - 0.25, contact + 0.15, gate_y + 0.25)
-            ports["in"] = (contact, gate_y)
-        else:
-            rect(cell, "Metal1", previous_drain, drain_y - 0.125, contact + 0.13, drain_y + 0.125)
-            rect(cell, "Metal1", contact - 0.13, gate_y - 0.2, contact + 0.13, drain_y + 0.125)
-        previous_drain = x + 0.23 + 0.51 * (fingers - 1)
-        output_x = x + 0.15 + 0.51 * (2 * (fingers // 4) + 1)
-        x += last + 0.3 + 0.7
-
-    # bring the last stage's drains up to Metal3
-    via(cell, output_x, drain_y, "Metal1", "Metal3")
-    rect(cell, "Metal2", output_x - 0.15, drain_y - 0.25, output_x + 0.15, drain_y + 0.25)
-    rect(cell, "Metal3", output_x - 0.15, drain_y - 0.15, output_x + 0.15, out_y + 0.15)
-    ports["out"] = (output_x, out_y)
-    return cell, ports
-
-
 # Top cell
 
 LATCH_X, LATCH_Y = -14.9, 27.8   # latch column origin, so that the q outputs sit near the predriver inputs
@@ -657,7 +591,7 @@ def vline(cell, metal, x, y1, y2, width):
 
 def draw_txout():
     cell = new_cell("txout")
-    latch, latch_ports = draw_etspc("etspc_resync", "2.4u", twin=True, precharge=("4.5u", 2))
+    latch, latch_ports = draw_etspc("etspc_resync", "2.4u")
     front, front_ports = draw_predrivers()
     array, array_ports, array_taps = draw_slice_array()
     pitch = latch_ports["vdd"][1].center().y
@@ -723,51 +657,11 @@ def draw_txout():
         end = q + direction * longest
         vline(cell, "Metal3", jog_x, min(q, end) - 0.1, max(q, end) + 0.1, 0.3)
 
-    # tie each latch's qb to the q of its partner
-    # Within a pair the two outputs swap tracks, so one tie runs on Metal3 and the other on
-    # Metal4. Both leave qb on the latch's left edge and land on the partner's q route just
-    # outside the column.
-    land_x = LATCH_X + width + 0.4
-    for first, second in ((0, 1), (2, 3)):
-        lower = port(placements[first], "qb").center().y
-        upper = port(placements[second], "qb").center().y
-        metal3_x, metal4_x = left + 0.85, left + 0.25
-        via(cell, metal3_x, lower, "Metal2", "Metal3")
-        vline(cell, "Metal3", metal3_x, lower - 0.15, upper + 0.15, 0.3)
-        hline(cell, "Metal3", metal3_x - 0.15, land_x + 0.15, upper, 0.3)
-        via(cell, land_x, upper, "Metal2", "Metal3")
-        via(cell, metal4_x, upper, "Metal2", "Metal4")
-        vline(cell, "Metal4", metal4_x, lower - 0.15, upper + 0.15, 0.3)
-        hline(cell, "Metal4", metal4_x - 0.15, land_x + 0.15, lower, 0.3)
-        via(cell, land_x, lower, "Metal2", "Metal4")
-
-        # widen the lone Metal3 landings of the Metal4 tie to the minimum area
-        vline(cell, "Metal3", metal4_x, upper - 0.3, upper + 0.3, 0.3)
-        vline(cell, "Metal3", land_x, lower - 0.3, lower + 0.3, 0.3)
-
     # bring the latch inputs to the left edge
     for trans, (stream, _) in zip(placements, streams):
         d = port(trans, "d")
         hline(cell, "Metal2", LEFT, d.right, d.center().y, 0.3)
         pin(cell, "Metal2", stream, LEFT, d.center().y - 0.15, LEFT + 0.5, d.center().y + 0.15)
-
-    # feed each latch's dn from its partner's input
-    # The lower latch's input rises on Metal3 to the upper latch's dn, and the upper one's drops on
-    # Metal4 to the lower latch's dn, both between the clock tree and the column.
-    metal3_x, metal4_x = left - 1.3, left - 0.6
-    for first, second in ((0, 1), (2, 3)):
-        lower_d = port(placements[first], "d").center().y
-        upper_d = port(placements[second], "d").center().y
-        lower_dn = port(placements[first], "dn").center().y
-        upper_dn = port(placements[second], "dn").center().y
-        via(cell, metal3_x, lower_d, "Metal2", "Metal3")
-        vline(cell, "Metal3", metal3_x, lower_d - 0.15, upper_dn + 0.15, 0.3)
-        hline(cell, "Metal3", metal3_x - 0.15, left + 0.5, upper_dn, 0.3)
-        via(cell, metal4_x, upper_d, "Metal2", "Metal4")
-        vline(cell, "Metal3", metal4_x, upper_d - 0.3, upper_d + 0.3, 0.3)
-        vline(cell, "Metal4", metal4_x, lower_dn - 0.15, upper_d + 0.15, 0.3)
-        via(cell, metal4_x, lower_dn, "Metal3", "Metal4")
-        hline(cell, "Metal3", metal4_x - 0.15, left + 0.5, lower_dn, 0.3)
 
     # clock the latches through a balanced H-tree
     # ck enters at the column's centre, splits on Metal4 to the centres of the two latch pairs,
@@ -783,30 +677,10 @@ def draw_txout():
         vline(cell, "Metal3", branch_x, taps[2 * index] - 0.1, taps[2 * index + 1] + 0.1, 0.3)
         hline(cell, "Metal3", trunk_x - 0.15, branch_x + 0.15, middle, 0.3)
         via(cell, trunk_x, middle, "Metal3", "Metal4")
+    vline(cell, "Metal4", trunk_x, pairs[0] - 0.15, pairs[1] + 0.15, 0.4)
+    hline(cell, "Metal3", LEFT, trunk_x + 0.15, centre, 0.3)
+    via(cell, trunk_x, centre, "Metal3", "Metal4")
     pin(cell, "Metal3", "ck", LEFT, centre - 0.15, LEFT + 0.5, centre + 0.15)
-
-    # buffer the clock below the column and feed the tree from the bottom of its trunk
-    # The feed runs down on Metal4 beside the trunk to the buffer's input, and the buffer's output
-    # comes back on Metal3 to the trunk's foot.
-    clock, clock_ports = draw_resync_clock()
-    flip = db.DTrans(0, True, LATCH_X, LATCH_Y)
-    cell.insert(db.DCellInstArray(clock.cell_index(), flip))
-    buffer_in = flip * db.DPoint(*clock_ports["in"])
-    buffer_out = flip * db.DPoint(*clock_ports["out"])
-    feed_x = trunk_x - 1.3
-    hline(cell, "Metal3", LEFT, feed_x + 0.15, centre, 0.3)
-    via(cell, feed_x, centre, "Metal3", "Metal4")
-    vline(cell, "Metal4", feed_x, buffer_in.y - 0.15, centre + 0.15, 0.4)
-    via(cell, feed_x, buffer_in.y, "Metal3", "Metal4")
-    hline(cell, "Metal3", feed_x - 0.15, buffer_in.x + 0.15, buffer_in.y, 0.3)
-    vline(cell, "Metal4", trunk_x, buffer_out.y - 0.15, pairs[1] + 0.15, 0.4)
-    via(cell, trunk_x, buffer_out.y, "Metal3", "Metal4")
-    hline(cell, "Metal3", trunk_x - 0.15, buffer_out.x + 0.15, buffer_out.y, 0.3)
-
-    # feed the buffer's vdd rail from the vddlat strap
-    buffer_vdd = LATCH_Y - pitch
-    rect(cell, "Metal1", VDDLAT_STRAP[0], buffer_vdd - 0.3, VDDLAT_STRAP[1], LATCH_Y + pitch - 0.5)
-    rect(cell, "Metal1", VDDLAT_STRAP[1], buffer_vdd - 0.3, left + 0.5, buffer_vdd + 0.3)
 
     # join the predriver outputs to the array buses through Metal4 jogs
     # The columns are ordered so that no predriver stub overlaps a bus end on the same track.
