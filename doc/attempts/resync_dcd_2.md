@@ -1,6 +1,6 @@
 # Resync distortion attempt 2: twin cores with 4.5 um precharge devices
 
-The twin cores of attempt 1 were kept, and the precharge PMOS of every core (xmp2 and xmp3) went from 3 um in one finger to 4.5 um in two fingers, drawn as in the resync window's attempt 2. With two cores on each input, the inputs arrive later and x had less time to rise before the opening edge, which gave the main pair its offset in attempt 1 and the setup side at 2.5 Gb/s its 4.32 ps. The wider devices let x rise sooner once the input falls. In copies of attempt 1's cells at slow, the change read 1.49 ps instead of 4.32 ps on the setup side at 2.5 Gb/s, while three samples moved by about 0.1 ps only.
+The twin cores of attempt 1 stayed, and the precharge PMOS of every core (xmp2 and xmp3) went from 3 um in one finger to 4.5 um in two fingers, drawn as in the resync window's attempt 2. With two cores on each input, the inputs arrive later and x had less time to rise before the opening edge, which gave the main pair its offset in attempt 1 and the setup side at 2.5 Gb/s its 4.32 ps. The wider devices let x rise sooner once the input falls. In copies of attempt 1's cells at slow, the change read 1.49 ps instead of 4.32 ps on the setup side at 2.5 Gb/s, while three samples moved by about 0.1 ps only.
 
 | Item | Record |
 |---|---|
