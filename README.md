@@ -42,7 +42,7 @@ Every figure below comes from the run of `.ci/run` on a clean clone of revision 
 | Largest step between codes (dB) | combiner bench, extracted txout | at most 2 | 1.863 | 1.840 | 1.860 | 1.852 | 1.862 |
 | Near-end swing at code 0 (mVppd) | combiner bench, extracted txout | at least 350 at slow | 402 | 422 | 383 | 403 | 396 |
 
-The project row resync_skew, which holds the resync skew to 5 ps, is not met: it stands in `signoff/pending` with five recorded attempts (doc/attempts/), and the specification's 20 ps row holds at every corner. The project row resync_dcd, which holds the differential duty-cycle distortion at the resync outputs to 1 ps, is met by every nominal run but not under mismatch, and stands in `signoff/pending` too. The resync bench drives ser8, the delay array and txout on the lane's phases, and its window rows, the scan of doc/resync_window.md and the datasheet's section on resync timing give the differential and single-ended figures before and after resynchronisation. At 2.5 Gb/s at slow the window rows read 1.48 ps and 0.50 ps against 2 ps. The lane also runs at 1.0 and 2.5 Gb/s, with every bench clock phase scaled with the unit interval and the driver characterised and trained at that rate. At 1.0 Gb/s (row prbs_1g, bench lane_1g at the fast corner moved to 125 °C, where the TSPC muxes' dynamic nodes leak most over their 4 ns) it trains to code 6 and carries 143 bits with no error and a 178.3 mV far-end eye. At 2.5 Gb/s it trains to code 11 and carries 153 bits with no error, with a 70.2 mV eye at slow (row prbs_2g5_slow) and 69.3 mV at tt (stretch row prbs_2g5). `make rates` (doc/rates.md, revision d14c778) runs all three rates at the five corners, and every one of its fifteen runs carries its bits with no error. The model's far-end jitter agrees with the lane's within 14.9 % (row model_dj), and the model places the driver's edges within 5.6 ps of the transistors' at code 12 (row model_timing), where its one step shape misses the edge on which both streams switch by about 4.5 ps. The logic's stock OpenROAD flow (bench flow) routes with no violation and reads a worst setup slack of 0.165 ns and a worst hold slack of 0.035 ns over its slow and fast corners with a 5 % derate, each corner timed alone with clk125_o as a generated clock at its port (doc/logic.md). The logic bench (Verilator, closed on the model characterised at tt) passes its sixteen cases with no failed check. The reset test in Icarus, which also resets mid-sweep and while clk125_o is high, sees no unknown output and no output off its reset value while reset is held, and Yosys finds an asynchronous reset on every one of the logic's flops. `signoff run signoff/txout.toml` finds no DRC violation in txout, matches its layout to circuits/txout.sp, reads 421.7 mVppd of swing and a largest step of 1.840 dB at slow for its own rows, and meets its three wiring rows at tt, slow and fast. `signoff run signoff/delay_array.toml` finds no DRC violation in the delay array, matches it to circuits/delay_array.sp and reads its smallest hold at fast over ten mismatch samples at 30 ps or more (see the layout section below). Seven of the eight planted faults failed their checks in the same run, and post_pairs_uncrossed was voided at fast, so its line below comes from the run of 51497bb:
+The project row resync_skew, which holds the resync skew to 5 ps, is not met: it stands in `signoff/pending` with five recorded attempts (doc/attempts/), and the specification's 20 ps row holds at every corner. The project row resync_dcd, which holds the differential duty-cycle distortion at the resync outputs to 1 ps, is met by every nominal run but not under mismatch, and stands in `signoff/pending` too, with three recorded attempts. The resync bench drives ser8, the delay array and txout on the lane's phases, and its window rows, the scan of doc/resync_window.md and the datasheet's section on resync timing give the differential and single-ended figures before and after resynchronisation. At 2.5 Gb/s at slow the window rows read 1.48 ps and 0.50 ps against 2 ps. The lane also runs at 1.0 and 2.5 Gb/s, with every bench clock phase scaled with the unit interval and the driver characterised and trained at that rate. At 1.0 Gb/s (row prbs_1g, bench lane_1g at the fast corner moved to 125 °C, where the TSPC muxes' dynamic nodes leak most over their 4 ns) it trains to code 6 and carries 143 bits with no error and a 178.3 mV far-end eye. At 2.5 Gb/s it trains to code 11 and carries 153 bits with no error, with a 70.2 mV eye at slow (row prbs_2g5_slow) and 69.3 mV at tt (stretch row prbs_2g5). `make rates` (doc/rates.md, revision d14c778) runs all three rates at the five corners, and every one of its fifteen runs carries its bits with no error. The model's far-end jitter agrees with the lane's within 14.9 % (row model_dj), and the model places the driver's edges within 5.6 ps of the transistors' at code 12 (row model_timing), where its one step shape misses the edge on which both streams switch by about 4.5 ps. The logic's stock OpenROAD flow (bench flow) routes with no violation and reads a worst setup slack of 0.165 ns and a worst hold slack of 0.035 ns over its slow and fast corners with a 5 % derate, each corner timed alone with clk125_o as a generated clock at its port (doc/logic.md). The logic bench (Verilator, closed on the model characterised at tt) passes its sixteen cases with no failed check. The reset test in Icarus, which also resets mid-sweep and while clk125_o is high, sees no unknown output and no output off its reset value while reset is held, and Yosys finds an asynchronous reset on every one of the logic's flops. `signoff run signoff/txout.toml` finds no DRC violation in txout, matches its layout to circuits/txout.sp, reads 421.7 mVppd of swing and a largest step of 1.840 dB at slow for its own rows, and meets its three wiring rows at tt, slow and fast. `signoff run signoff/delay_array.toml` finds no DRC violation in the delay array, matches it to circuits/delay_array.sp and reads its smallest hold at fast over ten mismatch samples at 30 ps or more (see the layout section below). Seven of the eight planted faults failed their checks in the same run, and post_pairs_uncrossed was voided at fast, so its line below comes from the run of 51497bb:
 
 | Fault | Check | Result |
 |---|---|---|

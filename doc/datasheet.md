@@ -342,7 +342,7 @@ In the tests, the AMI output convolved with the channel agrees with the C++ mode
 - The transistor lane runs compare about 150 bits at each corner. They show error-free operation over those bits and prove no low error rate. Error rates come from the C++ model and are estimates under the noise and jitter stated with them.
 - ngspice's devices are silent in a transient, so the transistor runs contain no device noise. Random jitter and noise enter only through the model.
 - Mismatch is simulated with ten fixed-seed samples of the resync bench at every corner (its skew, differential figures, window, holds and errors), of the delay array alone at fast, and of the pre-emphasis step at tt, slow and fs. No Monte Carlo yield is given. The resync window at 2.5 Gb/s and the window scan run nominal only.
-- The Q/QB skew at the resync outputs meets the specification's 20 ps but not the project's own 5 ps row (worst of ten samples 7.97 ps at fs in the clean-clone CI run of e3011f2), which stands in signoff/pending after five recorded attempts (doc/attempts/resync_skew_1.md to resync_skew_5.md). The differential duty-cycle distortion at the resync outputs misses the project's 1 ps row under mismatch (worst of ten samples 1.25, 1.64, 0.98, 1.63 and 1.50 ps at tt, slow, fast, sf and fs in the same run), which stands in signoff/pending with fewer than three attempts aimed at it.
+- The Q/QB skew at the resync outputs meets the specification's 20 ps but not the project's own 5 ps row (worst of ten samples 7.97 ps at fs in the clean-clone CI run of e3011f2), which stands in signoff/pending after five recorded attempts (doc/attempts/resync_skew_1.md to resync_skew_5.md). The differential duty-cycle distortion at the resync outputs misses the project's 1 ps row under mismatch (worst of ten samples 1.25, 1.64, 0.98, 1.63 and 1.50 ps at tt, slow, fast, sf and fs in the same run), which stands in signoff/pending after three recorded attempts aimed at it (doc/attempts/resync_dcd_1.md to resync_dcd_3.md). The third met 1 ps at every corner with a clock buffer in txout but took the window's hold side over 2 ps at fast.
 - The duty cycle of the 2 GHz clock is held at the bench sources' 50 %. No scan of the window against the clock's duty has been run.
 - Only the delay array and txout are drawn and extracted. The serializer, clock buffers and pads are simulated from their schematics with estimated wire loads, as is the route from the delay array to txout (5 fF on each of m, mb, p and pb). The extractions are capacitance only, so wire resistance enters no simulation. txout's supply and ground drops are computed statically by its wiring bench, and in the lane every supply is ideal at its pin.
 - The package, supply noise and simultaneous switching are not modelled in the lane or in the IBIS-AMI model.
