@@ -36,6 +36,6 @@ The same commands ran the nominal 2.5 Gb/s rows (20 ps step) at every corner:
 
 The distortion met 1 ps at every corner, and the main and post figures at slow ran from -0.69 ps to 0.86 ps and from -0.29 ps to 0.65 ps. The hold side of the window did not hold at fast: five of the ten samples read above 2 ps, the worst 2.32 ps, against 0.38 ps over ten samples at fast on 0a655eb (the resync window's attempt 3). The buffer delays the resync clock against the delay array's, which most likely moves the repeat with the clock 30 ps late towards the next bit at the latch inputs. The resync window's attempt 1 found the hold side at fast growing in the same way with an ideal delay of 15 ps, and the delay of this buffer was not measured. The design was therefore not kept, and the combiner bench was not run on it. The locked skew row held (16.05 ps at slow against 20 ps).
 
-Note that the testbench's dummy load of txout's clock on the delay array's clock buffer still stands for four resync cells and 2.5 fF, while txout's ck now sees only the buffer's first stage, so the delay array's clock in this bench carried more load than the lane would give it. `python3 -m pytest tests/test_characterise.py -k typical` failed on this tree with "the level before the edge at 6.258655e-09 s has not settled", the check of the driver characterisation's step that the precursor of the resync latches stopped before (the resync window's attempt 2). The same command passed on 3b16ffc, whose circuits are those of bf8c5b3 (2 passed).
+Note that the testbench's dummy load of txout's clock on the delay array's clock buffer still stands for four resync cells and 2.5 fF, while txout's ck now sees only the buffer's first stage, so the delay array's clock in this bench carried more load than the lane would give it. `python3 -m pytest tests/test_characterise.py -k typical` failed on this tree with "the level before the edge at 6.258655e-09 s has not settled", the check of the driver characterisation's step that the precursor of the resync latches stopped before (the resync window's attempt 2). The same command passed on 3b16ffc, whose circuits are those of bf8c5b3 (2 passed). The check changed afterwards, when the driver step came to start one UI ahead of its zero crossing (2743fdd), and the test was not run on attempt 3 again.
 
 3b16ffc takes the tree back to the resync latches of bf8c5b3.
