@@ -258,7 +258,7 @@ The lane with both blocks drawn was read again by an analog reader, who also pos
      - medium
      - CI took 72.7 minutes and 539 CPU-minutes, three signoff runs of eight jobs each ran beside pytest, and lane runs came within 10 minutes of their limit.
      - Each configuration runs with its own share of the cores, the lane bench's characterisation runs its decks one at a time under signoff, and trims that keep every printed digit are made and shown in doc/run_time.md.
-     - The clean-clone CI run of e3011f2: it took 59.6 minutes and 332 CPU-minutes (19,749 s user and 160 s system), with signoff/raistep.toml on six cores beside pytest and the other two configurations on one core each. It ended red, because the planted fault post_pairs_uncrossed was voided at fast by the characterisation's settle check instead of failing its row (design failure "Planted fault post_pairs_uncrossed voided at fast by the step's settle check"). This is not fixed yet.
+     - The clean-clone CI run of e3011f2: it took 59.6 minutes and 332 CPU-minutes (19,749 s user and 160 s system), with signoff/raistep.toml on six cores beside pytest and the other two configurations on one core each. It ended red, because the planted fault post_pairs_uncrossed was voided at fast by the characterisation's settle check instead of failing its row (design failure "Planted fault post_pairs_uncrossed voided by the step's settle check"). The driver step now starts one UI ahead of its zero crossing, and the clean-clone CI run of aeab62e ended green in 58.3 minutes and 312 CPU-minutes (18,579 s user and 160 s system), with every planted fault caught (post_pairs_uncrossed at 22.4 mV to 25.0 mV of model eye against 40 mV).
 
 Review of the plan for resync timing and the drawn serializer
 -------------------------------------------------------------

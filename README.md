@@ -17,21 +17,21 @@ Raistep is a 2 Gb/s NRZ transmitter lane in IHP SG13G2 1.2 V CMOS (1.14 V to 1.2
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of revision e3011f2 (its `signoff run` on signoff/raistep.toml, signoff/txout.toml and signoff/delay_array.toml), simulated in ngspice 45. That run ended red: every row was met except the two pending ones below, but the planted fault post_pairs_uncrossed was voided at fast instead of caught (doc/failures/fault_step_settle_check.md). The two drawn blocks, the delay array with the retiming latch and txout (the resync latches and the combiner), are simulated from their extracted layouts (Magic's capacitance extraction, with the parallel fingers merged), and every other block from its transistor schematic with junction areas and estimated wire loads. At each corner the lane bench characterises the driver blocks, trains the post code with the logic in Verilator on the C++ model, runs the transistor lane at that code, and runs the model on the same bits with noise and jitter off. The far end of every bench is the kit's rppd in two legs whose length is set at each corner so that each reads 50 Ω, because a receiver on another die does not follow the transmitter's corner. Each lane run compares 152 PRBS7 bits at the far end after 32 discarded bits, so it shows error-free operation over those bits only and gives no error rate. The datasheet (doc/datasheet.md) has every figure of the run, the energy of each supply domain and the timing margins.
+Every figure below comes from the run of `.ci/run` on a clean clone of revision aeab62e (its `signoff run` on signoff/raistep.toml, signoff/txout.toml and signoff/delay_array.toml), simulated in ngspice 45. That run ended green: every row was met except the two pending ones below, which stand out of reach after their recorded attempts, and every planted fault was caught. The two drawn blocks, the delay array with the retiming latch and txout (the resync latches and the combiner), are simulated from their extracted layouts (Magic's capacitance extraction, with the parallel fingers merged), and every other block from its transistor schematic with junction areas and estimated wire loads. At each corner the lane bench characterises the driver blocks, trains the post code with the logic in Verilator on the C++ model, runs the transistor lane at that code, and runs the model on the same bits with noise and jitter off. The far end of every bench is the kit's rppd in two legs whose length is set at each corner so that each reads 50 Ω, because a receiver on another die does not follow the transmitter's corner. Each lane run compares 152 PRBS7 bits at the far end after 32 discarded bits, so it shows error-free operation over those bits only and gives no error rate. The datasheet (doc/datasheet.md) has every figure of the run, the energy of each supply domain and the timing margins.
 
 | Figure | Source | Limit | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|---|
-| Trained post code | model, Verilator | | 8 | 8 | 9 | 9 | 9 |
+| Trained post code | model, Verilator | | 8 | 8 | 8 | 8 | 8 |
 | PRBS7 errors (bits compared) | lane, extracted delay array and txout | 0 (at least 127) | 0 (152) | 0 (152) | 0 (152) | 0 (152) | 0 (152) |
-| Far-end eye height (mV) | lane, extracted delay array and txout | at least 40 at slow | 89.5 | 90.8 | 92.6 | 94.1 | 96.4 |
-| Far-end eye width (UI) | lane, extracted delay array and txout | at least 0.5 at slow | 0.885 | 0.882 | 0.891 | 0.891 | 0.891 |
-| Deterministic jitter (UI) | lane, extracted delay array and txout | at most 0.15 at slow (stretch) | 0.115 | 0.118 | 0.109 | 0.109 | 0.109 |
-| Latency (UI) | lane, extracted delay array and txout | at most 12 at slow | 3.48 | 3.59 | 3.41 | 3.52 | 3.50 |
+| Far-end eye height (mV) | lane, extracted delay array and txout | at least 40 at slow | 89.5 | 90.8 | 86.2 | 87.0 | 89.4 |
+| Far-end eye width (UI) | lane, extracted delay array and txout | at least 0.5 at slow | 0.885 | 0.882 | 0.886 | 0.883 | 0.884 |
+| Deterministic jitter (UI) | lane, extracted delay array and txout | at most 0.15 at slow (stretch) | 0.115 | 0.118 | 0.114 | 0.117 | 0.116 |
+| Latency (UI) | lane, extracted delay array and txout | at most 12 at slow | 3.48 | 3.59 | 3.42 | 3.52 | 3.50 |
 | Energy (pJ/bit) | lane, extracted delay array and txout | at most 27 at tt | 8.51 | 7.76 | 9.30 | 7.93 | 7.93 |
-| Model against lane, eye height (%) | model and lane | within 20 | 5.0 | 4.6 | 3.3 | 3.2 | 4.4 |
-| Model against lane, eye width (%) | model and lane | within 20 | 1.9 | 1.9 | 1.4 | 1.2 | 1.2 |
-| Model against lane, deterministic jitter (%) | model and lane | within 20 (project row) | 14.9 | 14.3 | 11.6 | 10.1 | 10.2 |
-| Model's near-end edge times against the code-12 transient (ps) | model and characterisation, extracted delay array and txout | at most 8 (project row) | 4.8 | 5.3 | 5.6 | 4.8 | 5.4 |
+| Model against lane, eye height (%) | model and lane | within 20 | 4.4 | 4.1 | 4.1 | 3.9 | 5.0 |
+| Model against lane, eye width (%) | model and lane | within 20 | 1.9 | 1.9 | 1.7 | 2.1 | 1.9 |
+| Model against lane, deterministic jitter (%) | model and lane | within 20 (project row) | 14.6 | 14.0 | 13.4 | 15.8 | 14.4 |
+| Model's near-end edge times against the code-12 transient (ps) | model and characterisation, extracted delay array and txout | at most 8 (project row) | 4.8 | 5.2 | 5.5 | 4.8 | 5.3 |
 | Q/QB skew at the resync outputs, worst of ten mismatch samples (ps) | resync bench fed from ser8, extracted delay array and txout | at most 20; project row at most 5, not met | 4.92 | 5.53 | 2.75 | 4.68 | 7.97 |
 | Differential duty-cycle distortion at the resync outputs, worst of ten samples (ps) | resync bench | project row at most 1, not met | 1.25 | 1.64 | 0.98 | 1.63 | 1.50 |
 | Spread of the differential crossings at the resync outputs, worst of ten samples (ps) | resync bench | at most 2 (project row) | 0.99 | 0.82 | 0.75 | 1.04 | 0.99 |
@@ -42,22 +42,22 @@ Every figure below comes from the run of `.ci/run` on a clean clone of revision 
 | Largest step between codes (dB) | combiner bench, extracted txout | at most 2 | 1.863 | 1.840 | 1.860 | 1.852 | 1.862 |
 | Near-end swing at code 0 (mVppd) | combiner bench, extracted txout | at least 350 at slow | 402 | 422 | 383 | 403 | 396 |
 
-The project row resync_skew, which holds the resync skew to 5 ps, is not met: it stands in `signoff/pending` with five recorded attempts (doc/attempts/), and the specification's 20 ps row holds at every corner. The project row resync_dcd, which holds the differential duty-cycle distortion at the resync outputs to 1 ps, is met by every nominal run but not under mismatch, and stands in `signoff/pending` too, with three recorded attempts. The resync bench drives ser8, the delay array and txout on the lane's phases, and its window rows, the scan of doc/resync_window.md and the datasheet's section on resync timing give the differential and single-ended figures before and after resynchronisation. At 2.5 Gb/s at slow the window rows read 1.48 ps and 0.50 ps against 2 ps. The lane also runs at 1.0 and 2.5 Gb/s, with every bench clock phase scaled with the unit interval and the driver characterised and trained at that rate. At 1.0 Gb/s (row prbs_1g, bench lane_1g at the fast corner moved to 125 °C, where the TSPC muxes' dynamic nodes leak most over their 4 ns) it trains to code 6 and carries 143 bits with no error and a 178.3 mV far-end eye. At 2.5 Gb/s it trains to code 11 and carries 153 bits with no error, with a 70.2 mV eye at slow (row prbs_2g5_slow) and 69.3 mV at tt (stretch row prbs_2g5). `make rates` (doc/rates.md, revision d14c778) runs all three rates at the five corners, and every one of its fifteen runs carries its bits with no error. The model's far-end jitter agrees with the lane's within 14.9 % (row model_dj), and the model places the driver's edges within 5.6 ps of the transistors' at code 12 (row model_timing), where its one step shape misses the edge on which both streams switch by about 4.5 ps. The logic's stock OpenROAD flow (bench flow) routes with no violation and reads a worst setup slack of 0.165 ns and a worst hold slack of 0.035 ns over its slow and fast corners with a 5 % derate, each corner timed alone with clk125_o as a generated clock at its port (doc/logic.md). The logic bench (Verilator, closed on the model characterised at tt) passes its sixteen cases with no failed check. The reset test in Icarus, which also resets mid-sweep and while clk125_o is high, sees no unknown output and no output off its reset value while reset is held, and Yosys finds an asynchronous reset on every one of the logic's flops. `signoff run signoff/txout.toml` finds no DRC violation in txout, matches its layout to circuits/txout.sp, reads 421.7 mVppd of swing and a largest step of 1.840 dB at slow for its own rows, and meets its three wiring rows at tt, slow and fast. `signoff run signoff/delay_array.toml` finds no DRC violation in the delay array, matches it to circuits/delay_array.sp and reads its smallest hold at fast over ten mismatch samples at 30 ps or more (see the layout section below). Seven of the eight planted faults failed their checks in the same run, and post_pairs_uncrossed was voided at fast, so its line below comes from the run of 51497bb:
+The project row resync_skew, which holds the resync skew to 5 ps, is not met: it stands in `signoff/pending` with five recorded attempts (doc/attempts/), and the specification's 20 ps row holds at every corner. The project row resync_dcd, which holds the differential duty-cycle distortion at the resync outputs to 1 ps, is met by every nominal run but not under mismatch, and stands in `signoff/pending` too, with three recorded attempts. The resync bench drives ser8, the delay array and txout on the lane's phases, and its window rows, the scan of doc/resync_window.md and the datasheet's section on resync timing give the differential and single-ended figures before and after resynchronisation. At 2.5 Gb/s at slow the window rows read 1.48 ps and 0.50 ps against 2 ps. The lane also runs at 1.0 and 2.5 Gb/s, with every bench clock phase scaled with the unit interval and the driver characterised and trained at that rate. At 1.0 Gb/s (row prbs_1g, bench lane_1g at the fast corner moved to 125 °C, where the TSPC muxes' dynamic nodes leak most over their 4 ns) it trains to code 6 and carries 143 bits with no error and a 178.3 mV far-end eye. At 2.5 Gb/s it trains to code 10 and carries 153 bits with no error, with a 69.0 mV eye at slow (row prbs_2g5_slow) and 68.2 mV at tt (stretch row prbs_2g5). `make rates` (doc/rates.md, revision d14c778) runs all three rates at the five corners, and every one of its fifteen runs carries its bits with no error. The model's far-end jitter agrees with the lane's within 15.8 % (row model_dj), and the model places the driver's edges within 5.5 ps of the transistors' at code 12 (row model_timing), where its one step shape misses the edge on which both streams switch by about 4.5 ps. The logic's stock OpenROAD flow (bench flow) routes with no violation and reads a worst setup slack of 0.165 ns and a worst hold slack of 0.035 ns over its slow and fast corners with a 5 % derate, each corner timed alone with clk125_o as a generated clock at its port (doc/logic.md). The logic bench (Verilator, closed on the model characterised at tt) passes its sixteen cases with no failed check. The reset test in Icarus, which also resets mid-sweep and while clk125_o is high, sees no unknown output and no output off its reset value while reset is held, and Yosys finds an asynchronous reset on every one of the logic's flops. `signoff run signoff/txout.toml` finds no DRC violation in txout, matches its layout to circuits/txout.sp, reads 421.7 mVppd of swing and a largest step of 1.840 dB at slow for its own rows, and meets its three wiring rows at tt, slow and fast. `signoff run signoff/delay_array.toml` finds no DRC violation in the delay array, matches it to circuits/delay_array.sp and reads its smallest hold at fast over ten mismatch samples at 30 ps or more (see the layout section below). Every one of the eight planted faults failed its check in the same run:
 
 | Fault | Check | Result |
 |---|---|---|
-| Post pairs left uncrossed, in the schematic and the layout | model_eye_trained | the model's eye falls to 22.0 mV to 24.5 mV |
+| Post pairs left uncrossed, in the schematic and the layout | model_eye_trained | the model's eye falls to 22.4 mV to 25.0 mV |
 | Slice 11's select copied from slice 10, in the schematic and the layout | step_code_drawn of signoff/txout.toml | the largest step at slow rises to 3.354 dB |
 | A trainer that takes the first clean code | logic_bench | the logic bench counts 12 failed checks |
 | A checker whose lock condition leaves out its all-zero test | logic_bench | the logic bench counts 3 failed checks, in the dead forward path case |
 | One resync latch left off the ck H-tree in the layout | LVS of txout | the layout's ck misses the four gates of that latch |
 | Each load's inner head joined to its output bus by half its cuts, in the layout | wiring_density of signoff/txout.toml | the worst density rises to 0.836 to 0.839 of the limit, on the halved cuts |
 | L3 of the delay array clocked from ck instead of ckb, in the layout | LVS of the delay array | ck has the four clock gates of L3 that belong to ckb |
-| The main and post pad delays written in each other's place by the characterisation | model_timing | the model's edge times move 11.4 ps to 14.8 ps from the transistors' against 8 ps |
+| The main and post pad delays written in each other's place by the characterisation | model_timing | the model's edge times move 11.7 ps to 16.2 ps from the transistors' against 8 ps |
 
 The model's long runs (`make long-runs`, doc/long_runs.md, revision 741b228, on the driver model from before the crossing delays and the characterised output capacitance) estimate the error rate at each corner from 1,000,099 bits each of PRBS7, PRBS15 and PRBS31, each at the code that the logic trained on that pattern, under 2 mV rms of slicer noise and 1 ps rms of random jitter, and sweep the line's loss. They counted no error, and every Gaussian-tail estimate lies below 1e-12. `make lane-prbs15` (doc/lane_prbs15.md, revision 741b228) runs the transistor lane at the slow corner on PRBS15, trained on PRBS15. It compares 664 bits with no error and reads a far-end eye of 79.1 mV and 0.828 UI, and its deterministic jitter of 0.172 UI misses the stretch limit of 0.15 UI, which PRBS7 meets at that corner. The serializer's clock-phase windows are in doc/margins.md, and the combiner, serializer, lane and resync benches at the crossed corners (ss at -40 °C, ff at 125 °C and 1.14 V, and each process against the opposite passive corner) are in doc/crossed_corners.md. No other bench ran there: the delay array bench, the model and logic benches, the lanes at 1.0 and 2.5 Gb/s and txout's wiring bench were not run at those points. The resync bench ran ten mismatch samples at ss_cold and ff_hot, and every other run there is nominal. The scan ran on revision 48198ab and the crossings on 7b8786d, both with the delay array and txout extracted. Every gating row of those four benches holds at the crossed corners, and the pending row resync_skew is missed at ss_cold as at the locked corners.
 
-The trained code is the middle of the longest run of codes whose window of 1016 bits is error-free at both slicers, with the model adding 3 mV rms of slicer noise and 1 ps rms of jitter in training. The clean run is codes 4 to 12 at tt and slow and codes 6 to 12 at fast, sf and fs (where code 4 is clean as well but code 5 is not), so tt and slow train to code 8 and fast, sf and fs to code 9. A code at the end of the clean run sees only one or two errors in its window, so where the training noise falls can move it by one code between revisions: in runs of the model bench under `signoff sim` on revision 3ba5f66, whose checker restarted a window in the same word as a lock change, every corner trained to code 8. Every part of the specification that is not met or not built is listed with its reason in `signoff/pending`, which CI prints.
+The trained code is the middle of the longest run of codes whose window of 1016 bits is error-free at both slicers, with the model adding 3 mV rms of slicer noise and 1 ps rms of jitter in training. The clean run is codes 4 to 12 at every corner, so every corner trains to code 8. A code at the end of the clean run sees only one or two errors in its window, so where the training noise falls can move it by one code between revisions: in runs of the model bench under `signoff sim` on revision 3ba5f66, whose checker restarted a window in the same word as a lock change, every corner trained to code 8. Every part of the specification that is not met or not built is listed with its reason in `signoff/pending`, which CI prints.
 
 ![Far-end eye at the slow corner](doc/far_end_eye.png)
 
@@ -113,7 +113,7 @@ Pass the tests (the model tests, then the unit tests beside `signoff run` on eve
 make test
 ```
 
-`.ci/run` installs the system packages and calls `make test`, which runs the unit tests beside the sign-off of the three configurations, each on its own share of the cores (six for signoff/raistep.toml, one each for the two drawn blocks). The run on revision e3011f2 took 59.6 minutes (3574 s) on 8 cores, with nothing else running, and used 332 CPU-minutes (19,909 s of user and system time), of which `signoff run signoff/raistep.toml` spent 2952 s on its rows and 556 s on its faults, while pytest (508 tests, 472 s), `signoff run signoff/txout.toml` and `signoff run signoff/delay_array.toml` ran beside it. It ended red on the voided fault named above. Most of the CPU goes to the fifty samples of the resync bench (about 2.5 minutes each), the thirty-five combiner runs and the eight lanes. The lane at 1.0 Gb/s (row prbs_1g) took 17.9 minutes under `signoff sim` on revision 74c2902, when the characterisation's level sweep fell back to gmin stepping at most points, and 8.4 minutes on revision 01d7fd1, whose sweep steps the code inside each input case (doc/run_time.md). `make flow` runs the logic once through the stock OpenROAD flow, which CI runs as the bench `flow`. `make budget` prints the eye and run-length budget and the latency budget of the lane's clock phases, and `make plots` writes the channel loss plot. `make window` scans the resync window at every corner and at 2.5 Gb/s at slow (doc/resync_window.md, about 2.4 minutes a run, 48 runs, four at a time), `make margins` scans the serializer's clock phases at the slow and fast corners (doc/margins.md), and `make crossed` runs the benches at the crossed corners (doc/crossed_corners.md). `make long-runs` sends 10^6 bits each of PRBS7, PRBS15 and PRBS31 through the model at every corner under stated noise and jitter, each trained on its own pattern, draws the bathtub at the slow corner, sweeps the line's loss from 12 dB to 24 dB and runs one transistor lane at the slow corner's largest loss (doc/long_runs.md, about 52 minutes on two cores). `make lane-prbs15` runs the transistor lane at the slow corner on PRBS15 for at least 640 compared bits, trained on PRBS15, and writes doc/lane_prbs15.md (about 18 minutes on one core). `make rates` runs the lane at 1.0, 2.0 and 2.5 Gb/s at the five corners, three runs at a time, and writes doc/rates.md (62 minutes on three cores on revision d14c778), and `make ibis` writes the IBIS-AMI files again from ngspice runs at tt, slow and fast (ibis/README.md). `signoff sim signoff/raistep.toml lane --corner CORNER --samples 0 --at pattern=31` runs the lane on PRBS31 (or 15) at any corner, because the bench reads the `--at` values as its `--pattern` and `--bits` options. None of these is part of CI.
+`.ci/run` installs the system packages and calls `make test`, which runs the unit tests beside the sign-off of the three configurations, each on its own share of the cores (six for signoff/raistep.toml, one each for the two drawn blocks). The run on revision aeab62e took 58.3 minutes (3501 s) on 8 cores, with nothing else running, and used 312 CPU-minutes (18,739 s of user and system time), of which `signoff run signoff/raistep.toml` spent 2764 s on its rows and 678 s on its faults, while pytest (511 tests, 446 s), `signoff run signoff/txout.toml` and `signoff run signoff/delay_array.toml` ran beside it. It ended red on the voided fault named above. Most of the CPU goes to the fifty samples of the resync bench (about 2.5 minutes each), the thirty-five combiner runs and the eight lanes. The lane at 1.0 Gb/s (row prbs_1g) took 17.9 minutes under `signoff sim` on revision 74c2902, when the characterisation's level sweep fell back to gmin stepping at most points, and 8.4 minutes on revision 01d7fd1, whose sweep steps the code inside each input case (doc/run_time.md). `make flow` runs the logic once through the stock OpenROAD flow, which CI runs as the bench `flow`. `make budget` prints the eye and run-length budget and the latency budget of the lane's clock phases, and `make plots` writes the channel loss plot. `make window` scans the resync window at every corner and at 2.5 Gb/s at slow (doc/resync_window.md, about 2.4 minutes a run, 48 runs, four at a time), `make margins` scans the serializer's clock phases at the slow and fast corners (doc/margins.md), and `make crossed` runs the benches at the crossed corners (doc/crossed_corners.md). `make long-runs` sends 10^6 bits each of PRBS7, PRBS15 and PRBS31 through the model at every corner under stated noise and jitter, each trained on its own pattern, draws the bathtub at the slow corner, sweeps the line's loss from 12 dB to 24 dB and runs one transistor lane at the slow corner's largest loss (doc/long_runs.md, about 52 minutes on two cores). `make lane-prbs15` runs the transistor lane at the slow corner on PRBS15 for at least 640 compared bits, trained on PRBS15, and writes doc/lane_prbs15.md (about 18 minutes on one core). `make rates` runs the lane at 1.0, 2.0 and 2.5 Gb/s at the five corners, three runs at a time, and writes doc/rates.md (62 minutes on three cores on revision d14c778), and `make ibis` writes the IBIS-AMI files again from ngspice runs at tt, slow and fast (ibis/README.md). `signoff sim signoff/raistep.toml lane --corner CORNER --samples 0 --at pattern=31` runs the lane on PRBS31 (or 15) at any corner, because the bench reads the `--at` values as its `--pattern` and `--bits` options. None of these is part of CI.
 
 ## Layout of the repository
 

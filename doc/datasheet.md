@@ -130,7 +130,7 @@ For each code from 0 to 12 the far-end checker counts a bit as an error unless b
 
 You can set the code by hand instead: set control[1] and write manual_code. A code above 12 is held at 12. Setting control[1] during a sweep aborts it, as the table above gives.
 
-The lane bench trains on the C++ model in Verilator before it runs the transistors. The model adds 3 mV rms of noise at the slicers and 1 ps rms of clock jitter during training, so a code needs about three sigma of margin beyond the slicers to count as error-free. In the run below the clean run is codes 4 to 12 at tt and slow and codes 6 to 12 at fast, sf and fs (where code 4 is clean as well but code 5 is not), so tt and slow train to code 8 and fast, sf and fs to code 9. The codes at the low end of the run see one or two errors in a window, so the code can move by one between revisions as the training noise falls on other bits.
+The lane bench trains on the C++ model in Verilator before it runs the transistors. The model adds 3 mV rms of noise at the slicers and 1 ps rms of clock jitter during training, so a code needs about three sigma of margin beyond the slicers to count as error-free. In the run below the clean run is codes 4 to 12 at every corner, so every corner trains to code 8. The codes at the low end of the run see one or two errors in a window, so the code can move by one between revisions as the training noise falls on other bits.
 
 ![Training trace at the slow corner](training_trace.png)
 
@@ -138,7 +138,7 @@ The trace is the error count of each code in training at the slow corner, from t
 
 ## Electrical characteristics
 
-Every figure in this section comes from the run of `.ci/run` on a clean clone of revision e3011f2, unless a table names another run. Its `signoff run signoff/raistep.toml` ran each bench at the corners that its rows name: the lane, model, combiner, serializer and resync benches at all five corners, lane_2g5 at tt and slow, and lane_1g at the fast corner at 125 °C. The delay array (with the retiming latch) and txout (the resync latches, predrivers, output stage and bias) are simulated from their extracted layouts, with Magic's capacitance extraction and its parallel fingers merged, and every other block from its transistor schematic with junction areas and estimated wire loads. Model figures come from the C++ model characterised from the transistors in the same run. The lane runs send PRBS7 at 2 Gb/s through the pads and the 14 dB channel and compare 152 bits at the far end after 32 discarded bits, so they show error-free operation over those bits only.
+Every figure in this section comes from the run of `.ci/run` on a clean clone of revision aeab62e, unless a table names another run. Its `signoff run signoff/raistep.toml` ran each bench at the corners that its rows name: the lane, model, combiner, serializer and resync benches at all five corners, lane_2g5 at tt and slow, and lane_1g at the fast corner at 125 °C. The delay array (with the retiming latch) and txout (the resync latches, predrivers, output stage and bias) are simulated from their extracted layouts, with Magic's capacitance extraction and its parallel fingers merged, and every other block from its transistor schematic with junction areas and estimated wire loads. Model figures come from the C++ model characterised from the transistors in the same run. The lane runs send PRBS7 at 2 Gb/s through the pads and the 14 dB channel and compare 152 bits at the far end after 32 discarded bits, so they show error-free operation over those bits only.
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -152,21 +152,21 @@ Every figure in this section comes from the run of `.ci/run` on a clean clone of
 
 | Parameter | Source | Limit | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|---|
-| Trained post code | model, Verilator | | 8 | 8 | 9 | 9 | 9 |
+| Trained post code | model, Verilator | | 8 | 8 | 8 | 8 | 8 |
 | PRBS7 errors (bits compared) | lane, extracted delay array and txout | 0 (at least 127) | 0 (152) | 0 (152) | 0 (152) | 0 (152) | 0 (152) |
-| Far-end eye height (mV) | lane, extracted delay array and txout | at least 40 at slow | 89.5 | 90.8 | 92.6 | 94.1 | 96.4 |
-| Far-end eye width (UI) | lane, extracted delay array and txout | at least 0.5 at slow | 0.885 | 0.882 | 0.891 | 0.891 | 0.891 |
-| Far-end deterministic jitter (UI) | lane, extracted delay array and txout | at most 0.15 at slow (stretch) | 0.115 | 0.118 | 0.109 | 0.109 | 0.109 |
-| Latency, load edge to near-end pads (UI) | lane, extracted delay array and txout | at most 12 at slow | 3.48 | 3.59 | 3.41 | 3.52 | 3.50 |
+| Far-end eye height (mV) | lane, extracted delay array and txout | at least 40 at slow | 89.5 | 90.8 | 86.2 | 87.0 | 89.4 |
+| Far-end eye width (UI) | lane, extracted delay array and txout | at least 0.5 at slow | 0.885 | 0.882 | 0.886 | 0.883 | 0.884 |
+| Far-end deterministic jitter (UI) | lane, extracted delay array and txout | at most 0.15 at slow (stretch) | 0.115 | 0.118 | 0.114 | 0.117 | 0.116 |
+| Latency, load edge to near-end pads (UI) | lane, extracted delay array and txout | at most 12 at slow | 3.48 | 3.59 | 3.42 | 3.52 | 3.50 |
 | Energy per bit (pJ) | lane, extracted delay array and txout | at most 27 at tt | 8.51 | 7.76 | 9.30 | 7.93 | 7.93 |
-| Far-end eye height on the lane's bits (mV) | model | at least 40 (project row) | 85.1 | 86.6 | 89.6 | 91.1 | 92.2 |
-| Far-end deterministic jitter on the lane's bits (UI) | model | | 0.132 | 0.135 | 0.097 | 0.098 | 0.098 |
-| Model against lane, eye height (%) | model and lane | within 20 | 5.0 | 4.6 | 3.3 | 3.2 | 4.4 |
-| Model against lane, eye width (%) | model and lane | within 20 | 1.9 | 1.9 | 1.4 | 1.2 | 1.2 |
-| Model against lane, deterministic jitter (%) | model and lane | within 20 (project row) | 14.9 | 14.3 | 11.6 | 10.1 | 10.2 |
-| Model's near-end edge times against the code-12 transient (ps) | model and characterisation, extracted delay array and txout | at most 8 (project row) | 4.8 | 5.3 | 5.6 | 4.8 | 5.4 |
+| Far-end eye height on the lane's bits (mV) | model | at least 40 (project row) | 85.6 | 87.1 | 82.6 | 83.6 | 85.0 |
+| Far-end deterministic jitter on the lane's bits (UI) | model | | 0.131 | 0.135 | 0.129 | 0.135 | 0.133 |
+| Model against lane, eye height (%) | model and lane | within 20 | 4.4 | 4.1 | 4.1 | 3.9 | 5.0 |
+| Model against lane, eye width (%) | model and lane | within 20 | 1.9 | 1.9 | 1.7 | 2.1 | 1.9 |
+| Model against lane, deterministic jitter (%) | model and lane | within 20 (project row) | 14.6 | 14.0 | 13.4 | 15.8 | 14.4 |
+| Model's near-end edge times against the code-12 transient (ps) | model and characterisation, extracted delay array and txout | at most 8 (project row) | 4.8 | 5.2 | 5.5 | 4.8 | 5.3 |
 
-The model's jitter is the peak-to-peak spread of its folded 0 V crossings on the lane's own bits, measured as the lane's is. The model places each edge by the differential crossing delay of its stream and data direction at the pads, measured at code 12 by the characterisation in each run (table below), and its one step shape misses the edge on which both streams switch by about 4.5 ps, which sets most of the edge-time figure. The fault pad_delays_swapped, which writes the main and post delays in each other's place, moves that figure to 11.4 ps to 14.8 ps.
+The model's jitter is the peak-to-peak spread of its folded 0 V crossings on the lane's own bits, measured as the lane's is. The model places each edge by the differential crossing delay of its stream and data direction at the pads, measured at code 12 by the characterisation in each run (table below), and its one step shape misses the edge on which both streams switch by about 4.5 ps, which sets most of the edge-time figure. The fault pad_delays_swapped, which writes the main and post delays in each other's place, moves that figure to 11.7 ps to 16.2 ps.
 
 | Differential crossing delay from the resync clock edge (ps) | Source | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|
@@ -184,10 +184,10 @@ The lane also runs at 1.0 and 2.5 Gb/s on the same circuits. Only the clocks cha
 
 | Rate, corner | Row | Code | PRBS7 errors (bits) | Eye height (mV) | Eye width (UI) | Jitter (UI) | Energy (pJ/bit) | Model eye height (mV) |
 |---|---|---|---|---|---|---|---|---|
-| 1.0 Gb/s, fast at 125 °C | prbs_1g | 6 | 0 (143) | 178.3 | 0.944 | 0.056 | 17.57 | 177.6 |
-| 2.0 Gb/s, slow | prbs_every_corner | 8 | 0 (152) | 90.8 | 0.882 | 0.118 | 7.76 | 86.6 |
-| 2.5 Gb/s, slow | prbs_2g5_slow | 11 | 0 (153) | 70.2 | 0.882 | 0.118 | 6.40 | 69.9 |
-| 2.5 Gb/s, tt | prbs_2g5 (stretch) | 11 | 0 (153) | 69.3 | 0.877 | 0.123 | 7.05 | 69.1 |
+| 1.0 Gb/s, fast at 125 °C | prbs_1g | 6 | 0 (143) | 178.3 | 0.944 | 0.056 | 17.57 | 177.8 |
+| 2.0 Gb/s, slow | prbs_every_corner | 8 | 0 (152) | 90.8 | 0.882 | 0.118 | 7.76 | 87.1 |
+| 2.5 Gb/s, slow | prbs_2g5_slow | 10 | 0 (153) | 69.0 | 0.891 | 0.109 | 6.40 | 66.3 |
+| 2.5 Gb/s, tt | prbs_2g5 (stretch) | 10 | 0 (153) | 68.2 | 0.884 | 0.116 | 7.05 | 65.6 |
 
 `make rates` (doc/rates.md, revision d14c778, 62 minutes on three cores, before the launch latches of the delay array changed) runs all three rates at the five corners. Every one of its fifteen runs trained (code 6 at 1.0 Gb/s, 8 or 9 at 2.0 Gb/s and 11 at 2.5 Gb/s) and carried its 142 to 153 compared bits with no error, and the smallest far-end eye was 173.6 mV at 1.0 Gb/s (fast), 89.3 mV at 2.0 Gb/s (tt) and 67.0 mV at 2.5 Gb/s (sf). Energy per bit falls with the rate, from 14.5 to 17.2 pJ at 1.0 Gb/s to 6.4 to 7.7 pJ at 2.5 Gb/s, because the CML output stage draws its current at every rate.
 

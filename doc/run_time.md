@@ -97,3 +97,7 @@ The lane and model benches take longer on the wall clock because their character
 ## Clean-clone run of e3011f2
 
 With the core shares above, the resync bench fed from ser8 and its new rows, `.ci/run` on a clean clone of e3011f2 took 59.6 minutes (3574 s) and 332 CPU-minutes (19,749 s user and 160 s system, 556 % of a core). `signoff run signoff/raistep.toml` spent 2952 s on its rows and 556 s on its faults, pytest ran 508 tests in 472 s beside it, and signoff/txout.toml and signoff/delay_array.toml each passed on one core well before it. The fifty samples of the resync bench lead the CPU, at about 2.5 minutes each against about 1 minute for the resync deck before ser8 and the window joined it, and the fifty runs of the delay array's own bench that delay_array_hold read before are gone. The run ended red on one planted fault (doc/failures/fault_step_settle_check.md), so its time is that of a full run.
+
+## Clean-clone run of aeab62e
+
+After the driver step gained its one-UI lead and resync_dcd its three recorded attempts, `.ci/run` on a clean clone of aeab62e exited 0 in 58.3 minutes (3501 s) and 312 CPU-minutes (18,579 s user and 160 s system, 535 % of a core). `signoff run signoff/raistep.toml` spent 2764 s on its rows and 678 s on its faults, all four caught, pytest ran 511 tests in 446 s beside it, and signoff/txout.toml and signoff/delay_array.toml passed. The step's lead adds 500 points to each parameter file and costs no simulated time.
