@@ -113,7 +113,9 @@ def draw_predriver():
         wiring.pin(cell.name, net, "Metal3", width - 0.5, level(2.5))
 
         # feed the outer load head from TopMetal1 through a farm above it
-        rect(cell, "Metal1", load_x + 0.02, level(5.72), load_x + 3.98, level(7.9), net="vdd", axis="y")
+        # The plate stops 0.12 um inside the cell edge, so the next predriver's plate stands
+        # 0.24 um off, clear of the 0.22 um that wide Metal1 needs along a run over 1 um.
+        rect(cell, "Metal1", load_x + 0.02, level(5.72), load_x + 3.98, level(7.88), net="vdd", axis="y")
         via(cell, head_x, level(6.81), "Metal1", "TopMetal1", 17, 4, net="vdd", top_columns=8, top_rows=2)
         terminal(cell, "vdd", "Metal1", head_x, level(5.87), current, 1)
 
