@@ -307,7 +307,7 @@ The delay array is drawn by layout/delay_array.py. The retiming latch and L1 to 
 
 ![Delay array layout](delay_array_layout.png)
 
-txout is drawn by a klayout.db script (layout/txout.py) on the kit's PCells and measures 395.5 µm by 65.7 µm (25,984 µm²). The four resync latches sit in a column on a balanced H-tree of ck and on their own supply pin, vddlat. Each latch output reaches its predriver over a route of the same length. The 32 output slices follow on an 8 µm pitch in two halves, with the two 50 Ω loads and the bias reference in a gap at the middle and the post-capable slices interleaved about it in mirror pairs. It passes the kit's DRC with no violation and LVS against circuits/txout.sp, and its extraction finds 232 fF and 227 fF of wiring on txp and txn and 4.23 fF to 4.25 fF on each latch output.
+txout is drawn by a klayout.db script (layout/txout.py) on the kit's PCells and measures 395.5 µm by 65.7 µm (25,984 µm²). The four resync latches sit in a column on a balanced H-tree of ck and on their own supply pin, vddlat. Each latch output reaches its predriver over a route of the same length. The 32 output slices follow on an 8 µm pitch in two halves, with the two 50 Ω loads and the bias reference in a gap at the middle and the post-capable slices interleaved about it in mirror pairs. The kit's DRC deck finds no violation in it, and it matches circuits/txout.sp in LVS. The deck's M1.e, M1.f, Mn.e and Mn.f checks are each written as a shielded separation of the metal against its own wide part, which does not report a pair whose facing shapes are both wide (seen for M1.e in txout, doc/failures/txout_layout_rules.md), and no check of the project covers those four rules. A one-off KLayout query with shielding off, run on 9c0529f and not committed, found none of them broken in txout or the delay array. Its closest Metal1 pair beside wide metal, the vdd plates of txout's two predrivers, stands 0.24 µm apart against the 0.22 µm of M1.e. Its extraction finds 232 fF and 227 fF of wiring on txp and txn and 4.23 fF to 4.25 fF on each latch output.
 
 The supply, ground and output wiring is sized for the kit's average DC current-density limits with 1.5 times margin. The layout script records every strap, via stack and device terminal of those paths, and the bench `wiring` of signoff/txout.toml solves them with the kit's sheet and via resistances at each corner's own currents, measured on the extraction, for static levels. The figures below, like the extraction figures above, come from `signoff run signoff/txout.toml` in the clean-clone run of 51d37fa.
 
